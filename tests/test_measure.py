@@ -1,0 +1,138 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+from measure import (MeasureError, average_power, crossings, frequency, lock_rise, phase_errors,
+                     read_wrdata, settled)
+
+REFERENCE_PERIOD = 1 / 150e6
+
+
+def square(time, period, delay, rise=40e-12, high=1.2):
+    """Trapezoid clock whose rising edge crosses high/2 at delay + k * period."""
+    phase = np.mod(time - delay + rise / 2, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / rise, 0, 1)
+    return high * (up - down)
+
+
+# edge times
+
+def test_crossings_rise_and_fall_at_known_times():
+    time = np.linspace(0, 20e-9, 20001)
+    clock = square(time, 4e-9, 1e-9)
+    rises = crossings(time, clock, 0.6, "rise")
+    falls = crossings(time, clock, 0.6, "fall")
+    assert np.allclose(rises, 1e-9 + 4e-9 * np.arange(rises.size), atol=1e-15)
+    assert np.allclose(falls, 3e-9 + 4e-9 * np.arange(falls.size), atol=1e-15)
+
+
+def test_crossings_rejects_garbled_input():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        crossings(time, np.zeros(10), 0.6)
+    with pytest.raises(MeasureError):
+        crossings(time[::-1], np.zeros(11), 0.6)
+    with pytest.raises(MeasureError):
+        crossings(time, np.full(11, np.nan), 0.6)
+    with pytest.raises(MeasureError):
+        crossings(time, np.zeros(11), 0.6, "both")
+
+
+# frequency
+
+def test_frequency_of_known_clock():
+    time = np.linspace(0, 100e-9, 200001)
+    edges = crossings(time, square(time, 1 / 480e6, 0.3e-9), 0.6)
+    assert frequency(edges) == pytest.approx(480e6, rel=1e-6)
+
+
+def test_frequency_needs_edges():
+    with pytest.raises(MeasureError):
+        frequency([1e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        frequency([3e-9, 2e-9, 1e-9])
+
+
+# phase error
+
+def test_phase_error_sign_and_size():
+    reference = 10e-9 + REFERENCE_PERIOD * np.arange(20)
+    late = phase_errors(reference, reference + 3e-12)
+    early = phase_errors(reference, reference - 7e-12)
+    assert np.allclose(late, 3e-12) and np.allclose(early, -7e-12)
+
+
+def test_phase_error_picks_nearest_feedback_edge():
+    reference = 10e-9 + REFERENCE_PERIOD * np.arange(10)
+    feedback = np.sort(np.concatenate([reference + 2e-12, reference + 0.4 * REFERENCE_PERIOD]))
+    assert np.allclose(phase_errors(reference, feedback), 2e-12)
+
+
+def test_phase_error_fails_far_from_lock():
+    reference = 10e-9 + REFERENCE_PERIOD * np.arange(10)
+    with pytest.raises(MeasureError):
+        phase_errors(reference, reference[:3])
+    with pytest.raises(MeasureError):
+        phase_errors(reference[:2], reference[:2])
+
+
+def test_settled_window():
+    quiet = np.concatenate([np.full(30, 40e-12), 2e-12 + 1e-12 * np.sin(np.arange(50))])
+    ok, mean, spread = settled(quiet)
+    assert ok and mean == pytest.approx(2e-12, abs=0.2e-12) and spread < 1.1e-12
+    offset = np.full(50, 12e-12)
+    assert not settled(offset)[0]
+    spike = np.zeros(50)
+    spike[10] = 11e-12
+    assert not settled(spike)[0]
+    spike_last = np.zeros(50)
+    spike_last[-1] = -11e-12
+    assert not settled(spike_last)[0]
+    with pytest.raises(MeasureError):
+        settled(np.zeros(49))
+
+
+# lock flag
+
+def test_lock_rise_time_and_drop():
+    time = np.linspace(0, 1e-6, 10001)
+    flag = np.where(time > 0.4e-6, 1.2, 0.0)
+    assert lock_rise(time, flag, 0.6, 0.99e-6) == pytest.approx(0.4e-6, abs=1e-9)
+    dropped = np.where((time > 0.4e-6) & (time < 0.8e-6), 1.2, 0.0)
+    assert lock_rise(time, dropped, 0.6, 0.99e-6) is None
+    twice = np.where((time > 0.2e-6) & (time < 0.3e-6) | (time > 0.6e-6), 1.2, 0.0)
+    assert lock_rise(time, twice, 0.6, 0.99e-6) == pytest.approx(0.6e-6, abs=1e-9)
+    with pytest.raises(MeasureError):
+        lock_rise(time, flag, 0.6, 2e-6)
+
+
+# power
+
+def test_average_power_sign_and_window():
+    time = np.linspace(0, 1e-6, 1001)
+    current = np.where(time < 0.5e-6, -1e-3, -3e-3)
+    assert average_power(time, current, 1.2, 0.0, 0.5e-6) == pytest.approx(1.2e-3, rel=1e-2)
+    assert average_power(time, current, 1.2, 0.5e-6, 1e-6) == pytest.approx(3.6e-3, rel=1e-2)
+    with pytest.raises(MeasureError):
+        average_power(time, current, 1.2, 0.5e-6, 2e-6)
+
+
+# wrdata files
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(fb) v(ref)\n 0 0 1.2\n 1e-12 0.1 1.1\n")
+    columns = read_wrdata(good, ["time", "v(fb)"])
+    assert np.allclose(columns["v(fb)"], [0, 0.1])
+    with pytest.raises(MeasureError):
+        read_wrdata(good, ["v(lock)"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" time v(fb)\n 0 0\n 1e-12 zz\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(garbled, ["time"])
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "missing.txt", ["time"])

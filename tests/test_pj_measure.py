@@ -1,0 +1,181 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import pj  # noqa: E402
+
+F0 = 4.8e9 * (1 + 2e-3)  # free-running frequency away from nominal
+FM = pj.RIPPLE_HZ
+V = pj.RIPPLE_PEAK_V
+
+
+def modulated_phase(t, push_hz_per_v, delay_s=0.0):
+    """Cycles of a DCO pushed by V sin(2 pi FM t), seen through a delay modulated in phase with it."""
+    omega = 2 * math.pi * FM
+    t_seen = t - delay_s * np.sin(omega * t)
+    return F0 * t_seen + push_hz_per_v * V / omega * (1 - np.cos(omega * t_seen))
+
+
+def expected_pp(push_hz_per_v):
+    return 2 * abs(push_hz_per_v) * V / (2 * math.pi * FM * F0)
+
+
+def driver_wave(push_hz_per_v, stop=63e-9, step=1e-12, delay_s=0.0):
+    t = np.arange(0.0, stop, step)
+    cycles = modulated_phase(t, push_hz_per_v, delay_s)
+    v = 0.2 * np.sin(2 * math.pi * cycles)
+    return t, v, -v
+
+
+# edge trains with a known modulation
+
+@pytest.mark.parametrize("amplitude, phase", [(1e-12, 0.0), (2.5e-12, 1.1), (0.3e-12, 2.7)])
+def test_pp_of_a_sinusoidal_time_error_with_a_frequency_offset(amplitude, phase):
+    period = 1 / F0
+    k = np.arange(int(63e-9 / period))
+    edges = 1e-9 + k * period + amplitude * np.sin(2 * math.pi * FM * k * period + phase)
+    fit = pj.periodic_error(edges)
+    assert fit["pp"] == pytest.approx(2 * amplitude, rel=0.02)
+    assert fit["period"] == pytest.approx(period, rel=1e-7)
+
+
+def test_bare_line_would_absorb_the_modulation():
+    # the reason the line is fitted together with the ripple sinusoid
+    period = 1 / F0
+    k = np.arange(int(60e-9 / period))
+    edges = k * period + 2e-12 * np.sin(2 * math.pi * FM * k * period)
+    line = np.polyval(np.polyfit(k, edges, 1), k)
+    assert abs(np.ptp(edges - line) / 4e-12 - 1) > 0.1
+    assert pj.periodic_error(edges)["pp"] == pytest.approx(4e-12, rel=0.02)
+
+
+def test_no_modulation_gives_no_jitter():
+    period = 1 / F0
+    edges = 3e-9 + np.arange(300) * period
+    assert pj.periodic_error(edges)["pp"] < 1e-16
+
+
+# waveforms
+
+@pytest.mark.parametrize("push", [100e6, -100e6, 250e6])
+def test_driver_wave_gives_pp_and_signed_push(push):
+    t, ck_p, ck_n = driver_wave(push)
+    fit = pj.periodic_error(pj.driver_edges(t, ck_p, ck_n))
+    assert fit["pp"] == pytest.approx(expected_pp(push), rel=0.03)
+    assert pj.push_hz_per_v(fit) == pytest.approx(push, rel=0.03)
+
+
+def test_delay_modulation_is_jitter_but_not_push():
+    delay = 1.5e-12
+    t, ck_p, ck_n = driver_wave(0.0, delay_s=delay)
+    fit = pj.periodic_error(pj.driver_edges(t, ck_p, ck_n))
+    assert fit["pp"] == pytest.approx(2 * delay, rel=0.03)
+    assert abs(pj.push_hz_per_v(fit)) < 2e6
+
+
+def test_rising_edges_of_p_minus_n():
+    t, ck_p, ck_n = driver_wave(0.0, stop=5e-9)
+    edges = pj.driver_edges(t, ck_p, ck_n)
+    cycles = F0 * edges
+    assert np.max(np.abs(cycles - np.round(cycles))) < 1e-4
+    # swapped outputs give the falling edges, half a cycle away
+    swapped = F0 * pj.driver_edges(t, ck_n, ck_p)
+    assert np.min(np.abs(swapped - np.round(swapped))) > 0.49
+
+
+def test_logic_edges_follow_the_moving_rails():
+    t = np.arange(0.0, 40e-9, 1e-12)
+    omega = 2 * math.pi * FM
+    vss = 0.02 * np.sin(omega * t)
+    vdd = 1.2 + vss
+    f_fb = 150e6
+    # rises through mid-rail at whole cycles in about 50 ps; a fixed threshold would be 2 ps off
+    shape = 0.5 + 0.5 * np.tanh(np.sin(2 * math.pi * f_fb * (t - 1e-9)) / 0.05)
+    v = vss + 1.2 * shape
+    edges = pj.logic_edges(t, v, vdd, vss)
+    cycles = (edges - 1e-9) * f_fb
+    assert edges.size == 6
+    assert np.max(np.abs(cycles - np.round(cycles))) < 0.1e-12 * f_fb
+
+
+# missing or garbled input
+
+def test_too_few_edges_raise():
+    with pytest.raises(pj.PJError):
+        pj.periodic_error(np.arange(5) / F0)
+
+
+def test_missing_edge_raises():
+    edges = np.arange(300) / F0
+    with pytest.raises(pj.PJError):
+        pj.periodic_error(np.delete(edges, 150))
+
+
+def test_extra_edge_raises():
+    edges = np.arange(300) / F0
+    with pytest.raises(pj.PJError):
+        pj.periodic_error(np.sort(np.append(edges, edges[100] + 0.3 / F0)))
+
+
+def test_record_shorter_than_a_ripple_period_raises():
+    with pytest.raises(pj.PJError):
+        pj.periodic_error(np.arange(50) / F0)
+
+
+@pytest.mark.parametrize("bad", ["nan", "reversed", "shape"])
+def test_garbled_waveform_raises(bad):
+    t, ck_p, ck_n = driver_wave(0.0, stop=2e-9)
+    if bad == "nan":
+        ck_p = ck_p.copy()
+        ck_p[100] = np.nan
+    elif bad == "reversed":
+        t = t[::-1]
+    else:
+        ck_n = ck_n[:-1]
+    with pytest.raises(pj.PJError):
+        pj.driver_edges(t, ck_p, ck_n)
+
+
+def test_flat_output_raises():
+    t = np.arange(0.0, 63e-9, 1e-12)
+    flat = np.zeros_like(t)
+    with pytest.raises(pj.PJError):
+        pj.periodic_error(pj.driver_edges(t, flat + 0.1, flat))
+
+
+def test_wrdata_missing_file_column_and_garbage(tmp_path):
+    with pytest.raises(pj.PJError):
+        pj.read_wrdata(tmp_path / "absent.txt", ["time"])
+    good = tmp_path / "good.txt"
+    good.write_text("time v(ck_p)\n" + "".join(f"{i}e-12 {i * 0.01}\n" for i in range(10)))
+    assert pj.read_wrdata(good, ["time", "v(ck_p)"])["v(ck_p)"][3] == pytest.approx(0.03)
+    with pytest.raises(pj.PJError):
+        pj.read_wrdata(good, ["time", "v(ck_n)"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(ck_p)\n0 0.1\n1e-12 nan\n2e-12\n")
+    with pytest.raises(pj.PJError):
+        pj.read_wrdata(garbled, ["time", "v(ck_p)"])
+    short = tmp_path / "short.txt"
+    short.write_text("time v(ck_p)\n0 0.1\n")
+    with pytest.raises(pj.PJError):
+        pj.read_wrdata(short, ["time", "v(ck_p)"])
+
+
+def test_unknown_ripple_node_raises():
+    with pytest.raises(pj.PJError):
+        pj.deck("h", "n", "vcc", "d.txt")
+
+
+def test_bench_without_environment_fails_and_prints_no_figure():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "bench" / "pj.py")], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
