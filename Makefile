@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all rtl test pytest signoff loop dco bench clean
+.PHONY: all rtl test pytest smoke signoff loop loop-behavioural colpitts-sweep dco bench clean
 
 all: rtl
 
@@ -18,12 +18,19 @@ build/rtl/control.vvp: $(RTL)
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# logic from reset, no unknown output, gears and lock
+smoke: $(RTL) tb/control_smoke.sv
+	mkdir -p build/tb
+	iverilog -g2012 -s control_smoke -o build/tb/control_smoke.vvp $(RTL) tb/control_smoke.sv
+	vvp -n build/tb/control_smoke.vvp | tee build/tb/control_smoke.log
+	grep -q "^control_smoke PASS" build/tb/control_smoke.log
+
 # whole sign-off on every configuration, then the open list
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: pytest signoff
+test: pytest smoke signoff
 
 # one bench at one corner while designing: make bench BENCH=dco CORNER=slow
 bench: all
@@ -35,6 +42,15 @@ loop: all
 
 dco:
 	signoff sim signoff/vantank.toml dco --corner $(CORNER)
+
+# C2/C1 sweep of the Colpitts core, rewrites doc/plots/colpitts_ratio.*
+colpitts-sweep:
+	signoff sim signoff/vantank.toml colpitts --corner tt
+
+# behavioural loop around the same logic, a few CPU minutes
+loop-behavioural: all
+	mkdir -p build/loop_behavioural
+	$(PYTHON) bench/loop_behavioural.py --run-dir build/loop_behavioural
 
 clean:
 	rm -rf build
