@@ -21,7 +21,9 @@ TARGET_HZ = RATIO * REFERENCE_HZ
 REFERENCE_EDGE = 187e-12           # 0 to 100 %, 150 ps from 10 to 90 %
 REFERENCE_HIGH = 0.8
 START_ERROR = 1e-12                # feedback late at the end of the pre-run
-FINE_UNIT = 47e3                   # nominal fine unit at tt
+FINE_UNIT = 47e3                   # nominal units at tt
+MEDIUM_UNIT = 1.77e6
+STEP = 4e-12
 SUPPLIES = ["dco", "div", "ref", "det", "bias", "drv"]
 PRE_RUN = 50e-9
 LOOP_RUN = 700e-9
@@ -78,7 +80,7 @@ cpad_p ck_p 0 0.3p
 cpad_n ck_n 0 0.3p
 {body}
 .ic v(xdut.out_p)={{vdd+0.05}} v(xdut.out_n)={{vdd-0.05}}
-.tran 4p {stop:.4e} 0 4p
+.tran {STEP:g} {stop:.4e} 0 {STEP:g}
 .save {' '.join(saves)}
 .control
 set wr_singlescale
@@ -140,8 +142,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1 / REFERENCE_HZ
 
-    # codes from the DCO at this corner
-    codes = dco.find_codes(header, netlist, folder / "dco", TARGET_HZ)
+    # codes from the DCO at this corner. The loop deck runs at a fixed 4 ps step, where the trapezoidal
+    # rule slows a 4.8 GHz tank by 0.12 %, so the codes aim at the true frequency that simulates as 4.8 GHz.
+    codes = dco.find_codes(header, netlist, folder / "dco", dco.trap_corrected(TARGET_HZ, STEP))
     frequencies = [dco.frequency_hz(header, netlist, folder / "dco", codes["coarse"], codes["medium"],
                                     codes["fine"], codes["prop_units"], bb) for bb in (0, 1)]
     step = frequencies[0] - frequencies[1]
@@ -155,10 +158,14 @@ def main():
         feedback, reference = edges(wave, "v(xdut.fb)", PRE_RUN / 3), edges(wave, "v(xdut.ref_clock)", PRE_RUN / 3)
         error = RATIO * frequency(feedback) - step / 2 - TARGET_HZ
         print(f"pre-run {attempt}: codes {codes}, centre error {error:.0f} Hz, {cpu:.0f} s CPU")
-        move = int(round(-error / FINE_UNIT))
-        if move == 0 or not 0 <= codes["fine"] + move <= 63:
+        if abs(error) < FINE_UNIT / 2 or attempt == 2:
             break
-        codes["fine"] += move
+        fine = codes["fine"] - error / FINE_UNIT
+        if not 8 <= fine <= 55:
+            medium = int(round((fine - 32) * FINE_UNIT / MEDIUM_UNIT))
+            codes["medium"] = min(max(codes["medium"] + medium, 0), 31)
+            fine -= medium * MEDIUM_UNIT / FINE_UNIT
+        codes["fine"] = int(min(max(round(fine), 0), 63))
     if abs(error) > step / 2:
         raise RuntimeError(f"centre frequency {error:.0f} Hz off, beyond the proportional reach")
     delay = np.mod(feedback[-1] - START_ERROR - reference[-1], period)
