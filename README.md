@@ -24,6 +24,14 @@ lists each of them.
 
 ## Results
 
+Every figure below is from a schematic-level simulation; nothing is drawn or extracted yet, and no
+figure comes from the phase-domain model, which is not built. The DCO, duty and periodic-jitter rows
+come from the whole sign-off run `signoff run signoff/vantank.toml` of 2026-12-22 (folder
+`build/signoff/vantank`). The detector offset comes from `signoff sim signoff/vantank.toml bbpd`,
+and the loop rows from `signoff sim signoff/vantank.toml loop --corner tt`, both of the same day,
+after the bbpd bench's cell list and the loop bench were mended. A whole sign-off run on a clean
+clone followed, as CI runs it.
+
 RESULTS_TABLE
 
 ## Running it
