@@ -24,15 +24,34 @@ lists each of them.
 
 ## Results
 
-Every figure below is from a schematic-level simulation; nothing is drawn or extracted yet, and no
+Every figure below is from a schematic-level simulation. Nothing is drawn or extracted yet, and no
 figure comes from the phase-domain model, which is not built. The DCO, duty and periodic-jitter rows
-come from the whole sign-off run `signoff run signoff/vantank.toml` of 2026-12-22 (folder
-`build/signoff/vantank`). The detector offset comes from `signoff sim signoff/vantank.toml bbpd`,
-and the loop rows from `signoff sim signoff/vantank.toml loop --corner tt`, both of the same day,
-after the bbpd bench's cell list and the loop bench were mended. A whole sign-off run on a clean
-clone followed, as CI runs it.
+come from the whole sign-off run `signoff run signoff/vantank.toml` of 2026-12-22 on commit 1e5428a
+(its loop bench then had the bug in the notes, so its loop rows are not used). The detector offset
+comes from `signoff sim signoff/vantank.toml bbpd` after its cell list was mended, the reset row from
+`signoff sim signoff/vantank.toml reset`, and the loop rows from `signoff sim signoff/vantank.toml loop`
+at each corner. Rows that are not met stand in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+| row | figure | limit | tt | slow | fast | state |
+|---|---|---|---|---|---|---|
+| dco_fmin | lowest band bottom (GHz) | at most 4.68 | 4.457 | 4.314 | 4.612 | met |
+| dco_fmax | highest band top (GHz) | at least 4.92 | 4.976 | 4.826 | 5.130 | unmet at slow |
+| dco_band_overlap | least band overlap (medium spans) | at least 0.25 | 0.638 | 0.496 | 0.724 | met |
+| dco_fine_unit | fine unit over trimmed step | at most 1 | 0.248 | 0.182 | 0.290 | met |
+| dco_fine_span | fine span over largest medium unit | at least 1.5 | 1.70 | 1.39 | 1.63 | unmet at slow |
+| dco_pulse_phase | current pulse against drain trough (deg) | -20 to 20 | -13.3 | -14.8 | -15.4 | met |
+| coil_q | coil Q at the oscillation frequency | 10 to 12 | 11.04 | 11.04 | 11.04 | met |
+| dco_prop_step | trimmed proportional step (kHz) | 160 to 240 | 202.7 | 201.2 | 178.8 | met |
+| periodic_jitter | driver output, 20 mV 50 MHz on VDD (ps pp) | at most 5 | 2.80 | 2.19 | not printed (3.56 with a 1.39 ps floor) | open at fast |
+| driver_duty | duty cycle, 8 mismatch samples (%) | 48 to 52 | 49.69 to 50.25 | | | met |
+| bbpd_offset | detector offset, 8 mismatch samples (ps) | -3 to 3 | -2.18 to -0.04 | | | met |
+| lock_typical | transistor loop locks and holds | 1 | no finished development run | | | judged in CI |
+| lock_corners | transistor loop locks and holds | 1 | no finished development run | | | judged in CI |
+| power | supply power of the locked loop (mW) | at most 50 | no finished development run | | | judged in CI |
+| logic_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | met |
+| jtf_bandwidth, jitter, lock_time, relock_time, false_lock_loss, model_agreement | model rows | | | | | model not built |
+| logic_bench, logic_cases, flow_setup, flow_hold, flow_route | logic bench and flow | | | | | not built |
+| jitter_stretch, dco_fom | stretch rows | | | | | model not built |
 
 ## Running it
 
