@@ -10,7 +10,7 @@ integrates the decisions onto a fine bank of varactors (track gear) or steps a m
 gear). A coarse bank of switched MIM capacitors on the drains sets the band.
 
 This is the first closed loop. Every analog block is a first-cut transistor schematic, and the loop
-locks on transistors at typical from preset codes. The band search, the trim, the ratio measurement,
+bench runs the whole transistor loop from preset codes. The band search, the trim, the ratio measurement,
 standby and wake are not built yet, so the logic starts from codes that the loop bench measures on the
 DCO at the same corner.
 

@@ -18,9 +18,9 @@ ref_in ─► ref_buffer ──ref_clock──► bang_bang_detector ◄──�
 ```
 
 This is the first closed loop: every analog block is a first-cut transistor subcircuit in `spice/`, the
-loop filter and lock detector are in `rtl/`, and the loop locks on transistors at typical. Band search,
-trim, the phase-domain model, the bank layout and the digital flow are not built yet; `signoff/pending`
-lists each of them.
+loop filter and lock detector are in `rtl/`, and the loop bench runs the whole transistor loop with
+the logic in co-simulation at every corner. Band search, trim, the phase-domain model, the bank
+layout and the digital flow are not built yet, and `signoff/pending` lists each of them.
 
 ## Results
 
