@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all rtl test pytest smoke signoff loop loop-behavioural colpitts-sweep dco bench clean
+.PHONY: all rtl test pytest smoke signoff loop loop-behavioural colpitts-sweep dco pj-rails bench clean
 
 all: rtl
 
@@ -36,12 +36,16 @@ test: pytest smoke signoff
 bench: all
 	signoff sim signoff/vantank.toml $(BENCH) --corner $(CORNER)
 
-# the main job: the transistor loop at typical
+# the loop in its two-run form at typical
 loop: all
 	signoff sim signoff/vantank.toml loop --corner tt
 
 dco:
 	signoff sim signoff/vantank.toml dco --corner $(CORNER)
+
+# periodic jitter with the quiet run and the ripple on ground as well, three runs a corner
+pj-rails:
+	PJ_RAILS="vdd none vss" signoff sim signoff/vantank.toml pj --corner $(CORNER) --out build/signoff/pj_rails_$(CORNER)
 
 # C2/C1 sweep of the Colpitts core, rewrites doc/plots/colpitts_ratio.*
 colpitts-sweep:

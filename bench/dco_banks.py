@@ -11,7 +11,7 @@ DESIGN = dict(
     c1_side=37.5, c2_side=30.0,           # Colpitts cap_cmim squares (um)
     core_w=400.0, core_ng=80, core_l=0.2,
     tail_units=30,                         # per side, 100 uA each
-    gate_top_l=7.0, gate_bottom_l=40.0,    # rhigh gate divider at w=0.5u, 1.02 V
+    gate_top_l=1.4, gate_bottom_l=8.0,     # rhigh gate divider at w=1u, 1.02 V, 1.6 kohm
     coarse_cap_side=3.3, coarse_switch_w=10.0,
     varactor_l=0.13,
     medium_w=16.8, medium_ng=4,
@@ -66,8 +66,11 @@ def core(p):
     lines = [f"{GENERATED}: differential NMOS Colpitts core",
              ".subckt dco_core VDD VSS out_p out_n tap_p tap_n vbn_dco en", "",
              "* gate bias",
-             f"XR_gate_top VDD gate_bias VSS rhigh w=0.5u l={p['gate_top_l']:g}u b=0",
-             f"XR_gate_bottom gate_bias VSS VSS rhigh w=0.5u l={p['gate_bottom_l']:g}u b=0",
+             "* The oscillation pulls the gate node's mean down a few mV. With 16 kohm the node was",
+             "* still settling 50 ns after start and had moved the DCO by 0.6 MHz, most of a wake's",
+             "* drift budget, so the divider is 1.6 kohm and settles within 15 ns.",
+             f"XR_gate_top VDD gate_bias VSS rhigh w=1u l={p['gate_top_l']:g}u b=0  ; 94 uA",
+             f"XR_gate_bottom gate_bias VSS VSS rhigh w=1u l={p['gate_bottom_l']:g}u b=0",
              "XC_gate_bias gate_bias VSS cap_cmim w=30u l=30u  ; 1.4 pF, holds both gates at AC ground", "",
              "* core pair",
              mos("XM_core_p", "out_p", "gate_bias", "tap_p", "VSS", "nmos", p["core_w"], p["core_l"], p["core_ng"],

@@ -117,3 +117,65 @@ def average_power(time, current, volts, start, stop):
         raise MeasureError("window holds too few points")
     energy = np.trapezoid(-current[inside] * volts, time[inside])
     return energy / (time[inside][-1] - time[inside][0])
+
+
+def counts_between(edges, gates):
+    """Number of edges in each interval [gates[k], gates[k + 1])."""
+    edges, gates = np.asarray(edges, float), np.asarray(gates, float)
+    if gates.ndim != 1 or gates.size < 2 or edges.ndim != 1:
+        raise MeasureError("counting needs two gate edges or more")
+    if np.any(np.diff(gates) <= 0) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times do not increase")
+    if edges.size == 0 or edges[0] > gates[0] or edges[-1] < gates[-1]:
+        raise MeasureError("the counted edges do not span the gates")
+    return np.diff(np.searchsorted(edges, gates))
+
+
+def decisions(time, value, level, reference_edges, delay):
+    """value sampled delay after each reference edge, as 1 above level and 0 below."""
+    time, value = _checked(time, value)
+    samples = np.asarray(reference_edges, float) + delay
+    if samples.size == 0 or samples[0] < time[0] or samples[-1] > time[-1]:
+        raise MeasureError("a decision falls outside the waveform")
+    return (np.interp(samples, time, value) > level).astype(int)
+
+
+def wrong_decisions(errors, taken, bound):
+    """Decisions of the wrong sign where the phase error exceeds bound, and how many were judged.
+
+    A late feedback edge (positive error) means a slow DCO, which the detector must answer with 0
+    (proportional units off, frequency up); an early one with 1.
+    """
+    errors, taken = np.asarray(errors, float), np.asarray(taken, int)
+    if errors.shape != taken.shape or errors.size == 0:
+        raise MeasureError("one decision is needed for each phase error")
+    if not np.all(np.isin(taken, (0, 1))):
+        raise MeasureError("decisions must be 0 or 1")
+    judged = np.abs(errors) > bound
+    expected = (errors < 0).astype(int)
+    return int(np.sum(judged & (taken != expected))), int(np.sum(judged))
+
+
+def slope(values):
+    """Least-squares change of values per step."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
+        raise MeasureError("a slope needs three finite values or more")
+    return float(np.polyfit(np.arange(values.size), values, 1)[0])
+
+
+def rise_time(time, value, low, high):
+    """Mean 10 to 90 % rise time of value between the levels low and high."""
+    if not high > low:
+        raise MeasureError("high level must exceed low level")
+    span = high - low
+    starts = crossings(time, value, low + 0.1 * span, "rise")
+    ends = crossings(time, value, low + 0.9 * span, "rise")
+    if starts.size == 0 or ends.size == 0:
+        raise MeasureError("no rising edge")
+    index = np.searchsorted(ends, starts)
+    keep = index < ends.size
+    durations = ends[index[keep]] - starts[keep]
+    if durations.size == 0:
+        raise MeasureError("no complete rising edge")
+    return float(np.mean(durations))

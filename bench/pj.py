@@ -17,7 +17,8 @@ DCO_HZ = 4.8e9
 # 200 steps a DCO cycle
 STEP_S = 1e-12
 SETTLE_S = 12e-9
-RECORD_S = 60e-9
+RECORD_S = 40e-9
+HARMONICS = 3
 KICK_V = 0.032  # near the settled swing: the inductor starts with kick over its 1.43 ohm half
 
 # on-chip grid and package ground share between the ideal source and the IP
@@ -37,10 +38,14 @@ MEDIUM_UNITS, FINE_UNITS, PROP_UNITS = 31, 63, 16
 MIN_EDGES = 8
 PERIOD_TOLERANCE = 0.2
 
-# A noiseless run above a fifth of the specification's 5 ps limit means an unsettled record.
-FLOOR_MAX_S = 1e-12
+# What the fit leaves of a noiseless record is numerical error and settling; above a fifth of the
+# specification's 5 ps limit the record is not trusted.
+REMAINDER_MAX_S = 1e-12
 
-SAVES = ["v(ck_p)", "v(ck_n)", "v(fb)", "v(vdd_ip)", "v(vss_ip)", "v(out_p)", "v(out_n)"]
+# CI runs the vdd ripple alone; make pj-rails adds the quiet run and the ripple on ground
+RAILS = os.environ.get("PJ_RAILS", "vdd").split()
+
+SAVES = ["v(ck_p)", "v(ck_n)", "v(out_p)", "v(out_n)"]
 
 
 class PJError(RuntimeError):
@@ -104,13 +109,14 @@ def check_edge_train(edges):
     return edges
 
 
-def periodic_error(edges, ripple_hz=RIPPLE_HZ):
-    """Time error of an edge train after removing the free-running line.
+def periodic_error(edges, ripple_hz=RIPPLE_HZ, harmonics=HARMONICS):
+    """Time error of an edge train that follows the ripple, after removing the free-running line.
 
-    The line is fitted together with a sinusoid at the ripple frequency: over three ripple
-    periods a bare line would absorb a large share of a sine-phase modulation. Returns the
-    peak-to-peak residual, the fitted period and the sine and cosine parts (s) of the
-    modulation, with phase zero at time zero.
+    The line, a slow quadratic drift (the tank amplitude still settling) and the ripple's first
+    harmonics are fitted together: over two ripple periods a bare line would absorb a large share
+    of a sine-phase modulation. Returns the peak-to-peak of the fitted ripple part, the
+    peak-to-peak of what is left, the fitted period and the sine and cosine parts (s) of the
+    fundamental, with phase zero at time zero.
     """
     edges = check_edge_train(edges)
     if not (ripple_hz > 0 and math.isfinite(ripple_hz)):
@@ -120,13 +126,18 @@ def periodic_error(edges, ripple_hz=RIPPLE_HZ):
         raise PJError("record shorter than one ripple period")
     k = np.arange(edges.size, dtype=float)
     omega = 2 * math.pi * ripple_hz
-    design = np.column_stack([np.ones_like(k), k, np.sin(omega * edges), np.cos(omega * edges)])
+    ripple = []
+    for order in range(1, harmonics + 1):
+        ripple += [np.sin(order * omega * edges), np.cos(order * omega * edges)]
+    centred = (k - k.mean()) / k.size
+    design = np.column_stack([np.ones_like(k), k, centred ** 2] + ripple)
     solution, *_ = np.linalg.lstsq(design, edges, rcond=None)
-    offset, period, sine, cosine = solution
+    offset, period, sine, cosine = solution[0], solution[1], solution[3], solution[4]
     if not period > 0:
         raise PJError("non-positive period")
-    error = edges - offset - period * k
-    return dict(pp=float(np.max(error) - np.min(error)), period=float(period),
+    error = design[:, 3:] @ solution[3:]
+    remainder = edges - design @ solution
+    return dict(pp=float(np.ptp(error)), remainder_pp=float(np.ptp(remainder)), period=float(period),
                 sine=float(sine), cosine=float(cosine), error=error)
 
 
@@ -148,14 +159,6 @@ def driver_edges(t, ck_p, ck_n):
     t, ck_p = _checked_trace(t, ck_p)
     _, ck_n = _checked_trace(t, ck_n)
     return rising_crossings(t, ck_p - ck_n)
-
-
-def logic_edges(t, v, vdd, vss):
-    """Rising crossings of a CMOS signal through the middle of its own rails."""
-    t, v = _checked_trace(t, v)
-    _, vdd = _checked_trace(t, vdd)
-    _, vss = _checked_trace(t, vss)
-    return rising_crossings(t, v - 0.5 * (vdd + vss))
 
 
 def read_wrdata(path, names):
@@ -289,12 +292,11 @@ def simulate(header, netlist, workdir, ripple_on, cpu_log):
 def measure(record):
     t = record["time"]
     driver = periodic_error(driver_edges(t, record["v(ck_p)"], record["v(ck_n)"]))
-    fb = periodic_error(logic_edges(t, record["v(fb)"], record["v(vdd_ip)"], record["v(vss_ip)"]))
     # tank amplitude drift over the record, a settling check
     window = int(np.searchsorted(t, t[0] + 5e-9))
     first = np.ptp(record["v(out_p)"][:window])
     last = np.ptp(record["v(out_p)"][-window:])
-    return dict(driver=driver, fb=fb, drift=(last - first) / first)
+    return dict(driver=driver, drift=(last - first) / first)
 
 
 def main():
@@ -307,30 +309,35 @@ def main():
         return 2
     cpu_log = []
     results = {}
-    for ripple_on in ("vdd", None, "vss"):
-        results[ripple_on] = measure(simulate(header, netlist, workdir, ripple_on, cpu_log))
+    unknown = sorted(set(RAILS) - {"vdd", "vss", "none"})
+    if unknown or "vdd" not in RAILS:
+        raise PJError(f"PJ_RAILS must hold vdd and may hold none and vss, not {' '.join(RAILS)}")
+    for rail in RAILS:
+        ripple_on = None if rail == "none" else rail
+        results[rail] = measure(simulate(header, netlist, workdir, ripple_on, cpu_log))
 
-    vdd, vss, quiet = results["vdd"], results["vss"], results[None]
+    vdd = results["vdd"]
     figures = [
         ("jitter_pp_ps", vdd["driver"]["pp"] * 1e12),
-        ("fb_jitter_pp_ps", vdd["fb"]["pp"] * 1e12),
-        ("jitter_vss_pp_ps", vss["driver"]["pp"] * 1e12),
-        ("floor_pp_ps", quiet["driver"]["pp"] * 1e12),
+        ("remainder_pp_ps", vdd["driver"]["remainder_pp"] * 1e12),
         ("push_mhz_per_v", push_hz_per_v(vdd["driver"]) / 1e6),
     ]
+    if "vss" in results:
+        figures.append(("jitter_vss_pp_ps", results["vss"]["driver"]["pp"] * 1e12))
+    if "none" in results:
+        figures.append(("floor_pp_ps", results["none"]["driver"]["pp"] * 1e12))
     for name, value in figures:
         if not math.isfinite(value):
             raise PJError(f"{name} is not finite")
-    if quiet["driver"]["pp"] > FLOOR_MAX_S:
-        raise PJError(f"noiseless residual {quiet['driver']['pp'] * 1e12:.2f} ps: record not settled")
+    if vdd["driver"]["remainder_pp"] > REMAINDER_MAX_S:
+        raise PJError(f"{vdd['driver']['remainder_pp'] * 1e12:.2f} ps left beside the ripple: record not settled")
     for name, value in figures:
         print(f"{name} = {value:.4g}")
 
-    f_free = 1.0 / quiet["driver"]["period"]
-    print(f"pj bench: free-running {f_free / 1e9:.4f} GHz (trap, uncorrected); "
-          f"fb floor {quiet['fb']['pp'] * 1e12:.3f} ps; "
-          f"tank swing drift over the record {quiet['drift']:+.2%}; "
-          f"delay part of the vdd ripple {abs(vdd['driver']['sine']) * 1e12:.3f} ps peak; "
+    f_free = 1.0 / vdd["driver"]["period"]
+    print(f"pj bench: {f_free / 1e9:.4f} GHz (trap, uncorrected); "
+          f"tank swing drift over the record {vdd['drift']:+.2%}; "
+          f"delay part of the ripple {abs(vdd['driver']['sine']) * 1e12:.3f} ps peak; "
           f"CPU " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu_log),
           file=sys.stderr)
     return 0

@@ -9,10 +9,11 @@ has half a reference cycle of delay and no logic in it. The logic, clocked at ha
 integrates the decisions onto a fine bank of varactors (track gear) or steps a medium bank (acquire
 gear). A coarse bank of switched MIM capacitors on the drains sets the band.
 
-This is the first closed loop. Every analog block is a first-cut transistor schematic, and the loop
-bench runs the whole transistor loop from preset codes. The band search, the trim, the ratio measurement,
-standby and wake are not built yet, so the logic starts from codes that the loop bench measures on the
-DCO at the same corner.
+This is the first closed loop. Every analog block is a first-cut transistor schematic. The loop bench
+runs the loop in two parts at each corner: a settling run with the DCO and dividers in behavioural form,
+fitted at that corner, and ten reference cycles of the whole transistor loop started in lock. The band
+search, the trim, the ratio measurement, standby and wake are not built yet, so the logic starts from
+codes that the loop bench measures on the DCO at the same corner.
 
 Pins
 ----
@@ -81,7 +82,7 @@ Each block is one SPICE subcircuit in ``spice/``. The DCO core and banks are wri
    * - cell
      - design
    * - dco_core
-     - Differential NMOS Colpitts: 400u/0.2u core with gates at 1.02 V, C1 from drain to tap, C2 from
+     - Differential NMOS Colpitts: 400u/0.2u core with gates at 1.02 V from a 1.6 kohm divider, C1 from drain to tap, C2 from
        tap to ground, 30-unit tails (3 mA a side) on the filtered bias. The coil is a pi model of
        1.2 nH and Q 11 at 4.8 GHz with its centre tap at VDD.
    * - dco_coarse_bank

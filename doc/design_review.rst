@@ -74,7 +74,9 @@ First review
      - About 500 devices made 1 us of transistor loop take 40 minutes.
      - blocks lock_typical in CI
      - 63 fine and 31 medium units, a short loop run from preset codes, CPU time measured first.
-     - ``loop`` bench; the measured rate is in the design notes.
+     - ``loop`` bench. The measured rate (design notes) put the whole transistor loop over an hour a
+       corner, so the bench runs the two-run form: a settling run with a fitted behavioural DCO and
+       dividers, and ten transistor cycles started in lock.
 
 Second review
 -------------

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-from measure import (MeasureError, average_power, crossings, frequency, lock_rise, phase_errors,
-                     read_wrdata, settled)
+from measure import (MeasureError, average_power, counts_between, crossings, decisions, frequency,
+                     lock_rise, phase_errors, read_wrdata, rise_time, settled, slope, wrong_decisions)
 
 REFERENCE_PERIOD = 1 / 150e6
 
@@ -136,3 +136,65 @@ def test_read_wrdata(tmp_path):
         read_wrdata(garbled, ["time"])
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "missing.txt", ["time"])
+
+
+# cycle counts
+
+def test_counts_between_known_ratio():
+    fast = 0.1e-9 + np.arange(400) / 4.8e9
+    gates = 1e-9 + 32 / 4.8e9 * np.arange(11)
+    assert counts_between(fast, gates).tolist() == [32] * 10
+    slipped = np.delete(fast, 100)
+    assert counts_between(slipped, gates).tolist().count(31) == 1
+
+
+def test_counts_between_rejects_short_or_garbled_input():
+    fast = np.arange(100) * 1e-10
+    with pytest.raises(MeasureError):
+        counts_between(fast, [1e-9])
+    with pytest.raises(MeasureError):
+        counts_between(fast, [2e-9, 1e-9])
+    with pytest.raises(MeasureError):
+        counts_between(fast, [1e-9, 20e-9])
+
+
+# detector decisions
+
+def test_decisions_sampled_after_edges():
+    time = np.linspace(0, 10e-9, 10001)
+    bb = np.where((time > 2e-9) & (time < 6e-9), 1.2, 0.0)
+    assert decisions(time, bb, 0.6, [1e-9, 3e-9, 5e-9, 7e-9], 0.5e-9).tolist() == [0, 1, 1, 0]
+    with pytest.raises(MeasureError):
+        decisions(time, bb, 0.6, [9.8e-9], 0.5e-9)
+
+
+def test_wrong_decisions_sign_and_bound():
+    errors = np.array([5e-12, -5e-12, 1e-12, -4e-12])
+    assert wrong_decisions(errors, [0, 1, 1, 1], 3e-12) == (0, 3)
+    assert wrong_decisions(errors, [1, 0, 0, 1], 3e-12) == (2, 3)
+    assert wrong_decisions(errors[::-1], [1, 1, 1, 0], 3e-12) == (0, 3)
+    with pytest.raises(MeasureError):
+        wrong_decisions(errors, [0, 1], 3e-12)
+    with pytest.raises(MeasureError):
+        wrong_decisions(errors, [0, 1, 2, 1], 3e-12)
+
+
+def test_slope_sign_and_size():
+    assert slope([5.0, 4.8, 4.6, 4.4]) == pytest.approx(-0.2)
+    assert slope([4.4, 4.6, 4.8, 5.0]) == pytest.approx(0.2)
+    with pytest.raises(MeasureError):
+        slope([1.0, 2.0])
+    with pytest.raises(MeasureError):
+        slope([1.0, np.nan, 2.0])
+
+
+def test_rise_time_of_known_ramp():
+    time = np.linspace(0, 20e-9, 200001)
+    clock = square(time, 4e-9, 1e-9, rise=50e-12)
+    assert rise_time(time, clock, 0.0, 1.2) == pytest.approx(40e-12, rel=1e-2)
+    slower = square(time, 4e-9, 1e-9, rise=100e-12)
+    assert rise_time(time, slower, 0.0, 1.2) == pytest.approx(80e-12, rel=1e-2)
+    with pytest.raises(MeasureError):
+        rise_time(time, clock, 1.2, 0.0)
+    with pytest.raises(MeasureError):
+        rise_time(time, np.zeros_like(time), 0.0, 1.2)

@@ -56,6 +56,33 @@ def test_bare_line_would_absorb_the_modulation():
     assert pj.periodic_error(edges)["pp"] == pytest.approx(4e-12, rel=0.02)
 
 
+def test_slow_drift_is_not_periodic_jitter():
+    period = 1 / F0
+    k = np.arange(int(40e-9 / period))
+    drift = 3e-12 * ((k - k.mean()) / k.size) ** 2 * 4
+    edges = 2e-9 + k * period + drift + 1e-12 * np.sin(2 * math.pi * FM * k * period)
+    fit = pj.periodic_error(edges)
+    assert fit["pp"] == pytest.approx(2e-12, rel=0.02)
+    assert fit["remainder_pp"] < 0.01e-12
+
+
+def test_second_harmonic_counts():
+    period = 1 / F0
+    k = np.arange(int(40e-9 / period))
+    edges = 2e-9 + k * period + 1e-12 * np.cos(2 * 2 * math.pi * FM * k * period)
+    assert pj.periodic_error(edges)["pp"] == pytest.approx(2e-12, rel=0.02)
+
+
+def test_remainder_shows_what_does_not_follow_the_ripple():
+    period = 1 / F0
+    k = np.arange(int(40e-9 / period))
+    # a tone at 0.37 of the DCO rate is neither ripple nor drift
+    edges = 2e-9 + k * period + 1e-12 * np.sin(2 * math.pi * 0.37 * k)
+    fit = pj.periodic_error(edges)
+    assert fit["remainder_pp"] > 1.5e-12
+    assert fit["pp"] < 0.3e-12
+
+
 def test_no_modulation_gives_no_jitter():
     period = 1 / F0
     edges = 3e-9 + np.arange(300) * period
@@ -88,21 +115,6 @@ def test_rising_edges_of_p_minus_n():
     # swapped outputs give the falling edges, half a cycle away
     swapped = F0 * pj.driver_edges(t, ck_n, ck_p)
     assert np.min(np.abs(swapped - np.round(swapped))) > 0.49
-
-
-def test_logic_edges_follow_the_moving_rails():
-    t = np.arange(0.0, 40e-9, 1e-12)
-    omega = 2 * math.pi * FM
-    vss = 0.02 * np.sin(omega * t)
-    vdd = 1.2 + vss
-    f_fb = 150e6
-    # rises through mid-rail at whole cycles in about 50 ps; a fixed threshold would be 2 ps off
-    shape = 0.5 + 0.5 * np.tanh(np.sin(2 * math.pi * f_fb * (t - 1e-9)) / 0.05)
-    v = vss + 1.2 * shape
-    edges = pj.logic_edges(t, v, vdd, vss)
-    cycles = (edges - 1e-9) * f_fb
-    assert edges.size == 6
-    assert np.max(np.abs(cycles - np.round(cycles))) < 0.1e-12 * f_fb
 
 
 # missing or garbled input

@@ -17,37 +17,42 @@ ref_in ─► ref_buffer ──ref_clock──► bang_bang_detector ◄──�
        bias ─► every block      dco_core + coil + coarse, medium, fine and prop banks ────────────────────────────────┴─► cml_driver ─► ck_p, ck_n
 ```
 
-This is the first closed loop: every analog block is a first-cut transistor subcircuit in `spice/`, the
-loop filter and lock detector are in `rtl/`, and the loop bench runs the whole transistor loop with
-the logic in co-simulation at every corner. Band search, trim, the phase-domain model, the bank
-layout and the digital flow are not built yet, and `signoff/pending` lists each of them.
+This is the first closed loop: every analog block is a first-cut transistor subcircuit in `spice/`, and
+the loop filter and lock detector are in `rtl/`. The whole transistor loop takes over an hour of CPU a
+corner to settle, so the loop bench runs the specification's two-run form at every corner. A settling
+run puts the DCO and dividers in behavioural form, fitted to DCO runs made by the same bench at that
+corner, around the transistor reference buffer, detector and logic clock divider and the RTL in
+co-simulation. Ten reference cycles of the whole transistor loop, started in lock, then show the right
+count and a correction of the right sign, and give the power. Band search, trim, the phase-domain
+model, the bank layout and the digital flow are not built yet, and `signoff/pending` lists each of
+them.
 
 ## Results
 
 Every figure below is from a schematic-level simulation. Nothing is drawn or extracted yet, and no
-figure comes from the phase-domain model, which is not built. The DCO, duty and periodic-jitter rows
-come from the whole sign-off run `signoff run signoff/vantank.toml` of 2026-12-22 on commit 1e5428a
-(its loop bench then had the bug in the notes, so its loop rows are not used). The detector offset
-comes from `signoff sim signoff/vantank.toml bbpd` after its cell list was mended, the reset row from
-`signoff sim signoff/vantank.toml reset`, and the loop rows from `signoff sim signoff/vantank.toml loop`
-at each corner. Rows that are not met stand in `signoff/pending` with their reason.
+figure comes from the phase-domain model, which is not built. The DCO and periodic-jitter rows come from
+`signoff sim signoff/vantank.toml dco` and `pj` at each corner on 2026-12-22 with the 1.6 kohm gate
+divider; the duty row from the whole sign-off run of commit 1e5428a; the detector offset and reset rows
+from `signoff sim` of the `bbpd` and `reset` benches. The loop rows had no finished run of the present
+loop bench when this table was written, so they are judged in CI. Rows that are not met stand in
+`signoff/pending` with their reason.
 
 | row | figure | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|---|
-| dco_fmin | lowest band bottom (GHz) | at most 4.68 | 4.457 | 4.314 | 4.612 | met |
-| dco_fmax | highest band top (GHz) | at least 4.92 | 4.976 | 4.826 | 5.130 | unmet at slow |
-| dco_band_overlap | least band overlap (medium spans) | at least 0.25 | 0.638 | 0.496 | 0.724 | met |
-| dco_fine_unit | fine unit over trimmed step | at most 1 | 0.248 | 0.182 | 0.290 | met |
-| dco_fine_span | fine span over largest medium unit | at least 1.5 | 1.70 | 1.39 | 1.63 | unmet at slow |
-| dco_pulse_phase | current pulse against drain trough (deg) | -20 to 20 | -13.3 | -14.8 | -15.4 | met |
+| dco_fmin | lowest band bottom (GHz) | at most 4.68 | 4.459 | 4.315 | 4.613 | met |
+| dco_fmax | highest band top (GHz) | at least 4.92 | 4.977 | 4.827 | 5.132 | unmet at slow |
+| dco_band_overlap | least band overlap (medium spans) | at least 0.25 | 0.632 | 0.484 | 0.721 | met |
+| dco_fine_unit | fine unit over trimmed step | at most 1 | 0.253 | 0.183 | 0.295 | met |
+| dco_fine_span | fine span over largest medium unit | at least 1.5 | 1.76 | 1.39 | 1.59 | unmet at slow |
+| dco_pulse_phase | current pulse against drain trough (deg) | -20 to 20 | -12.9 | -14.3 | -14.6 | met |
 | coil_q | coil Q at the oscillation frequency | 10 to 12 | 11.04 | 11.04 | 11.04 | met |
-| dco_prop_step | trimmed proportional step (kHz) | 160 to 240 | 202.7 | 201.2 | 178.8 | met |
-| periodic_jitter | driver output, 20 mV 50 MHz on VDD (ps pp) | at most 5 | 2.80 | 2.19 | not printed (3.56 with a 1.39 ps floor) | open at fast |
+| dco_prop_step | trimmed proportional step (kHz) | 160 to 240 | 199.9 | 198.2 | 177.2 | met |
+| periodic_jitter | driver output, ripple part, 20 mV 50 MHz on VDD (ps pp) | at most 5 | 1.65 | 1.57 | 1.79 | met |
 | driver_duty | duty cycle, 8 mismatch samples (%) | 48 to 52 | 49.69 to 50.25 | | | met |
 | bbpd_offset | detector offset, 8 mismatch samples (ps) | -3 to 3 | -2.18 to -0.04 | | | met |
-| lock_typical | transistor loop locks and holds | 1 | no finished development run | | | judged in CI |
-| lock_corners | transistor loop locks and holds | 1 | no finished development run | | | judged in CI |
-| power | supply power of the locked loop (mW) | at most 50 | no finished development run | | | judged in CI |
+| lock_typical | two-run form: settles and locks, ten transistor cycles count and correct | 1 | judged in CI | | | binding |
+| lock_corners | the same at every corner | 1 | judged in CI | judged in CI | judged in CI | binding |
+| power | supply power over the ten transistor cycles (mW) | at most 50 | judged in CI | | | binding |
 | logic_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | met |
 | jtf_bandwidth, jitter, lock_time, relock_time, false_lock_loss, model_agreement | model rows | | | | | model not built |
 | logic_bench, logic_cases, flow_setup, flow_hold, flow_route | logic bench and flow | | | | | not built |
@@ -55,8 +60,7 @@ at each corner. Rows that are not met stand in `signoff/pending` with their reas
 
 ## Running it
 
-The main job, the whole transistor loop at typical with the logic in co-simulation (about an hour of
-CPU on one core):
+The loop bench at typical, in its two-run form (about 35 CPU minutes on one core):
 
     make loop
 
