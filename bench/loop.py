@@ -36,7 +36,7 @@ OFFSET_BOUND = 3e-12               # detector offset limit; smaller errors are n
 
 # behavioural settling run
 SETTLE_ERROR = 20e-12              # feedback late at the start
-SETTLE_RUN = 2.5e-6
+SETTLE_RUN = 3e-6
 SETTLE_STEP = 20e-12
 BB_LOAD = 16e-15                   # gates of the 16 proportional NANDs
 DIVIDER_OHM = 300                  # output inverter of the divide-by-16, estimated
@@ -74,8 +74,8 @@ def dco_fit(header, netlist, folder):
     coarse, medium, fine, units = codes["coarse"], codes["medium"], codes["fine"], codes["prop_units"]
     medium_unit = (fast(coarse, UNITS["medium"], dco.FINE_MID) - fast(coarse, 0, dco.FINE_MID)) / UNITS["medium"]
     fine_unit = (fast(coarse, medium, dco.FINE_MID) - fast(coarse, medium, 0)) / dco.FINE_MID
-    # the DCO bench gives the step precisely; here two short runs that start alike are enough
-    free, early = [dco.frequency_hz(header, netlist, folder, coarse, medium, fine, units, bb, "fast")
+    # precise runs: 4 ns windows gave a quarter of the step
+    free, early = [dco.frequency_hz(header, netlist, folder, coarse, medium, fine, units, bb)
                    for bb in (0, 1)]
     step = free - early
     if not (medium_unit > 0 and fine_unit > 0 and 0 < step < 5e6):

@@ -33,8 +33,8 @@ Every figure below is from a schematic-level simulation. Nothing is drawn or ext
 figure comes from the phase-domain model, which is not built. The DCO and periodic-jitter rows come from
 `signoff sim signoff/vantank.toml dco` and `pj` at each corner on 2026-12-22 with the 1.6 kohm gate
 divider; the duty row from the whole sign-off run of commit 1e5428a; the detector offset and reset rows
-from `signoff sim` of the `bbpd` and `reset` benches. The loop rows had no finished run of the present
-loop bench when this table was written, so they are judged in CI. Rows that are not met stand in
+from `signoff sim` of the `bbpd` and `reset` benches. The loop rows come from the clean-clone CI run of
+commit 8057822, whose settling run had a bench slip (design notes); its fix has not been run yet. Rows that are not met stand in
 `signoff/pending` with their reason.
 
 | row | figure | limit | tt | slow | fast | state |
@@ -50,9 +50,9 @@ loop bench when this table was written, so they are judged in CI. Rows that are 
 | periodic_jitter | driver output, ripple part, 20 mV 50 MHz on VDD (ps pp) | at most 5 | 1.65 | 1.57 | 1.79 | met |
 | driver_duty | duty cycle, 8 mismatch samples (%) | 48 to 52 | 49.69 to 50.25 | | | met |
 | bbpd_offset | detector offset, 8 mismatch samples (ps) | -3 to 3 | -2.18 to -0.04 | | | met |
-| lock_typical | two-run form: settles and locks, ten transistor cycles count and correct | 1 | judged in CI | | | binding |
-| lock_corners | the same at every corner | 1 | judged in CI | judged in CI | judged in CI | binding |
-| power | supply power over the ten transistor cycles (mW) | at most 50 | judged in CI | | | binding |
+| lock_typical | two-run form: settles and locks, ten transistor cycles count and correct | 1 | 0 (ten cycles right, settling run unlocked) | | | missed, bench fixed, not rerun |
+| lock_corners | the same at every corner | 1 | 0 | 0 | 0 | missed, bench fixed, not rerun |
+| power | supply power over the ten transistor cycles (mW) | at most 50 | 22.8 | | | met |
 | logic_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | met |
 | jtf_bandwidth, jitter, lock_time, relock_time, false_lock_loss, model_agreement | model rows | | | | | model not built |
 | logic_bench, logic_cases, flow_setup, flow_hold, flow_route | logic bench and flow | | | | | not built |
