@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all rtl test pytest smoke signoff loop loop-behavioural colpitts-sweep dco pj-rails bench clean
+.PHONY: all rtl rtl-check test pytest smoke signoff loop loop-behavioural colpitts-sweep dco pj-rails bench crossings clean
 
 all: rtl
 
@@ -14,6 +14,12 @@ rtl: build/rtl/control.vvp
 build/rtl/control.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -s control_cosim -o $@ $(RTL)
+
+# logic synthesises and compiles without warnings
+rtl-check: $(RTL)
+	yosys -q -p "read_slang $(RTL) --top control; synth -top control; check -assert"
+	iverilog -g2012 -Wall -s control_cosim -o /dev/null $(RTL)
+	iverilog -g2012 -Wall -s control_smoke -o /dev/null $(RTL) tb/control_smoke.sv
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -30,7 +36,7 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: pytest smoke signoff
+test: pytest rtl-check smoke signoff
 
 # one bench at one corner while designing: make bench BENCH=dco CORNER=slow
 bench: all
@@ -46,6 +52,10 @@ dco:
 # periodic jitter with the quiet run and the ripple on ground as well, three runs a corner
 pj-rails:
 	PJ_RAILS="vdd none vss" signoff sim signoff/vantank.toml pj --corner $(CORNER) --out build/signoff/pj_rails_$(CORNER)
+
+# each block bench once at the crossed corners, rewrites doc/crossings.rst (a few CPU hours)
+crossings: all
+	$(PYTHON) bench/crossings.py --jobs 4
 
 # C2/C1 sweep of the Colpitts core, rewrites doc/plots/colpitts_ratio.*
 colpitts-sweep:

@@ -1,69 +1,86 @@
 #!/usr/bin/env python3
 """Bang-bang detector timing offset by a bracketing search of the feedback-to-reference skew."""
+import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import (MeasureError, crossings, numbered_ports, read_wrdata, run_ngspice,  # noqa: E402
+                     subckt_ports)
+
 REF_HZ = 150e6
 PERIOD = 1.0 / REF_HZ
-SETTLE_CYCLES = 6
-DECISIONS = 10
-FIRST_SKEWS_PS = [-60.0, -25.0, -8.0, 8.0, 25.0, 60.0]
+DIVIDE = 16
+
+# search
+# A 2 ps first grid over the +-3 ps row, then at most four skews a side a run: a threshold inside
+# the grid is bracketed to 0.1 ps in three sweep runs. The settle cycle, at -PRIME_PS, is the first
+# sweep's forced 1.
+SETTLE_CYCLES = 1
+SWEEP = 4
+FIRST_SKEWS_PS = [-4.0, -2.0, 0.0, 2.0, 4.0]
 PRIME_PS = 50.0
-RESOLUTION_PS = 0.05
+RESOLUTION_PS = 0.1
 NOISE_FLOOR_PS = 0.2  # skews land within about 0.1 ps of plan, and decisions scatter by some 0.03 ps
-MAX_RUNS = 8
-FB_EDGE_FULL = 50e-12  # 0-100 % of a 40 ps 10-90 edge
+MAX_RUNS = 7
+TAIL_CYCLES = 0.6  # the last decision is read 0.95 of a period after its edge, some 0.55 cycle on
+
+# trtol=50, and xtrtol=50 for any XSPICE part, leave the 4 ps maximum in charge, at which the
+# detector's threshold holds. The error control had cut the step to a median of 1.6 ps at fast.
+STEP_S = 4e-12
 REF_EDGE_FULL = 187.5e-12  # 0-100 % of a 150 ps 10-90 edge
-BUFFER_DELAY_GUESS = 140e-12  # first run only; later runs use the measured edges
+BUFFER_DELAY_GUESS = 120e-12  # the calibration run measures the edges
 
+# Each fb edge is the first count of tspc_div16 after its release, the count at which all four
+# stages toggle, as at every fb edge of the running divider. Clocking it at 2.4 GHz throughout
+# would cost many time points for nothing the detector sees. The clock edge has 30 ps and about
+# the resistance of the cml_to_cmos output inverter.
+CLOCK_EDGE_FULL = 37.5e-12
+CLOCK_SOURCE_OHM = 600
+CLOCK_HIGH_S = 1e-9
+RELEASE_LEAD_S = 1e-9
+HOLD_AFTER_S = PERIOD / 2 - 0.15e-9  # fb falls near half a period
+DIVIDER_DELAY_GUESS = 540e-12  # clk edge to fb edge at tt; the calibration run measures it
 
-class MeasureError(Exception):
-    pass
+# top-level wires and the logic's inputs
+BB_WIRE_F = 20e-15
+LOGIC_INPUT_F = 5e-15
+FB_WIRE_F = 15e-15
+CLOCK_LOGIC_WIRE_F = 10e-15
 
-
-def crossings(time, value, level, rising=True):
-    """Times where value crosses level in one direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError('time and value must be equal 1-D arrays of two or more points')
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError('waveform holds a non-finite sample')
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError('time is not strictly increasing')
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def level_at(time, value, at):
-    time = np.asarray(time, dtype=float)
-    if at < time[0] or at > time[-1]:
-        raise MeasureError('sample time %.4g s lies outside the waveform' % at)
-    return float(np.interp(at, time, value))
+COLUMNS = ['time', 'v(vdd)', 'v(ref_clock)', 'v(fb)', 'v(bb)', 'v(bb_prev)']
 
 
 def read_decisions(time, bb, ref_rising, vdd):
     """Logic level of bb late in each cycle, for the decision made at each given ref rising edge."""
+    time = np.asarray(time, dtype=float)
     decisions = []
     for edge in ref_rising:
-        level = level_at(time, bb, edge + 0.95 * PERIOD)
+        at = edge + 0.95 * PERIOD
+        if at < time[0] or at > time[-1]:
+            raise MeasureError('sample time %.4g s lies outside the waveform' % at)
+        level = float(np.interp(at, time, bb))
         if level > 0.9 * vdd:
             decisions.append(1)
         elif level < 0.1 * vdd:
             decisions.append(0)
         else:
-            raise MeasureError('bb at %.4f V is not a clean logic level at %.4g s' % (level, edge + 0.95 * PERIOD))
+            raise MeasureError('%.4f V is not a clean logic level at %.4g s' % (level, at))
     return decisions
+
+
+def check_previous(bb, bb_prev):
+    """bb_prev in each cycle must equal bb of the cycle before."""
+    bb, bb_prev = list(bb), list(bb_prev)
+    if len(bb) != len(bb_prev) or not bb:
+        raise MeasureError('bb and bb_prev need equal lengths of one cycle or more')
+    wrong = [k for k in range(1, len(bb)) if bb_prev[k] != bb[k - 1]]
+    if wrong:
+        raise MeasureError('bb_prev differs from the previous bb in cycles %s' % wrong)
+    return len(bb) - 1
 
 
 def bracket(skews, decisions, tolerance_ps=NOISE_FLOOR_PS):
@@ -90,62 +107,106 @@ def inner_skews(lo, hi, count):
     return [lo + step * (i + 1) for i in range(count)]
 
 
-def write_deck(path, header, netlist, fb_mid_times, ref_cycles, data_file):
+def divider_drive(fb_rise_times, divider_delay, vdd='{vdd}'):
+    """PWL points of the divider clock and of run: one release and one clock edge for each fb edge.
+
+    divider_delay is one delay or one for each fb edge."""
+    fb = np.asarray(fb_rise_times, dtype=float)
+    delays = np.broadcast_to(np.asarray(divider_delay, dtype=float), fb.shape)
+    if fb.size < 1 or np.any(np.diff(fb) <= RELEASE_LEAD_S + HOLD_AFTER_S + np.max(delays)):
+        raise MeasureError('fb edges must be increasing and a reference period apart')
+    if fb[0] - delays[0] - RELEASE_LEAD_S < 0.2e-9:
+        raise MeasureError('the first fb edge comes too early for its release')
+    half = CLOCK_EDGE_FULL / 2
+    clock, run = ['0 0'], ['0 0']
+    for edge, delay in zip(fb, delays):
+        rise = edge - delay
+        clock += ['%.12e 0' % (rise - half), '%.12e %s' % (rise + half, vdd),
+                  '%.12e %s' % (rise + CLOCK_HIGH_S - half, vdd), '%.12e 0' % (rise + CLOCK_HIGH_S + half)]
+        release, hold = rise - RELEASE_LEAD_S, edge + HOLD_AFTER_S
+        run += ['%.12e 0' % (release - half), '%.12e %s' % (release + half, vdd),
+                '%.12e %s' % (hold - half, vdd), '%.12e 0' % (hold + half)]
+    return clock, run
+
+
+def bank_ports(netlist):
+    """Ports of dco_prop_bank, with half its units enabled; bb drives the bank's bb port."""
+    ports = subckt_ports(netlist, 'dco_prop_bank')
+    units = numbered_ports(ports, 'p')
+    nets = []
+    for port in ports:
+        name = port.lower()
+        if name in ('vdd', 'vss'):
+            nets.append(name)
+        elif name in ('tap_p', 'tap_n'):
+            nets.append('vss')
+        elif name == 'bb':
+            nets.append('bb')
+        elif name.startswith('p') and name[1:].isdigit():
+            nets.append('vdd' if int(name[1:]) < units // 2 else 'vss')
+        else:
+            raise MeasureError('dco_prop_bank has an unknown port %s' % port)
+    return nets
+
+
+def write_deck(header, netlist, clock, run, ref_cycles):
     start = 1e-9
     ref = ['0 0.4']
     for k in range(ref_cycles):
         t0 = start + k * PERIOD
         # falling mid-crossing of ref_in at t0 + T/2 + edge/2 gives the ref_clock rising edge
-        ref += ['%.6e 0' % t0, '%.6e 0.8' % (t0 + REF_EDGE_FULL),
-                '%.6e 0.8' % (t0 + PERIOD / 2), '%.6e 0' % (t0 + PERIOD / 2 + REF_EDGE_FULL)]
-    fb = ['0 0']
-    for mid in fb_mid_times:
-        fb += ['%.6e 0' % (mid - FB_EDGE_FULL / 2), '%.6e {vdd}' % (mid + FB_EDGE_FULL / 2),
-               '%.6e {vdd}' % (mid + PERIOD / 2 - FB_EDGE_FULL / 2), '%.6e 0' % (mid + PERIOD / 2 + FB_EDGE_FULL / 2)]
-    stop = start + ref_cycles * PERIOD
+        ref += ['%.12e 0' % t0, '%.12e 0.8' % (t0 + REF_EDGE_FULL),
+                '%.12e 0.8' % (t0 + PERIOD / 2), '%.12e 0' % (t0 + PERIOD / 2 + REF_EDGE_FULL)]
+    stop = start + (ref_cycles - 1 + TAIL_CYCLES) * PERIOD
     lines = ['bang-bang detector offset step',
              '.include %s' % header,
              '.include %s' % netlist,
              'vdd vdd 0 {vdd}',
+             'vss vss 0 0',
+             '',
+             '* reference into the buffer, its divider on ref_clock',
              'vsource ref_source 0 pwl(' + ' '.join(ref) + ')',
              'rsource ref_source ref_in 50',
-             'vfb fb 0 pwl(' + ' '.join(fb) + ')',
-             'xbuffer vdd 0 ref_in ref_clock ref_buffer',
-             'xdivider vdd 0 ref_clock clock_logic logic_clock_div',
-             'xdetector vdd 0 ref_clock fb bb bb_prev bang_bang_detector',
-             'cload_bb bb 0 45f',
-             'cload_bb_prev bb_prev 0 5f',
-             'cload_clock_logic clock_logic 0 5f',
-             '.options method=trap reltol=1e-4',
-             '.tran 2p %.6e 0 5p' % stop,
+             'xbuffer vdd vss ref_in ref_clock ref_buffer',
+             'xdivider vdd vss ref_clock clock_logic logic_clock_div',
+             'cwire_clock_logic clock_logic vss %g' % CLOCK_LOGIC_WIRE_F,
+             '',
+             '* fb from the feedback divider, released for one count a cycle',
+             'vrun run 0 pwl(' + ' '.join(run) + ')',
+             'vclock clock_source 0 pwl(' + ' '.join(clock) + ')',
+             'rclock clock_source clock_div %g' % CLOCK_SOURCE_OHM,
+             'xdiv16 vdd vss clock_div run fb tspc_div16',
+             'xtap vdd vss fb count_tap counter_div2',
+             'cwire_fb fb vss %g' % FB_WIRE_F,
+             '',
+             '* detector, bb into the proportional bank and the logic',
+             'xdetector vdd vss ref_clock fb bb bb_prev bang_bang_detector',
+             'xprop ' + ' '.join(bank_ports(netlist)) + ' dco_prop_bank',
+             'cwire_bb bb vss %g' % (BB_WIRE_F + LOGIC_INPUT_F),
+             'cload_bb_prev bb_prev vss %g' % LOGIC_INPUT_F,
+             '',
+             '.options method=trap reltol=1e-4 trtol=50 xtrtol=50 klu',
+             '.tran %g %.12e 0 %g' % (STEP_S, stop, STEP_S),
              '.control',
              'run',
              'set wr_singlescale',
              'set wr_vecnames',
              'option numdgt=12',
-             'wrdata %s v(vdd) v(ref_clock) v(fb) v(bb)' % data_file,
+             'wrdata DATA_FILE ' + ' '.join(COLUMNS[1:]),
              '.endc',
              '.end', '']
-    Path(path).write_text('\n'.join(lines))
-    return stop
+    return '\n'.join(lines), stop
 
 
 def read_data(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError('no waveform file %s' % path)
-    with path.open() as handle:
-        names = handle.readline().split()
-    if names != ['time', 'v(vdd)', 'v(ref_clock)', 'v(fb)', 'v(bb)']:
-        raise MeasureError('unexpected waveform columns %s' % names)
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != 5 or data.shape[0] < 100:
-        raise MeasureError('waveform file %s is short or malformed' % path)
-    return data
+    columns = read_wrdata(path, COLUMNS)
+    if columns['time'].size < 100:
+        raise MeasureError('waveform file %s is short' % path)
+    return columns
 
 
 def ref_edges(time, ref_clock, vdd):
-    return crossings(time, ref_clock, vdd / 2, rising=True)
+    return crossings(time, ref_clock, vdd / 2, 'rise')
 
 
 class Bench:
@@ -154,111 +215,168 @@ class Bench:
         self.netlist = netlist
         self.folder = Path(folder)
         self.runs = 0
+        self.cpu_s = 0.0
         self.nominal_edges = None
+        self.divider_delay = DIVIDER_DELAY_GUESS
+        self.cycle_delays = None
+        self.previous_checked = 0
 
-    def simulate(self, fb_mid_times, cycles):
+    def delays(self, count):
+        """Divider delay of each cycle as the last run measured it, its last value beyond."""
+        if self.cycle_delays is None:
+            return np.full(count, self.divider_delay)
+        known = self.cycle_delays[:count]
+        return np.append(known, np.full(count - known.size, known[-1]))
+
+    def learn_delays(self, fb_at, fb_plan):
+        # The divider's first counts after the start are slower (by 2.5 ps in the second cycle and
+        # 0.15 ps in the third at tt), so each cycle keeps its own delay.
+        self.cycle_delays = self.delays(len(fb_plan)) + (np.asarray(fb_at) - np.asarray(fb_plan))
+        self.divider_delay = float(np.median(self.cycle_delays))
+
+    def simulate(self, fb_plan, cycles):
         self.runs += 1
-        run_dir = self.folder / ('step%02d' % self.runs)
-        run_dir.mkdir(parents=True, exist_ok=True)
-        deck = run_dir / 'bbpd_step.sp'
-        data_file = run_dir / 'waves.txt'
-        stop = write_deck(deck, self.header, self.netlist, fb_mid_times, cycles, data_file.name)
-        result = subprocess.run(['ngspice', '-b', deck.name], cwd=run_dir, capture_output=True, text=True)
-        (run_dir / 'run.log').write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise MeasureError('ngspice failed in %s' % run_dir)
-        for line in (result.stdout + result.stderr).splitlines():
-            if line.lower().startswith('error') or 'timestep too small' in line.lower():
-                raise MeasureError('ngspice reported "%s" in %s' % (line.strip(), run_dir))
-        data = read_data(data_file)
-        if data[-1, 0] < stop * 0.999:
-            raise MeasureError('simulation in %s stopped at %.4g s' % (run_dir, data[-1, 0]))
-        return data
+        clock, run = divider_drive(fb_plan, self.delays(len(fb_plan)))
+        text, stop = write_deck(self.header, self.netlist, clock, run, cycles)
+        data, cpu_s = run_ngspice(self.folder, 'step%02d' % self.runs, text)
+        self.cpu_s += cpu_s
+        wave = read_data(data)
+        if wave['time'][-1] < stop * 0.999:
+            raise MeasureError('simulation %s stopped at %.4g s' % (data, wave['time'][-1]))
+        return wave
 
-    def decide(self, skews_ps, history):
-        """One run: settle cycles, then per test a priming cycle that fixes the previous decision.
-
-        history[i] is the decision forced just before test i (1: fb 50 ps early, 0: 50 ps late).
-        Every slot is two cycles, so each test sees the divider on ref_clock in the same state.
-        """
-        if len(history) != len(skews_ps):
-            raise MeasureError('one history value is needed per skew')
-        cycles = SETTLE_CYCLES + 2 * len(skews_ps) + 1
-        if self.nominal_edges is None:
-            edges = 1e-9 + PERIOD / 2 + REF_EDGE_FULL / 2 + BUFFER_DELAY_GUESS + np.arange(cycles) * PERIOD
-        else:
-            edges = self.nominal_edges
-        test_cycles = [SETTLE_CYCLES + 2 * i + 1 for i in range(len(skews_ps))]
-        plan = [(-50.0 if k % 2 else 50.0) for k in range(SETTLE_CYCLES)]
-        for skew, before in zip(skews_ps, history):
-            plan += [-PRIME_PS if before else PRIME_PS, skew]
-        fb_mid = [edges[k] + plan[k] * 1e-12 for k in range(len(plan))]
-        data = self.simulate(fb_mid, cycles)
-        time, vdd_wave, ref_clock, fb, bb = data.T
-        vdd = float(np.median(vdd_wave))
-        measured = ref_edges(time, ref_clock, vdd)
+    def calibrate(self):
+        """A short run that measures the reference edges and the divider's delay for the search."""
+        cycles = 3
         nominal = 1e-9 + PERIOD / 2 + REF_EDGE_FULL / 2 + BUFFER_DELAY_GUESS + np.arange(cycles) * PERIOD
+        fb_plan = nominal[:-1]
+        wave = self.simulate(fb_plan, cycles)
+        vdd = float(np.median(wave['v(vdd)']))
+        chosen = self._reference_edges(wave, vdd, nominal)
+        self.nominal_edges = np.append(chosen, chosen[-1] + PERIOD)
+        fb_at = self._feedback_edges(wave, vdd, fb_plan)
+        self.learn_delays(fb_at, fb_plan)
+        # the drift of the reference edges over the run, which the search leaves to the measurement
+        return float(np.ptp(chosen - PERIOD * np.arange(chosen.size)))
+
+    def _reference_edges(self, wave, vdd, nominal):
+        measured = ref_edges(wave['time'], wave['v(ref_clock)'], vdd)
+        if measured.size == 0:
+            raise MeasureError('no ref_clock rising edge found')
         chosen = []
-        for k in range(cycles - 1):
-            if len(measured) == 0:
-                raise MeasureError('no ref_clock rising edge found')
+        for k in range(nominal.size - 1):
             nearest = measured[np.argmin(np.abs(measured - nominal[k]))]
             if abs(nearest - nominal[k]) > PERIOD / 4:
                 raise MeasureError('ref_clock edge of cycle %d missing' % k)
             chosen.append(nearest)
-        chosen = np.array(chosen)
-        fb_edges = crossings(time, fb, vdd / 2, rising=True)
-        actual = []
-        for k in test_cycles:
-            fb_edge = fb_edges[np.argmin(np.abs(fb_edges - chosen[k]))]
-            actual.append((fb_edge - chosen[k]) * 1e12)
-        primes = read_decisions(time, bb, chosen[[k - 1 for k in test_cycles]], vdd)
-        if primes != list(history):
-            raise MeasureError('a priming cycle decided %s, expected %s' % (primes, list(history)))
-        decisions = read_decisions(time, bb, chosen[test_cycles], vdd)
-        # the next run places fb against the edges measured in this one
+        return np.array(chosen)
+
+    def _feedback_edges(self, wave, vdd, fb_plan):
+        fb_edges = crossings(wave['time'], wave['v(fb)'], vdd / 2, 'rise')
+        if fb_edges.size != len(fb_plan):
+            raise MeasureError('%d fb edges for %d cycles' % (fb_edges.size, len(fb_plan)))
+        return fb_edges
+
+    def decide(self, skews_ps):
+        """One run: settle cycles, then one cycle for each skew in the order given.
+
+        Returns the skews as measured at the detector's inputs, the decisions, and the decision
+        before each (bb_prev), which sets the threshold that the skew was tested against.
+        """
+        cycles = SETTLE_CYCLES + len(skews_ps) + 1
+        edges = 1e-9 + PERIOD / 2 + REF_EDGE_FULL / 2 + BUFFER_DELAY_GUESS + np.arange(cycles) * PERIOD
+        if self.nominal_edges is not None:
+            # measured edges where the last run had them, a period apart beyond
+            known = self.nominal_edges[:cycles]
+            edges = np.append(known, known[-1] + PERIOD * np.arange(1, cycles - known.size + 1))
+        plan = [(-PRIME_PS if (SETTLE_CYCLES - k) % 2 else PRIME_PS) for k in range(SETTLE_CYCLES)]
+        plan += list(skews_ps)
+        fb_plan = np.array([edges[k] + plan[k] * 1e-12 for k in range(len(plan))])
+        wave = self.simulate(fb_plan, cycles)
+        time = wave['time']
+        vdd = float(np.median(wave['v(vdd)']))
+
+        chosen = self._reference_edges(wave, vdd, edges)
+        fb_at = self._feedback_edges(wave, vdd, fb_plan)
+        if np.max(np.abs(fb_at - fb_plan)) > PERIOD / 4:
+            raise MeasureError('an fb edge lies over a quarter period from its plan')
+
+        # every decision and bb_prev after the first cycle, whose bb_prev is the reset state
+        every = [None] + read_decisions(time, wave['v(bb)'], chosen[1:], vdd)
+        previous = [None] + read_decisions(time, wave['v(bb_prev)'], chosen[1:], vdd)
+        self.previous_checked += check_previous(every[1:], previous[1:])
+        # each settle decision read from bb_prev one cycle on, the first cycle's too
+        for k in range(SETTLE_CYCLES):
+            if previous[k + 1] != (1 if plan[k] < 0 else 0):
+                raise MeasureError('settle cycle %d decided %d for a %+.0f ps skew' % (k, previous[k + 1], plan[k]))
+        tests = range(SETTLE_CYCLES, len(plan))
+        actual = [(fb_at[k] - chosen[k]) * 1e12 for k in tests]
+
+        # the next run places fb against the edges and the divider delay measured in this one
         self.nominal_edges = np.append(chosen, chosen[-1] + PERIOD)
-        return actual, decisions
+        self.learn_delays(fb_at, fb_plan)
+        return actual, [every[k] for k in tests], [previous[k] for k in tests]
+
+
+def inner_count(lo, hi):
+    """Skews inside a bracket: SWEEP, or in the last run enough to reach the resolution where the
+    skews land up to a third of a step off plan, at most twice SWEEP."""
+    width = hi - lo
+    if width > (SWEEP + 1) * RESOLUTION_PS * 1.5:
+        return SWEEP
+    return min(max(math.ceil(1.5 * width / RESOLUTION_PS - 1e-6) - 1, 2), 2 * SWEEP)
+
+
+def sweeps(brackets, count=None, settled=()):
+    """Skews of one run: upward through the bracket after a 1, which the last settle cycle forces;
+    a 0 forced, then downward through the bracket after a 0. Below its threshold a skew decides 1,
+    so each sweep keeps the history it is aimed at until it crosses its threshold. A settled side
+    is left out."""
+    def points(before):
+        span = brackets[before]
+        if len(span) != 2:
+            return list(span)
+        return inner_skews(span[0], span[1], count or inner_count(*span))
+
+    plan = []
+    if 1 not in settled:
+        plan += points(1)
+    if 0 not in settled:
+        plan += [PRIME_PS] + points(0)[::-1]
+    return plan
 
 
 def search(bench, log=print):
-    """Thresholds after a 1 and after a 0, each bracketed to RESOLUTION_PS; the offset is their mean."""
-    grid = FIRST_SKEWS_PS
-    skews, decisions = bench.decide(grid + grid, [1] * len(grid) + [0] * len(grid))
-    brackets = {}
-    for before, part in ((1, slice(0, len(grid))), (0, slice(len(grid), 2 * len(grid)))):
-        log('run %d after %d: ' % (bench.runs, before) + ' '.join('%+.3f:%d' % p for p in sorted(zip(skews[part], decisions[part]))))
-        brackets[before] = bracket(skews[part], decisions[part])
-    settled = {before: hi - lo <= RESOLUTION_PS for before, (lo, hi) in brackets.items()}
-    while not all(settled.values()):
+    """Thresholds after a 1 and after a 0, each bracketed to RESOLUTION_PS; the offset is their mean.
+
+    A side is settled when its bracket is that narrow, or when its decisions overlap by less than
+    the noise floor, which is then the resolution."""
+    # the settle cycle's -PRIME_PS, checked to decide 1, bounds both thresholds from below
+    found = {1: ([-PRIME_PS], [1]), 0: ([-PRIME_PS], [1])}
+    brackets = {1: list(FIRST_SKEWS_PS), 0: list(FIRST_SKEWS_PS)}
+    if hasattr(bench, 'calibrate'):
+        drift = bench.calibrate()
+        log('calibration: divider delay %.1f ps, reference period drift %.2f ps' % (bench.divider_delay * 1e12, drift * 1e12))
+    settled = set()
+    while len(settled) < 2:
         if bench.runs >= MAX_RUNS:
             raise MeasureError('no convergence to %.3f ps in %d runs' % (RESOLUTION_PS, MAX_RUNS))
-        plan, history = [], []
+        skews, decisions, history = bench.decide(sweeps(brackets, settled=settled))
+        for skew, decision, before in zip(skews, decisions, history):
+            found[before][0].append(skew)
+            found[before][1].append(decision)
         for before in (1, 0):
-            if settled[before]:
-                continue
-            lo, hi = brackets[before]
-            points = inner_skews(lo, hi, DECISIONS // 2)
-            plan += points
-            history += [before] * len(points)
-        tried, found = bench.decide(plan, history)
-        for before in (1, 0):
-            if settled[before]:
-                continue
-            pick = [i for i, h in enumerate(history) if h == before]
-            part_skews = [tried[i] for i in pick]
-            part_found = [found[i] for i in pick]
-            log('run %d after %d: ' % (bench.runs, before) + ' '.join('%+.3f:%d' % p for p in sorted(zip(part_skews, part_found))))
-            lo, hi = brackets[before]
-            if not any(lo < s < hi for s in part_skews):
-                # the plan can no longer split a bracket this narrow
-                if hi - lo > NOISE_FLOOR_PS:
-                    raise MeasureError('no skew of run %d fell inside the bracket %.3f to %.3f ps' % (bench.runs, lo, hi))
-                settled[before] = True
-                continue
-            brackets[before] = bracket(part_skews + [lo, hi], part_found + [1, 0], NOISE_FLOOR_PS)
-            lo, hi = brackets[before]
-            settled[before] = hi - lo <= RESOLUTION_PS
+            tried, taken = found[before]
+            if not tried:
+                raise MeasureError('no decision after a %d' % before)
+            lo, hi = bracket(tried, taken)
+            brackets[before] = (lo, hi)
+            ones = [s for s, d in zip(tried, taken) if d == 1]
+            zeros = [s for s, d in zip(tried, taken) if d == 0]
+            if hi - lo <= RESOLUTION_PS or max(ones) > min(zeros):
+                settled.add(before)
+            inside = sorted((s, d) for s, d in zip(tried, taken) if abs(s) < PRIME_PS - 1)
+            log('run %d after %d: ' % (bench.runs, before) + ' '.join('%+.3f:%d' % pair for pair in inside))
     thresholds = {before: 0.5 * (lo + hi) for before, (lo, hi) in brackets.items()}
     log('threshold after 1: %.3f ps, after 0: %.3f ps, hysteresis %.3f ps'
         % (thresholds[1], thresholds[0], thresholds[1] - thresholds[0]))
@@ -273,11 +391,14 @@ def main():
     folder = Path(os.environ['SIGNOFF_DIR']) / ('bbpd_seed_%s' % os.environ.get('SIGNOFF_SEED', 'none'))
     bench = Bench(os.environ['SIGNOFF_HEADER'], os.environ['SIGNOFF_NETLIST'], folder)
     try:
-        offset = search(bench)
+        offset = search(bench, log=lambda text: print(text, file=sys.stderr))
     except MeasureError as problem:
         print('error: %s' % problem, file=sys.stderr)
         return 1
     print('offset_ps = %.3f' % offset)
+    print('bbpd bench: %d runs, %.0f s CPU, bb_prev matched the previous bb in all %d cycles, '
+          'divider delay %.1f ps' % (bench.runs, bench.cpu_s, bench.previous_checked, bench.divider_delay * 1e12),
+          file=sys.stderr)
     return 0
 
 

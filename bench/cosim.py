@@ -4,12 +4,12 @@ from pathlib import Path
 
 RTL = Path(__file__).resolve().parents[1] / "rtl"
 TOP = "control_cosim"
-PARAMETERS = ("PRESET_COARSE", "PRESET_MEDIUM", "PRESET_FINE", "PRESET_PROP_UNITS", "START_GEAR", "RUN_DELAY",
-              "WARM_START", "HOLD_CODES")
+PARAMETERS = ("PRESET_COARSE", "PRESET_MEDIUM", "PRESET_FINE", "PRESET_PROP_UNITS", "PRESET_RATIO", "START_GEAR",
+              "RUN_DELAY", "WARM_START", "HOLD_CODES")
 
 # wrapper vectors, most significant first, as d_cosim maps them onto its node lists
 INPUTS = (("clock_logic", 1), ("reset_n", 1), ("standby", 1), ("bb_prev", 1), ("bb", 1), ("count_tap", 1))
-OUTPUTS = (("coarse", 5), ("medium", 31), ("fine", 63), ("prop_enable", 16),
+OUTPUTS = (("coarse", 5), ("medium", 31), ("fine", 95), ("prop_enable", 16),
            ("dco_enable", 1), ("divider_run", 1), ("lock", 1))
 
 

@@ -1,38 +1,74 @@
 #!/usr/bin/env python3
-"""DCO bench: band coverage, trim, unit ratios, current pulse phase and coil Q."""
+"""DCO bench: band coverage, trim, unit ratios, current pulse phase and coil Q.
 
+The code sweeps are AC resonances of the biased DCO, calibrated against a few settled transients.
+"""
+
+import json
 import math
 import os
+import re
 import resource
-import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
 NOMINAL_HZ = 4.8e9
-TRIM_WINDOW = 3072
+TRIM_WINDOW = 1536
 LOGIC_HZ = 75e6
 TAP_DIVIDE = 64
-TRIM_CONSTANT = 320
+TRIM_CONSTANT = 160
 TRIM_UNITS_MIN, TRIM_UNITS_MAX = 4, 16
-MEDIUM_UNITS, FINE_UNITS, PROP_UNITS = 31, 63, 16
-MEDIUM_MID, FINE_MID = 16, 32
+MEDIUM_UNITS, FINE_UNITS, PROP_UNITS = 31, 95, 16
+MEDIUM_MID, FINE_MID = 16, 47
 
-# Fixed time step, 50 a cycle for band and code searches, 100 a cycle for the
-# proportional step, where 4 ps steps leave about 70 kHz of scatter between windows.
+# Fixed time step, 50 a cycle for band and code searches, 100 a cycle for single precise runs.
 # The LTE control is loosened (trtol) because the 55 mohm series resistor inside
 # cap_cmim otherwise forces 0.15 ps steps.
 STEP_S = {"fast": 4e-12, "precise": 2e-12}
-SETTLE_S = 4e-9
+SETTLE_S = 15e-9
 MEASURE_S = {"fast": 4e-9, "precise": 12e-9}
 KICK = "PULSE(0 8m 0 10p 10p 100p)"
 
+# Code runs: every code is its own run from the operating point. Within one run a medium step
+# rang for more than 5 ns (2.4 MHz over the next 2 ns) and an opened coarse switch's plates
+# take tens of ns to reach their bias, so codes never change within a run. Every run settles
+# 15 ns. A window's spread is the difference of its two halves; windows of 2 to 3 ns at 4 ps
+# show 100 to 200 kHz of spread from the crossing interpolation alone.
+CODE_SETTLE_S = {"band": 15e-9, "lock": 15e-9}
+CODE_WINDOW_S = {"band": 3e-9, "lock": 3e-9}
+SPREAD_LIMIT_HZ = {"band": 1e6, "lock": 400e3, "wake": 300e3, "step": 30e3}
+
+# AC sweeps: resonance of the drain impedance, one operating point per code setting
+AC_WIDE = (4.0e9, 5.8e9, 73)
+AC_NARROW_HALF_HZ = 60e6
+AC_NARROW_POINTS = 25
+
+# calibration bounds: the model's error at a transient that no fit used
+EDGE_RESIDUAL_HZ = 0.5e6
+UNIT_RESIDUAL = 0.10
+
+# proportional step: bb toggles at the reference rate through two kit inverters
+BB_PERIOD_S = 1 / 150e6
+BB_CYCLES = 4
+BB_EDGE_S = 50e-12
+
+# wake from standby
+STANDBY_S = 4e-9
+WAKE_AFTER_S = 50e-9
+WAKE_WINDOW_S = 6e-9
+
 PLACEHOLDER_LOAD_F = 30e-15
+POOL = 3
 
 
-class MeasurementError(RuntimeError):
-    pass
+MeasurementError = measure.MeasureError
 
 
 # measurement arithmetic
@@ -54,30 +90,12 @@ def _check_trace(t, v, name):
 def crossing_times(t, v, level=0.0):
     """Times where v crosses level, cubic interpolation, and their directions (+1 rising)."""
     t, v = _check_trace(t, v, "crossing")
-    x = v - level
-    index = np.where((x[:-1] < 0) != (x[1:] < 0))[0]
-    index = index[(index >= 1) & (index <= x.size - 3)]
-    times, directions = [], []
-    for i in index:
-        tt = t[i - 1:i + 3]
-        xx = x[i - 1:i + 3]
-        coefficients = np.polyfit(tt - t[i], xx, 3)
-        lo, hi = 0.0, t[i + 1] - t[i]
-        flo = np.polyval(coefficients, lo)
-        if flo == 0.0:
-            times.append(t[i])
-            directions.append(1 if x[i + 1] > x[i] else -1)
-            continue
-        for _ in range(60):
-            mid = 0.5 * (lo + hi)
-            fmid = np.polyval(coefficients, mid)
-            if (fmid < 0) == (flo < 0):
-                lo, flo = mid, fmid
-            else:
-                hi = mid
-        times.append(t[i] + 0.5 * (lo + hi))
-        directions.append(1 if x[i + 1] > x[i] else -1)
-    return np.array(times), np.array(directions)
+    rising = measure.crossings(t, v, level, "rise", "cubic")
+    falling = measure.crossings(t, v, level, "fall", "cubic")
+    times = np.concatenate([rising, falling])
+    directions = np.concatenate([np.ones(rising.size, int), -np.ones(falling.size, int)])
+    order = np.argsort(times, kind="stable")
+    return times[order], directions[order]
 
 
 def frequency_from_crossings(times, directions):
@@ -102,10 +120,10 @@ def trap_corrected(f_simulated, step_s):
     return math.tan(math.pi * f_simulated * step_s) / (math.pi * step_s)
 
 
-def measure_frequency(t, v, t_start):
-    """Frequency of v after t_start, and the spread between the two halves of the window."""
+def measure_frequency(t, v, t_start, t_stop=None):
+    """Frequency of v in [t_start, t_stop], and the spread between the two halves of the window."""
     t, v = _check_trace(t, v, "frequency")
-    keep = t >= t_start
+    keep = (t >= t_start) & (t <= (t[-1] if t_stop is None else t_stop))
     if keep.sum() < 8:
         raise MeasurementError("window after start-up is empty")
     times, directions = crossing_times(t[keep], v[keep])
@@ -114,6 +132,123 @@ def measure_frequency(t, v, t_start):
     f_first = frequency_from_crossings(times[:half], directions[:half])
     f_second = frequency_from_crossings(times[half:], directions[half:])
     return f_all, abs(f_second - f_first)
+
+
+def checked_window(t, v, t_start, t_stop, step_s, limit_hz, name):
+    """Trap-corrected frequency of one window; raises when its halves differ by more than limit_hz."""
+    f_sim, spread = measure_frequency(t, v, t_start, t_stop)
+    frequency = trap_corrected(f_sim, step_s)
+    spread *= frequency / f_sim
+    if not spread <= limit_hz:
+        raise MeasurementError(f"{name}: window spread {spread / 1e3:.1f} kHz over {limit_hz / 1e3:.0f} kHz")
+    return frequency, spread
+
+
+def unit_steps(codes, frequencies):
+    """Per-unit step of each measured code interval: list of (first code, last code, Hz a unit)."""
+    codes = [int(c) for c in codes]
+    frequencies = [float(f) for f in frequencies]
+    if len(codes) < 2 or len(codes) != len(frequencies):
+        raise MeasurementError("unit steps need two codes or more, one frequency each")
+    if any(b <= a for a, b in zip(codes, codes[1:])):
+        raise MeasurementError("codes must increase")
+    if not all(math.isfinite(f) and f > 0 for f in frequencies):
+        raise MeasurementError("bad frequency in a code sweep")
+    steps = []
+    for (c0, f0), (c1, f1) in zip(zip(codes, frequencies), zip(codes[1:], frequencies[1:])):
+        steps.append((c0, c1, (f1 - f0) / (c1 - c0)))
+    return steps
+
+
+def largest_unit(steps):
+    """Largest per-unit step over the measured intervals; every step must raise the frequency."""
+    if not steps:
+        raise MeasurementError("no unit steps")
+    values = [step for _, _, step in steps]
+    if not all(math.isfinite(v) and v > 0 for v in values):
+        raise MeasurementError("a unit step does not raise the frequency")
+    return max(values)
+
+
+def units_of_each_code(steps, count):
+    """Hz of each unit 0..count-1, each taking the step of the interval that holds it."""
+    units = [None] * count
+    for c0, c1, step in steps:
+        for i in range(c0, c1):
+            if 0 <= i < count:
+                units[i] = step
+    if any(u is None for u in units):
+        raise MeasurementError("the measured codes do not cover every unit")
+    return units
+
+
+def interpolate_code(codes, frequencies, target_hz, highest):
+    """Code whose interpolated frequency lies nearest target_hz, within 0..highest."""
+    codes = np.asarray(codes, float)
+    frequencies = np.asarray(frequencies, float)
+    if codes.size < 2 or np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError("frequency must rise with the code")
+    code = float(np.interp(target_hz, frequencies, codes,
+                           left=codes[0] - 1e9, right=codes[-1] + 1e9))
+    return int(min(max(round(code), 0), highest))
+
+
+def bb_integral(times, high_intervals, delay):
+    """Time spent with bb high (delayed by delay) up to each time."""
+    times = np.asarray(times, float)
+    total = np.zeros_like(times)
+    for start, stop in high_intervals:
+        if not stop > start:
+            raise MeasurementError("bad bb interval")
+        total += np.clip(times - (start + delay), 0.0, stop - start)
+    return total
+
+
+def _modulation_fit(times, directions, high_intervals, delay):
+    k = np.arange(times.size, dtype=float)
+    origin = times[0]
+    x = times - origin
+    design = np.column_stack([np.ones_like(x), x, -bb_integral(times, high_intervals, delay), x * x, directions])
+    solution, residual, *_ = np.linalg.lstsq(design, k / 2.0, rcond=None)
+    error = float(np.sum((design @ solution - k / 2.0) ** 2))
+    return solution[1], solution[2], error
+
+
+def modulation_step(times, directions, high_intervals, step_s, delays=np.arange(0.0, 1.0e-9, 10e-12)):
+    """f(bb=0) and f(bb=0) - f(bb=1) from crossing times of a DCO whose bb toggles.
+
+    The phase in cycles is fitted as c + f0 t - step * (time with bb high) + a t^2, with a duty
+    offset per crossing direction; the delay from bb to the tank is the one of least residual.
+    Returns (f0, step, spread) with spread the difference of the step over the two halves.
+    """
+    times = np.asarray(times, float)
+    directions = np.asarray(directions, float)
+    if times.size < 40 or times.shape != directions.shape:
+        raise MeasurementError(f"{times.size} crossings for the modulation fit")
+    if np.any(directions[1:] == directions[:-1]) or np.any(np.diff(times) <= 0):
+        raise MeasurementError("crossings do not alternate")
+    inside = [(a, b) for a, b in high_intervals if times[0] < b and a < times[-1]]
+    if len(inside) < 2:
+        raise MeasurementError("bb toggles too few times in the window")
+    best = min(delays, key=lambda d: _modulation_fit(times, directions, high_intervals, d)[2])
+    f0, step, _ = _modulation_fit(times, directions, high_intervals, best)
+    half = times.size // 2
+    halves = [_modulation_fit(times[:half], directions[:half], high_intervals, best)[1],
+              _modulation_fit(times[half:], directions[half:], high_intervals, best)[1]]
+    f0_true = trap_corrected(f0, step_s)
+    step_true = f0_true - trap_corrected(f0 - step, step_s)
+    scale = step_true / step if step != 0 else 1.0
+    return f0_true, step_true, abs(halves[1] - halves[0]) * abs(scale)
+
+
+def gate_drain_max(t, plates, gate, t_start):
+    """Largest plate-to-gate voltage of a switch while its gate is low (off), after t_start."""
+    t = np.asarray(t, float)
+    gate = np.asarray(gate, float)
+    off = (t >= t_start) & (gate < 0.3)
+    if not off.any():
+        return None
+    return float(max(np.max(np.asarray(plate, float)[off] - gate[off]) for plate in plates))
 
 
 def _parabola_extreme(t, y, i):
@@ -183,6 +318,168 @@ def least_overlap(pairs):
     return min(ratios)
 
 
+# small-signal resonance
+
+def resonance_hz(frequencies, impedances):
+    """Frequency where Im(Z) falls through zero, from a sweep of the drain impedance.
+
+    The zero of the susceptance Im(1/Z) is the same point and is nearly linear in frequency, so it
+    is interpolated with the cubic through the four nearest points.
+    """
+    f = np.asarray(frequencies, float)
+    z = np.asarray(impedances, complex)
+    if f.ndim != 1 or f.shape != z.shape or f.size < 4:
+        raise MeasurementError("impedance sweep needs four points or more, one impedance each")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(z))) or np.any(np.diff(f) <= 0):
+        raise MeasurementError("impedance sweep is not finite or not increasing")
+    if np.any(z == 0):
+        raise MeasurementError("impedance sweep holds a zero")
+    falls = np.nonzero((z.imag[:-1] > 0) & (z.imag[1:] <= 0))[0]
+    if falls.size != 1:
+        raise MeasurementError(f"{falls.size} resonances in {f[0] / 1e9:.3f} to {f[-1] / 1e9:.3f} GHz")
+    susceptance = (1.0 / z).imag
+    found = measure.crossings(f, susceptance, 0.0, "rise", "cubic")
+    if found.size != 1:
+        found = measure.crossings(f, susceptance, 0.0, "rise", "linear")
+    if found.size != 1 or not f[falls[0]] <= found[0] <= f[falls[0] + 1]:
+        raise MeasurementError("susceptance and reactance disagree on the resonance")
+    return float(found[0])
+
+
+# calibration of the AC resonances against settled transients
+
+def fit_inverse_square(f_ac, f_transient):
+    """Least-squares (a, b) of 1/f_transient^2 = a + b / f_ac^2 and the largest residual in Hz."""
+    x = 1.0 / np.asarray(f_ac, float) ** 2
+    y = 1.0 / np.asarray(f_transient, float) ** 2
+    if x.size < 2 or x.shape != y.shape or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("the calibration needs two pairs or more of finite frequencies")
+    if np.ptp(x) <= 1e-3 * np.mean(x):
+        raise MeasurementError("the calibration points are too close together")
+    b, a = np.polyfit(x, y, 1)
+    fit = (float(a), float(b))
+    residual = float(np.max(np.abs(calibrated(fit, f_ac) - np.asarray(f_transient, float))))
+    return fit, residual
+
+
+def calibrated(fit, f_ac):
+    a, b = fit
+    value = a + b / np.asarray(f_ac, float) ** 2
+    if np.any(value <= 0) or not np.all(np.isfinite(value)):
+        raise MeasurementError("the calibration gives no frequency")
+    return 1.0 / np.sqrt(value)
+
+
+def step_scale(fit, ac_low, ac_high, transient_low, transient_high):
+    """Transient span over the calibrated AC span of the same two codes."""
+    ac_span = float(calibrated(fit, ac_high) - calibrated(fit, ac_low))
+    span = transient_high - transient_low
+    if not (ac_span > 0 and span > 0 and math.isfinite(span)):
+        raise MeasurementError("a bank span does not raise the frequency")
+    return span / ac_span
+
+
+def check_residual(name, predicted, measured, bound, relative=False):
+    """Error of a calibrated figure at a transient no fit used; raises beyond bound."""
+    if not (math.isfinite(predicted) and math.isfinite(measured)):
+        raise MeasurementError(f"{name}: not finite")
+    error = predicted - measured
+    size = abs(error / measured) if relative else abs(error)
+    if not size <= bound:
+        unit = f"{100 * size:.1f} %" if relative else f"{size / 1e6:.3f} MHz"
+        limit = f"{100 * bound:.0f} %" if relative else f"{bound / 1e6:.2f} MHz"
+        raise MeasurementError(f"{name}: calibrated AC misses the transient by {unit} (bound {limit})")
+    return error
+
+
+def vdd_of(header):
+    text = Path(header).read_text(errors="replace")
+    found = re.findall(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", text, re.M | re.I)
+    if len(found) != 1:
+        raise MeasurementError(f"{header}: no single .param vdd")
+    return float(found[0])
+
+
+def ac_netlist_lines(netlist):
+    """The DCO of dco_netlist_lines with every code bit on its own source, for alter between sweeps."""
+    lines = dco_netlist_lines(netlist, 0, 0, 0, 0, 0)
+    counts = {"xcoarse": ("c", 5), "xmedium": ("m", MEDIUM_UNITS), "xfine": ("f", FINE_UNITS),
+              "xprop": ("p", PROP_UNITS)}
+    replaced = []
+    for line in lines:
+        words = line.split()
+        if words and words[0] in counts:
+            prefix, count = counts[words[0]]
+            start = 6 if words[0] == "xprop" else 5
+            if words[0] == "xprop":
+                words[5] = "code_bb"
+            words[start:start + count] = [f"code_{prefix}{k}" for k in range(count)]
+            line = " ".join(words)
+        replaced.append(line)
+    sources = ["vcode_bb code_bb 0 0"]
+    for prefix, count in counts.values():
+        sources += [f"vcode_{prefix}{k} code_{prefix}{k} 0 0" for k in range(count)]
+    return replaced + ["", "* code bits, altered between sweeps"] + sources
+
+
+def _code_levels(setting):
+    coarse, medium, fine, prop_units, bb = setting
+    _check_codes(coarse, medium, fine, prop_units, bb)
+    levels = {"bb": bb}
+    levels.update({f"c{k}": coarse >> k & 1 for k in range(5)})
+    levels.update({f"m{k}": int(k < medium) for k in range(MEDIUM_UNITS)})
+    levels.update({f"f{k}": int(k < fine) for k in range(FINE_UNITS)})
+    levels.update({f"p{k}": int(k < prop_units) for k in range(PROP_UNITS)})
+    return levels
+
+
+def ac_deck(header, netlist, settings, windows, stem):
+    """One run: for each setting (coarse, medium, fine, prop units, bb) alter the code sources
+    and sweep the drain impedance over its window (start, stop, points); data to stem.NNN.txt."""
+    if len(settings) != len(windows) or not settings:
+        raise MeasurementError("one window is needed for each AC setting")
+    vdd = vdd_of(header)
+    body = ac_netlist_lines(netlist) + ["", "* 1 A differential into the drains",
+                                        "iac_p 0 out_p dc 0 ac 0.5", "iac_n 0 out_n dc 0 ac 0.5 180"]
+    # Only the drains are saved and every plot is destroyed once written: with all vectors kept,
+    # 37 settings held 8 GB.
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option klu", "save v(out_p) v(out_n)"]
+    state = {name: 0 for name in _code_levels((0, 0, 0, 0, 0))}
+    for index, (setting, (start, stop, points)) in enumerate(zip(settings, windows)):
+        for name, level in _code_levels(setting).items():
+            if state[name] != level:
+                control.append(f"alter vcode_{name} dc = {vdd * level:g}")
+                state[name] = level
+        control += [f"ac lin {int(points)} {start:.9e} {stop:.9e}",
+                    "let zr = real(v(out_p) - v(out_n))", "let zi = imag(v(out_p) - v(out_n))",
+                    f"wrdata {stem}.{index:03d}.txt zr zi"]
+        if index == len(settings) - 1:
+            control.append("wrdata DATA_FILE zr zi")
+        control.append("destroy all")
+    control += [".endc", ".end"]
+    return "\n".join([f"dco code sweep, {len(settings)} settings", f".include {header}",
+                      f".include {netlist}", ""] + body + [""] + control) + "\n"
+
+
+def ac_resonances(header, netlist, workdir, name, settings, windows):
+    """Resonance in Hz of each setting, from one ngspice run."""
+    runner = _runner(workdir)
+    stem = runner.stem(name)
+    data, _ = measure.run_ngspice(runner.workdir, stem, ac_deck(header, netlist, settings, windows, stem))
+    found = []
+    for index, setting in enumerate(settings):
+        columns = measure.read_wrdata(runner.workdir / f"{stem}.{index:03d}.txt", ["frequency", "zr", "zi"])
+        try:
+            found.append(resonance_hz(columns["frequency"], columns["zr"] + 1j * columns["zi"]))
+        except MeasurementError as error:
+            raise MeasurementError(f"AC setting {setting}: {error}") from error
+    return found
+
+
+def narrow_windows(guesses):
+    return [(g - AC_NARROW_HALF_HZ, g + AC_NARROW_HALF_HZ, AC_NARROW_POINTS) for g in guesses]
+
+
 # decks
 
 def _netlist_has(netlist, cell):
@@ -194,16 +491,25 @@ def _code_nodes(count, value):
     return " ".join("VDD" if i < value else "VSS" for i in range(count))
 
 
-def dco_netlist_lines(netlist, coarse, medium, fine, prop_units, bb):
-    """The DCO as the loop places it, with its loads, supplies and bias."""
+def _check_codes(coarse, medium, fine, prop_units, bb):
     if not (0 <= coarse <= 31 and 0 <= medium <= MEDIUM_UNITS
             and 0 <= fine <= FINE_UNITS and 0 <= prop_units <= PROP_UNITS and bb in (0, 1)):
         raise MeasurementError(f"code out of range: {coarse} {medium} {fine} {prop_units} {bb}")
+
+
+def dco_netlist_lines(netlist, coarse, medium, fine, prop_units, bb, enable="VDD", bb_node=None):
+    """The DCO as the loop places it, with its loads, supplies and bias.
+
+    enable is the source value of en (VDD, or a PWL for a wake); bb_node replaces the static bb tie.
+    """
+    _check_codes(coarse, medium, fine, prop_units, bb)
     coarse_nodes = " ".join("VDD" if coarse >> k & 1 else "VSS" for k in range(5))
+    medium_nodes = _code_nodes(MEDIUM_UNITS, medium)
+    fine_nodes = _code_nodes(FINE_UNITS, fine)
     lines = [
         "vdd VDD 0 {vdd}",
         "vss VSS 0 0",
-        "ven en 0 {vdd}",
+        f"ven en 0 {'{vdd}' if enable == 'VDD' else enable}",
     ]
     if _netlist_has(netlist, "bias"):
         lines.append("xbias VDD VSS vbn vbn_dco bias")
@@ -214,13 +520,14 @@ def dco_netlist_lines(netlist, coarse, medium, fine, prop_units, bb):
             "XM_bias_diode vbn vbn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
             "vbn_dco_tie vbn_dco vbn 0",
         ]
+    bb_text = bb_node if bb_node is not None else ("VDD" if bb else "VSS")
     lines += [
         "xcoil out_p out_n VDD coil",
         "xcore VDD VSS out_p out_n tap_p tap_n vbn_dco en dco_core",
         f"xcoarse VDD VSS out_p out_n {coarse_nodes} dco_coarse_bank",
-        f"xmedium VDD VSS tap_p tap_n {_code_nodes(MEDIUM_UNITS, medium)} dco_medium_bank",
-        f"xfine VDD VSS tap_p tap_n {_code_nodes(FINE_UNITS, fine)} dco_fine_bank",
-        f"xprop VDD VSS tap_p tap_n {'VDD' if bb else 'VSS'} "
+        f"xmedium VDD VSS tap_p tap_n {medium_nodes} dco_medium_bank",
+        f"xfine VDD VSS tap_p tap_n {fine_nodes} dco_fine_bank",
+        f"xprop VDD VSS tap_p tap_n {bb_text} "
         f"{_code_nodes(PROP_UNITS, prop_units)} dco_prop_bank",
     ]
     if _netlist_has(netlist, "cml_div2"):
@@ -239,35 +546,89 @@ def dco_netlist_lines(netlist, coarse, medium, fine, prop_units, bb):
     return lines
 
 
-def dco_deck(header, netlist, coarse, medium, fine, prop_units, bb, stop_s, step_s, data_file):
-    probe = "@n.xcore.xm_core_p.nsg13_lv_nmos[ids]"
-    lines = [f"dco coarse {coarse} medium {medium} fine {fine} prop {prop_units} bb {bb}",
-             f".include {header}", f".include {netlist}", ""]
-    lines += dco_netlist_lines(netlist, coarse, medium, fine, prop_units, bb)
-    lines += [
+CORE_CURRENT = "@n.xcore.xm_core_p.nsg13_lv_nmos[ids]"
+
+
+def _deck(title, header, netlist, body, stop_s, step_s, vectors, data_file):
+    # KLU: 2 ns of the tt deck took 37 CPU-s against 65 with the default solver
+    lines = [title, f".include {header}", f".include {netlist}", ""] + body + [
         "",
-        "* start-up kick",
-        f"ikick out_n out_p {KICK}",
-        "",
-        f".options method=trap reltol=1e-4 trtol=50",
-        f".save v(out_p) v(out_n) {probe}",
+        ".options method=trap reltol=1e-4 trtol=50 klu",
+        f".save {' '.join(vectors)}",
         f".tran {step_s:g} {stop_s:g} 0 {step_s:g}",
         ".control",
         "run",
         "set wr_singlescale",
-        f"wrdata {data_file} v(out_p) v(out_n) {probe}",
+        "set wr_vecnames",
+        f"wrdata {data_file} {' '.join(vectors)}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def dco_deck(header, netlist, coarse, medium, fine, prop_units, bb, stop_s, step_s, data_file):
+    body = dco_netlist_lines(netlist, coarse, medium, fine, prop_units, bb)
+    body += ["", "* start-up kick", f"ikick out_n out_p {KICK}"]
+    return _deck(f"dco coarse {coarse} medium {medium} fine {fine} prop {prop_units} bb {bb}",
+                 header, netlist, body, stop_s, step_s, ["v(out_p)", "v(out_n)", CORE_CURRENT], data_file)
+
+
+COARSE_PROBES = [f"v(xcoarse.{name}{k})" for k in range(5) for name in ("plate_p", "plate_n", "switch_")]
+CODE_VECTORS = ["v(out_p)", "v(out_n)", CORE_CURRENT] + COARSE_PROBES
+
+
+def code_deck(header, netlist, code, settle_s, window_s, data_file, step_s=STEP_S["fast"]):
+    """One code (coarse, medium, fine) at bb 0 without proportional units, coarse switches probed."""
+    coarse, medium, fine = code
+    body = dco_netlist_lines(netlist, coarse, medium, fine, 0, 0)
+    body += ["", "* start-up kick", f"ikick out_n out_p {KICK}"]
+    return _deck(f"dco coarse {coarse} medium {medium} fine {fine}", header, netlist, body,
+                 settle_s + window_s + 20e-12, step_s, CODE_VECTORS, data_file)
+
+
+def bb_intervals(start_s, cycles, period_s=BB_PERIOD_S):
+    """Intervals with bb high: it rises half a period after start_s in each cycle."""
+    return [(start_s + (k + 0.5) * period_s, start_s + (k + 1) * period_s) for k in range(cycles)]
+
+
+def modulation_deck(header, netlist, coarse, medium, fine, prop_units, data_file, step_s=STEP_S["fast"]):
+    """DCO at fixed codes with bb toggling at the reference rate through two kit inverters."""
+    high = bb_intervals(SETTLE_S, BB_CYCLES, BB_PERIOD_S)
+    stop = SETTLE_S + BB_CYCLES * BB_PERIOD_S
+    body = dco_netlist_lines(netlist, coarse, medium, fine, prop_units, 0, bb_node="bb")
+    first_rise = high[0][0]
+    body += ["", "* bb from a pulse source through two inverters of the kit's devices",
+             f"vbb_source bb_source 0 PULSE(0 {{vdd}} {first_rise:.6g} {BB_EDGE_S:g} {BB_EDGE_S:g} "
+             f"{BB_PERIOD_S / 2 - BB_EDGE_S:.6g} {BB_PERIOD_S:.6g})",
+             "XM_bb1_n bb_b bb_source VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u",
+             "XM_bb1_p bb_b bb_source VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
+             "XM_bb2_n bb bb_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
+             "XM_bb2_p bb bb_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
+             "cwire_bb bb VSS 20f",
+             "", "* start-up kick", f"ikick out_n out_p {KICK}"]
+    return _deck(f"dco with bb toggling, coarse {coarse} medium {medium} fine {fine} prop {prop_units}",
+                 header, netlist, body, stop, step_s, ["v(out_p)", "v(out_n)", "v(bb)"], data_file), high
+
+
+def wake_deck(header, netlist, coarse, medium, fine, prop_units, data_file, step_s=STEP_S["fast"]):
+    """DCO in standby from the operating point, woken at STANDBY_S."""
+    enable = f"PWL(0 0 {STANDBY_S:g} 0 {STANDBY_S + BB_EDGE_S:g} {{vdd}})"
+    body = dco_netlist_lines(netlist, coarse, medium, fine, prop_units, 0, enable=enable)
+    body += ["", "* start-up kick at the wake",
+             f"ikick out_n out_p PULSE(0 8m {STANDBY_S:g} 10p 10p 100p)"]
+    stop = STANDBY_S + WAKE_AFTER_S + WAKE_WINDOW_S / 2
+    return _deck(f"dco wake, coarse {coarse} medium {medium} fine {fine} prop {prop_units}",
+                 header, netlist, body, stop, step_s, ["v(out_p)", "v(out_n)"], data_file)
+
+
 def coil_deck(header, frequency, data_file):
     lines = ["coil impedance", f".include {header}", "",
              "xcoil a b ct coil", "vct ct 0 0",
              "ia 0 a dc 0 ac 0.5", "ib 0 b dc 0 ac -0.5", "",
-             ".control", f"ac lin 1 {frequency:.6e} {frequency:.6e}",
+             ".control", f"ac lin 3 {0.999 * frequency:.6e} {1.001 * frequency:.6e}",
              "let z = v(a) - v(b)",
+             "set wr_singlescale", "set wr_vecnames",
              f"wrdata {data_file} real(z) imag(z)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -275,42 +636,25 @@ def coil_deck(header, frequency, data_file):
 # runs
 
 class Runner:
-    """Writes decks into one folder, runs ngspice and keeps CPU time per run."""
+    """Names each run in one folder and reads its vectors; safe across threads."""
 
     def __init__(self, workdir):
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.count = 0
-        self.cpu_s = []
+        self.lock = threading.Lock()
 
-    def run(self, name, text):
-        self.count += 1
-        stem = f"{self.count:02d}_{name}"
-        deck = self.workdir / f"{stem}.sp"
-        log = self.workdir / f"{stem}.log"
-        data = self.workdir / f"{stem}.txt"
-        deck.write_text(text.replace("DATA_FILE", data.name))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        env = dict(os.environ)
-        env.setdefault("PDK", "ihp-sg13g2")
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir,
-                                    stdout=handle, stderr=subprocess.STDOUT, env=env)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu_s.append(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
-        log_text = log.read_text(errors="replace")
-        if result.returncode != 0:
-            raise MeasurementError(f"ngspice failed on {deck}")
-        for line in log_text.splitlines():
-            low = line.lower()
-            if low.startswith("error") or "simulation(s) aborted" in low or "timestep too small" in low:
-                raise MeasurementError(f"{deck}: {line.strip()}")
-        if not data.exists():
-            raise MeasurementError(f"{deck}: no data written")
-        table = np.loadtxt(data, ndmin=2)
-        if table.size == 0:
-            raise MeasurementError(f"{deck}: empty data")
-        return table
+    def stem(self, name):
+        with self.lock:
+            self.count += 1
+            return f"{self.count:02d}_{name}"
+
+    def run(self, name, text, vectors):
+        stem = self.stem(name)
+        data, _ = measure.run_ngspice(self.workdir, stem, text)
+        scale = "frequency" if text.lstrip().lower().startswith("coil") else "time"
+        columns = measure.read_wrdata(data, [scale] + list(vectors))
+        return np.column_stack([columns[scale]] + [columns[name] for name in vectors])
 
 
 _runners = {}
@@ -330,7 +674,7 @@ def simulate_dco(header, netlist, workdir, coarse, medium, fine, prop_units, bb,
     step = STEP_S[precision]
     text = dco_deck(header, netlist, coarse, medium, fine, prop_units, bb, stop, step, "DATA_FILE")
     name = f"c{coarse}_m{medium}_f{fine}_p{prop_units}_b{bb}"
-    table = _runner(workdir).run(name, text)
+    table = _runner(workdir).run(name, text, ["v(out_p)", "v(out_n)", CORE_CURRENT])
     if table.shape[1] < 4:
         raise MeasurementError("DCO data has missing columns")
     t, v_p, v_n, i_core = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
@@ -400,13 +744,141 @@ def find_codes(header, netlist, workdir, target_hz, measure=None):
 
 
 def coil_q(header, workdir, frequency):
-    table = _runner(workdir).run("coil", coil_deck(header, frequency, "DATA_FILE"))
-    if table.shape[1] < 2:
-        raise MeasurementError("coil data has missing columns")
-    # wrdata writes the scale before each vector
-    row = table[0]
-    real, imag = row[1], row[-1]
+    table = _runner(workdir).run("coil", coil_deck(header, frequency, "DATA_FILE"), ["real(z)", "imag(z)"])
+    if table.shape != (3, 3):
+        raise MeasurementError("coil data has missing rows or columns")
+    # the middle of three points sits at the frequency
+    real, imag = table[1, 1], table[1, 2]
     return q_from_impedance(complex(real, imag))
+
+
+def run_code(header, netlist, workdir, code, kind):
+    """Frequency of one code in its window after settling, with the run's data for further probes."""
+    settle, window = CODE_SETTLE_S[kind], CODE_WINDOW_S[kind]
+    text = code_deck(header, netlist, code, settle, window, "DATA_FILE")
+    table = _runner(workdir).run(f"{kind}_c{code[0]}_m{code[1]}_f{code[2]}", text, CODE_VECTORS)
+    t = table[:, 0]
+    if t[-1] < (settle + window) * 0.999:
+        raise MeasurementError(f"run of {code} stopped at {t[-1]:g} s")
+    window_mask = t >= settle
+    swing = 0.5 * (np.max(table[window_mask, 1]) - np.min(table[window_mask, 1]))
+    if swing < 0.1:
+        raise MeasurementError(f"DCO not oscillating at {code} (swing {swing:.3f} V)")
+    frequency, spread = checked_window(t, table[:, 1] - table[:, 2], settle, settle + window, STEP_S["fast"],
+                                       SPREAD_LIMIT_HZ[kind], f"codes {code}")
+    return tuple(code), dict(frequency=frequency, spread=spread, swing=swing, window=(settle, settle + window)), table
+
+
+def coarse_vgd(table, t_start):
+    """Largest plate-to-gate voltage of the off coarse switches in a code run."""
+    t = table[:, 0]
+    worst = None
+    for k in range(5):
+        base = 4 + 3 * k
+        value = gate_drain_max(t, [table[:, base], table[:, base + 1]], table[:, base + 2], t_start)
+        if value is not None:
+            worst = value if worst is None else max(worst, value)
+    return worst
+
+
+def band_table(name, run, bottoms, medium_units, fine_unit, prop_unit):
+    if len(bottoms) != 32 or len(medium_units) != MEDIUM_UNITS:
+        raise MeasurementError("bank table needs 32 band bottoms and 31 medium units")
+    values = list(bottoms) + list(medium_units) + [fine_unit, prop_unit]
+    if not all(math.isfinite(v) and v > 0 for v in values):
+        raise MeasurementError("bank table holds a value that is not positive")
+    return dict(name=name, run=run, band_bottom_hz=[float(f) for f in bottoms],
+                medium_unit_hz=[float(u) for u in medium_units], fine_unit_hz=float(fine_unit),
+                fine_units=FINE_UNITS, prop_unit_hz=float(prop_unit))
+
+
+def lock_band(bottoms, tops, target_hz=NOMINAL_HZ):
+    """Band whose medium range is centred nearest the target."""
+    inside = [k for k in range(len(bottoms)) if bottoms[k] <= target_hz <= tops[k]]
+    if not inside:
+        raise MeasurementError(f"no band holds {target_hz / 1e9:.3f} GHz")
+    return min(inside, key=lambda k: abs(0.5 * (bottoms[k] + tops[k]) - target_hz))
+
+
+def cpu_s():
+    """CPU seconds of every finished child process of this bench."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def ac_band_settings():
+    """Every band's bottom and top at fine 0, then the highest code."""
+    return [(k, m, 0, 0, 0) for k in range(32) for m in (0, MEDIUM_UNITS)] + [(31, MEDIUM_UNITS, FINE_UNITS, 0, 0)]
+
+
+def settled_run(header, netlist, workdir, code):
+    """One 15 ns settled transient at (coarse, medium, fine), no proportional units."""
+    return run_code(header, netlist, workdir, code, "lock")
+
+
+def lock_medium(fit, ac_medium, target_hz=NOMINAL_HZ):
+    return interpolate_code(range(MEDIUM_UNITS + 1), calibrated(fit, ac_medium), target_hz, MEDIUM_UNITS)
+
+
+def find_codes_fast(header, netlist, workdir, target_hz, pool=None):
+    """Lock codes near target_hz from AC sweeps calibrated by two settled transients.
+
+    One AC run gives every band's edges at fine mid-scale, a transient at the chosen band's medium
+    mid-scale and one at band 0 fix the 1/f^2 calibration, and a second AC run gives the medium
+    and fine codes. Returns coarse, medium, fine, prop_units and the calibrated frequency.
+    """
+    band_settings = [(k, m, FINE_MID, 0, 0) for k in range(32) for m in (0, MEDIUM_UNITS)]
+    edges = ac_resonances(header, netlist, workdir, "ac_find_bands", band_settings,
+                          [AC_WIDE] * len(band_settings))
+    bottoms_ac, tops_ac = edges[0::2], edges[1::2]
+    executor = pool or ThreadPoolExecutor(2)
+    low = executor.submit(settled_run, header, netlist, workdir, (0, 0, FINE_MID))
+    # the band nearest in AC is only the second calibration point; the fit then picks the band
+    guess = lock_band(bottoms_ac, tops_ac, target_hz)
+    middle = executor.submit(settled_run, header, netlist, workdir, (guess, MEDIUM_MID, FINE_MID))
+    f_low = low.result()[1]["frequency"]
+    f_middle = middle.result()[1]["frequency"]
+    if pool is None:
+        executor.shutdown()
+    middle_ac = ac_resonances(header, netlist, workdir, "ac_find_middle", [(guess, MEDIUM_MID, FINE_MID, 0, 0)],
+                              [AC_WIDE])[0]
+    fit, _ = fit_inverse_square([bottoms_ac[0], middle_ac], [f_low, f_middle])
+    coarse = lock_band(list(calibrated(fit, bottoms_ac)), list(calibrated(fit, tops_ac)), target_hz)
+
+    medium_settings = [(coarse, m, FINE_MID, 0, 0) for m in range(MEDIUM_UNITS + 1)]
+    guesses = np.interp(range(MEDIUM_UNITS + 1), [0, MEDIUM_UNITS], [bottoms_ac[coarse], tops_ac[coarse]])
+    medium_ac = ac_resonances(header, netlist, workdir, "ac_find_medium", medium_settings, narrow_windows(guesses))
+    medium = lock_medium(fit, medium_ac, target_hz)
+    fine_settings = [(coarse, medium, f, 0, 0) for f in range(FINE_UNITS + 1)]
+    fine_ac = ac_resonances(header, netlist, workdir, "ac_find_fine", fine_settings,
+                            narrow_windows([medium_ac[medium]] * (FINE_UNITS + 1)))
+    fine = interpolate_code(range(FINE_UNITS + 1), calibrated(fit, fine_ac), target_hz, FINE_UNITS)
+    span_counts = tap_count(calibrated(fit, medium_ac[-1])) - tap_count(calibrated(fit, medium_ac[0]))
+    return dict(coarse=coarse, medium=medium, fine=fine, prop_units=trim_units(span_counts),
+                frequency=float(calibrated(fit, fine_ac[fine])))
+
+
+def modulation_run(header, netlist, workdir, coarse, medium, fine, units):
+    text, high = modulation_deck(header, netlist, coarse, medium, fine, units, "DATA_FILE")
+    table = _runner(workdir).run(f"bb_c{coarse}_m{medium}_f{fine}_p{units}", text, ["v(out_p)", "v(out_n)", "v(bb)"])
+    t = table[:, 0]
+    if t[-1] < (SETTLE_S + BB_CYCLES * BB_PERIOD_S) * 0.999:
+        raise MeasurementError(f"modulation run stopped at {t[-1]:g} s")
+    keep = t >= SETTLE_S
+    times, directions = crossing_times(t[keep], table[keep, 1] - table[keep, 2])
+    return modulation_step(times, directions, high, STEP_S["fast"])
+
+
+def wake_run(header, netlist, workdir, coarse, medium, fine, units):
+    text = wake_deck(header, netlist, coarse, medium, fine, units, "DATA_FILE")
+    table = _runner(workdir).run(f"wake_c{coarse}_m{medium}_f{fine}_p{units}", text, ["v(out_p)", "v(out_n)"])
+    centre = STANDBY_S + WAKE_AFTER_S
+    return checked_window(table[:, 0], table[:, 1] - table[:, 2], centre - WAKE_WINDOW_S / 2,
+                          centre + WAKE_WINDOW_S / 2, STEP_S["fast"], SPREAD_LIMIT_HZ["wake"], "wake")[0]
+
+
+def log(text):
+    print(f"dco bench: {text}", file=sys.stderr, flush=True)
 
 
 def main():
@@ -417,85 +889,163 @@ def main():
     except KeyError as missing:
         print(f"dco bench: missing environment {missing}", file=sys.stderr)
         return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "")
     runner = _runner(workdir)
-    memo = {}
+    pool = ThreadPoolExecutor(POOL)
+    transient, vgd = {}, []
 
-    def sim(coarse, medium, fine, prop_units=0, bb=0, precision="precise"):
-        key = (coarse, medium, fine, prop_units, bb, precision)
-        if key not in memo:
-            memo[key] = simulate_dco(header, netlist, workdir, coarse, medium, fine,
-                                     prop_units, bb, precision)
-        return memo[key]
+    def settled(code):
+        return pool.submit(settled_run, header, netlist, workdir, code)
 
-    # lock codes and trim
-    def fast(coarse, medium, fine):
-        return sim(coarse, medium, fine, precision="fast")["frequency"]
+    def collect(futures):
+        for code, future in futures.items():
+            _, result, table = future.result()
+            transient[code] = result
+            worst = coarse_vgd(table, CODE_SETTLE_S["lock"])
+            if worst is not None:
+                vgd.append(worst)
 
-    codes = find_codes(header, netlist, workdir, NOMINAL_HZ, measure=fast)
-    band, medium, fine = codes["coarse"], codes["medium"], codes["fine"]
-    f_medium_low = fast(band, 0, FINE_MID)
-    f_medium_high = fast(band, MEDIUM_UNITS, FINE_MID)
-    span_counts = tap_count(f_medium_high) - tap_count(f_medium_low)
+    # every band's edges in AC, with the range ends as transients
+    lowest, highest = (0, 0, 0), (31, MEDIUM_UNITS, FINE_UNITS)
+    ends = {code: settled(code) for code in (lowest, highest)}
+    settings = ac_band_settings()
+    band_future = pool.submit(ac_resonances, header, netlist, workdir, "ac_bands", settings, [AC_WIDE] * len(settings))
+    band_ac = band_future.result()
+    bottoms_ac, tops_ac = band_ac[0:64:2], band_ac[1:64:2]
+    collect(ends)
+
+    # lock band from a two-point calibration; its third point follows
+    first_fit, _ = fit_inverse_square([bottoms_ac[0], tops_ac[31]], [transient[lowest]["frequency"],
+                                                                      transient[highest]["frequency"]])
+    coarse = lock_band(list(calibrated(first_fit, bottoms_ac)), list(calibrated(first_fit, tops_ac)))
+    edge_low, edge_high, middle = (coarse, 0, FINE_MID), (coarse, MEDIUM_UNITS, FINE_MID), (coarse, MEDIUM_MID, FINE_MID)
+    lock_runs = {code: settled(code) for code in (edge_low, edge_high)}
+    medium_settings = [(coarse, m, FINE_MID, 0, 0) for m in range(MEDIUM_UNITS + 1)]
+    guesses = np.interp(range(MEDIUM_UNITS + 1), [0, MEDIUM_UNITS], [bottoms_ac[coarse], tops_ac[coarse]])
+    medium_ac = pool.submit(ac_resonances, header, netlist, workdir, "ac_medium", medium_settings,
+                            narrow_windows(guesses)).result()
+    lock_runs[middle] = settled(middle)
+    medium_code = lock_medium(first_fit, medium_ac)
+    fine_low, fine_high = (coarse, medium_code, 0), (coarse, medium_code, FINE_UNITS)
+    fine_runs = {code: settled(code) for code in (fine_low, fine_high)}
+    fine_settings = [(coarse, medium_code, f, 0, 0) for f in range(FINE_UNITS + 1)]
+    fine_ac = pool.submit(ac_resonances, header, netlist, workdir, "ac_fine", fine_settings,
+                          narrow_windows([medium_ac[medium_code]] * (FINE_UNITS + 1))).result()
+    fine_code = interpolate_code(range(FINE_UNITS + 1), calibrated(first_fit, fine_ac), NOMINAL_HZ, FINE_UNITS)
+
+    # trim from the lock band's transient edges, as the logic counts them
+    collect({code: lock_runs[code] for code in (edge_low, edge_high)})
+    span_counts = tap_count(transient[edge_high]["frequency"]) - tap_count(transient[edge_low]["frequency"])
     units = trim_units(span_counts)
-    if units != codes["prop_units"]:
-        raise MeasurementError("trim disagrees with the code search")
-    medium_span = f_medium_high - f_medium_low
-    medium_unit = medium_span / MEDIUM_UNITS
-    # the first medium unit is the largest: later units see a heavier tap
-    largest_medium_unit = fast(band, 1, FINE_MID) - f_medium_low
+    lock_codes = (coarse, medium_code, fine_code)
+    modulation = pool.submit(modulation_run, header, netlist, workdir, *lock_codes, units)
+    wake = pool.submit(wake_run, header, netlist, workdir, *lock_codes, units)
+    prop_ac = ac_resonances(header, netlist, workdir, "ac_prop", [(*lock_codes, units, 0), (*lock_codes, units, 1)],
+                            [AC_WIDE, AC_WIDE])
+    collect({middle: lock_runs[middle]})
+    collect(fine_runs)
+    f_bb0, prop_step, step_spread = modulation.result()
+    f_wake = wake.result()
+    pool.shutdown()
+    if not step_spread <= SPREAD_LIMIT_HZ["step"]:
+        raise MeasurementError(f"proportional step differs by {step_spread / 1e3:.1f} kHz between halves")
+    if not prop_step > 0:
+        raise MeasurementError("bb = 1 does not lower the frequency")
 
-    # proportional step at the lock codes
-    lock_free = sim(band, medium, fine, units, 0)
-    lock_early = sim(band, medium, fine, units, 1)
-    prop_step = lock_free["frequency"] - lock_early["frequency"]
+    # coarse calibration on the three coarse points, unit scales on the lock band's spans
+    ac_at = {lowest: bottoms_ac[0], highest: None, middle: medium_ac[MEDIUM_MID],
+             edge_low: medium_ac[0], edge_high: medium_ac[MEDIUM_UNITS], fine_low: fine_ac[0],
+             fine_high: fine_ac[FINE_UNITS]}
+    ac_at[highest] = band_ac[64]
+    points = (lowest, middle, highest)
+    fit, fit_residual = fit_inverse_square([ac_at[c] for c in points], [transient[c]["frequency"] for c in points])
+    medium_scale = step_scale(fit, ac_at[edge_low], ac_at[edge_high], transient[edge_low]["frequency"],
+                              transient[edge_high]["frequency"])
+    fine_scale = step_scale(fit, ac_at[fine_low], ac_at[fine_high], transient[fine_low]["frequency"],
+                            transient[fine_high]["frequency"])
 
-    # fine bank over its whole span at the lock medium code
-    fine_span = fast(band, medium, FINE_UNITS) - fast(band, medium, 0)
-    fine_unit = fine_span / FINE_UNITS
+    def medium_model(f_ac):
+        """Calibrated frequency of a medium setting of the lock band at fine mid-scale."""
+        anchor = float(calibrated(fit, ac_at[middle]))
+        return anchor + medium_scale * (float(calibrated(fit, f_ac)) - anchor)
 
-    # coverage
-    f_min = fast(0, 0, 0)
-    f_max = fast(31, MEDIUM_UNITS, FINE_UNITS)
+    for code in (lowest, middle, highest, edge_low, edge_high, fine_low, fine_high):
+        log(f"code {code}: AC {ac_at[code] / 1e9:.6f} GHz, calibrated {float(calibrated(fit, ac_at[code])) / 1e9:.6f}"
+            f" GHz, transient {transient[code]['frequency'] / 1e9:.6f} GHz (spread {transient[code]['spread'] / 1e3:.0f} kHz)")
+    log(f"lock point bb = 0 transient {f_bb0 / 1e9:.6f} GHz, proportional step {prop_step / 1e3:.1f} kHz, "
+        f"AC step {float(prop_ac[0] - prop_ac[1]) / 1e3:.1f} kHz, scales medium {medium_scale:.4f} fine {fine_scale:.4f}")
 
-    # band overlap at the major carry, where the binary bank's step is largest
-    pairs = []
-    for lower in (15,):
-        top = fast(lower, MEDIUM_UNITS, FINE_MID)
-        bottom = fast(lower + 1, 0, FINE_MID)
-        span = top - fast(lower, 0, FINE_MID)
-        pairs.append((top, bottom, span))
+    # checks at transients that no fit used
+    edge_errors = [check_residual(f"band edge {code}", medium_model(ac_at[code]), transient[code]["frequency"],
+                                  EDGE_RESIDUAL_HZ) for code in (edge_low, edge_high)]
+    lock_predicted = (medium_model(medium_ac[medium_code]) + fine_scale * float(
+        calibrated(fit, fine_ac[fine_code]) - calibrated(fit, fine_ac[FINE_MID])))
+    lock_error = check_residual("lock point", lock_predicted, f_bb0, EDGE_RESIDUAL_HZ)
+    prop_predicted = fine_scale * float(calibrated(fit, prop_ac[0]) - calibrated(fit, prop_ac[1]))
+    prop_error = check_residual("proportional step", prop_predicted, prop_step, UNIT_RESIDUAL, relative=True)
+
+    # calibrated units and bands
+    medium_calibrated = np.array([medium_model(f) for f in medium_ac])
+    medium_units = np.diff(medium_calibrated)
+    fine_units = fine_scale * np.diff(calibrated(fit, fine_ac))
+    if not (np.all(medium_units > 0) and np.all(fine_units > 0)):
+        raise MeasurementError("a calibrated medium or fine unit does not raise the frequency")
+    bottoms = calibrated(fit, bottoms_ac)
+    tops = bottoms + medium_scale * (calibrated(fit, tops_ac) - bottoms)
+    pairs = [(tops[k], bottoms[k + 1], tops[k] - bottoms[k]) for k in range(31)]
     overlap = least_overlap(pairs)
+    if lock_band(list(bottoms), list(tops)) != coarse:
+        raise MeasurementError("the lock band moved with the final calibration")
+    fine_span = transient[fine_high]["frequency"] - transient[fine_low]["frequency"]
+    largest_medium = largest_unit(unit_steps(range(MEDIUM_UNITS + 1), medium_calibrated))
+    largest_fine = float(np.max(fine_units))
 
-    q = coil_q(header, workdir, lock_free["frequency"])
-
+    mid = transient[middle]
+    q = coil_q(header, workdir, f_bb0)
     figures = [
-        ("fmin_ghz", f_min / 1e9),
-        ("fmax_ghz", f_max / 1e9),
+        ("fmin_ghz", transient[lowest]["frequency"] / 1e9),
+        ("fmax_ghz", transient[highest]["frequency"] / 1e9),
         ("band_overlap", overlap),
-        ("fine_unit_ratio", fine_unit / prop_step),
-        ("fine_span_ratio", fine_span / largest_medium_unit),
-        ("pulse_phase_deg", lock_free["phase"]),
+        ("fine_unit_ratio", largest_fine / prop_step),
+        ("fine_span_ratio", fine_span / largest_medium),
+        ("pulse_phase_deg", mid["phase"]),
         ("coil_q", q),
         ("prop_step_khz", prop_step / 1e3),
-        ("prop_medium_ratio", prop_step / units / medium_unit),
-        ("fine_medium_ratio", fine_unit / medium_unit),
+        ("prop_medium_ratio", prop_step / units / float(np.mean(medium_units))),
+        ("fine_medium_ratio", fine_span / FINE_UNITS / float(np.mean(medium_units))),
+        ("coarse_vgd_max_v", max(vgd)),
+        ("wake_error_khz", (f_wake - f_bb0) / 1e3),
     ]
+    if not vgd:
+        raise MeasurementError("no run had a coarse switch off")
     for name, value in figures:
         if not math.isfinite(value):
-            print(f"dco bench: {name} is not finite", file=sys.stderr)
-            return 1
+            raise MeasurementError(f"{name} is not finite")
+
+    run = f"signoff sim dco --corner {corner or 'unknown'}, schematic"
+    table = band_table(corner or "unknown", run, bottoms, medium_units, fine_span / FINE_UNITS, prop_step / units)
+    table.update(band_top_hz=[float(f) for f in tops], fine_unit_each_hz=[float(u) for u in fine_units],
+                 lock_codes=dict(coarse=coarse, medium=medium_code, fine=fine_code, prop_units=units),
+                 source="bands and units: AC resonances calibrated by settled transients; fine span and "
+                        "proportional step: transients")
+    Path(workdir, "bank_table.json").write_text(json.dumps(table, indent=1) + "\n")
+
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-
-    spreads = [entry["spread"] for key, entry in memo.items() if key[-1] == "precise"]
-    swings = {key[:5]: entry["swing"] for key, entry in memo.items()}
-    print(f"dco bench: swing {swings[(0, 0, 0, 0, 0)]:.3f} V a side at the lowest code, "
-          f"least {min(swings.values()):.3f} V over {len(swings)} codes", file=sys.stderr)
-    print(f"dco bench: lock codes coarse {band} medium {medium} fine {fine}, "
-          f"trim span {span_counts} counts, {units} proportional units, "
-          f"largest window spread {max(spreads) / 1e3:.2f} kHz, "
-          f"{runner.count} runs, {sum(runner.cpu_s):.1f} s CPU "
-          f"(longest run {max(runner.cpu_s):.1f} s)", file=sys.stderr)
+    worst_pair = min(range(31), key=lambda k: (pairs[k][0] - pairs[k][1]) / pairs[k][2])
+    log("transient figures: fmin, fmax, fine span, pulse phase, proportional step, wake error, coarse vgd "
+        "(15 ns settled, 4 ps trap, corrected)")
+    log("AC calibrated by transients: band edges and overlap, every medium and fine unit")
+    log(f"calibration 1/f^2 = a + b/f_ac^2 on {points}: fit residual {fit_residual / 1e3:.0f} kHz; "
+        f"medium scale {medium_scale:.4f}, fine scale {fine_scale:.4f}")
+    log(f"residuals at unused transients: band edges {edge_errors[0] / 1e3:+.0f} and {edge_errors[1] / 1e3:+.0f} kHz, "
+        f"lock point {lock_error / 1e3:+.0f} kHz (bound {EDGE_RESIDUAL_HZ / 1e3:.0f} kHz), proportional step "
+        f"{100 * prop_error / prop_step:+.1f} % (AC {prop_predicted / 1e3:.1f} kHz, bound {100 * UNIT_RESIDUAL:.0f} %)")
+    log(f"lock codes coarse {coarse} medium {medium_code} fine {fine_code}, trim span {span_counts} counts, "
+        f"{units} proportional units, least overlap at bands {worst_pair}/{worst_pair + 1}, "
+        f"largest medium unit {largest_medium / 1e6:.3f} MHz, largest fine unit {largest_fine / 1e3:.1f} kHz, "
+        f"step spread {step_spread / 1e3:.1f} kHz")
+    log(f"{runner.count} ngspice runs, {cpu_s() / 60:.1f} CPU minutes")
     return 0
 
 

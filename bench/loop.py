@@ -1,88 +1,191 @@
-"""Closed loop in its two-run form: a settling run with a behavioural DCO and dividers fitted at
-this corner, and ten reference cycles of the whole transistor loop started in lock."""
+"""Closed loop in its two-run form at one corner, and the model's response to the same phase step."""
 import json
+import math
 import os
-import subprocess
-import sys
+import re
 import resource
+import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
 import cosim  # noqa: E402
 import dco  # noqa: E402
-from measure import (MeasureError, average_power, counts_between, crossings, decisions, lock_rise,  # noqa: E402
-                     phase_errors, read_wrdata, rise_time, settled, slope, wrong_decisions)
+from measure import (MeasureError, average_power, counts_between, crossings, decisions, frequency,  # noqa: E402
+                     phase_errors, read_wrdata, rise_time, run_ngspice, settled, wrong_decisions)
 
+TOP = ROOT / "spice" / "vantank.spice"
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
 RATIO = 32
 TARGET_HZ = RATIO * REFERENCE_HZ
 REFERENCE_EDGE = 187e-12           # 0 to 100 %, 150 ps from 10 to 90 %
 REFERENCE_HIGH = 0.8
-SUPPLIES = ["dco", "div", "ref", "det", "bias", "drv"]
-UNITS = {"medium": 31, "fine": 63, "prop": 16}
-FINE_EDGE = 8                      # the logic recentres below 8 and above 55
+FINE_EDGE = 8                      # the logic recentres below 8 and above the top less 8
+FIT_WORKERS = 2
+BAND_WINDOW = (4.0e9, 5.8e9, 37)   # wide enough for every corner, 50 MHz apart
+MEDIUM_HALF = 200e6                # medium sweep about the band middle
+FINE_HALF = 40e6
+SWEEP_SPACING = 10e6
 
 # transistor runs
 STEP = 4e-12
 PRE_RUN = 25e-9
 SETTLE = 15e-9                     # DCO start-up, then counted cycles
-CYCLES = 10
-START_ERROR = -8e-12               # feedback early, so bb = 1 and the proportional units act
+CYCLES = 45
+# The detector's threshold lay 2 to 3 ps early in the first step run, so the run starts with the
+# feedback START_EARLY ahead; the loop must turn about its threshold before the step.
+START_EARLY = 2e-12
+STEP_CYCLE = 16                    # first counted reference edge that comes PHASE_STEP later
+PHASE_STEP = 5e-12
 OFFSET_BOUND = 3e-12               # detector offset limit; smaller errors are not judged
+WINDOW_DELAY = 0.4e-9              # falling reference edge to the proportional units switching, with margin
+CORRECTION_RANGE = (0.7, 1.4)      # transistor correction over the fitted proportional step
+RETURN_BAND = 1e-12
+
+# reference buffer's settled input, set as the initial condition of every loop run
+REFERENCE_BIAS_RUN = 400e-9
+REFERENCE_BIAS_STEP = 20e-12
 
 # behavioural settling run
-SETTLE_ERROR = 20e-12              # feedback late at the start
-SETTLE_RUN = 3e-6
-SETTLE_STEP = 20e-12
+SETTLE_ERROR = 10e-12              # feedback late at the start
+SETTLE_RUN = 1.5e-6                # lock rises within about 1 us, then HOLD_CYCLES
+SETTLE_STEP = STEP                 # the detector's threshold moves by about 1 ps at a 20 ps step
+HOLD_CYCLES = 50
+PHASE_CHECK = 0.3e-12              # edge-measured against integrated feedback phase
 BB_LOAD = 16e-15                   # gates of the 16 proportional NANDs
 DIVIDER_OHM = 300                  # output inverter of the divide-by-16, estimated
 FB_LOAD = 20e-15                   # wire and detector input
-
-
-def bits(prefix, count):
-    return [f"{prefix}{index}" for index in range(count)]
-
-
-CODE_NODES = bits("c", 5) + bits("m", 31) + bits("f", 63) + bits("p", 16)
-INPUTS = {"clock_logic": "clock_logic", "reset_n": "reset_n", "standby": "standby", "bb_prev": "bb_prev",
-          "bb": "bb", "count_tap": "count_tap"}
-OUTPUTS = {"coarse": "c", "medium": "m", "fine": "f", "prop_enable": "p", "dco_enable": "en",
-           "divider_run": "run", "lock": "lock"}
 
 
 class LoopError(RuntimeError):
     pass
 
 
+# top netlist
+
+def top_ports(path=TOP):
+    """Port names of the vantank subcircuit, in order."""
+    text = Path(path).read_text()
+    match = re.search(r"(?im)^\.subckt\s+vantank\s+(.*(?:\n\+.*)*)", text)
+    if not match:
+        raise LoopError(f"{path}: no .subckt vantank")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def bank_units(ports):
+    """Unit counts of the code buses from the top's ports, checked against the DCO bench and the logic."""
+    units = {}
+    for bank, prefix in (("coarse", "c"), ("medium", "m"), ("fine", "f"), ("prop", "p")):
+        indices = sorted(int(name[1:]) for name in ports if re.fullmatch(prefix + r"\d+", name))
+        if not indices or indices != list(range(len(indices))):
+            raise LoopError(f"the top's {bank} ports are not {prefix}0 upward without a gap")
+        units[bank] = len(indices)
+    widths = dict(cosim.OUTPUTS)
+    others = {"DCO bench": (5, dco.MEDIUM_UNITS, dco.FINE_UNITS, dco.PROP_UNITS),
+              "co-simulation wrapper": (widths["coarse"], widths["medium"], widths["fine"], widths["prop_enable"])}
+    for name, counts in others.items():
+        if counts != (units["coarse"], units["medium"], units["fine"], units["prop"]):
+            raise LoopError(f"the top netlist has {units['coarse']}, {units['medium']}, {units['fine']} and "
+                            f"{units['prop']} code bits, the {name} {', '.join(map(str, counts))}")
+    return units
+
+
+def bits(prefix, count):
+    return [f"{prefix}{index}" for index in range(count)]
+
+
+def code_nodes(units):
+    return (bits("c", units["coarse"]) + bits("m", units["medium"]) + bits("f", units["fine"])
+            + bits("p", units["prop"]))
+
+
+INPUTS = {"clock_logic": "clock_logic", "reset_n": "reset_n", "standby": "standby", "bb_prev": "bb_prev",
+          "bb": "bb", "count_tap": "count_tap"}
+OUTPUTS = {"coarse": "c", "medium": "m", "fine": "f", "prop_enable": "p", "dco_enable": "en",
+           "divider_run": "run", "lock": "lock"}
+
+
 # DCO fit at this corner
 
-def dco_fit(header, netlist, folder):
-    """Lock codes and the unit steps around them, all as true (trap-corrected) frequencies."""
-    memo = {}
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
-    def fast(coarse, medium, fine):
-        if (coarse, medium, fine) not in memo:
-            memo[coarse, medium, fine] = dco.frequency_hz(header, netlist, folder, coarse, medium, fine, 0, 0,
-                                                          "fast")
-        return memo[coarse, medium, fine]
 
-    codes = dco.find_codes(header, netlist, folder, dco.trap_corrected(TARGET_HZ, STEP), measure=fast)
-    coarse, medium, fine, units = codes["coarse"], codes["medium"], codes["fine"], codes["prop_units"]
-    medium_unit = (fast(coarse, UNITS["medium"], dco.FINE_MID) - fast(coarse, 0, dco.FINE_MID)) / UNITS["medium"]
-    fine_unit = (fast(coarse, medium, dco.FINE_MID) - fast(coarse, medium, 0)) / dco.FINE_MID
-    # precise runs: 4 ns windows gave a quarter of the step
-    free, early = [dco.frequency_hz(header, netlist, folder, coarse, medium, fine, units, bb)
-                   for bb in (0, 1)]
-    step = free - early
-    if not (medium_unit > 0 and fine_unit > 0 and 0 < step < 5e6):
-        raise LoopError(f"DCO fit: medium unit {medium_unit:.0f} Hz, fine unit {fine_unit:.0f} Hz, "
-                        f"proportional step {step:.0f} Hz")
-    return dict(codes=codes, free_hz=free, step_hz=step, medium_unit_hz=medium_unit, fine_unit_hz=fine_unit,
-                runs=len(memo) + 2)
+def local_slope(codes, frequencies, code):
+    """Hz a unit about code, from the two sampled codes that bracket it (the nearest pair at an end)."""
+    codes = np.asarray(codes, float)
+    frequencies = np.asarray(frequencies, float)
+    if codes.size < 2 or codes.shape != frequencies.shape or np.any(np.diff(codes) <= 0):
+        raise MeasureError("a local slope needs two increasing codes or more, one frequency each")
+    if not np.all(np.isfinite(frequencies)):
+        raise MeasureError("a code sweep holds a frequency that is not finite")
+    upper = int(np.clip(np.searchsorted(codes, code, side="right"), 1, codes.size - 1))
+    slope = (frequencies[upper] - frequencies[upper - 1]) / (codes[upper] - codes[upper - 1])
+    if not slope > 0:
+        raise MeasureError(f"codes {codes[upper - 1]:g} to {codes[upper]:g} do not raise the frequency")
+    return float(slope)
+
+
+def dco_fit(header, netlist, folder, units, pool):
+    """Lock codes and the medium and fine units about them, from AC resonances calibrated by two
+    settled transients, as the DCO bench finds its codes.
+
+    The medium and fine sweeps sample a few codes only: ngspice holds on to memory with every AC
+    setting, and 96 fine settings took 15 GB, too much for three corners side by side.
+    """
+    mid, target = dco.FINE_MID, dco.trap_corrected(TARGET_HZ, STEP)
+    middles = [(band, dco.MEDIUM_MID, mid, 0, 0) for band in range(2 ** units["coarse"])]
+    low = pool.submit(dco.settled_run, header, netlist, folder, (0, 0, mid))
+    band_ac = dco.ac_resonances(header, netlist, folder, "ac_bands", middles, [BAND_WINDOW] * len(middles))
+    guess = int(np.argmin(np.abs(np.asarray(band_ac) - target)))
+    middle = pool.submit(dco.settled_run, header, netlist, folder, (guess, dco.MEDIUM_MID, mid))
+    low_ac = dco.ac_resonances(header, netlist, folder, "ac_low", [(0, 0, mid, 0, 0)], [dco.AC_WIDE])[0]
+    transients = [low.result()[1]["frequency"], middle.result()[1]["frequency"]]
+    calibration, _ = dco.fit_inverse_square([low_ac, band_ac[guess]], transients)
+    band_mid = dco.calibrated(calibration, band_ac)
+    coarse = int(np.argmin(np.abs(band_mid - target)))
+
+    def sweep(name, settings, centre, half):
+        window = (centre - half, centre + half, int(round(half / SWEEP_SPACING)) + 1)
+        found = dco.ac_resonances(header, netlist, folder, name, settings, [window] * len(settings))
+        return dco.calibrated(calibration, found), found
+
+    medium_codes = sorted(set(range(0, units["medium"] + 1, 4)) | {dco.MEDIUM_MID, units["medium"]})
+    medium_hz, medium_ac = sweep("ac_medium", [(coarse, m, mid, 0, 0) for m in medium_codes], band_ac[coarse], MEDIUM_HALF)
+    if np.any(np.diff(medium_hz) <= 0):
+        raise LoopError("DCO fit: the medium bank does not raise the frequency at every sampled code")
+    medium = dco.interpolate_code(medium_codes, medium_hz, target, units["medium"])
+    centre_ac = float(np.interp(medium, medium_codes, medium_ac))
+    fine_codes = sorted(set(range(0, units["fine"] + 1, 16)) | {mid, units["fine"]})
+    fine_hz, _ = sweep("ac_fine", [(coarse, medium, f, 0, 0) for f in fine_codes], centre_ac, FINE_HALF)
+    if np.any(np.diff(fine_hz) <= 0):
+        raise LoopError("DCO fit: the fine bank does not raise the frequency at every sampled code")
+    fine = dco.interpolate_code(fine_codes, fine_hz, target, units["fine"])
+    span_counts = dco.tap_count(medium_hz[-1]) - dco.tap_count(medium_hz[0])
+    codes = dict(coarse=coarse, medium=medium, fine=fine, prop_units=dco.trim_units(span_counts))
+    return dict(codes=codes, medium_unit_hz=local_slope(medium_codes, medium_hz, medium),
+                fine_unit_hz=local_slope(fine_codes, fine_hz, fine),
+                band_mid_hz={str(band): float(f) for band, f in enumerate(band_mid)},
+                calibration=list(calibration), transients_hz=transients, runs=7)
+
+
+def modulation_fit(header, netlist, folder, codes):
+    """Frequency with bb low and the proportional step at the lock codes, from one run with bb
+    toggling at the reference rate; cheaper than two held runs and closer to the loop's use."""
+    free, step, spread = dco.modulation_run(header, netlist, folder, codes["coarse"], codes["medium"],
+                                            codes["fine"], codes["prop_units"])
+    # The halves of the run hold two bb cycles each and fitted 7 to 40 % apart at the three corners,
+    # so their spread is printed only; the transistor run's correction judges the step.
+    if not (math.isfinite(step) and step > 0 and math.isfinite(spread)):
+        raise LoopError(f"DCO fit: proportional step {step / 1e3:.1f} kHz, halves {spread / 1e3:.1f} kHz apart")
+    return dict(free_hz=free, step_hz=step, step_spread_hz=spread)
 
 
 def fitted_hz(fit, medium, fine):
@@ -92,7 +195,7 @@ def fitted_hz(fit, medium, fine):
             + (fine - codes["fine"]) * fit["fine_unit_hz"])
 
 
-def codes_for(fit, centre_hz):
+def codes_for(fit, centre_hz, units):
     """Codes whose centre (free less half the proportional step) lies nearest centre_hz.
 
     The medium code is chosen to bring the fine code nearest mid-scale, so that the pre-run's
@@ -101,91 +204,93 @@ def codes_for(fit, centre_hz):
     codes = dict(fit["codes"])
     fine = codes["fine"] + (centre_hz - fit["free_hz"] + fit["step_hz"] / 2) / fit["fine_unit_hz"]
     shift = int(round((fine - dco.FINE_MID) * fit["fine_unit_hz"] / fit["medium_unit_hz"]))
-    medium = min(max(codes["medium"] + shift, 0), UNITS["medium"])
+    medium = min(max(codes["medium"] + shift, 0), units["medium"])
     fine -= (medium - codes["medium"]) * fit["medium_unit_hz"] / fit["fine_unit_hz"]
     codes["medium"] = medium
-    codes["fine"] = int(min(max(round(fine), 0), UNITS["fine"]))
+    codes["fine"] = int(min(max(round(fine), 0), units["fine"]))
     return codes
 
 
 # decks
 
-def reference_pwl(delay, stop):
-    """Trapezoid reference whose rising edges are centred at delay + k * PERIOD.
+def reference_pwl(delay, stop, step_time=math.inf, step=0.0):
+    """Trapezoid reference whose rising edges are centred at delay + k * PERIOD, every edge after
+    step_time step later.
 
-    It starts at its mean level, so the buffer's coupling capacitor starts charged as if the
-    clock had always run; from 0 V it took some 50 ns to settle, moving the edges 6 ps a cycle.
+    It starts at its mean level in the middle of a falling edge, and the time before its first whole
+    edge holds a short pulse, low first, with equal high and low parts. The buffer's coupled input
+    then sees a clock of balanced duty from the start, whatever the delay, and moves by the same
+    step when it starts; a hold at the mean level let it relax by up to 38 mV before the clock came,
+    and a pulse that went high first moved it the other way.
     """
-    points = [(0.0, REFERENCE_HIGH / 2)]
+    mean = REFERENCE_HIGH / 2
+    points = [(0.0, mean)]
     edge = delay - PERIOD
     while edge < stop:
         for offset, level in ((0.0, REFERENCE_HIGH), (PERIOD / 2, 0.0)):
-            start, end = edge + offset - REFERENCE_EDGE / 2, edge + offset + REFERENCE_EDGE / 2
-            if start > points[-1][0]:
+            centre = edge + offset + (step if edge + offset > step_time else 0.0)
+            start, end = centre - REFERENCE_EDGE / 2, centre + REFERENCE_EDGE / 2
+            if len(points) == 1 and start > 0:
+                # low first, as in the reference path runs, and at the level before this edge at its end
+                # (the first half edge is short, so a rising first edge needs its pulse a quarter edge later)
+                if level == 0.0 and centre > 3 * REFERENCE_EDGE:
+                    corners = [(0.0, 0.0), (0.5 * centre, REFERENCE_HIGH)]
+                elif level > 0.0 and centre > 5 * REFERENCE_EDGE:
+                    late = REFERENCE_EDGE / 4
+                    corners = [(0.0, 0.0), (0.25 * centre + late, REFERENCE_HIGH), (0.75 * centre, 0.0)]
+                else:
+                    corners = []
+                for middle, height in corners:
+                    if middle:
+                        points.append((middle - REFERENCE_EDGE / 2, points[-1][1]))
+                    points.append((middle + REFERENCE_EDGE / 2, height))
+                points += [(start, points[-1][1] if corners else mean), (end, level)]
+            elif len(points) > 1:
                 points += [(start, REFERENCE_HIGH - level), (end, level)]
         edge += PERIOD
     return " ".join(f"{t:.12e} {v:g}" for t, v in points)
 
 
-def preset_high(codes):
+def preset_high(codes, units):
     """Output nodes that the logic drives high out of reset."""
-    coarse = [(codes["coarse"] >> bit) & 1 for bit in range(5)]
-    medium = [int(unit < codes["medium"]) for unit in range(31)]
-    fine = [int(unit < codes["fine"]) for unit in range(63)]
-    prop = [int(unit < codes["prop_units"]) for unit in range(16)]
-    levels = dict(zip(CODE_NODES, coarse + medium + fine + prop), en=1, run=1)
+    coarse = [(codes["coarse"] >> bit) & 1 for bit in range(units["coarse"])]
+    medium = [int(unit < codes["medium"]) for unit in range(units["medium"])]
+    fine = [int(unit < codes["fine"]) for unit in range(units["fine"])]
+    prop = [int(unit < codes["prop_units"]) for unit in range(units["prop"])]
+    levels = dict(zip(code_nodes(units), coarse + medium + fine + prop), en=1, run=1)
     return [node for node, level in levels.items() if level]
 
 
-def logic_lines(folder, codes, hold, vdd, reference_delay, stop):
+def logic_lines(folder, codes, units, hold, vdd, reference):
     """The control RTL in d_cosim, in the track gear from the preset codes, with reset and reference.
 
     hold stops the filter and leaves the proportional units off.
     """
     params = {"PRESET_COARSE": codes["coarse"], "PRESET_MEDIUM": codes["medium"], "PRESET_FINE": codes["fine"],
               "PRESET_PROP_UNITS": codes["prop_units"], "START_GEAR": 1, "WARM_START": 1, "HOLD_CODES": int(hold)}
+    if "PRESET_RATIO" in cosim.PARAMETERS and "ratio" in codes:
+        params["PRESET_RATIO"] = codes["ratio"]
     if hold:
         codes = dict(codes, prop_units=0)
         params["PRESET_PROP_UNITS"] = 0
     vvp = cosim.compile_rtl(folder, params)
-    lines = cosim.cosim_lines(vvp, INPUTS, OUTPUTS, vdd, delay=1e-12, high_at_start=preset_high(codes))
+    lines = cosim.cosim_lines(vvp, INPUTS, OUTPUTS, vdd, delay=1e-12, high_at_start=preset_high(codes, units))
     # reset falls 1 ps into the run, so the logic holds its reset values long before the start pulse ends
     return lines + ["vreset reset_n 0 PWL(0 {vdd} 1p {vdd} 2p 0 2n 0 2.03n {vdd})", "vstandby standby 0 0",
-                    f"vref ref_source 0 PWL({reference_pwl(reference_delay, stop)})"]
+                    f"vref ref_source 0 PWL({reference})"]
 
 
-def control_block(step, stop, saves, data, max_step=None):
+def control_block(step, stop, saves, max_step=None):
     return f""".tran {step:g} {stop:.4e} 0 {max_step or step:g}
 .save {' '.join(saves)}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-rusage time
-wrdata {data} {' '.join(saves)}
+wrdata DATA_FILE {' '.join(saves)}
 .endc
 .end
 """
-
-
-def transistor_deck(header, netlist, body, stop, saves, data):
-    supplies = "\n".join(f"vsup_{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES)
-    ports = " ".join(["vdd_" + name for name in SUPPLIES]
-                     + ["0 ref_in ck_p ck_n clock_logic bb bb_prev count_tap en run"] + CODE_NODES)
-    return f"""vantank transistor loop
-.include "{header}"
-.include "{netlist}"
-.include "{ROOT / 'spice' / 'vantank.spice'}"
-.options method=trap klu trtol=50 xtrtol=50
-{supplies}
-rref ref_source ref_in 50
-xdut {ports} vantank
-rload ck_p ck_n 100
-cpad_p ck_p 0 0.3p
-cpad_n ck_n 0 0.3p
-{body}
-.ic v(xdut.out_p)={{vdd+0.05}} v(xdut.out_n)={{vdd-0.05}}
-""" + control_block(STEP, stop, saves, data)
 
 
 def _sum(nodes):
@@ -193,7 +298,31 @@ def _sum(nodes):
     return "\n+ + ".join(" + ".join(terms[index:index + 8]) for index in range(0, len(terms), 8))
 
 
-def behavioural_deck(header, netlist, body, fit, codes, sharpness, stop, saves, data):
+def transistor_deck(header, netlist, ports, units, body, stop, saves, bias):
+    supplies = [name for name in ports if name.startswith("vdd_")]
+    nodes = " ".join("0" if name.upper() == "VSS" else name for name in ports)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    return f"""vantank transistor loop
+.include "{header}"
+.include "{netlist}"
+.include "{TOP}"
+.options method=trap klu trtol=50 xtrtol=50
+{chr(10).join(f"vsup_{name[4:]} {name} 0 {{vdd}}" for name in supplies)}
+rref ref_source ref_in 50
+xdut {nodes} vantank
+rload ck_p ck_n 100
+cpad_p ck_p 0 0.3p
+cpad_n ck_n 0 0.3p
+{body}
+
+* code probes for the measurement, loading nothing
+bprobe_medium medium_code 0 v = ({_sum(bits('m', units['medium']))}) / {vdd:g}
+bprobe_fine fine_code 0 v = ({_sum(bits('f', units['fine']))}) / {vdd:g}
+.ic v(xdut.out_p)={{vdd+0.05}} v(xdut.out_n)={{vdd-0.05}} v(xdut.xref.bias_in)={bias:.6f}
+""" + control_block(STEP, stop, saves)
+
+
+def behavioural_deck(header, netlist, units, body, fit, codes, sharpness, stop, saves, bias):
     """Reference path and detector on transistors; the DCO and dividers as one phase integrator.
 
     dphase holds the DCO phase in cycles ahead of an ideal 4.8 GHz, on a 1 nF capacitor fed
@@ -224,9 +353,9 @@ cwire_count_tap count_tap 0 10f
 cphase dphase 0 1n
 rphase dphase 0 1e12
 bfrequency 0 dphase i = 1e-9 * ({offset:.6e}
-+ + {fit['medium_unit_hz']:.6e} / {vdd:g} * ({_sum(bits('m', 31))})
-+ + {fit['fine_unit_hz']:.6e} / {vdd:g} * ({_sum(bits('f', 63))})
-+ - {per_prop:.6e} / {vdd * vdd:g} * v(bb) * ({_sum(bits('p', 16))}))
++ + {fit['medium_unit_hz']:.6e} / {vdd:g} * ({_sum(bits('m', units['medium']))})
++ + {fit['fine_unit_hz']:.6e} / {vdd:g} * ({_sum(bits('f', units['fine']))})
++ - {per_prop:.6e} / {vdd * vdd:g} * v(bb) * ({_sum(bits('p', units['prop']))}))
 
 * divide by 32 and by 64
 bfb fb_drive 0 v = {vdd / 2:g} * (1 + tanh({sharpness:.4g} * sin(2 * pi * ({REFERENCE_HZ:g} * time + v(dphase) / 32))))
@@ -234,24 +363,78 @@ rfb fb_drive fb {DIVIDER_OHM}
 btap tap_drive 0 v = {vdd / 2:g} * (1 + tanh({sharpness:.4g} * sin(pi * ({REFERENCE_HZ:g} * time + v(dphase) / 32))))
 rtap tap_drive count_tap {DIVIDER_OHM}
 {body}
-.ic v(dphase)=0
-""" + control_block(2e-12, stop, saves, data, SETTLE_STEP)
+.ic v(dphase)=0 v(xref.bias_in)={bias:.6f}
+""" + control_block(STEP / 2, stop, saves, SETTLE_STEP)
 
 
-def simulate(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    env = dict(os.environ)
-    env.setdefault("PDK", "ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=env)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    bad = [line for line in (result.stdout + result.stderr).splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if result.returncode or bad:
-        raise LoopError(f"{name}: ngspice failed: {bad[:3] or result.returncode}")
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+def reference_deck(header, netlist, stop, delay, bias=None):
+    """Reference buffer with its loads, clocked from its mean level, its coupled input from the
+    operating point or from bias."""
+    start = "" if bias is None else f".ic v(xref.bias_in)={bias:.6f}\n"
+    return f"""vantank reference path
+.include "{header}"
+.include "{netlist}"
+.options method=trap klu trtol=50 xtrtol=50
+vsup_ref vdd_ref 0 {{vdd}}
+vsup_det vdd_det 0 {{vdd}}
+rref ref_source ref_in 50
+vref ref_source 0 PWL({reference_pwl(delay, stop)})
+xref vdd_ref 0 ref_in ref_clock ref_buffer
+xlogic_clock vdd_ref 0 ref_clock clock_logic logic_clock_div
+xdetector vdd_det 0 ref_clock 0 bb bb_prev bang_bang_detector
+cwire_ref_clock ref_clock 0 15f
+cwire_clock_logic clock_logic 0 10f
+{start}""" + control_block(STEP, stop, ["v(xref.bias_in)"], REFERENCE_BIAS_STEP)
+
+
+def cycle_means(wave, node, first, last):
+    """Mean of node over each whole reference cycle from first to last."""
+    return np.array([window_mean(wave, node, k * PERIOD, (k + 1) * PERIOD) for k in range(first, last + 1)])
+
+
+def start_bias(start_a, early_a, start_b, early_b, settled):
+    """Initial level of the coupled input whose early cycles already sit at the settled level.
+
+    When the clock starts, the gate charge of the gain stage moves the input's mean at once by some
+    25 mV, and the coupling's 50 ns time constant then takes it to its settled level. The early mean
+    is linear in the starting level, so two runs place the start.
+    """
+    values = np.array([start_a, early_a, start_b, early_b, settled], float)
+    if not np.all(np.isfinite(values)) or abs(start_b - start_a) < 1e-3 or abs(early_b - early_a) < 1e-4:
+        raise MeasureError("the two reference path runs do not set the start level apart")
+    return float(start_a + (settled - early_a) * (start_b - start_a) / (early_b - early_a))
+
+
+def reference_bias(header, netlist, folder, vdd, delay):
+    """Starting level of the buffer's coupled input for a loop run whose reference has this delay.
+
+    From the operating point the input drifts with the 50 ns time constant of its coupling and bias,
+    and the ref_clock rising edges come up to 1.4 ps a cycle earlier at first. How far it moves
+    when the clock starts depends on the first pulse, so each delay gets its own pair of runs, one
+    from the operating point and one from 0.45 vdd; both show the early and the settled mean.
+    """
+    names = ["time", "v(xref.bias_in)"]
+    jobs = [lambda bias=bias, index=index: simulate(folder / f"start{index}", "reference",
+                                                    reference_deck(header, netlist, REFERENCE_BIAS_RUN, delay,
+                                                                   bias),
+                                                    names, REFERENCE_BIAS_RUN)
+            for index, bias in enumerate((None, 0.45 * vdd))]
+    (wave_a, _), (wave_b, _) = concurrently(*jobs)[0]
+    last = int(REFERENCE_BIAS_RUN / PERIOD) - 2
+    first = int(delay // PERIOD) + 1
+    early = [cycle_means(wave, "v(xref.bias_in)", first, first + 2).mean() for wave in (wave_a, wave_b)]
+    settled = np.mean([cycle_means(wave, "v(xref.bias_in)", last - 1, last).mean() for wave in (wave_a, wave_b)])
+    bias = start_bias(wave_a["v(xref.bias_in)"][0], early[0], wave_b["v(xref.bias_in)"][0], early[1], settled)
+    return dict(bias_v=bias, settled_v=float(settled), operating_point_v=float(wave_a["v(xref.bias_in)"][0]))
+
+
+def simulate(folder, name, text, names, stop):
+    """One ngspice run through the shared runner; its columns, checked to reach stop, and its CPU."""
+    data, cpu = run_ngspice(folder, name, text)
+    wave = read_wrdata(data, names)
+    if wave["time"][-1] < stop * (1 - 1e-6):
+        raise LoopError(f"{name}: the run stopped at {wave['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    return wave, cpu
 
 
 def edges(wave, node, after=0.0, edge="rise"):
@@ -266,112 +449,424 @@ def nearest_offset(times, grid_delay):
     return float(np.mean(offsets))
 
 
+def tank_frequency(wave, start, stop):
+    """True frequency of the tank from its rising zero crossings in [start, stop]."""
+    tank = wave["v(xdut.out_p)"] - wave["v(xdut.out_n)"]
+    inside = (wave["time"] >= start - 20e-12) & (wave["time"] <= stop + 20e-12)
+    times = crossings(wave["time"][inside], tank[inside], 0.0, "rise", method="cubic")
+    times = times[(times >= start) & (times <= stop)]
+    return dco.trap_corrected(frequency(times), STEP)
+
+
+def window_mean(wave, node, start, stop):
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    if inside.sum() < 2:
+        raise LoopError(f"no samples of {node} between {start:.4e} and {stop:.4e} s")
+    return float(np.trapezoid(wave[node][inside], wave["time"][inside]) / (stop - start))
+
+
+# verdict arithmetic
+
+def first_lock(time, flag, level, hold_from):
+    """(time of the first rise of flag, True if it rose before hold_from and never fell after it).
+
+    The time is None when the flag never rose; a flag high from the start counts as no rise.
+    """
+    time, flag = np.asarray(time, float), np.asarray(flag, float)
+    if time.ndim != 1 or time.shape != flag.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("the lock flag needs a time axis and one value a point")
+    if not np.all(np.isfinite(flag)):
+        raise MeasureError("the lock flag holds values that are not finite")
+    if not time[0] < hold_from < time[-1]:
+        raise MeasureError("the hold window does not lie inside the run")
+    rises = crossings(time, flag, level, "rise")
+    if rises.size == 0:
+        return None, False
+    falls = crossings(time, flag, level, "fall")
+    first = float(rises[0])
+    return first, bool(first < hold_from and not np.any(falls > first))
+
+
+def lock_point(errors, step_index):
+    """Mean phase error before the step, from the first reversal of its motion on.
+
+    Started at the pre-run's phase, the loop first moves to its detector's threshold and then
+    turns back and forth about it; only that part is in lock.
+    """
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or not 0 < step_index < errors.size or not np.all(np.isfinite(errors)):
+        raise MeasureError("a phase error trace with a step inside it is needed")
+    before = errors[:step_index]
+    # The model's noiseless trace holds equal values between moves, so only the moves count.
+    motion = np.sign(np.diff(before))
+    moves = np.nonzero(motion)[0]
+    turns = moves[1:][motion[moves[1:]] * motion[moves[:-1]] < 0]
+    if turns.size == 0 or step_index - turns[0] < 3:
+        raise MeasureError("the phase error does not turn about the lock point for 3 cycles before the step")
+    return float(before[turns[0]:].mean())
+
+
+def return_cycles(errors, step_index, band=RETURN_BAND):
+    """Cycles from the step until the phase error first lies within band of its pre-step lock point,
+    interpolated between reference edges.
+
+    The slew back from the step is what both a 45-cycle transistor run and the model show; the
+    integral's overshoot and its slow return come later and would cut an area short.
+    """
+    errors = np.asarray(errors, float)
+    centre = lock_point(errors, step_index)
+    distance = np.abs(errors[step_index:] - centre)
+    if distance[0] <= band:
+        raise MeasureError("the step did not move the phase error out of the band")
+    inside = np.nonzero(distance <= band)[0]
+    if inside.size == 0:
+        raise MeasureError(f"the phase error did not return within {band * 1e12:g} ps of its lock point "
+                           f"in {distance.size} cycles")
+    k = inside[0]
+    return float(k - 1 + (distance[k - 1] - band) / (distance[k - 1] - distance[k]))
+
+
+def agreement_pct(transistor_cycles, model_cycles):
+    """Model's settling figure against the transistors', in percent of the transistors'."""
+    for value in (transistor_cycles, model_cycles):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise MeasureError(f"settling figure {value!r} is not a positive number")
+    return 100 * abs(model_cycles - transistor_cycles) / transistor_cycles
+
+
+def corrections(drops, taken):
+    """Frequency moves at each change of decision, in the direction of the change.
+
+    drops holds the DCO frequency below its held run, one a cycle; taken the decision acting in
+    that cycle. Returns the moves down (0 to 1) and up (1 to 0), both positive when right.
+    """
+    drops, taken = np.asarray(drops, float), np.asarray(taken)
+    if drops.ndim != 1 or drops.shape != taken.shape or drops.size < 2 or not np.all(np.isfinite(drops)):
+        raise MeasureError("one frequency drop is needed for each decision")
+    if not np.all(np.isin(taken, (0, 1))):
+        raise MeasureError("decisions must be 0 or 1")
+    change = np.diff(taken.astype(int))
+    moves = np.diff(drops)
+    return moves[change == 1], -moves[change == -1]
+
+
+def correction_ratios(drops, taken, step_hz):
+    """Mean frequency move down and up at the decision changes, over the fitted proportional step."""
+    if not (math.isfinite(step_hz) and step_hz > 0):
+        raise MeasureError(f"fitted step {step_hz!r} Hz")
+    down, up = corrections(drops, taken)
+    if down.size == 0 or up.size == 0:
+        raise MeasureError(f"decision changes: {down.size} from 0 to 1 and {up.size} from 1 to 0; "
+                           "corrections of both signs are needed")
+    return float(down.mean() / step_hz), float(up.mean() / step_hz)
+
+
 # runs
 
-def transistor_runs(header, netlist, folder, fit, vdd):
-    """Held pre-run for the loaded frequency and feedback phase, then ten cycles started in lock."""
-    codes = codes_for(fit, dco.trap_corrected(TARGET_HZ, STEP))
-    tank = ["v(xdut.out_p)", "v(xdut.out_n)"]
-    saves = ["v(xdut.ref_clock)", "v(xdut.fb)"] + tank
-    body = "\n".join(logic_lines(folder / "pre", codes, True, vdd, 0.0, PRE_RUN))
-    data = folder / "pre" / "wave.txt"
-    cpu = simulate(folder / "pre", "pre", transistor_deck(header, netlist, body, PRE_RUN, saves, data))
-    wave = read_wrdata(data, ["time"] + saves)
-    held, _ = dco.measure_frequency(wave["time"], wave[tank[0]] - wave[tank[1]], SETTLE)
-    error = held - fit["step_hz"] / 2 - TARGET_HZ
-    print(f"pre-run: codes {codes}, centre error {error:.0f} Hz, {cpu:.0f} s CPU", file=sys.stderr)
-    if abs(error) > fit["fine_unit_hz"] / 2:
-        fine = int(min(max(round(codes["fine"] - error / fit["fine_unit_hz"]), FINE_EDGE),
-                       UNITS["fine"] - FINE_EDGE))
-        held += (fine - codes["fine"]) * fit["fine_unit_hz"]
-        codes["fine"] = fine
-    reference_delay = nearest_offset(edges(wave, "v(xdut.ref_clock)", SETTLE), 0.0)
-    feedback_phase = np.mod(edges(wave, "v(xdut.fb)", SETTLE)[-1], PERIOD)
+def pre_run(header, netlist, ports, units, folder, codes, vdd, bias):
+    """Whole deck with the codes held and the proportional units off: loaded frequency, feedback phase."""
+    saves = ["v(xdut.ref_clock)", "v(xdut.fb)", "v(xdut.out_p)", "v(xdut.out_n)"]
+    body = "\n".join(logic_lines(folder / "pre", codes, units, True, vdd, reference_pwl(0.0, PRE_RUN)))
+    wave, cpu = simulate(folder / "pre", "pre",
+                         transistor_deck(header, netlist, ports, units, body, PRE_RUN, saves, bias),
+                         ["time"] + saves, PRE_RUN)
+    return dict(codes=codes, cpu_s=cpu, held_hz=float(tank_frequency(wave, SETTLE, PRE_RUN)),
+                feedback_s=float(edges(wave, "v(xdut.fb)", SETTLE)[0]),
+                reference_delay_s=nearest_offset(edges(wave, "v(xdut.ref_clock)", SETTLE), 0.0),
+                fb_rise_s=rise_time(wave["time"], wave["v(xdut.fb)"], 0.0, vdd))
 
-    # ten cycles: the reference edge placed so that the feedback comes START_ERROR late
+
+def step_codes(pre, fit, units):
+    """Codes that put the loaded centre (held less half the step) where the deck simulates 4.8 GHz,
+    and the feedback phase that they give at the pre-run's first counted edge.
+
+    Every frequency here is true (trap-corrected), as the DCO fit's are.
+    """
+    codes = dict(pre["codes"])
+    error = pre["held_hz"] - fit["step_hz"] / 2 - dco.trap_corrected(TARGET_HZ, STEP)
+    fine = codes["fine"] - error / fit["fine_unit_hz"]
+    if not FINE_EDGE <= fine <= units["fine"] - FINE_EDGE:
+        shift = int(round((fine - dco.FINE_MID) * fit["fine_unit_hz"] / fit["medium_unit_hz"]))
+        codes["medium"] = min(max(codes["medium"] + shift, 0), units["medium"])
+        fine -= (codes["medium"] - pre["codes"]["medium"]) * fit["medium_unit_hz"] / fit["fine_unit_hz"]
+    codes["fine"] = int(min(max(round(fine), FINE_EDGE), units["fine"] - FINE_EDGE))
+    moved_hz = ((codes["fine"] - pre["codes"]["fine"]) * fit["fine_unit_hz"]
+                + (codes["medium"] - pre["codes"]["medium"]) * fit["medium_unit_hz"])
+
+    # the codes' change moves the feedback edge from the DCO start on
+    feedback = pre["feedback_s"] * (1 - moved_hz / TARGET_HZ)
+    return codes, float(np.mod(feedback, PERIOD)), float(error)
+
+
+def step_delay(pre, fit, units):
+    """Reference delay that puts the step run's feedback START_EARLY ahead of its reference edge."""
+    _, feedback_phase, _ = step_codes(pre, fit, units)
+    return float(np.mod(feedback_phase - pre["reference_delay_s"] + START_EARLY, PERIOD))
+
+
+def settle_delay(pre):
+    """Reference delay that starts the settling run's feedback SETTLE_ERROR late."""
+    return float(np.mod(-SETTLE_ERROR - pre["reference_delay_s"], PERIOD))
+
+
+def step_run(header, netlist, ports, units, folder, fit, pre, vdd, bias):
+    """Whole deck, logic acting, started at the pre-run's phase; the reference steps later at STEP_CYCLE."""
+    codes, _, _ = step_codes(pre, fit, units)
     stop = SETTLE + (CYCLES + 1.5) * PERIOD
-    delay = np.mod(feedback_phase - START_ERROR - reference_delay, PERIOD)
-    saves += ["v(bb)", "v(count_tap)"] + [f"i(vsup_{name})" for name in SUPPLIES]
-    body = "\n".join(logic_lines(folder / "cycles", codes, False, vdd, delay, stop))
-    data = folder / "cycles" / "wave.txt"
-    cpu += simulate(folder / "cycles", "cycles", transistor_deck(header, netlist, body, stop, saves, data))
-    wave = read_wrdata(data, ["time"] + saves)
+    delay = step_delay(pre, fit, units)
+    first = math.ceil((SETTLE - pre["reference_delay_s"] - delay) / PERIOD)
+    # the buffer inverts, so the source edge behind a ref_clock rise may be a falling one
+    step_time = delay + pre["reference_delay_s"] + (first + STEP_CYCLE) * PERIOD - PERIOD / 4
+    supplies = [name[4:] for name in ports if name.startswith("vdd_")]
+    saves = (["v(xdut.ref_clock)", "v(xdut.fb)", "v(xdut.out_p)", "v(xdut.out_n)", "v(bb)", "v(count_tap)",
+              "v(fine_code)", "v(medium_code)"] + [f"i(vsup_{name})" for name in supplies])
+    reference = reference_pwl(delay, stop, step_time, PHASE_STEP)
+    body = "\n".join(logic_lines(folder / "step", codes, units, False, vdd, reference))
+    wave, cpu = simulate(folder / "step", "step",
+                         transistor_deck(header, netlist, ports, units, body, stop, saves, bias),
+                         ["time"] + saves, stop)
 
     reference = edges(wave, "v(xdut.ref_clock)", SETTLE)[:CYCLES + 1]
+    moved = np.diff(reference) - PERIOD
+    if reference.size < CYCLES + 1 or abs(moved[STEP_CYCLE - 1] - PHASE_STEP) > 1e-12:
+        raise LoopError(f"the reference step did not land before counted edge {STEP_CYCLE}")
     feedback = edges(wave, "v(xdut.fb)", SETTLE - PERIOD / 2)
     errors = phase_errors(reference, feedback)
-    tank_edges = crossings(wave["time"], wave[tank[0]] - wave[tank[1]], 0.0)
+    tank = wave["v(xdut.out_p)"] - wave["v(xdut.out_n)"]
+    tank_edges = crossings(wave["time"], tank, 0.0)
     gates = feedback[(feedback > reference[0] - PERIOD / 2) & (feedback < reference[-1])]
     counts = counts_between(tank_edges, gates)
     tap_edges = edges(wave, "v(count_tap)", gates[0])
     taps = counts_between(feedback, tap_edges[tap_edges < feedback[-1]])
     taken = decisions(wave["time"], wave["v(bb)"], vdd / 2, reference[:-1], 0.75 * PERIOD)
     wrong, judged = wrong_decisions(errors[:-1], taken, OFFSET_BOUND)
-    # the first decision acts from the falling reference edge on
-    running, _ = dco.measure_frequency(wave["time"], wave[tank[0]] - wave[tank[1]], reference[0] + PERIOD / 2)
+
+    # each decision acts from its falling reference edge to the next
+    falls = edges(wave, "v(xdut.ref_clock)", reference[0], "fall")[:CYCLES + 1]
+    drops, fine_codes = [], []
+    for start, end in zip(falls[:-1] + WINDOW_DELAY, falls[1:]):
+        fine = window_mean(wave, "v(fine_code)", start, end)
+        medium = window_mean(wave, "v(medium_code)", start, end)
+        held = (pre["held_hz"] + (fine - pre["codes"]["fine"]) * fit["fine_unit_hz"]
+                + (medium - pre["codes"]["medium"]) * fit["medium_unit_hz"])
+        drops.append(held - tank_frequency(wave, start, end))
+        fine_codes.append(fine)
+    down, up = correction_ratios(drops, taken, fit["step_hz"])
     power = sum(average_power(wave["time"], wave[f"i(vsup_{name})"], vdd, reference[0], reference[-1])
-                for name in SUPPLIES)
-    sharp = rise_time(wave["time"], wave["v(xdut.fb)"], 0.0, vdd)
-    return dict(codes=codes, cpu_s=cpu, errors_s=errors.tolist(), dco_counts=counts.tolist(),
-                tap_counts=taps.tolist(), decisions=taken.tolist(), wrong=wrong, judged=judged,
-                slope_s=slope(errors), held_hz=float(held), running_hz=float(running),
-                power_w=float(power), fb_rise_s=sharp, reference_delay_s=reference_delay)
+                for name in supplies)
+    return dict(codes=codes, cpu_s=cpu, stop_s=float(wave["time"][-1]), errors_s=errors.tolist(),
+                dco_counts=counts.tolist(), tap_counts=taps.tolist(), decisions=taken.tolist(), wrong=wrong,
+                judged=judged, drops_hz=[float(x) for x in drops], fine_codes=fine_codes, down_ratio=down,
+                up_ratio=up, power_w=float(power))
 
 
-def settling_run(header, netlist, folder, fit, cycles, vdd):
+def settling_run(header, netlist, units, folder, fit, pre, vdd, bias):
     """Behavioural DCO and dividers fitted at this corner, logic acting, from SETTLE_ERROR."""
-    codes = codes_for(fit, TARGET_HZ)
+    codes = codes_for(fit, TARGET_HZ, units)
+    codes["ratio"] = int(round(fit["medium_unit_hz"] / fit["fine_unit_hz"]))
     # 10 to 90 % of tanh(a sin) spans 2 atanh(0.8) of its argument; the output RC adds 2.2 RC in quadrature
     filtered = 2.2 * DIVIDER_OHM * FB_LOAD
-    source = np.sqrt(max(cycles["fb_rise_s"] ** 2 - filtered ** 2, (0.5 * cycles["fb_rise_s"]) ** 2))
+    source = np.sqrt(max(pre["fb_rise_s"] ** 2 - filtered ** 2, (0.5 * pre["fb_rise_s"]) ** 2))
     sharpness = 2 * np.arctanh(0.8) / (2 * np.pi * REFERENCE_HZ * source)
-    delay = np.mod(-SETTLE_ERROR - cycles["reference_delay_s"], PERIOD)
+    delay = settle_delay(pre)
     saves = ["v(ref_clock)", "v(fb)", "v(lock)", "v(bb)", "v(dphase)"]
-    body = "\n".join(logic_lines(folder / "settle", codes, False, vdd, delay, SETTLE_RUN))
-    data = folder / "settle" / "wave.txt"
-    cpu = simulate(folder / "settle", "settle",
-                   behavioural_deck(header, netlist, body, fit, codes, sharpness, SETTLE_RUN, saves, data))
-    wave = read_wrdata(data, ["time"] + saves)
+    body = "\n".join(logic_lines(folder / "settle", codes, units, False, vdd, reference_pwl(delay, SETTLE_RUN)))
+    wave, cpu = simulate(folder / "settle", "settle",
+                         behavioural_deck(header, netlist, units, body, fit, codes, sharpness, SETTLE_RUN, saves,
+                                          bias),
+                         ["time"] + saves, SETTLE_RUN)
     end = wave["time"][-1] - PERIOD
-    rose = lock_rise(wave["time"], wave["v(lock)"], vdd / 2, end)
     reference = edges(wave, "v(ref_clock)", 5e-9)
     reference = reference[reference < end]
-    errors = phase_errors(reference, edges(wave, "v(fb)"))
-    held, mean, spread = settled(errors)
-    return dict(codes=codes, cpu_s=cpu, lock_rise_s=rose, held=held, mean_s=mean, spread_s=spread,
-                start_error_s=float(errors[0]), errors_s=errors.tolist(), sharpness=float(sharpness),
-                predicted_hz=fitted_hz(fit, codes["medium"], codes["fine"]) - fit["step_hz"] / 2)
+    feedback = edges(wave, "v(fb)")
+    errors = phase_errors(reference, feedback)
+    hold_from = reference[-HOLD_CYCLES]
+    rose, held_flag = first_lock(wave["time"], wave["v(lock)"], vdd / 2, hold_from)
+    held, mean, spread = settled(errors, HOLD_CYCLES)
 
+    # feedback edges against the integrated DCO phase: the sine's zero at whole cycles of the reference
+    feedback = feedback[(feedback > 5e-9) & (feedback < end)]
+    cycles = REFERENCE_HZ * feedback + np.interp(feedback, wave["time"], wave["v(dphase)"]) / RATIO
+    residual = (cycles - np.round(cycles)) / REFERENCE_HZ
+    phase_spread = float(np.max(np.abs(residual - residual.mean())))
+    return dict(codes=codes, cpu_s=cpu, lock_rise_s=rose, flag_held=held_flag, held=held, mean_s=mean,
+                spread_s=spread, start_error_s=float(errors[0]), errors_s=errors.tolist(),
+                sharpness=float(sharpness), phase_check_s=phase_spread, stop_s=float(wave["time"][-1]))
+
+
+def concurrently(*jobs):
+    """Run the jobs side by side; results and the CPU of each, told apart by the order they end in."""
+    cpu = [0.0] * len(jobs)
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        pending = {pool.submit(job): index for index, job in enumerate(jobs)}
+        futures = dict(pending)
+        last = children_cpu()
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            now = children_cpu()
+            for future in done:
+                cpu[pending.pop(future)] = (now - last) / len(done)
+            last = now
+    return [future.result() for future in futures], cpu
+
+
+# model
+
+def model_parameters(fit, corner, units):
+    """The model's loop parameters from this bench's own DCO fit.
+
+    Only the band in use is measured near its codes; the others come from the code search's
+    mid-scale runs, as lines through them. The noise figures stay at the plan's values, which a
+    step response without detector or DCO jitter does not read.
+    """
+    from model.parameters import plan_nominal_parameters
+    from model.plant import BankTable
+
+    codes, medium_unit, fine_unit = fit["codes"], fit["medium_unit_hz"], fit["fine_unit_hz"]
+    offset = dco.MEDIUM_MID * medium_unit + dco.FINE_MID * fine_unit
+    bands = np.array(sorted(int(band) for band in fit["band_mid_hz"]))
+    bottoms = np.array([fit["band_mid_hz"][str(band)] - offset for band in bands])
+    if bands.size >= 2:
+        slope, intercept = np.polyfit(bands, bottoms, 1)
+        table_bottoms = [float(intercept + slope * band) for band in range(2 ** units["coarse"])]
+    else:
+        table_bottoms = [float(bottoms[0])] * 2 ** units["coarse"]
+    table_bottoms[codes["coarse"]] = float(fitted_hz(fit, 0, 0))
+    table = BankTable(name=corner, run=f"loop bench DCO fit at {corner}", band_bottom_hz=table_bottoms,
+                      medium_unit_hz=[medium_unit] * units["medium"], fine_unit_hz=fine_unit,
+                      fine_units=units["fine"], prop_unit_hz=fit["step_hz"] / codes["prop_units"])
+    return plan_nominal_parameters(corner=corner, bank=table, prop_step_hz=fit["step_hz"],
+                                   prop_units=codes["prop_units"], fine_unit_hz=fine_unit,
+                                   medium_units_hz=(medium_unit,) * units["medium"])
+
+
+def model_step(fit, corner, units, cycles):
+    """The model's phase error trace around the same step, without detector or DCO jitter."""
+    from model.nonlinear import step_response
+
+    before = 10
+    params = model_parameters(fit, corner, units)
+    trace = np.asarray(step_response(params, step_s=PHASE_STEP, cycles=cycles, detector_jitter_s=0.0,
+                                     before=before), float)
+    return trace, before
+
+
+# bench
 
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    ports = top_ports()
+    units = bank_units(ports)
 
-    fit = dco_fit(header, netlist, folder / "dco")
-    cycles = transistor_runs(header, netlist, folder, fit, vdd)
-    settle = settling_run(header, netlist, folder, fit, cycles, vdd)
-    (folder / "loop.json").write_text(json.dumps(dict(fit=fit, cycles=cycles, settle=settle), indent=1))
+    started = time.monotonic()
+    before = children_cpu()
+    references = {"pre": reference_bias(header, netlist, folder / "reference" / "pre", vdd, 0.0)}
+    bias, reference_cpu = references["pre"]["bias_v"], children_cpu() - before
 
-    # bb = 1 throughout: the units must pull the DCO down from its held frequency by about the step
-    correction = cycles["held_hz"] - cycles["running_hz"]
-    count_ok = all(count == RATIO for count in cycles["dco_counts"]) and all(
-        count == 2 for count in cycles["tap_counts"])
-    sign_ok = cycles["wrong"] == 0 and cycles["judged"] >= CYCLES // 2 and correction > fit["step_hz"] / 2
-    settle_ok = settle["lock_rise_s"] is not None and settle["held"]
-    print(f"ten transistor cycles: {cycles['dco_counts']} DCO cycles a feedback cycle, "
-          f"{cycles['tap_counts']} feedback cycles a tap cycle, {cycles['wrong']} of {cycles['judged']} "
-          f"judged decisions wrong, phase error {cycles['errors_s'][0] * 1e12:.2f} to "
-          f"{cycles['errors_s'][-1] * 1e12:.2f} ps, DCO {correction / 1e3:.0f} kHz below the held run "
-          f"(step {fit['step_hz'] / 1e3:.0f} kHz), {cycles['cpu_s']:.0f} s CPU", file=sys.stderr)
-    print(f"settling run (behavioural DCO and dividers): from {settle['start_error_s'] * 1e12:.1f} ps, lock rose "
-          f"at {settle['lock_rise_s']}, last 50 cycles mean {settle['mean_s'] * 1e12:.2f} ps, spread "
-          f"{settle['spread_s'] * 1e12:.2f} ps, {settle['cpu_s']:.0f} s CPU", file=sys.stderr)
-    print(f"locked = {int(count_ok and sign_ok and settle_ok)}")
-    print(f"settle_lock_ns = {settle['lock_rise_s'] * 1e9 if settle['lock_rise_s'] else -1:.1f}")
-    print(f"wrong_decisions = {cycles['wrong']}")
-    print(f"correction_khz = {correction / 1e3:.2f}")
-    print(f"power_mw = {cycles['power_w'] * 1e3:.3f}")
+    # DCO fit, then the modulation run beside the held pre-run
+    before = children_cpu()
+    with ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
+        fit = dco_fit(header, netlist, folder / "dco", units, pool)
+    search_cpu = children_cpu() - before
+    wall = {"reference path and DCO fit": time.monotonic() - started}
+    codes = dict(fit["codes"], ratio=int(round(fit["medium_unit_hz"] / fit["fine_unit_hz"])))
+    (modulation, pre), (modulation_cpu, pre_cpu) = concurrently(
+        lambda: modulation_fit(header, netlist, folder / "dco", codes),
+        lambda: pre_run(header, netlist, ports, units, folder, codes, vdd, bias))
+    fit.update(modulation, cpu_s=search_cpu + modulation_cpu)
+    pre["cpu_s"] = pre_cpu
+    wall["modulation and pre-run"] = time.monotonic() - started - sum(wall.values())
+    run_codes, _, centre_error = step_codes(pre, fit, units)
+    print(f"DCO fit: codes {fit['codes']}, proportional step {fit['step_hz'] / 1e3:.1f} kHz, medium unit "
+          f"{fit['medium_unit_hz'] / 1e6:.3f} MHz, fine unit {fit['fine_unit_hz'] / 1e3:.2f} kHz, "
+          f"{fit['runs'] + 1} DCO runs, {fit['cpu_s']:.0f} s CPU (AC {search_cpu:.0f} s with two settled runs, modulation "
+          f"{modulation_cpu:.0f} s, halves {fit['step_spread_hz'] / 1e3:.1f} kHz apart)", file=sys.stderr)
+    print(f"held pre-run: {pre['held_hz'] / 1e9:.6f} GHz, centre {centre_error / 1e3:.1f} kHz from 4.8 GHz, "
+          f"codes for the step run {run_codes}, {pre['cpu_s']:.0f} s CPU", file=sys.stderr)
+    before = children_cpu()
+    for name, delay in (("step", step_delay(pre, fit, units)), ("settle", settle_delay(pre))):
+        references[name] = reference_bias(header, netlist, folder / "reference" / name, vdd, delay)
+    reference_cpu += children_cpu() - before
+    for name, reference in references.items():
+        print(f"reference path for the {name} run: coupled input starts at {reference['bias_v']:.4f} V (operating "
+              f"point {reference['operating_point_v']:.4f} V, settled {reference['settled_v']:.4f} V)",
+              file=sys.stderr)
+    (step, settle), (step_cpu, settle_cpu) = concurrently(
+        lambda: step_run(header, netlist, ports, units, folder, fit, pre, vdd, references["step"]["bias_v"]),
+        lambda: settling_run(header, netlist, units, folder, fit, pre, vdd, references["settle"]["bias_v"]))
+    step["cpu_s"], settle["cpu_s"] = step_cpu, settle_cpu
+    wall["reference paths, step and settling runs"] = time.monotonic() - started - sum(wall.values())
+
+    # the settling figure of both traces; the record and the run lines come first even when one fails
+    failure, transistor_cycles, model = None, None, None
+    try:
+        transistor_cycles = return_cycles(step["errors_s"], STEP_CYCLE)
+        trace, before = model_step(fit, corner, units, CYCLES - STEP_CYCLE + 1)
+        model = dict(errors_s=trace.tolist(), return_cycles=return_cycles(trace, before))
+    except ImportError as error:
+        print(f"model: not run, {error}", file=sys.stderr)
+    except MeasureError as error:
+        failure = error
+    (folder / "loop.json").write_text(json.dumps(dict(fit=fit, references=references, pre=pre, step=step,
+                                                      settle=settle, model=model,
+                                                      transistor_return_cycles=transistor_cycles), indent=1,
+                                                 default=float))
+
+    # verdicts
+    counts_ok = all(count == RATIO for count in step["dco_counts"]) and all(count == 2 for count in step["tap_counts"])
+    low, high = CORRECTION_RANGE
+    correction_ok = low <= step["down_ratio"] <= high and low <= step["up_ratio"] <= high
+    decisions_ok = step["wrong"] == 0 and 0 < sum(step["decisions"]) < len(step["decisions"])
+    settle_ok = settle["flag_held"] and settle["held"] and settle["phase_check_s"] <= PHASE_CHECK
+    for name, ok in (("counts", counts_ok), ("correction", correction_ok), ("decisions", decisions_ok),
+                     ("settling", settle_ok)):
+        if not ok:
+            print(f"loop bench: {name} check failed", file=sys.stderr)
+    errors = np.array(step["errors_s"]) * 1e12
+    print(f"transistor step run (whole deck, schematic): {len(step['dco_counts'])} feedback cycles of "
+          f"{sorted(set(step['dco_counts']))} DCO cycles, tap {sorted(set(step['tap_counts']))} feedback cycles, "
+          f"decisions {''.join(map(str, step['decisions']))}, {step['wrong']} of {step['judged']} judged wrong, "
+          f"phase error {errors.min():.2f} to {errors.max():.2f} ps, step at edge {STEP_CYCLE}, correction "
+          f"{step['down_ratio']:.3f} down and {step['up_ratio']:.3f} up of the fitted step, {step['cpu_s']:.0f} s CPU",
+          file=sys.stderr)
+    print(f"transistor step run: phase error per cycle (ps) {' '.join(f'{e:.2f}' for e in errors)}", file=sys.stderr)
+    print(f"settling run (behavioural DCO and dividers): from {settle['start_error_s'] * 1e12:.1f} ps, lock first "
+          f"rose at {settle['lock_rise_s']} s and held {settle['flag_held']}, last {HOLD_CYCLES} cycles mean "
+          f"{settle['mean_s'] * 1e12:.2f} ps, spread {settle['spread_s'] * 1e12:.2f} ps, edge phase against "
+          f"integrated phase {settle['phase_check_s'] * 1e12:.3f} ps, {settle['cpu_s']:.0f} s CPU", file=sys.stderr)
+    if failure is not None:
+        raise failure
+    print(f"transistor step run: back within {RETURN_BAND * 1e12:g} ps of its lock point {transistor_cycles:.2f} "
+          f"cycles after the step", file=sys.stderr)
+    print(f"CPU at {corner}: reference path {reference_cpu:.0f} s, DCO fit {fit['cpu_s']:.0f} s, "
+          f"pre-run {pre['cpu_s']:.0f} s, step run "
+          f"{step['cpu_s']:.0f} s, settling run {settle['cpu_s']:.0f} s; wall "
+          f"{', '.join(f'{name} {seconds:.0f} s' for name, seconds in wall.items())}", file=sys.stderr)
+
+    figures = [
+        ("locked", int(counts_ok and correction_ok and decisions_ok and settle_ok),
+         "transistor step run and settling run together"),
+        ("settle_lock_ns", settle["lock_rise_s"] * 1e9 if settle["lock_rise_s"] is not None else None,
+         "settling run (behavioural DCO and dividers)"),
+        ("wrong_decisions", step["wrong"], "transistor step run"),
+        ("correction_down_ratio", step["down_ratio"], "transistor step run against the DCO fit"),
+        ("correction_up_ratio", step["up_ratio"], "transistor step run against the DCO fit"),
+        ("return_cycles", transistor_cycles, "transistor step run"),
+        ("power_mw", step["power_w"] * 1e3, "transistor step run"),
+    ]
+    if model is not None:
+        figures += [("model_return_cycles", model["return_cycles"], "model nonlinear loop on the DCO fit"),
+                    ("model_error_pct", agreement_pct(transistor_cycles, model["return_cycles"]),
+                     "model nonlinear loop against the transistor step run")]
+    for name, value, run in figures:
+        if value is None:
+            print(f"{name}: not measured, no lock rise in the {run}", file=sys.stderr)
+            continue
+        print(f"{name} comes from the {run}", file=sys.stderr)
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
 if __name__ == "__main__":

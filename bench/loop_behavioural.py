@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cosim import compile_rtl, cosim_lines  # noqa: E402
+from cosim import OUTPUTS, compile_rtl, cosim_lines  # noqa: E402
 from measure import MeasureError, crossings, phase_errors, read_wrdata, settled  # noqa: E402
 
 VDD = 1.2
@@ -26,7 +26,9 @@ MEDIUM_STEP = 2e6
 FINE_STEP = 60e3
 PROP_STEP = 25e3
 
-PRESETS = dict(PRESET_COARSE=16, PRESET_MEDIUM=16, PRESET_FINE=32, PRESET_PROP_UNITS=8, RUN_DELAY=2)
+WIDTHS = dict(OUTPUTS)
+PRESETS = dict(PRESET_COARSE=16, PRESET_MEDIUM=16, PRESET_FINE=WIDTHS["fine"] // 2, PRESET_PROP_UNITS=8,
+               RUN_DELAY=2)
 SETTLING_BAND = 1.5e-12        # about the final mean, after the step
 HOLD_CYCLES = 50
 HOLD_BOUND = 10e-12
@@ -67,9 +69,9 @@ def deck(vvp, stop, step_time, step, phase, frequency, prop_units):
 
     # frequency less 32 x reference, Hz
     coarse = "+".join(f"{COARSE_STEP * 2 ** i:g}*v(c{i})" for i in range(5))
-    medium = "+".join(f"v(m{i})" for i in range(31))
-    fine = "+".join(f"v(f{i})" for i in range(63))
-    prop = "+".join(f"v(p{i})" for i in range(16))
+    medium = "+".join(f"v(m{i})" for i in range(WIDTHS["medium"]))
+    fine = "+".join(f"v(f{i})" for i in range(WIDTHS["fine"]))
+    prop = "+".join(f"v(p{i})" for i in range(WIDTHS["prop_enable"]))
     offset = (frequency + PROP_STEP * prop_units / 2 - COARSE_STEP * PRESETS["PRESET_COARSE"]
               - MEDIUM_STEP * PRESETS["PRESET_MEDIUM"] - FINE_STEP * PRESETS["PRESET_FINE"])
 

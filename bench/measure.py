@@ -1,9 +1,100 @@
-"""Waveform measurements shared by the loop benches."""
+"""Simulation runs and waveform measurements shared by the benches."""
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
 import numpy as np
 
 
 class MeasureError(ValueError):
     pass
+
+
+# ngspice runs
+
+DATA_FILE = "DATA_FILE"
+LOG_FAILURES = ("timestep too small", "simulation(s) aborted", "aborted", "fatal error",
+                "no such vector", "cannot open", "unknown subckt")
+
+
+def run_ngspice(folder, name, text):
+    """Write text as folder/name.sp, run it in batch and return the data file and the CPU seconds.
+
+    The deck names its data file DATA_FILE, which becomes folder/name.txt, and needs a .control
+    block, where one thread is set before the first analysis.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not re.match(r"^[\w.+-]+$", name):
+        raise MeasureError(f"run name {name!r} is not a plain file name")
+    deck, log, data = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.txt"
+    for stale in (log, data):
+        if stale.exists():
+            stale.unlink()
+    lines = text.replace(DATA_FILE, data.name).splitlines()
+    control = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(control) != 1:
+        raise MeasureError(f"{deck}: the deck needs one .control block, has {len(control)}")
+    lines.insert(control[0] + 1, "set num_threads=1")
+    deck.write_text("\n".join(lines) + "\n")
+
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, env=env)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+    if result.returncode != 0:
+        raise MeasureError(f"{deck}: ngspice exit code {result.returncode}")
+    check_log(log)
+    if not data.is_file() or data.stat().st_size == 0:
+        raise MeasureError(f"{deck}: no data written")
+    return data, cpu_s
+
+
+def check_log(path):
+    """Fail on an error line, an aborted simulation or a step that became too small."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith("error") or any(failure in low for failure in LOG_FAILURES):
+            raise MeasureError(f"{path}: {line.strip()}")
+
+
+def subckt_ports(netlist, cell):
+    """Port names of a subcircuit in a netlist file, continuation lines joined."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{netlist}: {error}") from error
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = [line.split()[2:] for line in lines
+             if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt"
+             and line.split()[1].lower() == cell.lower()]
+    if len(found) != 1:
+        raise MeasureError(f"{netlist}: {len(found)} definitions of subcircuit {cell}")
+    return [port for port in found[0] if "=" not in port and port.lower() != "params:"]
+
+
+def numbered_ports(ports, prefix):
+    """How many ports are named prefix0, prefix1, ... in order, with no gap."""
+    numbers = [int(port[len(prefix):]) for port in ports
+               if port.lower().startswith(prefix.lower()) and port[len(prefix):].isdigit()]
+    if not numbers or numbers != list(range(len(numbers))):
+        raise MeasureError(f"ports {prefix}0.. are missing or out of order")
+    return len(numbers)
 
 
 def read_wrdata(path, names):
@@ -36,18 +127,51 @@ def _checked(time, value):
     return time, value
 
 
-def crossings(time, value, level, edge="rise"):
-    """Times at which value crosses level, linearly interpolated; edge is 'rise' or 'fall'."""
+def crossings(time, value, level, edge="rise", method="linear"):
+    """Times at which value crosses level; edge is 'rise' or 'fall'.
+
+    method 'linear' interpolates between the two samples about the crossing. 'cubic' finds the
+    root of the cubic through the four nearest samples, for edge times of a sampled sine, and
+    drops a crossing in the first or last sample interval, which has no such cubic.
+    """
     time, value = _checked(time, value)
     if edge not in ("rise", "fall"):
         raise MeasureError(f"unknown edge {edge!r}")
+    if method not in ("linear", "cubic"):
+        raise MeasureError(f"unknown interpolation {method!r}")
     above = value > level
     if edge == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         index = np.nonzero(above[:-1] & ~above[1:])[0]
+    if method == "cubic":
+        return _cubic_crossings(time, value - level, index[(index >= 1) & (index <= time.size - 3)])
     t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _cubic_crossings(time, offset, index):
+    if index.size == 0:
+        return np.zeros(0)
+    stencil = index[:, None] + np.arange(-1, 3)
+    interval = time[index + 1] - time[index]
+    local = (time[stencil] - time[index][:, None]) / interval[:, None]
+    vandermonde = local[:, :, None] ** np.arange(3, -1, -1)
+    coefficients = np.linalg.solve(vandermonde, offset[stencil][:, :, None])[:, :, 0]
+
+    # bisection on the sample interval, where the cubic passes through both end samples
+    low, high = np.zeros(index.size), np.ones(index.size)
+    low_sign = np.sign(offset[index])
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        same = np.sign(_cubic(coefficients, middle)) == low_sign
+        low = np.where(same, middle, low)
+        high = np.where(same, high, middle)
+    return time[index] + 0.5 * (low + high) * interval
+
+
+def _cubic(coefficients, x):
+    return ((coefficients[:, 0] * x + coefficients[:, 1]) * x + coefficients[:, 2]) * x + coefficients[:, 3]
 
 
 def frequency(edges):

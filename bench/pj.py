@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
-"""Periodic jitter bench: DCO, feedback divider and driver on a supply carrying a 50 MHz sine."""
+"""Periodic jitter bench: DCO at its lock codes, feedback divider and driver on a supply carrying a 50 MHz sine."""
 
 import math
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dco  # noqa: E402
+from measure import MeasureError, crossings, numbered_ports, read_wrdata, run_ngspice, subckt_ports  # noqa: E402
 
 RIPPLE_HZ = 50e6
 RIPPLE_PEAK_V = 0.02
@@ -16,7 +19,11 @@ DCO_HZ = 4.8e9
 
 # 200 steps a DCO cycle
 STEP_S = 1e-12
-SETTLE_S = 12e-9
+
+# The record stays two ripple periods: at the 1 ps remainder the check allows, the fit of a 40 ns
+# record is within 0.3 ps of the true ripple, and a 30 ns record can be 1 ps off. The settling
+# left after 8 ns is taken up by the quadratic, and the remainder check fails a record that is not.
+SETTLE_S = 8e-9
 RECORD_S = 40e-9
 HARMONICS = 3
 KICK_V = 0.032  # near the settled swing: the inductor starts with kick over its 1.43 ohm half
@@ -27,12 +34,6 @@ SUPPLY_OHM = 0.2
 LOAD_OHM = 100
 LOAD_PAD_F = 0.3e-12
 
-# mid codes
-COARSE_CODE = 16
-MEDIUM_ONES = 15
-FINE_ONES = 31
-PROP_ENABLED = 8
-MEDIUM_UNITS, FINE_UNITS, PROP_UNITS = 31, 63, 16
 
 # edge trains are checked against these before any fit
 MIN_EDGES = 8
@@ -48,64 +49,22 @@ RAILS = os.environ.get("PJ_RAILS", "vdd").split()
 SAVES = ["v(ck_p)", "v(ck_n)", "v(out_p)", "v(out_n)"]
 
 
-class PJError(RuntimeError):
-    pass
-
-
 # measurement
-
-def _checked_trace(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise PJError("time and value must be one-dimensional and of equal length")
-    if t.size < 4:
-        raise PJError(f"too few samples ({t.size})")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise PJError("time or value is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise PJError("time does not increase")
-    return t, v
-
-
-def rising_crossings(t, v, level=0.0):
-    """Times where v rises through level, from a cubic through the four nearest samples."""
-    t, v = _checked_trace(t, v)
-    x = v - level
-    index = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
-    index = index[(index >= 1) & (index <= x.size - 3)]
-    times = []
-    for i in index:
-        tt = t[i - 1:i + 3] - t[i]
-        coefficients = np.polyfit(tt, x[i - 1:i + 3], 3)
-        lo, hi = 0.0, tt[2]
-        flo = np.polyval(coefficients, lo)
-        # bisection on the bracketing interval, where the cubic changes sign
-        for _ in range(50):
-            mid = 0.5 * (lo + hi)
-            fmid = np.polyval(coefficients, mid)
-            if (fmid < 0) == (flo < 0):
-                lo, flo = mid, fmid
-            else:
-                hi = mid
-        times.append(t[i] + 0.5 * (lo + hi))
-    return np.array(times)
-
 
 def check_edge_train(edges):
     """Edges must be many, increasing and evenly spaced within the tolerance."""
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < MIN_EDGES:
-        raise PJError(f"only {edges.size} edges")
+        raise MeasureError(f"only {edges.size} edges")
     if not np.all(np.isfinite(edges)):
-        raise PJError("edge times are not finite")
+        raise MeasureError("edge times are not finite")
     periods = np.diff(edges)
     if np.any(periods <= 0):
-        raise PJError("edge times do not increase")
+        raise MeasureError("edge times do not increase")
     median = np.median(periods)
     worst = np.max(np.abs(periods / median - 1))
     if worst > PERIOD_TOLERANCE:
-        raise PJError(f"edge spacing varies by {worst:.0%}: a missing or extra edge")
+        raise MeasureError(f"edge spacing varies by {worst:.0%}: a missing or extra edge")
     return edges
 
 
@@ -120,10 +79,10 @@ def periodic_error(edges, ripple_hz=RIPPLE_HZ, harmonics=HARMONICS):
     """
     edges = check_edge_train(edges)
     if not (ripple_hz > 0 and math.isfinite(ripple_hz)):
-        raise PJError(f"bad ripple frequency {ripple_hz}")
+        raise MeasureError(f"bad ripple frequency {ripple_hz}")
     span = edges[-1] - edges[0]
     if span * ripple_hz < 1.0:
-        raise PJError("record shorter than one ripple period")
+        raise MeasureError("record shorter than one ripple period")
     k = np.arange(edges.size, dtype=float)
     omega = 2 * math.pi * ripple_hz
     ripple = []
@@ -134,7 +93,7 @@ def periodic_error(edges, ripple_hz=RIPPLE_HZ, harmonics=HARMONICS):
     solution, *_ = np.linalg.lstsq(design, edges, rcond=None)
     offset, period, sine, cosine = solution[0], solution[1], solution[3], solution[4]
     if not period > 0:
-        raise PJError("non-positive period")
+        raise MeasureError("non-positive period")
     error = design[:, 3:] @ solution[3:]
     remainder = edges - design @ solution
     return dict(pp=float(np.ptp(error)), remainder_pp=float(np.ptp(remainder)), period=float(period),
@@ -148,7 +107,7 @@ def push_hz_per_v(fit, ripple_hz=RIPPLE_HZ, ripple_peak_v=RIPPLE_PEAK_V):
     the cosine part of the time error is K v / (w f0); the sine part is delay modulation.
     """
     if not (ripple_peak_v != 0 and fit["period"] > 0):
-        raise PJError("bad ripple amplitude or period")
+        raise MeasureError("bad ripple amplitude or period")
     f0 = 1.0 / fit["period"]
     omega = 2 * math.pi * ripple_hz
     return fit["cosine"] * omega * f0 / ripple_peak_v
@@ -156,44 +115,40 @@ def push_hz_per_v(fit, ripple_hz=RIPPLE_HZ, ripple_peak_v=RIPPLE_PEAK_V):
 
 def driver_edges(t, ck_p, ck_n):
     """Rising zero crossings of the differential driver output."""
-    t, ck_p = _checked_trace(t, ck_p)
-    _, ck_n = _checked_trace(t, ck_n)
-    return rising_crossings(t, ck_p - ck_n)
-
-
-def read_wrdata(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise PJError(f"{path}: {error}") from error
-    if not header or data.ndim != 2 or len(header) != data.shape[1]:
-        raise PJError(f"{path}: {len(header)} names for {data.shape[1]} columns")
-    if data.shape[0] < 4 or not np.all(np.isfinite(data)):
-        raise PJError(f"{path}: too few rows or values that are not finite")
-    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
-    missing = [name for name in names if name.lower() not in columns]
-    if missing:
-        raise PJError(f"{path}: no column {', '.join(missing)}")
-    return {name: columns[name.lower()] for name in names}
+    t, ck_p, ck_n = (np.asarray(x, dtype=float) for x in (t, ck_p, ck_n))
+    if ck_p.shape != ck_n.shape:
+        raise MeasureError("ck_p and ck_n differ in length")
+    return crossings(t, ck_p - ck_n, 0.0, "rise", "cubic")
 
 
 # deck
 
+def bank_units(netlist):
+    """Unit counts of the medium, fine and proportional banks, from their port lists."""
+    return dict(medium=numbered_ports(subckt_ports(netlist, "dco_medium_bank"), "m"),
+                fine=numbered_ports(subckt_ports(netlist, "dco_fine_bank"), "f"),
+                prop=numbered_ports(subckt_ports(netlist, "dco_prop_bank"), "p"))
+
+
 def _bits(count, ones, high="vdd_ip", low="vss_ip"):
+    if not 0 <= ones <= count:
+        raise MeasureError(f"code {ones} outside a bank of {count} units")
     return " ".join(high if i < ones else low for i in range(count))
 
 
-def deck(header, netlist, ripple_on, data_file):
-    """ripple_on is 'vdd', 'vss' or None."""
+def deck(header, netlist, ripple_on, codes, units):
+    """ripple_on is 'vdd', 'vss' or None; codes as dco.find_codes_fast returns them."""
     if ripple_on not in ("vdd", "vss", None):
-        raise PJError(f"unknown ripple node {ripple_on!r}")
+        raise MeasureError(f"unknown ripple node {ripple_on!r}")
+    if not 0 <= codes["coarse"] <= 31:
+        raise MeasureError(f"coarse code {codes['coarse']} out of range")
     sine = f"SIN(0 {RIPPLE_PEAK_V:g} {RIPPLE_HZ:g} 0 0 0)"
     vdd_ripple = sine if ripple_on == "vdd" else "0"
     vss_ripple = sine if ripple_on == "vss" else "0"
-    coarse = " ".join("vdd_ip" if COARSE_CODE >> bit & 1 else "vss_ip" for bit in range(5))
+    coarse = " ".join("vdd_ip" if codes["coarse"] >> bit & 1 else "vss_ip" for bit in range(5))
+    medium = _bits(units["medium"], codes["medium"])
+    fine = _bits(units["fine"], codes["fine"])
+    prop = _bits(units["prop"], codes["prop_units"])
     stop = SETTLE_S + RECORD_S
     lines = [
         f"periodic jitter, ripple on {ripple_on or 'neither rail'}",
@@ -211,13 +166,13 @@ def deck(header, netlist, ripple_on, data_file):
         "xbias vdd_ip vss_ip vbn vbn_dco bias",
         "cwire_vbn vbn vss_ip 40f",
         "",
-        "* oscillator at mid codes",
+        f"* oscillator at the lock codes, trimmed proportional units enabled with bb low",
         "xcoil out_p out_n vdd_ip coil",
         "xcore vdd_ip vss_ip out_p out_n tap_p tap_n vbn_dco vdd_ip dco_core",
         f"xcoarse vdd_ip vss_ip out_p out_n {coarse} dco_coarse_bank",
-        f"xmedium vdd_ip vss_ip tap_p tap_n {_bits(MEDIUM_UNITS, MEDIUM_ONES)} dco_medium_bank",
-        f"xfine vdd_ip vss_ip tap_p tap_n {_bits(FINE_UNITS, FINE_ONES)} dco_fine_bank",
-        f"xprop vdd_ip vss_ip tap_p tap_n vss_ip {_bits(PROP_UNITS, PROP_ENABLED)} dco_prop_bank",
+        f"xmedium vdd_ip vss_ip tap_p tap_n {medium} dco_medium_bank",
+        f"xfine vdd_ip vss_ip tap_p tap_n {fine} dco_fine_bank",
+        f"xprop vdd_ip vss_ip tap_p tap_n vss_ip {prop} dco_prop_bank",
         "",
         "* feedback divider and count tap",
         "xdiv2 vdd_ip vss_ip out_p out_n div_p div_n vbn vdd_ip cml_div2",
@@ -236,14 +191,15 @@ def deck(header, netlist, ripple_on, data_file):
         "* tank kick",
         f".ic v(out_p)={{vdd+{KICK_V:g}}} v(out_n)={{vdd-{KICK_V:g}}}",
         "",
-        ".options method=trap reltol=1e-4 trtol=50",
+        ".options method=trap reltol=1e-4 trtol=50 klu",
         f".save {' '.join(SAVES)}",
         f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}",
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {data_file} {' '.join(SAVES)}",
+        "option numdgt=12",
+        f"wrdata DATA_FILE {' '.join(SAVES)}",
         ".endc",
         ".end",
     ]
@@ -252,40 +208,31 @@ def deck(header, netlist, ripple_on, data_file):
 
 # runs
 
-def simulate(header, netlist, workdir, ripple_on, cpu_log):
-    name = f"ripple_{ripple_on or 'none'}"
-    folder = Path(workdir)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    data_path = folder / f"{name}.txt"
-    for stale in (log_path, data_path):
-        if stale.exists():
-            stale.unlink()
-    deck_path.write_text(deck(header, netlist, ripple_on, data_path.name))
-    env = dict(os.environ)
-    env.setdefault("PDK", "ihp-sg13g2")
+def lock_codes(header, netlist, folder, units, cpu_log):
+    """The DCO bench's fast code search for 4.8 GHz, on its own runs in a folder of this bench."""
+    for name, count in (("medium", dco.MEDIUM_UNITS), ("fine", dco.FINE_UNITS), ("prop", dco.PROP_UNITS)):
+        if units[name] != count:
+            raise MeasureError(f"{name} bank has {units[name]} units, the DCO bench's search {count}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT, env=env)
+    codes = dco.find_codes_fast(header, netlist, folder, dco.NOMINAL_HZ)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_log.append((name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
-    if result.returncode != 0:
-        raise PJError(f"ngspice failed on {deck_path}")
-    for line in log_path.read_text(errors="replace").splitlines():
-        low = line.lower()
-        if low.startswith("error") or "aborted" in low or "timestep too small" in low:
-            raise PJError(f"{deck_path}: {line.strip()}")
-    wave = read_wrdata(data_path, ["time"] + SAVES)
+    cpu_log.append(("code search", after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
+    return codes
+
+
+def simulate(header, netlist, workdir, ripple_on, codes, units, cpu_log):
+    name = f"ripple_{ripple_on or 'none'}"
+    data, cpu_s = run_ngspice(workdir, name, deck(header, netlist, ripple_on, codes, units))
+    cpu_log.append((name, cpu_s))
+    wave = read_wrdata(data, ["time"] + SAVES)
     t = wave["time"]
     if t[-1] < (SETTLE_S + RECORD_S) * 0.999:
-        raise PJError(f"{name}: transient stopped at {t[-1]:g} s")
+        raise MeasureError(f"{name}: transient stopped at {t[-1]:g} s")
     keep = t >= SETTLE_S
     record = {key: value[keep] for key, value in wave.items()}
     swing = 0.5 * (np.max(record["v(out_p)"]) - np.min(record["v(out_p)"]))
     if swing < 0.1:
-        raise PJError(f"{name}: DCO not oscillating (tank peak {swing:.3f} V)")
+        raise MeasureError(f"{name}: DCO not oscillating (tank peak {swing:.3f} V)")
     return record
 
 
@@ -303,18 +250,21 @@ def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
+        workdir = Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         print(f"pj bench: missing environment {missing}", file=sys.stderr)
         return 2
-    cpu_log = []
-    results = {}
     unknown = sorted(set(RAILS) - {"vdd", "vss", "none"})
     if unknown or "vdd" not in RAILS:
-        raise PJError(f"PJ_RAILS must hold vdd and may hold none and vss, not {' '.join(RAILS)}")
+        raise MeasureError(f"PJ_RAILS must hold vdd and may hold none and vss, not {' '.join(RAILS)}")
+
+    cpu_log = []
+    units = bank_units(netlist)
+    codes = lock_codes(header, netlist, workdir / "codes", units, cpu_log)
+    results = {}
     for rail in RAILS:
         ripple_on = None if rail == "none" else rail
-        results[rail] = measure(simulate(header, netlist, workdir, ripple_on, cpu_log))
+        results[rail] = measure(simulate(header, netlist, workdir, ripple_on, codes, units, cpu_log))
 
     vdd = results["vdd"]
     figures = [
@@ -328,14 +278,17 @@ def main():
         figures.append(("floor_pp_ps", results["none"]["driver"]["pp"] * 1e12))
     for name, value in figures:
         if not math.isfinite(value):
-            raise PJError(f"{name} is not finite")
+            raise MeasureError(f"{name} is not finite")
     if vdd["driver"]["remainder_pp"] > REMAINDER_MAX_S:
-        raise PJError(f"{vdd['driver']['remainder_pp'] * 1e12:.2f} ps left beside the ripple: record not settled")
+        raise MeasureError(f"{vdd['driver']['remainder_pp'] * 1e12:.2f} ps left beside the ripple: record not settled")
     for name, value in figures:
         print(f"{name} = {value:.4g}")
 
     f_free = 1.0 / vdd["driver"]["period"]
-    print(f"pj bench: {f_free / 1e9:.4f} GHz (trap, uncorrected); "
+    print(f"pj bench: lock codes coarse {codes['coarse']} medium {codes['medium']} fine {codes['fine']} "
+          f"with {codes['prop_units']} proportional units enabled, {codes['frequency'] / 1e9:.4f} GHz "
+          f"from the calibrated AC sweep; "
+          f"{f_free / 1e9:.4f} GHz (trap at {STEP_S * 1e12:g} ps, uncorrected); "
           f"tank swing drift over the record {vdd['drift']:+.2%}; "
           f"delay part of the ripple {abs(vdd['driver']['sine']) * 1e12:.3f} ps peak; "
           f"CPU " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu_log),
@@ -346,6 +299,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except PJError as error:
+    except (MeasureError, dco.MeasurementError) as error:
         print(f"pj bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,17 +3,19 @@
 module control_cosim #(
     parameter int PRESET_COARSE = 16,
     parameter int PRESET_MEDIUM = 16,
-    parameter int PRESET_FINE = 32,
+    parameter int PRESET_FINE = 47,
     parameter int PRESET_PROP_UNITS = 8,
-    parameter int START_GEAR = 0,
-    parameter int RUN_DELAY = 2,
+    parameter int PRESET_RATIO = 33,
+    parameter int START_GEAR = 1,
+    parameter int RUN_DELAY = 2,           // logic cycles the dividers are held at each release
     parameter bit WARM_START = 0,
     parameter bit HOLD_CODES = 0
 ) (
     input  logic [5:0]  in_vec,            // {clock_logic, reset_n, standby, bb_prev, bb, count_tap}
     output logic [4:0]  out_coarse,
     output logic [30:0] out_medium,
-    output logic [30:0] out_fine_upper,    // fine[62:32]
+    output logic [30:0] out_fine_upper,    // fine[94:64]
+    output logic [31:0] out_fine_middle,   // fine[63:32]
     output logic [31:0] out_fine_lower,    // fine[31:0]
     output logic [15:0] out_prop_enable,
     output logic [2:0]  out_flags          // {dco_enable, divider_run, lock}
@@ -33,8 +35,9 @@ module control_cosim #(
         .PRESET_MEDIUM(PRESET_MEDIUM),
         .PRESET_FINE(PRESET_FINE),
         .PRESET_PROP_UNITS(PRESET_PROP_UNITS),
+        .PRESET_RATIO(PRESET_RATIO),
         .START_GEAR(START_GEAR),
-        .RUN_DELAY(RUN_DELAY),
+        .RELEASE_CYCLES(RUN_DELAY),
         .WARM_START(WARM_START),
         .HOLD_CODES(HOLD_CODES)
     ) logic_top (
@@ -49,7 +52,7 @@ module control_cosim #(
         .reg_read_data(reg_read_data),
         .coarse(out_coarse),
         .\medium (out_medium),
-        .fine({out_fine_upper, out_fine_lower}),
+        .fine({out_fine_upper, out_fine_middle, out_fine_lower}),
         .prop_enable(out_prop_enable),
         .dco_enable(out_flags[2]),
         .divider_run(out_flags[1]),

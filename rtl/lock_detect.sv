@@ -1,41 +1,53 @@
 `timescale 1ns/1ps
-// Lock flag from window sums of the detector decisions
+// Lock flag from window sums of the registered decision pairs
+//
+// Windows of 16 logic cycles (32 decisions) run from the handover to boost on. Lock is set at the end of a
+// window that makes LOCK_COUNT quiet windows in a row, once the lock count has passed and not during the
+// ratio measurement. Loss needs several loud windows in a row, locked or not, so that the sequencer can
+// tell a loss before the first lock flag; windows in the settling after the ratio step do not count.
+// Codes pinned at both banks' ends for several windows ask for a recalibration.
 module lock_detect #(
-    parameter int LOCK_THRESHOLD = 12,     // |sum| of 32 decisions
+    parameter int LOCK_WINDOW = 16,
+    parameter int LOCK_COUNT = 2,
+    parameter int LOCK_THRESHOLD = 16,
     parameter int LOSS_THRESHOLD = 20,
-    parameter int LOSS_WINDOWS = 4
+    parameter int LOSS_WINDOWS = 6,
+    parameter int PIN_WINDOWS = 4,
+    parameter int FINE_UNITS = 95
 ) (
-    input  logic       clock,
-    input  logic       reset_n,
-    input  logic       enable,             // filter in track
-    input  logic [1:0] bb_pair,
-    input  logic [5:0] fine_code,
-    output logic       lock,
-    output logic       loss                // one cycle, back to acquire
+    input  logic              clock,
+    input  logic              reset_n,
+    input  logic              run,
+    input  logic              lock_allowed,
+    input  logic              loss_hold,
+    input  logic signed [2:0] pair_value,
+    input  logic [4:0]        medium_code,
+    input  logic [6:0]        fine_code,
+    output logic              lock,
+    output logic              loss,
+    output logic              pinned,
+    output logic signed [7:0] last_sum
 );
 
-    logic [3:0] window_count;              // 16 logic cycles, 32 decisions
-    logic signed [6:0] window_sum;
-    logic [1:0] quiet_windows;
-    logic [3:0] loud_windows;
+    localparam int WINDOW_BITS = $clog2(LOCK_WINDOW);
+    localparam int SUM_BITS = $clog2(2 * LOCK_WINDOW + 1) + 2;
 
-    // window sum and verdicts
-    logic signed [2:0] pair_sum;
-    logic signed [6:0] window_total;
-    logic [6:0] magnitude;
-    logic window_end, quiet, loud, pinned;
+    logic [WINDOW_BITS-1:0] window_count;
+    logic signed [SUM_BITS-1:0] window_sum;
+    logic [3:0] quiet_windows, loud_windows, pinned_windows;
+
+    // window verdicts
+    logic signed [SUM_BITS-1:0] window_total;
+    logic [SUM_BITS-1:0] magnitude;
+    logic window_end, quiet, loud, at_ends;
     always_comb begin
-        case (bb_pair)
-            2'b00:   pair_sum = 3'sd2;
-            2'b11:   pair_sum = -3'sd2;
-            default: pair_sum = 3'sd0;
-        endcase
-        window_total = window_sum + pair_sum;
-        magnitude = (window_total < 0) ? 7'(-window_total) : 7'(window_total);
-        window_end = (window_count == 4'd15);
-        quiet = (magnitude <= LOCK_THRESHOLD);
-        loud = (magnitude > LOSS_THRESHOLD);
-        pinned = (fine_code == 6'd0) || (fine_code == 6'd63);
+        window_total = window_sum + SUM_BITS'(pair_value);
+        magnitude = (window_total < 0) ? SUM_BITS'(-window_total) : SUM_BITS'(window_total);
+        window_end = (window_count == WINDOW_BITS'(LOCK_WINDOW - 1));
+        quiet = (magnitude <= SUM_BITS'(LOCK_THRESHOLD));
+        loud = (magnitude > SUM_BITS'(LOSS_THRESHOLD)) && !loss_hold;
+        at_ends = (fine_code == 7'd0 && medium_code == 5'd0)
+                  || (fine_code == 7'(FINE_UNITS) && medium_code == 5'd31);
     end
 
     always_ff @(posedge clock or negedge reset_n) begin
@@ -44,33 +56,44 @@ module lock_detect #(
             window_sum <= '0;
             quiet_windows <= '0;
             loud_windows <= '0;
+            pinned_windows <= '0;
             lock <= 1'b0;
             loss <= 1'b0;
-        end else if (!enable) begin
+            pinned <= 1'b0;
+            last_sum <= '0;
+        end else if (!run) begin
             window_count <= '0;
             window_sum <= '0;
             quiet_windows <= '0;
             loud_windows <= '0;
+            pinned_windows <= '0;
             lock <= 1'b0;
             loss <= 1'b0;
+            pinned <= 1'b0;
         end else begin
             loss <= 1'b0;
+            pinned <= 1'b0;
             if (!window_end) begin
-                window_count <= window_count + 4'd1;
+                window_count <= window_count + 1'b1;
                 window_sum <= window_total;
             end else begin
                 window_count <= '0;
                 window_sum <= '0;
-                quiet_windows <= quiet ? ((quiet_windows == 2'd2) ? 2'd2 : quiet_windows + 2'd1) : 2'd0;
-                loud_windows <= loud ? ((loud_windows == 4'(LOSS_WINDOWS)) ? loud_windows : loud_windows + 4'd1) : 4'd0;
+                last_sum <= 8'(window_total);
+                quiet_windows <= quiet ? ((quiet_windows == 4'(LOCK_COUNT)) ? quiet_windows : quiet_windows + 4'd1)
+                                       : 4'd0;
+                loud_windows <= loud ? ((loud_windows == 4'd15) ? loud_windows : loud_windows + 4'd1) : 4'd0;
+                pinned_windows <= at_ends ? pinned_windows + 4'd1 : 4'd0;
 
-                // loss only from lock; before lock the track gear keeps pulling in
-                if (lock && (pinned || (loud && loud_windows == 4'(LOSS_WINDOWS - 1)))) begin
+                if (at_ends && pinned_windows == 4'(PIN_WINDOWS - 1)) begin
+                    lock <= 1'b0;
+                    pinned <= 1'b1;
+                    pinned_windows <= '0;
+                end else if (loud && loud_windows == 4'(LOSS_WINDOWS - 1)) begin
                     lock <= 1'b0;
                     loss <= 1'b1;
-                    quiet_windows <= '0;
                     loud_windows <= '0;
-                end else if (!lock && quiet && quiet_windows == 2'd1) begin
+                end else if (!lock && lock_allowed && quiet && quiet_windows >= 4'(LOCK_COUNT - 1)) begin
                     lock <= 1'b1;
                 end
             end

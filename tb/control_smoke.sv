@@ -1,27 +1,71 @@
-`timescale 1ns/1ps
-// control from reset: no X, start sequence, gears, lock, recentring
+`timescale 1ns/1fs
+// control around an ideal DCO and a counting phase detector: calibration to lock, standby and wake,
+// registers, reference loss and a dead DCO
 module control_smoke;
 
+    // ideal DCO: 30 MHz bands, 2 MHz medium units, 55 kHz fine units (ratio 36.4), 25 kHz proportional
+    localparam real BASE_HZ = 4.8e9 - 16 * 30e6 - 13.3 * 2e6 - 47 * 55e3;
+    localparam real COARSE_HZ = 30e6, MEDIUM_HZ = 2e6, FINE_HZ = 55e3, PROP_HZ = 25e3;
+    localparam real RELEASE_ERROR = 0.03;          // ns, first feedback edge after the reference edge
+
     logic clock_logic = 0, reset_n = 1, standby = 0, count_tap = 0, reg_write = 0;
-    logic [1:0] bb_pair = 2'b01;
     logic [5:0] reg_address = 0;
     logic [15:0] reg_write_data = 0, reg_read_data;
     logic [4:0] coarse;
     logic [30:0] medium_bus;
-    logic [62:0] fine;
+    logic [94:0] fine;
     logic [15:0] prop_enable;
     logic dco_enable, divider_run, lock, ref_fault, trim_fault, ref_lost, dco_fault;
+    logic bb = 0, bb_prev = 0;
     int failures = 0;
 
-    control #(.PRESET_COARSE(21), .PRESET_MEDIUM(16), .PRESET_FINE(32), .PRESET_PROP_UNITS(8),
-              .START_GEAR(0), .RUN_DELAY(2)) dut (.*, .\medium (medium_bus));
+    control dut (.*, .bb_pair({bb_prev, bb}), .\medium (medium_bus));
 
-    always #6.667 clock_logic = ~clock_logic;
+    // reference, logic clock at half its rate
+    real reference_period = 1e9 / 150e6;
+    logic reference = 0, reference_present = 1;
+    always #(reference_period / 2) if (reference_present) reference = !reference;
+    always @(posedge reference) clock_logic <= #0.15 !clock_logic;
 
-    function automatic int ones(input logic [62:0] value);
-        ones = 0;
-        for (int i = 0; i < 63; i++) ones += value[i];
+    function automatic real dco_hz();
+        return BASE_HZ + coarse * COARSE_HZ + $countones(medium_bus) * MEDIUM_HZ + $countones(fine) * FINE_HZ
+               - (bb ? $countones(prop_enable) * PROP_HZ : 0.0);
     endfunction
+
+    // dividers released on a reference edge; the detector compares edge counts since the release
+    logic running = 0, dead = 0, decision = 0;
+    int reference_edges = 0, feedback_edges = 0;
+    real next_toggle = 0;
+    always @(posedge reference) begin
+        if (!(divider_run && dco_enable)) begin
+            running = 0;
+        end else if (!running) begin
+            running = 1;
+            reference_edges = 0;
+            feedback_edges = 0;
+            next_toggle = $realtime + reference_period + RELEASE_ERROR;
+        end else begin
+            reference_edges++;
+            decision = (feedback_edges >= reference_edges);
+        end
+    end
+    always @(negedge reference) begin
+        bb_prev <= bb;
+        bb <= decision;
+    end
+
+    // tap toggles every 32 DCO cycles, one feedback edge each
+    always begin
+        wait (running);
+        #(next_toggle - $realtime);
+        if (running) begin
+            if (!dead) begin
+                count_tap = !count_tap;
+                feedback_edges++;
+            end
+            next_toggle = next_toggle + 32.0e9 / dco_hz();
+        end
+    end
 
     task automatic check(input bit condition, input string what);
         if (!condition) begin
@@ -41,16 +85,32 @@ module control_smoke;
         value = reg_read_data;
     endtask
 
+    task automatic write_register(input logic [5:0] address, input logic [15:0] value);
+        reg_address = address;
+        reg_write_data = value;
+        reg_write = 1;
+        cycles(1);
+        reg_write = 0;
+    endtask
+
+    task automatic wait_lock(input int limit, output int taken);
+        taken = 0;
+        while (!lock && taken < limit) begin
+            cycles(1);
+            taken++;
+        end
+    endtask
+
     // every output known on every cycle after reset
     always @(negedge clock_logic) if (reset_n) begin
-        // reduction XOR is X when any bit is X or Z
         if (^{reg_read_data, coarse, medium_bus, fine, prop_enable, dco_enable, divider_run,
               lock, ref_fault, trim_fault, ref_lost, dco_fault} === 1'bx)
             check(0, "X on an output");
     end
 
-    int enable_cycle, run_cycle, medium_before, fine_before;
-    logic [15:0] status;
+    int taken, enable_cycle, run_cycle, medium_before, fine_before;
+    logic [15:0] value, status;
+    real phase_start;
     initial begin
         // reset, asserted after time 0 so that it is an edge
         #1 reset_n = 0;
@@ -60,84 +120,111 @@ module control_smoke;
         cycles(3);
         reset_n = 1;
 
-        // start sequence
+        // bias wait, then the DCO start with the dividers held
+        enable_cycle = -1;
+        for (int i = 0; i < 200 && enable_cycle < 0; i++) begin
+            cycles(1);
+            if (dco_enable) enable_cycle = i;
+        end
+        check(enable_cycle >= 148 && enable_cycle <= 153, $sformatf("DCO enabled after %0d cycles", enable_cycle));
+        run_cycle = -1;
+        for (int i = 0; i < 400 && run_cycle < 0; i++) begin
+            cycles(1);
+            if (divider_run) run_cycle = i;
+        end
+        check(run_cycle >= 299 && run_cycle <= 305, $sformatf("first count %0d cycles after the DCO start", run_cycle));
+        check(prop_enable == 0 && $countones(medium_bus) == 16 && $countones(fine) == 47,
+              "band search codes: units off, medium 16, fine 47");
+
+        // calibration, acquire, boost, ratio and track to lock, well inside 200 us
+        wait_lock(15000, taken);
+        check(lock == 1, "lock from reset");
+        $display("lock from reset at %.1f us", $realtime / 1e3);
+        read_register(6'h01, status);
+        check(status[11:8] == 4'd9 && status[5] == 1 && status[4:1] == 0,
+              $sformatf("track, calibrated, no fault: status %h", status));
+        read_register(6'h06, value);
+        check(value == 8, $sformatf("proportional units %0d", value));
+        read_register(6'h05, value);
+        check(value >= 35 && value <= 37, $sformatf("measured ratio %0d, DCO 36.4", value));
+        $display("ratio %0d, coarse %0d, medium %0d, fine %0d", value, coarse, $countones(medium_bus),
+                 $countones(fine));
+        read_register(6'h0e, value);
+        check(value == 1, $sformatf("%0d calibrations", value));
+        check(coarse == 16, $sformatf("coarse %0d", coarse));
+        check(dco_hz() > 4.798e9 && dco_hz() < 4.802e9, $sformatf("DCO %.4f GHz in lock", dco_hz() / 1e9));
+        cycles(2000);
+        check(lock == 1, "lock held");
+        read_register(6'h0a, value);
+        check(value >= 511 && value <= 513, $sformatf("watch count %0d in lock", value));
+        check(feedback_edges - reference_edges >= -1 && feedback_edges - reference_edges <= 1, "phase held");
+
+        // standby keeps the codes and stops the DCO and dividers
+        standby = 1;
+        cycles(4);
+        check(dco_enable == 0 && divider_run == 0 && lock == 0, "standby");
+        medium_before = $countones(medium_bus);
+        fine_before = $countones(fine);
+        cycles(100);
+        check($countones(medium_bus) == medium_before && $countones(fine) == fine_before, "codes held in standby");
+
+        // calibrated wake: DCO first, dividers released afresh, relock without a lock count
+        standby = 0;
         enable_cycle = -1; run_cycle = -1;
-        for (int i = 0; i < 12; i++) begin
+        for (int i = 0; i < 20 && run_cycle < 0; i++) begin
             cycles(1);
             if (dco_enable && enable_cycle < 0) enable_cycle = i;
             if (divider_run && run_cycle < 0) run_cycle = i;
         end
-        check(enable_cycle >= 0 && run_cycle - enable_cycle == 2, "divider_run 2 cycles after dco_enable");
-        check(coarse == 21 && prop_enable == 16'h00ff, "coarse or prop_enable preset");
-        check(ones(medium_bus) == 16 && ones(fine) == 32, "medium_bus or fine preset");
-        check(medium_bus == 31'hffff && fine == 63'hffffffff, "thermometers from bit 0");
+        check(run_cycle - enable_cycle == 6, $sformatf("release %0d cycles after wake", run_cycle - enable_cycle));
+        wait_lock(300, taken);
+        check(lock == 1, $sformatf("relock after wake in %0d cycles", taken + 6));
+        $display("relock %0d logic cycles after wake", taken + 6);
+        read_register(6'h0e, value);
+        check(value == 1, "no recalibration on a calibrated wake");
 
-        // acquire: DCO fast, medium falls one unit a window of 8 cycles
-        medium_before = ones(medium_bus);
-        bb_pair = 2'b11;
-        cycles(40);
-        check(ones(medium_bus) == medium_before - 4 || ones(medium_bus) == medium_before - 5,
-              $sformatf("acquire medium %0d from %0d", ones(medium_bus), medium_before));
-        check(ones(fine) == 32, "fine held in acquire");
+        // ratio register clamps and flags
+        write_register(6'h05, 16'd70);
+        read_register(6'h05, value);
+        check(value == 60 && trim_fault == 1, "written ratio clamped to 60");
+        write_register(6'h05, 16'd36);
+        read_register(6'h05, value);
+        check(value == 36 && trim_fault == 0, "written ratio 36");
 
-        // reversal hands over to boost without an upward medium step
-        medium_before = ones(medium_bus);
-        bb_pair = 2'b00;
-        for (int i = 0; i < 16 && dut.gear == 0; i++) cycles(1);
-        check(dut.gear == 1, $sformatf("boost after reversal, gear %0d", dut.gear));
-        check(ones(medium_bus) == medium_before || ones(medium_bus) == medium_before - 1, "no upward medium step");
-
-        // boost: 16 times the track gain, 1 code a decision
-        fine_before = ones(fine);
+        // forced codes drive the banks
+        write_register(6'h02, {3'd0, 5'd7, 3'd0, 5'd21});
+        write_register(6'h03, 16'd90);
+        write_register(6'h00, 16'h0004);
         cycles(2);
-        check(ones(fine) - fine_before == 4, $sformatf("boost step %0d", ones(fine) - fine_before));
-        bb_pair = 2'b01;
-        for (int i = 0; i < 60 && dut.gear == 1; i++) cycles(1);
-        check(dut.gear == 2, "track after the boost stages");
+        check(coarse == 7 && $countones(medium_bus) == 21 && fine == {5'd0, {90{1'b1}}}, "forced codes");
+        write_register(6'h00, 16'h0000);
 
-        // track: 1/16 code a decision
-        fine_before = ones(fine);
-        bb_pair = 2'b11;
-        cycles(16);
-        check(fine_before - ones(fine) == 2, $sformatf("track step %0d", fine_before - ones(fine)));
-
-        // DCO slow before lock: fine climbs past 55 and recentres by 33 with one medium step
-        medium_before = ones(medium_bus);
-        bb_pair = 2'b00;
-        for (int i = 0; i < 400 && ones(medium_bus) == medium_before; i++) begin
-            fine_before = ones(fine);
-            cycles(1);
-        end
-        check(ones(medium_bus) == medium_before + 1, "recentre steps medium up");
-        check(fine_before == 55 && ones(fine) == 56 - 33, $sformatf("recentre fine %0d to %0d", fine_before, ones(fine)));
-        check(dut.gear == 2 && lock == 0, "no loss before lock");
-
-        // lock after two quiet windows
-        bb_pair = 2'b01;
-        cycles(48);
-        check(lock == 1, "lock after quiet windows");
-
-        // three loud windows keep lock, the fourth loses it and returns to acquire
-        bb_pair = 2'b11;
-        cycles(48);
-        check(lock == 1, "lock held through three loud windows");
+        // reference stops: ref_lost and lock low from the tap domain within 150 ns
+        write_register(6'h02, {3'd0, 5'd16, 3'd0, 5'd13});
+        write_register(6'h03, 16'd47);
+        write_register(6'h00, 16'h0004);
+        write_register(6'h00, 16'h0000);
+        wait_lock(3000, taken);
+        check(lock == 1, "lock before the reference stops");
+        reference_present = 0;
+        phase_start = $realtime;
+        wait (ref_lost == 1 || $realtime > phase_start + 1000);
+        #0.01;
+        check(ref_lost && lock == 0 && $realtime - phase_start < 150,
+              $sformatf("ref_lost %0d after %.0f ns", ref_lost, $realtime - phase_start));
+        reference_present = 1;
         cycles(20);
-        check(lock == 0 && dut.gear == 0, "loss returns to acquire");
-        check(ones(fine) == 32, "fine to mid-scale on loss");
+        check(ref_lost == 0, "ref_lost clears when the reference returns");
 
-        // standby stops the DCO and the dividers, holds the codes
-        medium_before = ones(medium_bus);
-        standby = 1;
-        cycles(4);
-        check(dco_enable == 0 && divider_run == 0, "standby");
-        check(ones(medium_bus) == medium_before, "codes held in standby");
-
-        // ratio register
-        reg_write_data = 16'd30; reg_address = 2; reg_write = 1;
-        cycles(1);
-        reg_write = 0;
-        read_register(2, status);
-        check(status == 30, "ratio register");
+        // dead DCO: the first band-search count times out
+        dead = 1;
+        reset_n = 0;
+        cycles(3);
+        reset_n = 1;
+        cycles(450 + 20 + 3 * 256);
+        check(dco_fault == 1 && dco_enable == 1, "dco_fault on a dead DCO, DCO kept on");
+        read_register(6'h01, status);
+        check(status[11:8] == 4'd12, $sformatf("fault state, status %h", status));
 
         if (failures == 0) $display("control_smoke PASS");
         else $display("control_smoke FAIL %0d", failures);

@@ -8,7 +8,7 @@ module reset_test;
     logic [15:0] reg_write_data = 0, reg_read_data;
     logic [4:0] coarse;
     logic [30:0] medium_bus;
-    logic [62:0] fine;
+    logic [94:0] fine;
     logic [15:0] prop_enable;
     logic dco_enable, divider_run, lock, ref_fault, trim_fault, ref_lost, dco_fault;
 
@@ -19,23 +19,23 @@ module reset_test;
 
     // one flag an output port
     logic [11:0] unknown = '0;
-    function automatic logic bad(input logic [62:0] value);
+    function automatic logic bad(input logic [94:0] value);
         return ^value === 1'bx;
     endfunction
 
     always @(negedge clock_logic) if (!reset_n || $time > 20) begin
-        unknown[0] |= bad(63'(coarse));
-        unknown[1] |= bad(63'(medium_bus));
+        unknown[0] |= bad(95'(coarse));
+        unknown[1] |= bad(95'(medium_bus));
         unknown[2] |= bad(fine);
-        unknown[3] |= bad(63'(prop_enable));
-        unknown[4] |= bad(63'(dco_enable));
-        unknown[5] |= bad(63'(divider_run));
-        unknown[6] |= bad(63'(lock));
-        unknown[7] |= bad(63'(ref_fault));
-        unknown[8] |= bad(63'(trim_fault));
-        unknown[9] |= bad(63'(ref_lost));
-        unknown[10] |= bad(63'(dco_fault));
-        unknown[11] |= bad(63'(reg_read_data));
+        unknown[3] |= bad(95'(prop_enable));
+        unknown[4] |= bad(95'(dco_enable));
+        unknown[5] |= bad(95'(divider_run));
+        unknown[6] |= bad(95'(lock));
+        unknown[7] |= bad(95'(ref_fault));
+        unknown[8] |= bad(95'(trim_fault));
+        unknown[9] |= bad(95'(ref_lost));
+        unknown[10] |= bad(95'(dco_fault));
+        unknown[11] |= bad(95'(reg_read_data));
     end
 
     // decisions from a fixed-seed generator, reads of every register
@@ -43,7 +43,7 @@ module reset_test;
     always @(posedge clock_logic) begin
         bb_pair <= 2'($urandom(seed));
         seed = seed + 1;
-        reg_address <= 6'($urandom(seed) % 4);
+        reg_address <= 6'($urandom(seed) % 16);
     end
 
     initial begin

@@ -19,45 +19,80 @@ class FakeBench:
         self.landing = landing_ps
         self.runs = 0
 
-    def decide(self, skews, history):
+    def decide(self, skews):
         self.runs += 1
+        # the bench's settle check: its cycle at -PRIME_PS must decide 1
+        if -bbpd.PRIME_PS >= self.offset - 0.5 * self.hysteresis:
+            raise bbpd.MeasureError('settle cycle decided 0')
         # skews land off plan by up to landing_ps, as the measured edges do
         skews = [s + self.landing * np.sin(7.0 * self.runs + i) for i, s in enumerate(skews)]
-        decisions = []
-        for skew, before in zip(skews, history):
-            threshold = self.offset + (0.5 if before else -0.5) * self.hysteresis
-            decisions.append(1 if skew < threshold else 0)
-        return list(skews), decisions
+        last, decisions, previous = 1, [], []  # the settle cycles end on a 1
+        for skew in skews:
+            threshold = self.offset + (0.5 if last else -0.5) * self.hysteresis
+            previous.append(last)
+            last = 1 if skew < threshold else 0
+            decisions.append(last)
+        return list(skews), decisions, previous
 
 
-# edge times
-def test_rising_crossing_of_a_ramp():
-    time = np.linspace(0.0, 100e-12, 101)
-    value = np.clip((time - 40e-12) / 20e-12, 0.0, 1.0) * 1.2
-    assert bbpd.crossings(time, value, 0.6, rising=True) == pytest.approx([50e-12], abs=1e-15)
-    assert len(bbpd.crossings(time, value, 0.6, rising=False)) == 0
-
-
-def test_falling_and_rising_edges_are_told_apart():
-    time = np.linspace(0.0, 20e-9, 20001)
-    value = 0.6 - 0.6 * np.cos(2 * np.pi * 150e6 * time)
-    rising = bbpd.crossings(time, value, 0.6, rising=True)
-    falling = bbpd.crossings(time, value, 0.6, rising=False)
-    period = 1 / 150e6
-    assert rising[0] == pytest.approx(period / 4, abs=1e-14)
-    assert falling[0] == pytest.approx(3 * period / 4, abs=1e-14)
-    assert np.diff(rising) == pytest.approx(np.full(len(rising) - 1, period), abs=1e-14)
-
-
-@pytest.mark.parametrize('time, value', [
-    ([0.0, 1.0, 1.0, 2.0], [0.0, 1.0, 0.0, 1.0]),
-    ([0.0, 1.0, 2.0], [0.0, float('nan'), 1.0]),
-    ([0.0, 1.0, 2.0], [0.0, 1.0]),
-    ([0.0], [0.0]),
-])
-def test_garbled_waveforms_raise(time, value):
+# divider drive
+def test_divider_drive_one_clock_edge_and_release_per_fb_edge():
+    fb = 5e-9 + np.arange(4) * bbpd.PERIOD + np.array([0.0, 50e-12, -60e-12, 0.0])
+    clock, run = bbpd.divider_drive(fb, 150e-12, vdd='1.2')
+    clock = np.array([[float(x) for x in p.split()] for p in clock]).T
+    run = np.array([[float(x) for x in p.split()] for p in run]).T
+    rises = bbpd.crossings(clock[0], clock[1], 0.6, 'rise')
+    assert rises == pytest.approx(fb - 150e-12, abs=1e-16)
+    releases = bbpd.crossings(run[0], run[1], 0.6, 'rise')
+    holds = bbpd.crossings(run[0], run[1], 0.6, 'fall')
+    assert np.all(releases < rises) and np.all(holds > fb) and np.all(holds[:-1] < releases[1:])
     with pytest.raises(bbpd.MeasureError):
-        bbpd.crossings(time, value, 0.5)
+        bbpd.divider_drive(fb[::-1], 150e-12)
+    with pytest.raises(bbpd.MeasureError):
+        bbpd.divider_drive([0.5e-9], 150e-12)
+
+
+def test_sweeps_aim_each_history():
+    # the settle cycles end on a forced 1, so only the downward sweep needs its own prime
+    plan = bbpd.sweeps({1: (-2.0, 2.0), 0: (-1.0, 1.0)}, 3)
+    assert plan == [-1.0, 0.0, 1.0, bbpd.PRIME_PS, 0.5, 0.0, -0.5]
+    assert bbpd.sweeps({1: (-2.0, 2.0), 0: (-1.0, 1.0)}, 3, settled={1}) == [bbpd.PRIME_PS, 0.5, 0.0, -0.5]
+
+
+def test_sweeps_stop_at_the_resolution():
+    # the last run takes half as many skews again, for skews that land off plan
+    assert bbpd.inner_count(0.0, 0.4) == 5
+    assert bbpd.inner_count(0.0, 0.1) == 2
+    assert bbpd.inner_count(0.0, 2.0) == bbpd.SWEEP
+    assert bbpd.inner_count(-50.0, 4.0) == bbpd.SWEEP
+    plan = bbpd.sweeps({1: (1.0, 1.4), 0: (0.8, 1.0)})
+    assert plan == pytest.approx([1 + k / 15 for k in range(1, 6)] + [bbpd.PRIME_PS, 0.8 + 2 / 15, 0.8 + 1 / 15])
+
+
+# bb_prev
+def test_previous_decision_check():
+    assert bbpd.check_previous([1, 0, 0, 1], [0, 1, 0, 0]) == 3
+    with pytest.raises(bbpd.MeasureError):
+        bbpd.check_previous([1, 0, 0, 1], [0, 0, 0, 0])
+    with pytest.raises(bbpd.MeasureError):
+        bbpd.check_previous([1, 0, 0, 1], [1, 0, 0, 1])
+    assert bbpd.check_previous([1], [0]) == 0
+    with pytest.raises(bbpd.MeasureError):
+        bbpd.check_previous([1, 0], [0])
+    with pytest.raises(bbpd.MeasureError):
+        bbpd.check_previous([], [])
+
+
+def test_bank_ports_from_the_port_list(tmp_path):
+    netlist = tmp_path / 'cells.spice'
+    netlist.write_text('.subckt dco_prop_bank VDD VSS tap_p tap_n bb\n+ '
+                       + ' '.join('p%d' % i for i in range(20)) + '\n.ends\n')
+    nets = bbpd.bank_ports(netlist)
+    assert nets[:5] == ['vdd', 'vss', 'vss', 'vss', 'bb']
+    assert nets[5:].count('vdd') == 10 and len(nets) == 25
+    netlist.write_text('.subckt dco_prop_bank VDD VSS tap_p tap_n bb en p0 p1\n.ends\n')
+    with pytest.raises(bbpd.MeasureError):
+        bbpd.bank_ports(netlist)
 
 
 # decisions
@@ -128,6 +163,14 @@ def test_search_tolerates_skews_landing_off_plan():
 def test_search_out_of_range_raises():
     with pytest.raises(bbpd.MeasureError):
         bbpd.search(FakeBench(500.0), log=lambda text: None)
+    with pytest.raises(bbpd.MeasureError):
+        bbpd.search(FakeBench(-80.0), log=lambda text: None)
+
+
+def test_search_run_count():
+    bench = FakeBench(0.37, hysteresis_ps=0.6)
+    bbpd.search(bench, log=lambda text: None)
+    assert bench.runs <= 3
 
 
 # files and environment
@@ -145,7 +188,7 @@ def test_wrong_columns_raise(tmp_path):
 
 def test_short_file_raises(tmp_path):
     path = tmp_path / 'waves.txt'
-    path.write_text('time v(vdd) v(ref_clock) v(fb) v(bb)\n0 1.2 0 0 0\n')
+    path.write_text(' '.join(bbpd.COLUMNS) + '\n0 1.2 0 0 0 0\n1e-12 1.2 0 0 0 0\n')
     with pytest.raises(bbpd.MeasureError):
         bbpd.read_data(path)
 

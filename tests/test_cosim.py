@@ -32,10 +32,10 @@ def test_bit_order_most_significant_first():
     assert inputs == ["cosim_in_" + name for name in
                       ("clock_logic", "reset_n", "standby", "bb_prev", "bb", "count_tap")]
     expected = ([f"c{i}" for i in range(4, -1, -1)] + [f"m{i}" for i in range(30, -1, -1)]
-                + [f"f{i}" for i in range(62, -1, -1)] + [f"p{i}" for i in range(15, -1, -1)]
+                + [f"f{i}" for i in range(94, -1, -1)] + [f"p{i}" for i in range(15, -1, -1)]
                 + ["en", "run", "lock"])
     assert outputs == ["cosim_out_" + name for name in expected]
-    assert len(outputs) == 118
+    assert len(outputs) == 150
 
 
 def test_every_bit_bridged_to_its_node():
@@ -43,8 +43,8 @@ def test_every_bit_bridged_to_its_node():
     for node in NODES_IN.values():
         assert f"acosim_adc_{node} [{node}] [cosim_in_{node}] cosim_adc" in lines
     dac = [line for line in lines if line.startswith("acosim_dac_")]
-    assert len(dac) == 118
-    assert "acosim_dac_f62 [cosim_out_f62] [f62] cosim_dac" in lines
+    assert len(dac) == 150
+    assert "acosim_dac_f94 [cosim_out_f94] [f94] cosim_dac" in lines
     assert "acosim_dac_c0 [cosim_out_c0] [c0] cosim_dac" in lines
     assert "acosim_dac_lock [cosim_out_lock] [lock] cosim_dac" in lines
 
@@ -99,28 +99,34 @@ def test_empty_rtl_folder_raises(tmp_path, monkeypatch):
 
 
 def test_presets_reach_their_nodes_through_ngspice(tmp_path):
-    """Preset codes chosen so that a reversed or shifted bit order shows."""
-    vvp = compile_rtl(tmp_path, dict(PRESET_COARSE=22, PRESET_MEDIUM=5, PRESET_FINE=33, PRESET_PROP_UNITS=9,
-                                     START_GEAR=1, RUN_DELAY=2))
+    """Warm start from preset codes chosen so that a reversed or shifted bit order shows, then standby
+    and a calibrated wake, which releases the dividers RUN_DELAY cycles after the wake wait."""
+    vvp = compile_rtl(tmp_path, dict(PRESET_COARSE=22, PRESET_MEDIUM=5, PRESET_FINE=70, PRESET_PROP_UNITS=9,
+                                     START_GEAR=1, RUN_DELAY=3, WARM_START=1, HOLD_CODES=1))
     deck = ["d_cosim order", ".param vdd=1.2",
-            "vreset reset_n 0 pwl(0 0 5n 0 5.1n {vdd})", "vstandby standby 0 0",
+            "vreset reset_n 0 pwl(0 0 5n 0 5.1n {vdd})", "vstandby standby 0 pwl(0 0 40n 0 40.1n {vdd} 80n {vdd} 80.1n 0)",
             "vclock clock_logic 0 pulse(0 {vdd} 1n 50p 50p 6.617n 13.333n)",
             "vbb bb 0 0", "vbbp bb_prev 0 0", "vtap count_tap 0 0"]
     deck += cosim_lines(vvp, NODES_IN, NODES_OUT, "vdd")
-    probes = ["c0", "c1", "c2", "c3", "c4", "m4", "m5", "f32", "f33", "p8", "p9", "en", "run", "lock"]
-    deck += [".tran 10p 150n 0 100p", ".control", "run"]
-    deck += [f"meas tran {node}_high find v({node}) at=140n" for node in probes]
-    deck += ["meas tran en_rise when v(en)=0.6 rise=1", "meas tran run_rise when v(run)=0.6 rise=1",
+    probes = ["c0", "c1", "c2", "c3", "c4", "m4", "m5", "f69", "f70", "f94", "p8", "p9", "en", "run", "lock"]
+    deck += [".tran 10p 280n 0 100p", ".control", "run"]
+    deck += [f"meas tran {node}_warm find v({node}) at=30n" for node in probes]
+    deck += [f"meas tran {node}_woken find v({node}) at=270n" for node in probes]
+    deck += ["meas tran en_sleep find v(en) at=95n", "meas tran run_sleep find v(run) at=95n",
+             "meas tran en_rise when v(en)=0.6 rise=2", "meas tran run_rise when v(run)=0.6 rise=2",
              ".endc", ".end"]
     (tmp_path / "order.cir").write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", "order.cir"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120)
     values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M))
-    high = {node: float(values[f"{node}_high"]) > 0.6 for node in probes}
-    assert high == dict(c0=False, c1=True, c2=True, c3=False, c4=True, m4=True, m5=False, f32=True, f33=False,
-                        p8=True, p9=False, en=True, run=True, lock=False)
-    # divider released two logic cycles after the DCO start
-    assert float(values["run_rise"]) - float(values["en_rise"]) == pytest.approx(2 * 13.333e-9, abs=0.1e-9)
+    expected = dict(c0=False, c1=True, c2=True, c3=False, c4=True, m4=True, m5=False, f69=True, f70=False,
+                    f94=False, p8=True, p9=False, en=True, run=True, lock=False)
+    for moment in ("warm", "woken"):
+        assert {node: float(values[f"{node}_{moment}"]) > 0.6 for node in probes} == expected, moment
+    # standby stops the DCO and the dividers
+    assert float(values["en_sleep"]) < 0.6 and float(values["run_sleep"]) < 0.6
+    # dividers released 4 wake cycles and 3 release cycles after the DCO restarts
+    assert float(values["run_rise"]) - float(values["en_rise"]) == pytest.approx(7 * 13.333e-9, abs=0.1e-9)
 
 
 # behavioural bench measurements

@@ -102,9 +102,10 @@ def test_pulse_phase_rejects_missing_inputs():
 # trim arithmetic
 
 def test_tap_count_is_floored_counts_of_the_divide_by_64_tap():
-    assert dco.tap_count(4.8e9) == 3072
-    assert dco.tap_count(4.8e9 - 1.0) == 3071
-    assert dco.tap_count(4.8e9 + 1.5625e6) == 3073
+    assert dco.tap_count(4.8e9) == 1536
+    assert dco.tap_count(4.8e9 - 1.0) == 1535
+    assert dco.tap_count(4.8e9 + 3.125e6) == 1537
+    assert dco.tap_count(4.8e9, 3072) == 3072
     with pytest.raises(dco.MeasurementError):
         dco.tap_count(float("nan"))
     with pytest.raises(dco.MeasurementError):
@@ -112,10 +113,10 @@ def test_tap_count_is_floored_counts_of_the_divide_by_64_tap():
 
 
 def test_trim_units_round_and_clamp():
-    assert dco.trim_units(40) == 8
-    assert dco.trim_units(30) == 11
-    assert dco.trim_units(10) == 16
-    assert dco.trim_units(200) == 4
+    assert dco.trim_units(20) == 8
+    assert dco.trim_units(15) == 11
+    assert dco.trim_units(5) == 16
+    assert dco.trim_units(100) == 4
     with pytest.raises(dco.MeasurementError):
         dco.trim_units(0)
 
@@ -123,7 +124,7 @@ def test_trim_units_round_and_clamp():
 def test_trim_of_a_62_mhz_span():
     f_low = 4.77e9
     span = dco.tap_count(f_low + 62e6) - dco.tap_count(f_low)
-    assert span in (39, 40)
+    assert span in (19, 20)
     assert dco.trim_units(span) == 8
 
 
@@ -165,3 +166,232 @@ def test_least_overlap_rejects_missing_pairs():
         dco.least_overlap([(4.8e9, float("nan"), 60e6)])
     with pytest.raises(dco.MeasurementError):
         dco.least_overlap([(4.8e9, 4.79e9, 0.0)])
+
+
+# worst picks over measured steps
+
+def test_largest_unit_in_both_orders():
+    rising = dco.unit_steps([0, 4, 8], [4.80e9, 4.808e9, 4.8168e9])
+    assert math.isclose(dco.largest_unit(rising), 2.2e6)
+    falling = dco.unit_steps([0, 4, 8], [4.80e9, 4.8088e9, 4.8168e9])
+    assert math.isclose(dco.largest_unit(falling), 2.2e6)
+
+
+def test_unit_steps_divide_by_the_code_interval():
+    steps = dco.unit_steps([0, 24, 48, 72, 95], [0.0 + 4.8e9 + 60e3 * c for c in (0, 24, 48, 72, 95)])
+    assert all(math.isclose(step, 60e3, rel_tol=1e-6) for _, _, step in steps)
+    units = dco.units_of_each_code(steps, 95)
+    assert len(units) == 95 and math.isclose(units[94], 60e3, rel_tol=1e-6)
+
+
+def test_unit_steps_reject_garbled_sweeps():
+    with pytest.raises(dco.MeasurementError):
+        dco.unit_steps([0], [4.8e9])
+    with pytest.raises(dco.MeasurementError):
+        dco.unit_steps([0, 4, 4], [4.8e9, 4.81e9, 4.82e9])
+    with pytest.raises(dco.MeasurementError):
+        dco.unit_steps([0, 4], [4.8e9, float("nan")])
+    with pytest.raises(dco.MeasurementError):
+        dco.largest_unit(dco.unit_steps([0, 4], [4.81e9, 4.80e9]))
+    with pytest.raises(dco.MeasurementError):
+        dco.units_of_each_code(dco.unit_steps([0, 4], [4.80e9, 4.81e9]), 31)
+
+
+def test_every_band_pair_counts_and_the_worst_is_found_anywhere():
+    spans = 60e6
+    tops = [4.5e9 + 20e6 * k + spans for k in range(31)]
+    bottoms = [4.5e9 + 20e6 * (k + 1) for k in range(31)]
+    pairs = [(top, bottom, spans) for top, bottom in zip(tops, bottoms)]
+    pairs[17] = (pairs[17][0], pairs[17][0] - 6e6, spans)
+    assert math.isclose(dco.least_overlap(pairs), 0.1)
+    assert math.isclose(dco.least_overlap(pairs[::-1]), 0.1)
+
+
+# proportional step from the modulation
+
+def modulated(step_hz, delay_s=0.2e-9, f0=4.8e9, h=4e-12):
+    start = 5e-9
+    t = np.arange(start, start + 4 * dco.BB_PERIOD_S, h)
+    high = dco.bb_intervals(start, 4)
+    phase = f0 * t - step_hz * dco.bb_integral(t, high, delay_s)
+    times, directions = dco.crossing_times(t, np.sin(2 * np.pi * phase) + 0.03)
+    return times, directions, high, h
+
+
+@pytest.mark.parametrize("step_hz", [100e3, 200e3])
+def test_modulation_step_size_and_sign(step_hz):
+    times, directions, high, h = modulated(step_hz)
+    f0, step, spread = dco.modulation_step(times, directions, high, h)
+    assert abs(step / dco.trap_corrected(4.8e9, h) * 4.8e9 - step_hz) < 2e3
+    assert spread < 2e3
+    times, directions, high, h = modulated(-step_hz)
+    assert dco.modulation_step(times, directions, high, h)[1] < 0
+
+
+def test_modulation_step_rejects_too_few_toggles():
+    times, directions, high, h = modulated(200e3)
+    with pytest.raises(dco.MeasurementError):
+        dco.modulation_step(times[:30], directions[:30], high, h)
+    with pytest.raises(dco.MeasurementError):
+        dco.modulation_step(times, directions, [(1.0, 2.0)], h)
+    with pytest.raises(dco.MeasurementError):
+        dco.modulation_step(times, directions[::-1] * 0 + 1, high, h)
+
+
+# window check, coarse switches, codes, table
+
+def test_checked_window_raises_on_a_drifting_window():
+    t = np.arange(0.0, 8e-9, 4e-12)
+    chirp = np.sin(2 * np.pi * (4.8e9 * t + 0.5 * 2e6 / 8e-9 * t * t))
+    with pytest.raises(dco.MeasurementError):
+        dco.checked_window(t, chirp, 0.0, 8e-9, 4e-12, 30e3, "chirp")
+    steady = np.sin(2 * np.pi * 4.8e9 * t)
+    frequency, spread = dco.checked_window(t, steady, 0.0, 8e-9, 4e-12, 30e3, "steady")
+    assert abs(frequency - dco.trap_corrected(4.8e9, 4e-12)) < 5e3
+
+
+def test_gate_drain_max_only_while_the_switch_is_off():
+    t = np.linspace(0.0, 10e-9, 1001)
+    gate = np.where(t < 5e-9, 1.2, 0.0)
+    plate = 0.8 + 0.4 * np.sin(2 * np.pi * 1e9 * t)
+    other = np.where(t < 5e-9, 1.9, 0.5)
+    assert abs(dco.gate_drain_max(t, [plate, other], gate, 0.0) - 1.2) < 1e-3
+    assert abs(dco.gate_drain_max(t, [other, plate], gate, 0.0) - 1.2) < 1e-3
+    assert dco.gate_drain_max(t, [plate], np.full_like(t, 1.2), 0.0) is None
+
+
+def test_interpolated_code_and_lock_band():
+    assert dco.interpolate_code([0, 31], [4.77e9, 4.832e9], 4.8e9, 31) == 15
+    assert dco.interpolate_code([0, 31], [4.77e9, 4.832e9], 5.0e9, 31) == 31
+    with pytest.raises(dco.MeasurementError):
+        dco.interpolate_code([0, 31], [4.832e9, 4.77e9], 4.8e9, 31)
+    bottoms = [4.5e9 + 20e6 * k for k in range(32)]
+    tops = [b + 50e6 for b in bottoms]
+    assert dco.lock_band(bottoms, tops) == 14
+    with pytest.raises(dco.MeasurementError):
+        dco.lock_band(bottoms, tops, 6e9)
+
+
+def test_bank_table_fields_and_rejects():
+    table = dco.band_table("tt", "run", [4.5e9 + 20e6 * k for k in range(32)], [2e6] * 31, 60e3, 25e3)
+    assert table["fine_units"] == 95 and len(table["band_bottom_hz"]) == 32
+    with pytest.raises(dco.MeasurementError):
+        dco.band_table("tt", "run", [4.5e9] * 31, [2e6] * 31, 60e3, 25e3)
+    with pytest.raises(dco.MeasurementError):
+        dco.band_table("tt", "run", [4.5e9] * 32, [2e6] * 30 + [float("nan")], 60e3, 25e3)
+
+
+def test_code_deck_ties_the_codes_and_probes_the_coarse_switches(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt bias VDD VSS vbn vbn_dco\n.ends bias\n")
+    text = dco.code_deck("header.sp", cells, (5, 3, 47), 5e-9, 2e-9, "DATA_FILE")
+    instance = next(line for line in text.splitlines() if line.startswith("xcoarse"))
+    assert instance.split()[5:10] == ["VDD", "VSS", "VDD", "VSS", "VSS"]
+    fine = next(line for line in text.splitlines() if line.startswith("xfine")).split()[5:-1]
+    assert fine.count("VDD") == 47 and len(fine) == 95
+    assert "v(xcoarse.plate_p4)" in text and ".tran 4e-12 7.02e-09" in text
+    with pytest.raises(dco.MeasurementError):
+        dco.code_deck("header.sp", cells, (32, 0, 0), 5e-9, 2e-9, "DATA_FILE")
+
+
+def test_coarse_vgd_reads_the_probe_columns_of_a_code_run():
+    t = np.linspace(0.0, 4e-9, 401)
+    columns = [t, np.zeros_like(t), np.zeros_like(t), np.full_like(t, 5e-3)]
+    for k in range(5):
+        off = k == 2
+        plate = 0.8 + 0.35 * np.sin(2 * np.pi * 1e9 * t) if off else np.zeros_like(t)
+        columns += [plate, plate, np.zeros_like(t) if off else np.full_like(t, 1.2)]
+    table = np.column_stack(columns)
+    assert abs(dco.coarse_vgd(table, 0.0) - 1.15) < 1e-3
+    assert len(columns) == 1 + len(dco.CODE_VECTORS)
+
+
+# AC resonance
+
+def parallel_tank(frequencies, resistance=-300.0, inductance=1.2e-9, capacitance=0.9e-12):
+    omega = 2 * np.pi * np.asarray(frequencies)
+    return 1.0 / (1.0 / resistance + 1j * omega * capacitance + 1.0 / (1j * omega * inductance))
+
+
+def test_resonance_of_a_tank_with_negative_conductance():
+    f0 = 1.0 / (2 * np.pi * math.sqrt(1.2e-9 * 0.9e-12))
+    grid = np.linspace(4.0e9, 5.8e9, 73)
+    assert abs(dco.resonance_hz(grid, parallel_tank(grid)) - f0) < 1e3
+    assert abs(dco.resonance_hz(grid, parallel_tank(grid, resistance=250.0)) - f0) < 1e3
+
+
+def test_resonance_rejects_a_sweep_without_one_resonance():
+    grid = np.linspace(4.0e9, 5.8e9, 73)
+    with pytest.raises(dco.MeasurementError):
+        dco.resonance_hz(grid, parallel_tank(grid, capacitance=0.3e-12))
+    with pytest.raises(dco.MeasurementError):
+        dco.resonance_hz(grid[:3], parallel_tank(grid[:3]))
+    z = parallel_tank(grid)
+    z[10] = complex(float("nan"), 0.0)
+    with pytest.raises(dco.MeasurementError):
+        dco.resonance_hz(grid, z)
+    with pytest.raises(dco.MeasurementError):
+        dco.resonance_hz(grid[::-1], parallel_tank(grid)[::-1])
+
+
+# calibration
+
+def test_inverse_square_fit_recovers_a_known_map():
+    f_ac = np.array([4.48e9, 4.80e9, 5.15e9])
+    a, b = 2e-22, 0.97
+    f_transient = 1.0 / np.sqrt(a + b / f_ac ** 2)
+    fit, residual = dco.fit_inverse_square(f_ac, f_transient)
+    assert math.isclose(fit[0], a, rel_tol=1e-6, abs_tol=1e-30) and math.isclose(fit[1], b, rel_tol=1e-9)
+    assert residual < 1.0
+    assert abs(float(dco.calibrated(fit, 4.6e9)) - 1.0 / math.sqrt(a + b / 4.6e9 ** 2)) < 1.0
+
+
+def test_unit_scale_and_a_factor_two_error_is_caught():
+    fit = (0.0, 1.0)
+    assert math.isclose(dco.step_scale(fit, 4.77e9, 4.83e9, 4.70e9, 4.754e9), 0.9)
+    scale = dco.step_scale(fit, 4.800e9, 4.806e9, 4.7e9, 4.703e9)
+    assert math.isclose(scale, 0.5)
+    predicted = 1.0 * 200e3
+    with pytest.raises(dco.MeasurementError):
+        dco.check_residual("step", predicted * scale * 2, predicted * scale, 0.1, relative=True)
+    assert dco.check_residual("step", 205e3, 200e3, 0.1, relative=True) == 5e3
+    with pytest.raises(dco.MeasurementError):
+        dco.check_residual("edge", 4.8012e9, 4.8e9, 0.5e6)
+    with pytest.raises(dco.MeasurementError):
+        dco.step_scale(fit, 4.83e9, 4.77e9, 4.70e9, 4.754e9)
+
+
+def test_calibration_rejects_garbled_points():
+    with pytest.raises(dco.MeasurementError):
+        dco.fit_inverse_square([4.8e9], [4.7e9])
+    with pytest.raises(dco.MeasurementError):
+        dco.fit_inverse_square([4.8e9, 4.8e9], [4.7e9, 4.71e9])
+    with pytest.raises(dco.MeasurementError):
+        dco.fit_inverse_square([4.6e9, float("nan")], [4.7e9, 4.71e9])
+    with pytest.raises(dco.MeasurementError):
+        dco.check_residual("edge", float("nan"), 4.8e9, 0.5e6)
+
+
+def test_largest_fine_unit_in_both_orders():
+    rising = dco.unit_steps(range(4), [4.8e9, 4.80006e9, 4.80013e9, 4.80019e9])
+    falling = dco.unit_steps(range(4), [4.8e9, 4.80007e9, 4.80013e9, 4.80019e9])
+    assert math.isclose(dco.largest_unit(rising), 70e3, rel_tol=1e-6)
+    assert math.isclose(dco.largest_unit(falling), 70e3, rel_tol=1e-6)
+
+
+def test_ac_deck_alters_only_changed_bits(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.14\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt bias VDD VSS vbn vbn_dco\n.ends bias\n")
+    text = dco.ac_deck(header, cells, [(1, 0, 0, 0, 0), (1, 2, 0, 3, 1)], [dco.AC_WIDE] * 2, "stem")
+    alters = [line for line in text.splitlines() if line.startswith("alter")]
+    assert alters[0] == "alter vcode_c0 dc = 1.14"
+    assert "alter vcode_m1 dc = 1.14" in alters and "alter vcode_m2 dc = 1.14" not in alters
+    assert "alter vcode_bb dc = 1.14" in alters and "alter vcode_p2 dc = 1.14" in alters
+    assert text.count("ac lin 73") == 2 and "wrdata stem.001.txt zr zi" in text
+    fine = next(line for line in text.splitlines() if line.startswith("xfine")).split()
+    assert fine[5:100] == [f"code_f{k}" for k in range(95)]
+    header.write_text("* no supply\n")
+    with pytest.raises(dco.MeasurementError):
+        dco.ac_deck(header, cells, [(1, 0, 0, 0, 0)], [dco.AC_WIDE], "stem")

@@ -5,8 +5,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-from measure import (MeasureError, average_power, counts_between, crossings, decisions, frequency,
-                     lock_rise, phase_errors, read_wrdata, rise_time, settled, slope, wrong_decisions)
+from measure import (MeasureError, average_power, check_log, counts_between, crossings, decisions, frequency,
+                     lock_rise, numbered_ports, phase_errors, read_wrdata, rise_time, run_ngspice, settled,
+                     slope, subckt_ports,
+                     wrong_decisions)
 
 REFERENCE_PERIOD = 1 / 150e6
 
@@ -40,6 +42,42 @@ def test_crossings_rejects_garbled_input():
         crossings(time, np.full(11, np.nan), 0.6)
     with pytest.raises(MeasureError):
         crossings(time, np.zeros(11), 0.6, "both")
+
+
+def tank(time, phase):
+    """A 4.8 GHz tank-like wave with second and third harmonics."""
+    w = 2 * np.pi * 4.8e9
+    return np.sin(w * time + phase) + 0.2 * np.sin(2 * w * time + 0.7) + 0.1 * np.sin(3 * w * time + 1.3)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_cubic_crossings_of_a_sampled_tank_wave(edge):
+    dense = np.arange(0, 4e-9, 0.01e-12)
+    exact = crossings(dense, tank(dense, 0.3), 0.0, edge)
+    coarse = np.arange(0, 4e-9, 4e-12)  # 52 steps a cycle
+    cubic = crossings(coarse, tank(coarse, 0.3), 0.0, edge, "cubic")
+    linear = crossings(coarse, tank(coarse, 0.3), 0.0, edge)
+    assert cubic.size == exact.size
+    assert np.max(np.abs(cubic - exact)) < 2e-15
+    assert np.max(np.abs(linear - exact)) > 5e-15
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.3, 1.1])
+def test_cubic_crossings_good_for_frequency_at_50_steps_a_cycle(phase):
+    time = np.arange(0, 4e-9, 4e-12)
+    edges = crossings(time, tank(time, phase), 0.0, "rise", "cubic")
+    assert abs(frequency(edges) - 4.8e9) < 1e3
+    assert crossings(time, -tank(time, phase), 0.0, "fall", "cubic") == pytest.approx(edges, abs=1e-18)
+
+
+def test_cubic_crossings_drop_the_end_intervals():
+    time = np.arange(6) * 1.0
+    value = np.array([-1.0, 1.0, 2.0, 1.0, -1.0, 1.0])
+    assert crossings(time, value, 0.0, "rise").size == 2
+    assert crossings(time, value, 0.0, "rise", "cubic").size == 0
+    assert crossings(time, value, 0.0, "fall", "cubic").size == 1
+    with pytest.raises(MeasureError):
+        crossings(time, value, 0.0, "rise", "spline")
 
 
 # frequency
@@ -198,3 +236,77 @@ def test_rise_time_of_known_ramp():
         rise_time(time, clock, 1.2, 0.0)
     with pytest.raises(MeasureError):
         rise_time(time, np.zeros_like(time), 0.0, 1.2)
+
+
+# ngspice runs
+
+RC_DECK = """rc charge
+vin in 0 pwl(0 0 1p 1)
+r1 in out 1k
+c1 out 0 1p
+.tran 10p 5n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata DATA_FILE v(out)
+.endc
+.end
+"""
+
+
+def test_run_ngspice_rc_time_constant(tmp_path):
+    data, cpu_s = run_ngspice(tmp_path, "rc", RC_DECK)
+    wave = read_wrdata(data, ["time", "v(out)"])
+    assert crossings(wave["time"], wave["v(out)"], 1 - np.exp(-1))[0] == pytest.approx(1e-9, rel=0.02)
+    assert cpu_s >= 0
+    assert "set num_threads=1" in (tmp_path / "rc.sp").read_text()
+
+
+def test_run_ngspice_fails_on_a_bad_deck(tmp_path):
+    with pytest.raises(MeasureError):
+        run_ngspice(tmp_path, "broken", RC_DECK.replace("c1 out 0 1p", "x1 out 0 nosuchcell"))
+    with pytest.raises(MeasureError):
+        run_ngspice(tmp_path, "nocontrol", ".title rc\nr1 a 0 1k\n.op\n.end\n")
+    with pytest.raises(MeasureError):
+        run_ngspice(tmp_path, "nodata", RC_DECK.replace("wrdata DATA_FILE v(out)", "print v(out)"))
+    with pytest.raises(MeasureError):
+        run_ngspice(tmp_path, "../escape", RC_DECK)
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt: x1 out 0 nosuchcell",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
+                                  "ngspice-45 done, simulation(s) aborted"])
+def test_check_log_failures(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: rc\n" + line + "\n")
+    with pytest.raises(MeasureError):
+        check_log(log)
+    log.write_text("Circuit: rc\nNo. of Data Rows : 512\n")
+    check_log(log)
+    with pytest.raises(MeasureError):
+        check_log(tmp_path / "missing.log")
+
+
+# port lists
+
+def test_subckt_ports_and_bank_units(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    first = " ".join(f"f{i}" for i in range(50))
+    second = " ".join(f"f{i}" for i in range(50, 95))
+    netlist.write_text(".subckt other a b\n.ends\n"
+                       f".SUBCKT dco_fine_bank VDD VSS tap_p tap_n\n+ {first}\n+ {second}\n"
+                       "r1 tap_p tap_n 1k\n.ends\n"
+                       ".subckt dco_prop_bank VDD VSS tap_p tap_n bb p0 p1 p2 w=1u\n.ends\n")
+    fine = subckt_ports(netlist, "dco_fine_bank")
+    assert fine[:4] == ["VDD", "VSS", "tap_p", "tap_n"] and len(fine) == 99
+    assert numbered_ports(fine, "f") == 95
+    assert numbered_ports(subckt_ports(netlist, "dco_prop_bank"), "p") == 3
+    with pytest.raises(MeasureError):
+        subckt_ports(netlist, "dco_medium_bank")
+    with pytest.raises(MeasureError):
+        subckt_ports(tmp_path / "missing.spice", "dco_fine_bank")
+    with pytest.raises(MeasureError):
+        numbered_ports(["f0", "f1", "f3"], "f")
+    with pytest.raises(MeasureError):
+        numbered_ports(["VDD", "VSS"], "f")

@@ -120,24 +120,24 @@ def test_rising_edges_of_p_minus_n():
 # missing or garbled input
 
 def test_too_few_edges_raise():
-    with pytest.raises(pj.PJError):
+    with pytest.raises(pj.MeasureError):
         pj.periodic_error(np.arange(5) / F0)
 
 
 def test_missing_edge_raises():
     edges = np.arange(300) / F0
-    with pytest.raises(pj.PJError):
+    with pytest.raises(pj.MeasureError):
         pj.periodic_error(np.delete(edges, 150))
 
 
 def test_extra_edge_raises():
     edges = np.arange(300) / F0
-    with pytest.raises(pj.PJError):
+    with pytest.raises(pj.MeasureError):
         pj.periodic_error(np.sort(np.append(edges, edges[100] + 0.3 / F0)))
 
 
 def test_record_shorter_than_a_ripple_period_raises():
-    with pytest.raises(pj.PJError):
+    with pytest.raises(pj.MeasureError):
         pj.periodic_error(np.arange(50) / F0)
 
 
@@ -151,38 +151,48 @@ def test_garbled_waveform_raises(bad):
         t = t[::-1]
     else:
         ck_n = ck_n[:-1]
-    with pytest.raises(pj.PJError):
+    with pytest.raises(pj.MeasureError):
         pj.driver_edges(t, ck_p, ck_n)
 
 
 def test_flat_output_raises():
     t = np.arange(0.0, 63e-9, 1e-12)
     flat = np.zeros_like(t)
-    with pytest.raises(pj.PJError):
+    with pytest.raises(pj.MeasureError):
         pj.periodic_error(pj.driver_edges(t, flat + 0.1, flat))
 
 
-def test_wrdata_missing_file_column_and_garbage(tmp_path):
-    with pytest.raises(pj.PJError):
-        pj.read_wrdata(tmp_path / "absent.txt", ["time"])
-    good = tmp_path / "good.txt"
-    good.write_text("time v(ck_p)\n" + "".join(f"{i}e-12 {i * 0.01}\n" for i in range(10)))
-    assert pj.read_wrdata(good, ["time", "v(ck_p)"])["v(ck_p)"][3] == pytest.approx(0.03)
-    with pytest.raises(pj.PJError):
-        pj.read_wrdata(good, ["time", "v(ck_n)"])
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("time v(ck_p)\n0 0.1\n1e-12 nan\n2e-12\n")
-    with pytest.raises(pj.PJError):
-        pj.read_wrdata(garbled, ["time", "v(ck_p)"])
-    short = tmp_path / "short.txt"
-    short.write_text("time v(ck_p)\n0 0.1\n")
-    with pytest.raises(pj.PJError):
-        pj.read_wrdata(short, ["time", "v(ck_p)"])
+def test_deck_follows_the_bank_sizes_and_codes():
+    units = dict(medium=31, fine=95, prop=16)
+    codes = dict(coarse=19, medium=12, fine=60, prop_units=9)
+    text = pj.deck("h", "n", "vdd", codes, units)
+    fine = next(line for line in text.splitlines() if line.startswith("xfine")).split()[5:-1]
+    coarse = next(line for line in text.splitlines() if line.startswith("xcoarse")).split()[5:-1]
+    prop = next(line for line in text.splitlines() if line.startswith("xprop")).split()[6:-1]
+    assert len(fine) == 95 and fine.count("vdd_ip") == 60 and fine[59] == "vdd_ip" and fine[60] == "vss_ip"
+    assert coarse == ["vdd_ip", "vdd_ip", "vss_ip", "vss_ip", "vdd_ip"]
+    assert len(prop) == 16 and prop.count("vdd_ip") == 9
+    with pytest.raises(pj.MeasureError):
+        pj.deck("h", "n", "vdd", dict(codes, fine=96), units)
+
+
+def test_bank_units_from_the_port_lists(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dco_medium_bank VDD VSS tap_p tap_n " + " ".join(f"m{i}" for i in range(31))
+                       + "\n.ends\n.subckt dco_fine_bank VDD VSS tap_p tap_n\n+ "
+                       + " ".join(f"f{i}" for i in range(95))
+                       + "\n.ends\n.subckt dco_prop_bank VDD VSS tap_p tap_n bb "
+                       + " ".join(f"p{i}" for i in range(16)) + "\n.ends\n")
+    assert pj.bank_units(netlist) == dict(medium=31, fine=95, prop=16)
+    netlist.write_text(netlist.read_text().replace("f94", "f95"))
+    with pytest.raises(pj.MeasureError):
+        pj.bank_units(netlist)
 
 
 def test_unknown_ripple_node_raises():
-    with pytest.raises(pj.PJError):
-        pj.deck("h", "n", "vcc", "d.txt")
+    with pytest.raises(pj.MeasureError):
+        pj.deck("h", "n", "vcc", dict(coarse=16, medium=16, fine=47, prop_units=8),
+                dict(medium=31, fine=95, prop=16))
 
 
 def test_bench_without_environment_fails_and_prints_no_figure():
@@ -191,3 +201,30 @@ def test_bench_without_environment_fails_and_prints_no_figure():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+# record length
+
+def settling_worst(record_s, settle_s=8e-9):
+    """Largest error of the fitted pp over settling drifts scaled to a 1 ps remainder."""
+    omega = 2 * math.pi * FM
+    period = 1 / F0
+    worst = 0.0
+    for tau in (2e-9, 4e-9, 8e-9, 15e-9, 40e-9):
+        for phase in np.linspace(0, 2 * math.pi, 6, endpoint=False):
+            t = settle_s + period * np.arange(int(record_s / period))
+            ripple = (1.2e-12 * np.cos(omega * t + phase) + 0.3e-12 * np.sin(omega * t + phase)
+                      + 0.15e-12 * np.cos(2 * omega * t + 1.0 + phase))
+            drift = np.exp(-(t - settle_s) / tau)
+            scale = 1e-12 / pj.periodic_error(t + ripple + 1e-12 * drift)["remainder_pp"]
+            for sign in (1, -1):
+                fit = pj.periodic_error(t + ripple + sign * scale * 1e-12 * drift)
+                worst = max(worst, abs(fit["pp"] - np.ptp(ripple)))
+    return worst
+
+
+def test_two_ripple_periods_hold_the_figure_at_the_remainder_limit():
+    assert pj.RECORD_S * FM >= 2
+    assert settling_worst(pj.RECORD_S) < 0.3e-12
+    # a record of one and a half periods lets settling pass as ripple
+    assert settling_worst(30e-9) > 0.8e-12

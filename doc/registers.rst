@@ -1,0 +1,169 @@
+Registers
+=========
+
+The register block holds 16-bit registers on a synchronous bus clocked by clock_logic (75 MHz). A write
+takes effect at the rising edge where reg_write is high. Read data is registered: reg_read_data shows the
+register addressed at the previous rising edge. Addresses not listed read 0 and ignore writes, and bits
+not listed read 0.
+
+Register map
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 8 68
+
+   * - address
+     - name
+     - access
+     - contents
+   * - 0x00
+     - control
+     - read, write
+     - bit 0 standby, bit 1 skip_ratio, bit 2 force_codes, bit 3 hold_filter
+   * - 0x01
+     - status
+     - read
+     - bit 0 lock, bit 1 ref_fault, bit 2 trim_fault, bit 3 ref_lost, bit 4 dco_fault, bit 5 calibrated,
+       bit 6 dco_enable, bit 7 divider_run, bits 11:8 state, bits 13:12 failures since the
+       last lock flag
+   * - 0x02
+     - codes
+     - read, write
+     - bits 12:8 coarse code, bits 4:0 medium code; a write sets the forced coarse and medium codes
+   * - 0x03
+     - fine
+     - read, write
+     - bits 6:0 fine code (0 to 95); a write sets the forced fine code, limited to 95
+   * - 0x04
+     - accumulator
+     - read
+     - bits 11:0 fine accumulator, fine code times 32 plus the fraction
+   * - 0x05
+     - ratio
+     - read, write
+     - bits 6:0 fine codes per medium unit, 33 after reset
+   * - 0x06
+     - units
+     - read, write
+     - bits 4:0 enabled proportional units (0 to 16), 8 after reset
+   * - 0x07
+     - start_code
+     - read
+     - bits 4:0 starting medium code c0 of the last acquire
+   * - 0x08
+     - trim_low
+     - read
+     - bits 12:0 tap count n0 with the medium code at 0
+   * - 0x09
+     - trim_high
+     - read
+     - bits 12:0 tap count n31 with the medium code at 31
+   * - 0x0A
+     - last_count
+     - read
+     - bits 12:0 result of the last tap count of any kind, the watch count included
+   * - 0x0B
+     - band_window
+     - read, write
+     - bits 12:0 band search window in logic cycles, 256 after reset
+   * - 0x0C
+     - trim_multiple
+     - read, write
+     - bits 2:0 trim window in confirm windows of 512 cycles, 3 (1536 cycles) after reset
+   * - 0x0D
+     - window_sum
+     - read
+     - sum of the registered pair values over the last lock window (32 decisions, -32 to 32),
+       two's complement, sign-extended to 16 bits
+   * - 0x0E
+     - calibrations
+     - read
+     - bits 7:0 band searches started since reset, held at 255
+
+Control bits
+------------
+
+standby is ORed with the standby pin after its synchroniser. It stops the DCO and both dividers and keeps
+every code. When it clears, a calibrated loop restarts the DCO, waits four logic cycles and enters acquire
+from the kept codes; an uncalibrated one restarts the DCO and reruns the band search.
+
+skip_ratio, with a ratio written through register 0x05 since reset, replaces the ratio measurement after
+a calibration: the loop is marked calibrated at the handover to track and keeps the written ratio.
+
+force_codes drives the coarse, medium and fine banks from the values last written to registers 0x02 and
+0x03 while it is set. The sequencer and the loop filter keep running, and when the bit clears the loop
+continues from the forced codes.
+
+hold_filter stops the acquire, boost and track gears and the ratio measurement, so that the medium and
+fine codes stay where they are. Calibration still sets the codes.
+
+Writes
+------
+
+A ratio written to 0x05 is clamped to 20 to 60 like a measured one, and a clamp sets trim_fault until the
+next ratio is written or measured. trim_fault is also set while the last trim's span lay outside 10 to 40
+counts. A units value above 16 is taken as 16. A band window below 16 is taken as 16 and one above 8191 as
+8191. A trim multiple of 0 is taken as 1 and one above 7 as 7.
+
+Failures
+--------
+
+A failure reruns the band search and the trim. It is a calibration whose band check fails, an acquire
+that sits at a medium end or finds no reversal, a loss of lock before the lock flag has risen since the
+handover to boost, codes pinned at both ends in track, a lock count off 96 by more than one, or a watch
+count off 512 by more than one while locked. The watch count is needed because a DCO more than about
+12 MHz off makes bb a square wave whose window sums keep the lock flag. The lock flag clears the failure
+count, and a second failure before it sets ref_fault.
+
+States
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - code
+     - state
+     - what runs
+   * - 0
+     - bias_wait
+     - reset released, DCO off, 150 cycles
+   * - 1
+     - dco_start
+     - DCO on, dividers held, 300 cycles
+   * - 2
+     - band_search
+     - binary search of the coarse code at W = 256, medium 16, fine 47, proportional units off
+   * - 3
+     - trim
+     - tap counts at medium 0 and 31, W = 1536, units, band check, starting code
+   * - 4
+     - band_step
+     - the coarse code steps once toward the target (one cycle)
+   * - 5
+     - confirm
+     - tap count at medium 16, W = 512, second band check, starting code
+   * - 6
+     - acquire
+     - dividers released, medium code one unit a window from c0 until a reversal
+   * - 7
+     - boost
+     - six stages of 24 cycles, the fine integral's gain halved each stage: medium code as a one-unit
+       proportional path about c0 in the first, a fine kick of 16, 8 and 4 codes on the pair's sign in the
+       next three, proportional units alone in the last two
+   * - 8
+     - ratio
+     - ratio measurement in track, recentring suspended; after a calibration lock is set only once it ends
+   * - 9
+     - track
+     - fine integral with recentring; while locked the tap is counted at W = 512 again and again
+   * - 10
+     - standby
+     - DCO and dividers stopped, codes kept
+   * - 11
+     - wake
+     - DCO on for four cycles before acquire
+   * - 12
+     - fault
+     - ref_fault or dco_fault set, codes kept, DCO on; left only by reset

@@ -1,0 +1,711 @@
+"""Block runs at one corner for the loop model, through the corner's header and netlist."""
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT / "bench") not in sys.path:
+    sys.path.insert(0, str(ROOT / "bench"))
+import dco  # noqa: E402
+from measure import DATA_FILE, crossings, read_wrdata, run_ngspice  # noqa: E402
+
+from .plant import COARSE_CODES, FINE_UNITS, MEDIUM_UNITS, BankTable  # noqa: E402
+
+REFERENCE_HZ = 150e6
+PERIOD = 1 / REFERENCE_HZ
+TARGET_HZ = 32 * REFERENCE_HZ
+LOGIC_HZ = REFERENCE_HZ / 2
+TAP_DIVIDE = 64
+MEDIUM_MID, FINE_MID = 16, 47
+BOLTZMANN = 1.380649e-23
+
+# DCO runs at 50 steps a cycle; the trapezoidal rule's frequency error is corrected
+STEP = 4e-12
+SETTLE = 3.5e-9
+
+# Kicks at the 4 ps step, 12 phases a node, one every 6 1/12 cycles with 2 cycles left out after each.
+# The 1/f^3 corner rests on the sensitivity's mean, which is the least certain part: on one tt run,
+# leaving out 1.5 or 3 cycles moved (mean/rms)^2 from 0.046 to 0.084, 2.4 dB in L(1 MHz), and kicks
+# every 5 1/8 cycles doubled it.
+KICK_PHASES = 12
+KICK_SPACING = 6
+KICK_GUARD = 2
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 20e-12
+
+# Six releases a sixth of a DCO cycle apart: the worst error taken is never below half a cycle, which
+# six phases already reach.
+RELEASES = 6
+
+# Reference path: two cycles of start-up, then one rising and one falling proportional control edge,
+# each timed to the 4 ps step. The path holds no state that lasts longer than a cycle.
+REFERENCE_CYCLES = 5
+REFERENCE_SETTLE_CYCLES = 2
+
+# lock point checks: calibrated AC against the toggling run's transient at the lock codes
+LOCK_RESIDUAL_HZ = 1e6
+
+# AC settings: band tops on five bands, the lock band's medium bank every fourth code
+SPAN_BANDS = (0, 8, 16, 24, 31)
+MEDIUM_POINTS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+STEP_SPREAD_HZ = 30e3
+WORKERS = 3
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# counter arithmetic, as the logic does it
+
+def tap_count(frequency_hz, window, reference_hz=REFERENCE_HZ):
+    if not (frequency_hz > 0 and math.isfinite(frequency_hz)):
+        raise BlockError(f"bad DCO frequency {frequency_hz}")
+    return math.floor(frequency_hz / TAP_DIVIDE * window / (reference_hz / 2))
+
+
+# bank table
+
+def table_from_ac(name, run, band_low_hz, lock_band, medium_hz, fine_unit, prop_step_hz, prop_units):
+    """BankTable from calibrated AC resonances.
+
+    band_low_hz: every band at medium 0, fine 47; medium_hz: the lock band's 32 medium codes at fine 47;
+    fine_unit: the lock band's mean fine unit. Other bands' fine units are the lock band's scaled by
+    (f / f_lock)^3, since a fixed capacitance step moves the frequency in proportion to f^3.
+    """
+    band_low_hz, medium_hz = np.asarray(band_low_hz, float), np.asarray(medium_hz, float)
+    if band_low_hz.shape != (COARSE_CODES,) or medium_hz.shape != (MEDIUM_UNITS + 1,):
+        raise BlockError(f"bank table needs {COARSE_CODES} bands and {MEDIUM_UNITS + 1} medium codes")
+    if not 0 <= lock_band < COARSE_CODES:
+        raise BlockError(f"lock band {lock_band} outside 0..{COARSE_CODES - 1}")
+    medium_units = np.diff(medium_hz)
+    values = np.concatenate((band_low_hz, medium_units, [fine_unit, prop_step_hz]))
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BlockError("a band, unit or the proportional step does not raise the frequency")
+    if not (isinstance(prop_units, int) and 1 <= prop_units <= 16):
+        raise BlockError(f"{prop_units!r} proportional units")
+    lock_low = band_low_hz[lock_band]
+    bottoms = band_low_hz - FINE_MID * fine_unit * (band_low_hz / lock_low) ** 3
+    return BankTable(name=name, run=run, band_bottom_hz=[float(f) for f in bottoms],
+                     medium_unit_hz=[float(u) for u in medium_units], fine_unit_hz=float(fine_unit),
+                     fine_units=FINE_UNITS, prop_unit_hz=float(prop_step_hz / prop_units))
+
+
+def band_tops(bottoms, span_bands, tops):
+    """Every band's top from its bottom and the spans of span_bands, with span / f^3 interpolated in the code."""
+    bottoms, tops = np.asarray(bottoms, float), np.asarray(tops, float)
+    if len(span_bands) < 2 or tops.shape != (len(span_bands),) or np.any(np.diff(span_bands) <= 0):
+        raise BlockError("band tops need two or more bands in rising order, one top each")
+    spans = tops - bottoms[list(span_bands)]
+    if np.any(spans <= 0):
+        raise BlockError("a band's top lies below its bottom")
+    ratio = spans / bottoms[list(span_bands)] ** 3
+    return bottoms + np.interp(np.arange(bottoms.size), span_bands, ratio) * bottoms ** 3
+
+
+# waveform arithmetic
+
+def rising_edges(time, value, start=0.0):
+    edges = crossings(time, value, 0.0, "rise", method="cubic")
+    edges = edges[edges >= start]
+    if edges.size < 6:
+        raise BlockError(f"only {edges.size} rising edges after {start:g} s")
+    return edges
+
+
+def frequency_from_edges(edges):
+    count = np.arange(len(edges), dtype=float)
+    period = np.polyfit(count, edges, 1)[0]
+    if not period > 0:
+        raise BlockError("edges do not advance")
+    return 1.0 / period
+
+
+def phase_jumps(edges, kick_times, guard):
+    """Timing shift of the edges at each kick: the line through the edges after it less the line
+    through the edges before it, both taken at the kick. Edges within guard after a kick are left out."""
+    edges = np.asarray(edges, float)
+    kick_times = np.asarray(kick_times, float)
+    if kick_times.size < 2 or np.any(np.diff(kick_times) <= 0):
+        raise BlockError("kicks must be two or more, in time order")
+    bounds = np.concatenate((kick_times, [edges[-1] + 1e-15]))
+    period = np.median(np.diff(edges))
+    jumps = []
+    for index, kick in enumerate(kick_times):
+        start = kick_times[index - 1] + guard if index else edges[0]
+        before = edges[(edges >= start) & (edges < kick)]
+        after = edges[(edges > kick + guard) & (edges < bounds[index + 1])]
+        if before.size < 3 or after.size < 3:
+            raise BlockError(f"kick {index} has {before.size} edges before and {after.size} after")
+        line_before = np.polyfit(before, np.arange(before.size), 1)
+        line_after = np.polyfit(after, np.arange(after.size), 1)
+        # cycles elapsed from the first edge before the kick to the kick, each side
+        count_before = np.polyval(line_before, kick)
+        count_after = np.polyval(line_after, kick) + np.round((after[0] - before[0]) / period)
+        jumps.append((count_before - count_after) * period)
+    return np.array(jumps)
+
+
+def kick_phases(edges, kick_times):
+    """Phase of each kick within its cycle, 0 at the rising crossing before it, in cycles."""
+    edges = np.asarray(edges, float)
+    phases = []
+    for kick in kick_times:
+        index = np.searchsorted(edges, kick) - 1
+        if index < 0 or index + 1 >= edges.size:
+            raise BlockError("a kick lies outside the edges")
+        phases.append((kick - edges[index]) / (edges[index + 1] - edges[index]))
+    return np.array(phases)
+
+
+def sensitivity(phases, jumps, charge, frequency):
+    """Phase shift per injected charge (rad/C), sorted by phase; an earlier edge is a phase advance."""
+    phases, jumps = np.asarray(phases, float), np.asarray(jumps, float)
+    if phases.shape != jumps.shape or phases.size < 4:
+        raise BlockError("one jump is needed for each kick phase")
+    if not (charge > 0 and frequency > 0):
+        raise BlockError("charge and frequency must be positive")
+    order = np.argsort(phases)
+    return phases[order], -2 * math.pi * frequency * jumps[order] / charge
+
+
+def periodic_sample(phases, values, at):
+    """values known at phases (cycles, sorted) sampled at other phases, periodic linear interpolation."""
+    phases, values = np.asarray(phases, float), np.asarray(values, float)
+    wrapped = np.concatenate((phases[-1:] - 1, phases, phases[:1] + 1))
+    extended = np.concatenate((values[-1:], values, values[:1]))
+    return np.interp(np.mod(at, 1.0), wrapped, extended)
+
+
+def hajimiri_dbc(psd_white, offset_hz):
+    """L(offset) in dBc/Hz from the cycle mean of h(t)^2 S_i(t) (rad^2/s^2/Hz, one-sided)."""
+    psd_white = np.asarray(psd_white, float)
+    if psd_white.size == 0 or np.any(psd_white < 0) or not np.all(np.isfinite(psd_white)):
+        raise BlockError("phase noise needs finite, non-negative weighted noise at every bias point")
+    mean = float(np.mean(psd_white))
+    if not mean > 0:
+        raise BlockError("weighted noise is zero")
+    return 10 * math.log10(mean / (2 * (2 * math.pi * offset_hz) ** 2))
+
+
+def flicker_corner(psd_white, psd_low, low_hz, dc_ratio):
+    """1/f^3 corner of the phase noise: the device noise's own 1/f corner times (Gamma_dc/Gamma_rms)^2."""
+    white, low = float(np.mean(psd_white)), float(np.mean(psd_low))
+    if not (white > 0 and low > 0 and 0 <= dc_ratio <= 1):
+        raise BlockError("bad inputs for the flicker corner")
+    device_corner = low_hz * max(low / white - 1.0, 0.0)
+    return max(device_corner * dc_ratio, 1.0)
+
+
+def integrated_rms(frequency, density, low_hz, high_hz):
+    """rms of a spectral density given in units/sqrt(Hz), integrated from low_hz to high_hz."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.size < 3 or frequency.shape != density.shape or np.any(np.diff(frequency) <= 0):
+        raise BlockError("noise spectrum needs three or more rising frequencies")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise BlockError("noise spectrum holds bad values")
+    if frequency[0] > low_hz * 1.0001 or frequency[-1] < high_hz * 0.9999:
+        raise BlockError("noise spectrum does not cover the band")
+    keep = (frequency >= low_hz * 0.9999) & (frequency <= high_hz * 1.0001)
+    power = density[keep] ** 2
+    return math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency[keep]))))
+
+
+def input_referred_rms(frequency, output_density, input_density, low_hz, high_hz, gain_at_hz=100e6):
+    """Output noise integrated over the band, referred to the input by the gain at gain_at_hz."""
+    frequency = np.asarray(frequency, float)
+    output_density, input_density = np.asarray(output_density, float), np.asarray(input_density, float)
+    if output_density.shape != frequency.shape or input_density.shape != frequency.shape:
+        raise BlockError("noise columns differ in length")
+    if np.any(input_density <= 0):
+        raise BlockError("input-referred noise is not positive")
+    index = int(np.argmin(np.abs(np.log(frequency / gain_at_hz))))
+    gain = output_density[index] / input_density[index]
+    if not gain > 0:
+        raise BlockError("stage has no gain")
+    return integrated_rms(frequency, output_density, low_hz, high_hz) / gain
+
+
+def edge_jitter(noise_rms_v, slew_v_s):
+    if not (noise_rms_v >= 0 and slew_v_s > 0):
+        raise BlockError("edge jitter needs a noise and a positive slew")
+    return noise_rms_v / slew_v_s
+
+
+def slew_at(time, value, level):
+    """Mean |dv/dt| at the level's crossings, from the samples on either side."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    above = value > level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    if index.size < 2:
+        raise BlockError(f"fewer than two crossings of {level:g} V")
+    slopes = np.abs((value[index + 1] - value[index]) / (time[index + 1] - time[index]))
+    return float(np.mean(slopes))
+
+
+def paired_delay(sources, targets):
+    """Mean time from each source edge to the first target edge after it."""
+    sources, targets = np.asarray(sources, float), np.asarray(targets, float)
+    if sources.size == 0 or targets.size == 0:
+        raise BlockError("no edges for a delay")
+    delays = []
+    for edge in sources:
+        later = targets[targets > edge]
+        if later.size:
+            delays.append(later[0] - edge)
+    if not delays:
+        raise BlockError("no target edge follows a source edge")
+    return float(np.mean(delays))
+
+
+def release_errors(release_times, first_edges, dco_period):
+    """First feedback edge after each release against the aim, the middle of the latencies' range.
+
+    The preset removes the divider's latency in whole DCO periods, so what is left is where the
+    release falls in the DCO cycle. Returns the errors and the worst magnitude, at least half a
+    DCO period because the DCO phase at a release is arbitrary.
+    """
+    release_times, first_edges = np.asarray(release_times, float), np.asarray(first_edges, float)
+    if release_times.size < 2 or release_times.shape != first_edges.shape:
+        raise BlockError("one first edge is needed for each of two or more releases")
+    latency = first_edges - release_times
+    if np.any(latency <= 0):
+        raise BlockError("a first edge comes before its release")
+    aim = 0.5 * (latency.max() + latency.min())
+    errors = latency - aim
+    return errors, max(float(np.max(np.abs(errors))), dco_period / 2)
+
+
+# decks
+
+def _dco_lines(netlist, coarse, medium, fine, prop_units, bb_node=None, sense_tank=False, coil=True):
+    lines = dco.dco_netlist_lines(netlist, coarse, medium, fine, prop_units, 0)
+    out, seen = [], set()
+    for line in lines:
+        words = line.split()
+        if words and words[0] == "xprop" and bb_node:
+            words[5] = bb_node
+            line = " ".join(words)
+            seen.add("xprop")
+        if words and words[0] == "xcoil":
+            seen.add("xcoil")
+            if not coil:
+                continue
+            if sense_tank:
+                line = "xcoil out_p out_n tank_ct coil"
+                out.append("vtank_sense VDD tank_ct 0")
+        out.append(line)
+    if "xcoil" not in seen or (bb_node and "xprop" not in seen):
+        raise BlockError("the DCO lines lack the coil or the proportional bank")
+    return out
+
+
+def _header(title, header, netlist):
+    return [title, f'.include "{header}"', f'.include "{netlist}"', ""]
+
+
+def _tran(step, stop, saves, klu=True):
+    solver = " klu" if klu else ""
+    return [f".options method=trap reltol=1e-4 trtol=50{solver}",
+            f".tran {step:g} {stop:.6e} 0 {step:g}",
+            f".save {' '.join(saves)}",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+            f"wrdata {DATA_FILE} {' '.join(saves)}", ".endc", ".end"]
+
+
+def _kick_source():
+    return ["* start-up kick", f"ikick out_n out_p {dco.KICK}"]
+
+
+def _pwl(points):
+    return " ".join(f"{t:.13e} {v}" for t, v in points)
+
+
+class Runs:
+    """One corner's runs in one folder, at most WORKERS ngspice runs at once.
+
+    Every run, the DCO bench's included, goes through the pool, so that no more than WORKERS
+    simulators run at once; nothing waits on the pool from inside it.
+    """
+
+    def __init__(self, header, netlist, folder):
+        self.header, self.netlist = str(header), str(netlist)
+        self.folder = Path(folder)
+        self.dco_folder = self.folder / "dco"
+        self.count = 0
+        self.pool = ThreadPoolExecutor(max_workers=WORKERS)
+
+    def submit(self, name, text, columns):
+        def job():
+            data, _ = run_ngspice(self.folder, name, text)
+            return read_wrdata(data, columns)
+        return self.call(job)
+
+    def call(self, function, *args):
+        self.count += 1
+        return self.pool.submit(function, *args)
+
+    # DCO bank from the DCO bench's AC sweeps and transients
+    def band_edges(self):
+        """Every band's bottom (medium 0, fine 47) and top (medium 31), in one AC run.
+
+        An AC setting costs an operating point (about 2 CPU seconds), so the tops are run on SPAN_BANDS
+        only; the medium span of the others follows span / f^3, interpolated in the code.
+        """
+        settings = [(k, 0, FINE_MID, 0, 0) for k in range(COARSE_CODES)]
+        settings += [(k, MEDIUM_UNITS, FINE_MID, 0, 0) for k in SPAN_BANDS]
+        future = self.call(dco.ac_resonances, self.header, self.netlist, self.dco_folder, "ac_bands", settings,
+                           [dco.AC_WIDE] * len(settings))
+
+        def result():
+            found = future.result()
+            bottoms = np.array(found[:COARSE_CODES])
+            return bottoms, band_tops(bottoms, SPAN_BANDS, found[COARSE_CODES:])
+        return result
+
+    def lock_band_codes(self, coarse, bottom_ac, top_ac):
+        """The lock band's medium codes at MEDIUM_POINTS and its fine ends at medium 16, in one AC run."""
+        guesses = np.interp(MEDIUM_POINTS, [0, MEDIUM_UNITS], [bottom_ac, top_ac])
+        settings = [(coarse, m, FINE_MID, 0, 0) for m in MEDIUM_POINTS]
+        settings += [(coarse, MEDIUM_MID, f, 0, 0) for f in (0, FINE_UNITS)]
+        middle = float(np.interp(MEDIUM_MID, MEDIUM_POINTS, guesses))
+        windows = dco.narrow_windows(list(guesses) + [middle, middle])
+        future = self.call(dco.ac_resonances, self.header, self.netlist, self.dco_folder, "ac_lock_band", settings,
+                           windows)
+
+        def result():
+            found = future.result()
+            medium = np.interp(np.arange(MEDIUM_UNITS + 1), MEDIUM_POINTS, found[:len(MEDIUM_POINTS)])
+            return medium, found[len(MEDIUM_POINTS):]
+        return result
+
+    def settled(self, code):
+        """Frequency of (coarse, medium, fine) after the DCO bench's 15 ns settling."""
+        future = self.call(dco.settled_run, self.header, self.netlist, self.dco_folder, tuple(code))
+        return lambda: future.result()[1]["frequency"]
+
+    def resonances(self, name, settings, windows):
+        future = self.call(dco.ac_resonances, self.header, self.netlist, self.dco_folder, name, settings, windows)
+        return future.result
+
+    def modulation(self, codes, units):
+        """f(bb = 0) and the proportional step with bb toggling at the reference rate, as the DCO bench."""
+        future = self.call(dco.modulation_run, self.header, self.netlist, self.dco_folder, codes["coarse"],
+                           codes["medium"], codes["fine"], units)
+
+        def result():
+            f_bb0, step, spread = future.result()
+            if not step > 0:
+                raise BlockError("bb = 1 does not lower the frequency")
+            return f_bb0, step, spread
+        return result
+
+    # impulse sensitivity from charge kicks on out_p and tap_p
+    def kicks(self, codes, units, frequency):
+        period = 1 / frequency
+        spacing = (KICK_SPACING + 1 / KICK_PHASES) * period
+        times = [SETTLE + 5 * period + k * spacing for k in range(2 * KICK_PHASES)]
+        stop = times[-1] + spacing
+        peak = 2 * KICK_CHARGE / KICK_WIDTH
+        sources = []
+        for node, chosen in (("out_p", times[:KICK_PHASES]), ("tap_p", times[KICK_PHASES:])):
+            points = [(0.0, 0)]
+            for t in chosen:
+                points += [(t - KICK_WIDTH / 2, 0), (t, peak), (t + KICK_WIDTH / 2, 0)]
+            sources.append(f"ikick_{node} 0 {node} PWL({_pwl(points)})")
+        lines = _header("impulse sensitivity by charge kicks", self.header, self.netlist)
+        lines += _dco_lines(self.netlist, codes["coarse"], codes["medium"], codes["fine"], units, "VSS",
+                            sense_tank=True)
+        lines += _kick_source() + sources
+        saves = ["v(out_p)", "v(out_n)", "v(tap_p)", "v(tap_n)", "i(vtank_sense)"]
+        lines += _tran(STEP, stop, saves)
+        future = self.submit("kicks", "\n".join(lines), ["time"] + saves)
+
+        def result():
+            return kick_analysis(future.result(), np.array(times), period)
+        return result
+
+    # device noise at the cycle's bias points, weighted by the sensitivities
+    def weighted_noise(self, codes, units, isf, frequency, low_hz=1e6):
+        """Noise of sum_n h_n(phase) i_n at each bias point, with the tank nodes held by sources.
+
+        The coil is left out of these runs: held nodes make its series resistance a short at low
+        frequencies. Its loss is added from its admittance at the oscillation frequency.
+        """
+        phases = isf["sample_phases"]
+        gains = {
+            "out_p": periodic_sample(*isf["out"], phases),
+            "out_n": periodic_sample(*isf["out"], phases + 0.5),
+            "tap_p": periodic_sample(*isf["tap"], phases),
+            "tap_n": periodic_sample(*isf["tap"], phases + 0.5),
+        }
+        lines = _header("DCO device noise at bias points", self.header, self.netlist)
+        params = []
+        for node in gains:
+            params.append(f".param v_{node} = {isf['bias'][node][0]:.9g} h_{node} = {gains[node][0]:.9g}")
+        lines += params
+        lines += _dco_lines(self.netlist, codes["coarse"], codes["medium"], codes["fine"], units, "VSS",
+                            coil=False)
+        chain = "0"
+        for index, node in enumerate(gains):
+            lines.append(f"vhold_{node} {node} 0 DC {{v_{node}}}" + (" AC 1" if index == 0 else ""))
+            lines.append(f"hprobe_{node} probe{index} {chain} vhold_{node} {{h_{node}}}")
+            chain = f"probe{index}"
+        control = [".control"]
+        for point in range(len(phases)):
+            for node in gains:
+                control.append(f"alterparam v_{node} = {isf['bias'][node][point]:.9g}")
+                control.append(f"alterparam h_{node} = {gains[node][point]:.9g}")
+            # One analysis gives both frequencies, which halves the operating points. The spectrum is
+            # in plot noise1 only while the earlier plots are destroyed.
+            control += ["reset", f"noise v({chain}) vhold_out_p lin 2 {low_hz:.6e} {frequency:.6e}",
+                        "setplot noise1", "let low_point = onoise_spectrum[0]", "let white_point = onoise_spectrum[1]",
+                        f"echo white {point} $&white_point >> noise_points.txt",
+                        f"echo low {point} $&low_point >> noise_points.txt", "destroy all"]
+        control += ["let done = 1", f"wrdata {DATA_FILE} done", ".endc", ".end"]
+        lines += control
+        folder = self.folder
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "noise_points.txt").unlink(missing_ok=True)
+        future = self.call(run_ngspice, folder, "dco_noise", "\n".join(lines))
+
+        def result():
+            future.result()
+            return read_noise_points(folder / "noise_points.txt", len(phases))
+        return result
+
+    def coil_conductance(self, frequency):
+        lines = ["coil admittance", f'.include "{self.header}"', "", "xcoil a b ct coil", "vct ct 0 0",
+                 "ia 0 a dc 0 ac 0.5", "ib 0 b dc 0 ac -0.5", "",
+                 ".control", f"ac lin 1 {frequency:.6e} {frequency:.6e}", "let z = v(a) - v(b)",
+                 "let g = real(1/z)", "echo coil_g $&g >> coil_admittance.txt", "let done = 1", f"wrdata {DATA_FILE} done",
+                 ".endc", ".end"]
+        folder = self.folder
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "coil_admittance.txt").unlink(missing_ok=True)
+        future = self.call(run_ngspice, folder, "coil", "\n".join(lines))
+
+        def result():
+            future.result()
+            words = (folder / "coil_admittance.txt").read_text().split()
+            if len(words) != 2 or words[0] != "coil_g":
+                raise BlockError("coil admittance not written")
+            value = float(words[1])
+            if not value > 0:
+                raise BlockError(f"coil conductance {value}")
+            return value
+        return result
+
+    # reference buffer, detector and proportional bank: loop delay and edge slews
+    def reference_path(self, tap_volts):
+        cycles = REFERENCE_CYCLES
+        start = 1e-9
+        edge = 187.5e-12
+        ref = [(0.0, 0.4)]
+        for k in range(cycles + 1):
+            t0 = start + k * PERIOD
+            ref += [(t0, 0.0), (t0 + edge, 0.8), (t0 + PERIOD / 2, 0.8), (t0 + PERIOD / 2 + edge, 0.0)]
+        # the buffer inverts: ref_clock rises at the falling mid-crossing of ref_in
+        ref_clock_rise = [start + k * PERIOD + PERIOD / 2 + edge / 2 for k in range(cycles + 1)]
+        fb = [(0.0, 0)]
+        guess = 140e-12
+        for k, rise in enumerate(ref_clock_rise[:-1]):
+            mid = rise + guess + (80e-12 if k % 2 else -80e-12)
+            fb += [(mid - 25e-12, 0), (mid + 25e-12, "{vdd}"), (mid + PERIOD / 2 - 25e-12, "{vdd}"),
+                   (mid + PERIOD / 2 + 25e-12, 0)]
+        stop = start + cycles * PERIOD
+        enables = " ".join(["VDD"] * 16)
+        lines = _header("reference path to the proportional units", self.header, self.netlist)
+        lines += ["vdd VDD 0 {vdd}", "vss VSS 0 0",
+                  f"vref ref_source 0 PWL({_pwl(ref)})", "rref ref_source ref_in 50",
+                  f"vfb fb_source 0 PWL({_pwl(fb)})", "rfb fb_source fb 300", "cwire_fb fb VSS 15f",
+                  "xref VDD VSS ref_in ref_clock ref_buffer",
+                  "xlogic_clock VDD VSS ref_clock clock_logic logic_clock_div",
+                  "xdetector VDD VSS ref_clock fb bb bb_prev bang_bang_detector",
+                  f"xprop VDD VSS tap_p tap_n bb {enables} dco_prop_bank",
+                  "* tank taps held at their mean level",
+                  f"vtap_p tap_p 0 {tap_volts:.6g}", f"vtap_n tap_n 0 {tap_volts:.6g}",
+                  "cwire_bb bb VSS 20f", "cwire_ref_clock ref_clock VSS 15f", "cload_bb_prev bb_prev VSS 5f",
+                  "cload_clock_logic clock_logic VSS 5f"]
+        saves = ["v(ref_in)", "v(ref_clock)", "v(bb)", "v(xprop.control0)"]
+        # trtol as in the DCO runs: the cap_cmim series resistors of the proportional units
+        # otherwise cut the step far below the detector's 4 ps
+        lines += [".options method=trap reltol=1e-4 trtol=50", f".tran 2p {stop:.6e} 0 4p", f".save {' '.join(saves)}",
+                  ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                  f"wrdata {DATA_FILE} {' '.join(saves)}", ".endc", ".end"]
+        future = self.submit("reference_path", "\n".join(lines), ["time"] + saves)
+
+        def result():
+            wave = future.result()
+            t = wave["time"]
+            vdd = float(np.max(wave["v(ref_clock)"]))
+            keep = t > start + REFERENCE_SETTLE_CYCLES * PERIOD
+            ref_edges = crossings(t[keep], wave["v(ref_clock)"][keep], vdd / 2, "rise")
+            control = np.concatenate([crossings(t[keep], wave["v(xprop.control0)"][keep], vdd / 2, edge)
+                                      for edge in ("rise", "fall")])
+            bb_edges = np.concatenate([crossings(t[keep], wave["v(bb)"][keep], vdd / 2, edge)
+                                       for edge in ("rise", "fall")])
+            return dict(prop_delay=paired_delay(ref_edges, np.sort(control)),
+                        bb_delay=paired_delay(ref_edges, np.sort(bb_edges)),
+                        reference_slew=slew_at(t[keep], wave["v(ref_in)"][keep], 0.4))
+        return result
+
+    # node noise at the switching point of the first stage of each timing path
+    def stage_noise(self, low_hz=1e4, high_hz=1e11):
+        decks = {
+            "buffer": (["vref ref_source 0 DC 0.4 AC 1", "rref ref_source ref_in 50",
+                        "xref VDD VSS ref_in ref_clock ref_buffer", "cwire_ref_clock ref_clock VSS 15f",
+                        "xdetector VDD VSS ref_clock fb_low bb bb_prev bang_bang_detector", "vfb_low fb_low 0 0"],
+                       None, "xref.gain_out", "vref"),
+            "detector": (["vref ref_low 0 0", "vfb fb 0 DC 0.6 AC 1",
+                          "xdetector VDD VSS ref_low fb bb bb_prev bang_bang_detector"],
+                         "vfb", "xdetector.fb_b", "vfb"),
+            "divider": (["xbias VDD VSS vbn vbn_dco bias", "vcm in_n 0 DC {vdd-0.3}", "vin in_p 0 DC {vdd-0.3} AC 1",
+                         "xconvert VDD VSS in_p in_n clock_div vbn cml_to_cmos",
+                         "xdiv16 VDD VSS clock_div VSS fb tspc_div16"],
+                        "vin", "xconvert.amp_b", "vin"),
+        }
+        futures = {}
+        for name, (body, sweep, node, source) in decks.items():
+            lines = _header(f"{name} noise at its switching point", self.header, self.netlist)
+            lines += ["vdd VDD 0 {vdd}", "vss VSS 0 0"] + body + [".control"]
+            if sweep:
+                lines += [f"dc {sweep} 0 1.3 0.002",
+                          "let half = v(VDD)[0] / 2", "let trip = -1",
+                          f"meas dc trip when v({node})=$&half cross=1",
+                          "if trip < 0", "echo error: no switching point found", "end",
+                          f"alter {sweep} dc = $&trip"]
+            lines += [f"noise v({node}) {source} dec 10 {low_hz:g} {high_hz:g}", "setplot noise1",
+                      "let output = onoise_spectrum", "let input = inoise_spectrum",
+                      f"wrdata {DATA_FILE} output input", ".endc", ".end"]
+            folder = self.folder
+            futures[name] = self.call(run_ngspice, folder, f"noise_{name}", "\n".join(lines))
+
+        def result():
+            referred = {}
+            for name, future in futures.items():
+                data, _ = future.result()
+                table = np.loadtxt(data, ndmin=2)
+                if table.shape[1] != 4:
+                    raise BlockError(f"noise_{name}: {table.shape[1]} columns, 4 expected")
+                referred[name] = input_referred_rms(table[:, 0], table[:, 1], table[:, 3], low_hz, high_hz)
+            return referred
+        return result
+
+    # divider release at several DCO phases
+    def release(self, codes, frequency):
+        period = 1 / frequency
+        first = SETTLE + 0.5e-9
+        hold = 1.2e-9
+        full_run = 8.5e-9
+        short_run = 1.0e-9
+        spacing = round((short_run + hold) / period) * period + period / RELEASES
+        releases = [first] + [first + full_run + hold + k * spacing for k in range(RELEASES - 1)]
+        falls = [first + full_run] + [t + short_run for t in releases[1:]]
+        stop = falls[-1] + 0.2e-9
+        edge = 30e-12
+        points = [(0.0, 0)]
+        for rise, fall in zip(releases, falls):
+            points += [(rise - edge / 2, 0), (rise + edge / 2, "{vdd}"), (fall - edge / 2, "{vdd}"),
+                       (fall + edge / 2, 0)]
+        lines = _header("divider release over DCO phase", self.header, self.netlist)
+        body = _dco_lines(self.netlist, codes["coarse"], codes["medium"], codes["fine"], 0)
+        body = [line for line in body if not line.startswith("xdivider")]
+        if len(body) == len(_dco_lines(self.netlist, codes["coarse"], codes["medium"], codes["fine"], 0)):
+            raise BlockError("the DCO lines have no divider to replace")
+        lines += body + _kick_source()
+        lines += ["* run from the logic's output flop, two inverters after its clock edge",
+                  f"vrun run_source 0 PWL({_pwl(points)})",
+                  "XMrun1_n run_mid run_source VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u",
+                  "XMrun1_p run_mid run_source VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u",
+                  "XMrun2_n run run_mid VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u",
+                  "XMrun2_p run run_mid VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
+                  "cwire_run run VSS 10f",
+                  "xdiv2 VDD VSS out_p out_n div_p div_n vbn run cml_div2",
+                  "xconvert VDD VSS div_p div_n clock_div vbn cml_to_cmos",
+                  "xdiv16 VDD VSS clock_div run fb tspc_div16",
+                  "xtap VDD VSS fb count_tap counter_div2",
+                  "xdetector VDD VSS ref_low fb bb bb_prev bang_bang_detector", "vref_low ref_low 0 0",
+                  "cwire_fb fb VSS 15f", "cwire_count_tap count_tap VSS 10f"]
+        saves = ["v(out_p)", "v(out_n)", "v(clock_div)", "v(fb)", "v(div_p)", "v(div_n)"]
+        lines += _tran(STEP, stop, saves)
+        future = self.submit("release", "\n".join(lines), ["time"] + saves)
+
+        def result():
+            wave = future.result()
+            t = wave["time"]
+            vdd = float(np.max(wave["v(fb)"]))
+            fb = crossings(t, wave["v(fb)"], vdd / 2, "rise")
+            clock = crossings(t, wave["v(clock_div)"], vdd / 2, "rise")
+            first_fb = fb[fb > releases[0]]
+            first_clock = clock[clock > releases[0]]
+            if first_fb.size == 0 or first_clock.size == 0:
+                raise BlockError("no feedback edge after the first release")
+            # from the first divided clock edge to the first feedback edge the chain is fixed, so the
+            # short releases need to run only until their first divided clock edge
+            chain = first_fb[0] - first_clock[0]
+            if not 0 < chain < 8e-9:
+                raise BlockError(f"first feedback edge {chain * 1e9:.2f} ns after the first divided clock edge")
+            first_edges = [first_fb[0]]
+            for rise, fall in zip(releases[1:], falls[1:]):
+                inside = clock[(clock > rise) & (clock < fall)]
+                if inside.size == 0:
+                    raise BlockError(f"no divided clock edge while released at {rise:.4g} s")
+                first_edges.append(inside[0] + chain)
+            errors, worst = release_errors(np.array(releases), np.array(first_edges), period)
+            running = (t > releases[0] + 1e-9) & (t < falls[0])
+            return dict(errors=errors, worst=worst, chain=chain,
+                        divider_slew=slew_at(t[running], (wave["v(div_p)"] - wave["v(div_n)"])[running], 0.0),
+                        feedback_slew=slew_at(t[running], wave["v(fb)"][running], vdd / 2))
+        return result
+
+
+def kick_analysis(wave, times, period):
+    """Sensitivities at out_p (first half of the kicks) and tap_p, bias points and tank current."""
+    t = wave["time"]
+    edges = rising_edges(t, wave["v(out_p)"] - wave["v(out_n)"], SETTLE)
+    quiet = edges[edges < times[0]]
+    if quiet.size < 4:
+        raise BlockError("too few cycles before the first kick")
+    frequency = frequency_from_edges(quiet)
+    jumps = phase_jumps(edges, times, guard=KICK_GUARD * period)
+    phases = kick_phases(edges, times)
+    half = times.size // 2
+    out = sensitivity(phases[:half], jumps[:half], KICK_CHARGE, frequency)
+    tap = sensitivity(phases[half:], jumps[half:], KICK_CHARGE, frequency)
+
+    # bias points over the last whole cycle before the first kick
+    cycle_start = quiet[-2]
+    sample_phases = np.arange(half) / half
+    at = cycle_start + sample_phases / frequency
+    bias = {node: np.interp(at, t, wave[f"v({node})"]) for node in ("out_p", "out_n", "tap_p", "tap_n")}
+    window = (t >= quiet[0]) & (t <= quiet[-1])
+    tank_current = float(np.trapezoid(wave["i(vtank_sense)"][window], t[window]) / (t[window][-1] - t[window][0]))
+    return dict(frequency=frequency, out=out, tap=tap, sample_phases=sample_phases, bias=bias,
+                tank_current=tank_current)
+
+
+def read_noise_points(path, count):
+    """Lines 'white k value' and 'low k value' (V/sqrt(Hz) at the probe, which reads rad/s)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"no noise points in {path}")
+    found = {"white": {}, "low": {}}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 3 or words[0] not in found:
+            raise BlockError(f"{path}: unreadable line {line!r}")
+        try:
+            found[words[0]][int(words[1])] = float(words[2])
+        except ValueError as error:
+            raise BlockError(f"{path}: unreadable line {line!r}") from error
+    for kind, values in found.items():
+        if sorted(values) != list(range(count)):
+            raise BlockError(f"{path}: {len(values)} {kind} bias points, {count} expected")
+    values = np.array([[found["white"][k], found["low"][k]] for k in range(count)])
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise BlockError(f"{path}: noise that is not finite or negative")
+    return values[:, 0] ** 2, values[:, 1] ** 2

@@ -1,0 +1,439 @@
+"""Stimulus and checks of each kind of logic bench case."""
+
+from verdict import (Checks, VerdictError, false_locks, falls, mean_frequency_error,
+                     mean_phase_error, ratio_verdict, rises, true_ratio)
+
+DIVIDE = 32
+LOCK_FROM_RESET_S = 200e-6
+RELOCK_FROM_STANDBY_S = 1.5e-6
+
+# lock figures: the mean over the last FINAL_CYCLES reference cycles of a locked run, and the mean
+# over the 32 decisions before each lock rise, which a false lock misses by 100 MHz or more
+FINAL_CYCLES = 512
+FINAL_FREQUENCY_HZ = 100e3
+FINAL_PHASE_S = 20e-12
+LOCK_RISE_FREQUENCY_HZ = 1e6
+TAIL_S = 4e-6
+
+
+def us(seconds):
+    return f"{seconds * 1e6:.2f} us"
+
+
+async def reset_pulse(bench, low_s=100e-9):
+    bench.set_reset(0)
+    await bench.run_for(low_s)
+    bench.set_reset(1)
+    return bench.time_s
+
+
+def bank_codes(bench):
+    codes = bench.codes
+    return codes.coarse, codes.medium, codes.fine, codes.prop_units
+
+
+def locked(bench):
+    return bench.flags["lock"] == 1
+
+
+def in_state(*names):
+    return lambda bench: bench.state_name() in names
+
+
+def flag_history(bench, name):
+    times = [bench.record.flag_time_s[0] if bench.record.flag_time_s else 0.0]
+    levels = [0]
+    for time, flags in zip(bench.record.flag_time_s, bench.record.flags):
+        times.append(time)
+        levels.append(flags[name])
+    return times, levels
+
+
+def states_between(bench, start_s, end_s=float("inf")):
+    record = bench.record
+    return {state for time, state in zip(record.logic_time_s, record.state)
+            if start_s <= time <= end_s and state is not None}
+
+
+def state_before(bench, state, after_s):
+    """The state reported just before the first entry to `state` after a time."""
+    record = bench.record
+    previous = None
+    for time, name in zip(record.logic_time_s, record.state):
+        if time >= after_s and name == state and previous != state:
+            return previous
+        previous = name
+    return None
+
+
+def check_flags(checks, bench, **expected):
+    wrong = {name: bench.flags[name] for name, value in expected.items()
+             if bench.flags[name] != value}
+    detail = ", ".join(f"{name} {value}" for name, value in sorted(bench.flags.items()))
+    checks.add("flags", not wrong, f"flags at the end: {detail}")
+
+
+def check_no_false_lock(checks, bench):
+    record = bench.record
+    times, levels = flag_history(bench, "lock")
+    try:
+        wrong = false_locks(rises(times, levels), record.cycle_time_s, record.frequency_hz,
+                            record.reference_hz, limit_hz=LOCK_RISE_FREQUENCY_HZ)
+    except VerdictError as error:
+        checks.add("lock meaning", False, str(error))
+        return
+    if wrong:
+        time, error = wrong[0]
+        checks.add("lock meaning", False,
+                   f"lock rose at {us(time)} with the DCO {error / 1e6:+.3f} MHz off 32 x reference")
+    else:
+        checks.add("lock meaning", True, f"{len(rises(times, levels))} lock rises, each within 1 MHz")
+
+
+def check_final_lock(checks, bench):
+    record = bench.record
+    if not locked(bench):
+        checks.add("final lock", False, f"lock low at the end ({us(bench.time_s)})")
+        return
+    try:
+        frequency = mean_frequency_error(record.frequency_hz, record.reference_hz, FINAL_CYCLES)
+        phase = mean_phase_error(record.phase_error_s, FINAL_CYCLES)
+    except VerdictError as error:
+        checks.add("final lock", False, str(error))
+        return
+    ok = abs(frequency) <= FINAL_FREQUENCY_HZ and abs(phase) <= FINAL_PHASE_S
+    checks.add("final lock", ok, f"final error {frequency / 1e3:+.1f} kHz, "
+               f"{phase * 1e12:+.1f} ps", key=True)
+
+
+async def lock_and_hold(bench, checks, released_s, limit_s, name, key=True):
+    """Waits for lock, checks the time against limit_s, runs a tail and checks the lock."""
+    # a late lock is still waited for, so that the miss gives its time
+    horizon_s = limit_s * 1.25 + 20e-6
+    got = await bench.until(locked, horizon_s)
+    elapsed = bench.time_s - released_s
+    if not got:
+        checks.add(name, False, f"no lock within {us(horizon_s)} (state {bench.state_name()})")
+        return None
+    checks.add(name, elapsed <= limit_s, f"{name} {us(elapsed)} (limit {us(limit_s)})", key=key)
+    lock_s = bench.time_s
+    await bench.run_for(TAIL_S)
+    times, levels = flag_history(bench, "lock")
+    dropped = falls(times, levels, after=lock_s)
+    checks.add(f"{name}, held", not dropped, f"lock held {us(TAIL_S)}" if not dropped else
+               f"lock fell {us(dropped[0] - lock_s)} after it rose")
+    return elapsed
+
+
+def mirror_check(checks, bench, case, lock_elapsed_s, released_s):
+    from mirror import compare_with_mirror
+    ok, detail = compare_with_mirror(bench, case, lock_elapsed_s, released_s)
+    checks.add("mirror", ok, detail)
+
+
+# lock from reset at one reference, with one bank table and plant
+async def lock_from_reset(bench, case):
+    checks = Checks()
+    released = await reset_pulse(bench)
+    elapsed = await lock_and_hold(bench, checks, released, LOCK_FROM_RESET_S, "lock")
+    check_final_lock(checks, bench)
+    check_no_false_lock(checks, bench)
+    check_flags(checks, bench, ref_fault=0, dco_fault=0, trim_fault=0, ref_lost=0)
+    if case["settings"].get("mirror", False):
+        mirror_check(checks, bench, case, elapsed, released)
+    return checks
+
+
+# a reference the banks cannot reach: two calibrations fail, then ref_fault
+async def out_of_range(bench, case):
+    checks = Checks()
+    await reset_pulse(bench)
+    limit_s = case["settings"].get("limit_s", 320e-6)
+    got = await bench.until(lambda b: b.flags["ref_fault"] == 1, limit_s)
+    checks.add("ref_fault", got, f"ref_fault {'rose' if got else 'low'} by {us(bench.time_s)}",
+               key=True)
+    codes = bank_codes(bench)
+    await bench.run_for(2e-6)
+    held = bank_codes(bench) == codes
+    checks.add("fault hold", held and bench.codes.dco_enable == 1,
+               f"codes {'held' if held else 'moved'} in the fault, dco_enable {bench.codes.dco_enable}")
+    times, levels = flag_history(bench, "lock")
+    checks.add("no lock", 1 not in levels, "lock never high" if 1 not in levels else
+               f"lock rose at {us(rises(times, levels)[0])}")
+    check_flags(checks, bench, lock=0, ref_fault=1, dco_fault=0, ref_lost=0)
+    return checks
+
+
+# the DCO never oscillates: the first count times out
+async def dead_dco(bench, case):
+    checks = Checks()
+    bench.plant.dead = True
+    await reset_pulse(bench)
+    got = await bench.until(lambda b: b.flags["dco_fault"] == 1, 50e-6)
+    checks.add("dco_fault", got, f"dco_fault {'rose' if got else 'low'} by {us(bench.time_s)}",
+               key=True)
+    codes = bank_codes(bench)
+    await bench.run_for(2e-6)
+    held = bank_codes(bench) == codes
+    checks.add("fault hold", held and bench.codes.dco_enable == 1,
+               f"codes {'held' if held else 'moved'}, dco_enable {bench.codes.dco_enable}")
+    check_flags(checks, bench, lock=0, ref_fault=0, dco_fault=1)
+    return checks
+
+
+async def lock_first(bench, checks):
+    released = await reset_pulse(bench)
+    elapsed = await lock_and_hold(bench, checks, released, LOCK_FROM_RESET_S, "first lock",
+                                  key=False)
+    return elapsed is not None
+
+
+# reference and logic clock stop while locked, the tap keeps running
+async def reference_lost(bench, case):
+    checks = Checks()
+    if not await lock_first(bench, checks):
+        return checks
+    stopped = bench.stop_reference()
+    got = await bench.until(lambda b: b.flags["lock"] == 0 and b.flags["ref_lost"] == 1, 1e-6)
+    elapsed = bench.time_s - stopped
+    checks.add("lock fall", got and elapsed <= 150e-9,
+               f"lock low and ref_lost high {elapsed * 1e9:.0f} ns after the first missing "
+               "reference edge"
+               if got else "lock or ref_lost unchanged 1 us after the reference stopped", key=True)
+    await bench.run_for(1e-6)
+    checks.add("ref_lost hold", bench.flags["ref_lost"] == 1 and bench.flags["lock"] == 0,
+               f"after 1 us without reference: ref_lost {bench.flags['ref_lost']}, "
+               f"lock {bench.flags['lock']}")
+    bench.plant.reference_present = True
+    restored = bench.time_s
+    got = await bench.until(lambda b: b.flags["ref_lost"] == 0, 1e-6)
+    checks.add("ref_lost clear", got, f"cleared {(bench.time_s - restored) * 1e9:.0f} ns after "
+               "the reference returned" if got else "ref_lost still high 1 us after the return",
+               key=True)
+    return checks
+
+
+# reset pulse in the middle of the band search, then a normal lock
+async def reset_in_band_search(bench, case):
+    checks = Checks()
+    await reset_pulse(bench)
+    step = case["settings"].get("step", 2)
+    got = await bench.until(lambda b: b.band_search_step() == step, 30e-6)
+    checks.add("band search", got, f"reset at band search step {step}, {us(bench.time_s)}",
+               key=True)
+    if not got:
+        return checks
+    bench.set_reset(0)
+    await bench.run_for(200e-9)
+    quiet = bench.codes.dco_enable == 0 and bench.codes.divider_run == 0 and not locked(bench)
+    checks.add("reset outputs", quiet, f"in reset: dco_enable {bench.codes.dco_enable}, "
+               f"divider_run {bench.codes.divider_run}, lock {bench.flags['lock']}")
+    bench.set_reset(1)
+    released = bench.time_s
+    await lock_and_hold(bench, checks, released, LOCK_FROM_RESET_S, "lock")
+    check_final_lock(checks, bench)
+    check_no_false_lock(checks, bench)
+    check_flags(checks, bench, ref_fault=0, dco_fault=0, trim_fault=0, ref_lost=0)
+    return checks
+
+
+async def standby_for(bench, duration_s):
+    bench.set_standby(1)
+    await bench.run_for(duration_s)
+    asleep = (bench.codes.dco_enable == 0 and bench.codes.divider_run == 0 and not locked(bench))
+    bench.set_standby(0)
+    return asleep
+
+
+# standby at each step of the band search: every wake reruns the search (S2)
+async def standby_band_search(bench, case):
+    checks = Checks()
+    await reset_pulse(bench)
+    steps = case["settings"].get("steps", [0, 1, 2, 3, 4, 5])
+    for step in steps:
+        got = await bench.until(lambda b: b.band_search_step() == step, 40e-6)
+        if not got:
+            checks.add(f"step {step}", False, f"band search step {step} not reached "
+                       f"(state {bench.state_name()})")
+            return checks
+        codes = bench.codes
+        asleep = await standby_for(bench, 1e-6)
+        held = (bench.codes.coarse, bench.codes.medium, bench.codes.fine) == \
+            (codes.coarse, codes.medium, codes.fine)
+        woke = bench.time_s
+        rerun = await bench.until(lambda b: b.band_search_step() == 0, 10e-6)
+        checks.add(f"step {step}", asleep and held and rerun,
+                   f"standby at step {step}: asleep {asleep}, codes held {held}, "
+                   f"search rerun {rerun} {us(bench.time_s - woke)} after wake")
+    checks.summary(f"search reran after standby at steps {', '.join(map(str, steps))}")
+    released = bench.time_s
+    await lock_and_hold(bench, checks, released, LOCK_FROM_RESET_S, "lock")
+    check_final_lock(checks, bench)
+    check_no_false_lock(checks, bench)
+    check_flags(checks, bench, ref_fault=0, dco_fault=0, trim_fault=0, ref_lost=0)
+    return checks
+
+
+# standby in the first acquire (search reruns), then a wake from lock with drift and a standby in
+# the wake's own acquire (codes kept)
+async def standby_acquire(bench, case):
+    checks = Checks()
+    settings = case["settings"]
+    drift_hz = settings["drift_hz"]
+    await reset_pulse(bench)
+    got = await bench.until(in_state("ACQUIRE"), 150e-6)
+    if not got:
+        checks.add("first acquire", False, f"no acquire (state {bench.state_name()})")
+        return checks
+    slept = bench.time_s
+    asleep = await standby_for(bench, 1e-6)
+    woke = bench.time_s
+    rerun = await bench.until(lambda b: b.band_search_step() == 0, 10e-6)
+    before = state_before(bench, "STANDBY", slept)
+    checks.add("uncalibrated wake", asleep and rerun and before == "ACQUIRE",
+               f"standby from {before}: asleep {asleep}, search rerun {rerun}")
+    await lock_and_hold(bench, checks, woke, LOCK_FROM_RESET_S, "lock")
+    if not locked(bench):
+        return checks
+
+    # standby from lock, drift while asleep, relock from kept codes
+    bench.set_standby(1)
+    await bench.run_for(2e-6)
+    bench.plant.drift_hz = drift_hz
+    await bench.run_for(1e-6)
+    bench.set_standby(0)
+    woke = bench.time_s
+    await lock_and_hold(bench, checks, woke, RELOCK_FROM_STANDBY_S, "relock")
+    searched = "BAND_SEARCH" in states_between(bench, woke)
+    checks.add("kept codes", not searched, "wake from lock ran the band search" if searched
+               else "wake from lock kept the codes")
+
+    # standby inside the acquire that follows a wake
+    bench.set_standby(1)
+    await bench.run_for(1e-6)
+    bench.set_standby(0)
+    got = await bench.until(in_state("ACQUIRE"), 1e-6)
+    slept = bench.time_s
+    asleep = await standby_for(bench, 1e-6)
+    woke = bench.time_s
+    before = state_before(bench, "STANDBY", slept)
+    checks.add("second acquire", got and asleep and before == "ACQUIRE",
+               f"calibrated standby from {before}: asleep {asleep}")
+    await lock_and_hold(bench, checks, woke, RELOCK_FROM_STANDBY_S, "second relock")
+    searched = "BAND_SEARCH" in states_between(bench, woke)
+    checks.add("second kept codes", not searched, "wake ran the band search" if searched
+               else "wake kept the codes")
+    check_final_lock(checks, bench)
+    check_no_false_lock(checks, bench)
+    check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
+    return checks
+
+
+# a reference step or a DCO drift while locked: loss, recovery, lock at the new frequency (S3)
+async def disturb_locked(bench, case):
+    checks = Checks()
+    settings = case["settings"]
+    if not await lock_first(bench, checks):
+        return checks
+    changed = bench.time_s
+    if "reference_hz" in settings:
+        bench.plant.reference_hz = settings["reference_hz"]
+    if "drift_hz" in settings:
+        bench.plant.drift_hz = settings["drift_hz"]
+    got = await bench.until(lambda b: not locked(b), 20e-6)
+    if not got:
+        checks.add("loss", False, "lock still high 20 us after the change, DCO "
+                   f"{mean_frequency_error(bench.record.frequency_hz, bench.record.reference_hz, 512) / 1e6:+.1f}"
+                   " MHz off 32 x reference")
+        return checks
+    lost = bench.time_s
+    checks.add("loss", True, f"lock fell {us(lost - changed)} after the change", key=True)
+    await lock_and_hold(bench, checks, lost, LOCK_FROM_RESET_S, "relock")
+    searched = "BAND_SEARCH" in states_between(bench, lost)
+    if settings.get("recalibrate", False):
+        checks.add("recalibration", searched, "recovered through a new band search" if searched
+                   else "recovered without a band search")
+    else:
+        checks.summary("recovered " + ("through a new band search" if searched
+                                       else "in acquire, without a band search"))
+    check_final_lock(checks, bench)
+    check_no_false_lock(checks, bench)
+    check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
+    return checks
+
+
+def centre_frequency(table, codes, fine):
+    fast = table.frequency(codes.coarse, codes.medium, fine, codes.prop_units, 0)
+    slow = table.frequency(codes.coarse, codes.medium, fine, codes.prop_units, 1)
+    return (fast + slow) / 2
+
+
+# closed-loop ratio from a chosen settled fine code (S4, R7)
+async def ratio(bench, case):
+    checks = Checks()
+    target = case["settings"]["fine"]
+    table = case["bank"]
+    await reset_pulse(bench)
+    got = await bench.until(in_state("ACQUIRE"), 150e-6)
+    if not got:
+        checks.add("acquire", False, f"no acquire (state {bench.state_name()})")
+        return checks
+
+    # The DCO is moved at the start of acquire so that 32 x reference lies at fine code `target`
+    # with the starting medium code, which the interpolation alone cannot place.
+    await bench.logic_cycles(2)
+    codes = bench.codes
+    bench.plant.drift_hz = DIVIDE * bench.plant.reference_hz - centre_frequency(table, codes, target)
+    acquire_start = bench.time_s
+    got = await bench.until(lambda b: b.flags["lock"] == 1, 60e-6)
+    checks.add("lock after ratio", got, f"lock {us(bench.time_s - acquire_start)} after acquire"
+               if got else f"no lock 60 us after acquire (state {bench.state_name()})", key=True)
+    record = bench.record
+    steps = [(before, after, fine) for before, after, fine, state in
+             zip(record.medium, record.medium[1:], record.fine, record.state[1:])
+             if before != after and state == "RATIO"]
+    if len(steps) != 1:
+        checks.add("ratio step", False, f"{len(steps)} medium moves in the ratio measurement")
+        return checks
+    before, after, fine = steps[0]
+    truth = true_ratio(table, before, after)
+    measured = await bench.read_register("ratio")
+    ok, detail = ratio_verdict(measured & 0x7F, bench.flags["trim_fault"], truth)
+    checks.add("ratio", ok, f"{detail}, medium {before} to {after} from fine {fine}", key=True)
+    await bench.run_for(TAIL_S)
+    check_final_lock(checks, bench)
+    check_no_false_lock(checks, bench)
+    check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
+    return checks
+
+
+# after a calibration the DCO jumps 150 MHz: windows may pass, the W = 96 count must not (S2)
+async def offset_preset(bench, case):
+    checks = Checks()
+    offset_hz = case["settings"]["offset_hz"]
+    await reset_pulse(bench)
+    got = await bench.until(in_state("ACQUIRE"), 150e-6)
+    if not got:
+        checks.add("acquire", False, f"no acquire (state {bench.state_name()})")
+        return checks
+    bench.plant.drift_hz = offset_hz
+    moved = bench.time_s
+    await bench.run_for(case["settings"].get("watch_s", 60e-6))
+    check_no_false_lock(checks, bench)
+    seen = states_between(bench, moved)
+    checks.summary(f"states after the offset: {', '.join(sorted(seen))}")
+    return checks
+
+
+SCENARIOS = {
+    "lock_from_reset": lock_from_reset,
+    "out_of_range": out_of_range,
+    "dead_dco": dead_dco,
+    "reference_lost": reference_lost,
+    "reset_in_band_search": reset_in_band_search,
+    "standby_band_search": standby_band_search,
+    "standby_acquire": standby_acquire,
+    "disturb_locked": disturb_locked,
+    "ratio": ratio,
+    "offset_preset": offset_preset,
+}

@@ -1,0 +1,32 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import crossings  # noqa: E402
+
+
+def test_figures_of_one_bench_and_corner():
+    output = ("dco slow_cold: fmin_ghz=4.61, fmax_ghz=4.95, band_overlap=0.4\n"
+              "dco fast_hot_low: fmin_ghz=4.9\n"
+              "Not a sign-off.\n")
+    assert crossings.figures_from(output, "dco", "slow_cold") == {"fmin_ghz": 4.61, "fmax_ghz": 4.95,
+                                                                   "band_overlap": 0.4}
+    assert crossings.figures_from(output, "dco", "fast_hot_low") == {"fmin_ghz": 4.9}
+
+
+def test_exponents_and_signs():
+    values = crossings.figures_from("bbpd slow_cold: offset_ps=-1.5e0, x=2E-3", "bbpd", "slow_cold")
+    assert values == {"offset_ps": -1.5, "x": 0.002}
+
+
+def test_garbled_output_gives_no_figures():
+    assert crossings.figures_from("dco slow_cold: crashed\nTraceback", "dco", "slow_cold") == {}
+    assert crossings.figures_from("", "dco", "slow_cold") == {}
+
+
+def test_limits_both_sides():
+    assert crossings.verdicts({"fmin_ghz": 4.70}) == ["fmin_ghz 4.7 (limit  to 4.68)"]
+    assert crossings.verdicts({"fmin_ghz": 4.60}) == []
+    assert crossings.verdicts({"pulse_phase_deg": -21}) and crossings.verdicts({"pulse_phase_deg": 21})
+    assert crossings.verdicts({"pulse_phase_deg": 19.9}) == []
+    assert crossings.verdicts({"unlisted": 1e9}) == []

@@ -1,0 +1,308 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import loop  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+
+
+def flag(levels, step=1e-9):
+    """A lock flag of levels, one per ns, with 10 ps edges."""
+    time, value = [0.0], [levels[0]]
+    for index, level in enumerate(levels[1:], start=1):
+        if level != value[-1]:
+            time += [index * step - 10e-12]
+            value += [value[-1]]
+        time.append(index * step)
+        value.append(level)
+    return np.array(time), np.array(value, float)
+
+
+def test_first_lock_held():
+    time, value = flag([0, 0, 0, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2])
+    rose, held = loop.first_lock(time, value, 0.6, 6.5e-9)
+    assert rose == pytest.approx(2.995e-9, abs=1e-12)
+    assert held
+
+
+def test_first_lock_chattering_flag_fails():
+    # the last rise alone would pass
+    time, value = flag([0, 1.2, 1.2, 0, 1.2, 0, 1.2, 1.2, 1.2, 1.2])
+    rose, held = loop.first_lock(time, value, 0.6, 8.5e-9)
+    assert rose == pytest.approx(0.995e-9, abs=1e-12)
+    assert not held
+
+
+def test_first_lock_rise_inside_hold_window_fails():
+    time, value = flag([0, 0, 0, 0, 0, 0, 0, 0, 1.2, 1.2])
+    rose, held = loop.first_lock(time, value, 0.6, 6.5e-9)
+    assert rose == pytest.approx(7.995e-9, abs=1e-12)
+    assert not held
+
+
+def test_first_lock_never_rises():
+    time, value = flag([0] * 10)
+    assert loop.first_lock(time, value, 0.6, 5e-9) == (None, False)
+
+
+@pytest.mark.parametrize("hold_from", [-1.0, 20e-9])
+def test_first_lock_window_outside_run(hold_from):
+    time, value = flag([0, 1.2, 1.2])
+    with pytest.raises(MeasureError):
+        loop.first_lock(time, value, 0.6, hold_from)
+
+
+def test_first_lock_garbled():
+    time, value = flag([0, 1.2, 1.2, 1.2])
+    value[2] = np.nan
+    with pytest.raises(MeasureError):
+        loop.first_lock(time, value, 0.6, 2e-9)
+    with pytest.raises(MeasureError):
+        loop.first_lock(time[::-1], value, 0.6, 2e-9)
+
+
+def step_trace(offset=-1 * PS, slew=0.2 * PS, step_index=13, cycles=60):
+    """Dither about offset, then a 5 ps step recovered at slew a cycle, then dither again."""
+    errors = []
+    for k in range(cycles):
+        if k < step_index:
+            errors.append(offset + (0.1 * PS if k % 2 else -0.1 * PS))
+        else:
+            errors.append(min(offset - 5 * PS + slew * (k - step_index), offset + 0.1 * PS))
+    return np.array(errors)
+
+
+def test_return_cycles_known_answer():
+    # 5 ps less the 1 ps band at 0.2 ps a cycle
+    assert loop.return_cycles(step_trace(), 13) == pytest.approx(20.0, abs=1e-9)
+    # half the slew takes twice as long
+    assert loop.return_cycles(step_trace(slew=0.1 * PS), 13) == pytest.approx(40.0, abs=1e-9)
+
+
+def test_return_cycles_interpolates():
+    assert loop.return_cycles(step_trace(slew=0.3 * PS), 13) == pytest.approx(4 / 0.3, abs=1e-9)
+
+
+def test_return_cycles_sign_of_step():
+    later = step_trace()
+    earlier = 2 * later.mean() - later
+    assert loop.return_cycles(earlier, 13) == pytest.approx(loop.return_cycles(later, 13))
+
+
+def test_return_cycles_ignores_approach_before_lock():
+    trace = step_trace()
+    trace[:5] = np.linspace(0, -0.8 * PS, 5)
+    assert loop.lock_point(trace, 13) == pytest.approx(trace[5:13].mean())
+    assert loop.return_cycles(trace, 13) == pytest.approx(20.0, abs=0.5)
+
+
+def test_lock_point_over_plateaus():
+    # noiseless dither with equal values between moves, as the model gives
+    trace = step_trace()
+    trace[:13] = np.array([0, -0.14, -0.14, 0, 0, -0.14, -0.14, 0, 0, -0.14, -0.14, 0, 0]) * PS
+    assert loop.lock_point(trace, 13) == pytest.approx(trace[3:13].mean())
+
+
+def test_lock_point_flat_trace_fails():
+    trace = step_trace()
+    trace[:13] = -1 * PS
+    with pytest.raises(MeasureError):
+        loop.lock_point(trace, 13)
+
+
+def test_return_cycles_no_return_fails():
+    with pytest.raises(MeasureError):
+        loop.return_cycles(step_trace(slew=0.05 * PS), 13)
+
+
+def test_return_cycles_no_lock_before_step_fails():
+    trace = step_trace()
+    trace[:13] = np.linspace(0, -1 * PS, 13)
+    with pytest.raises(MeasureError):
+        loop.return_cycles(trace, 13)
+
+
+def test_return_cycles_garbled():
+    trace = step_trace()
+    trace[20] = np.nan
+    with pytest.raises(MeasureError):
+        loop.return_cycles(trace, 13)
+    with pytest.raises(MeasureError):
+        loop.return_cycles(step_trace(), 60)
+
+
+def test_agreement_both_orders():
+    assert loop.agreement_pct(20.0, 22.0) == pytest.approx(10.0)
+    assert loop.agreement_pct(22.0, 20.0) == pytest.approx(100 * 2 / 22)
+    assert loop.agreement_pct(20.0, 10.0) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("value", [0.0, -3.0, float("nan"), None])
+def test_agreement_garbled(value):
+    with pytest.raises(MeasureError):
+        loop.agreement_pct(value, 20.0)
+    with pytest.raises(MeasureError):
+        loop.agreement_pct(20.0, value)
+
+
+def test_correction_ratios_known_answer():
+    step = 200e3
+    taken = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    drops = 180e3 * taken + 5e3
+    down, up = loop.correction_ratios(drops, taken, step)
+    assert down == pytest.approx(0.9)
+    assert up == pytest.approx(0.9)
+
+
+def test_correction_ratios_directions_apart():
+    # the units pull down by 220 kHz but release by only 100 kHz
+    taken = np.array([0, 1, 0])
+    drops = np.array([0.0, 220e3, 120e3])
+    assert loop.correction_ratios(drops, taken, 200e3) == pytest.approx((1.1, 0.5))
+    drops = np.array([120e3, 220e3, 0.0])
+    assert loop.correction_ratios(drops, taken, 200e3) == pytest.approx((0.5, 1.1))
+
+
+def test_correction_ratios_swapped_sign():
+    # frequency rising with bb = 1 gives negative ratios, which the range rejects
+    taken = np.array([0, 1, 0, 1])
+    drops = -200e3 * taken
+    down, up = loop.correction_ratios(drops, taken, 200e3)
+    assert down == pytest.approx(-1.0) and up == pytest.approx(-1.0)
+
+
+def test_correction_ratios_one_sign_only_fails():
+    with pytest.raises(MeasureError):
+        loop.correction_ratios(np.full(10, 200e3), np.ones(10, int), 200e3)
+    with pytest.raises(MeasureError):
+        loop.correction_ratios(np.array([0.0, 200e3, 200e3]), np.array([0, 1, 1]), 200e3)
+
+
+def test_correction_ratios_garbled():
+    with pytest.raises(MeasureError):
+        loop.correction_ratios([0.0, 1.0], [0, 1, 0], 200e3)
+    with pytest.raises(MeasureError):
+        loop.correction_ratios([0.0, 1.0, 2.0], [0, 2, 0], 200e3)
+    with pytest.raises(MeasureError):
+        loop.correction_ratios([0.0, np.nan, 2.0], [0, 1, 0], 200e3)
+    with pytest.raises(MeasureError):
+        loop.correction_ratios([0.0, 1.0, 2.0], [0, 1, 0], 0.0)
+
+
+def test_bank_units_from_ports(monkeypatch):
+    ports = (["vdd_dco", "VSS", "ref_in"] + loop.bits("c", 5) + loop.bits("m", 31) + loop.bits("f", 95)
+             + loop.bits("p", 16))
+    monkeypatch.setattr(loop.dco, "FINE_UNITS", 95)
+    monkeypatch.setattr(loop.cosim, "OUTPUTS", (("coarse", 5), ("medium", 31), ("fine", 95), ("prop_enable", 16)))
+    assert loop.bank_units(ports) == dict(coarse=5, medium=31, fine=95, prop=16)
+
+
+def test_bank_units_disagreement_fails(monkeypatch):
+    ports = loop.bits("c", 5) + loop.bits("m", 31) + loop.bits("f", 63) + loop.bits("p", 16)
+    monkeypatch.setattr(loop.dco, "FINE_UNITS", 95)
+    monkeypatch.setattr(loop.cosim, "OUTPUTS", (("coarse", 5), ("medium", 31), ("fine", 95), ("prop_enable", 16)))
+    with pytest.raises(loop.LoopError):
+        loop.bank_units(ports)
+
+
+def test_bank_units_gap_fails():
+    ports = loop.bits("c", 5) + loop.bits("m", 31) + ["f0", "f2"] + loop.bits("p", 16)
+    with pytest.raises(loop.LoopError):
+        loop.bank_units(ports)
+
+
+def test_top_ports(tmp_path):
+    netlist = tmp_path / "top.spice"
+    netlist.write_text("* top\n.subckt vantank vdd_dco VSS ref_in\n+ c0 c1\n+ m0\nx1 a b c\n.ends vantank\n")
+    assert loop.top_ports(netlist) == ["vdd_dco", "VSS", "ref_in", "c0", "c1", "m0"]
+    netlist.write_text("* no top here\n.subckt other a b\n.ends\n")
+    with pytest.raises(loop.LoopError):
+        loop.top_ports(netlist)
+
+
+def fake_run(tmp_path, stop):
+    data = tmp_path / "run.txt"
+    time = np.linspace(0, stop, 11)
+    data.write_text("time v(a)\n" + "\n".join(f"{t:.6e} {0.5:g}" for t in time) + "\n")
+    return lambda folder, name, text: (data, 1.0)
+
+
+def test_simulate_stop_time_checked(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "run_ngspice", fake_run(tmp_path, 90e-9))
+    with pytest.raises(loop.LoopError):
+        loop.simulate(tmp_path, "run", "", ["time", "v(a)"], 100e-9)
+    monkeypatch.setattr(loop, "run_ngspice", fake_run(tmp_path, 100e-9))
+    wave, cpu = loop.simulate(tmp_path, "run", "", ["time", "v(a)"], 100e-9)
+    assert wave["time"][-1] == pytest.approx(100e-9) and cpu == 1.0
+
+
+def test_simulate_missing_column_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "run_ngspice", fake_run(tmp_path, 100e-9))
+    with pytest.raises(MeasureError):
+        loop.simulate(tmp_path, "run", "", ["time", "v(b)"], 100e-9)
+
+
+def rising_centres(text):
+    values = np.array(text.split(), float).reshape(-1, 2)
+    time, level = values[:, 0], values[:, 1]
+    return loop.crossings(time, level, loop.REFERENCE_HIGH / 2, "rise")
+
+
+def test_reference_step_moves_later_edges_only():
+    delay = 1e-9
+    plain = rising_centres(loop.reference_pwl(delay, 60e-9))
+    stepped = rising_centres(loop.reference_pwl(delay, 60e-9, 30e-9, 5 * PS))
+    assert plain.size == stepped.size
+    moved = stepped - plain
+    assert np.allclose(moved[plain < 30e-9], 0, atol=1e-15)
+    assert np.allclose(moved[plain > 30e-9], 5 * PS, atol=1e-15)
+    whole = plain[plain > delay - loop.REFERENCE_EDGE]
+    assert np.allclose(np.mod(whole - delay + loop.PERIOD / 2, loop.PERIOD), loop.PERIOD / 2, atol=1e-15)
+
+
+def area_to(time, level, centre):
+    mean = loop.REFERENCE_HIGH / 2
+    inside = time <= centre
+    return np.trapezoid(np.append(level[inside], mean) - mean, np.append(time[inside], centre))
+
+
+def first_whole_edge(delay):
+    edges = delay + loop.PERIOD / 2 * np.arange(-2, 4)
+    return edges[edges > loop.REFERENCE_EDGE / 2][0]
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.3e-9, 1.2e-9, 4.1e-9, 6.5e-9])
+def test_reference_starts_balanced(delay):
+    # from the mean level at 0, as long above the mean as below it up to the first whole edge
+    values = np.array(loop.reference_pwl(delay, 40e-9).split(), float).reshape(-1, 2)
+    time, level = values[:, 0], values[:, 1]
+    assert level[0] == pytest.approx(loop.REFERENCE_HIGH / 2)
+    assert area_to(time, level, first_whole_edge(delay)) == pytest.approx(0, abs=0.02 * loop.REFERENCE_EDGE)
+
+
+def test_reference_pulse_held_high_is_unbalanced():
+    values = np.array(loop.reference_pwl(4.1e-9, 40e-9).split(), float).reshape(-1, 2)
+    values[1:5, 1] = loop.REFERENCE_HIGH
+    assert abs(area_to(values[:, 0], values[:, 1], first_whole_edge(4.1e-9))) > 0.02 * loop.REFERENCE_EDGE
+
+
+def test_local_slope_known_answer():
+    codes = [0, 16, 32, 47, 48]
+    frequencies = [0.0, 16e3, 32e3, 47e3, 49e3]
+    assert loop.local_slope(codes, frequencies, 20) == pytest.approx(1e3)
+    assert loop.local_slope(codes, frequencies, 47.5) == pytest.approx(2e3)
+    # beyond the ends, the nearest pair
+    assert loop.local_slope(codes, frequencies, 60) == pytest.approx(2e3)
+    assert loop.local_slope(codes, frequencies, -3) == pytest.approx(1e3)
+
+
+@pytest.mark.parametrize("codes, frequencies", [([0, 4, 8], [0.0, 2.0, 1.0]), ([0, 4, 4], [0.0, 1.0, 2.0]),
+                                                ([0, 4, 8], [0.0, np.nan, 2.0]), ([0], [1.0])])
+def test_local_slope_garbled(codes, frequencies):
+    with pytest.raises(MeasureError):
+        loop.local_slope(codes, frequencies, 6)

@@ -1,0 +1,190 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import blocks  # noqa: E402
+from model.blocks import BlockError  # noqa: E402
+
+
+# counter
+
+def test_tap_count_reads_window_in_lock():
+    assert blocks.tap_count(4.8e9, 256) == 256
+    assert blocks.tap_count(4.8e9 * 1.1, 3072) == math.floor(3072 * 1.1)
+
+
+# bank table
+
+def _ac_runs(bottom, medium, fine, band_step):
+    """Calibrated resonances of an ideal bank: bands at medium 0 and fine 47 and the lock band's medium
+    codes at fine 47."""
+    bands = bottom + 47 * fine + band_step * (np.arange(32) - 10)
+    mediums = bands[10] + medium * np.arange(32)
+    return bands, mediums, fine
+
+
+def test_table_from_ac_known_answer():
+    bottom, medium, fine = 4.75e9, 2e6, 60e3
+    bands, mediums, fine_unit = _ac_runs(bottom, medium, fine, 20e6)
+    table = blocks.table_from_ac("case", "test", bands, 10, mediums, fine_unit, 200e3, 8)
+    assert table.band_bottom_hz[10] == pytest.approx(bottom)
+    assert table.medium_unit_hz == pytest.approx([medium] * 31)
+    assert table.fine_unit_hz == pytest.approx(fine)
+    assert table.prop_unit_hz == pytest.approx(25e3)
+    assert table.frequency(10, 16, 47, 8, 1) == pytest.approx(bottom + 16 * medium + 47 * fine - 200e3)
+    # a higher band's fine units are larger, in proportion to f^3, so its bottom lies further below
+    assert bands[20] - table.band_bottom_hz[20] > 47 * fine * 1.01
+    assert bands[0] - table.band_bottom_hz[0] < 47 * fine * 0.99
+
+
+def test_band_tops_follow_f_cubed():
+    bottoms = 4.6e9 + 20e6 * np.arange(32)
+    spans = 70e6 * (bottoms / bottoms[16]) ** 3
+    bands = (0, 16, 31)
+    tops = blocks.band_tops(bottoms, bands, (bottoms + spans)[list(bands)])
+    assert tops - bottoms == pytest.approx(spans, rel=1e-3)
+    # spans taken in the other order are a garbled input
+    with pytest.raises(BlockError):
+        blocks.band_tops(bottoms, bands[::-1], (bottoms + spans)[list(bands[::-1])])
+    with pytest.raises(BlockError):
+        blocks.band_tops(bottoms, bands, bottoms[list(bands)] - 1e6)
+
+
+def test_table_from_ac_rejects_falling_or_missing_runs():
+    bands, mediums, fine_unit = _ac_runs(4.75e9, 2e6, 60e3, 20e6)
+    with pytest.raises(BlockError):
+        blocks.table_from_ac("case", "test", bands, 10, mediums[::-1], fine_unit, 2e5, 8)
+    with pytest.raises(BlockError):
+        blocks.table_from_ac("case", "test", bands, 10, mediums[:31], fine_unit, 2e5, 8)
+    with pytest.raises(BlockError):
+        blocks.table_from_ac("case", "test", bands, 10, mediums, -fine_unit, 2e5, 8)
+    with pytest.raises(BlockError):
+        blocks.table_from_ac("case", "test", bands[:31], 10, mediums, fine_unit, 2e5, 8)
+    with pytest.raises(BlockError):
+        blocks.table_from_ac("case", "test", bands, 10, mediums, fine_unit, -2e5, 8)
+    with pytest.raises(BlockError):
+        blocks.table_from_ac("case", "test", bands, 32, mediums, fine_unit, 2e5, 8)
+
+
+# charge kicks and phase noise
+
+def test_phase_jumps_and_sensitivity():
+    f0 = 5e9
+    period = 1 / f0
+    kicks = np.array([10.3, 20.6, 30.1, 40.8]) * period
+    shifts = np.array([0.5e-12, -0.2e-12, 0.1e-12, 0.3e-12])     # edges later, then earlier
+    edges = np.arange(52) * period
+    for kick, shift in zip(kicks, shifts):
+        edges[edges > kick] += shift
+    jumps = blocks.phase_jumps(edges, kicks, guard=period)
+    assert jumps == pytest.approx(shifts, abs=1e-16)
+    phases = blocks.kick_phases(edges, kicks)
+    assert phases[0] == pytest.approx(0.3, abs=2e-3)
+    ordered, h = blocks.sensitivity(phases, jumps, 10e-15, f0)
+    # a late edge is a phase delay: negative sensitivity
+    assert h[np.argmin(np.abs(ordered - 0.3))] == pytest.approx(-2 * np.pi * f0 * 0.5e-12 / 10e-15)
+
+
+def test_phase_jumps_need_edges_on_both_sides():
+    edges = np.arange(10) * 2e-10
+    with pytest.raises(BlockError):
+        blocks.phase_jumps(edges, np.array([0.1e-10, 1.0e-9]), guard=2e-10)
+
+
+def test_hajimiri_known_answer():
+    # Gamma_rms^2 i^2 / (2 q^2 w^2), with h = Gamma / q
+    gamma_rms, charge, noise = 0.5, 1e-12, 1e-23
+    psd = np.full(12, (gamma_rms / charge) ** 2 * noise)
+    expected = 10 * math.log10(gamma_rms ** 2 * noise / (2 * charge ** 2 * (2 * math.pi * 1e6) ** 2))
+    assert blocks.hajimiri_dbc(psd, 1e6) == pytest.approx(expected)
+    assert blocks.hajimiri_dbc(psd * 2, 1e6) == pytest.approx(expected + 10 * math.log10(2))
+    with pytest.raises(BlockError):
+        blocks.hajimiri_dbc(np.array([1.0, np.nan]), 1e6)
+    with pytest.raises(BlockError):
+        blocks.hajimiri_dbc(np.array([]), 1e6)
+
+
+def test_flicker_corner():
+    white = np.full(4, 1.0)
+    assert blocks.flicker_corner(white, white * 3, 1e6, 0.1) == pytest.approx(2e5)
+    with pytest.raises(BlockError):
+        blocks.flicker_corner(white, white * 3, 1e6, 2.0)
+
+
+def test_periodic_sample_wraps():
+    phases = np.array([0.0, 0.25, 0.5, 0.75])
+    values = np.array([0.0, 1.0, 0.0, -1.0])
+    assert blocks.periodic_sample(phases, values, np.array([0.875, 1.25]))[0] == pytest.approx(-0.5)
+    assert blocks.periodic_sample(phases, values, np.array([1.25]))[0] == pytest.approx(1.0)
+
+
+# edge noise
+
+def test_integrated_and_input_referred_noise():
+    frequency = np.logspace(4, 11, 71)
+    density = np.full_like(frequency, 1e-9)
+    rms = blocks.integrated_rms(frequency, density, 1e4, 1e11)
+    assert rms == pytest.approx(1e-9 * math.sqrt(1e11 - 1e4), rel=1e-6)
+    referred = blocks.input_referred_rms(frequency, density * 10, density, 1e4, 1e11)
+    assert referred == pytest.approx(rms)
+    with pytest.raises(BlockError):
+        blocks.integrated_rms(frequency[:40], density[:40], 1e4, 1e11)
+    with pytest.raises(BlockError):
+        blocks.input_referred_rms(frequency, density, -density, 1e4, 1e11)
+
+
+def test_edge_jitter_and_slew():
+    t = np.linspace(0, 1e-9, 1001)
+    v = 0.6 + 0.6 * np.sin(2 * np.pi * 2e9 * t)
+    slew = blocks.slew_at(t, v, 0.6)
+    assert slew == pytest.approx(2 * np.pi * 2e9 * 0.6, rel=1e-3)
+    assert blocks.edge_jitter(1e-3, slew) == pytest.approx(1e-3 / slew)
+    with pytest.raises(BlockError):
+        blocks.slew_at(t, np.zeros_like(t), 0.6)
+    with pytest.raises(BlockError):
+        blocks.edge_jitter(1e-3, 0.0)
+
+
+# delays and release
+
+def test_paired_delay():
+    sources = np.array([0.0, 10e-9, 20e-9])
+    targets = np.array([3.5e-9, 13.7e-9, 23.6e-9])
+    assert blocks.paired_delay(sources, targets) == pytest.approx(3.6e-9)
+    with pytest.raises(BlockError):
+        blocks.paired_delay(sources, np.array([]))
+
+
+def test_release_errors_both_orders():
+    period = 1 / 4.8e9
+    releases = np.arange(8) * 3e-9
+    latency = 5e-9 + np.array([0.0, 10, 90, 40, 150, 60, 120, 200]) * 1e-12
+    errors, worst = blocks.release_errors(releases, releases + latency, period)
+    assert worst == pytest.approx(max(100e-12, period / 2))
+    assert errors.max() == pytest.approx(100e-12) and errors.min() == pytest.approx(-100e-12)
+    errors_reversed, worst_reversed = blocks.release_errors(releases[::-1], (releases + latency)[::-1], period)
+    assert worst_reversed == worst
+    wide = latency.copy()
+    wide[4] = 5e-9 + 400e-12
+    assert blocks.release_errors(releases, releases + wide, period)[1] == pytest.approx(200e-12)
+    with pytest.raises(BlockError):
+        blocks.release_errors(releases, releases - 1e-9, period)
+
+
+def test_noise_points_file(tmp_path):
+    path = tmp_path / "points.txt"
+    path.write_text("white 0 2e-6\nlow 0 4e-6\nwhite 1 1e-6\nlow 1 3e-6\n")
+    white, low = blocks.read_noise_points(path, 2)
+    assert white == pytest.approx([4e-12, 1e-12])
+    assert low == pytest.approx([16e-12, 9e-12])
+    with pytest.raises(BlockError):
+        blocks.read_noise_points(path, 3)
+    path.write_text("white 0 2e-6 4e-6\n")
+    with pytest.raises(BlockError):
+        blocks.read_noise_points(path, 1)
+    with pytest.raises(BlockError):
+        blocks.read_noise_points(tmp_path / "missing.txt", 1)
