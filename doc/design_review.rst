@@ -25,46 +25,50 @@ First review
      - blocks jtf_bandwidth
      - Step defined as the bb 0 to 1 difference, budgeted as half a step each way, with 1.2 ps of
        reference jitter.
-     - ``dco`` bench prints the step as that difference. The model's bandwidth sweep is not built yet.
+     - ``dco`` bench prints the step as that difference; the ``model`` bench's jtf_bandwidth row at
+       every corner.
    * - R2
      - With a full reference cycle of retiming delay the bandwidth rises about 20 % and crosses 4 MHz
        at the top of the trim window.
      - likely miss
      - Retiming on the falling reference edge, half a cycle of delay. Track integral at most 1/50 of
        the step.
-     - The detector retimes on the falling edge (``ref_path`` bench). Model JTF not built yet.
+     - The detector retimes on the falling edge (``ref_path`` bench); the model carries both delays.
    * - R3
      - Integrating bb_pair straight onto the medium bank swung the code rail to rail on wake.
      - blocks relock_time
      - Medium moves one unit per 8-cycle window on the window's sign and hands over at the first
        reversal, then a boosted fine stage.
-     - ``rtl/loop_filter.sv`` acquire gear. The wake cases of the logic bench are not built yet.
+     - ``logic`` bench cases wake_drift_up and wake_drift_down; the model's relock_time row.
    * - R4
      - Two lock windows of 32 logic cycles used up the relock time.
      - blocks relock_time
      - Lock windows of 32 reference decisions, boosted fine stage, compensated divider release.
-     - ``rtl/lock_detect.sv`` counts decisions. Relock in the model is not built yet.
+     - ``rtl/lock_detect.sv`` counts decisions; the model's relock_time row from the worst release
+       error.
    * - R5
      - A band search step at W = 256 cannot tell a target 38 MHz beyond the band, so the codes pin
        with no flag.
      - blocks lock_time
      - The trim's two counts double as a band check, with one step and a confirming count.
-     - Band search and trim are not built yet.
+     - ``logic`` bench cases reference_147 and reference_153 with the fast and slow tables. The sweep of
+       147 to 153 MHz in 0.25 MHz steps is not run.
    * - R6
      - A stopped reference freezes the logic with lock high; a dead DCO hangs the count handshake.
      - blocks loss of lock
      - Clock monitor in the count_tap domain and a handshake time-out.
-     - Not built yet.
+     - ``logic`` bench cases reference_lost and dead_dco.
    * - R7
      - Counting the fine span cannot give the medium-to-fine ratio to one code in time.
      - blocks relock_time
      - The ratio is measured in closed loop by a medium step before the first lock.
-     - Not built yet, see case 4 of the second review.
+     - ``logic`` bench ratio cases with the fine unit +-20 %; the model's lock_time includes the ratio
+       step.
    * - R8
      - A fine unit larger than the proportional reach made bb run one sign, with false losses of lock.
      - blocks lock hold
      - Fine unit about 60 kHz, 63 units.
-     - ``dco`` bench prints the fine unit over the trimmed step (row dco_fine_unit).
+     - ``dco`` bench row dco_fine_unit; the model's false_lock_loss row from the window-sum histogram.
    * - R9
      - Proportional and fine units on another bias than the medium units drift apart over corners.
      - risk dco_prop_step
@@ -78,50 +82,176 @@ First review
        corner, so the bench runs the two-run form: a settling run with a fitted behavioural DCO and
        dividers, and ten transistor cycles started in lock.
 
-Second review
--------------
+Second reading of the plan
+--------------------------
 
-A second reading of the plan raised five cases, none simulated. Each is kept here in brief.
+A second reading of the plan raised five cases, none simulated, and a decision-by-decision phase loop
+of the acquire algorithm raised a sixth. Each case held for the plan, which now carries the fix.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 40 15 40
+   :widths: 5 35 12 28 20
 
-   * - case
+   * - id
      - failing case
-     - state
-     - rule and cover
-   * - 1
-     - Acquire starts 10 MHz low at mid-scale with the feedback aligned. The medium code climbs until
-       the phase lag built on the way is gone, so the sign reverses with the DCO 10 MHz high, out of
-       the fine bank's reach.
-     - not built yet
-     - Acquire starts from a medium code interpolated from the two trim counts, the dividers are
-       released afresh at each entry to acquire, and the starting code is restored at the reversal.
-       Listed in pending.
-   * - 2
-     - Standby during the band search keeps a code 150 MHz off. On wake the bb sign alternates every
-       16 decisions, acquire hands over and lock is declared at the wrong frequency.
-     - not built yet
-     - Wake enters acquire only after a finished calibration, else the band search reruns. Lock also
-       needs a short tap count (W = 64) that agrees. Listed in pending.
-   * - 3
-     - After loss of lock the logic returns to acquire with the same coarse code. A drift over
-       temperature or a reference move beyond the medium span then never relocks, with no flag.
-     - not built yet
-     - Acquire that reaches an end of the medium bank, or times out, reruns band search and trim.
-       Listed in pending.
-   * - 4
-     - One medium unit is about 33 fine codes. From a settled fine code between 23 and 40 the ratio
-       step needs a fine code outside the bank (or outside the recentring thresholds).
-     - still open
-     - The ratio logic is not built. Recentring must be suspended during the step, and the bank must
-       hold the step from any code: with N fine units and a ratio of r codes that needs N at least
-       2r - 1, about 79 for r up to 40. The first-cut bank has 63 units. Listed in pending.
-   * - 5
-     - Only tspc_div16 was held, so the first feedback edge after wake lands anywhere in a 417 ps
-       window, not within half a DCO period.
-     - partly handled
-     - cml_div2 is held and released with tspc_div16, and the ``divider`` bench prints the release
-       latency. The release logic and the model's relock from the worst measured error are not built
-       yet. Listed in pending.
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - Acquire as a sign integrator on the medium bank, entered 10 MHz low with the feedback aligned,
+       climbs until the phase lag built on the way is gone and hands over about 10 MHz high, beyond the
+       fine bank.
+     - blocks lock_time, relock_time
+     - Acquire starts from a trusted medium code (interpolated from the trim counts, or kept over
+       standby), checks for a reversal every logic cycle and returns to that code at the reversal. The
+       dividers are released afresh at each entry to acquire.
+     - ``logic`` bench cases lock_tt, lock_slow, lock_fast, reference_147, reference_153 and
+       wake_drift_up and _down; the model's lock_time and relock_time rows, whose grid starts from +-104
+       ps and +-1 MHz.
+   * - S2
+     - Standby during the band search keeps a code 150 MHz off. On wake the decisions alternate every 16
+       reference cycles, the window sums average to zero and lock is declared 3 % off.
+     - blocks the lock flag's meaning
+     - Wake enters acquire only when a calibration has finished, else the band search reruns. After a
+       calibration, lock also needs a tap count at W = 96 that reads W within one.
+     - ``logic`` bench cases standby_band_search (standby at each of the six search steps) and
+       offset_150 (DCO 150 MHz off at acquire), with the planted fault that forces the lock count good.
+   * - S3
+     - Loss of lock returns to acquire with the same coarse code, so a temperature drift or a reference
+       move beyond the medium span never relocks and sets no flag.
+     - blocks loss-of-lock recovery
+     - Acquire pinned at a medium end, with no reversal in 40 windows, or track pinned with the medium
+       code at an end, reruns band search and trim. A second failed calibration sets ref_fault.
+     - ``logic`` bench cases reference_step (150 to 152 MHz while locked) and dco_drift (20 MHz while
+       locked). The case found that window sums alone kept the flag high after the step, so a 512-cycle
+       watch count now runs while locked.
+   * - S4
+     - One medium unit is 33 to 41 fine codes, so from a fine code near mid-scale the ratio step needs a
+       fine code outside a 63-unit bank.
+     - blocks the ratio and recentring
+     - Fine bank of N at least 2r + 2m - 1 units (95). The ratio is measured with recentring suspended,
+       the fine code shifted by the nominal ratio on the medium step, and whole accumulators averaged.
+     - ``logic`` bench cases ratio_low, _middle and _high with the fine unit +-20 %; the ``dco`` bench's
+       dco_fine_span row with the largest medium unit.
+   * - S5
+     - Only the divide-by-16 was held, so the first feedback edge after wake landed anywhere in 417 ps.
+       With both dividers held the DCO phase is still arbitrary.
+     - blocks relock_time
+     - Both dividers held and released together; the release error is measured on transistors over the
+       DCO phase, and the model's relock starts from the worst value.
+     - Both dividers are held by run. The ``model`` bench measures the release error over eight DCO
+       phases and starts the relock grid from the worst; ``logic`` bench case release_worst.
+   * - S6
+     - After the handover the proportional units alone (0.14 ps a cycle) cannot hold the phase against
+       the 1 to 3.5 ps a cycle of a 0.8 to 2.5 MHz residual, so a fixed boost schedule of the fine
+       integral left up to 400 ps of phase.
+     - blocks lock_time, relock_time
+     - The medium code acts as a one-unit proportional path about the starting code during boost, and
+       the stages are set in the model against the worst starting phase and frequency.
+     - The model's relock and lock rows at every corner; ``logic`` bench cases wake_drift_up and _down.
+       The model found that the medium path in every stage left a limit cycle that lost the flag, so
+       only the first stage uses it and a fine-bank kick of 16, 8 and 4 codes follows (design notes,
+       Loop model).
+
+Design review of the first loop
+-------------------------------
+
+The first transistor loop was read as a design review, with short runs of single blocks. Each finding
+that a run could show is listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - Standby opened the tail gate from its filter, so on wake the tail came back at 1.75 of 3 mA with
+       a 2 us time constant and the DCO started about 3.7 MHz low.
+     - blocks relock_time
+     - The core stops by pulling its gate bias to ground; the tail gates stay on the filtered bias.
+     - ``dco`` bench: wake_error_khz, the frequency 50 ns after wake against settled, at every corner.
+   * - D2
+     - The 100 um rhigh bias resistors of the fine and proportional units added about 0.65 pF a tap of
+       fixed capacitance, cost about 140 MHz of range and made the unit ratios follow the resistor.
+     - blocks dco_fmax
+     - Short bias resistors, series capacitors resized.
+     - ``dco`` bench at every corner; the unit ratios are printed.
+   * - D3
+     - Fast's lowest band was only 67 MHz under 4.68 GHz, so raising the band to fix slow's top broke
+       fast's bottom.
+     - blocks dco_fmin or dco_fmax
+     - Coarse range widened, not shifted.
+     - ``dco`` bench rows dco_fmin and dco_fmax at every corner; ``make crossings``.
+   * - D4
+     - The fine span over the largest medium unit was 1.39 at slow.
+     - blocks dco_fine_span
+     - The 95-unit fine bank of S4 and the short resistors of D2.
+     - ``dco`` bench row dco_fine_span at every corner.
+   * - D5
+     - The ten transistor cycles started 8 ps early, so every decision was 1 and a detector stuck at 1
+       passed.
+     - test gap, lock rows
+     - The transistor step run crosses zero and needs decisions and corrections of both signs.
+     - ``loop`` bench step run, which fails without decisions and corrections of both signs.
+   * - D6
+     - The fitted proportional step was bounded only to 0 to 5 MHz; one CI run fitted a quarter of it.
+     - test gap, lock rows
+     - The transistor correction over the fitted step must lie within 0.7 to 1.4.
+     - ``loop`` bench step run.
+   * - D7
+     - The settling run's detector ran at a 20 ps step, which moved its threshold by up to 3.7 ps.
+     - wrong settling figures
+     - Settling run at the transistor run's 4 ps step, edge phase checked against the integrated phase.
+     - ``loop`` bench settling run.
+   * - D8
+     - loop.locked took the last rise of the flag, printed -1 on failure and did not check the stop
+       time.
+     - test gap
+     - First rise with no fall, no sentinel figures, stop time checked.
+     - ``loop`` bench, with tests of its verdict code in ``tests/test_loop.py``.
+   * - D9
+     - The duty bench drove the driver from an ideal sine; the detector bench drove fb from an ideal
+       source and loaded bb with a fixed capacitor.
+     - breaks the rule on ideal sources
+     - Duty measured at the driver in a DCO deck with its pads; fb through the real divider output
+       stage;
+       bb loaded by dco_prop_bank.
+     - ``duty`` and ``bbpd`` benches.
+   * - D10
+     - The DCO bench measured from 4 ns while the core's bias settled for 13 ns.
+     - wrong dco_prop_step and unit figures
+     - Settle 15 ns, fail on a window spread above 30 kHz, step measured with bb toggling at 150 MHz.
+     - ``dco`` bench; a window whose spread is too large for its figure fails the run.
+   * - D11
+     - dco_fine_span used the first medium unit, dco_fine_unit the average fine unit, and
+       dco_band_overlap one band pair.
+     - rows not computed as defined
+     - Largest units and every band pair, with tests of each worst pick in both orders.
+     - ``dco`` bench, with tests of each worst pick in both orders in ``tests/test_dco_measure.py``.
+   * - D12
+     - The periodic-jitter bench ran at mid codes, 4.556 GHz at slow, outside the lock range.
+     - row off its operating point
+     - Lock codes at each corner.
+     - ``pj`` bench, which finds the lock codes at its corner first.
+   * - D13
+     - bb and bb_prev were used combinationally up to the bank codes, about 6 ns of logic in half a
+       reference period.
+     - blocks timing in the flow
+     - The bb pair is registered on clock_logic before any arithmetic, and the model carries the cycle.
+     - ``rtl/control.sv`` registers the pair; the model's mirror carries the cycle and the ``logic``
+       bench compares the two. The flow's setup slack is not built yet.
+   * - D14
+     - The StrongARM reset started on the falling reference edge and raced the retiming capture.
+     - risk to bb_prev
+     - Reset only when both the reference and its delayed copy are low.
+     - ``bbpd`` bench, which also checks bb_prev against the previous bb.
+   * - D15
+     - The off coarse switches saw about 1.6 V from gate to drain.
+     - reliability risk
+     - Printed by the DCO bench and kept within the kit's rating.
+     - ``dco`` bench prints coarse_vgd_max_v; the off plates are held at 0.8 V.
+
