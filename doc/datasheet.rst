@@ -39,7 +39,7 @@ Pins
      - asynchronous reset, active low, released synchronously
    * - standby
      - input
-     - standby request (logic not built yet)
+     - standby request, also a bit of the control register
    * - reg_address[5:0], reg_write_data[15:0], reg_write, reg_read_data[15:0]
      - bus
      - register block, synchronous to clock_logic
@@ -48,7 +48,7 @@ Pins
      - 75 MHz logic clock, reference divided by 2
    * - lock, ref_fault, trim_fault, ref_lost, dco_fault
      - output
-     - status flags; only lock is driven so far, the others are held low
+     - status flags, also readable in the status register
 
 Frequency plan
 --------------
@@ -68,6 +68,57 @@ Frequency plan
      - 150 MHz
    * - count tap (divide by 64) and logic clock (reference over 2)
      - 75 MHz
+
+Operation
+---------
+
+After reset the logic waits for the bias, starts the DCO and calibrates it against the reference. The
+band search finds the coarse code by binary search, counting the divide-by-64 tap over 256 logic cycles
+for each of its five bits. The trim then counts the tap over 1536 cycles with the medium bank at each
+end. The two counts set the number of proportional units (160 over the span in counts, within 4 to 16),
+check that the lock point lies inside the band with an eighth of the span to spare, and give the medium
+code at which acquire starts. A target outside the band steps the coarse code once and confirms the new
+band with a 512-cycle count.
+
+Acquire moves the medium code one unit per eight logic cycles toward the detector's majority and hands
+over at the first reversal. The medium code then goes halfway back from the reversal toward its starting
+code, because a ramp reverses about as far past the target as it started short of it, so the handover
+leaves little frequency error with the phase near zero. A boost of six stages of 24 logic cycles follows: the medium
+code acts as a one-unit proportional path in the first stage, a fine-bank kick of 16, 8 and 4 codes
+takes its place in the next three, and the fine integral gain steps down from 2 to 1/16 of a code a
+decision. The fine code is recentred during the boost as in track, so a starting code up to about two
+medium units off is absorbed. Track then integrates 1/32 of a fine code a decision onto the fine bank and recentres it by one
+medium unit when the fine code leaves 8 to 87.
+
+After the first handover following a calibration the logic measures the fine codes per medium unit. It
+steps the medium code once toward the side with room, shifts the fine code by the nominal 33 on the same
+edge, and compares the averaged accumulator before and after. Loud windows from the step until the
+second average ends do not count toward a loss. Lock is then declared after two windows of
+32 decisions whose sums lie within 16, and, after a calibration, a tap count over 96 cycles that reads 96
+within one. While locked, a tap count over 512 cycles repeats and must read 512 within one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - event
+     - response
+   * - six windows in a row with sums beyond 20, or the fine code pinned
+     - lock falls, acquire restarts from the current medium code
+   * - a loss before the lock flag has risen since the handover, acquire pinned at a medium end for
+       four windows, no reversal within 40 windows, a watch count off by more than one
+     - the band search and trim run again; a second failure in a row sets ref_fault and stops the logic
+       with the DCO running and the codes held
+   * - no tap count acknowledged within twice its window
+     - dco_fault, the logic stops
+   * - no logic clock toggle for 8 tap cycles
+     - ref_lost is set and lock forced low from the tap's clock domain
+   * - a span outside 10 to 40 counts, or a ratio outside 20 to 60
+     - trim_fault, with 8 units or the clamped ratio
+
+Standby (the pin or the control register) holds every code, stops the DCO and both dividers and keeps
+the bias. On wake, a calibrated loop enters acquire from its kept codes with the dividers released
+afresh, and needs no tap count for lock; a loop that had not finished its calibration reruns it.
 
 Blocks
 ------
@@ -115,22 +166,7 @@ Each block is one SPICE subcircuit in ``spice/``. The DCO core and banks are wri
 Registers
 ---------
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 20 68
-
-   * - address
-     - name
-     - contents
-   * - 0
-     - status
-     - lock, gear, the four fault flags, dco_enable, divider_run
-   * - 1
-     - codes
-     - coarse, medium and fine codes
-   * - 2
-     - ratio
-     - fine codes per medium unit, read and write, 33 after reset
+The register map is in ``doc/registers.rst``.
 
 Results
 -------
