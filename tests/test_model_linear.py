@@ -1,0 +1,69 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import linear  # noqa: E402
+from model.parameters import flat_psd_s2_hz, plan_nominal_parameters  # noqa: E402
+
+
+def test_minus_3db_of_a_first_order_loop():
+    corner = 2.5e6
+    assert linear.minus_3db_hz(lambda f: 1 / (1 + 1j * f / corner), 1e3, 75e6) == pytest.approx(corner, rel=1e-6)
+
+
+def test_proportional_loop_bandwidth_in_closed_form():
+    # integral path negligible, small loop gain: -3 dB at g * f_ref / (2 pi)
+    params = plan_nominal_parameters(fine_unit_hz=1e-6, reference_jitter_rms_s=8e-12)
+    sigma = params.detector_input_jitter_rms_s
+    gain = math.sqrt(2 / math.pi) / sigma * (params.prop_step_hz / 2) / params.reference_hz / params.dco_frequency_hz
+    expected = gain * params.reference_hz / (2 * math.pi)
+    assert linear.jtf_bandwidth_hz(params) == pytest.approx(expected, rel=0.03)
+
+
+def test_bandwidth_falls_with_reference_jitter():
+    params = plan_nominal_parameters()
+    pairs = linear.bandwidth_against_reference_jitter(params, (0.5e-12, 2e-12, 4e-12))
+    assert pairs[0][1] > pairs[1][1] > pairs[2][1]
+
+
+def test_detector_gain_from_a_simulated_sign_detector():
+    sigma = 1.25e-12
+    random = np.random.default_rng(7)
+    offsets = np.array([-0.2e-12, 0.2e-12])
+    noise = sigma * random.standard_normal((2, 400000))
+    output = np.where(offsets[:, None] + noise > 0, 1.0, -1.0).mean(axis=1)
+    measured = (output[1] - output[0]) / (offsets[1] - offsets[0])
+    assert measured == pytest.approx(linear.detector_gain_per_s(sigma), rel=0.03)
+    assert linear.detector_gain_per_s(sigma) == pytest.approx(0.638e12, rel=1e-3)
+
+
+def test_white_noise_integral():
+    frequency = np.logspace(4, math.log10(75e6), 3000)
+    psd = np.full_like(frequency, flat_psd_s2_hz(1.2e-12))
+    assert math.sqrt(linear.integrate_psd(frequency, psd)) == pytest.approx(1.2e-12, rel=1e-4)
+
+
+def test_fom_formula():
+    assert linear.dco_fom_db(-100.0, 1e6, 1e-3) == pytest.approx(-100.0)
+    assert linear.dco_fom_db(-106.0, 4.8e9, 6e-3) == pytest.approx(-106 + 7.7815 - 73.6248, abs=1e-3)
+
+
+def test_jitter_breakdown_adds_in_quadrature_and_reference_tracks():
+    params = plan_nominal_parameters()
+    parts = linear.integrated_jitter_s(params)
+    names = ["reference", "dither", "buffer_detector_divider", "fine_toggling", "dco"]
+    assert parts["total"] == pytest.approx(math.sqrt(sum(parts[n] ** 2 for n in names)))
+    # the reference is tracked inside a bandwidth of a few MHz out of 75 MHz, so only part reaches the output
+    assert 0.1e-12 < parts["reference"] < 1.2e-12
+
+
+def test_dco_cycle_jitter_from_phase_noise():
+    params = plan_nominal_parameters(dco_noise_1mhz_dbc_hz=-106.0)
+    diffusion = 4 * math.pi ** 2 * 1e12 * 10 ** -10.6
+    expected = math.sqrt(diffusion / 150e6) / (2 * math.pi * 4.8e9)
+    assert linear.dco_cycle_jitter_s(params) == pytest.approx(expected)
+    assert 50e-15 < expected < 150e-15

@@ -1,0 +1,252 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import logic_mirror as logic  # noqa: E402
+from model.logic_mirror import Control, Counter, Settings  # noqa: E402
+
+SETTINGS = Settings()
+
+
+def test_pair_values():
+    assert [logic.pair_value(a, b) for a, b in [(0, 0), (1, 1), (0, 1), (1, 0)]] == [2, -2, 0, 0]
+
+
+def test_c0_interpolation_on_known_counts():
+    assert logic.interpolate_c0(3072, 3052, 40) == 16      # 15.5 rounds up
+    assert logic.interpolate_c0(3072, 3060, 40) == 9       # 9.3
+    assert logic.interpolate_c0(3072, 3040, 40) == 25      # 24.8
+    assert logic.interpolate_c0(3072, 3080, 40) == 0       # clamped
+    assert logic.interpolate_c0(3072, 3020, 40) == 31
+
+
+def test_band_check_margin_and_confirm_scaling():
+    assert logic.band_good(3072, 3067, 3107, 40 >> 3)
+    assert not logic.band_good(3072, 3068, 3108, 40 >> 3)
+    assert not logic.band_good(3072, 3032, 3072, 5)
+    # mid-scale count of 1030 at W = 1024 predicts a bottom of 3 * 1030 - 20 at W = 3072
+    assert logic.confirmed_n0(1030, 40, SETTINGS) == 3070
+
+
+def test_proportional_units_from_span():
+    assert logic.proportional_units(20, SETTINGS) == (8, False)
+    assert logic.proportional_units(16, SETTINGS) == (10, False)
+    assert logic.proportional_units(40, SETTINGS) == (4, False)
+    assert logic.proportional_units(10, SETTINGS) == (16, False)
+    assert logic.proportional_units(9, SETTINGS) == (8, True)
+    assert logic.proportional_units(41, SETTINGS) == (8, True)
+
+
+def accumulator_sum(codes):
+    return int(round(codes * 32)) * 128
+
+
+@pytest.mark.parametrize("true_ratio", [27, 33, 40])
+def test_ratio_from_known_accumulator_sums(true_ratio):
+    first = accumulator_sum(60.0)
+    up = accumulator_sum(60.0 - true_ratio)
+    down = accumulator_sum(30.0 + true_ratio)
+    assert logic.measured_ratio(first, up, True, SETTINGS) == (true_ratio, False)
+    assert logic.measured_ratio(accumulator_sum(30.0), down, False, SETTINGS) == (true_ratio, False)
+
+
+def test_ratio_rounds_fractions_and_clamps():
+    assert logic.measured_ratio(accumulator_sum(60.0), accumulator_sum(60.0 - 33.6), True, SETTINGS) == (34, False)
+    assert logic.measured_ratio(accumulator_sum(60.0), accumulator_sum(60.0 - 33.4), True, SETTINGS) == (33, False)
+    assert logic.measured_ratio(accumulator_sum(80.0), accumulator_sum(10.0), True, SETTINGS) == (60, True)
+    assert logic.measured_ratio(accumulator_sum(50.0), accumulator_sum(40.0), True, SETTINGS) == (20, True)
+
+
+def test_counter_reads_one_count_a_tap_edge_and_times_out():
+    counter = Counter()
+    counter.start(96)
+    cycles = 0
+    while not counter.finished:
+        counter.tap_edge()
+        counter.clock()
+        cycles += 1
+        assert cycles < 200
+    assert counter.value == 96
+    dead = Counter()
+    dead.start(96)
+    for _ in range(96 + 2 * 96 + 2):
+        dead.clock()
+    assert dead.timed_out and not dead.finished
+
+
+def test_garbled_inputs_fail():
+    control = Control()
+    for arguments in [(2, 0, 1, 0), (0, 1, -1, 0), (0, 1, 1.5, 0), (0, 1, 1, 3)]:
+        with pytest.raises(ValueError):
+            control.step(*arguments)
+    for bad in [dict(LOCK_WINDOW=-1), dict(RATIO_SETTLE=512.0), dict(TRIM_WINDOW=3000), dict(BOOST_STAGES=8)]:
+        with pytest.raises(ValueError):
+            Settings(**bad)
+
+
+def test_acquire_moves_toward_the_window_sign_and_hands_over_at_a_reversal():
+    control = Control()
+    control.start_in_track(20, 14, 47, 8)
+    control._sequence = control._hold_lock(14, wake=True)
+    next(control._sequence)
+    # dividers released for RELEASE_CYCLES, then DCO slow: medium climbs one unit a window
+    for _ in range(SETTINGS.RELEASE_CYCLES + 1 + 2 * SETTINGS.ACQUIRE_WINDOW):
+        control.step(0, 0)
+    assert control.state == "ACQUIRE" and control.medium == 16
+    control.step(1, 1)
+    control.step(1, 1)
+    control.step(1, 1)
+    assert control.state == "BOOST" and control.medium in (13, 14, 15)
+
+
+def test_boost_stages_step_the_gain_then_the_medium_path_then_the_fine_kick():
+    control = Control()
+    control.start_in_track(20, 14, 47, 8)
+    control.c0 = 14
+    control._sequence = control._boost()
+    steps, media, kicks = [], [], []
+    pairs = [(0, 0), (1, 1)] * (SETTINGS.BOOST_STAGES * SETTINGS.BOOST_CYCLES)
+    before = control.accumulator
+    for pair in pairs[:SETTINGS.BOOST_STAGES * SETTINGS.BOOST_CYCLES - 1]:
+        control.step(*pair)
+        steps.append(control.accumulator - before)
+        media.append(control.medium)
+        kicks.append(control.fine - (control.accumulator >> SETTINGS.FRACTION_BITS))
+        before = control.accumulator
+    assert [SETTINGS.boost_kick(stage) for stage in range(SETTINGS.BOOST_STAGES)] == [0, 16, 8, 4, 0, 0]
+    for stage in range(SETTINGS.BOOST_STAGES):
+        # the pair reaches the filter two edges after it is sampled
+        cycles = range(stage * SETTINGS.BOOST_CYCLES + 2, (stage + 1) * SETTINGS.BOOST_CYCLES - 1)
+        assert {abs(steps[c]) for c in cycles} == {2 << (SETTINGS.BOOST_TOP_SHIFT - stage)}
+        expected = {13, 15} if stage < SETTINGS.BOOST_MEDIUM_STAGES else {14}
+        assert {media[c] for c in cycles} == expected
+        kick = SETTINGS.boost_kick(stage)
+        assert {abs(kicks[c]) for c in cycles} == {kick}
+        # an up pair raises the medium code or the fine code with the accumulator
+        if stage < SETTINGS.BOOST_MEDIUM_STAGES:
+            assert all((media[c] == 15) == (steps[c] > 0) for c in cycles)
+        if kick:
+            assert all((kicks[c] > 0) == (steps[c] > 0) for c in cycles)
+
+
+def test_fine_kick_is_clamped_to_the_bank():
+    control = Control()
+    control.start_in_track(20, 31, 90, 8)
+    control.c0 = 31
+    control._sequence = control._boost()
+    for _ in range(SETTINGS.BOOST_CYCLES + 4):
+        control.step(0, 0)
+    assert control.kick == 16 and control.fine == logic.FINE_MAX and control.c0 == 31
+
+
+def test_boost_recentres_by_moving_c0():
+    for pair, fine, c0 in (((0, 0), 80, 15), ((1, 1), 14, 13)):
+        control = Control()
+        control.start_in_track(20, 14, fine, 8, ratio=33)
+        control.c0 = 14
+        control._sequence = control._boost()
+        for _ in range(4):
+            control.step(*pair)
+        assert control.c0 == c0
+        assert logic.RECENTRE_LOW <= control.accumulator >> SETTINGS.FRACTION_BITS <= logic.RECENTRE_HIGH
+
+
+def test_acquire_hands_over_halfway_back_to_c0():
+    control = Control()
+    control.start_in_track(20, 10, 47, 8)
+    up = [(0, 0)] * (5 * SETTINGS.ACQUIRE_WINDOW)
+    down = [(1, 1)] * 3
+    outcome = run_hold(control, up + down, c0=10)
+    assert control.state == "BOOST" and control.c0 == 12 and not outcome
+
+
+def run_hold(control, pairs, c0=14, taps=0):
+    """Acquire, boost and track from c0 on a list of pairs; the outcome once _hold_lock returns."""
+    outcome = []
+
+    def sequence():
+        outcome.append((yield from control._hold_lock(c0, wake=True)))
+        while True:
+            yield
+    control._sequence = sequence()
+    next(control._sequence)
+    for pair in pairs:
+        control.step(*pair, tap_edges=taps)
+        if outcome:
+            return outcome[0]
+    return None
+
+
+def handover_pairs():
+    # two windows slow, then a reversal
+    return [(0, 0)] * (SETTINGS.RELEASE_CYCLES + 1 + 2 * SETTINGS.ACQUIRE_WINDOW) + [(1, 1)] * 3
+
+
+def loud_windows(count):
+    return [(0, 0)] * (count * SETTINGS.LOCK_WINDOW)
+
+
+def quiet_windows(count):
+    return [(0, 0), (1, 1)] * (count * SETTINGS.LOCK_WINDOW // 2)
+
+
+def test_loss_before_the_first_lock_flag_is_a_failed_acquire():
+    control = Control()
+    control.start_in_track(20, 14, 47, 8)
+    control.failures = 1
+    outcome = run_hold(control, handover_pairs() + loud_windows(SETTINGS.LOSS_WINDOWS + 2), taps=1)
+    assert outcome == "unlocked" and not control.lock
+    # the handover alone does not clear the earlier failure, so this one ends in ref_fault
+    assert control.failures == 1
+    control._sequence = control._recalibrate_after(outcome)
+    control.step(0, 0)
+    assert control.ref_fault == 1 and control.state == "FAULT"
+
+
+def test_loss_after_the_lock_flag_returns_to_acquire_and_clears_the_failures():
+    control = Control()
+    control.start_in_track(20, 14, 47, 8)
+    control.failures = 1
+    pairs = handover_pairs() + quiet_windows(4)
+    assert run_hold(control, pairs, taps=1) is None
+    assert control.lock and control.failures == 0
+    outcome = run_hold(control, loud_windows(SETTINGS.LOSS_WINDOWS + 1), taps=1)
+    assert outcome is None and control.state == "ACQUIRE" and not control.lock
+
+
+def test_watch_count_off_by_more_than_one_recalibrates():
+    settings = Settings(WATCH_WINDOW=64)
+    for skip, expected in [(None, None), (16, "count")]:
+        control = Control(settings)
+        control.start_in_track(20, 14, 47, 8)
+        outcome = []
+
+        def sequence():
+            outcome.append((yield from control._track()))
+            while True:
+                yield
+        control._sequence = sequence()
+        next(control._sequence)
+        # one tap edge a logic cycle in lock, or every 16th missing: 60 in 64 cycles
+        for cycle in range(400):
+            control.step(cycle % 2, cycle % 2, tap_edges=int(skip is None or cycle % skip != 0))
+            if outcome:
+                break
+        assert (outcome[0] if outcome else None) == expected
+        assert control.lock == (expected is None)
+
+
+def test_kick_and_watch_settings_out_of_range_fail():
+    for bad in [dict(BOOST_FINE_KICK=48), dict(BOOST_KICK_STAGES=6), dict(BOOST_MEDIUM_STAGES=3, BOOST_KICK_STAGES=4),
+                dict(WATCH_WINDOW=-1), dict(BOOST_FINE_KICK=8.0)]:
+        with pytest.raises(ValueError):
+            Settings(**bad)
+
+
+def test_boost_settings_out_of_range_fail():
+    with pytest.raises(ValueError):
+        Settings(BOOST_MEDIUM_STAGES=7)
+    with pytest.raises(ValueError):
+        Settings(BOOST_MEDIUM_STAGES=-1)

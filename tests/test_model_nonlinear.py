@@ -1,0 +1,99 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import nonlinear  # noqa: E402
+from model.logic_mirror import Settings  # noqa: E402
+from model.parameters import plan_nominal_parameters  # noqa: E402
+
+PARAMS = plan_nominal_parameters()
+
+
+def test_lock_from_reset_finds_the_band_and_locks():
+    cycles, control = nonlinear.lock_from_reset(PARAMS, seed=1)
+    frequency = PARAMS.bank.frequency(control.coarse, control.medium, control.fine, control.prop_units, 0)
+    assert abs(frequency - 4.8e9) < 1e6
+    assert control.prop_units == 8 and control.ratio in (33, 34)
+    # bias and start 450, band search 6 x 272, trim 2 x 1552, acquire, boost 144 and ratio 1281 logic cycles
+    assert 80e-6 < cycles * 2 / 150e6 < 95e-6
+    assert [event[1] for event in control.events if event[1].isupper()][-1] == "TRACK" and control.calibrated
+
+
+def test_false_losses_from_known_gaussian_window_sums():
+    sigma = 6.0
+    random = np.random.default_rng(5)
+    sums = 2 * np.round(random.normal(0, sigma, (200, 2000)) / 2)
+    result = nonlinear.false_losses_per_hour(PARAMS, sums=sums)
+    window_s = 16 * 2 / 150e6
+    single = math.erfc(21 / (result["window_sigma"] * math.sqrt(2)))
+    expected = single ** Settings().LOSS_WINDOWS * 3600 / window_s
+    assert result["neighbour_correlation"] == pytest.approx(0, abs=0.01)
+    assert result["losses_per_hour"] == pytest.approx(expected, rel=0.05)
+
+
+def test_correlated_windows_raise_the_loss_rate():
+    random = np.random.default_rng(6)
+    white = random.normal(0, 6.0, (200, 2001))
+    correlated = 2 * np.round((white[:, 1:] + 0.8 * white[:, :-1]) / 1.28 / 2)
+    independent = 2 * np.round(white[:, 1:] / 2)
+    assert (nonlinear.false_losses_per_hour(PARAMS, sums=correlated)["losses_per_hour"]
+            > 10 * nonlinear.false_losses_per_hour(PARAMS, sums=independent)["losses_per_hour"])
+
+
+def test_window_sums_in_lock_are_centred_and_even():
+    sums = nonlinear.window_sums(PARAMS, decisions=2e5, fine_codes=(20, 70), lanes_per_code=20)
+    assert np.all(sums % 2 == 0)
+    assert abs(sums.mean()) < 1.0
+    assert 2.0 < sums.std() < 8.0
+
+
+def test_step_response_starts_at_minus_the_step_and_recovers():
+    trace = nonlinear.step_response(PARAMS, step_s=5e-12, cycles=120, before=10)
+    assert abs(trace[:10]).max() < 1e-12
+    # a later reference makes the feedback early
+    assert trace[10] == pytest.approx(-5e-12 + trace[9], abs=0.3e-12)
+    assert abs(trace[-40:]).max() < 1e-12
+
+
+def test_forced_acquire_failure_recalibrates_and_locks():
+    cycles, control = nonlinear.lock_from_reset(PARAMS, seed=1, fail_first_acquire=True)
+    assert ("failure acquire" in [event[1] for event in control.events])
+    assert [event[1] for event in control.events].count("BAND_SEARCH") == 2
+    # a calibration to the failed acquire, then a second one to lock after its ratio
+    assert 140e-6 < cycles * 2 / 150e6 < 170e-6
+
+
+def test_relock_from_the_worst_grid_corner_holds():
+    cycles = nonlinear.relock_once(PARAMS, 1, -104e-12, 1e6)
+    assert 0.6e-6 < cycles * 2 / 150e6 < 1.35e-6
+    with pytest.raises(ValueError):
+        nonlinear.relock_once(PARAMS, 1, float("nan"), 1e6)
+
+
+def test_locked_loop_gives_one_tap_rise_a_logic_cycle():
+    # the DCO's phase walk crosses the edge both ways in lock, where a lost or repeated edge would show
+    control, plant = nonlinear.settled_loop(PARAMS, seed=1, settle_cycles=500)
+    assert plant.dco_cycle_jitter_s > 0
+    rises = 0
+    for _ in range(3000):
+        first, second = nonlinear.logic_cycle(control, plant)
+        rises += len(first["tap_edges"]) + len(second["tap_edges"])
+    assert abs(rises - 3000) <= 1
+
+
+# a 20 MHz fall is about 9 medium units: acquire from the kept code and the boost's recentring absorb it
+@pytest.mark.parametrize("reference_hz, drift_hz, searches", [(152e6, 0.0, 2), (None, 20e6, 2), (None, -20e6, 1)])
+def test_reference_step_and_drift_while_locked_recover(reference_hz, drift_hz, searches):
+    fell, rose, control = nonlinear.recover_after_disturbance(PARAMS, 1, reference_hz, drift_hz)
+    events = [event[1] for event in control.events]
+    assert events.count("BAND_SEARCH") == searches and control.ref_fault == 0 and control.failures == 0
+    reference = reference_hz or 150e6
+    frequency = PARAMS.bank.frequency(control.coarse, control.medium, control.fine, control.prop_units, 0) + drift_hz
+    assert abs(frequency - 32 * reference) < 1e6
+    # the watch count catches the 64 MHz step within a few of its windows; the drift loses lock at once
+    assert fell < (4000 if reference_hz else 400)
+    assert rose * 2 / reference < 100e-6

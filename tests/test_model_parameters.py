@@ -1,0 +1,58 @@
+import math
+import sys
+from dataclasses import fields
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.parameters import LoopParameters, ParameterError, Spectrum, plan_nominal_parameters  # noqa: E402
+
+
+def nominal_data():
+    params = plan_nominal_parameters()
+    return {f.name: getattr(params, f.name) for f in fields(params)}
+
+
+def test_detector_input_jitter_adds_in_quadrature():
+    params = plan_nominal_parameters(reference_jitter_rms_s=1.2e-12, buffer_jitter_rms_s=0.3e-12,
+                                     detector_jitter_rms_s=0.4e-12, divider_jitter_rms_s=0.1e-12)
+    assert params.detector_input_jitter_rms_s == pytest.approx(math.sqrt(1.44 + 0.09 + 0.16 + 0.01) * 1e-12)
+
+
+@pytest.mark.parametrize("name", ["bank", "prop_step_hz", "dco_noise_1mhz_dbc_hz", "release_error_worst_s",
+                                  "divider_jitter_rms_s"])
+def test_missing_field_fails(name):
+    data = nominal_data()
+    del data[name]
+    with pytest.raises(ParameterError):
+        LoopParameters.from_dict(data)
+    with pytest.raises(TypeError):
+        LoopParameters(**data)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("prop_step_hz", float("nan")), ("prop_step_hz", -200e3), ("prop_units", 8.0), ("prop_units", 0),
+    ("detector_jitter_rms_s", "1e-12"), ("dco_noise_1mhz_dbc_hz", 106.0), ("release_error_worst_s", -1e-12),
+    ("medium_units_hz", (2e6,) * 30), ("bank", {}), ("buffer_spectrum", [1, 2]),
+])
+def test_garbled_field_fails(name, value):
+    data = nominal_data()
+    data[name] = value
+    with pytest.raises(ParameterError):
+        LoopParameters.from_dict(data)
+
+
+def test_unknown_field_fails():
+    data = nominal_data()
+    data["prop_step_khz"] = 200
+    with pytest.raises(ParameterError):
+        LoopParameters.from_dict(data)
+
+
+def test_spectrum_interpolates_in_log_log_and_rejects_garbage():
+    spectrum = Spectrum((1e4, 1e6), (1e-30, 1e-34))
+    assert spectrum(1e5) == pytest.approx(1e-32)
+    for frequency, psd in [((1e6, 1e4), (1e-30, 1e-34)), ((1e4,), (1e-30,)), ((1e4, 1e6), (1e-30, 0.0))]:
+        with pytest.raises(ParameterError):
+            Spectrum(frequency, psd)

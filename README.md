@@ -24,13 +24,22 @@ run puts the DCO and dividers in behavioural form, fitted to DCO runs made by th
 corner, around the transistor reference buffer, detector and logic clock divider and the RTL in
 co-simulation. Ten reference cycles of the whole transistor loop, started in lock, then show the right
 count and a correction of the right sign, and give the power. Band search, trim, the phase-domain
-model, the bank layout and the digital flow are not built yet, and `signoff/pending` lists each of
-them.
+model's block measurements, the bank layout and the digital flow are not built yet, and
+`signoff/pending` lists each of them.
+
+The phase-domain model is in `model/`: the DCO, dividers and detector stepped one reference cycle at a
+time (`plant.py`), the loop linearised on the detector's input jitter for the jitter-transfer
+bandwidth and the integrated jitter by source (`linear.py`), and the whole loop stepped with a Python
+mirror of the control algorithm (`logic_mirror.py`, `nonlinear.py`) for lock from reset, relock, the
+window-sum histogram and the response to a 5 ps step. Its tests run in pytest on bank tables written
+in the tests. The mirror follows the full control algorithm (band search, trim, acquire, boost, ratio
+and watch count), which is not yet in `rtl/`. No row reads the model yet, because the bench that
+measures its inputs at each corner is not landed.
 
 ## Results
 
 Every figure below is from a schematic-level simulation. Nothing is drawn or extracted yet, and no
-figure comes from the phase-domain model, which is not built. The DCO and periodic-jitter rows come from
+figure comes from the phase-domain model, which no bench feeds yet. The DCO and periodic-jitter rows come from
 `signoff sim signoff/vantank.toml dco` and `pj` at each corner on 2026-12-22 with the 1.6 kohm gate
 divider; the duty row from the whole sign-off run of commit 1e5428a; the detector offset and reset rows
 from `signoff sim` of the `bbpd` and `reset` benches. The loop rows come from the clean-clone CI run of
@@ -54,9 +63,9 @@ commit 8057822, whose settling run had a bench slip (design notes); its fix has 
 | lock_corners | the same at every corner | 1 | 0 | 0 | 0 | missed, bench fixed, not rerun |
 | power | supply power over the ten transistor cycles (mW) | at most 50 | 22.8 | | | met |
 | logic_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | met |
-| jtf_bandwidth, jitter, lock_time, relock_time, false_lock_loss, model_agreement | model rows | | | | | model not built |
+| jtf_bandwidth, jitter, lock_time, relock_time, false_lock_loss, model_agreement | model rows | | | | | model bench not landed |
 | logic_bench, logic_cases, flow_setup, flow_hold, flow_route | logic bench and flow | | | | | not built |
-| jitter_stretch, dco_fom | stretch rows | | | | | model not built |
+| jitter_stretch, dco_fom | stretch rows | | | | | model bench not landed |
 
 ## Running it
 
@@ -86,6 +95,7 @@ that failed stands in `signoff/pending`, which CI prints after the run.
 | `bench/` | ngspice decks and the command benches (`dco.py`, `bbpd.py`, `pj.py`, `loop.py`) |
 | `rtl/` | the control logic, one module a file |
 | `tb/` | the logic's smoke test |
+| `model/` | phase-domain model of the loop, with its tests in `tests/test_model_*.py` |
 | `tests/` | pytest tests of the project's own measurement code |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `doc/` | datasheet, design review, design notes, plots |
