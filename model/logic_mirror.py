@@ -572,15 +572,19 @@ class Control:
     def _boost_recentre(self, accumulator):
         """Recentring in boost moves c0, about which the medium path swings, so that a c0 up to about two
         units off (one trim count moves it by 31 / span) is absorbed before the handover to track."""
+        self.c0, accumulator = self._recentred(self.c0, accumulator)
+        return self._saturate(accumulator)
+
+    def _recentred(self, medium, accumulator):
+        """The medium code one unit toward the fine code's side and the accumulator shifted by the
+        ratio, when the fine code leaves RECENTRE_LOW..RECENTRE_HIGH."""
         settings = self.settings
         fine = accumulator >> settings.FRACTION_BITS
-        if fine < settings.RECENTRE_LOW and self.c0 > 0:
-            self.c0 -= 1
-            accumulator += self.ratio << settings.FRACTION_BITS
-        elif fine > settings.RECENTRE_HIGH and self.c0 < MEDIUM_MAX:
-            self.c0 += 1
-            accumulator -= self.ratio << settings.FRACTION_BITS
-        return self._saturate(accumulator)
+        if fine < settings.RECENTRE_LOW and medium > 0:
+            return medium - 1, accumulator + (self.ratio << settings.FRACTION_BITS)
+        if fine > settings.RECENTRE_HIGH and medium < MEDIUM_MAX:
+            return medium + 1, accumulator - (self.ratio << settings.FRACTION_BITS)
+        return medium, accumulator
 
     def _saturate(self, accumulator):
         return clamp(accumulator, 0, ((FINE_MAX + 1) << self.settings.FRACTION_BITS) - 1)
@@ -590,14 +594,8 @@ class Control:
         settings = self.settings
         value = self.value
         accumulator = self.accumulator + value
-        fine = accumulator >> settings.FRACTION_BITS
         if not self.ratio_active:
-            if fine < settings.RECENTRE_LOW and self.medium > 0:
-                self.medium -= 1
-                accumulator += self.ratio << settings.FRACTION_BITS
-            elif fine > settings.RECENTRE_HIGH and self.medium < MEDIUM_MAX:
-                self.medium += 1
-                accumulator -= self.ratio << settings.FRACTION_BITS
+            self.medium, accumulator = self._recentred(self.medium, accumulator)
         self.accumulator = self._saturate(accumulator)
         return self._lock_windows(value)
 
