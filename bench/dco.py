@@ -23,7 +23,7 @@ NOMINAL_HZ = 4.8e9
 TRIM_WINDOW = 1536
 LOGIC_HZ = 75e6
 TAP_DIVIDE = 64
-TRIM_CONSTANT = 160
+TRIM_CONSTANT = 140
 TRIM_UNITS_MIN, TRIM_UNITS_MAX = 4, 16
 MEDIUM_UNITS, FINE_UNITS, PROP_UNITS = 31, 95, 16
 MEDIUM_MID, FINE_MID = 16, 47
@@ -54,9 +54,14 @@ AC_NARROW_POINTS = 25
 EDGE_RESIDUAL_HZ = 0.5e6
 UNIT_RESIDUAL = 0.10
 
-# proportional step: bb toggles at the reference rate through two kit inverters
+# proportional step: bb toggles at the reference rate through two kit inverters from the start, so
+# the units settle with the DCO; 4 cycles measured after 3, at 2 ps (at 4 ps every bb edge left a
+# numerical phase kick, the step came out 13 % high and its halves 13 to 33 kHz apart)
 BB_PERIOD_S = 1 / 150e6
+BB_START_S = 0.5e-9
+BB_SETTLE_CYCLES = 3
 BB_CYCLES = 4
+BB_STEP_S = STEP_S["precise"]
 BB_EDGE_S = 50e-12
 
 # wake from standby
@@ -379,6 +384,23 @@ def step_scale(fit, ac_low, ac_high, transient_low, transient_high):
     return span / ac_span
 
 
+def lock_band_line(f_calibrated, f_transient):
+    """Least-squares (scale, offset) of f_transient = scale * f_calibrated + offset over the lock
+    band's edges and middle, and the residual at each point in Hz."""
+    x = np.asarray(f_calibrated, float)
+    y = np.asarray(f_transient, float)
+    if x.size < 3 or x.shape != y.shape or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("the lock band line needs three finite pairs or more")
+    if not np.ptp(x) > 0:
+        raise MeasurementError("the lock band points coincide")
+    centre = float(x.mean())
+    scale, offset = np.polyfit(x - centre, y, 1)
+    if not scale > 0:
+        raise MeasurementError("the medium bank does not raise the frequency")
+    offset -= scale * centre
+    return (float(scale), float(offset)), [float(e) for e in scale * x + offset - y]
+
+
 def check_residual(name, predicted, measured, bound, relative=False):
     """Error of a calibrated figure at a transient no fit used; raises beyond bound."""
     if not (math.isfinite(predicted) and math.isfinite(measured)):
@@ -592,10 +614,18 @@ def bb_intervals(start_s, cycles, period_s=BB_PERIOD_S):
     return [(start_s + (k + 0.5) * period_s, start_s + (k + 1) * period_s) for k in range(cycles)]
 
 
-def modulation_deck(header, netlist, coarse, medium, fine, prop_units, data_file, step_s=STEP_S["fast"]):
+def modulation_window():
+    """Measured span of the modulation run: whole bb cycles after the settling ones."""
+    start = BB_START_S + BB_SETTLE_CYCLES * BB_PERIOD_S
+    if start < SETTLE_S:
+        raise MeasurementError("the modulation run measures before the core has settled")
+    return start, start + BB_CYCLES * BB_PERIOD_S
+
+
+def modulation_deck(header, netlist, coarse, medium, fine, prop_units, data_file, step_s=BB_STEP_S):
     """DCO at fixed codes with bb toggling at the reference rate through two kit inverters."""
-    high = bb_intervals(SETTLE_S, BB_CYCLES, BB_PERIOD_S)
-    stop = SETTLE_S + BB_CYCLES * BB_PERIOD_S
+    high = bb_intervals(BB_START_S, BB_SETTLE_CYCLES + BB_CYCLES, BB_PERIOD_S)
+    stop = modulation_window()[1]
     body = dco_netlist_lines(netlist, coarse, medium, fine, prop_units, 0, bb_node="bb")
     first_rise = high[0][0]
     body += ["", "* bb from a pulse source through two inverters of the kit's devices",
@@ -766,7 +796,9 @@ def run_code(header, netlist, workdir, code, kind):
         raise MeasurementError(f"DCO not oscillating at {code} (swing {swing:.3f} V)")
     frequency, spread = checked_window(t, table[:, 1] - table[:, 2], settle, settle + window, STEP_S["fast"],
                                        SPREAD_LIMIT_HZ[kind], f"codes {code}")
-    return tuple(code), dict(frequency=frequency, spread=spread, swing=swing, window=(settle, settle + window)), table
+    phase = pulse_phase_deg(t, table[:, 1], table[:, 3], frequency, settle)
+    return tuple(code), dict(frequency=frequency, spread=spread, swing=swing, phase=phase,
+                             window=(settle, settle + window)), table
 
 
 def coarse_vgd(table, t_start):
@@ -862,11 +894,12 @@ def modulation_run(header, netlist, workdir, coarse, medium, fine, units):
     text, high = modulation_deck(header, netlist, coarse, medium, fine, units, "DATA_FILE")
     table = _runner(workdir).run(f"bb_c{coarse}_m{medium}_f{fine}_p{units}", text, ["v(out_p)", "v(out_n)", "v(bb)"])
     t = table[:, 0]
-    if t[-1] < (SETTLE_S + BB_CYCLES * BB_PERIOD_S) * 0.999:
+    start, stop = modulation_window()
+    if t[-1] < stop * 0.999:
         raise MeasurementError(f"modulation run stopped at {t[-1]:g} s")
-    keep = t >= SETTLE_S
+    keep = t >= start
     times, directions = crossing_times(t[keep], table[keep, 1] - table[keep, 2])
-    return modulation_step(times, directions, high, STEP_S["fast"])
+    return modulation_step(times, directions, high, BB_STEP_S)
 
 
 def wake_run(header, netlist, workdir, coarse, medium, fine, units):
@@ -959,15 +992,16 @@ def main():
     ac_at[highest] = band_ac[64]
     points = (lowest, middle, highest)
     fit, fit_residual = fit_inverse_square([ac_at[c] for c in points], [transient[c]["frequency"] for c in points])
-    medium_scale = step_scale(fit, ac_at[edge_low], ac_at[edge_high], transient[edge_low]["frequency"],
-                              transient[edge_high]["frequency"])
+    band_points = (edge_low, middle, edge_high)
+    medium_line, band_errors = lock_band_line([float(calibrated(fit, ac_at[c])) for c in band_points],
+                                              [transient[c]["frequency"] for c in band_points])
+    medium_scale = medium_line[0]
     fine_scale = step_scale(fit, ac_at[fine_low], ac_at[fine_high], transient[fine_low]["frequency"],
                             transient[fine_high]["frequency"])
 
     def medium_model(f_ac):
         """Calibrated frequency of a medium setting of the lock band at fine mid-scale."""
-        anchor = float(calibrated(fit, ac_at[middle]))
-        return anchor + medium_scale * (float(calibrated(fit, f_ac)) - anchor)
+        return medium_line[0] * float(calibrated(fit, f_ac)) + medium_line[1]
 
     for code in (lowest, middle, highest, edge_low, edge_high, fine_low, fine_high):
         log(f"code {code}: AC {ac_at[code] / 1e9:.6f} GHz, calibrated {float(calibrated(fit, ac_at[code])) / 1e9:.6f}"
@@ -975,9 +1009,11 @@ def main():
     log(f"lock point bb = 0 transient {f_bb0 / 1e9:.6f} GHz, proportional step {prop_step / 1e3:.1f} kHz, "
         f"AC step {float(prop_ac[0] - prop_ac[1]) / 1e3:.1f} kHz, scales medium {medium_scale:.4f} fine {fine_scale:.4f}")
 
-    # checks at transients that no fit used
-    edge_errors = [check_residual(f"band edge {code}", medium_model(ac_at[code]), transient[code]["frequency"],
-                                  EDGE_RESIDUAL_HZ) for code in (edge_low, edge_high)]
+    # the lock band's line through its three transients, then checks at transients that no fit used
+    for code, error in zip(band_points, band_errors):
+        if not abs(error) <= EDGE_RESIDUAL_HZ:
+            raise MeasurementError(f"lock band line misses {code} by {error / 1e6:.3f} MHz "
+                                   f"(bound {EDGE_RESIDUAL_HZ / 1e6:.2f} MHz)")
     lock_predicted = (medium_model(medium_ac[medium_code]) + fine_scale * float(
         calibrated(fit, fine_ac[fine_code]) - calibrated(fit, fine_ac[FINE_MID])))
     lock_error = check_residual("lock point", lock_predicted, f_bb0, EDGE_RESIDUAL_HZ)
@@ -1038,7 +1074,7 @@ def main():
     log("AC calibrated by transients: band edges and overlap, every medium and fine unit")
     log(f"calibration 1/f^2 = a + b/f_ac^2 on {points}: fit residual {fit_residual / 1e3:.0f} kHz; "
         f"medium scale {medium_scale:.4f}, fine scale {fine_scale:.4f}")
-    log(f"residuals at unused transients: band edges {edge_errors[0] / 1e3:+.0f} and {edge_errors[1] / 1e3:+.0f} kHz, "
+    log(f"lock band line residuals {' '.join(f'{e / 1e3:+.0f}' for e in band_errors)} kHz; at unused transients: "
         f"lock point {lock_error / 1e3:+.0f} kHz (bound {EDGE_RESIDUAL_HZ / 1e3:.0f} kHz), proportional step "
         f"{100 * prop_error / prop_step:+.1f} % (AC {prop_predicted / 1e3:.1f} kHz, bound {100 * UNIT_RESIDUAL:.0f} %)")
     log(f"lock codes coarse {coarse} medium {medium_code} fine {fine_code}, trim span {span_counts} counts, "

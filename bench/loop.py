@@ -181,9 +181,8 @@ def modulation_fit(header, netlist, folder, codes):
     toggling at the reference rate; cheaper than two held runs and closer to the loop's use."""
     free, step, spread = dco.modulation_run(header, netlist, folder, codes["coarse"], codes["medium"],
                                             codes["fine"], codes["prop_units"])
-    # The halves of the run hold two bb cycles each and fitted 7 to 40 % apart at the three corners,
-    # so their spread is printed only; the transistor run's correction judges the step.
-    if not (math.isfinite(step) and step > 0 and math.isfinite(spread)):
+    # judged as in the DCO bench; the transistor run's correction judges the step again
+    if not (math.isfinite(step) and step > 0 and spread <= dco.SPREAD_LIMIT_HZ["step"]):
         raise LoopError(f"DCO fit: proportional step {step / 1e3:.1f} kHz, halves {spread / 1e3:.1f} kHz apart")
     return dict(free_hz=free, step_hz=step, step_spread_hz=spread)
 

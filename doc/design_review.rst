@@ -225,7 +225,9 @@ that a run could show is listed here.
      - The DCO bench measured from 4 ns while the core's bias settled for 13 ns.
      - wrong dco_prop_step and unit figures
      - Settle 15 ns, fail on a window spread above 30 kHz, step measured with bb toggling at 150 MHz.
-     - ``dco`` bench; a window whose spread is too large for its figure fails the run.
+     - ``dco`` bench: every run settles 15 ns and a window whose spread is too large for its figure
+       fails the run; the step is fitted over four bb cycles at 2 ps and fails when its halves differ
+       by more than 30 kHz (the ``loop`` and ``model`` benches' toggling runs are judged the same way).
    * - D11
      - dco_fine_span used the first medium unit, dco_fine_unit the average fine unit, and
        dco_band_overlap one band pair.

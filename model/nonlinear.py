@@ -33,17 +33,23 @@ def logic_cycle(control, plant, standby=0):
 
 
 def lock_codes(table, target_hz, prop_units):
-    """Coarse, medium and fine codes nearest target_hz with the fine code near mid-scale."""
+    """Coarse, medium and fine codes of target_hz: the band whose mid-scale lies nearest, as the band
+    search and its check choose it, then the medium code that brings the fine code nearest mid-scale."""
+    def base(coarse, medium):
+        return table.frequency(coarse, medium, 0, prop_units, 0) - prop_units * table.prop_unit_hz / 2
+
+    def centre(coarse):
+        return base(coarse, logic.MEDIUM_MID) + logic.FINE_MID * table.fine_unit_hz
+
+    coarse = min(range(32), key=lambda band: abs(centre(band) - target_hz))
     best = None
-    for coarse in range(32):
-        for medium in range(32):
-            base = table.frequency(coarse, medium, 0, prop_units, 0) - prop_units * table.prop_unit_hz / 2
-            fine = round((target_hz - base) / table.fine_unit_hz)
-            if not 0 <= fine <= table.fine_units:
-                continue
-            score = abs(fine - logic.FINE_MID) + 1e-9 * abs(medium - logic.MEDIUM_MID)
-            if best is None or score < best[0]:
-                best = (score, coarse, medium, fine)
+    for medium in range(32):
+        fine = round((target_hz - base(coarse, medium)) / table.fine_unit_hz)
+        if not 0 <= fine <= table.fine_units:
+            continue
+        score = abs(fine - logic.FINE_MID) + 1e-9 * abs(medium - logic.MEDIUM_MID)
+        if best is None or score < best[0]:
+            best = (score, coarse, medium, fine)
     if best is None:
         raise LoopError(f"no codes reach {target_hz / 1e9:.4f} GHz")
     return best[1:]

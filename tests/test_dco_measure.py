@@ -113,8 +113,8 @@ def test_tap_count_is_floored_counts_of_the_divide_by_64_tap():
 
 
 def test_trim_units_round_and_clamp():
-    assert dco.trim_units(20) == 8
-    assert dco.trim_units(15) == 11
+    assert dco.trim_units(20) == 7
+    assert dco.trim_units(15) == 9
     assert dco.trim_units(5) == 16
     assert dco.trim_units(100) == 4
     with pytest.raises(dco.MeasurementError):
@@ -125,7 +125,7 @@ def test_trim_of_a_62_mhz_span():
     f_low = 4.77e9
     span = dco.tap_count(f_low + 62e6) - dco.tap_count(f_low)
     assert span in (19, 20)
-    assert dco.trim_units(span) == 8
+    assert dco.trim_units(span) == 7
 
 
 # coil Q
@@ -395,3 +395,28 @@ def test_ac_deck_alters_only_changed_bits(tmp_path):
     header.write_text("* no supply\n")
     with pytest.raises(dco.MeasurementError):
         dco.ac_deck(header, cells, [(1, 0, 0, 0, 0)], [dco.AC_WIDE], "stem")
+
+
+# lock band line
+
+def test_lock_band_line_known_answer():
+    x = [4.77e9, 4.80e9, 4.83e9]
+    y = [1.5 * f - 2.4e9 for f in x]
+    (scale, offset), errors = dco.lock_band_line(x, y)
+    assert math.isclose(scale, 1.5, rel_tol=1e-9)
+    assert math.isclose(offset, -2.4e9, rel_tol=1e-6)
+    assert max(abs(e) for e in errors) < 1.0
+    bent = list(y)
+    bent[1] += 0.3e6
+    _, errors = dco.lock_band_line(x, bent)
+    assert math.isclose(errors[1], -0.2e6, rel_tol=1e-3)
+    assert math.isclose(errors[0], 0.1e6, rel_tol=1e-3)
+
+
+def test_lock_band_line_rejects_bad_input():
+    with pytest.raises(dco.MeasurementError):
+        dco.lock_band_line([4.8e9, 4.81e9], [4.8e9, 4.81e9])
+    with pytest.raises(dco.MeasurementError):
+        dco.lock_band_line([4.8e9, 4.81e9, 4.82e9], [4.8e9, float("nan"), 4.82e9])
+    with pytest.raises(dco.MeasurementError):
+        dco.lock_band_line([4.8e9, 4.81e9, 4.82e9], [4.82e9, 4.81e9, 4.8e9])

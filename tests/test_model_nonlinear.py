@@ -17,7 +17,7 @@ def test_lock_from_reset_finds_the_band_and_locks():
     cycles, control = nonlinear.lock_from_reset(PARAMS, seed=1)
     frequency = PARAMS.bank.frequency(control.coarse, control.medium, control.fine, control.prop_units, 0)
     assert abs(frequency - 4.8e9) < 1e6
-    assert control.prop_units == 8 and control.ratio in (33, 34)
+    assert control.prop_units == 7 and control.ratio in (33, 34)
     # bias and start 450, band search 6 x 272, trim 2 x 1552, acquire, boost 144 and ratio 1281 logic cycles
     assert 80e-6 < cycles * 2 / 150e6 < 95e-6
     assert [event[1] for event in control.events if event[1].isupper()][-1] == "TRACK" and control.calibrated
@@ -85,8 +85,9 @@ def test_locked_loop_gives_one_tap_rise_a_logic_cycle():
     assert abs(rises - 3000) <= 1
 
 
-# a 20 MHz fall is about 9 medium units: acquire from the kept code and the boost's recentring absorb it
-@pytest.mark.parametrize("reference_hz, drift_hz, searches", [(152e6, 0.0, 2), (None, 20e6, 2), (None, -20e6, 1)])
+# a 20 MHz drift is about 9 medium units; with 7 trimmed units the fall, like the rise, loses lock
+# after the handover and recalibrates (with 8 units the fall was absorbed without a search)
+@pytest.mark.parametrize("reference_hz, drift_hz, searches", [(152e6, 0.0, 2), (None, 20e6, 2), (None, -20e6, 2)])
 def test_reference_step_and_drift_while_locked_recover(reference_hz, drift_hz, searches):
     fell, rose, control = nonlinear.recover_after_disturbance(PARAMS, 1, reference_hz, drift_hz)
     events = [event[1] for event in control.events]
