@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, crossings, numbered_ports, read_wrdata, run_ngspice,  # noqa: E402
-                     subckt_ports)
+                     subckt_ports, run_niced)
 
 REF_HZ = 150e6
 PERIOD = 1.0 / REF_HZ
@@ -384,6 +384,7 @@ def search(bench, log=print):
 
 
 def main():
+    run_niced()  # off the loop bench's serial chain
     missing = [name for name in ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR') if not os.environ.get(name)]
     if missing:
         print('error: environment lacks ' + ' '.join(missing), file=sys.stderr)

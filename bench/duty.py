@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, average_power, crossings, numbered_ports, read_wrdata,  # noqa: E402
-                     run_ngspice, subckt_ports)
+                     run_ngspice, subckt_ports, run_niced)
 
 # The step is fixed by trtol. 4 ps (50 steps a cycle) gave 50.048 % against 50.04 % at 2 ps in 237
 # CPU seconds instead of 344, an error 40 times inside the row's margin.
@@ -134,6 +134,7 @@ def measure(wave, vdd):
 
 
 def main():
+    run_niced()  # off the loop bench's serial chain
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]

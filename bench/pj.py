@@ -11,14 +11,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco  # noqa: E402
-from measure import MeasureError, crossings, numbered_ports, read_wrdata, run_ngspice, subckt_ports  # noqa: E402
+from measure import (MeasureError, crossings, numbered_ports, read_wrdata, run_ngspice,  # noqa: E402
+                     subckt_ports)
 
 RIPPLE_HZ = 50e6
 RIPPLE_PEAK_V = 0.02
 DCO_HZ = 4.8e9
 
-# 200 steps a DCO cycle
-STEP_S = 1e-12
+# 100 steps a DCO cycle: at tt, 2 ps gave 1.622 ps pp and a 0.127 ps remainder, as 1 ps did, at half the CPU
+STEP_S = 2e-12
 
 # The record stays two ripple periods: at the 1 ps remainder the check allows, the fit of a 40 ns
 # record is within 0.3 ps of the true ripple, and a 30 ns record can be 1 ps off. The settling

@@ -9,11 +9,13 @@ has half a reference cycle of delay and no logic in it. The logic, clocked at ha
 integrates the decisions onto a fine bank of varactors (track gear) or steps a medium bank (acquire
 gear). A coarse bank of switched MIM capacitors on the drains sets the band.
 
-This is the first closed loop. Every analog block is a first-cut transistor schematic. The loop bench
-runs the loop in two parts at each corner: a settling run with the DCO and dividers in behavioural form,
-fitted at that corner, and ten reference cycles of the whole transistor loop started in lock. The band
-search, the trim, the ratio measurement, standby and wake are not built yet, so the logic starts from
-codes that the loop bench measures on the DCO at the same corner.
+Every analog block is a transistor schematic; nothing is drawn yet. The logic calibrates the DCO
+itself after reset: it finds the band, trims the proportional step against the medium span, acquires
+with the medium bank, hands over to the fine bank and measures the medium-to-fine ratio. Its figures
+come from three kinds of run, named in the performance table: transistor benches of the blocks, the
+loop bench's two-run form (a settling run with the DCO fitted at the corner, and 45 reference cycles
+of the whole transistor loop with a 5 ps reference step), and the phase-domain model fed by block
+measurements at the same corner.
 
 Pins
 ----
@@ -133,18 +135,23 @@ Each block is one SPICE subcircuit in ``spice/``. The DCO core and banks are wri
    * - cell
      - design
    * - dco_core
-     - Differential NMOS Colpitts: 400u/0.2u core with gates at 1.02 V from a 1.6 kohm divider, C1 from drain to tap, C2 from
-       tap to ground, 30-unit tails (3 mA a side) on the filtered bias. The coil is a pi model of
-       1.2 nH and Q 11 at 4.8 GHz with its centre tap at VDD.
+     - Differential NMOS Colpitts: 400u/0.2u core with gates at 1.02 V from a 1.6 kohm divider, C1
+       (1.92 pF) from drain to tap, C2 (1.35 pF) from tap to ground, 30-unit tails (3 mA a side) on the
+       filtered bias. Standby pulls the gates to ground and keeps the tails on their bias. The coil is
+       a pi model of 1.2 nH and Q 11 at 4.8 GHz with its centre tap at VDD.
    * - dco_coarse_bank
-     - 5-bit binary MIM capacitors on the drains with NMOS switches; a higher code gives a higher
-       frequency.
+     - 5-bit binary MIM capacitors on the drains (21 fF unit) with NMOS switches of 12.5u a unit; an
+       open switch's plates sit at 0.8 V, which keeps its gate-to-drain voltage within the rating. A
+       higher code gives a higher frequency.
    * - dco_medium_bank
-     - 31 thermometer MOS varactors (sg13_lv_nmos, rfmode=1) on the taps.
+     - 31 thermometer MOS varactors (sg13_lv_nmos 18u, rfmode=1) on the taps, about 2 MHz a unit.
    * - dco_fine_bank
-     - 63 thermometer varactors of the same design, each behind a series MIM capacitor.
+     - 95 thermometer varactors of the same design, each behind a 1.75u series MIM capacitor with a
+       20 um rhigh bias resistor, about 55 kHz a unit: 2r + 2m - 1 with r about 36 fine units to a
+       medium unit.
    * - dco_prop_bank
-     - 16 varactors behind smaller series capacitors, unit i switched by NAND(bb, prop_enable[i]).
+     - 16 varactors behind the same series capacitor with a 1.35u capacitor from gate to ground,
+       unit i switched by NAND(bb, prop_enable[i]); the trim enables 7 at tt.
    * - cml_div2
      - CML master-slave divide by 2 with the clock pair as tail; held and released on run.
    * - cml_to_cmos

@@ -7,6 +7,7 @@ import resource
 import sys
 import time
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import blocks, linear, nonlinear  # noqa: E402
+import loop  # noqa: E402  (bench/loop.py)
 from model.blocks import FINE_MID, MEDIUM_MID, TARGET_HZ, dco  # noqa: E402
 from model.parameters import LoopParameters  # noqa: E402
 from model.plant import FINE_UNITS, MEDIUM_UNITS  # noqa: E402
@@ -66,6 +68,16 @@ def main():
     parts = Parts()
     run_name = f"signoff sim model --corner {corner}, schematic"
 
+    # Lock codes, units and the proportional step from the loop bench's own fit at this corner: the
+    # same decks, so the two benches share their runs through the deck cache.
+    def loop_fit():
+        fit_folder = folder / "blocks" / "loop_fit"
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            fit = loop.dco_fit(header, netlist, fit_folder, loop.bank_units(loop.top_ports()), pool)
+        fit.update(loop.modulation_fit(header, netlist, fit_folder, fit["codes"]))
+        return fit
+    fit_future = runs.call(loop_fit)
+
     # runs that need no codes
     band_edges = runs.band_edges()
     low = runs.settled((0, 0, FINE_MID))
@@ -93,34 +105,30 @@ def main():
                                                     [parts["low"], parts["middle"]])[0],
               "low", "middle", "middle_ac", "band_ac")
 
-    # lock band, its medium and fine codes, trim, and the proportional step at the lock codes
-    def lock_band():
-        fit = parts["fit"]
-        bottoms, tops = (list(dco.calibrated(fit, edges)) for edges in parts["band_ac"])
-        return dco.lock_band(bottoms, tops, TARGET_HZ)
-    parts.run("coarse", lock_band, "fit")
+    parts.run("loop_fit", fit_future.result)
+    parts.run("coarse", lambda: parts["loop_fit"]["codes"]["coarse"], "loop_fit")
     lock_ac = None
-    if "coarse" in parts.values:
+    if "coarse" in parts.values and "band_ac" in parts.values:
         coarse = parts["coarse"]
         lock_ac = runs.lock_band_codes(coarse, parts["band_ac"][0][coarse], parts["band_ac"][1][coarse])
-    parts.run("lock_ac", lock_ac, "coarse")
+    parts.run("lock_ac", lock_ac, "coarse", "band_ac")
 
     def lock_codes():
-        fit = parts["fit"]
+        fit, codes = parts["fit"], parts["loop_fit"]["codes"]
         medium_ac, fine_ends_ac = parts["lock_ac"]
         medium_hz = dco.calibrated(fit, medium_ac)
         fine_low, fine_high = dco.calibrated(fit, fine_ends_ac)
         fine_unit = float(fine_high - fine_low) / FINE_UNITS
-        medium = dco.interpolate_code(range(MEDIUM_UNITS + 1), medium_hz, TARGET_HZ, MEDIUM_UNITS)
-        fine = int(min(max(round(FINE_MID + (TARGET_HZ - medium_hz[medium]) / fine_unit), 0), FINE_UNITS))
+        medium, fine = codes["medium"], codes["fine"]
         span = dco.tap_count(medium_hz[-1]) - dco.tap_count(medium_hz[0])
-        return dict(coarse=parts["coarse"], medium=medium, fine=fine, units=dco.trim_units(span), span=span,
+        return dict(coarse=codes["coarse"], medium=medium, fine=fine, units=codes["prop_units"], span=span,
                     medium_hz=medium_hz, fine_unit=fine_unit,
                     predicted=float(medium_hz[medium] + (fine - FINE_MID) * fine_unit))
-    parts.run("codes", lock_codes, "lock_ac")
-    modulation = None
-    if "codes" in parts.values:
-        modulation = runs.modulation(parts["codes"], parts["codes"]["units"])
+    parts.run("codes", lock_codes, "lock_ac", "fit")
+
+    def modulation():
+        fit = parts["loop_fit"]
+        return fit["free_hz"], fit["step_hz"], fit["step_spread_hz"]
 
     # DCO noise from the kicks
     noise = None
@@ -128,7 +136,7 @@ def main():
     if "isf" in parts.values:
         noise = runs.weighted_noise(mid_codes, KICK_UNITS, parts["isf"], parts["isf"]["frequency"], OFFSET_HZ)
 
-    parts.run("modulation", modulation, "codes")
+    parts.run("modulation", modulation, "loop_fit")
 
     # The step and the figures from it are still given when its halves differ, but the bench fails.
     def step_spread():

@@ -17,24 +17,20 @@ ref_in ─► ref_buffer ──ref_clock──► bang_bang_detector ◄──�
        bias ─► every block      dco_core + coil + coarse, medium, fine and prop banks ────────────────────────────────┴─► cml_driver ─► ck_p, ck_n
 ```
 
-This is the first closed loop: every analog block is a first-cut transistor subcircuit in `spice/`, and
-the loop filter and lock detector are in `rtl/`. The whole transistor loop takes over an hour of CPU a
-corner to settle, so the loop bench runs the specification's two-run form at every corner. A settling
-run puts the DCO and dividers in behavioural form, fitted to DCO runs made by the same bench at that
-corner, around the transistor reference buffer, detector and logic clock divider and the RTL in
-co-simulation. Ten reference cycles of the whole transistor loop, started in lock, then show the right
-count and a correction of the right sign, and give the power. Band search, trim, the phase-domain
-model's block measurements, the bank layout and the digital flow are not built yet, and
-`signoff/pending` lists each of them.
+Every analog block is a transistor subcircuit in `spice/`, and the whole control logic is in `rtl/`:
+after reset it waits for the bias, starts the DCO, searches the band, trims the proportional step
+against the medium span, acquires with the medium bank, hands over to the fine bank through a boost
+stage, measures the medium-to-fine ratio and tracks; standby keeps the codes, and wake relocks from
+them (`doc/datasheet.rst`, Operation). Nothing is drawn yet.
 
-The phase-domain model is in `model/`: the DCO, dividers and detector stepped one reference cycle at a
-time (`plant.py`), the loop linearised on the detector's input jitter for the jitter-transfer
-bandwidth and the integrated jitter by source (`linear.py`), and the whole loop stepped with a Python
-mirror of the control algorithm (`logic_mirror.py`, `nonlinear.py`) for lock from reset, relock, the
-window-sum histogram and the response to a 5 ps step. Its tests run in pytest on bank tables written
-in the tests. The mirror follows the full control algorithm (band search, trim, acquire, boost, ratio
-and watch count), which is not yet in `rtl/`. No row reads the model yet, because the bench that
-measures its inputs at each corner is not landed.
+Three kinds of run judge it:
+
+| run | what it is | rows |
+|---|---|---|
+| block benches (`bench/`) | transistor decks of the DCO, divider and driver, detector | DCO rows, periodic jitter, duty, detector offset |
+| loop bench (`bench/loop.py`) | at each corner: a settling run with the DCO and dividers fitted to DCO runs of the same corner, around the transistor reference path and detector and the RTL in co-simulation; then 45 reference cycles of the whole transistor loop started in lock with a 5 ps reference step; then the model on the same step | lock rows, model agreement, power |
+| model bench (`model/bench.py`) | at each corner: the blocks measured on transistors (bank table, proportional step, charge-kick sensitivity and .noise of the DCO, input-referred noise of the reference path, detector and divider, divider release error), then the phase-domain model in `model/` | bandwidth, jitter, lock and relock time, false losses |
+| logic bench (`tb/logic_bench.py`) | the RTL in Icarus under cocotb, driven reference cycle by reference cycle by the model's DCO, dividers and detector on the DCO bench's bank tables; 24 cases in `tests/cases/logic_*.json` | logic_bench, logic_cases |
 
 ## Results
 
@@ -92,10 +88,10 @@ that failed stands in `signoff/pending`, which CI prints after the run.
 | folder | holds |
 |---|---|
 | `spice/` | one analog block a file, the coil model, the analog top `vantank.spice` |
-| `bench/` | ngspice decks and the command benches (`dco.py`, `bbpd.py`, `pj.py`, `loop.py`) |
+| `bench/` | ngspice decks, the command benches (`dco.py`, `bbpd.py`, `duty.py`, `pj.py`, `loop.py`), one measurement module (`measure.py`), the bank generator (`dco_banks.py`), crossed corners and plots |
 | `rtl/` | the control logic, one module a file |
-| `tb/` | the logic's smoke test |
-| `model/` | phase-domain model of the loop, with its tests in `tests/test_model_*.py` |
-| `tests/` | pytest tests of the project's own measurement code |
+| `tb/` | the logic's smoke and reset tests and the cocotb logic bench |
+| `model/` | phase-domain model of the loop and its bench (`bench.py`, `blocks.py`) |
+| `tests/` | pytest tests of the measurement code and the model; `cases/` holds the logic bench's cases and the bank tables, `faults/` the planted faults |
 | `signoff/` | the configuration, the locked limits and `pending` |
 | `doc/` | datasheet, design review, design notes, plots |
