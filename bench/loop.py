@@ -170,10 +170,22 @@ def dco_fit(header, netlist, folder, units, pool):
     fine = dco.interpolate_code(fine_codes, fine_hz, target, units["fine"])
     span_counts = dco.tap_count(medium_hz[-1]) - dco.tap_count(medium_hz[0])
     codes = dict(coarse=coarse, medium=medium, fine=fine, prop_units=dco.trim_units(span_counts))
-    return dict(codes=codes, medium_unit_hz=local_slope(medium_codes, medium_hz, medium),
-                fine_unit_hz=local_slope(fine_codes, fine_hz, fine),
+
+    # The banks' units move the swinging tank by 0.96 to 1.26 times their AC step (DCO bench's fine
+    # scale at fast and slow), so each bank's slope is scaled by its span in settled runs.
+    ends = {name: [pool.submit(dco.settled_run, header, netlist, folder, code) for code in pair]
+            for name, pair in (("medium", ((coarse, 0, mid), (coarse, units["medium"], mid))),
+                               ("fine", ((coarse, medium, 0), (coarse, medium, units["fine"]))))}
+    spans = {name: ends[name][1].result()[1]["frequency"] - ends[name][0].result()[1]["frequency"]
+             for name in ends}
+    scales = {"medium": spans["medium"] / float(medium_hz[-1] - medium_hz[0]),
+              "fine": spans["fine"] / float(fine_hz[-1] - fine_hz[0])}
+    if not all(0.5 < scale < 2.0 for scale in scales.values()):
+        raise LoopError(f"DCO fit: bank scales {scales} from the settled spans")
+    return dict(codes=codes, medium_unit_hz=scales["medium"] * local_slope(medium_codes, medium_hz, medium),
+                fine_unit_hz=scales["fine"] * local_slope(fine_codes, fine_hz, fine), scales=scales,
                 band_mid_hz={str(band): float(f) for band, f in enumerate(band_mid)},
-                calibration=list(calibration), transients_hz=transients, runs=7)
+                calibration=list(calibration), transients_hz=transients, runs=11)
 
 
 def modulation_fit(header, netlist, folder, codes):
@@ -782,7 +794,8 @@ def main():
     print(f"DCO fit: codes {fit['codes']}, proportional step {fit['step_hz'] / 1e3:.1f} kHz, medium unit "
           f"{fit['medium_unit_hz'] / 1e6:.3f} MHz, fine unit {fit['fine_unit_hz'] / 1e3:.2f} kHz, "
           f"{fit['runs'] + 1} DCO runs, {fit['cpu_s']:.0f} s CPU (AC {search_cpu:.0f} s with two settled runs, modulation "
-          f"{modulation_cpu:.0f} s, halves {fit['step_spread_hz'] / 1e3:.1f} kHz apart)", file=sys.stderr)
+          f"{modulation_cpu:.0f} s, halves {fit['step_spread_hz'] / 1e3:.1f} kHz apart; AC slopes scaled by "
+          f"{fit['scales']['medium']:.3f} medium and {fit['scales']['fine']:.3f} fine)", file=sys.stderr)
     print(f"held pre-run: {pre['held_hz'] / 1e9:.6f} GHz, centre {centre_error / 1e3:.1f} kHz from 4.8 GHz, "
           f"codes for the step run {run_codes}, {pre['cpu_s']:.0f} s CPU", file=sys.stderr)
     before = children_cpu()

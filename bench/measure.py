@@ -19,9 +19,9 @@ class MeasureError(ValueError):
 
 DATA_FILE = "DATA_FILE"
 
-# Benches whose runs no other bench shares (DCO rows, duty, detector offset) run their simulators
-# niced, so that on a shared machine the loop bench's serial runs get the cores first. Results do
-# not depend on it.
+# Benches off the loop bench's serial chain (DCO rows, periodic jitter, duty, detector offset) run
+# their simulators niced, so that on a shared machine the loop bench's runs get the cores first.
+# Results do not depend on it.
 NICE = 0
 
 

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco  # noqa: E402
-from measure import (MeasureError, crossings, numbered_ports, read_wrdata, run_ngspice,  # noqa: E402
+from measure import (MeasureError, crossings, numbered_ports, read_wrdata, run_ngspice, run_niced,  # noqa: E402
                      subckt_ports)
 
 RIPPLE_HZ = 50e6
@@ -248,6 +248,7 @@ def measure(record):
 
 
 def main():
+    run_niced()  # off the loop bench's serial chain
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
