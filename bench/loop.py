@@ -54,7 +54,7 @@ REFERENCE_BIAS_STEP = 20e-12
 
 # behavioural settling run
 SETTLE_ERROR = 10e-12              # feedback late at the start
-SETTLE_RUN = 1.5e-6                # lock rises within about 1 us, then HOLD_CYCLES
+SETTLE_RUN = 2e-6                  # lock rose at 0.87 to 1.30 us from about 15 ps, then HOLD_CYCLES
 SETTLE_STEP = STEP                 # the detector's threshold moves by about 1 ps at a 20 ps step
 HOLD_CYCLES = 50
 PHASE_CHECK = 0.3e-12              # edge-measured against integrated feedback phase
