@@ -31,9 +31,12 @@ smoke: $(RTL) tb/control_smoke.sv
 	vvp -n build/tb/control_smoke.vvp | tee build/tb/control_smoke.log
 	grep -q "^control_smoke PASS" build/tb/control_smoke.log
 
-# whole sign-off on every configuration, then the open list
+# whole sign-off on every configuration, then the open list. Every bench run starts at once: signoff
+# takes them in the order of the locked rows, which puts the loop bench, the longest chain, last,
+# and the niced benches (bench/measure.py) leave the cores to it.
+SIGNOFF_JOBS ?= 40
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest rtl-check smoke signoff

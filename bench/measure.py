@@ -25,7 +25,7 @@ DATA_FILE = "DATA_FILE"
 NICE = 0
 
 
-def run_niced(increment=5):
+def run_niced(increment=10):
     global NICE
     NICE = increment
 LOG_FAILURES = ("timestep too small", "simulation(s) aborted", "aborted", "fatal error",
