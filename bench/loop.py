@@ -135,7 +135,8 @@ def local_slope(codes, frequencies, code):
 
 def dco_fit(header, netlist, folder, units, pool):
     """Lock codes and the medium and fine units about them, from AC resonances calibrated by two
-    settled transients, as the DCO bench finds its codes.
+    settled transients, as the DCO bench finds its codes, each bank's slope scaled by its span in two
+    more settled runs.
 
     The medium and fine sweeps sample a few codes only: ngspice holds on to memory with every AC
     setting, and 96 fine settings took 15 GB, too much for three corners side by side.
@@ -793,7 +794,7 @@ def main():
     run_codes, _, centre_error = step_codes(pre, fit, units)
     print(f"DCO fit: codes {fit['codes']}, proportional step {fit['step_hz'] / 1e3:.1f} kHz, medium unit "
           f"{fit['medium_unit_hz'] / 1e6:.3f} MHz, fine unit {fit['fine_unit_hz'] / 1e3:.2f} kHz, "
-          f"{fit['runs'] + 1} DCO runs, {fit['cpu_s']:.0f} s CPU (AC {search_cpu:.0f} s with two settled runs, modulation "
+          f"{fit['runs'] + 1} DCO runs, {fit['cpu_s']:.0f} s CPU (AC {search_cpu:.0f} s with six settled runs, modulation "
           f"{modulation_cpu:.0f} s, halves {fit['step_spread_hz'] / 1e3:.1f} kHz apart; AC slopes scaled by "
           f"{fit['scales']['medium']:.3f} medium and {fit['scales']['fine']:.3f} fine)", file=sys.stderr)
     print(f"held pre-run: {pre['held_hz'] / 1e9:.6f} GHz, centre {centre_error / 1e3:.1f} kHz from 4.8 GHz, "

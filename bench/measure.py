@@ -18,6 +18,8 @@ class MeasureError(ValueError):
 # ngspice runs
 
 DATA_FILE = "DATA_FILE"
+LOG_FAILURES = ("timestep too small", "simulation(s) aborted", "aborted", "fatal error",
+                "no such vector", "cannot open", "unknown subckt")
 
 # Benches off the loop bench's serial chain (DCO rows, periodic jitter, duty, detector offset) run
 # their simulators niced, so that on a shared machine the loop bench's runs get the cores first.
@@ -28,8 +30,6 @@ NICE = 0
 def run_niced(increment=10):
     global NICE
     NICE = increment
-LOG_FAILURES = ("timestep too small", "simulation(s) aborted", "aborted", "fatal error",
-                "no such vector", "cannot open", "unknown subckt")
 
 
 # Identical decks run once on a machine: the loop and model benches fit the same DCO at a corner.

@@ -126,6 +126,7 @@ def main():
                     predicted=float(medium_hz[medium] + (fine - FINE_MID) * fine_unit))
     parts.run("codes", lock_codes, "lock_ac", "fit")
 
+    # the step's halves are judged in loop.modulation_fit, as in the DCO bench
     def modulation():
         fit = parts["loop_fit"]
         return fit["free_hz"], fit["step_hz"], fit["step_spread_hz"]
@@ -137,15 +138,6 @@ def main():
         noise = runs.weighted_noise(mid_codes, KICK_UNITS, parts["isf"], parts["isf"]["frequency"], OFFSET_HZ)
 
     parts.run("modulation", modulation, "loop_fit")
-
-    # The step and the figures from it are still given when its halves differ, but the bench fails.
-    def step_spread():
-        spread = parts["modulation"][2]
-        if not spread <= blocks.STEP_SPREAD_HZ:
-            raise blocks.BlockError(f"proportional step differs by {spread / 1e3:.1f} kHz between halves "
-                                    f"(bound {blocks.STEP_SPREAD_HZ / 1e3:.0f} kHz)")
-        return spread
-    parts.run("step_spread", step_spread, "modulation")
 
     def table():
         codes, fit = parts["codes"], parts["fit"]

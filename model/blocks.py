@@ -51,7 +51,6 @@ LOCK_RESIDUAL_HZ = 1e6
 # AC settings: band tops on five bands, the lock band's medium bank every fourth code
 SPAN_BANDS = (0, 8, 16, 24, 31)
 MEDIUM_POINTS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
-STEP_SPREAD_HZ = 30e3
 WORKERS = 3
 
 
@@ -390,18 +389,6 @@ class Runs:
     def resonances(self, name, settings, windows):
         future = self.call(dco.ac_resonances, self.header, self.netlist, self.dco_folder, name, settings, windows)
         return future.result
-
-    def modulation(self, codes, units):
-        """f(bb = 0) and the proportional step with bb toggling at the reference rate, as the DCO bench."""
-        future = self.call(dco.modulation_run, self.header, self.netlist, self.dco_folder, codes["coarse"],
-                           codes["medium"], codes["fine"], units)
-
-        def result():
-            f_bb0, step, spread = future.result()
-            if not step > 0:
-                raise BlockError("bb = 1 does not lower the frequency")
-            return f_bb0, step, spread
-        return result
 
     # impulse sensitivity from charge kicks on out_p and tap_p
     def kicks(self, codes, units, frequency):
