@@ -34,38 +34,47 @@ Three kinds of run judge it:
 
 ## Results
 
-Every figure below is from a schematic-level simulation. Nothing is drawn or extracted yet, and no
-figure comes from the phase-domain model, which no bench feeds yet. The DCO and periodic-jitter rows come from
-`signoff sim signoff/vantank.toml dco` and `pj` at each corner on 2026-12-22 with the 1.6 kohm gate
-divider; the duty row from the whole sign-off run of commit 1e5428a; the detector offset and reset rows
-from `signoff sim` of the `bbpd` and `reset` benches. The loop rows come from the clean-clone CI run of
-commit 8057822, whose settling run had a bench slip (design notes); its fix has not been run yet. Rows that are not met stand in
-`signoff/pending` with their reason.
+The table is the whole sign-off run of the clean-clone CI rehearsal of commit 3194985 on branch
+`issue6-work` (2026-12-23, 83 minutes, 628 CPU minutes on 8 cores), which ended SIGNOFF FAIL. The
+block and loop rows are schematic simulations (loop rows from the two-run form: fitted DCO in the
+settling run, whole transistor deck in the step run); the model rows come from the phase-domain model
+on block figures measured on the schematic at the same corner; the logic rows from the RTL in Icarus.
+Nothing is drawn or extracted. Rows that are not met stand in `signoff/pending` with their reason.
 
 | row | figure | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|---|
-| dco_fmin | lowest band bottom (GHz) | at most 4.68 | 4.459 | 4.315 | 4.613 | met |
-| dco_fmax | highest band top (GHz) | at least 4.92 | 4.977 | 4.827 | 5.132 | unmet at slow |
-| dco_band_overlap | least band overlap (medium spans) | at least 0.25 | 0.632 | 0.484 | 0.721 | met |
-| dco_fine_unit | fine unit over trimmed step | at most 1 | 0.253 | 0.183 | 0.295 | met |
-| dco_fine_span | fine span over largest medium unit | at least 1.5 | 1.76 | 1.39 | 1.59 | unmet at slow |
-| dco_pulse_phase | current pulse against drain trough (deg) | -20 to 20 | -12.9 | -14.3 | -14.6 | met |
-| coil_q | coil Q at the oscillation frequency | 10 to 12 | 11.04 | 11.04 | 11.04 | met |
-| dco_prop_step | trimmed proportional step (kHz) | 160 to 240 | 199.9 | 198.2 | 177.2 | met |
-| periodic_jitter | driver output, ripple part, 20 mV 50 MHz on VDD (ps pp) | at most 5 | 1.65 | 1.57 | 1.79 | met |
-| driver_duty | duty cycle, 8 mismatch samples (%) | 48 to 52 | 49.69 to 50.25 | | | met |
-| bbpd_offset | detector offset, 8 mismatch samples (ps) | -3 to 3 | -2.18 to -0.04 | | | met |
-| lock_typical | two-run form: settles and locks, ten transistor cycles count and correct | 1 | 0 (ten cycles right, settling run unlocked) | | | missed, bench fixed, not rerun |
-| lock_corners | the same at every corner | 1 | 0 | 0 | 0 | missed, bench fixed, not rerun |
-| power | supply power over the ten transistor cycles (mW) | at most 50 | 22.8 | | | met |
-| logic_reset | outputs unknown after reset (Icarus) | 0 | 0 | | | met |
-| jtf_bandwidth, jitter, lock_time, relock_time, false_lock_loss, model_agreement | model rows | | | | | model bench not landed |
-| logic_bench, logic_cases, flow_setup, flow_hold, flow_route | logic bench and flow | | | | | not built |
-| jitter_stretch, dco_fom | stretch rows | | | | | model bench not landed |
+| dco_fmin | lowest frequency of the lowest coarse band, medium and fine at minimum (GHz) | at most 4.68 | 4.459 | 4.313 | 4.617 | met |
+| dco_fmax | highest frequency of the highest coarse band, medium and fine at maximum (GHz) | at least 4.92 | 5.121 | 4.966 | 5.276 | met |
+| dco_band_overlap | least overlap of adjacent coarse bands, as a share of the medium span | at least 0.25 | 0.584 | 0.4114 | 0.692 | met |
+| dco_fine_unit | largest fine unit over the trimmed proportional step | at most 1 | 0.271 | 0.2201 | 0.3038 | met |
+| dco_fine_span | fine span over the largest medium unit | at least 1.5 | 2.503 | 2.372 | 2.344 | met |
+| dco_pulse_phase | tank current pulse peak against the drain voltage extreme, at mid codes (deg) | -20 to 20 | -13.39 | -13.39 | -15.47 | met |
+| coil_q | quality factor of the coil model at the oscillation frequency | 10 to 12 | 11.03 | 11.03 | 11.03 | met |
+| dco_prop_step | proportional step after trim (kHz) | 160 to 240 | 202 | 181.5 | 204.6 | met |
+| periodic_jitter | peak-to-peak periodic jitter at the driver output (ps) | at most 5 | 1.622 | 1.874 | 1.714 | met |
+| driver_duty | duty cycle of the forwarded clock at the driver output (%) | 48 to 52 | 49.85 to 50.35 |  |  | met |
+| bbpd_offset | input-referred timing offset of the bang-bang detector, 8 mismatch samples (ps) | -3 to 3 | -1.885 to -0.085 (samples 1 to 7); sample 8 stopped | | | missed: sample 8 not measured |
+| jtf_bandwidth | track-gear jitter-transfer bandwidth (MHz) | 1.5 to 4 | 2.737 | 2.694 | 2.955 | met |
+| jitter | integrated jitter 10 kHz to 75 MHz, estimated from .noise and sensitivity functions (ps) | at most 2 | 0.3787 |  |  | met |
+| jitter_stretch | integrated jitter 10 kHz to 75 MHz (ps) | at most 1.5 | 0.3787 |  |  | met (stretch) |
+| dco_fom | DCO figure of merit at 1 MHz offset (dB) | at most -172 | -171 |  |  | missed (stretch) |
+| lock_time | lock from reset, band search and trim included (us) | at most 200 | 177.5 | 177.5 | 177.4 | met |
+| relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.133 | 1.347 | 1.133 | met |
+| false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 4.711e-07 | 3.9e-08 | 0.004604 | met |
+| lock_typical | transistor loop reaches and holds lock from preset codes and a phase error | at least 1 | 1 |  |  | met |
+| lock_corners | transistor loop reaches and holds lock at every corner | at least 1 | 1 | stopped (no decision change in the step run) | 1 | missed at slow |
+| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 81.66 | stopped | 28.23 | missed, pending |
+| power | supply power of the locked loop, driver included (mW) | at most 50 | 22.74 |  |  | met |
+| logic_bench | failed checks of the self-checking logic bench | at most 0 | 1 |  |  | missed, pending |
+| logic_cases | cases run by the logic bench, the failing calibration among them | at least 6 | 24 |  |  | met |
+| logic_reset | outputs unknown after reset | at most 0 | 0 |  |  | met |
+| flow_setup | worst setup slack over the slow and fast corners (ns) | at least 0 |  |  |  | not built, pending |
+| flow_hold | worst hold slack over the slow and fast corners (ns) | at least 0 |  |  |  | not built, pending |
+| flow_route | violations left by the router | at most 0 |  |  |  | not built, pending |
 
 ## Running it
 
-The loop bench at typical, in its two-run form (about 35 CPU minutes on one core):
+The loop bench at typical, in its two-run form (about 97 CPU minutes):
 
     make loop
 
