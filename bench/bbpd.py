@@ -24,7 +24,10 @@ SWEEP = 4
 FIRST_SKEWS_PS = [-4.0, -2.0, 0.0, 2.0, 4.0]
 PRIME_PS = 50.0
 RESOLUTION_PS = 0.1
-NOISE_FLOOR_PS = 0.2  # skews land within about 0.1 ps of plan, and decisions scatter by some 0.03 ps
+# Near its threshold the detector's decision is noisy: 1s above 0s over up to 0.27 ps (tt sample 8).
+# Such a region counts as the threshold; its worse end is the figure, and one wider than a third
+# of the row's 3 ps is no threshold.
+NOISE_REGION_PS = 1.0
 MAX_RUNS = 7
 TAIL_CYCLES = 0.6  # the last decision is read 0.95 of a period after its edge, some 0.55 cycle on
 
@@ -83,8 +86,10 @@ def check_previous(bb, bb_prev):
     return len(bb) - 1
 
 
-def bracket(skews, decisions, tolerance_ps=NOISE_FLOOR_PS):
-    """(lo, hi) with bb = 1 at lo and bb = 0 at hi, next to each other; bb = 1 means fb early."""
+def bracket(skews, decisions, tolerance_ps=NOISE_REGION_PS):
+    """(lo, hi) with bb = 1 at lo and bb = 0 at hi, next to each other; bb = 1 means fb early.
+
+    Where 1s lie above 0s, (lo, hi) spans that noisy region instead."""
     if len(skews) != len(decisions) or not skews:
         raise MeasureError('skews and decisions differ in length or are empty')
     if any(d not in (0, 1) for d in decisions):
@@ -347,10 +352,11 @@ def sweeps(brackets, count=None, settled=()):
 
 
 def search(bench, log=print):
-    """Thresholds after a 1 and after a 0, each bracketed to RESOLUTION_PS; the offset is their mean.
+    """Thresholds after a 1 and after a 0, each bracketed to RESOLUTION_PS; the offset is their mean,
+    moved away from zero by the mean half-width of the two brackets.
 
-    A side is settled when its bracket is that narrow, or when its decisions overlap by less than
-    the noise floor, which is then the resolution."""
+    A side is settled when its bracket is that narrow, or when its decisions overlap in a noisy
+    region no wider than NOISE_REGION_PS, which then stands for the bracket."""
     # the settle cycle's -PRIME_PS, checked to decide 1, bounds both thresholds from below
     found = {1: ([-PRIME_PS], [1]), 0: ([-PRIME_PS], [1])}
     brackets = {1: list(FIRST_SKEWS_PS), 0: list(FIRST_SKEWS_PS)}
@@ -378,9 +384,14 @@ def search(bench, log=print):
             inside = sorted((s, d) for s, d in zip(tried, taken) if abs(s) < PRIME_PS - 1)
             log('run %d after %d: ' % (bench.runs, before) + ' '.join('%+.3f:%d' % pair for pair in inside))
     thresholds = {before: 0.5 * (lo + hi) for before, (lo, hi) in brackets.items()}
-    log('threshold after 1: %.3f ps, after 0: %.3f ps, hysteresis %.3f ps'
-        % (thresholds[1], thresholds[0], thresholds[1] - thresholds[0]))
-    return 0.5 * (thresholds[1] + thresholds[0])
+    spans = {before: 0.5 * (hi - lo) for before, (lo, hi) in brackets.items()}
+    centre = 0.5 * (thresholds[1] + thresholds[0])
+    # the bracket's or noisy region's worse end: noise never brings the figure nearer zero
+    worse = centre + math.copysign(0.5 * (spans[1] + spans[0]), centre)
+    log('threshold after 1: %.3f +- %.3f ps, after 0: %.3f +- %.3f ps, hysteresis %.3f ps; offset %.3f ps, '
+        'worse end %.3f ps' % (thresholds[1], spans[1], thresholds[0], spans[0], thresholds[1] - thresholds[0],
+                               centre, worse))
+    return worse
 
 
 def main():

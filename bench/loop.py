@@ -37,11 +37,13 @@ SWEEP_SPACING = 10e6
 STEP = 4e-12
 PRE_RUN = 25e-9
 SETTLE = 15e-9                     # DCO start-up, then counted cycles
-CYCLES = 45
-# The detector's threshold lay 2 to 3 ps early in the first step run, so the run starts with the
-# feedback START_EARLY ahead; the loop must turn about its threshold before the step.
-START_EARLY = 2e-12
-STEP_CYCLE = 16                    # first counted reference edge that comes PHASE_STEP later
+CYCLES = 46
+STEP_CYCLE = 12                    # first counted reference edge that comes PHASE_STEP later
+# threshold run: codes held, the reference drawn across the detector's threshold in the loop
+SWEEP_FROM = -3e-12                # feedback early at the first counted edge
+SWEEP_RATE = 1e-12                 # and this much later each cycle
+SWEEP_CYCLES = 9
+THRESHOLD_SCATTER = 1e-12          # a 1 this far above a 0 fails
 PHASE_STEP = 5e-12
 OFFSET_BOUND = 3e-12               # detector offset limit; smaller errors are not judged
 WINDOW_DELAY = 0.4e-9              # falling reference edge to the proportional units switching, with margin
@@ -225,9 +227,9 @@ def codes_for(fit, centre_hz, units):
 
 # decks
 
-def reference_pwl(delay, stop, step_time=math.inf, step=0.0):
-    """Trapezoid reference whose rising edges are centred at delay + k * PERIOD, every edge after
-    step_time step later.
+def reference_pwl(delay, stop, step_time=math.inf, step=0.0, drift=0.0):
+    """Trapezoid reference whose rising edges are centred at delay + k * (PERIOD + drift), every
+    edge after step_time step later.
 
     It starts at its mean level in the middle of a falling edge, and the time before its first whole
     edge holds a short pulse, low first, with equal high and low parts. The buffer's coupled input
@@ -240,7 +242,8 @@ def reference_pwl(delay, stop, step_time=math.inf, step=0.0):
     edge = delay - PERIOD
     while edge < stop:
         for offset, level in ((0.0, REFERENCE_HIGH), (PERIOD / 2, 0.0)):
-            centre = edge + offset + (step if edge + offset > step_time else 0.0)
+            centre = (edge + offset + (step if edge + offset > step_time else 0.0)
+                      + drift * (edge + offset - delay) / PERIOD)
             start, end = centre - REFERENCE_EDGE / 2, centre + REFERENCE_EDGE / 2
             if len(points) == 1 and start > 0:
                 # low first, as in the reference path runs, and at the level before this edge at its end
@@ -499,26 +502,33 @@ def first_lock(time, flag, level, hold_from):
     return first, bool(first < hold_from and not np.any(falls > first))
 
 
-def lock_point(errors, step_index):
-    """Mean phase error before the step, from the first reversal of its motion on.
+def lock_point(errors, step_index, taken=None):
+    """Mean phase error before the step, from the point where the loop first turns about its lock.
 
-    Started at the pre-run's phase, the loop first moves to its detector's threshold and then
-    turns back and forth about it; only that part is in lock.
+    With the decisions given, that is the first change of decision; the transistor trace also
+    alternates by about 0.2 ps from the logic clock divider, whatever the loop does. Without them,
+    the first reversal of the error's motion, as in the model's noiseless trace.
     """
     errors = np.asarray(errors, float)
     if errors.ndim != 1 or not 0 < step_index < errors.size or not np.all(np.isfinite(errors)):
         raise MeasureError("a phase error trace with a step inside it is needed")
     before = errors[:step_index]
-    # The model's noiseless trace holds equal values between moves, so only the moves count.
-    motion = np.sign(np.diff(before))
-    moves = np.nonzero(motion)[0]
-    turns = moves[1:][motion[moves[1:]] * motion[moves[:-1]] < 0]
+    if taken is not None:
+        taken = np.asarray(taken)
+        if taken.ndim != 1 or taken.size < step_index or not np.all(np.isin(taken, (0, 1))):
+            raise MeasureError("one decision of 0 or 1 is needed for each cycle before the step")
+        turns = np.nonzero(np.diff(taken[:step_index].astype(int)))[0] + 1
+    else:
+        # The model's noiseless trace holds equal values between moves, so only the moves count.
+        motion = np.sign(np.diff(before))
+        moves = np.nonzero(motion)[0]
+        turns = moves[1:][motion[moves[1:]] * motion[moves[:-1]] < 0]
     if turns.size == 0 or step_index - turns[0] < 3:
-        raise MeasureError("the phase error does not turn about the lock point for 3 cycles before the step")
+        raise MeasureError("the loop does not turn about its lock point for 3 cycles before the step")
     return float(before[turns[0]:].mean())
 
 
-def return_cycles(errors, step_index, band=RETURN_BAND):
+def return_cycles(errors, step_index, band=RETURN_BAND, taken=None):
     """Cycles from the step until the phase error first lies within band of its pre-step lock point,
     interpolated between reference edges.
 
@@ -526,7 +536,7 @@ def return_cycles(errors, step_index, band=RETURN_BAND):
     integral's overshoot and its slow return come later and would cut an area short.
     """
     errors = np.asarray(errors, float)
-    centre = lock_point(errors, step_index)
+    centre = lock_point(errors, step_index, taken)
     distance = np.abs(errors[step_index:] - centre)
     if distance[0] <= band:
         raise MeasureError("the step did not move the phase error out of the band")
@@ -536,6 +546,23 @@ def return_cycles(errors, step_index, band=RETURN_BAND):
                            f"in {distance.size} cycles")
     k = inside[0]
     return float(k - 1 + (distance[k - 1] - band) / (distance[k - 1] - distance[k]))
+
+
+def detector_threshold(errors, taken, scatter=THRESHOLD_SCATTER):
+    """Phase error at which the detector turns from 1 (feedback early) to 0, from a sweep across it:
+    midway between the latest error that decided 1 and the earliest that decided 0."""
+    errors, taken = np.asarray(errors, float), np.asarray(taken)
+    if errors.ndim != 1 or errors.shape != taken.shape or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("one finite phase error is needed for each decision")
+    if not np.all(np.isin(taken, (0, 1))):
+        raise MeasureError("decisions must be 0 or 1")
+    if taken.min() == taken.max():
+        raise MeasureError(f"the sweep did not cross the detector's threshold (every decision {int(taken[0])}, "
+                           f"{errors.min() * 1e12:.2f} to {errors.max() * 1e12:.2f} ps)")
+    late_one, early_zero = errors[taken == 1].max(), errors[taken == 0].min()
+    if late_one - early_zero > scatter:
+        raise MeasureError(f"a 1 at {late_one * 1e12:.2f} ps lies above a 0 at {early_zero * 1e12:.2f} ps")
+    return float((late_one + early_zero) / 2)
 
 
 def agreement_pct(transistor_cycles, model_cycles):
@@ -610,10 +637,41 @@ def step_codes(pre, fit, units):
     return codes, float(np.mod(feedback, PERIOD)), float(error)
 
 
-def step_delay(pre, fit, units):
-    """Reference delay that puts the step run's feedback START_EARLY ahead of its reference edge."""
+def step_delay(pre, fit, units, threshold):
+    """Reference delay that puts the step run's first counted feedback edge at the detector's threshold."""
     _, feedback_phase, _ = step_codes(pre, fit, units)
-    return float(np.mod(feedback_phase - pre["reference_delay_s"] + START_EARLY, PERIOD))
+    return float(np.mod(feedback_phase - pre["reference_delay_s"] - threshold, PERIOD))
+
+
+def sweep_reference(pre):
+    """Reference delay and drift a period that take the held pre-run's feedback from SWEEP_FROM to
+    later by SWEEP_RATE a cycle, its own frequency error included."""
+    error = (pre["held_hz"] - dco.trap_corrected(TARGET_HZ, STEP)) / TARGET_HZ
+    drift = -PERIOD * error - SWEEP_RATE
+    start = float(np.mod(pre["feedback_s"] - pre["reference_delay_s"] - SWEEP_FROM, PERIOD))
+    first = math.ceil((SETTLE - pre["reference_delay_s"] - start) / PERIOD)
+    return float(np.mod(start - first * drift, PERIOD)), float(drift)
+
+
+def threshold_run(header, netlist, ports, units, folder, pre, vdd, bias):
+    """The pre-run's deck and held codes, with the reference drawn across the detector's threshold."""
+    delay, drift = sweep_reference(pre)
+    stop = SETTLE + (SWEEP_CYCLES + 1.5) * PERIOD
+    saves = ["v(xdut.ref_clock)", "v(xdut.fb)", "v(bb)"]
+    body = "\n".join(logic_lines(folder / "threshold", pre["codes"], units, True, vdd,
+                                 reference_pwl(delay, stop, drift=drift)))
+    wave, cpu = simulate(folder / "threshold", "threshold",
+                         transistor_deck(header, netlist, ports, units, body, stop, saves, bias),
+                         ["time"] + saves, stop)
+    reference = edges(wave, "v(xdut.ref_clock)", SETTLE)[:SWEEP_CYCLES + 1]
+    if reference.size < SWEEP_CYCLES + 1:
+        raise LoopError(f"threshold run: {reference.size} reference edges after the DCO start, "
+                        f"{SWEEP_CYCLES + 1} needed")
+    errors = phase_errors(reference, edges(wave, "v(xdut.fb)", SETTLE - PERIOD / 2))[:-1]
+    taken = decisions(wave["time"], wave["v(bb)"], vdd / 2, reference[:-1], 0.75 * PERIOD)
+    wrong, judged = wrong_decisions(errors, taken, OFFSET_BOUND)
+    return dict(cpu_s=cpu, delay_s=delay, drift_s=drift, errors_s=errors.tolist(), decisions=taken.tolist(),
+                wrong=wrong, judged=judged, threshold_s=detector_threshold(errors, taken))
 
 
 def settle_delay(pre):
@@ -621,11 +679,11 @@ def settle_delay(pre):
     return float(np.mod(-SETTLE_ERROR - pre["reference_delay_s"], PERIOD))
 
 
-def step_run(header, netlist, ports, units, folder, fit, pre, vdd, bias):
-    """Whole deck, logic acting, started at the pre-run's phase; the reference steps later at STEP_CYCLE."""
+def step_run(header, netlist, ports, units, folder, fit, pre, threshold, vdd, bias):
+    """Whole deck, logic acting, started at the detector's threshold; the reference steps later at STEP_CYCLE."""
     codes, _, _ = step_codes(pre, fit, units)
     stop = SETTLE + (CYCLES + 1.5) * PERIOD
-    delay = step_delay(pre, fit, units)
+    delay = step_delay(pre, fit, units, threshold)
     first = math.ceil((SETTLE - pre["reference_delay_s"] - delay) / PERIOD)
     # the buffer inverts, so the source edge behind a ref_clock rise may be a falling one
     step_time = delay + pre["reference_delay_s"] + (first + STEP_CYCLE) * PERIOD - PERIOD / 4
@@ -785,12 +843,21 @@ def main():
     search_cpu = children_cpu() - before
     wall = {"reference path and DCO fit": time.monotonic() - started}
     codes = dict(fit["codes"], ratio=int(round(fit["medium_unit_hz"] / fit["fine_unit_hz"])))
+
+    def pre_and_threshold():
+        pre = pre_run(header, netlist, ports, units, folder, codes, vdd, bias)
+        references["threshold"] = reference_bias(header, netlist, folder / "reference" / "threshold", vdd,
+                                                 sweep_reference(pre)[0])
+        pre["threshold"] = threshold_run(header, netlist, ports, units, folder, pre, vdd,
+                                         references["threshold"]["bias_v"])
+        return pre
+
     (modulation, pre), (modulation_cpu, pre_cpu) = concurrently(
-        lambda: modulation_fit(header, netlist, folder / "dco", codes),
-        lambda: pre_run(header, netlist, ports, units, folder, codes, vdd, bias))
+        lambda: modulation_fit(header, netlist, folder / "dco", codes), pre_and_threshold)
     fit.update(modulation, cpu_s=search_cpu + modulation_cpu)
     pre["cpu_s"] = pre_cpu
-    wall["modulation and pre-run"] = time.monotonic() - started - sum(wall.values())
+    threshold = pre["threshold"]
+    wall["modulation beside pre-run and threshold run"] = time.monotonic() - started - sum(wall.values())
     run_codes, _, centre_error = step_codes(pre, fit, units)
     print(f"DCO fit: codes {fit['codes']}, proportional step {fit['step_hz'] / 1e3:.1f} kHz, medium unit "
           f"{fit['medium_unit_hz'] / 1e6:.3f} MHz, fine unit {fit['fine_unit_hz'] / 1e3:.2f} kHz, "
@@ -798,9 +865,14 @@ def main():
           f"{modulation_cpu:.0f} s, halves {fit['step_spread_hz'] / 1e3:.1f} kHz apart; AC slopes scaled by "
           f"{fit['scales']['medium']:.3f} medium and {fit['scales']['fine']:.3f} fine)", file=sys.stderr)
     print(f"held pre-run: {pre['held_hz'] / 1e9:.6f} GHz, centre {centre_error / 1e3:.1f} kHz from 4.8 GHz, "
-          f"codes for the step run {run_codes}, {pre['cpu_s']:.0f} s CPU", file=sys.stderr)
+          f"codes for the step run {run_codes}, {pre['cpu_s']:.0f} s CPU with the threshold run", file=sys.stderr)
+    sweep = np.array(threshold["errors_s"]) * 1e12
+    print(f"threshold run (whole deck, codes held): decisions {''.join(map(str, threshold['decisions']))} over "
+          f"{' '.join(f'{e:.2f}' for e in sweep)} ps, {threshold['wrong']} of {threshold['judged']} judged wrong, "
+          f"threshold {threshold['threshold_s'] * 1e12:.2f} ps", file=sys.stderr)
     before = children_cpu()
-    for name, delay in (("step", step_delay(pre, fit, units)), ("settle", settle_delay(pre))):
+    for name, delay in (("step", step_delay(pre, fit, units, threshold["threshold_s"])),
+                        ("settle", settle_delay(pre))):
         references[name] = reference_bias(header, netlist, folder / "reference" / name, vdd, delay)
     reference_cpu += children_cpu() - before
     for name, reference in references.items():
@@ -808,7 +880,8 @@ def main():
               f"point {reference['operating_point_v']:.4f} V, settled {reference['settled_v']:.4f} V)",
               file=sys.stderr)
     (step, settle), (step_cpu, settle_cpu) = concurrently(
-        lambda: step_run(header, netlist, ports, units, folder, fit, pre, vdd, references["step"]["bias_v"]),
+        lambda: step_run(header, netlist, ports, units, folder, fit, pre, threshold["threshold_s"], vdd,
+                         references["step"]["bias_v"]),
         lambda: settling_run(header, netlist, units, folder, fit, pre, vdd, references["settle"]["bias_v"]))
     step["cpu_s"], settle["cpu_s"] = step_cpu, settle_cpu
     wall["reference paths, step and settling runs"] = time.monotonic() - started - sum(wall.values())
@@ -816,7 +889,7 @@ def main():
     # the settling figure of both traces; the record and the run lines come first even when one fails
     failure, transistor_cycles, model = None, None, None
     try:
-        transistor_cycles = return_cycles(step["errors_s"], STEP_CYCLE)
+        transistor_cycles = return_cycles(step["errors_s"], STEP_CYCLE, taken=step["decisions"])
         trace, before = model_step(fit, corner, units, CYCLES - STEP_CYCLE + 1)
         model = dict(errors_s=trace.tolist(), return_cycles=return_cycles(trace, before))
     except ImportError as error:
@@ -832,7 +905,8 @@ def main():
     counts_ok = all(count == RATIO for count in step["dco_counts"]) and all(count == 2 for count in step["tap_counts"])
     low, high = CORRECTION_RANGE
     correction_ok = low <= step["down_ratio"] <= high and low <= step["up_ratio"] <= high
-    decisions_ok = step["wrong"] == 0 and 0 < sum(step["decisions"]) < len(step["decisions"])
+    decisions_ok = (step["wrong"] == 0 and threshold["wrong"] == 0
+                    and 0 < sum(step["decisions"]) < len(step["decisions"]))
     settle_ok = settle["flag_held"] and settle["held"] and settle["phase_check_s"] <= PHASE_CHECK
     for name, ok in (("counts", counts_ok), ("correction", correction_ok), ("decisions", decisions_ok),
                      ("settling", settle_ok)):
@@ -852,8 +926,9 @@ def main():
           f"integrated phase {settle['phase_check_s'] * 1e12:.3f} ps, {settle['cpu_s']:.0f} s CPU", file=sys.stderr)
     if failure is not None:
         raise failure
-    print(f"transistor step run: back within {RETURN_BAND * 1e12:g} ps of its lock point {transistor_cycles:.2f} "
-          f"cycles after the step", file=sys.stderr)
+    centre = lock_point(step["errors_s"], STEP_CYCLE, step["decisions"])
+    print(f"transistor step run: back within {RETURN_BAND * 1e12:g} ps of its lock point ({centre * 1e12:.2f} ps) "
+          f"{transistor_cycles:.2f} cycles after the step", file=sys.stderr)
     print(f"CPU at {corner}: reference path {reference_cpu:.0f} s, DCO fit {fit['cpu_s']:.0f} s, "
           f"pre-run {pre['cpu_s']:.0f} s, step run "
           f"{step['cpu_s']:.0f} s, settling run {settle['cpu_s']:.0f} s; wall "

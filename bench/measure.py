@@ -112,6 +112,10 @@ def run_ngspice(folder, name, text):
     DECK_CACHE.mkdir(parents=True, exist_ok=True)
     with open(DECK_CACHE / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
+        # outputs of an earlier run in this folder must be neither read nor kept
+        for stale in folder.glob(f"{name}.*"):
+            if stale.is_file() and stale.suffix != ".sp":
+                stale.unlink()
         if (store / "done").is_file():
             source = (store / "done").read_text().strip()
             for kept in store.iterdir():

@@ -197,3 +197,44 @@ def test_missing_environment_fails(monkeypatch):
     for name in ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR'):
         monkeypatch.delenv(name, raising=False)
     assert bbpd.main() != 0
+
+
+class NoisyBench(FakeBench):
+    """Decides at random within region_ps about the offset, as the detector did at one mismatch sample."""
+
+    def __init__(self, offset_ps, region_ps):
+        super().__init__(offset_ps)
+        self.region = region_ps
+        self.random = np.random.default_rng(3)
+
+    def decide(self, skews):
+        self.runs += 1
+        decisions = []
+        for skew in skews:
+            if abs(skew - self.offset) < self.region / 2:
+                decisions.append(int(self.random.integers(2)))
+            else:
+                decisions.append(1 if skew < self.offset else 0)
+        previous = [1] + decisions[:-1]
+        return list(skews), decisions, previous
+
+
+def test_bracket_noisy_region_spans_it():
+    # a 1 at -1.52 between 0s at -1.64 and -1.45, as at tt sample 8
+    skews = [-4.0, -1.64, -1.52, -1.45, 0.0]
+    assert bbpd.bracket(skews, [1, 0, 1, 0, 0]) == pytest.approx((-1.64, -1.52))
+    assert bbpd.bracket(skews[::-1], [0, 0, 1, 0, 1]) == pytest.approx((-1.64, -1.52))
+
+
+def test_bracket_region_too_wide_raises():
+    with pytest.raises(bbpd.MeasureError):
+        bbpd.bracket([-4.0, -2.0, -0.5, 0.0], [1, 0, 1, 0])
+
+
+@pytest.mark.parametrize('offset', [-1.5, 1.2])
+def test_search_noisy_region_gives_its_worse_end(offset):
+    found = bbpd.search(NoisyBench(offset, 0.3), log=lambda text: None)
+    # never nearer zero than the offset less the resolution, never beyond the region's far end
+    assert abs(found) >= abs(offset) - bbpd.RESOLUTION_PS
+    assert abs(found) <= abs(offset) + 0.15 + bbpd.RESOLUTION_PS
+    assert np.sign(found) == np.sign(offset)

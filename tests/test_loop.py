@@ -306,3 +306,94 @@ def test_local_slope_known_answer():
 def test_local_slope_garbled(codes, frequencies):
     with pytest.raises(MeasureError):
         loop.local_slope(codes, frequencies, 6)
+
+
+def test_lock_point_from_first_decision_change():
+    # approach, then dither about -1 ps; the 0.2 ps alternation turns the trace every cycle
+    trace = step_trace()
+    trace[:5] = np.array([1.0, 0.8, 0.6, 0.4, 0.2]) * PS + np.array([0.15, -0.15, 0.15, -0.15, 0.15]) * PS
+    taken = np.array([0, 0, 0, 0, 0, 1, 0, 1, 0, 1, 0, 1, 0] + [1] * (trace.size - 13))
+    assert loop.lock_point(trace, 13, taken) == pytest.approx(trace[5:13].mean(), abs=1e-16)
+    # the alternation alone would start the lock on the approach
+    assert loop.lock_point(trace, 13) == pytest.approx(trace[1:13].mean(), abs=1e-16)
+    assert loop.return_cycles(trace, 13, taken=taken) == pytest.approx(20.0, abs=0.5)
+
+
+def test_lock_point_no_decision_change_fails():
+    trace = step_trace()
+    with pytest.raises(MeasureError):
+        loop.lock_point(trace, 13, np.ones(trace.size, int))
+    late = np.ones(trace.size, int)
+    late[11] = 0
+    with pytest.raises(MeasureError):
+        loop.lock_point(trace, 13, late)
+
+
+def test_lock_point_garbled_decisions():
+    trace = step_trace()
+    with pytest.raises(MeasureError):
+        loop.lock_point(trace, 13, [0, 1] * 3)
+    with pytest.raises(MeasureError):
+        loop.lock_point(trace, 13, np.full(trace.size, 2))
+
+
+def test_detector_threshold_known_answer():
+    errors = np.arange(-3, 6) * PS
+    taken = (errors < 1.5 * PS).astype(int)
+    assert loop.detector_threshold(errors, taken) == pytest.approx(1.5 * PS)
+    # order of the sweep does not matter
+    assert loop.detector_threshold(errors[::-1], taken[::-1]) == pytest.approx(1.5 * PS)
+
+
+def test_detector_threshold_swapped_sign():
+    # 0 when early and 1 when late: a detector of the wrong sign fails
+    errors = np.arange(-3, 6) * PS
+    with pytest.raises(MeasureError):
+        loop.detector_threshold(errors, (errors > 1.5 * PS).astype(int))
+
+
+def test_detector_threshold_scatter():
+    errors = np.arange(-3, 6) * 0.4 * PS
+    taken = (errors < 0.3 * PS).astype(int)
+    taken[np.argmin(np.abs(errors - 0.4 * PS))] = 1     # a 1 just above the first 0
+    taken[np.argmin(np.abs(errors - 0.0))] = 0
+    assert loop.detector_threshold(errors, taken) == pytest.approx(0.2 * PS)
+    taken = (errors < 0.3 * PS).astype(int)
+    taken[-1] = 1
+    with pytest.raises(MeasureError):
+        loop.detector_threshold(errors, taken)
+
+
+def test_detector_threshold_not_crossed_fails():
+    errors = np.arange(-3, 6) * PS
+    with pytest.raises(MeasureError):
+        loop.detector_threshold(errors, np.ones(errors.size, int))
+    with pytest.raises(MeasureError):
+        loop.detector_threshold(errors[:-1], np.ones(errors.size, int))
+    bad = errors.copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasureError):
+        loop.detector_threshold(bad, (errors < 0).astype(int))
+
+
+def test_reference_drift_moves_each_edge():
+    delay, drift = 1e-9, -3 * PS
+    plain = rising_centres(loop.reference_pwl(delay, 60e-9))
+    drawn = rising_centres(loop.reference_pwl(delay, 60e-9, drift=drift))
+    whole = plain > delay - loop.REFERENCE_EDGE
+    cycles = np.round((plain[whole] - delay) / loop.PERIOD)
+    assert np.allclose(drawn[whole] - plain[whole], drift * cycles, atol=1e-15)
+
+
+def test_sweep_reference_plan():
+    # a DCO 1 MHz fast moves the feedback 1.39 ps earlier a cycle; the drift must undo that and add the sweep
+    held = loop.dco.trap_corrected(loop.TARGET_HZ, loop.STEP) + 1e6
+    pre = dict(held_hz=held, feedback_s=15.4e-9, reference_delay_s=0.15e-9)
+    delay, drift = loop.sweep_reference(pre)
+    assert drift == pytest.approx(-loop.PERIOD * 1e6 / loop.TARGET_HZ - loop.SWEEP_RATE, rel=1e-3)
+    fb = pre["feedback_s"] + np.arange(4) * loop.PERIOD * (1 - 1e6 / loop.TARGET_HZ)
+    edges = delay + pre["reference_delay_s"] + np.arange(12) * (loop.PERIOD + drift)
+    first = np.nonzero(edges > loop.SETTLE)[0][0]
+    errors = fb - edges[first:first + 4]
+    assert errors[0] == pytest.approx(loop.SWEEP_FROM, abs=0.05 * PS)
+    assert np.diff(errors) == pytest.approx(loop.SWEEP_RATE, abs=0.01 * PS)

@@ -357,3 +357,14 @@ def test_failed_deck_is_not_kept(tmp_path):
     for folder in ("d", "e"):
         with pytest.raises(MeasureError):
             run_ngspice(tmp_path / folder, "rc", broken)
+
+
+def test_stale_outputs_of_a_folder_are_not_kept(tmp_path):
+    # an earlier run's extra output file in the folder must reach neither the cache nor a later reader
+    folder = tmp_path / "a"
+    folder.mkdir()
+    (folder / "rc.000.txt").write_text("stale\n")
+    run_ngspice(folder, "rc", RC_DECK)
+    assert not (folder / "rc.000.txt").exists()
+    run_ngspice(tmp_path / "b", "rc", RC_DECK)
+    assert not (tmp_path / "b" / "rc.000.txt").exists()
