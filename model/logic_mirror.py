@@ -369,6 +369,8 @@ class Control:
             if self.counter.timed_out:
                 self.dco_fault = 1
                 yield from self._fault()
+        # the dividers stop as the count is taken, also after the last count of the trim
+        self.divider_run = 0
         return self.counter.value
 
     def _fault(self):
@@ -439,6 +441,8 @@ class Control:
             if abs(count - settings.BAND_WINDOW) < abs(code_count - settings.BAND_WINDOW):
                 code = code + 1
         self.coarse = code
+        # the sequencer's step from the finished search to the trim
+        yield
 
         self._enter("TRIM")
         self.medium = 0

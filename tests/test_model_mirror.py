@@ -250,3 +250,44 @@ def test_boost_settings_out_of_range_fail():
         Settings(BOOST_MEDIUM_STAGES=7)
     with pytest.raises(ValueError):
         Settings(BOOST_MEDIUM_STAGES=-1)
+
+
+def divider_gaps_to_acquire(plant):
+    """Mirror from reset on a plant, stepped as the logic bench's mirror run steps it, until acquire
+    releases the dividers: the logic cycles from each divider stop to the next release, and the states."""
+    control = Control()
+    outputs = control.outputs()
+    pair, taps, levels = (0, 0), 0, []
+    for _ in range(20000):
+        outputs = control.step(pair[0], pair[1], taps)
+        levels.append(outputs["divider_run"])
+        if control.state == "ACQUIRE" and outputs["divider_run"]:
+            break
+        taps = 0
+        for _ in range(2):
+            result = plant.cycle(outputs["coarse"], outputs["medium"], outputs["fine"], outputs["prop_units"],
+                                 outputs["dco_enable"], outputs["divider_run"])
+            taps += len(result["tap_edges"])
+            pair = (result["bb_prev"], result["bb"])
+    else:
+        pytest.fail(f"no acquire release from reset: {control.events}")
+    stops = [cycle for cycle in range(1, len(levels)) if levels[cycle - 1] and not levels[cycle]]
+    releases = [cycle for cycle in range(1, len(levels)) if levels[cycle] and not levels[cycle - 1]]
+    return [release - stop for stop, release in zip(stops, releases[1:])], [state for _, state in control.events]
+
+
+def test_dividers_stop_as_each_calibration_count_is_taken():
+    """The RTL's sequencer stops the dividers at every count it takes, the trim's last one too, and
+    spends one step between the finished band search and the trim's first count."""
+    from model.plant import Plant, plan_nominal_table
+    gaps, states = divider_gaps_to_acquire(Plant(plan_nominal_table(), reference_hz=150e6))
+    assert states == ["BIAS_WAIT", "DCO_START", "BAND_SEARCH", "TRIM", "ACQUIRE"]
+    release = SETTINGS.RELEASE_CYCLES
+    # idle step and release between counts; one step more from the search into the trim; after the
+    # trim's last count the units step, its quotient, the check, the start code step, its quotient,
+    # the step into acquire and acquire's release
+    band_search = [release + 1] * 5
+    into_trim = [release + 2]
+    trim = [release + 1]
+    into_acquire = [2 * logic.QUOTIENT_BITS + 4 + release]
+    assert gaps == band_search + into_trim + trim + into_acquire

@@ -85,9 +85,10 @@ def test_locked_loop_gives_one_tap_rise_a_logic_cycle():
     assert abs(rises - 3000) <= 1
 
 
-# a 20 MHz drift is about 9 medium units; with 7 trimmed units the fall, like the rise, loses lock
-# after the handover and recalibrates (with 8 units the fall was absorbed without a search)
-@pytest.mark.parametrize("reference_hz, drift_hz, searches", [(152e6, 0.0, 2), (None, 20e6, 2), (None, -20e6, 2)])
+# A 20 MHz drift is about 9 medium units. With 7 trimmed units the rise loses lock after the
+# handover and recalibrates at seeds 1 to 8. The fall does so at six of them; at seeds 1 and 2 it
+# returns through acquire alone, so seed 1 tests that path here.
+@pytest.mark.parametrize("reference_hz, drift_hz, searches", [(152e6, 0.0, 2), (None, 20e6, 2), (None, -20e6, 1)])
 def test_reference_step_and_drift_while_locked_recover(reference_hz, drift_hz, searches):
     fell, rose, control = nonlinear.recover_after_disturbance(PARAMS, 1, reference_hz, drift_hz)
     events = [event[1] for event in control.events]
