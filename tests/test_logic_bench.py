@@ -211,6 +211,20 @@ def test_state_sequences_fold_report_states_and_find_the_first_divergence():
     assert "entry 2" in first_divergence(rtl, [(0, "BIAS_WAIT"), (2, "TRIM"), (3, "ACQUIRE")], 1.0)
 
 
+def test_divider_edges_count_from_the_dco_start_and_find_the_first_divergence():
+    from mirror import divider_divergence, divider_edges
+    # two cycles of reset, then the DCO; the dividers run from its cycle 3 to 5 and from 8
+    dco_enable = [0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1]
+    divider_run = [0, 0, 0, 0, 0, 1, 1, 1, 0, 0, 1]
+    assert divider_edges(dco_enable, divider_run) == [3, 6, 8]
+    assert divider_edges([0] * 4, [0] * 4) == []
+    assert divider_divergence([3, 6, 8], [3, 6, 8]) is None
+    # the mirror's last cycles may reach one edge past the RTL's record
+    assert divider_divergence([3, 6], [3, 6, 8]) is None
+    assert "divider edge 2: RTL 8, mirror 7" in divider_divergence([3, 6, 8], [3, 6, 7])
+    assert "3 divider edges in the RTL, 1 in the mirror" in divider_divergence([3, 6, 8], [3])
+
+
 # loss hold after the ratio step
 def test_mirror_counts_no_loud_window_in_the_settling_after_the_ratio_step():
     from model.logic_mirror import Control, Settings

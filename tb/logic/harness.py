@@ -45,6 +45,8 @@ class Record:
     state: list = field(default_factory=list)
     medium: list = field(default_factory=list)
     fine: list = field(default_factory=list)
+    dco_enable: list = field(default_factory=list)
+    divider_run: list = field(default_factory=list)
     flag_time_s: list = field(default_factory=list)
     flags: list = field(default_factory=list)
 
@@ -181,6 +183,8 @@ class LogicBench:
         record.state.append(self.state_name())
         record.medium.append(self.codes.medium)
         record.fine.append(self.codes.fine)
+        record.dco_enable.append(self.codes.dco_enable)
+        record.divider_run.append(self.codes.divider_run)
 
     def book_clock(self):
         """Books the logic clock edge of the reference edge at self.time_s, if the reference runs."""
