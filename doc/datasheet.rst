@@ -13,7 +13,7 @@ Every analog block is a transistor schematic; nothing is drawn yet. The logic ca
 itself after reset: it finds the band, trims the proportional step against the medium span, acquires
 with the medium bank, hands over to the fine bank and measures the medium-to-fine ratio. Its figures
 come from three kinds of run, named in the performance table: transistor benches of the blocks, the
-loop bench's two-run form (a settling run with the DCO fitted at the corner, and 45 reference cycles
+loop bench's two-run form (a settling run with the DCO fitted at the corner, and 46 reference cycles
 of the whole transistor loop with a 5 ps reference step), and the phase-domain model fed by block
 measurements at the same corner.
 

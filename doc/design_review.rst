@@ -195,8 +195,11 @@ that a run could show is listed here.
      - The ten transistor cycles started 8 ps early, so every decision was 1 and a detector stuck at 1
        passed.
      - test gap, lock rows
-     - The transistor step run crosses zero and needs decisions and corrections of both signs.
-     - ``loop`` bench step run, which fails without decisions and corrections of both signs.
+     - The transistor step run starts at the detector's threshold in the loop, found by a held run of
+       the same deck at the corner, and needs decisions and corrections of both signs and three
+       cycles of lock before its step.
+     - ``loop`` bench threshold and step runs, which fail without decisions and corrections of both
+       signs.
    * - D6
      - The fitted proportional step was bounded only to 0 to 5 MHz; one CI run fitted a quarter of it.
      - test gap, lock rows
