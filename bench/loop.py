@@ -846,8 +846,10 @@ def main():
 
     def pre_and_threshold():
         pre = pre_run(header, netlist, ports, units, folder, codes, vdd, bias)
-        references["threshold"] = reference_bias(header, netlist, folder / "reference" / "threshold", vdd,
-                                                 sweep_reference(pre)[0])
+        (references["threshold"], references["settle"]), _ = concurrently(
+            lambda: reference_bias(header, netlist, folder / "reference" / "threshold", vdd,
+                                   sweep_reference(pre)[0]),
+            lambda: reference_bias(header, netlist, folder / "reference" / "settle", vdd, settle_delay(pre)))
         pre["threshold"] = threshold_run(header, netlist, ports, units, folder, pre, vdd,
                                          references["threshold"]["bias_v"])
         return pre
@@ -871,9 +873,8 @@ def main():
           f"{' '.join(f'{e:.2f}' for e in sweep)} ps, {threshold['wrong']} of {threshold['judged']} judged wrong, "
           f"threshold {threshold['threshold_s'] * 1e12:.2f} ps", file=sys.stderr)
     before = children_cpu()
-    for name, delay in (("step", step_delay(pre, fit, units, threshold["threshold_s"])),
-                        ("settle", settle_delay(pre))):
-        references[name] = reference_bias(header, netlist, folder / "reference" / name, vdd, delay)
+    references["step"] = reference_bias(header, netlist, folder / "reference" / "step", vdd,
+                                        step_delay(pre, fit, units, threshold["threshold_s"]))
     reference_cpu += children_cpu() - before
     for name, reference in references.items():
         print(f"reference path for the {name} run: coupled input starts at {reference['bias_v']:.4f} V (operating "
