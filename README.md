@@ -34,12 +34,13 @@ Three kinds of run judge it:
 
 ## Results
 
-The table is the whole sign-off run of the clean-clone CI rehearsal of commit 3194985 on branch
-`issue6-work` (2026-12-23, 83 minutes, 628 CPU minutes on 8 cores), which ended SIGNOFF FAIL. The
-block and loop rows are schematic simulations (loop rows from the two-run form: fitted DCO in the
-settling run, whole transistor deck in the step run); the model rows come from the phase-domain model
-on block figures measured on the schematic at the same corner; the logic rows from the RTL in Icarus.
-Nothing is drawn or extracted. Rows that are not met stand in `signoff/pending` with their reason.
+The table is the whole sign-off run of the clean-clone CI of commit d0f4fdd (2026-12-23, 96 minutes
+of wall time and 704 CPU minutes on 8 cores), which ended SIGNOFF OPEN: every row that failed stands
+in `signoff/pending`. The block and loop rows are schematic simulations (loop rows from the two-run
+form: fitted DCO in the settling run, whole transistor deck in the threshold and step runs); the model
+rows come from the phase-domain model on block figures measured on the schematic at the same corner;
+the logic rows from the RTL in Icarus. Nothing is drawn or extracted. The detector offset is the worse
+end of each bracket over 8 mismatch samples, the duty the spread over the same 8.
 
 | row | figure | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|---|
@@ -53,19 +54,19 @@ Nothing is drawn or extracted. Rows that are not met stand in `signoff/pending` 
 | dco_prop_step | proportional step after trim (kHz) | 160 to 240 | 202 | 181.5 | 204.6 | met |
 | periodic_jitter | peak-to-peak periodic jitter at the driver output (ps) | at most 5 | 1.622 | 1.874 | 1.714 | met |
 | driver_duty | duty cycle of the forwarded clock at the driver output (%) | 48 to 52 | 49.85 to 50.35 |  |  | met |
-| bbpd_offset | input-referred timing offset of the bang-bang detector, 8 mismatch samples (ps) | -3 to 3 | -1.885 to -0.085 (samples 1 to 7); sample 8 stopped | | | missed: sample 8 not measured |
+| bbpd_offset | input-referred timing offset of the bang-bang detector (ps) | -3 to 3 | -1.91 to -0.116 |  |  | met |
 | jtf_bandwidth | track-gear jitter-transfer bandwidth (MHz) | 1.5 to 4 | 2.737 | 2.694 | 2.955 | met |
 | jitter | integrated jitter 10 kHz to 75 MHz, estimated from .noise and sensitivity functions (ps) | at most 2 | 0.3787 |  |  | met |
 | jitter_stretch | integrated jitter 10 kHz to 75 MHz (ps) | at most 1.5 | 0.3787 |  |  | met (stretch) |
 | dco_fom | DCO figure of merit at 1 MHz offset (dB) | at most -172 | -171 |  |  | missed (stretch) |
-| lock_time | lock from reset, band search and trim included (us) | at most 200 | 177.5 | 177.5 | 177.4 | met |
+| lock_time | lock from reset, band search and trim included (us) | at most 200 | 177.5 | 177.5 | 177.5 | met |
 | relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.133 | 1.347 | 1.133 | met |
 | false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 4.711e-07 | 3.9e-08 | 0.004604 | met |
 | lock_typical | transistor loop reaches and holds lock from preset codes and a phase error | at least 1 | 1 |  |  | met |
-| lock_corners | transistor loop reaches and holds lock at every corner | at least 1 | 1 | stopped (no decision change in the step run) | 1 | missed at slow |
-| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 81.66 | stopped | 28.23 | missed, pending |
+| lock_corners | transistor loop reaches and holds lock at every corner | at least 1 | 1 | 1 | 1 | met |
+| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 13.21 | 21.64 | 2.522 | missed, pending |
 | power | supply power of the locked loop, driver included (mW) | at most 50 | 22.74 |  |  | met |
-| logic_bench | failed checks of the self-checking logic bench | at most 0 | 1 |  |  | missed, pending |
+| logic_bench | failed checks of the self-checking logic bench | at most 0 | 0 |  |  | met |
 | logic_cases | cases run by the logic bench, the failing calibration among them | at least 6 | 24 |  |  | met |
 | logic_reset | outputs unknown after reset | at most 0 | 0 |  |  | met |
 | flow_setup | worst setup slack over the slow and fast corners (ns) | at least 0 |  |  |  | not built, pending |
@@ -74,7 +75,7 @@ Nothing is drawn or extracted. Rows that are not met stand in `signoff/pending` 
 
 ## Running it
 
-The loop bench at typical, in its two-run form (about 97 CPU minutes):
+The loop bench at typical, in its two-run form (about 107 CPU minutes):
 
     make loop
 
