@@ -150,9 +150,6 @@ def _deck_lines(deck, text, data_name):
 
 def _run_ngspice(folder, name, text):
     deck, log, data = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.txt"
-    for stale in (log, data):
-        if stale.exists():
-            stale.unlink()
     deck.write_text("\n".join(_deck_lines(deck, text, data.name)) + "\n")
 
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
