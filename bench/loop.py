@@ -931,7 +931,7 @@ def main():
     print(f"transistor step run: back within {RETURN_BAND * 1e12:g} ps of its lock point ({centre * 1e12:.2f} ps) "
           f"{transistor_cycles:.2f} cycles after the step", file=sys.stderr)
     print(f"CPU at {corner}: reference path {reference_cpu:.0f} s, DCO fit {fit['cpu_s']:.0f} s, "
-          f"pre-run {pre['cpu_s']:.0f} s, step run "
+          f"pre-run, threshold run and their reference paths {pre['cpu_s']:.0f} s, step run "
           f"{step['cpu_s']:.0f} s, settling run {settle['cpu_s']:.0f} s; wall "
           f"{', '.join(f'{name} {seconds:.0f} s' for name, seconds in wall.items())}", file=sys.stderr)
 
