@@ -42,36 +42,36 @@ rows come from the phase-domain model on block figures measured on the schematic
 the logic rows from the RTL in Icarus. Nothing is drawn or extracted. The detector offset is the worse
 end of each bracket over 8 mismatch samples, the duty the spread over the same 8.
 
-| row | figure | limit | tt | slow | fast | state |
-|---|---|---|---|---|---|---|
-| dco_fmin | lowest frequency of the lowest coarse band, medium and fine at minimum (GHz) | at most 4.68 | 4.459 | 4.313 | 4.617 | met |
-| dco_fmax | highest frequency of the highest coarse band, medium and fine at maximum (GHz) | at least 4.92 | 5.121 | 4.966 | 5.276 | met |
-| dco_band_overlap | least overlap of adjacent coarse bands, as a share of the medium span | at least 0.25 | 0.584 | 0.4114 | 0.692 | met |
-| dco_fine_unit | largest fine unit over the trimmed proportional step | at most 1 | 0.271 | 0.2201 | 0.3038 | met |
-| dco_fine_span | fine span over the largest medium unit | at least 1.5 | 2.503 | 2.372 | 2.344 | met |
-| dco_pulse_phase | tank current pulse peak against the drain voltage extreme, at mid codes (deg) | -20 to 20 | -13.39 | -13.39 | -15.47 | met |
-| coil_q | quality factor of the coil model at the oscillation frequency | 10 to 12 | 11.03 | 11.03 | 11.03 | met |
-| dco_prop_step | proportional step after trim (kHz) | 160 to 240 | 202 | 181.5 | 204.6 | met |
-| periodic_jitter | peak-to-peak periodic jitter at the driver output (ps) | at most 5 | 1.622 | 1.874 | 1.714 | met |
-| driver_duty | duty cycle of the forwarded clock at the driver output (%) | 48 to 52 | 49.85 to 50.35 |  |  | met |
-| bbpd_offset | input-referred timing offset of the bang-bang detector (ps) | -3 to 3 | -1.91 to -0.116 |  |  | met |
-| jtf_bandwidth | track-gear jitter-transfer bandwidth (MHz) | 1.5 to 4 | 2.737 | 2.694 | 2.955 | met |
-| jitter | integrated jitter 10 kHz to 75 MHz, estimated from .noise and sensitivity functions (ps) | at most 2 | 0.3787 |  |  | met |
-| jitter_stretch | integrated jitter 10 kHz to 75 MHz (ps) | at most 1.5 | 0.3787 |  |  | met (stretch) |
-| dco_fom | DCO figure of merit at 1 MHz offset (dB) | at most -172 | -171 |  |  | missed (stretch) |
-| lock_time | lock from reset, band search and trim included (us) | at most 200 | 177.5 | 177.5 | 177.5 | met |
-| relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.133 | 1.347 | 1.133 | met |
-| false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 4.711e-07 | 3.9e-08 | 0.004604 | met |
-| lock_typical | transistor loop reaches and holds lock from preset codes and a phase error | at least 1 | 1 |  |  | met |
-| lock_corners | transistor loop reaches and holds lock at every corner | at least 1 | 1 | 1 | 1 | met |
-| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 13.21 | 21.64 | 2.522 | missed, pending |
-| power | supply power of the locked loop, driver included (mW) | at most 50 | 22.74 |  |  | met |
-| logic_bench | failed checks of the self-checking logic bench | at most 0 | 0 |  |  | met |
-| logic_cases | cases run by the logic bench, the failing calibration among them | at least 6 | 24 |  |  | met |
-| logic_reset | outputs unknown after reset | at most 0 | 0 |  |  | met |
-| flow_setup | worst setup slack over the slow and fast corners (ns) | at least 0 |  |  |  | not built, pending |
-| flow_hold | worst hold slack over the slow and fast corners (ns) | at least 0 |  |  |  | not built, pending |
-| flow_route | violations left by the router | at most 0 |  |  |  | not built, pending |
+| row | figure | limit | tt | slow | fast | source | state |
+|---|---|---|---|---|---|---|---|
+| dco_fmin | lowest frequency of the lowest coarse band, medium and fine at minimum (GHz) | at most 4.68 | 4.459 | 4.313 | 4.617 | schematic | met |
+| dco_fmax | highest frequency of the highest coarse band, medium and fine at maximum (GHz) | at least 4.92 | 5.121 | 4.966 | 5.276 | schematic | met |
+| dco_band_overlap | least overlap of adjacent coarse bands, as a share of the medium span | at least 0.25 | 0.584 | 0.4114 | 0.692 | schematic | met |
+| dco_fine_unit | largest fine unit over the trimmed proportional step | at most 1 | 0.271 | 0.2201 | 0.3038 | schematic | met |
+| dco_fine_span | fine span over the largest medium unit | at least 1.5 | 2.503 | 2.372 | 2.344 | schematic | met |
+| dco_pulse_phase | tank current pulse peak against the drain voltage extreme, at mid codes (deg) | -20 to 20 | -13.39 | -13.39 | -15.47 | schematic | met |
+| coil_q | quality factor of the coil model at the oscillation frequency | 10 to 12 | 11.03 | 11.03 | 11.03 | schematic | met |
+| dco_prop_step | proportional step after trim (kHz) | 160 to 240 | 202 | 181.5 | 204.6 | schematic | met |
+| periodic_jitter | peak-to-peak periodic jitter at the driver output (ps) | at most 5 | 1.622 | 1.874 | 1.714 | schematic | met |
+| driver_duty | duty cycle of the forwarded clock at the driver output (%) | 48 to 52 | 49.85 to 50.35 |  |  | schematic | met |
+| bbpd_offset | input-referred timing offset of the bang-bang detector (ps) | -3 to 3 | -1.91 to -0.116 |  |  | schematic | met |
+| jtf_bandwidth | track-gear jitter-transfer bandwidth (MHz) | 1.5 to 4 | 2.737 | 2.694 | 2.955 | model | met |
+| jitter | integrated jitter 10 kHz to 75 MHz, estimated from .noise and sensitivity functions (ps) | at most 2 | 0.3787 |  |  | model | met |
+| jitter_stretch | integrated jitter 10 kHz to 75 MHz (ps) | at most 1.5 | 0.3787 |  |  | model | met (stretch) |
+| dco_fom | DCO figure of merit at 1 MHz offset (dB) | at most -172 | -171 |  |  | model | missed (stretch) |
+| lock_time | lock from reset, band search and trim included (us) | at most 200 | 177.5 | 177.5 | 177.5 | model | met |
+| relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.133 | 1.347 | 1.133 | model | met |
+| false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 4.711e-07 | 3.9e-08 | 0.004604 | model | met |
+| lock_typical | transistor loop reaches and holds lock from preset codes and a phase error | at least 1 | 1 |  |  | schematic | met |
+| lock_corners | transistor loop reaches and holds lock at every corner | at least 1 | 1 | 1 | 1 | schematic | met |
+| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 13.21 | 21.64 | 2.522 | schematic | missed, pending |
+| power | supply power of the locked loop, driver included (mW) | at most 50 | 22.74 |  |  | schematic | met |
+| logic_bench | failed checks of the self-checking logic bench | at most 0 | 0 |  |  | RTL | met |
+| logic_cases | cases run by the logic bench, the failing calibration among them | at least 6 | 24 |  |  | RTL | met |
+| logic_reset | outputs unknown after reset | at most 0 | 0 |  |  | RTL | met |
+| flow_setup | worst setup slack over the slow and fast corners (ns) | at least 0 |  |  |  | not built | not built, pending |
+| flow_hold | worst hold slack over the slow and fast corners (ns) | at least 0 |  |  |  | not built | not built, pending |
+| flow_route | violations left by the router | at most 0 |  |  |  | not built | not built, pending |
 
 ## Running it
 
