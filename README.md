@@ -64,7 +64,7 @@ end of each bracket over 8 mismatch samples, the duty the spread over the same 8
 | false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 4.711e-07 | 3.9e-08 | 0.004604 | model | met |
 | lock_typical | transistor loop reaches and holds lock from preset codes and a phase error | at least 1 | 1 |  |  | schematic | met |
 | lock_corners | transistor loop reaches and holds lock at every corner | at least 1 | 1 | 1 | 1 | schematic | met |
-| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 13.21 | 21.64 | 2.522 | schematic | missed, pending |
+| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 13.21 | 21.64 | 2.522 | model against schematic | missed, pending |
 | power | supply power of the locked loop, driver included (mW) | at most 50 | 22.74 |  |  | schematic | met |
 | logic_bench | failed checks of the self-checking logic bench | at most 0 | 0 |  |  | RTL | met |
 | logic_cases | cases run by the logic bench, the failing calibration among them | at least 6 | 24 |  |  | RTL | met |
