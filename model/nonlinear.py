@@ -231,6 +231,55 @@ def step_response(params, step_s=5e-12, cycles=300, settings=None, detector_jitt
     return np.mean(np.asarray(traces), axis=0)
 
 
+CODE_NAMES = ("coarse", "medium", "fine", "prop_units", "ratio")
+
+
+def step_from_start(params, codes, centre_error_hz, start_phase_s, before, after, step_s=5e-12, settings=None):
+    """Phase error and decision per reference cycle in track from given codes, without jitter.
+
+    The accumulator holds the fine code with a zero fraction. The DCO is moved so that its dither
+    centre, the mean of the bb = 0 and bb = 1 frequencies at these codes, lies centre_error_hz from
+    DIVIDE times the reference, and the first feedback edge comes start_phase_s after its reference
+    edge. The reference steps later by step_s at reference cycle `before`; a logic cycle starts with
+    the first reference cycle.
+    """
+    if not isinstance(codes, dict) or any(name not in codes for name in CODE_NAMES):
+        raise LoopError(f"codes need {', '.join(CODE_NAMES)}, got {codes!r}")
+    for count in (before, after):
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 0:
+            raise LoopError(f"cycle counts must be whole and not negative, got {before!r} and {after!r}")
+    for value in (centre_error_hz, start_phase_s, step_s):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LoopError(f"centre error, start phase and step must be finite numbers, got {value!r}")
+    coarse, medium, fine, units = (int(codes[name]) for name in CODE_NAMES[:4])
+
+    plant = make_plant(params, 1, detector_jitter_s=0.0, dco_jitter_s=0.0)
+    fast = params.bank.frequency(coarse, medium, fine, units, 0)
+    slow = params.bank.frequency(coarse, medium, fine, units, 1)
+    plant.drift_hz = DIVIDE * plant.reference_hz + centre_error_hz - (fast + slow) / 2
+    plant.set_phase_error(float(start_phase_s), fast + plant.drift_hz)
+    control = logic.Control(settings)
+    control.start_in_track(coarse, medium, fine, units, ratio=int(codes["ratio"]))
+
+    errors, decisions = [], []
+    edges = 0
+    for cycle in range(before + after):
+        if cycle == before:
+            plant.shift_reference(step_s)
+        if cycle % 2 == 0:
+            outputs = control.outputs()
+            arguments = [outputs[name] for name in ("coarse", "medium", "fine", "prop_units", "dco_enable",
+                                                     "divider_run")]
+        result = plant.cycle(*arguments)
+        errors.append(result["phase_error_s"])
+        decisions.append(result["bb"])
+        edges += len(result["tap_edges"])
+        if cycle % 2 == 1:
+            control.step(result["bb_prev"], result["bb"], edges)
+            edges = 0
+    return {"errors_s": errors, "decisions": decisions}
+
+
 # lock detector in lock, many lanes at once
 def track_lanes(params, fine_codes, cycles, seed=1, lanes_per_code=100, settings=None, noise=None):
     """Window sums of the lock detector with the loop held in track, vectorised over lanes.

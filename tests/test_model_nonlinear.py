@@ -99,3 +99,69 @@ def test_reference_step_and_drift_while_locked_recover(reference_hz, drift_hz, s
     # the watch count catches the 64 MHz step within a few of its windows; the drift loses lock at once
     assert fell < (4000 if reference_hz else 400)
     assert rose * 2 / reference < 100e-6
+
+
+def _start_codes():
+    coarse, medium, fine = nonlinear.lock_codes(PARAMS.bank, 4.8e9, PARAMS.prop_units)
+    return dict(coarse=coarse, medium=medium, fine=fine, prop_units=PARAMS.prop_units, ratio=33)
+
+
+HALF_STEP_S = (1 / 150e6) * (PARAMS.prop_units * PARAMS.bank.prop_unit_hz / 2) / 4.8e9
+
+
+def test_start_on_centre_dithers_about_zero():
+    result = nonlinear.step_from_start(PARAMS, _start_codes(), 0.0, 0.0, 40, 60, step_s=0.0)
+    errors = np.array(result["errors_s"])
+    assert len(errors) == len(result["decisions"]) == 100
+    assert errors[0] == 0.0
+    assert abs(errors.mean()) < HALF_STEP_S
+    assert np.abs(errors).max() < 1.01 * HALF_STEP_S
+    assert 0.4 < np.mean(result["decisions"]) < 0.6
+
+
+@pytest.mark.parametrize("centre_error_hz", [0.0, 50e3, -50e3])
+def test_late_start_returns_at_the_fast_frequency(centre_error_hz):
+    # feedback late: bb = 0, the DCO runs at its centre plus half the step and the edge comes earlier
+    result = nonlinear.step_from_start(PARAMS, _start_codes(), centre_error_hz, 2e-12, 0, 8, step_s=0.0)
+    errors = np.array(result["errors_s"])
+    fast_hz = PARAMS.bank.prop_unit_hz * PARAMS.prop_units / 2 + centre_error_hz
+    assert errors[0] == pytest.approx(2e-12, abs=1e-18)
+    assert result["decisions"] == [0] * 8
+    assert np.diff(errors) == pytest.approx(-(1 / 150e6) * fast_hz / (4.8e9 + fast_hz), rel=1e-3)
+
+
+def test_early_start_returns_later():
+    result = nonlinear.step_from_start(PARAMS, _start_codes(), 0.0, -2e-12, 0, 40, step_s=0.0)
+    errors = np.array(result["errors_s"])
+    assert result["decisions"][:4] == [1] * 4
+    assert np.all(np.diff(errors[1:6]) > 0.9 * HALF_STEP_S)
+    assert abs(errors[-10:]).max() < 0.5e-12
+
+
+def test_centre_error_shifts_the_share_of_slow_decisions():
+    # a fast DCO is held back by more bb = 1 decisions; a fall of the accumulator's zero fraction takes
+    # the fine code down at once, so the share moves less for a positive error
+    shares = [np.mean(nonlinear.step_from_start(PARAMS, _start_codes(), error, 0.0, 0, 16, step_s=0.0)["decisions"])
+              for error in (-80e3, 0.0, 80e3)]
+    assert shares[0] < shares[1] - 0.1 and shares[2] > shares[1] + 0.1
+
+
+def test_step_after_start_lands_at_its_cycle():
+    result = nonlinear.step_from_start(PARAMS, _start_codes(), 0.0, 0.0, 11, 40, step_s=5e-12)
+    errors = np.array(result["errors_s"])
+    assert len(errors) == 51
+    assert abs(errors[:11]).max() < 0.2e-12
+    assert errors[11] == pytest.approx(errors[10] - 5e-12, abs=0.2e-12)
+    assert errors[12] > errors[11]
+
+
+@pytest.mark.parametrize("change", [dict(before=-1), dict(after=-3), dict(before=2.5), dict(codes="drop ratio"),
+                                    dict(codes=None), dict(start_phase_s=float("nan"))])
+def test_step_from_start_refuses_garbled_input(change):
+    arguments = dict(codes=_start_codes(), centre_error_hz=0.0, start_phase_s=0.0, before=4, after=4)
+    if change.get("codes") == "drop ratio":
+        del arguments["codes"]["ratio"]
+        change = {}
+    arguments.update(change)
+    with pytest.raises(nonlinear.LoopError):
+        nonlinear.step_from_start(PARAMS, **arguments)
