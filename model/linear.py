@@ -16,6 +16,17 @@ def detector_gain_per_s(sigma_s):
     return math.sqrt(2.0 / math.pi) / sigma_s
 
 
+def detector_dither_s2(sigma_s):
+    """Variance, referred to the detector input, of what the sign detector adds beyond its linear gain.
+
+    The output sign(e + n) is K (e + n + r); r = sign(n) / K - n is uncorrelated with n and its
+    variance is (pi/2 - 1) sigma^2.
+    """
+    if not sigma_s > 0:
+        raise ValueError("detector jitter must be positive")
+    return (math.pi / 2 - 1) * sigma_s ** 2
+
+
 def dco_fom_db(noise_1mhz_dbc_hz, frequency_hz, power_w):
     return noise_1mhz_dbc_hz + 10 * math.log10(power_w / 1e-3) - 20 * math.log10(frequency_hz / MEGAHERTZ)
 
@@ -109,7 +120,7 @@ def integrated_jitter_s(params, low_hz=JITTER_LOW_HZ, high_hz=JITTER_HIGH_HZ, po
             + _input_psd(params, params.divider_spectrum, params.divider_jitter_rms_s, frequency))
 
     # the detector's residual beyond its linear gain, white over the reference Nyquist band
-    dither = np.full_like(frequency, (1 - 2 / math.pi) * sigma ** 2 / nyquist)
+    dither = np.full_like(frequency, detector_dither_s2(sigma) / nyquist)
 
     # fine code rounding taken as white frequency noise at the logic rate
     logic_nyquist = params.reference_hz / 4

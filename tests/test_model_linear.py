@@ -44,7 +44,7 @@ def test_detector_gain_from_a_simulated_sign_detector():
 def test_white_noise_integral():
     frequency = np.logspace(4, math.log10(75e6), 3000)
     psd = np.full_like(frequency, flat_psd_s2_hz(1.2e-12))
-    assert math.sqrt(linear.integrate_psd(frequency, psd)) == pytest.approx(1.2e-12, rel=1e-4)
+    assert math.sqrt(linear.integrate_psd(frequency, psd)) == pytest.approx(1.2e-12, rel=1e-4, abs=0)
 
 
 def test_fom_formula():
@@ -65,5 +65,46 @@ def test_dco_cycle_jitter_from_phase_noise():
     params = plan_nominal_parameters(dco_noise_1mhz_dbc_hz=-106.0)
     diffusion = 4 * math.pi ** 2 * 1e12 * 10 ** -10.6
     expected = math.sqrt(diffusion / 150e6) / (2 * math.pi * 4.8e9)
-    assert linear.dco_cycle_jitter_s(params) == pytest.approx(expected)
+    assert linear.dco_cycle_jitter_s(params) == pytest.approx(expected, rel=1e-9, abs=0)
     assert 50e-15 < expected < 150e-15
+
+
+def test_detector_residual_from_a_simulated_sign_detector():
+    sigma = 1.25e-12
+    noise = sigma * np.random.default_rng(11).standard_normal(400000)
+    residual = np.sign(noise) / linear.detector_gain_per_s(sigma) - noise
+    assert abs(np.mean(residual * noise)) < 0.01 * sigma ** 2
+    assert np.var(residual) == pytest.approx(linear.detector_dither_s2(sigma), rel=0.01, abs=0)
+    assert linear.detector_dither_s2(sigma) == pytest.approx((math.pi / 2 - 1) * sigma ** 2, rel=1e-9, abs=0)
+
+
+def _sign_detector_loop_rms(params, sigma, lanes=200, cycles=6000, settle=1000, seed=3):
+    """Feedback edge rms of the loop of open_loop with a true sign detector and white reference jitter."""
+    scale = 1 / params.reference_hz / params.dco_frequency_hz
+    half_step = params.prop_step_hz / 2
+    integral_step = params.fine_unit_hz / 2 ** 5
+    latency = 2 * params.integral_latency_logic_cycles
+    random = np.random.default_rng(seed)
+    feedback = np.zeros(lanes)
+    integral = np.zeros(lanes)
+    decisions = [np.zeros(lanes)] * (latency + 1)
+    total = 0.0
+    for cycle in range(cycles):
+        reference = sigma * random.standard_normal(lanes)
+        if cycle >= settle:
+            total += float(np.sum(feedback ** 2))
+        decisions = [np.where(reference > feedback, 1.0, -1.0)] + decisions[:-1]
+        integral += integral_step * (decisions[latency - 1] + decisions[latency]) / 2
+        feedback = feedback + scale * (half_step * (decisions[0] + decisions[1]) / 2 + integral)
+    return math.sqrt(total / (lanes * (cycles - settle)))
+
+
+def test_tracked_reference_and_dither_match_a_sign_detector_loop():
+    # the old (1 - 2/pi) factor predicts 6 % less, beyond the tolerance
+    sigma = 1.2e-12
+    params = plan_nominal_parameters(reference_jitter_rms_s=sigma, buffer_jitter_rms_s=1e-16,
+                                     detector_jitter_rms_s=1e-16, divider_jitter_rms_s=1e-16)
+    parts = linear.integrated_jitter_s(params)
+    predicted = math.hypot(parts["reference"], parts["dither"])
+    assert _sign_detector_loop_rms(params, sigma) == pytest.approx(predicted, rel=0.015, abs=0)
+    assert 0.3e-12 < predicted < 0.42e-12
