@@ -127,7 +127,7 @@ def test_late_start_returns_at_the_fast_frequency(centre_error_hz):
     fast_hz = PARAMS.bank.prop_unit_hz * PARAMS.prop_units / 2 + centre_error_hz
     assert errors[0] == pytest.approx(2e-12, abs=1e-18)
     assert result["decisions"] == [0] * 8
-    assert np.diff(errors) == pytest.approx(-(1 / 150e6) * fast_hz / (4.8e9 + fast_hz), rel=1e-3)
+    assert np.diff(errors) == pytest.approx(-(1 / 150e6) * fast_hz / (4.8e9 + fast_hz), rel=1e-3, abs=0)
 
 
 def test_early_start_returns_later():

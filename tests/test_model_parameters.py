@@ -17,7 +17,7 @@ def nominal_data():
 def test_detector_input_jitter_adds_in_quadrature():
     params = plan_nominal_parameters(reference_jitter_rms_s=1.2e-12, buffer_jitter_rms_s=0.3e-12,
                                      detector_jitter_rms_s=0.4e-12, divider_jitter_rms_s=0.1e-12)
-    assert params.detector_input_jitter_rms_s == pytest.approx(math.sqrt(1.44 + 0.09 + 0.16 + 0.01) * 1e-12)
+    assert params.detector_input_jitter_rms_s == pytest.approx(math.sqrt(1.44 + 0.09 + 0.16 + 0.01) * 1e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name", ["bank", "prop_step_hz", "dco_noise_1mhz_dbc_hz", "release_error_worst_s",
@@ -52,7 +52,7 @@ def test_unknown_field_fails():
 
 def test_spectrum_interpolates_in_log_log_and_rejects_garbage():
     spectrum = Spectrum((1e4, 1e6), (1e-30, 1e-34))
-    assert spectrum(1e5) == pytest.approx(1e-32)
+    assert spectrum(1e5) == pytest.approx(1e-32, rel=1e-9, abs=0)
     for frequency, psd in [((1e6, 1e4), (1e-30, 1e-34)), ((1e4,), (1e-30,)), ((1e4, 1e6), (1e-30, 0.0))]:
         with pytest.raises(ParameterError):
             Spectrum(frequency, psd)

@@ -86,7 +86,7 @@ def test_phase_advance_for_known_frequency_error():
     # a fast DCO brings the feedback edge earlier by T * df / f each cycle
     step = PERIOD * 1e6 / (4.8e9 + 1e6)
     assert errors[0] == pytest.approx(0.0, abs=1e-18)
-    assert errors[10] == pytest.approx(-10 * step, rel=1e-6)
+    assert errors[10] == pytest.approx(-10 * step, rel=1e-6, abs=0)
 
 
 def test_early_feedback_gives_bb_one_and_late_gives_zero():
@@ -106,8 +106,8 @@ def test_proportional_units_act_half_a_cycle_after_the_decision():
     third = plant.cycle(0, 0, 0, 16, 1, 1)
     slope = PERIOD * 16 * 25e3 / 4.8e9
     assert first["bb"] == 1
-    assert second["phase_error_s"] - first["phase_error_s"] == pytest.approx(slope / 2, rel=1e-3)
-    assert third["phase_error_s"] - second["phase_error_s"] == pytest.approx(slope, rel=1e-3)
+    assert second["phase_error_s"] - first["phase_error_s"] == pytest.approx(slope / 2, rel=1e-3, abs=0)
+    assert third["phase_error_s"] - second["phase_error_s"] == pytest.approx(slope, rel=1e-3, abs=0)
 
 
 def test_tap_edges_count_the_dco_over_64():
