@@ -200,17 +200,19 @@ def relock_once(params, seed, release_error_s, drift_hz, settings=None, standby_
                     f"{drift_hz / 1e6:.2f} MHz: {control.events[-6:]}")
 
 
-def relock_time_s(params, settings=None, seeds=tuple(range(1, 11)), points=5):
-    """Worst relock over a grid of release error (+- the measured worst) by drift (+- 1 MHz), with jitter."""
+def relock_time_s(params, settings=None, seeds=tuple(range(1, 11)), points=5, drift_span_hz=1e6):
+    """Worst relock over a grid of release error (+- the measured worst) by drift on wake (the measured
+    wake error +- drift_span_hz), with jitter."""
     logic_period = LOGIC_DIVIDE / params.reference_hz
+    centre = float(params.wake_error_hz)
     worst = (0, None)
     for release in np.linspace(-params.release_error_worst_s, params.release_error_worst_s, points):
-        for drift in np.linspace(-1e6, 1e6, points):
+        for drift in centre + np.linspace(-drift_span_hz, drift_span_hz, points):
             for seed in seeds:
                 cycles = relock_once(params, seed, float(release), float(drift), settings)
                 if cycles > worst[0]:
                     worst = (cycles, (float(release), float(drift), seed))
-    return {"relock_s": worst[0] * logic_period, "worst_point": worst[1]}
+    return {"relock_s": worst[0] * logic_period, "worst_point": worst[1], "drift_centre_hz": centre}
 
 
 # reference phase step

@@ -73,6 +73,8 @@ class LoopParameters:
     dco_frequency_hz: float = DIVIDE * REFERENCE_HZ
     proportional_delay_s: float = 0.5 / REFERENCE_HZ
     integral_latency_logic_cycles: int = 2
+    # DCO frequency error just after wake from standby
+    wake_error_hz: float = 0.0
     runs: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -93,7 +95,7 @@ class LoopParameters:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise ParameterError(f"{name} must be a positive finite number, got {value!r}")
-        for name in ("dco_noise_1mhz_dbc_hz", "release_error_worst_s"):
+        for name in ("dco_noise_1mhz_dbc_hz", "release_error_worst_s", "wake_error_hz"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ParameterError(f"{name} must be a finite number, got {value!r}")

@@ -165,3 +165,13 @@ def test_step_from_start_refuses_garbled_input(change):
     arguments.update(change)
     with pytest.raises(nonlinear.LoopError):
         nonlinear.step_from_start(PARAMS, **arguments)
+
+
+def test_relock_grid_centres_on_the_wake_error():
+    results = {wake: nonlinear.relock_time_s(PARAMS.with_changes(wake_error_hz=wake), seeds=(1,), points=2)
+               for wake in (0.4e6, 3e6)}
+    for wake, result in results.items():
+        assert result["drift_centre_hz"] == wake
+        assert result["worst_point"][1] in (pytest.approx(wake - 1e6, abs=1.0), pytest.approx(wake + 1e6, abs=1.0))
+    # a DCO that wakes 3 MHz off pulls the fine code further before the lock windows fall quiet
+    assert results[3e6]["relock_s"] > results[0.4e6]["relock_s"] + 0.2e-6
