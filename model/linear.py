@@ -46,7 +46,7 @@ def dco_cycle_jitter_s(params):
 
 
 def open_loop(params, frequency_hz, sigma_s=None, prop_step_hz=None):
-    """Loop gain L(z) on the unit circle: proportional path from half a cycle after the decision,
+    """Loop gain L(z) on the unit circle: proportional path from its measured delay after the decision,
     integral path through the pair register and the accumulator."""
     sigma = sigma_s if sigma_s is not None else params.detector_input_jitter_rms_s
     step = prop_step_hz if prop_step_hz is not None else params.prop_step_hz
@@ -54,7 +54,9 @@ def open_loop(params, frequency_hz, sigma_s=None, prop_step_hz=None):
     z = np.exp(2j * math.pi * np.asarray(frequency_hz, float) * period)
     gain = detector_gain_per_s(sigma) * period / params.dco_frequency_hz
 
-    proportional = (step / 2) * (1 + 1 / z) / 2
+    # the old decision holds the frequency for the proportional delay, the new one for the rest of the cycle
+    delayed = params.proportional_delay_s / period
+    proportional = (step / 2) * ((1 - delayed) + delayed / z)
     # a pair's decisions reach the fine code 3 and 4 reference cycles later with one logic latency
     latency = 2 * params.integral_latency_logic_cycles
     integral_step = params.fine_unit_hz / 2 ** FRACTION_BITS

@@ -16,9 +16,11 @@ class LoopError(RuntimeError):
 
 
 def make_plant(params, seed, **options):
+    """The plant at params; the proportional path keeps its measured delay beyond the falling edge."""
     return Plant(params.bank, reference_hz=options.pop("reference_hz", params.reference_hz),
                  detector_jitter_s=options.pop("detector_jitter_s", params.detector_input_jitter_rms_s),
-                 seed=seed, dco_cycle_jitter_s=options.pop("dco_jitter_s", dco_cycle_jitter_s(params)), **options)
+                 seed=seed, dco_cycle_jitter_s=options.pop("dco_jitter_s", dco_cycle_jitter_s(params)),
+                 retime_delay_s=params.proportional_delay_s - 0.5 / params.reference_hz, **options)
 
 
 def logic_cycle(control, plant, standby=0):
@@ -308,6 +310,7 @@ def track_lanes(params, fine_codes, cycles, seed=1, lanes_per_code=100, settings
     ratio = _ratio(params)
     sigma = params.detector_input_jitter_rms_s
     walk = dco_cycle_jitter_s(params)
+    delayed = params.proportional_delay_s / period
     random = np.random.default_rng(seed)
 
     error = np.zeros(lanes)
@@ -322,7 +325,7 @@ def track_lanes(params, fine_codes, cycles, seed=1, lanes_per_code=100, settings
         new = error + sigma * draw < 0
         slow_first = frequency - bb * prop_step
         slow_second = frequency - new * prop_step
-        mean = (slow_first + slow_second) / 2
+        mean = delayed * slow_first + (1 - delayed) * slow_second
         error = error - (period * mean / DIVIDE - 1.0) * DIVIDE / mean
         if walk:
             error = error + walk * random.standard_normal(lanes)

@@ -101,6 +101,8 @@ class LoopParameters:
                 raise ParameterError(f"{name} must be a finite number, got {value!r}")
         if not -200 < self.dco_noise_1mhz_dbc_hz < -40:
             raise ParameterError(f"dco_noise_1mhz_dbc_hz {self.dco_noise_1mhz_dbc_hz} is not a phase noise in dBc/Hz")
+        if self.proportional_delay_s >= self.reference_period_s:
+            raise ParameterError("proportional_delay_s must lie inside one reference period")
         if self.release_error_worst_s < 0:
             raise ParameterError("release_error_worst_s is a magnitude")
         units = np.asarray(self.medium_units_hz, float)

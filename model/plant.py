@@ -121,7 +121,7 @@ class Plant:
 
     def __init__(self, table, reference_hz=150e6, detector_jitter_s=1.25e-12, seed=1,
                  drift_hz=0.0, release_error_s=0.0, dead=False, *, dco_cycle_jitter_s=0.0,
-                 detector_offset_s=0.0):
+                 detector_offset_s=0.0, retime_delay_s=0.0):
         if not isinstance(table, BankTable):
             raise PlantError("table must be a BankTable")
         self.table = table
@@ -131,6 +131,9 @@ class Plant:
         self.detector_jitter_s = float(detector_jitter_s)
         self.dco_cycle_jitter_s = float(dco_cycle_jitter_s)
         self.detector_offset_s = float(detector_offset_s)
+        if not math.isfinite(retime_delay_s):
+            raise PlantError("retime_delay_s must be finite")
+        self.retime_delay_s = float(retime_delay_s)
         self.drift_hz = float(drift_hz)
         self.release_error_s = float(release_error_s)
         self.dead = bool(dead)
@@ -232,14 +235,18 @@ class Plant:
                 sampled += self.detector_jitter_s * self._normal()
             self.bb_prev, self.bb = self.bb, int(sampled < 0)
 
-        # proportional units retimed on the falling edge
+        # proportional units retimed on the falling edge, retime_delay_s after it
+        split = period / 2 + self.retime_delay_s
+        if not 0 < split < period:
+            raise PlantError(f"proportional delay {split * 1e9:.3f} ns outside the reference period")
         first_hz = slow_hz if old_bb else fast_hz
         second_hz = slow_hz if self.bb else fast_hz
         if running:
-            self._advance(0.0, period / 2, first_hz, rises, falls, walk)
-            self._advance(period / 2, period / 2, second_hz, rises, falls)
+            self._advance(0.0, split, first_hz, rises, falls, walk)
+            self._advance(split, period - split, second_hz, rises, falls)
         self.time_s += period
-        return self._result(error, rises, falls, (first_hz + second_hz) / 2 if oscillating else 0.0)
+        mean_hz = (split * first_hz + (period - split) * second_hz) / period
+        return self._result(error, rises, falls, mean_hz if oscillating else 0.0)
 
     def _result(self, error, rises, falls, frequency_hz):
         return {"bb": self.bb, "bb_prev": self.bb_prev, "tap_edges": rises, "tap_falls": falls,

@@ -24,6 +24,16 @@ def test_proportional_loop_bandwidth_in_closed_form():
     assert linear.jtf_bandwidth_hz(params) == pytest.approx(expected, rel=0.03)
 
 
+@pytest.mark.parametrize("delay", [0.5 / 150e6, 3.9e-9])
+def test_proportional_path_weighs_old_and_new_decisions_by_its_delay(delay):
+    # integral path negligible; at a quarter of the reference z = j
+    params = plan_nominal_parameters(fine_unit_hz=1e-6, proportional_delay_s=delay)
+    gain = linear.detector_gain_per_s(params.detector_input_jitter_rms_s) / 150e6 / 4.8e9
+    held = delay * 150e6
+    expected = gain * (params.prop_step_hz / 2) * ((1 - held) - 1j * held) / (1j - 1)
+    assert linear.open_loop(params, 150e6 / 4) == pytest.approx(expected, rel=1e-6)
+
+
 def test_bandwidth_falls_with_reference_jitter():
     params = plan_nominal_parameters()
     pairs = linear.bandwidth_against_reference_jitter(params, (0.5e-12, 2e-12, 4e-12))

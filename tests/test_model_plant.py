@@ -110,6 +110,30 @@ def test_proportional_units_act_half_a_cycle_after_the_decision():
     assert third["phase_error_s"] - second["phase_error_s"] == pytest.approx(slope, rel=1e-3, abs=0)
 
 
+@pytest.mark.parametrize("delay", [0.5e-9, -0.2e-9])
+def test_retime_delay_moves_the_proportional_switch(delay):
+    table = plan_nominal_table()
+    plant = Plant(table, detector_jitter_s=0.0, drift_hz=4.8e9 - table.frequency(0, 0, 0, 0, 0),
+                  retime_delay_s=delay)
+    plant.set_phase_error(-2e-12, 4.8e9)
+    first = plant.cycle(0, 0, 0, 16, 1, 1)
+    second = plant.cycle(0, 0, 0, 16, 1, 1)
+    slope = PERIOD * 16 * 25e3 / 4.8e9
+    slow_share = (PERIOD / 2 - delay) / PERIOD
+    assert second["phase_error_s"] - first["phase_error_s"] == pytest.approx(slope * slow_share, rel=1e-3, abs=0)
+    assert first["frequency_hz"] == pytest.approx(4.8e9 - 16 * 25e3 * slow_share, rel=1e-12, abs=0)
+
+
+def test_retime_delay_beyond_the_period_fails():
+    table = plan_nominal_table()
+    plant = Plant(table, detector_jitter_s=0.0, retime_delay_s=PERIOD / 2)
+    plant.set_phase_error(0.0, 4.8e9)
+    with pytest.raises(PlantError):
+        plant.cycle(0, 0, 0, 16, 1, 1)
+    with pytest.raises(PlantError):
+        Plant(table, retime_delay_s=float("nan"))
+
+
 def test_tap_edges_count_the_dco_over_64():
     table = plan_nominal_table()
     plant = locked_codes_error(table, 4.8e9 * 0.01)
