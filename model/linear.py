@@ -90,7 +90,10 @@ def jtf_bandwidth_hz(params, **options):
     return minus_3db_hz(lambda f: jitter_transfer(params, f, **options), 1e3, params.reference_hz / 2)
 
 
-def bandwidth_against_reference_jitter(params, jitters_s=(0.5e-12, 1e-12, 1.5e-12, 2e-12, 3e-12, 4e-12)):
+def bandwidth_against_reference_jitter(params, jitters_s=(0.5e-12, 1e-12, 1.2e-12, 2e-12, 3e-12, 4e-12)):
+    """(reference jitter, JTF bandwidth) pairs; the buffer, detector and divider keep their jitter."""
+    if len(jitters_s) == 0:
+        raise ValueError("no reference jitter given")
     return [(jitter, jtf_bandwidth_hz(params.with_changes(reference_jitter_rms_s=jitter))) for jitter in jitters_s]
 
 

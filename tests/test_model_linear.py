@@ -36,8 +36,28 @@ def test_proportional_path_weighs_old_and_new_decisions_by_its_delay(delay):
 
 def test_bandwidth_falls_with_reference_jitter():
     params = plan_nominal_parameters()
-    pairs = linear.bandwidth_against_reference_jitter(params, (0.5e-12, 2e-12, 4e-12))
-    assert pairs[0][1] > pairs[1][1] > pairs[2][1]
+    pairs = linear.bandwidth_against_reference_jitter(params)
+    assert [jitter for jitter, _ in pairs] == [0.5e-12, 1e-12, 1.2e-12, 2e-12, 3e-12, 4e-12]
+    bandwidths = [bandwidth for _, bandwidth in pairs]
+    assert all(wide > narrow for wide, narrow in zip(bandwidths, bandwidths[1:]))
+    reversed_pairs = linear.bandwidth_against_reference_jitter(params, (4e-12, 0.5e-12))
+    assert reversed_pairs[0][1] == bandwidths[-1] and reversed_pairs[1][1] == bandwidths[0]
+    for garbled in ((), (-1e-12,), (float("nan"),)):
+        with pytest.raises(ValueError):
+            linear.bandwidth_against_reference_jitter(params, garbled)
+
+
+def test_bandwidth_at_the_budget_jitter_with_half_a_cycle_of_delay():
+    # 1.2 ps of reference with 0.2 ps each from buffer, detector and divider is 1.25 ps at the detector:
+    # gain g = 0.089 a cycle and, proportional path only, the -3 dB point g f_ref / (2 pi sqrt(1 - 2 g))
+    params = plan_nominal_parameters(fine_unit_hz=1e-6)
+    sigma = math.sqrt(1.2 ** 2 + 3 * 0.2 ** 2) * 1e-12
+    gain = math.sqrt(2 / math.pi) / sigma * (1 / 150e6) * 100e3 / 4.8e9
+    assert gain == pytest.approx(0.089, abs=0.001)
+    expected = gain * 150e6 / (2 * math.pi * math.sqrt(1 - 2 * gain))
+    bandwidth = dict(linear.bandwidth_against_reference_jitter(params))[1.2e-12]
+    assert bandwidth == pytest.approx(expected, rel=0.01)
+    assert 2.25e6 < bandwidth < 2.4e6
 
 
 def test_detector_gain_from_a_simulated_sign_detector():
