@@ -88,8 +88,8 @@ def lock_from_reset(params, seed, settings=None, reference_hz=None, limit_cycles
                        release_error_s=params.release_error_worst_s)
     control = logic.Control(settings)
     for cycle in range(1, limit_cycles + 1):
-        failed = any("failure" in event[1] for event in control.events)
-        if fail_first_acquire and control.state == "ACQUIRE" and not failed:
+        if (fail_first_acquire and control.state == "ACQUIRE"
+                and not any("failure" in event[1] for event in control.events)):
             codes = control.outputs()
             arguments = [codes[name] for name in ("coarse", "medium", "fine", "prop_units", "dco_enable",
                                                    "divider_run")]
@@ -112,8 +112,13 @@ def _event_cycle(control, name, last=False):
     return cycles[-1] if last else cycles[0]
 
 
-def lock_time_s(params, seed=1, settings=None, references_hz=(147e6, 148.5e6, 150e6, 151.5e6, 153e6)):
+REFERENCE_SWEEP_HZ = tuple(147e6 + 0.1e6 * step for step in range(61))
+
+
+def lock_time_s(params, seed=1, settings=None, references_hz=REFERENCE_SWEEP_HZ):
     """Worst lock time from reset over the reference range, and the worst with one recalibration.
+
+    The reference range is swept in 0.1 MHz steps so that a band step of the trim is among the runs.
 
     The recalibration case adds, to the latest acquire entry seen, the longest failed attempt and then
     the longest calibration seen (band search to lock flag). A failed attempt is an acquire that runs to
@@ -123,9 +128,11 @@ def lock_time_s(params, seed=1, settings=None, references_hz=(147e6, 148.5e6, 15
     """
     settings = settings or logic.Settings()
     logic_period = LOGIC_DIVIDE / params.reference_hz
-    normal, to_acquire, calibration = [], [], []
+    normal, to_acquire, calibration, band_steps = [], [], [], []
     for index, reference in enumerate(references_hz):
         cycles, control = lock_from_reset(params, seed + index, settings, reference)
+        if any(state == "BAND_STEP" for _, state in control.events):
+            band_steps.append(reference)
         normal.append(cycles)
         to_acquire.append(_event_cycle(control, "ACQUIRE"))
         calibration.append(cycles - _event_cycle(control, "BAND_SEARCH"))
@@ -141,7 +148,7 @@ def lock_time_s(params, seed=1, settings=None, references_hz=(147e6, 148.5e6, 15
     return {"lock_s": max(normal) * logic_period,
             "lock_with_recalibration_s": worst_recalibration * logic_period,
             "forced_recalibration_s": forced * logic_period,
-            "per_reference_s": [c * logic_period for c in normal]}
+            "per_reference_s": [c * logic_period for c in normal], "band_step_references_hz": band_steps}
 
 
 def recover_after_disturbance(params, seed=1, reference_hz=None, drift_hz=0.0, settings=None, hold_cycles=600,

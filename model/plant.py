@@ -148,6 +148,8 @@ class Plant:
         self._edge_index = 0
         self._valid = False
         self._reference_shift_s = 0.0
+        self._codes = None
+        self._bank = None
 
     def shift_reference(self, step_s):
         """Reference edges from the next cycle on come step_s later."""
@@ -184,13 +186,22 @@ class Plant:
             self._edge_index += 1
         self._phase = phase - crossed
 
+    def _bank_frequency(self, coarse, medium, fine, prop_units):
+        """The bb = 0 frequency and the proportional step, the table read again only when the codes change."""
+        codes = (coarse, medium, fine, prop_units)
+        if not all(type(code) is int for code in codes) or codes != self._codes:
+            free_hz = self.table.frequency(coarse, medium, fine, prop_units, 0)
+            step_hz = free_hz - self.table.frequency(coarse, medium, fine, prop_units, 1)
+            self._codes, self._bank = codes, (free_hz, step_hz)
+        return self._bank
+
     def cycle(self, coarse, medium, fine, prop_units, dco_enable, divider_run) -> dict:
         period = 1.0 / self.reference_hz
         oscillating = bool(dco_enable) and not self.dead
         running = oscillating and bool(divider_run)
-        table = self.table
-        slow_hz = table.frequency(coarse, medium, fine, prop_units, 1) + self.drift_hz
-        fast_hz = table.frequency(coarse, medium, fine, prop_units, 0) + self.drift_hz
+        free_hz, step_hz = self._bank_frequency(coarse, medium, fine, prop_units)
+        slow_hz = free_hz - step_hz + self.drift_hz
+        fast_hz = free_hz + self.drift_hz
         rises, falls = [], []
         error = math.nan
 

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import nonlinear  # noqa: E402
 from model.logic_mirror import Settings  # noqa: E402
 from model.parameters import plan_nominal_parameters  # noqa: E402
+from model.plant import BankTable  # noqa: E402
 
 PARAMS = plan_nominal_parameters()
 
@@ -175,3 +176,30 @@ def test_relock_grid_centres_on_the_wake_error():
         assert result["worst_point"][1] in (pytest.approx(wake - 1e6, abs=1.0), pytest.approx(wake + 1e6, abs=1.0))
     # a DCO that wakes 3 MHz off pulls the fine code further before the lock windows fall quiet
     assert results[3e6]["relock_s"] > results[0.4e6]["relock_s"] + 0.2e-6
+
+
+def test_reference_sweep_covers_the_range_in_tenth_megahertz_steps():
+    sweep = np.array(nonlinear.REFERENCE_SWEEP_HZ)
+    assert sweep.size == 61 and sweep[0] == 147e6 and sweep[-1] == pytest.approx(153e6, abs=1.0)
+    assert np.diff(sweep) == pytest.approx(0.1e6, abs=1e-3)
+
+
+def test_band_step_reference_sets_the_worst_lock_in_either_order():
+    # bands 44 MHz apart leave 18 MHz of overlap: at 150.8 MHz the target lies within an eighth of the
+    # span of the trim's first band, and the trim steps the band
+    table = BankTable(name="sparse", run="test", band_bottom_hz=[4.325e9 + 44e6 * k for k in range(32)],
+                      medium_unit_hz=[2e6] * 31, fine_unit_hz=60e3, fine_units=95, prop_unit_hz=25e3)
+    params = plan_nominal_parameters(bank=table)
+    results = [nonlinear.lock_time_s(params, references_hz=order) for order in ((150e6, 150.8e6), (150.8e6, 150e6))]
+    for result in results:
+        assert result["band_step_references_hz"] == [150.8e6]
+        assert result["lock_s"] == max(result["per_reference_s"])
+        assert 5e-6 < result["lock_s"] - min(result["per_reference_s"]) < 15e-6
+    assert results[0]["lock_s"] == pytest.approx(results[1]["lock_s"], rel=1e-3, abs=0)
+    # the recalibration case takes the band step twice, in the first calibration and in the second
+    without = nonlinear.lock_time_s(params, references_hz=(150e6,))
+    assert without["band_step_references_hz"] == []
+    step_s = results[0]["lock_s"] - without["lock_s"]
+    for result in results:
+        assert (result["lock_with_recalibration_s"] - without["lock_with_recalibration_s"]
+                == pytest.approx(2 * step_s, abs=0.5e-6))
