@@ -256,6 +256,8 @@ def step_from_start(params, codes, centre_error_hz, start_phase_s, before, after
     """
     if not isinstance(codes, dict) or any(name not in codes for name in CODE_NAMES):
         raise LoopError(f"codes need {', '.join(CODE_NAMES)}, got {codes!r}")
+    if any(isinstance(codes[name], bool) or not isinstance(codes[name], (int, np.integer)) for name in CODE_NAMES):
+        raise LoopError(f"codes must be whole numbers, got {codes!r}")
     for count in (before, after):
         if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 0:
             raise LoopError(f"cycle counts must be whole and not negative, got {before!r} and {after!r}")

@@ -157,11 +157,15 @@ def test_step_after_start_lands_at_its_cycle():
 
 
 @pytest.mark.parametrize("change", [dict(before=-1), dict(after=-3), dict(before=2.5), dict(codes="drop ratio"),
-                                    dict(codes=None), dict(start_phase_s=float("nan"))])
+                                    dict(codes=None), dict(codes="fractional fine"),
+                                    dict(start_phase_s=float("nan"))])
 def test_step_from_start_refuses_garbled_input(change):
     arguments = dict(codes=_start_codes(), centre_error_hz=0.0, start_phase_s=0.0, before=4, after=4)
     if change.get("codes") == "drop ratio":
         del arguments["codes"]["ratio"]
+        change = {}
+    elif change.get("codes") == "fractional fine":
+        arguments["codes"]["fine"] += 0.5
         change = {}
     arguments.update(change)
     with pytest.raises(nonlinear.LoopError):
