@@ -16,6 +16,17 @@ def detector_gain_per_s(sigma_s):
     return math.sqrt(2.0 / math.pi) / sigma_s
 
 
+def detector_dither_s2(sigma_s):
+    """Variance, referred to the detector input, of what the sign detector adds beyond its linear gain.
+
+    The output sign(e + n) is K (e + n + r); r = sign(n) / K - n is uncorrelated with n and its
+    variance is (pi/2 - 1) sigma^2.
+    """
+    if not sigma_s > 0:
+        raise ValueError("detector jitter must be positive")
+    return (math.pi / 2 - 1) * sigma_s ** 2
+
+
 def dco_fom_db(noise_1mhz_dbc_hz, frequency_hz, power_w):
     return noise_1mhz_dbc_hz + 10 * math.log10(power_w / 1e-3) - 20 * math.log10(frequency_hz / MEGAHERTZ)
 
@@ -35,7 +46,7 @@ def dco_cycle_jitter_s(params):
 
 
 def open_loop(params, frequency_hz, sigma_s=None, prop_step_hz=None):
-    """Loop gain L(z) on the unit circle: proportional path from half a cycle after the decision,
+    """Loop gain L(z) on the unit circle: proportional path from its measured delay after the decision,
     integral path through the pair register and the accumulator."""
     sigma = sigma_s if sigma_s is not None else params.detector_input_jitter_rms_s
     step = prop_step_hz if prop_step_hz is not None else params.prop_step_hz
@@ -43,7 +54,9 @@ def open_loop(params, frequency_hz, sigma_s=None, prop_step_hz=None):
     z = np.exp(2j * math.pi * np.asarray(frequency_hz, float) * period)
     gain = detector_gain_per_s(sigma) * period / params.dco_frequency_hz
 
-    proportional = (step / 2) * (1 + 1 / z) / 2
+    # the old decision holds the frequency for the proportional delay, the new one for the rest of the cycle
+    delayed = params.proportional_delay_s / period
+    proportional = (step / 2) * ((1 - delayed) + delayed / z)
     # a pair's decisions reach the fine code 3 and 4 reference cycles later with one logic latency
     latency = 2 * params.integral_latency_logic_cycles
     integral_step = params.fine_unit_hz / 2 ** FRACTION_BITS
@@ -77,7 +90,10 @@ def jtf_bandwidth_hz(params, **options):
     return minus_3db_hz(lambda f: jitter_transfer(params, f, **options), 1e3, params.reference_hz / 2)
 
 
-def bandwidth_against_reference_jitter(params, jitters_s=(0.5e-12, 1e-12, 1.5e-12, 2e-12, 3e-12, 4e-12)):
+def bandwidth_against_reference_jitter(params, jitters_s=(0.5e-12, 1e-12, 1.2e-12, 2e-12, 3e-12, 4e-12)):
+    """(reference jitter, JTF bandwidth) pairs; the buffer, detector and divider keep their jitter."""
+    if len(jitters_s) == 0:
+        raise ValueError("no reference jitter given")
     return [(jitter, jtf_bandwidth_hz(params.with_changes(reference_jitter_rms_s=jitter))) for jitter in jitters_s]
 
 
@@ -109,7 +125,7 @@ def integrated_jitter_s(params, low_hz=JITTER_LOW_HZ, high_hz=JITTER_HIGH_HZ, po
             + _input_psd(params, params.divider_spectrum, params.divider_jitter_rms_s, frequency))
 
     # the detector's residual beyond its linear gain, white over the reference Nyquist band
-    dither = np.full_like(frequency, (1 - 2 / math.pi) * sigma ** 2 / nyquist)
+    dither = np.full_like(frequency, detector_dither_s2(sigma) / nyquist)
 
     # fine code rounding taken as white frequency noise at the logic rate
     logic_nyquist = params.reference_hz / 4

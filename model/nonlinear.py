@@ -16,9 +16,11 @@ class LoopError(RuntimeError):
 
 
 def make_plant(params, seed, **options):
+    """The plant at params; the proportional path keeps its measured delay beyond the falling edge."""
     return Plant(params.bank, reference_hz=options.pop("reference_hz", params.reference_hz),
                  detector_jitter_s=options.pop("detector_jitter_s", params.detector_input_jitter_rms_s),
-                 seed=seed, dco_cycle_jitter_s=options.pop("dco_jitter_s", dco_cycle_jitter_s(params)), **options)
+                 seed=seed, dco_cycle_jitter_s=options.pop("dco_jitter_s", dco_cycle_jitter_s(params)),
+                 retime_delay_s=params.proportional_delay_s - 0.5 / params.reference_hz, **options)
 
 
 def logic_cycle(control, plant, standby=0):
@@ -86,8 +88,8 @@ def lock_from_reset(params, seed, settings=None, reference_hz=None, limit_cycles
                        release_error_s=params.release_error_worst_s)
     control = logic.Control(settings)
     for cycle in range(1, limit_cycles + 1):
-        failed = any("failure" in event[1] for event in control.events)
-        if fail_first_acquire and control.state == "ACQUIRE" and not failed:
+        if (fail_first_acquire and control.state == "ACQUIRE"
+                and not any("failure" in event[1] for event in control.events)):
             codes = control.outputs()
             arguments = [codes[name] for name in ("coarse", "medium", "fine", "prop_units", "dco_enable",
                                                    "divider_run")]
@@ -110,8 +112,13 @@ def _event_cycle(control, name, last=False):
     return cycles[-1] if last else cycles[0]
 
 
-def lock_time_s(params, seed=1, settings=None, references_hz=(147e6, 148.5e6, 150e6, 151.5e6, 153e6)):
+REFERENCE_SWEEP_HZ = tuple(147e6 + 0.1e6 * step for step in range(61))
+
+
+def lock_time_s(params, seed=1, settings=None, references_hz=REFERENCE_SWEEP_HZ):
     """Worst lock time from reset over the reference range, and the worst with one recalibration.
+
+    The reference range is swept in 0.1 MHz steps so that a band step of the trim is among the runs.
 
     The recalibration case adds, to the latest acquire entry seen, the longest failed attempt and then
     the longest calibration seen (band search to lock flag). A failed attempt is an acquire that runs to
@@ -121,9 +128,11 @@ def lock_time_s(params, seed=1, settings=None, references_hz=(147e6, 148.5e6, 15
     """
     settings = settings or logic.Settings()
     logic_period = LOGIC_DIVIDE / params.reference_hz
-    normal, to_acquire, calibration = [], [], []
+    normal, to_acquire, calibration, band_steps = [], [], [], []
     for index, reference in enumerate(references_hz):
         cycles, control = lock_from_reset(params, seed + index, settings, reference)
+        if any(state == "BAND_STEP" for _, state in control.events):
+            band_steps.append(reference)
         normal.append(cycles)
         to_acquire.append(_event_cycle(control, "ACQUIRE"))
         calibration.append(cycles - _event_cycle(control, "BAND_SEARCH"))
@@ -139,7 +148,7 @@ def lock_time_s(params, seed=1, settings=None, references_hz=(147e6, 148.5e6, 15
     return {"lock_s": max(normal) * logic_period,
             "lock_with_recalibration_s": worst_recalibration * logic_period,
             "forced_recalibration_s": forced * logic_period,
-            "per_reference_s": [c * logic_period for c in normal]}
+            "per_reference_s": [c * logic_period for c in normal], "band_step_references_hz": band_steps}
 
 
 def recover_after_disturbance(params, seed=1, reference_hz=None, drift_hz=0.0, settings=None, hold_cycles=600,
@@ -200,17 +209,19 @@ def relock_once(params, seed, release_error_s, drift_hz, settings=None, standby_
                     f"{drift_hz / 1e6:.2f} MHz: {control.events[-6:]}")
 
 
-def relock_time_s(params, settings=None, seeds=tuple(range(1, 11)), points=5):
-    """Worst relock over a grid of release error (+- the measured worst) by drift (+- 1 MHz), with jitter."""
+def relock_time_s(params, settings=None, seeds=tuple(range(1, 11)), points=5, drift_span_hz=1e6):
+    """Worst relock over a grid of release error (+- the measured worst) by drift on wake (the measured
+    wake error +- drift_span_hz), with jitter."""
     logic_period = LOGIC_DIVIDE / params.reference_hz
+    centre = float(params.wake_error_hz)
     worst = (0, None)
     for release in np.linspace(-params.release_error_worst_s, params.release_error_worst_s, points):
-        for drift in np.linspace(-1e6, 1e6, points):
+        for drift in centre + np.linspace(-drift_span_hz, drift_span_hz, points):
             for seed in seeds:
                 cycles = relock_once(params, seed, float(release), float(drift), settings)
                 if cycles > worst[0]:
                     worst = (cycles, (float(release), float(drift), seed))
-    return {"relock_s": worst[0] * logic_period, "worst_point": worst[1]}
+    return {"relock_s": worst[0] * logic_period, "worst_point": worst[1], "drift_centre_hz": centre}
 
 
 # reference phase step
@@ -229,6 +240,57 @@ def step_response(params, step_s=5e-12, cycles=300, settings=None, detector_jitt
             trace += [first["phase_error_s"], second["phase_error_s"]]
         traces.append(trace[:before + cycles])
     return np.mean(np.asarray(traces), axis=0)
+
+
+CODE_NAMES = ("coarse", "medium", "fine", "prop_units", "ratio")
+
+
+def step_from_start(params, codes, centre_error_hz, start_phase_s, before, after, step_s=5e-12, settings=None):
+    """Phase error and decision per reference cycle in track from given codes, without jitter.
+
+    The accumulator holds the fine code with a zero fraction. The DCO is moved so that its dither
+    centre, the mean of the bb = 0 and bb = 1 frequencies at these codes, lies centre_error_hz from
+    DIVIDE times the reference, and the first feedback edge comes start_phase_s after its reference
+    edge. The reference steps later by step_s at reference cycle `before`; a logic cycle starts with
+    the first reference cycle.
+    """
+    if not isinstance(codes, dict) or any(name not in codes for name in CODE_NAMES):
+        raise LoopError(f"codes need {', '.join(CODE_NAMES)}, got {codes!r}")
+    if any(isinstance(codes[name], bool) or not isinstance(codes[name], (int, np.integer)) for name in CODE_NAMES):
+        raise LoopError(f"codes must be whole numbers, got {codes!r}")
+    for count in (before, after):
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 0:
+            raise LoopError(f"cycle counts must be whole and not negative, got {before!r} and {after!r}")
+    for value in (centre_error_hz, start_phase_s, step_s):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LoopError(f"centre error, start phase and step must be finite numbers, got {value!r}")
+    coarse, medium, fine, units = (int(codes[name]) for name in CODE_NAMES[:4])
+
+    plant = make_plant(params, 1, detector_jitter_s=0.0, dco_jitter_s=0.0)
+    fast = params.bank.frequency(coarse, medium, fine, units, 0)
+    slow = params.bank.frequency(coarse, medium, fine, units, 1)
+    plant.drift_hz = DIVIDE * plant.reference_hz + centre_error_hz - (fast + slow) / 2
+    plant.set_phase_error(float(start_phase_s), fast + plant.drift_hz)
+    control = logic.Control(settings)
+    control.start_in_track(coarse, medium, fine, units, ratio=int(codes["ratio"]))
+
+    errors, decisions = [], []
+    edges = 0
+    for cycle in range(before + after):
+        if cycle == before:
+            plant.shift_reference(step_s)
+        if cycle % 2 == 0:
+            outputs = control.outputs()
+            arguments = [outputs[name] for name in ("coarse", "medium", "fine", "prop_units", "dco_enable",
+                                                     "divider_run")]
+        result = plant.cycle(*arguments)
+        errors.append(result["phase_error_s"])
+        decisions.append(result["bb"])
+        edges += len(result["tap_edges"])
+        if cycle % 2 == 1:
+            control.step(result["bb_prev"], result["bb"], edges)
+            edges = 0
+    return {"errors_s": errors, "decisions": decisions}
 
 
 # lock detector in lock, many lanes at once
@@ -257,6 +319,7 @@ def track_lanes(params, fine_codes, cycles, seed=1, lanes_per_code=100, settings
     ratio = _ratio(params)
     sigma = params.detector_input_jitter_rms_s
     walk = dco_cycle_jitter_s(params)
+    delayed = params.proportional_delay_s / period
     random = np.random.default_rng(seed)
 
     error = np.zeros(lanes)
@@ -271,7 +334,7 @@ def track_lanes(params, fine_codes, cycles, seed=1, lanes_per_code=100, settings
         new = error + sigma * draw < 0
         slow_first = frequency - bb * prop_step
         slow_second = frequency - new * prop_step
-        mean = (slow_first + slow_second) / 2
+        mean = delayed * slow_first + (1 - delayed) * slow_second
         error = error - (period * mean / DIVIDE - 1.0) * DIVIDE / mean
         if walk:
             error = error + walk * random.standard_normal(lanes)

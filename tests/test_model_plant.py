@@ -86,7 +86,7 @@ def test_phase_advance_for_known_frequency_error():
     # a fast DCO brings the feedback edge earlier by T * df / f each cycle
     step = PERIOD * 1e6 / (4.8e9 + 1e6)
     assert errors[0] == pytest.approx(0.0, abs=1e-18)
-    assert errors[10] == pytest.approx(-10 * step, rel=1e-6)
+    assert errors[10] == pytest.approx(-10 * step, rel=1e-6, abs=0)
 
 
 def test_early_feedback_gives_bb_one_and_late_gives_zero():
@@ -106,8 +106,32 @@ def test_proportional_units_act_half_a_cycle_after_the_decision():
     third = plant.cycle(0, 0, 0, 16, 1, 1)
     slope = PERIOD * 16 * 25e3 / 4.8e9
     assert first["bb"] == 1
-    assert second["phase_error_s"] - first["phase_error_s"] == pytest.approx(slope / 2, rel=1e-3)
-    assert third["phase_error_s"] - second["phase_error_s"] == pytest.approx(slope, rel=1e-3)
+    assert second["phase_error_s"] - first["phase_error_s"] == pytest.approx(slope / 2, rel=1e-3, abs=0)
+    assert third["phase_error_s"] - second["phase_error_s"] == pytest.approx(slope, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("delay", [0.5e-9, -0.2e-9])
+def test_retime_delay_moves_the_proportional_switch(delay):
+    table = plan_nominal_table()
+    plant = Plant(table, detector_jitter_s=0.0, drift_hz=4.8e9 - table.frequency(0, 0, 0, 0, 0),
+                  retime_delay_s=delay)
+    plant.set_phase_error(-2e-12, 4.8e9)
+    first = plant.cycle(0, 0, 0, 16, 1, 1)
+    second = plant.cycle(0, 0, 0, 16, 1, 1)
+    slope = PERIOD * 16 * 25e3 / 4.8e9
+    slow_share = (PERIOD / 2 - delay) / PERIOD
+    assert second["phase_error_s"] - first["phase_error_s"] == pytest.approx(slope * slow_share, rel=1e-3, abs=0)
+    assert first["frequency_hz"] == pytest.approx(4.8e9 - 16 * 25e3 * slow_share, rel=1e-12, abs=0)
+
+
+def test_retime_delay_beyond_the_period_fails():
+    table = plan_nominal_table()
+    plant = Plant(table, detector_jitter_s=0.0, retime_delay_s=PERIOD / 2)
+    plant.set_phase_error(0.0, 4.8e9)
+    with pytest.raises(PlantError):
+        plant.cycle(0, 0, 0, 16, 1, 1)
+    with pytest.raises(PlantError):
+        Plant(table, retime_delay_s=float("nan"))
 
 
 def test_tap_edges_count_the_dco_over_64():
