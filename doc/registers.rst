@@ -26,7 +26,8 @@ Register map
      - read
      - bit 0 lock, bit 1 ref_fault, bit 2 trim_fault, bit 3 ref_lost, bit 4 dco_fault, bit 5 calibrated,
        bit 6 dco_enable, bit 7 divider_run, bits 11:8 state, bits 13:12 failures since the
-       last lock flag
+       last lock flag, bit 14 ref_lost_seen; writing 1 to bit 14 clears ref_lost_seen, and every
+       other bit ignores writes
    * - 0x02
      - codes
      - read, write
@@ -86,7 +87,10 @@ Control bits
 
 standby is ORed with the standby pin after its synchroniser. It stops the DCO and both dividers and keeps
 every code. When it clears, a calibrated loop restarts the DCO, waits four logic cycles and enters acquire
-from the kept codes; an uncalibrated one restarts the DCO and reruns the band search.
+from the kept codes; an uncalibrated one restarts the DCO and reruns the band search. A standby that comes
+during acquire or boost keeps the starting medium code c0 of that acquire (register 0x07), not the code
+that the ramp or the boost's proportional path had reached, so that the next wake starts from a code
+near the lock point.
 
 skip_ratio, with a ratio written through register 0x05 since reset, replaces the ratio measurement after
 a calibration: the loop is marked calibrated at the handover to track and keeps the written ratio.
@@ -105,6 +109,25 @@ A ratio written to 0x05 is clamped to 20 to 60 like a measured one, and a clamp 
 next ratio is written or measured. trim_fault is also set while the last trim's span lay outside 10 to 40
 counts. A units value above 16 is taken as 16. A band window below 16 is taken as 16 and one above 8191 as
 8191. A trim multiple of 0 is taken as 1 and one above 7 as 7.
+
+Reference loss
+--------------
+
+clock_logic is the reference divided by two, so every register stops with the reference. The loss is
+seen from the count_tap domain, which runs on the DCO: a toggle of clock_logic, changing every second
+logic cycle, is synchronised there, and ref_lost is set after 8 tap cycles with no change. ref_lost forces
+the lock pin low at once and clears when the toggle is seen again.
+
+When the reference returns the logic treats the loss as a loss of lock. The lock flag and the count of
+quiet lock windows are cleared, and a tap count that was running (the lock count at W = 96 or the watch
+count at W = 512) is dropped, because the tap went on counting while clock_logic stood still. A dropped
+lock count starts again once ref_lost has cleared. Lock therefore returns no earlier than two quiet lock
+windows after the reference, and only once the phase has been pulled in.
+
+ref_lost itself lasts only as long as the reference is missing, and no register can be read while it is,
+so status bit 14 (ref_lost_seen) keeps it. The bit is set while the logic sees ref_lost, holds through
+the return and is cleared by writing 1 to it at address 0x01, or by reset. A loss that outlasts the
+write sets it again.
 
 Failures
 --------

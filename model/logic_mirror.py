@@ -48,6 +48,7 @@ LOCK_COUNT_WINDOW = 96
 WATCH_WINDOW = 512
 LOSS_WINDOWS = 6
 LOSS_THRESHOLD = 20
+SILENCE_CYCLES = 8
 
 MEDIUM_MID = 16
 FINE_MID = 47
@@ -100,6 +101,7 @@ class Settings:
     WATCH_WINDOW: int = WATCH_WINDOW
     LOSS_WINDOWS: int = LOSS_WINDOWS
     LOSS_THRESHOLD: int = LOSS_THRESHOLD
+    SILENCE_CYCLES: int = SILENCE_CYCLES
 
     def __post_init__(self):
         for item in fields(self):
@@ -209,8 +211,10 @@ class Counter:
         self.finished = False
 
     def abort(self):
+        # an abort also drops a count taken at the same edge
         self.phase = "IDLE"
         self.gate = 0
+        self.done_register = 0
         self.finished = False
 
     def tap_edge(self):
@@ -255,6 +259,42 @@ class Counter:
                 self.phase, self.timed_out = "IDLE", True
 
 
+class ReferenceMonitor:
+    """The reference-loss monitor of clock_monitor: a toggle of clock_logic that changes every second
+    logic cycle, watched from the count_tap domain, whose reset is released by its second tap edge."""
+
+    def __init__(self, silence_cycles=SILENCE_CYCLES):
+        self.silence_cycles = silence_cycles
+        self.toggle_enable = 0
+        self.toggle = 0
+        self.reset_edges = 0
+        self.toggle_sync = [0, 0, 0]
+        self.silence = 0
+        self.ref_lost = 0
+
+    def tap_edge(self):
+        if self.reset_edges < 2:
+            self.reset_edges += 1
+            return
+        changed = self.toggle_sync[2] != self.toggle_sync[1]
+        self.toggle_sync = [self.toggle, self.toggle_sync[0], self.toggle_sync[1]]
+        if changed:
+            self.silence = 0
+            self.ref_lost = 0
+        elif self.silence == self.silence_cycles - 1:
+            self.ref_lost = 1
+        else:
+            self.silence += 1
+
+    def clock(self):
+        if self.toggle_enable:
+            self.toggle ^= 1
+        self.toggle_enable ^= 1
+
+
+GEARS = ("ACQUIRE", "BOOST", "TRACK")
+
+
 class Control:
     """The logic, stepped once per clock_logic edge by step()."""
 
@@ -286,6 +326,11 @@ class Control:
         self.pair = (0, 0)
         self.standby_sync = [0, 0]
         self.standby_seen = 0
+        self.monitor = ReferenceMonitor(self.settings.SILENCE_CYCLES)
+        self.ref_lost_sync = [0, 0]
+        self.reference_lost = 0
+        self.ref_lost_seen = 0
+        self.recount = False
         self.counter = Counter()
         self.cycles = 0
         self.events = []
@@ -303,7 +348,8 @@ class Control:
 
     def outputs(self):
         return {"coarse": self.coarse, "medium": self.medium, "fine": self.fine, "prop_units": self.prop_units,
-                "dco_enable": self.dco_enable, "divider_run": self.divider_run, "lock": self.lock}
+                "dco_enable": self.dco_enable, "divider_run": self.divider_run,
+                "lock": int(self.lock and not self.monitor.ref_lost and not self.ref_lost_sync[1])}
 
     def start_in_track(self, coarse, medium, fine, prop_units, ratio=NOMINAL_RATIO):
         """Warm start as the co-simulation wrapper does it: calibrated, dividers running, track gear."""
@@ -337,13 +383,34 @@ class Control:
         self.cycles += 1
         for _ in range(tap_edges):
             self.counter.tap_edge()
+            self.monitor.tap_edge()
         self.pair, self.pair_register = self.pair_register, (int(bb_prev), int(bb))
         self.standby_seen, self.standby_sync = self.standby_sync[1], [int(standby), self.standby_sync[0]]
+        self.reference_lost, self.ref_lost_sync = self.ref_lost_sync[1], [self.monitor.ref_lost,
+                                                                          self.ref_lost_sync[0]]
+        self.ref_lost_seen |= self.reference_lost
         self.counter.clock()
+        self.monitor.clock()
+        if self.reference_lost and self.state in GEARS:
+            self._reference_loss()
         if self.standby_seen and self.state != "STANDBY":
             self._sequence = self._standby()
         next(self._sequence)
+        if self.recount and not self.reference_lost and self.state in GEARS and not self.counter.busy:
+            self.counter.start(self.settings.LOCK_COUNT_WINDOW)
+            self.recount = False
         return self.outputs()
+
+    def _reference_loss(self):
+        """The tap kept counting while clock_logic stood still: the running count is void, a lock count
+        starts again once the reference is back, and lock and the quiet windows clear."""
+        counting = (self.lock_count_pending and not self.watching
+                    and (self.counter.busy or self.counter.finished))
+        self.recount = self.recount or counting
+        self.counter.abort()
+        self.watching = False
+        self.lock = 0
+        self.quiet_windows = 0
 
     def _enter(self, state):
         if state != self.state:
@@ -425,6 +492,7 @@ class Control:
         self.lock = 0
 
         self._enter("BAND_SEARCH")
+        self.recount = False
         self.medium = MEDIUM_MID
         self.prop_units = 0
         self.accumulator = FINE_MID << settings.FRACTION_BITS
@@ -508,6 +576,7 @@ class Control:
     def _acquire(self, c0, wake):
         settings = self.settings
         self._enter("ACQUIRE")
+        self.recount = False
         self.c0 = c0
         self.medium = c0
         self.lock = 0
@@ -700,6 +769,9 @@ class Control:
         outcome = self._watch()
         if outcome:
             return outcome
+        if self.reference_lost:
+            self.lock_sum = self.lock_cycles = self.quiet_windows = 0
+            return None
         self.lock_sum += value
         self.lock_cycles += 1
         if self.lock_cycles < settings.LOCK_WINDOW:
@@ -737,7 +809,11 @@ class Control:
 
     # standby
     def _standby(self):
+        # the ramped medium code of acquire or boost is no start for the next wake
+        if self.state in ("ACQUIRE", "BOOST"):
+            self.medium = self.c0
         self._enter("STANDBY")
+        self.recount = False
         self.kick = 0
         self.watching = False
         self.dco_enable = 0

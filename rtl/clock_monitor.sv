@@ -6,6 +6,7 @@
 // frozen count is taken only after the acknowledge has been seen low during the gate and high after it,
 // and a missing acknowledge sets dco_fault. A toggle of clock_logic is watched from the count_tap domain,
 // which sets ref_lost when the toggle stops, because every logic-domain flop stops with the reference.
+// The toggle changes every second logic cycle, so each level lasts two tap periods.
 module clock_monitor #(
     parameter int COUNT_BITS = 13,
     parameter int SILENCE_CYCLES = 8
@@ -29,7 +30,7 @@ module clock_monitor #(
     // logic domain
     logic [1:0] phase;
     logic [COUNT_BITS:0] timer;
-    logic gate, acknowledge_cleared, reference_toggle;
+    logic gate, acknowledge_cleared, reference_toggle, toggle_enable;
     logic [1:0] acknowledge_sync;
 
     // count_tap domain
@@ -111,9 +112,18 @@ module clock_monitor #(
     end
 
     // reference toggle, watched from the tap domain
+    //
+    // The toggle changes every second cycle. In lock the tap runs at the logic clock's frequency,
+    // aligned with it or half a period away, and a toggle every cycle would be sampled at its Nyquist
+    // rate, where a metastable run of equal samples can raise a false ref_lost.
     always_ff @(posedge clock_logic or negedge reset_n) begin
-        if (!reset_n) reference_toggle <= 1'b0;
-        else reference_toggle <= !reference_toggle;
+        if (!reset_n) begin
+            toggle_enable <= 1'b0;
+            reference_toggle <= 1'b0;
+        end else begin
+            toggle_enable <= !toggle_enable;
+            if (toggle_enable) reference_toggle <= !reference_toggle;
+        end
     end
 
     // tap domain reset: asynchronous assert, release on the tap

@@ -166,7 +166,9 @@ module control #(
     logic freeze;
     assign freeze = HOLD_CODES || hold_filter;
     assign trim_fault = span_fault || ratio_fault;
-    assign lock = lock_register && lock_run && !ref_lost;
+    // lock_register clears two edges after the reference returns, and ref_lost may clear just after
+    // that edge, so the synchronised copy keeps the pin low across the handover
+    assign lock = lock_register && lock_run && !ref_lost && !ref_lost_sync[1];
 
     sequencer #(
         .COUNT_BITS(COUNT_BITS),
@@ -186,6 +188,7 @@ module control #(
         .clock(clock_logic),
         .reset_n(reset_local_n),
         .standby(standby_sync[1] || standby_bit),
+        .reference_lost(ref_lost_sync[1]),
         .skip_ratio(skip_ratio),
         .ratio_written(ratio_written),
         .freeze(freeze),
@@ -222,6 +225,7 @@ module control #(
         .load_fine(load_fine),
         .recentre_enable(recentre_enable),
         .medium_code(medium_code),
+        .start_code(start_code),
         .handover(handover),
         .acquire_failed(acquire_failed),
         .boost_finished(boost_finished),
@@ -380,6 +384,7 @@ module control #(
         .run(lock_run),
         .lock_allowed(lock_allowed),
         .loss_hold(loss_hold),
+        .reference_lost(ref_lost_sync[1]),
         .pair_value(pair_value),
         .medium_code(medium_code),
         .fine_code(fine_code),

@@ -5,7 +5,9 @@
 // window that makes LOCK_COUNT quiet windows in a row, once the lock count has passed and not during the
 // ratio measurement. Loss needs several loud windows in a row, locked or not, so that the sequencer can
 // tell a loss before the first lock flag; windows in the settling after the ratio step do not count.
-// Codes pinned at both banks' ends for several windows ask for a recalibration.
+// Codes pinned at both banks' ends for several windows ask for a recalibration. A reference loss clears
+// the lock flag and the quiet windows and restarts the window, so lock returns only after LOCK_COUNT
+// whole quiet windows.
 module lock_detect #(
     parameter int LOCK_WINDOW = 16,
     parameter int LOCK_COUNT = 2,
@@ -20,6 +22,7 @@ module lock_detect #(
     input  logic              run,
     input  logic              lock_allowed,
     input  logic              loss_hold,
+    input  logic              reference_lost,
     input  logic signed [2:0] pair_value,
     input  logic [4:0]        medium_code,
     input  logic [6:0]        fine_code,
@@ -67,6 +70,13 @@ module lock_detect #(
             quiet_windows <= '0;
             loud_windows <= '0;
             pinned_windows <= '0;
+            lock <= 1'b0;
+            loss <= 1'b0;
+            pinned <= 1'b0;
+        end else if (reference_lost) begin
+            window_count <= '0;
+            window_sum <= '0;
+            quiet_windows <= '0;
             lock <= 1'b0;
             loss <= 1'b0;
             pinned <= 1'b0;

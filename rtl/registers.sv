@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Register block on the synchronous bus, read data registered
+// Register block on the synchronous bus, read data registered, with a sticky reference-loss bit
 module registers #(
     parameter int COUNT_BITS = 13,
     parameter int FRACTION_BITS = 5,
@@ -67,6 +67,9 @@ module registers #(
         return value[COUNT_BITS-1:0];
     endfunction
 
+    // ref_lost as the logic saw it, kept until a 1 is written to its status bit
+    logic ref_lost_seen;
+
     assign write_ratio = write && address == RATIO;
     assign write_units = write && address == UNITS;
 
@@ -82,7 +85,11 @@ module registers #(
             band_window <= COUNT_BITS'(BAND_WINDOW);
             trim_multiple <= 3'(TRIM_MULTIPLE);
             read_data <= '0;
+            ref_lost_seen <= 1'b0;
         end else begin
+            if (ref_lost) ref_lost_seen <= 1'b1;
+            else if (write && address == STATUS && write_data[14]) ref_lost_seen <= 1'b0;
+
             if (write) begin
                 case (address)
                     CONTROL: {hold_filter, force_codes, skip_ratio, standby} <= write_data[3:0];
@@ -97,7 +104,7 @@ module registers #(
 
             case (address)
                 CONTROL: read_data <= {12'd0, hold_filter, force_codes, skip_ratio, standby};
-                STATUS: read_data <= {2'd0, failures, state, divider_run, dco_enable, calibrated, dco_fault,
+                STATUS: read_data <= {1'b0, ref_lost_seen, failures, state, divider_run, dco_enable, calibrated, dco_fault,
                                       ref_lost, trim_fault, ref_fault, lock};
                 CODES: read_data <= {3'd0, coarse, 3'd0, medium_code};
                 FINE: read_data <= {9'd0, fine_code};

@@ -6,7 +6,8 @@
 // afresh, hands over to boost at a reversal and boost to track, through the ratio measurement after a
 // calibration. Failed calibrations or acquires, a loss before the first lock flag since the handover and
 // a watch count off its window while locked rerun the calibration; a second failure before the lock flag
-// sets ref_fault. Standby keeps every code so that a calibrated wake goes straight to acquire.
+// sets ref_fault. Standby keeps every code so that a calibrated wake goes straight to acquire; in acquire
+// and boost it keeps the starting code c0. A reference loss voids the tap count that runs across it.
 module sequencer #(
     parameter int COUNT_BITS = 13,
     parameter int BIAS_CYCLES = 150,
@@ -25,6 +26,7 @@ module sequencer #(
     input  logic                  clock,
     input  logic                  reset_n,
     input  logic                  standby,
+    input  logic                  reference_lost,
     input  logic                  skip_ratio,
     input  logic                  ratio_written,
     input  logic                  freeze,
@@ -69,6 +71,7 @@ module sequencer #(
     output logic                  load_fine,
     output logic                  recentre_enable,
     input  logic [4:0]            medium_code,
+    input  logic [4:0]            start_code,
     input  logic                  handover,
     input  logic                  acquire_failed,
     input  logic                  boost_finished,
@@ -113,13 +116,13 @@ module sequencer #(
     logic [3:0] state;
     logic [TIMER_BITS-1:0] timer;
     logic [1:0] step_phase;
-    logic released, count_needed, lock_counting, watching, lock_seen;
+    logic released, count_needed, lock_counting, watching, lock_seen, recount;
 
     // next values
     logic [3:0] state_next;
     logic [TIMER_BITS-1:0] timer_next;
     logic [1:0] step_next, failures_next;
-    logic released_next, count_needed_next, lock_counting_next, watching_next, lock_seen_next;
+    logic released_next, count_needed_next, lock_counting_next, watching_next, lock_seen_next, recount_next;
     logic dco_enable_next, divider_run_next, calibrated_next, ref_fault_next;
     logic [4:0] coarse_next;
     logic [15:0] prop_enable_next;
@@ -134,10 +137,10 @@ module sequencer #(
         counting_step = calibrating && step_phase == STEP_COUNT;
         band_count_done = count_done && counting_step && state == BAND_SEARCH;
         trim_count_done = count_done && counting_step && state == TRIM;
-        lock_count_done = count_done && lock_counting && in_gears;
+        lock_count_done = count_done && lock_counting && in_gears && !reference_lost;
         lock_count_good = (count_value >= COUNT_BITS'(LOCK_COUNT_WINDOW - LOCK_COUNT_TOLERANCE))
                           && (count_value <= COUNT_BITS'(LOCK_COUNT_WINDOW + LOCK_COUNT_TOLERANCE));
-        watch_done = count_done && watching && in_gears;
+        watch_done = count_done && watching && in_gears && !reference_lost;
         watch_good = (count_value >= COUNT_BITS'(WATCH_WINDOW - 1)) && (count_value <= COUNT_BITS'(WATCH_WINDOW + 1));
         loop_running = (state == BOOST) || (state == RATIO) || (state == TRACK);
         failure = ((state == ACQUIRE) && acquire_failed)
@@ -174,6 +177,7 @@ module sequencer #(
         count_needed_next = count_needed;
         lock_counting_next = lock_counting;
         watching_next = watching;
+        recount_next = recount;
         lock_seen_next = lock_seen || locked;
         failures_next = locked ? 2'd0 : failures;
         dco_enable_next = dco_enable;
@@ -201,9 +205,23 @@ module sequencer #(
         // while locked the tap is counted again and again; beyond about 12 MHz of error bb is a square
         // wave whose window sums keep the lock flag, so only a count can see it
         if (watch_done) watching_next = 1'b0;
-        if (loop_running && locked && !watching && !count_busy && !lock_counting) begin
+        if (loop_running && locked && !watching && !count_busy && !lock_counting && !reference_lost) begin
             count_start = 1'b1;
             watching_next = 1'b1;
+        end
+
+        // the tap kept counting while clock_logic stood still, so a count across a reference loss is
+        // void; a lock count starts again once the reference is back
+        if (reference_lost && in_gears) begin
+            count_start = 1'b0;
+            count_abort = 1'b1;
+            recount_next = recount || lock_counting;
+            lock_counting_next = 1'b0;
+            watching_next = 1'b0;
+        end else if (recount && in_gears && !count_busy) begin
+            count_start = 1'b1;
+            lock_counting_next = 1'b1;
+            recount_next = 1'b0;
         end
 
         if (dco_fault && state != FAULT) begin
@@ -211,20 +229,29 @@ module sequencer #(
             divider_run_next = 1'b0;
             lock_counting_next = 1'b0;
             watching_next = 1'b0;
+            recount_next = 1'b0;
         end else if (standby && state != STANDBY && state != FAULT) begin
             state_next = STANDBY;
             dco_enable_next = 1'b0;
             divider_run_next = 1'b0;
             lock_counting_next = 1'b0;
             watching_next = 1'b0;
+            recount_next = 1'b0;
             step_next = STEP_IDLE;
             count_start = 1'b0;
             count_abort = 1'b1;
+
+            // the ramped medium code is no start for the next wake, so c0 is kept
+            if (state == ACQUIRE || state == BOOST) begin
+                filter_load = 1'b1;
+                load_medium = start_code;
+            end
         end else if (failure) begin
             count_start = 1'b0;
             count_abort = 1'b1;
             lock_counting_next = 1'b0;
             watching_next = 1'b0;
+            recount_next = 1'b0;
             divider_run_next = 1'b0;
             step_next = STEP_IDLE;
             if (failures_next != 2'd0) begin
@@ -339,6 +366,7 @@ module sequencer #(
                     count_abort = 1'b1;
                     lock_counting_next = 1'b0;
                     watching_next = 1'b0;
+                    recount_next = 1'b0;
                 end else if (state == BOOST) begin
                     if (boost_finished) begin
                         if (calibrated) begin
@@ -391,6 +419,7 @@ module sequencer #(
             count_needed <= 1'b0;
             lock_counting <= 1'b0;
             watching <= 1'b0;
+            recount <= 1'b0;
             lock_seen <= 1'b0;
             failures <= 2'd0;
             dco_enable <= WARM_START;
@@ -408,6 +437,7 @@ module sequencer #(
             count_needed <= count_needed_next;
             lock_counting <= lock_counting_next;
             watching <= watching_next;
+            recount <= recount_next;
             lock_seen <= lock_seen_next;
             failures <= failures_next;
             dco_enable <= dco_enable_next;

@@ -66,7 +66,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path,
                         default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("cases", nargs="*", help="case file patterns in tests/cases")
     arguments = parser.parse_args()
     out = arguments.out.resolve()

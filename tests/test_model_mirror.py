@@ -291,3 +291,112 @@ def test_dividers_stop_as_each_calibration_count_is_taken():
     trim = [release + 1]
     into_acquire = [2 * logic.QUOTIENT_BITS + 4 + release]
     assert gaps == band_search + into_trim + trim + into_acquire
+
+
+# standby in acquire and boost
+def test_standby_in_acquire_keeps_c0_not_the_ramp():
+    for windows in (2, 3):
+        control = Control()
+        control.start_in_track(20, 10, 47, 8)
+        run_hold(control, [(0, 0)] * (SETTINGS.RELEASE_CYCLES + 1 + windows * SETTINGS.ACQUIRE_WINDOW), c0=10)
+        assert control.state == "ACQUIRE" and control.medium == 10 + windows
+        for _ in range(3):
+            control.step(0, 0, standby=1)
+        assert control.state == "STANDBY" and control.medium == 10 and control.c0 == 10
+
+
+def test_standby_in_boost_keeps_c0_not_the_medium_path():
+    control = Control()
+    control.start_in_track(20, 14, 47, 8)
+    control.c0 = 14
+    control._sequence = control._boost()
+    for _ in range(4):
+        control.step(0, 0)
+    assert control.state == "BOOST" and control.medium == 15
+    for _ in range(3):
+        control.step(0, 0, standby=1)
+    assert control.state == "STANDBY" and control.medium == 14 and control.kick == 0
+
+
+def test_standby_in_track_keeps_the_tracked_code():
+    control = Control()
+    control.start_in_track(20, 14, 47, 8)
+    control.c0 = 9
+    for _ in range(4):
+        control.step(0, 0)
+    for _ in range(3):
+        control.step(0, 0, standby=1)
+    assert control.state == "STANDBY" and control.medium == 14
+
+
+# reference loss
+def test_reference_toggle_changes_every_second_logic_cycle():
+    monitor = logic.ReferenceMonitor()
+    levels = []
+    for _ in range(8):
+        monitor.clock()
+        levels.append(monitor.toggle)
+    assert levels == [0, 1, 1, 0, 0, 1, 1, 0]
+
+
+def test_ref_lost_rises_after_the_silence_and_clears_on_the_toggle():
+    monitor = logic.ReferenceMonitor(silence_cycles=8)
+    # one tap edge a logic cycle, the first two releasing the tap domain's reset
+    for _ in range(40):
+        monitor.tap_edge()
+        monitor.clock()
+        assert monitor.ref_lost == 0
+    edges = 0
+    while not monitor.ref_lost:
+        monitor.tap_edge()
+        edges += 1
+        assert edges < 20
+    # the last change reaches the compare within three edges, then eight quiet edges
+    assert 8 <= edges <= 11
+    for _ in range(6):
+        monitor.clock()
+        monitor.tap_edge()
+    assert monitor.ref_lost == 0
+
+
+def locked_in_track(settings=None):
+    control = Control(settings)
+    control.start_in_track(20, 14, 47, 8)
+    for cycle in range(3 * SETTINGS.LOCK_WINDOW + 4):
+        control.step(cycle % 2, cycle % 2, tap_edges=1)
+    assert control.lock
+    return control
+
+
+def test_reference_loss_clears_lock_and_quiet_windows_and_drops_the_watch():
+    control = locked_in_track()
+    assert control.watching and control.counter.busy
+    # the reference stops: tap edges, no logic edge; then it returns
+    assert control.step(0, 1, tap_edges=150)["lock"] == 0
+    lock_after = []
+    for cycle in range(4 * SETTINGS.LOCK_WINDOW):
+        lock_after.append(control.step(cycle % 2, cycle % 2, tap_edges=1)["lock"])
+    assert control.ref_lost_seen == 1
+    first = lock_after.index(1)
+    # lock only after two whole quiet windows
+    assert first >= 2 * SETTINGS.LOCK_WINDOW - 1
+    assert control.state == "TRACK"
+
+
+def test_reference_loss_restarts_a_running_lock_count():
+    control = Control()
+    control.start_in_track(20, 14, 47, 8)
+    control.lock_count_pending = True
+    control.counter.start(logic.LOCK_COUNT_WINDOW)
+    control.step(0, 1, tap_edges=1)
+    control.step(0, 1, tap_edges=150)
+    busy = []
+    for cycle in range(8):
+        control.step(cycle % 2, cycle % 2, tap_edges=1)
+        busy.append(control.counter.busy)
+    assert control.ref_lost_seen == 1
+    assert False in busy and busy[-1] and not control.recount
+    # the fresh count reads W and the lock follows
+    for cycle in range(200):
+        control.step(cycle % 2, cycle % 2, tap_edges=1)
+    assert not control.lock_count_pending and control.lock

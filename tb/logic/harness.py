@@ -41,6 +41,7 @@ class Record:
     frequency_hz: list = field(default_factory=list)
     phase_error_s: list = field(default_factory=list)
     reference_hz: list = field(default_factory=list)
+    rising: list = field(default_factory=list)
     logic_time_s: list = field(default_factory=list)
     state: list = field(default_factory=list)
     medium: list = field(default_factory=list)
@@ -76,6 +77,8 @@ class LogicBench:
         self.search_step = None
         self.last_divider_run = 0
         self.record = Record()
+        # stimulus by reference cycle, for the mirror's replay: (cycle, kind, name, value)
+        self.actions = []
         self.status_address = REGISTERS["status"] if status_address is None else status_address
 
     @property
@@ -212,6 +215,7 @@ class LogicBench:
         record.frequency_hz.append(result["frequency_hz"])
         record.phase_error_s.append(result["phase_error_s"])
         record.reference_hz.append(self.plant.reference_hz)
+        record.rising.append(rising)
 
         # tap edges, and the detector pair, which changes on the falling reference edge
         rises, falls = result["tap_edges"], result["tap_falls"]
@@ -251,20 +255,37 @@ class LogicBench:
         while self.time_s < end_s:
             await self.reference_cycle()
 
+    def log(self, kind, name, value):
+        self.actions.append((len(self.record.cycle_time_s), kind, name, value))
+
+    def set_plant(self, name, value):
+        """Changes a plant setting from the next reference cycle on."""
+        if not hasattr(self.plant, name):
+            raise BenchError(f"the plant has no setting {name}")
+        setattr(self.plant, name, value)
+        self.log("plant", name, value)
+
     def stop_reference(self):
         """Stops the reference and returns the time of its first missing edge; an edge already
         booked for self.time_s still comes."""
-        self.plant.reference_present = False
+        self.set_plant("reference_present", False)
         if self.pending_level is None:
             return self.time_s
         return self.time_s + 1.0 / self.plant.reference_hz
 
+    def restore_reference(self):
+        self.set_plant("reference_present", True)
+        if self.pending_level is None:
+            self.book_clock()
+
     # pins and bus
     def set_reset(self, level):
         self.dut.reset_n.value = level
+        self.log("pin", "reset_n", level)
 
     def set_standby(self, level):
         self.dut.standby.value = level
+        self.log("pin", "standby", level)
 
     async def read_register(self, name):
         """Reads one register over the bus, then puts the status address back."""
@@ -276,3 +297,12 @@ class LogicBench:
             raise BenchError(f"unknown register {name}: {error}")
         self.dut.reg_address.value = self.status_address
         return value
+
+    async def write_register(self, name, value):
+        """Writes one register over the bus at the next logic edge."""
+        self.dut.reg_address.value = REGISTERS[name]
+        self.dut.reg_write_data.value = value
+        self.dut.reg_write.value = 1
+        await self.logic_cycles(1)
+        self.dut.reg_write.value = 0
+        self.dut.reg_address.value = self.status_address

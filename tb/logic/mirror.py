@@ -11,34 +11,48 @@ from cases import make_plant
 # dithers in lock, within MIRROR_FINE_CODES.
 MIRROR_LOCK_WINDOWS = 4
 MIRROR_FINE_CODES = 4
+RESET_SYNC_EDGES = 1
 
 
-def run_mirror(case, reference_cycles):
-    """Steps the mirror and its own plant for a number of reference cycles from reset release;
-    returns the lock time in seconds (None without lock), the final outputs, the control and its
-    dco_enable and divider_run levels, one a logic cycle."""
+def replay(case, bench, first_cycle):
+    """Steps the mirror and its own plant through the bench's reference cycles from first_cycle on,
+    with the same stimulus: pins and plant settings at the same reference cycle, and a logic edge
+    wherever the bench had a rising clock_logic edge. Returns the control, its outputs at the end,
+    its dco_enable and divider_run levels and lock level, one a logic edge, and the times of those
+    edges from first_cycle."""
+    record = bench.record
     plant = make_plant(case)
     control = logic_mirror.Control(**case["parameters"])
+    actions = {}
+    for cycle, kind, name, value in bench.actions:
+        actions.setdefault(max(cycle, first_cycle), []).append((kind, name, value))
+    start_s = record.cycle_time_s[first_cycle]
     outputs = control.outputs()
     pair = (0, 0)
     taps = 0
-    lock_s = None
-    time_s = 0.0
-    levels = {"dco_enable": [], "divider_run": []}
-    for cycle in range(reference_cycles):
-        if cycle % 2 == 0:
-            outputs = control.step(pair[0], pair[1], taps)
+    standby = 0
+    levels = {"dco_enable": [], "divider_run": [], "lock": [], "time_s": []}
+    # the RTL's reset synchroniser holds the logic for one more edge than the mirror
+    held = RESET_SYNC_EDGES
+    for cycle in range(first_cycle, len(record.cycle_time_s)):
+        for kind, name, value in actions.get(cycle, ()):
+            if kind == "plant":
+                setattr(plant, name, value)
+            elif name == "standby":
+                standby = value
+        if record.rising[cycle] and held:
+            held -= 1
+        elif record.rising[cycle]:
+            outputs = control.step(pair[0], pair[1], taps, standby)
             taps = 0
-            levels["dco_enable"].append(outputs["dco_enable"])
-            levels["divider_run"].append(outputs["divider_run"])
-            if outputs["lock"] and lock_s is None:
-                lock_s = time_s
+            for name in ("dco_enable", "divider_run", "lock"):
+                levels[name].append(outputs[name])
+            levels["time_s"].append(record.cycle_time_s[cycle] - start_s)
         result = plant.cycle(outputs["coarse"], outputs["medium"], outputs["fine"],
                              outputs["prop_units"], outputs["dco_enable"], outputs["divider_run"])
         taps += len(result["tap_edges"])
         pair = (result["bb_prev"], result["bb"])
-        time_s += 1.0 / plant.reference_hz
-    return lock_s, outputs, control, levels
+    return control, outputs, levels
 
 
 def parameter_differences(bench, case):
@@ -100,46 +114,88 @@ def first_divergence(rtl, mirror, tolerance_s):
     return None
 
 
-def compare_with_mirror(bench, case, rtl_lock_s, released_s):
-    """Same parameters, the same divider edges from the DCO start, same coarse, medium and
-    proportional units at the end, fine within MIRROR_FINE_CODES, and lock within
-    MIRROR_LOCK_WINDOWS windows of the mirror's."""
+def lock_rises(times, levels):
+    return [time for time, before, after in zip(times[1:], levels, levels[1:]) if after and not before]
+
+
+def rise_divergence(rtl, mirror, tolerance_s):
+    """The first lock rise at which the two part by more than tolerance_s, or a different count."""
+    for index, (rtl_time, mirror_time) in enumerate(zip(rtl, mirror)):
+        if abs(rtl_time - mirror_time) > tolerance_s:
+            return f"lock rise {index} at {rtl_time * 1e6:.2f} us against {mirror_time * 1e6:.2f} us"
+    if len(rtl) != len(mirror):
+        return f"{len(rtl)} lock rises in the RTL, {len(mirror)} in the mirror"
+    return None
+
+
+def compare_with_mirror(bench, case, released_s):
+    """Same parameters, the same divider edges from the DCO start, the same state entries within
+    eight logic cycles, every lock rise within MIRROR_LOCK_WINDOWS windows, and the same coarse,
+    medium and proportional units at the end, with the fine code within MIRROR_FINE_CODES."""
     differences = parameter_differences(bench, case)
     if differences:
         return False, "parameters differ: " + ", ".join(differences)
-    if rtl_lock_s is None:
-        return False, "no RTL lock to compare"
-    cycles = sum(1 for time in bench.record.cycle_time_s if time >= released_s)
-    mirror_lock_s, outputs, control, levels = run_mirror(case, cycles)
-    if mirror_lock_s is None:
-        return False, f"the mirror did not lock in {cycles} cycles (state {control.state})"
+    record = bench.record
+    first = next((index for index, time in enumerate(record.cycle_time_s) if time >= released_s), None)
+    if first is None:
+        return False, "no cycle recorded after the release"
+    control, outputs, levels = replay(case, bench, first)
+    start_s = record.cycle_time_s[first]
     logic_s = 2 / case["reference_hz"]
-    rtl_states = state_entries((time - released_s, state) for time, state in
-                               zip(bench.record.logic_time_s, bench.record.state)
-                               if time >= released_s and state is not None)
-    mirror_states = state_entries((cycle * logic_s, state) for cycle, state in control.events
-                                  if state.isupper())
-    divergence = first_divergence(rtl_states, mirror_states, 8 * logic_s)
-    codes = bench.codes
-    window_s = MIRROR_LOCK_WINDOWS * logic_mirror.LOCK_WINDOW * 2 / case["reference_hz"]
+
+    rtl_states = state_entries((time - start_s, state) for time, state in
+                               zip(record.logic_time_s, record.state)
+                               if time >= start_s and state is not None)
+    step_s = levels["time_s"]
+    mirror_states = state_entries((step_s[min(cycle, len(step_s)) - 1], state)
+                                  for cycle, state in control.events if state.isupper() and cycle > 0)
     differences = []
-    rtl_edges = divider_edges(bench.record.dco_enable, bench.record.divider_run)
+    divergence = first_divergence(rtl_states, mirror_states, 8 * logic_s)
+    if divergence is None and not 0 <= len(mirror_states) - len(rtl_states) <= 1:
+        divergence = f"{len(rtl_states)} state entries in the RTL, {len(mirror_states)} in the mirror"
+    if divergence:
+        differences.append(f"states part at {divergence}")
+
+    times, flags = flag_levels(bench, "lock", start_s)
+    rtl_rises = lock_rises(times, flags)
+    mirror_rises = lock_rises(levels["time_s"], levels["lock"])
+    window_s = MIRROR_LOCK_WINDOWS * logic_mirror.LOCK_WINDOW * logic_s
+    rises = rise_divergence(rtl_rises, mirror_rises, window_s)
+    if rises:
+        differences.append(rises)
+
+    rtl_levels = [(enable, run) for time, enable, run in
+                  zip(record.logic_time_s, record.dco_enable, record.divider_run) if time >= start_s]
+    rtl_edges = divider_edges([enable for enable, _ in rtl_levels], [run for _, run in rtl_levels])
     mirror_edges = divider_edges(levels["dco_enable"], levels["divider_run"])
     dividers = divider_divergence(rtl_edges, mirror_edges)
     if dividers:
         differences.append(dividers)
+    codes = bench.codes
     for name in ("coarse", "medium", "prop_units"):
         if getattr(codes, name) != outputs[name]:
             differences.append(f"{name} {getattr(codes, name)} against {outputs[name]}")
     if abs(codes.fine - outputs["fine"]) > MIRROR_FINE_CODES:
         differences.append(f"fine {codes.fine} against {outputs['fine']}")
-    if abs(rtl_lock_s - mirror_lock_s) > window_s:
-        differences.append(f"lock at {rtl_lock_s * 1e6:.2f} us against {mirror_lock_s * 1e6:.2f} us")
     if differences:
-        if divergence:
-            differences.append(f"sequences part at {divergence}")
         return False, "RTL against mirror: " + ", ".join(differences)
-    return True, (f"mirror agrees: {len(rtl_edges)} divider edges, coarse {codes.coarse}, "
-                  f"medium {codes.medium}, fine {codes.fine} "
-                  f"against {outputs['fine']}, lock {rtl_lock_s * 1e6:.2f} against "
-                  f"{mirror_lock_s * 1e6:.2f} us")
+    shown = ", ".join(f"{rtl * 1e6:.2f}/{mirror * 1e6:.2f}" for rtl, mirror in zip(rtl_rises, mirror_rises))
+    return True, (f"mirror agrees: {len(rtl_states)} state entries, {len(rtl_edges)} divider edges, "
+                  f"lock rises (RTL/mirror us) {shown or 'none'}, coarse {codes.coarse}, "
+                  f"medium {codes.medium}, fine {codes.fine} against {outputs['fine']}")
+
+
+def flag_levels(bench, name, start_s):
+    """A flag's level at each logic edge from start_s, from the bench's record of flag changes."""
+    record = bench.record
+    changes = list(zip(record.flag_time_s, record.flags))
+    times, levels = [], []
+    level, index = 0, 0
+    for time in record.logic_time_s:
+        while index < len(changes) and changes[index][0] <= time:
+            level = changes[index][1][name]
+            index += 1
+        if time >= start_s:
+            times.append(time - start_s)
+            levels.append(level)
+    return times, levels

@@ -23,6 +23,7 @@ STATES = ("BIAS_WAIT", "DCO_START", "BAND_SEARCH", "TRIM", "BAND_STEP", "CONFIRM
 
 STATUS_BITS = ("lock", "ref_fault", "trim_fault", "ref_lost", "dco_fault", "calibrated",
                "dco_enable", "divider_run")
+REF_LOST_SEEN = 1 << 14
 
 
 def decode_status(word):
@@ -34,6 +35,7 @@ def decode_status(word):
         raise ValueError(f"status word {word:#06x} holds no state ({code})")
     status["state"] = STATES[code]
     status["failures"] = (word >> 12) & 0x3
-    if word >> 14:
+    status["ref_lost_seen"] = (word >> 14) & 1
+    if word >> 15:
         raise ValueError(f"status word {word:#06x} sets reserved bits")
     return status

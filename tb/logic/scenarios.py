@@ -125,9 +125,11 @@ async def lock_and_hold(bench, checks, released_s, limit_s, name, key=True):
     return elapsed
 
 
-def mirror_check(checks, bench, case, lock_elapsed_s, released_s):
+def mirror_check(checks, bench, case, released_s):
+    if not case["settings"].get("mirror", False):
+        return
     from mirror import compare_with_mirror
-    ok, detail = compare_with_mirror(bench, case, lock_elapsed_s, released_s)
+    ok, detail = compare_with_mirror(bench, case, released_s)
     checks.add("mirror", ok, detail)
 
 
@@ -135,12 +137,11 @@ def mirror_check(checks, bench, case, lock_elapsed_s, released_s):
 async def lock_from_reset(bench, case):
     checks = Checks()
     released = await reset_pulse(bench)
-    elapsed = await lock_and_hold(bench, checks, released, LOCK_FROM_RESET_S, "lock")
+    await lock_and_hold(bench, checks, released, LOCK_FROM_RESET_S, "lock")
     check_final_lock(checks, bench)
     check_no_false_lock(checks, bench)
     check_flags(checks, bench, ref_fault=0, dco_fault=0, trim_fault=0, ref_lost=0)
-    if case["settings"].get("mirror", False):
-        mirror_check(checks, bench, case, elapsed, released)
+    mirror_check(checks, bench, case, released)
     return checks
 
 
@@ -167,7 +168,7 @@ async def out_of_range(bench, case):
 # the DCO never oscillates: the first count times out
 async def dead_dco(bench, case):
     checks = Checks()
-    bench.plant.dead = True
+    bench.set_plant("dead", True)
     await reset_pulse(bench)
     got = await bench.until(lambda b: b.flags["dco_fault"] == 1, 50e-6)
     checks.add("dco_fault", got, f"dco_fault {'rose' if got else 'low'} by {us(bench.time_s)}",
@@ -182,16 +183,17 @@ async def dead_dco(bench, case):
 
 
 async def lock_first(bench, checks):
+    """Lock from reset; the release time, or None without lock."""
     released = await reset_pulse(bench)
     elapsed = await lock_and_hold(bench, checks, released, LOCK_FROM_RESET_S, "first lock",
                                   key=False)
-    return elapsed is not None
+    return None if elapsed is None else released
 
 
 # reference and logic clock stop while locked, the tap keeps running
 async def reference_lost(bench, case):
     checks = Checks()
-    if not await lock_first(bench, checks):
+    if await lock_first(bench, checks) is None:
         return checks
     stopped = bench.stop_reference()
     got = await bench.until(lambda b: b.flags["lock"] == 0 and b.flags["ref_lost"] == 1, 1e-6)
@@ -204,7 +206,7 @@ async def reference_lost(bench, case):
     checks.add("ref_lost hold", bench.flags["ref_lost"] == 1 and bench.flags["lock"] == 0,
                f"after 1 us without reference: ref_lost {bench.flags['ref_lost']}, "
                f"lock {bench.flags['lock']}")
-    bench.plant.reference_present = True
+    bench.restore_reference()
     restored = bench.time_s
     got = await bench.until(lambda b: b.flags["ref_lost"] == 0, 1e-6)
     checks.add("ref_lost clear", got, f"cleared {(bench.time_s - restored) * 1e9:.0f} ns after "
@@ -280,7 +282,7 @@ async def standby_acquire(bench, case):
     checks = Checks()
     settings = case["settings"]
     drift_hz = settings["drift_hz"]
-    await reset_pulse(bench)
+    released = await reset_pulse(bench)
     got = await bench.until(in_state("ACQUIRE"), 150e-6)
     if not got:
         checks.add("first acquire", False, f"no acquire (state {bench.state_name()})")
@@ -299,7 +301,7 @@ async def standby_acquire(bench, case):
     # standby from lock, drift while asleep, relock from kept codes
     bench.set_standby(1)
     await bench.run_for(2e-6)
-    bench.plant.drift_hz = drift_hz
+    bench.set_plant("drift_hz", drift_hz)
     await bench.run_for(1e-6)
     bench.set_standby(0)
     woke = bench.time_s
@@ -326,6 +328,7 @@ async def standby_acquire(bench, case):
     check_final_lock(checks, bench)
     check_no_false_lock(checks, bench)
     check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
+    mirror_check(checks, bench, case, released)
     return checks
 
 
@@ -333,13 +336,14 @@ async def standby_acquire(bench, case):
 async def disturb_locked(bench, case):
     checks = Checks()
     settings = case["settings"]
-    if not await lock_first(bench, checks):
+    released = await lock_first(bench, checks)
+    if released is None:
         return checks
     changed = bench.time_s
     if "reference_hz" in settings:
-        bench.plant.reference_hz = settings["reference_hz"]
+        bench.set_plant("reference_hz", settings["reference_hz"])
     if "drift_hz" in settings:
-        bench.plant.drift_hz = settings["drift_hz"]
+        bench.set_plant("drift_hz", settings["drift_hz"])
     got = await bench.until(lambda b: not locked(b), 20e-6)
     if not got:
         checks.add("loss", False, "lock still high 20 us after the change, DCO "
@@ -359,6 +363,7 @@ async def disturb_locked(bench, case):
     check_final_lock(checks, bench)
     check_no_false_lock(checks, bench)
     check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
+    mirror_check(checks, bench, case, released)
     return checks
 
 
@@ -383,7 +388,7 @@ async def ratio(bench, case):
     # with the starting medium code, which the interpolation alone cannot place.
     await bench.logic_cycles(2)
     codes = bench.codes
-    bench.plant.drift_hz = DIVIDE * bench.plant.reference_hz - centre_frequency(table, codes, target)
+    bench.set_plant("drift_hz", DIVIDE * bench.plant.reference_hz - centre_frequency(table, codes, target))
     acquire_start = bench.time_s
     got = await bench.until(lambda b: b.flags["lock"] == 1, 60e-6)
     checks.add("lock after ratio", got, f"lock {us(bench.time_s - acquire_start)} after acquire"
@@ -416,12 +421,170 @@ async def offset_preset(bench, case):
     if not got:
         checks.add("acquire", False, f"no acquire (state {bench.state_name()})")
         return checks
-    bench.plant.drift_hz = offset_hz
+    bench.set_plant("drift_hz", offset_hz)
     moved = bench.time_s
     await bench.run_for(case["settings"].get("watch_s", 60e-6))
     check_no_false_lock(checks, bench)
     seen = states_between(bench, moved)
     checks.summary(f"states after the offset: {', '.join(sorted(seen))}")
+    return checks
+
+
+LOCK_WINDOW_CYCLES = 16
+ACQUIRE_WINDOW_CYCLES = 8
+
+
+def lock_rises_between(bench, start_s, end_s):
+    times, levels = flag_history(bench, "lock")
+    return [time for time in rises(times, levels, after=start_s) if time <= end_s]
+
+
+def wake(bench):
+    """Clears standby; the time of the wake."""
+    bench.set_standby(0)
+    return bench.time_s
+
+
+async def relock_kept(bench, checks, woke, name):
+    """Relock from standby within the specification's 1.5 us, without a band search."""
+    await lock_and_hold(bench, checks, woke, RELOCK_FROM_STANDBY_S, name)
+    searched = "BAND_SEARCH" in states_between(bench, woke)
+    checks.add(f"{name}, kept codes", not searched, "the wake ran the band search" if searched
+               else "the wake kept the codes")
+
+
+# standby two or three acquire windows into the acquire of a wake: the next wake starts from c0
+async def standby_in_wake_acquire(bench, case):
+    checks = Checks()
+    settings = case["settings"]
+    windows = settings["windows"]
+    released = await lock_first(bench, checks)
+    if released is None:
+        return checks
+
+    # a wake with drift, whose acquire ramps the medium code
+    bench.set_standby(1)
+    await bench.run_for(1e-6)
+    bench.set_plant("drift_hz", settings["drift_hz"])
+    await bench.run_for(1e-6)
+    wake(bench)
+    got = await bench.until(lambda b: b.codes.divider_run == 1, 1e-6)
+    if not got:
+        checks.add("wake acquire", False, f"no divider release 1 us after the wake "
+                   f"(state {bench.state_name()})")
+        return checks
+    c0 = bench.codes.medium
+    await bench.logic_cycles(windows * ACQUIRE_WINDOW_CYCLES)
+    ramped = bench.codes.medium
+    slept = bench.time_s
+    bench.set_standby(1)
+    await bench.run_for(1e-6)
+    kept = bench.codes.medium
+    before = state_before(bench, "STANDBY", slept)
+    checks.add("c0 kept", kept == c0 and before in ("ACQUIRE", "BOOST"),
+               f"standby {windows} windows into acquire, from {before}: medium {c0} at the "
+               f"release, {ramped} at standby, {kept} kept", key=True)
+    woke = wake(bench)
+    await relock_kept(bench, checks, woke, "relock")
+    check_final_lock(checks, bench)
+    check_no_false_lock(checks, bench)
+    check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
+    mirror_check(checks, bench, case, released)
+    return checks
+
+
+# the DCO a whole number of medium units off when it wakes
+async def wake_offset(bench, case):
+    checks = Checks()
+    units = case["settings"]["medium_units"]
+    released = await lock_first(bench, checks)
+    if released is None:
+        return checks
+    bench.set_standby(1)
+    await bench.run_for(1e-6)
+    medium = bench.codes.medium
+    table = case["bank"]
+    step = table.medium_unit_hz[min(medium, len(table.medium_unit_hz) - 1)]
+    offset_hz = units * step
+    bench.set_plant("drift_hz", offset_hz)
+    await bench.run_for(1e-6)
+    woke = wake(bench)
+    checks.summary(f"DCO {offset_hz / 1e6:+.2f} MHz ({units:+d} medium units) off at wake, medium {medium}")
+    await relock_kept(bench, checks, woke, "relock")
+    check_final_lock(checks, bench)
+    check_no_false_lock(checks, bench)
+    check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
+    mirror_check(checks, bench, case, released)
+    return checks
+
+
+# the reference stops for a while and returns: lock stays low for two lock windows after the
+# return and the sticky bit keeps the loss for the register block
+async def reference_stopped(bench, case):
+    from registers import REF_LOST_SEEN
+    checks = Checks()
+    settings = case["settings"]
+    released = await lock_first(bench, checks)
+    if released is None:
+        return checks
+    status = await bench.read_register("status")
+    checks.add("sticky before", not status & REF_LOST_SEEN, f"status {status:#06x} before the stop")
+
+    stopped = bench.stop_reference()
+    await bench.run_for(settings["stop_s"])
+    lost = bench.flags["ref_lost"] == 1 and bench.flags["lock"] == 0
+    checks.add("ref_lost", lost, f"after {us(settings['stop_s'])} without reference: ref_lost "
+               f"{bench.flags['ref_lost']}, lock {bench.flags['lock']}")
+    bench.restore_reference()
+    restored = bench.time_s
+    await bench.logic_cycles(2 * LOCK_WINDOW_CYCLES)
+    early = lock_rises_between(bench, stopped, bench.time_s)
+    checks.add("lock low", not early and bench.flags["lock"] == 0,
+               f"lock rose {(early[0] - restored) * 1e9:.0f} ns after the return" if early else
+               f"lock low for two lock windows ({us(bench.time_s - restored)}) after the return",
+               key=True)
+
+    status = await bench.read_register("status")
+    seen = bool(status & REF_LOST_SEEN)
+    await bench.write_register("status", REF_LOST_SEEN)
+    cleared = await bench.read_register("status")
+    checks.add("sticky bit", seen and not cleared & REF_LOST_SEEN,
+               f"status {status:#06x} after the return, {cleared:#06x} after the clear", key=True)
+
+    await lock_and_hold(bench, checks, restored, LOCK_FROM_RESET_S, "relock")
+    check_final_lock(checks, bench)
+    check_no_false_lock(checks, bench)
+    check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
+    mirror_check(checks, bench, case, released)
+    return checks
+
+
+# a slow DCO drift while locked, which track must follow without losing lock
+async def drift_ramp(bench, case):
+    checks = Checks()
+    settings = case["settings"]
+    released = await lock_first(bench, checks)
+    if released is None:
+        return checks
+    start = bench.time_s
+    total_hz, duration_s = settings["drift_hz"], settings["ramp_s"]
+    steps = settings.get("steps", 4000)
+    for step in range(1, steps + 1):
+        await bench.run_for(duration_s / steps)
+        bench.set_plant("drift_hz", total_hz * step / steps)
+    await bench.run_for(TAIL_S)
+    times, levels = flag_history(bench, "lock")
+    dropped = falls(times, levels, after=start)
+    checks.add("lock held", not dropped and locked(bench),
+               f"lock held through {total_hz / 1e6:+.0f} MHz over {us(duration_s)}" if not dropped
+               else f"lock fell {us(dropped[0] - start)} into the ramp", key=True)
+    searched = "BAND_SEARCH" in states_between(bench, start)
+    checks.add("no recalibration", not searched, "the ramp ran the band search" if searched
+               else "no band search in the ramp")
+    check_final_lock(checks, bench)
+    check_no_false_lock(checks, bench)
+    check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
+    mirror_check(checks, bench, case, released)
     return checks
 
 
@@ -436,4 +599,8 @@ SCENARIOS = {
     "disturb_locked": disturb_locked,
     "ratio": ratio,
     "offset_preset": offset_preset,
+    "standby_in_wake_acquire": standby_in_wake_acquire,
+    "wake_offset": wake_offset,
+    "reference_stopped": reference_stopped,
+    "drift_ramp": drift_ramp,
 }
