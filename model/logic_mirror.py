@@ -294,6 +294,9 @@ class ReferenceMonitor:
 
 GEARS = ("ACQUIRE", "BOOST", "TRACK")
 
+# verdicts of lock_detect's registers, which the sequencer acts on one edge later
+REGISTERED_OUTCOMES = ("lost", "pinned")
+
 
 class Control:
     """The logic, stepped once per clock_logic edge by step()."""
@@ -364,6 +367,8 @@ class Control:
     def _warm_track(self):
         self.locked_since_handover = False
         outcome = yield from self._track()
+        if outcome in REGISTERED_OUTCOMES:
+            yield
         self._stop_watch()
         if outcome == "lost":
             outcome = "unlocked"
@@ -565,6 +570,8 @@ class Control:
             outcome = yield from self._boost()
             if not outcome:
                 outcome = yield from self._track()
+                if outcome in REGISTERED_OUTCOMES:
+                    yield
             self._stop_watch()
             self.ratio_active = self.loss_hold = False
             if outcome != "lost":
@@ -617,6 +624,8 @@ class Control:
         self._enter("BOOST")
         self._reset_lock_windows()
         outcome = yield from self._boost_stages()
+        if outcome in REGISTERED_OUTCOMES:
+            yield
         self.kick = 0
         return outcome
 

@@ -177,6 +177,9 @@ def test_status_word_decodes_flags_state_and_failures():
     assert status["lock"] == 1 and status["ref_fault"] == 0 and status["divider_run"] == 1
     assert status["failures"] == 1
     assert decode_status(0b10)["ref_fault"] == 1 and decode_status(0b10)["lock"] == 0
+    sticky = decode_status((1 << 14) | (1 << 3))
+    assert sticky["ref_lost_seen"] == 1 and sticky["ref_lost"] == 1 and sticky["lock"] == 0
+    assert decode_status(1 << 3)["ref_lost_seen"] == 0
 
 
 def test_garbled_status_words_fail():
@@ -237,3 +240,36 @@ def test_mirror_counts_no_loud_window_in_the_settling_after_the_ratio_step():
         outcomes[held] = [outcome for outcome in loud if outcome]
     assert outcomes[True] == []
     assert outcomes[False] == ["lost"]
+
+
+# lock rises of the RTL against the mirror's
+def test_lock_rises_and_their_divergence():
+    from mirror import lock_rises, rise_divergence
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    assert lock_rises(times, [0, 1, 1, 0, 1, 1]) == [1.0, 4.0]
+    assert lock_rises(times, [1, 1, 0, 0, 0, 0]) == []
+    assert rise_divergence([1.0, 4.0], [1.2, 3.9], 0.25) is None
+    assert "lock rise 1 at" in rise_divergence([1.0, 4.0], [1.2, 4.5], 0.25)
+    assert "lock rise 0 at" in rise_divergence([1.0, 4.0], [0.5, 4.0], 0.25)
+    assert "2 lock rises in the RTL, 1 in the mirror" in rise_divergence([1.0, 4.0], [1.0], 0.25)
+    assert "1 lock rises in the RTL, 2 in the mirror" in rise_divergence([1.0], [1.0, 4.0], 0.25)
+
+
+class FlagRecord:
+    def __init__(self, logic_time_s, flag_time_s, locks):
+        self.logic_time_s = logic_time_s
+        self.flag_time_s = flag_time_s
+        self.flags = [{"lock": level} for level in locks]
+
+
+class FlagBench:
+    def __init__(self, record):
+        self.record = record
+
+
+def test_flag_levels_hold_each_change_until_the_next_from_the_start():
+    from mirror import flag_levels
+    record = FlagRecord([0.0, 1.0, 2.0, 3.0, 4.0, 5.0], [0.5, 2.0, 4.5], [1, 0, 1])
+    times, levels = flag_levels(FlagBench(record), "lock", 1.0)
+    assert times == [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert levels == [1, 0, 0, 0, 1]
