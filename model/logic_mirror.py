@@ -265,7 +265,9 @@ class ReferenceMonitor:
 
     def __init__(self, silence_cycles=SILENCE_CYCLES):
         self.silence_cycles = silence_cycles
-        self.toggle_enable = 0
+        # The first step stands for the edge on which the RTL's reset synchroniser releases, where the
+        # toggle's enable is still held, so the toggle here changes on odd steps as the RTL's does.
+        self.toggle_enable = 1
         self.toggle = 0
         self.reset_edges = 0
         self.toggle_sync = [0, 0, 0]

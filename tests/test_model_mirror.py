@@ -336,7 +336,7 @@ def test_reference_toggle_changes_every_second_logic_cycle():
     for _ in range(8):
         monitor.clock()
         levels.append(monitor.toggle)
-    assert levels == [0, 1, 1, 0, 0, 1, 1, 0]
+    assert levels == [1, 1, 0, 0, 1, 1, 0, 0]
 
 
 def test_ref_lost_rises_after_the_silence_and_clears_on_the_toggle():
