@@ -113,16 +113,17 @@ counts. A units value above 16 is taken as 16. A band window below 16 is taken a
 Reference loss
 --------------
 
-clock_logic is the reference divided by two, so every register stops with the reference. The loss is
-seen from the count_tap domain, which runs on the DCO: a toggle of clock_logic, changing every second
-logic cycle, is synchronised there, and ref_lost is set after 8 tap cycles with no change. ref_lost forces
-the lock pin low at once and clears when the toggle is seen again.
+clock_logic is the reference divided by two, so every flip-flop of the logic stops with the reference.
+The loss is seen from the count_tap domain, which runs on the DCO: a toggle of clock_logic, changing every
+second logic cycle, is synchronised there, and ref_lost is set after 8 tap cycles with no change. ref_lost
+forces the lock pin low at once and clears when the toggle is seen again.
 
 When the reference returns the logic treats the loss as a loss of lock. The lock flag and the count of
-quiet lock windows are cleared, and a tap count that was running (the lock count at W = 96 or the watch
-count at W = 512) is dropped, because the tap went on counting while clock_logic stood still. A dropped
-lock count starts again once ref_lost has cleared. Lock therefore returns no earlier than two quiet lock
-windows after the reference, and only once the phase has been pulled in.
+quiet lock windows are cleared, the lock window starts afresh, and a tap count that was running (the lock
+count at W = 96 or the watch count at W = 512) is dropped, because the tap went on counting while
+clock_logic stood still. A dropped lock count starts again once ref_lost has cleared. Lock therefore
+returns no earlier than two quiet lock windows after the reference, and only once the phase has been
+pulled in.
 
 ref_lost itself lasts only as long as the reference is missing, and no register can be read while it is,
 so status bit 14 (ref_lost_seen) keeps it. The bit is set while the logic sees ref_lost, holds through

@@ -104,8 +104,8 @@ module registers #(
 
             case (address)
                 CONTROL: read_data <= {12'd0, hold_filter, force_codes, skip_ratio, standby};
-                STATUS: read_data <= {1'b0, ref_lost_seen, failures, state, divider_run, dco_enable, calibrated, dco_fault,
-                                      ref_lost, trim_fault, ref_fault, lock};
+                STATUS: read_data <= {1'b0, ref_lost_seen, failures, state, divider_run, dco_enable, calibrated,
+                                      dco_fault, ref_lost, trim_fault, ref_fault, lock};
                 CODES: read_data <= {3'd0, coarse, 3'd0, medium_code};
                 FINE: read_data <= {9'd0, fine_code};
                 ACCUMULATOR: read_data <= 16'(accumulator);
