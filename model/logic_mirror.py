@@ -432,20 +432,26 @@ class Control:
     def _count(self, window):
         """Release the dividers, settle, count W cycles; the count, or None when no acknowledge came."""
         settings = self.settings
-        self.divider_run = 0
-        # the sequencer's idle step, while the calibration takes the last count, and the release
-        yield from self._wait(1 + settings.RELEASE_CYCLES)
-        self.divider_run = 1
-        yield from self._wait(settings.SETTLE_CYCLES)
-        self.counter.start(window)
-        while not self.counter.finished:
-            yield
-            if self.counter.timed_out:
-                self.dco_fault = 1
-                yield from self._fault()
-        # the dividers stop as the count is taken, also after the last count of the trim
-        self.divider_run = 0
-        return self.counter.value
+        while True:
+            self.divider_run = 0
+            # the sequencer's idle step, while the calibration takes the last count, and the release
+            yield from self._wait(1 + settings.RELEASE_CYCLES)
+            self.divider_run = 1
+            yield from self._wait(settings.SETTLE_CYCLES)
+            self.counter.start(window)
+            while True:
+                yield
+                # a count across a reference loss is void, and the step starts again
+                if self.reference_lost:
+                    self.counter.abort()
+                    break
+                if self.counter.finished:
+                    # the dividers stop as the count is taken, also after the last count of the trim
+                    self.divider_run = 0
+                    return self.counter.value
+                if self.counter.timed_out:
+                    self.dco_fault = 1
+                    yield from self._fault()
 
     def _fault(self):
         self._enter("FAULT")

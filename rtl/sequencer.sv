@@ -7,7 +7,8 @@
 // calibration. Failed calibrations or acquires, a loss before the first lock flag since the handover and
 // a watch count off its window while locked rerun the calibration; a second failure before the lock flag
 // sets ref_fault. Standby keeps every code so that a calibrated wake goes straight to acquire; in acquire
-// and boost it keeps the starting code c0. A reference loss voids the tap count that runs across it.
+// and boost it keeps the starting code c0. A reference loss voids the tap count that runs across it, and
+// a calibration step counts again.
 module sequencer #(
     parameter int COUNT_BITS = 13,
     parameter int BIAS_CYCLES = 150,
@@ -135,8 +136,8 @@ module sequencer #(
         in_gears = (state == ACQUIRE) || (state == BOOST) || (state == RATIO) || (state == TRACK);
         calibrating = (state == BAND_SEARCH) || (state == TRIM);
         counting_step = calibrating && step_phase == STEP_COUNT;
-        band_count_done = count_done && counting_step && state == BAND_SEARCH;
-        trim_count_done = count_done && counting_step && state == TRIM;
+        band_count_done = count_done && counting_step && state == BAND_SEARCH && !reference_lost;
+        trim_count_done = count_done && counting_step && state == TRIM && !reference_lost;
         lock_count_done = count_done && lock_counting && in_gears && !reference_lost;
         lock_count_good = (count_value >= COUNT_BITS'(LOCK_COUNT_WINDOW - LOCK_COUNT_TOLERANCE))
                           && (count_value <= COUNT_BITS'(LOCK_COUNT_WINDOW + LOCK_COUNT_TOLERANCE));
@@ -322,6 +323,13 @@ module sequencer #(
                             divider_run_next = 1'b0;
                         end
                     endcase
+
+                    // the step's count starts again after a reference loss
+                    if (counting_step && reference_lost) begin
+                        step_next = STEP_IDLE;
+                        divider_run_next = 1'b0;
+                        count_abort = 1'b1;
+                    end
 
                     if (state == BAND_SEARCH && band_finished && step_phase == STEP_IDLE) begin
                         state_next = TRIM;

@@ -400,3 +400,25 @@ def test_reference_loss_restarts_a_running_lock_count():
     for cycle in range(200):
         control.step(cycle % 2, cycle % 2, tap_edges=1)
     assert not control.lock_count_pending and control.lock
+
+
+def test_reference_loss_in_a_band_search_count_counts_the_step_again():
+    values = {}
+    for stop in (False, True):
+        control = Control()
+        counts, stopped = [], False
+        for _ in range(3000):
+            if control.state == "BAND_SEARCH" and control.counter.phase == "GATE" and stop and not stopped:
+                # the logic clock stands still while the tap runs on for 150 edges
+                control.step(0, 0, tap_edges=150)
+                stopped = True
+            control.step(0, 0, tap_edges=1 if control.divider_run else 0)
+            if control.counter.finished and (not counts or counts[-1][0] != control.cycles - 1):
+                counts.append((control.cycles, control.counter.value))
+            if len(counts) == 2:
+                break
+        values[stop] = [value for _, value in counts]
+    assert stopped
+    # one tap edge a logic cycle reads the window itself, with or without the lost reference
+    assert values[False][0] == values[True][0]
+    assert abs(values[True][0] - logic.BAND_WINDOW) <= 2

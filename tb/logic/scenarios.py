@@ -588,6 +588,34 @@ async def drift_ramp(bench, case):
     return checks
 
 
+# the reference stops in the middle of a band-search count: the step counts again, and the
+# calibration goes on without a failure
+async def reference_stopped_in_band_search(bench, case):
+    checks = Checks()
+    settings = case["settings"]
+    released = await reset_pulse(bench)
+    step = settings["step"]
+    got = await bench.until(lambda b: b.band_search_step() == step, 30e-6)
+    if not got:
+        checks.add("band search", False, f"band search step {step} not reached (state {bench.state_name()})")
+        return checks
+    await bench.logic_cycles(settings["count_cycles"])
+    bench.stop_reference()
+    await bench.run_for(settings["stop_s"])
+    lost = bench.flags["ref_lost"] == 1
+    bench.restore_reference()
+    checks.add("ref_lost", lost, f"reference stopped {us(settings['stop_s'])} at band search step {step}, "
+               f"ref_lost {int(lost)}", key=True)
+    await lock_and_hold(bench, checks, released, LOCK_FROM_RESET_S, "lock")
+    calibrations = await bench.read_register("calibrations")
+    checks.add("one calibration", calibrations == 1, f"{calibrations} band searches since reset", key=True)
+    check_final_lock(checks, bench)
+    check_no_false_lock(checks, bench)
+    check_flags(checks, bench, ref_fault=0, dco_fault=0, trim_fault=0, ref_lost=0)
+    mirror_check(checks, bench, case, released)
+    return checks
+
+
 SCENARIOS = {
     "lock_from_reset": lock_from_reset,
     "out_of_range": out_of_range,
@@ -603,4 +631,5 @@ SCENARIOS = {
     "wake_offset": wake_offset,
     "reference_stopped": reference_stopped,
     "drift_ramp": drift_ramp,
+    "reference_stopped_in_band_search": reference_stopped_in_band_search,
 }
