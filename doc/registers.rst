@@ -116,12 +116,16 @@ Reference loss
 clock_logic is the reference divided by two, so every flip-flop of the logic stops with the reference.
 The loss is seen from the count_tap domain, which runs on the DCO: a toggle of clock_logic, changing every
 second logic cycle, is synchronised there, and ref_lost is set after 8 tap cycles with no change. ref_lost
-forces the lock pin low at once and clears when the toggle is seen again.
+forces the lock pin low at once and clears when the toggle is seen again. The flag needs the tap, so a
+reference that stops while the dividers are held (in standby, before the DCO starts or between two
+calibration counts) raises nothing. No count runs then, and the logic goes on where it stood when the
+reference returns.
 
 When the reference returns the logic treats the loss as a loss of lock. The lock flag and the count of
 quiet lock windows are cleared, the lock window starts afresh, and a tap count that was running (the lock
 count at W = 96 or the watch count at W = 512) is dropped, because the tap went on counting while
-clock_logic stood still. A dropped lock count starts again once ref_lost has cleared. Lock therefore
+clock_logic stood still. A dropped lock count starts again once ref_lost has cleared, and a dropped
+band-search, trim or confirm count is taken again in the same calibration step. Lock therefore
 returns no earlier than two quiet lock windows after the reference, and only once the phase has been
 pulled in.
 
