@@ -336,6 +336,7 @@ class Control:
         self.reference_lost = 0
         self.ref_lost_seen = 0
         self.recount = False
+        self.lock_counting = False
         self.counter = Counter()
         self.cycles = 0
         self.events = []
@@ -406,14 +407,14 @@ class Control:
         if self.recount and not self.reference_lost and self.state in GEARS and not self.counter.busy:
             self.counter.start(self.settings.LOCK_COUNT_WINDOW)
             self.recount = False
+            self.lock_counting = True
         return self.outputs()
 
     def _reference_loss(self):
         """The tap kept counting while clock_logic stood still: the running count is void, a lock count
         starts again once the reference is back, and lock and the quiet windows clear."""
-        counting = (self.lock_count_pending and not self.watching
-                    and (self.counter.busy or self.counter.finished))
-        self.recount = self.recount or counting
+        self.recount = self.recount or self.lock_counting
+        self.lock_counting = False
         self.counter.abort()
         self.watching = False
         self.lock = 0
@@ -505,7 +506,7 @@ class Control:
         self.lock = 0
 
         self._enter("BAND_SEARCH")
-        self.recount = False
+        self.recount = self.lock_counting = False
         self.medium = MEDIUM_MID
         self.prop_units = 0
         self.accumulator = FINE_MID << settings.FRACTION_BITS
@@ -572,6 +573,8 @@ class Control:
         """
         while True:
             handed_over = yield from self._acquire(c0, wake)
+            if isinstance(handed_over, str):
+                return handed_over
             if not handed_over:
                 return "acquire"
             self.locked_since_handover = False
@@ -591,7 +594,7 @@ class Control:
     def _acquire(self, c0, wake):
         settings = self.settings
         self._enter("ACQUIRE")
-        self.recount = False
+        self.recount = self.lock_counting = False
         self.c0 = c0
         self.medium = c0
         self.lock = 0
@@ -600,12 +603,16 @@ class Control:
         self.divider_run = 1
         if self.lock_count_pending and not wake and not self.counter.busy:
             self.counter.start(settings.LOCK_COUNT_WINDOW)
+            self.lock_counting = True
 
         direction = 0
         previous_sign = 0
         window_sum = window_cycles = windows = edge_windows = 0
         while True:
             yield
+            outcome = self._lock_count()
+            if outcome:
+                return outcome
             value = self.value
             reversal = direction != 0 and sign(value) == -direction and previous_sign == -direction
             previous_sign = sign(value)
@@ -780,10 +787,26 @@ class Control:
             self.watching = True
         return None
 
+    def _lock_count(self):
+        """The lock count after a calibration, judged on the edge on which it comes, as the sequencer
+        judges it in every gear; 'count' when it reads off W by more than one."""
+        if not (self.lock_counting and self.counter.finished):
+            return None
+        self.lock_counting = False
+        if abs(self.counter.value - self.settings.LOCK_COUNT_WINDOW) > 1:
+            self.lock = 0
+            return "count"
+        self.lock_count_pending = False
+        return None
+
     def _lock_windows(self, value):
         """Lock window accounting; 'lost', 'pinned' or 'count' when the loop must leave track."""
         settings = self.settings
         outcome = self._watch()
+        if outcome:
+            return outcome
+        count_pending = self.lock_count_pending
+        outcome = self._lock_count()
         if outcome:
             return outcome
         if self.reference_lost:
@@ -811,13 +834,8 @@ class Control:
             return "lost"
         if self.lock_count_pending and self.counter.timed_out:
             return "dco"
-        if self.lock_count_pending and self.counter.finished:
-            if abs(self.counter.value - settings.LOCK_COUNT_WINDOW) > 1:
-                self.lock = 0
-                return "count"
-            self.lock_count_pending = False
         if (not self.lock and self.quiet_windows >= settings.LOCK_COUNT and self.calibrated
-                and not self.ratio_active and not self.lock_count_pending):
+                and not self.ratio_active and not count_pending):
             self.lock = 1
             self.locked_since_handover = True
             self.failures = 0

@@ -386,7 +386,7 @@ def test_reference_loss_clears_lock_and_quiet_windows_and_drops_the_watch():
 def test_reference_loss_restarts_a_running_lock_count():
     control = Control()
     control.start_in_track(20, 14, 47, 8)
-    control.lock_count_pending = True
+    control.lock_count_pending = control.lock_counting = True
     control.counter.start(logic.LOCK_COUNT_WINDOW)
     control.step(0, 1, tap_edges=1)
     control.step(0, 1, tap_edges=150)
@@ -422,3 +422,30 @@ def test_reference_loss_in_a_band_search_count_counts_the_step_again():
     # one tap edge a logic cycle reads the window itself, with or without the lost reference
     assert values[False][0] == values[True][0]
     assert abs(values[True][0] - logic.BAND_WINDOW) <= 2
+
+
+def test_a_bad_lock_count_fails_in_acquire_on_the_edge_it_comes():
+    for taps, expected in ((1, None), (2, "count")):
+        control = Control()
+        control.start_in_track(20, 14, 47, 8)
+        control.lock_count_pending = True
+        outcome = []
+
+        def sequence():
+            outcome.append((yield from control._hold_lock(14, wake=False)))
+            while True:
+                yield
+        control._sequence = sequence()
+        next(control._sequence)
+        # the DCO slow throughout: medium climbs a unit a window and meets no reversal for 17 windows
+        cycles = 0
+        while not outcome and cycles < 120:
+            control.step(0, 0, tap_edges=taps)
+            cycles += 1
+        assert control.state == "ACQUIRE"
+        if expected is None:
+            assert not control.lock_count_pending and not outcome
+        else:
+            assert outcome == [expected]
+            # W = 96 and the handshake's few edges, well before any lock window could end it
+            assert cycles < logic.LOCK_COUNT_WINDOW + 12

@@ -236,6 +236,7 @@ async def reset_in_band_search(bench, case):
     check_final_lock(checks, bench)
     check_no_false_lock(checks, bench)
     check_flags(checks, bench, ref_fault=0, dco_fault=0, trim_fault=0, ref_lost=0)
+    mirror_check(checks, bench, case, released)
     return checks
 
 
@@ -250,7 +251,7 @@ async def standby_for(bench, duration_s):
 # standby at each step of the band search: every wake reruns the search (S2)
 async def standby_band_search(bench, case):
     checks = Checks()
-    await reset_pulse(bench)
+    first_release = await reset_pulse(bench)
     steps = case["settings"].get("steps", [0, 1, 2, 3, 4, 5])
     for step in steps:
         got = await bench.until(lambda b: b.band_search_step() == step, 40e-6)
@@ -273,6 +274,7 @@ async def standby_band_search(bench, case):
     check_final_lock(checks, bench)
     check_no_false_lock(checks, bench)
     check_flags(checks, bench, ref_fault=0, dco_fault=0, trim_fault=0, ref_lost=0)
+    mirror_check(checks, bench, case, first_release)
     return checks
 
 
@@ -416,7 +418,7 @@ async def ratio(bench, case):
 async def offset_preset(bench, case):
     checks = Checks()
     offset_hz = case["settings"]["offset_hz"]
-    await reset_pulse(bench)
+    released = await reset_pulse(bench)
     got = await bench.until(in_state("ACQUIRE"), 150e-6)
     if not got:
         checks.add("acquire", False, f"no acquire (state {bench.state_name()})")
@@ -427,6 +429,7 @@ async def offset_preset(bench, case):
     check_no_false_lock(checks, bench)
     seen = states_between(bench, moved)
     checks.summary(f"states after the offset: {', '.join(sorted(seen))}")
+    mirror_check(checks, bench, case, released)
     return checks
 
 
