@@ -48,6 +48,7 @@ LOCK_COUNT_WINDOW = 96
 WATCH_WINDOW = 512
 LOSS_WINDOWS = 6
 LOSS_THRESHOLD = 20
+SILENCE_CYCLES = 8
 
 MEDIUM_MID = 16
 FINE_MID = 47
@@ -100,6 +101,7 @@ class Settings:
     WATCH_WINDOW: int = WATCH_WINDOW
     LOSS_WINDOWS: int = LOSS_WINDOWS
     LOSS_THRESHOLD: int = LOSS_THRESHOLD
+    SILENCE_CYCLES: int = SILENCE_CYCLES
 
     def __post_init__(self):
         for item in fields(self):
@@ -209,8 +211,10 @@ class Counter:
         self.finished = False
 
     def abort(self):
+        # an abort also drops a count taken at the same edge
         self.phase = "IDLE"
         self.gate = 0
+        self.done_register = 0
         self.finished = False
 
     def tap_edge(self):
@@ -255,6 +259,47 @@ class Counter:
                 self.phase, self.timed_out = "IDLE", True
 
 
+class ReferenceMonitor:
+    """The reference-loss monitor of clock_monitor: a toggle of clock_logic that changes every second
+    logic cycle, watched from the count_tap domain, whose reset is released by its second tap edge."""
+
+    def __init__(self, silence_cycles=SILENCE_CYCLES):
+        self.silence_cycles = silence_cycles
+        # The first step stands for the edge on which the RTL's reset synchroniser releases, where the
+        # toggle's enable is still held, so the toggle here changes on odd steps as the RTL's does.
+        self.toggle_enable = 1
+        self.toggle = 0
+        self.reset_edges = 0
+        self.toggle_sync = [0, 0, 0]
+        self.silence = 0
+        self.ref_lost = 0
+
+    def tap_edge(self):
+        if self.reset_edges < 2:
+            self.reset_edges += 1
+            return
+        changed = self.toggle_sync[2] != self.toggle_sync[1]
+        self.toggle_sync = [self.toggle, self.toggle_sync[0], self.toggle_sync[1]]
+        if changed:
+            self.silence = 0
+            self.ref_lost = 0
+        elif self.silence == self.silence_cycles - 1:
+            self.ref_lost = 1
+        else:
+            self.silence += 1
+
+    def clock(self):
+        if self.toggle_enable:
+            self.toggle ^= 1
+        self.toggle_enable ^= 1
+
+
+GEARS = ("ACQUIRE", "BOOST", "TRACK")
+
+# verdicts of lock_detect's registers, which the sequencer acts on one edge later
+REGISTERED_OUTCOMES = ("lost", "pinned")
+
+
 class Control:
     """The logic, stepped once per clock_logic edge by step()."""
 
@@ -286,6 +331,12 @@ class Control:
         self.pair = (0, 0)
         self.standby_sync = [0, 0]
         self.standby_seen = 0
+        self.monitor = ReferenceMonitor(self.settings.SILENCE_CYCLES)
+        self.ref_lost_sync = [0, 0]
+        self.reference_lost = 0
+        self.ref_lost_seen = 0
+        self.recount = False
+        self.lock_counting = False
         self.counter = Counter()
         self.cycles = 0
         self.events = []
@@ -303,7 +354,8 @@ class Control:
 
     def outputs(self):
         return {"coarse": self.coarse, "medium": self.medium, "fine": self.fine, "prop_units": self.prop_units,
-                "dco_enable": self.dco_enable, "divider_run": self.divider_run, "lock": self.lock}
+                "dco_enable": self.dco_enable, "divider_run": self.divider_run,
+                "lock": int(self.lock and not self.monitor.ref_lost and not self.ref_lost_sync[1])}
 
     def start_in_track(self, coarse, medium, fine, prop_units, ratio=NOMINAL_RATIO):
         """Warm start as the co-simulation wrapper does it: calibrated, dividers running, track gear."""
@@ -318,6 +370,8 @@ class Control:
     def _warm_track(self):
         self.locked_since_handover = False
         outcome = yield from self._track()
+        if outcome in REGISTERED_OUTCOMES:
+            yield
         self._stop_watch()
         if outcome == "lost":
             outcome = "unlocked"
@@ -337,13 +391,34 @@ class Control:
         self.cycles += 1
         for _ in range(tap_edges):
             self.counter.tap_edge()
+            self.monitor.tap_edge()
         self.pair, self.pair_register = self.pair_register, (int(bb_prev), int(bb))
         self.standby_seen, self.standby_sync = self.standby_sync[1], [int(standby), self.standby_sync[0]]
+        self.reference_lost, self.ref_lost_sync = self.ref_lost_sync[1], [self.monitor.ref_lost,
+                                                                          self.ref_lost_sync[0]]
+        self.ref_lost_seen |= self.reference_lost
         self.counter.clock()
+        self.monitor.clock()
+        if self.reference_lost and self.state in GEARS:
+            self._reference_loss()
         if self.standby_seen and self.state != "STANDBY":
             self._sequence = self._standby()
         next(self._sequence)
+        if self.recount and not self.reference_lost and self.state in GEARS and not self.counter.busy:
+            self.counter.start(self.settings.LOCK_COUNT_WINDOW)
+            self.recount = False
+            self.lock_counting = True
         return self.outputs()
+
+    def _reference_loss(self):
+        """The tap kept counting while clock_logic stood still: the running count is void, a lock count
+        starts again once the reference is back, and lock and the quiet windows clear."""
+        self.recount = self.recount or self.lock_counting
+        self.lock_counting = False
+        self.counter.abort()
+        self.watching = False
+        self.lock = 0
+        self.quiet_windows = 0
 
     def _enter(self, state):
         if state != self.state:
@@ -358,20 +433,26 @@ class Control:
     def _count(self, window):
         """Release the dividers, settle, count W cycles; the count, or None when no acknowledge came."""
         settings = self.settings
-        self.divider_run = 0
-        # the sequencer's idle step, while the calibration takes the last count, and the release
-        yield from self._wait(1 + settings.RELEASE_CYCLES)
-        self.divider_run = 1
-        yield from self._wait(settings.SETTLE_CYCLES)
-        self.counter.start(window)
-        while not self.counter.finished:
-            yield
-            if self.counter.timed_out:
-                self.dco_fault = 1
-                yield from self._fault()
-        # the dividers stop as the count is taken, also after the last count of the trim
-        self.divider_run = 0
-        return self.counter.value
+        while True:
+            self.divider_run = 0
+            # the sequencer's idle step, while the calibration takes the last count, and the release
+            yield from self._wait(1 + settings.RELEASE_CYCLES)
+            self.divider_run = 1
+            yield from self._wait(settings.SETTLE_CYCLES)
+            self.counter.start(window)
+            while True:
+                yield
+                # a count across a reference loss is void, and the step starts again
+                if self.reference_lost:
+                    self.counter.abort()
+                    break
+                if self.counter.finished:
+                    # the dividers stop as the count is taken, also after the last count of the trim
+                    self.divider_run = 0
+                    return self.counter.value
+                if self.counter.timed_out:
+                    self.dco_fault = 1
+                    yield from self._fault()
 
     def _fault(self):
         self._enter("FAULT")
@@ -425,6 +506,7 @@ class Control:
         self.lock = 0
 
         self._enter("BAND_SEARCH")
+        self.recount = self.lock_counting = False
         self.medium = MEDIUM_MID
         self.prop_units = 0
         self.accumulator = FINE_MID << settings.FRACTION_BITS
@@ -491,12 +573,16 @@ class Control:
         """
         while True:
             handed_over = yield from self._acquire(c0, wake)
+            if isinstance(handed_over, str):
+                return handed_over
             if not handed_over:
                 return "acquire"
             self.locked_since_handover = False
             outcome = yield from self._boost()
             if not outcome:
                 outcome = yield from self._track()
+                if outcome in REGISTERED_OUTCOMES:
+                    yield
             self._stop_watch()
             self.ratio_active = self.loss_hold = False
             if outcome != "lost":
@@ -508,6 +594,7 @@ class Control:
     def _acquire(self, c0, wake):
         settings = self.settings
         self._enter("ACQUIRE")
+        self.recount = self.lock_counting = False
         self.c0 = c0
         self.medium = c0
         self.lock = 0
@@ -516,12 +603,16 @@ class Control:
         self.divider_run = 1
         if self.lock_count_pending and not wake and not self.counter.busy:
             self.counter.start(settings.LOCK_COUNT_WINDOW)
+            self.lock_counting = True
 
         direction = 0
         previous_sign = 0
         window_sum = window_cycles = windows = edge_windows = 0
         while True:
             yield
+            outcome = self._lock_count()
+            if outcome:
+                return outcome
             value = self.value
             reversal = direction != 0 and sign(value) == -direction and previous_sign == -direction
             previous_sign = sign(value)
@@ -548,6 +639,8 @@ class Control:
         self._enter("BOOST")
         self._reset_lock_windows()
         outcome = yield from self._boost_stages()
+        if outcome in REGISTERED_OUTCOMES:
+            yield
         self.kick = 0
         return outcome
 
@@ -694,12 +787,31 @@ class Control:
             self.watching = True
         return None
 
+    def _lock_count(self):
+        """The lock count after a calibration, judged on the edge on which it comes, as the sequencer
+        judges it in every gear; 'count' when it reads off W by more than one."""
+        if not (self.lock_counting and self.counter.finished):
+            return None
+        self.lock_counting = False
+        if abs(self.counter.value - self.settings.LOCK_COUNT_WINDOW) > 1:
+            self.lock = 0
+            return "count"
+        self.lock_count_pending = False
+        return None
+
     def _lock_windows(self, value):
         """Lock window accounting; 'lost', 'pinned' or 'count' when the loop must leave track."""
         settings = self.settings
         outcome = self._watch()
         if outcome:
             return outcome
+        count_pending = self.lock_count_pending
+        outcome = self._lock_count()
+        if outcome:
+            return outcome
+        if self.reference_lost:
+            self.lock_sum = self.lock_cycles = self.quiet_windows = 0
+            return None
         self.lock_sum += value
         self.lock_cycles += 1
         if self.lock_cycles < settings.LOCK_WINDOW:
@@ -722,13 +834,8 @@ class Control:
             return "lost"
         if self.lock_count_pending and self.counter.timed_out:
             return "dco"
-        if self.lock_count_pending and self.counter.finished:
-            if abs(self.counter.value - settings.LOCK_COUNT_WINDOW) > 1:
-                self.lock = 0
-                return "count"
-            self.lock_count_pending = False
         if (not self.lock and self.quiet_windows >= settings.LOCK_COUNT and self.calibrated
-                and not self.ratio_active and not self.lock_count_pending):
+                and not self.ratio_active and not count_pending):
             self.lock = 1
             self.locked_since_handover = True
             self.failures = 0
@@ -737,7 +844,11 @@ class Control:
 
     # standby
     def _standby(self):
+        # the ramped medium code of acquire or boost is no start for the next wake
+        if self.state in ("ACQUIRE", "BOOST"):
+            self.medium = self.c0
         self._enter("STANDBY")
+        self.recount = False
         self.kick = 0
         self.watching = False
         self.dco_enable = 0
