@@ -114,13 +114,25 @@ within one. While locked, a tap count over 512 cycles repeats and must read 512 
    * - no tap count acknowledged within twice its window
      - dco_fault, the logic stops
    * - no logic clock toggle for 8 tap cycles
-     - ref_lost is set and lock forced low from the tap's clock domain
+     - ref_lost is set and lock forced low from the tap's clock domain; lock and the quiet-window
+       count clear, a running count is dropped and taken again, and status bit 14 (ref_lost_seen)
+       stays set until written with 1. Lock stays low for at least two windows after the reference
+       returns.
    * - a span outside 10 to 40 counts, or a ratio outside 20 to 60
      - trim_fault, with 8 units or the clamped ratio
 
 Standby (the pin or the control register) holds every code, stops the DCO and both dividers and keeps
-the bias. On wake, a calibrated loop enters acquire from its kept codes with the dividers released
+the bias. Standby during acquire or boost keeps the code at which acquire started, not the ramped
+one. On wake, a calibrated loop enters acquire from its kept codes with the dividers released
 afresh, and needs no tap count for lock; a loop that had not finished its calibration reruns it.
+
+clock_logic is the reference divided by two, and every flip-flop of the logic runs on it, the status
+flags and the register block included. With reset_n held low at power-up and no reference, the logic
+never leaves reset, so lock, ref_fault, trim_fault and dco_fault stay low and dco_enable keeps the DCO
+and dividers stopped. ref_lost lives in the count_tap domain, which the DCO clocks, and stays in reset
+with the DCO off. No flag rises and the register bus cannot be read. A host sees a missing reference
+at power-up only as a clock_logic output that does not toggle, or as lock not rising within the lock
+time. ref_lost and status bit 14 report a reference that stops after the DCO has started.
 
 Blocks
 ------
