@@ -205,6 +205,9 @@ class Counter:
         return self.phase != "IDLE"
 
     def start(self, window):
+        # as in clock_monitor, only an idle counter takes a start
+        if self.busy:
+            return
         self.window = window
         self.phase = "ARM"
         self.timer = 0
@@ -485,11 +488,17 @@ class Control:
             yield from self._recalibrate_after(outcome)
 
     def _recalibrate_after(self, outcome):
-        """A failure counts toward ref_fault; a second failed calibration in a row stops the sequencer."""
+        """A failure drops the count in progress and counts toward ref_fault; a second failed
+        calibration in a row stops the sequencer."""
         self.lock = 0
         if outcome == "dco":
             self.dco_fault = 1
             yield from self._fault()
+
+        # An acquire that fails at a medium end can end before its W = 96 count, which would
+        # otherwise hold the counter through the next band-search count.
+        self.counter.abort()
+        self.watching = self.lock_counting = self.recount = False
         self.failures += 1
         self.events.append((self.cycles, f"failure {outcome}"))
         if self.failures >= 2:
@@ -544,21 +553,25 @@ class Control:
             self.prop_units = units
             return interpolate_c0(window, self.n0, span)
 
-        self._enter("BAND_STEP")
         step = -1 if window < self.n0 + margin else 1
         if not 0 <= self.coarse + step <= COARSE_MAX:
             yield
             return None
+        self._enter("BAND_STEP")
         self.coarse += step
         self.medium = MEDIUM_MID
         yield
         nm = yield from self._count(settings.CONFIRM_WINDOW)
         n0 = confirmed_n0(nm, span, settings)
         yield
+        # the RTL reports the trim again on the edge its result is taken
         if band_good(window, n0, n0 + span, margin):
-            yield from self._wait(1 + (QUOTIENT_BITS if 0 < window - n0 < span else 0) + 1)
+            yield from self._wait(1 + (QUOTIENT_BITS if 0 < window - n0 < span else 0))
+            self._enter("TRIM")
+            yield
             self.prop_units = units
             return interpolate_c0(window, n0, span)
+        self._enter("TRIM")
         yield
         return None
 

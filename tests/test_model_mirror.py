@@ -76,6 +76,20 @@ def test_counter_reads_one_count_a_tap_edge_and_times_out():
     assert dead.timed_out and not dead.finished
 
 
+def test_counter_takes_a_start_only_when_idle():
+    counter = Counter()
+    counter.start(96)
+    for cycle in range(20):
+        counter.tap_edge()
+        counter.clock()
+    counter.start(256)
+    assert counter.phase == "GATE"
+    while not counter.finished:
+        counter.tap_edge()
+        counter.clock()
+    assert counter.value == 96
+
+
 def test_garbled_inputs_fail():
     control = Control()
     for arguments in [(2, 0, 1, 0), (0, 1, -1, 0), (0, 1, 1.5, 0), (0, 1, 1, 3)]:
@@ -449,3 +463,45 @@ def test_a_bad_lock_count_fails_in_acquire_on_the_edge_it_comes():
             assert outcome == [expected]
             # W = 96 and the handshake's few edges, well before any lock window could end it
             assert cycles < logic.LOCK_COUNT_WINDOW + 12
+
+
+def test_a_failed_acquire_drops_the_lock_count_in_progress():
+    """Acquire from 28 with the DCO slow meets the medium end and fails before its W = 96 count is
+    taken; the band search that follows must count afresh and not time out on the held counter."""
+    control = Control()
+    control.start_in_track(20, 28, 47, 8)
+    control.lock_count_pending = True
+    outcome = []
+
+    def sequence():
+        outcome.append((yield from control._hold_lock(28, wake=False)))
+        yield from control._recalibrate_after(outcome[0])
+        yield from control._calibrate()
+    control._sequence = sequence()
+    next(control._sequence)
+    busy_at_failure = False
+    while not outcome:
+        busy_at_failure = control.counter.busy and control.lock_counting
+        control.step(0, 0, tap_edges=1)
+        assert control.cycles < logic.LOCK_COUNT_WINDOW
+    assert outcome == ["acquire"] and busy_at_failure
+    assert control.state == "BAND_SEARCH" and not control.counter.busy and not control.lock_counting
+
+    # one tap edge a logic cycle with the dividers running reads the band window itself
+    for _ in range(3 * logic.BAND_WINDOW):
+        control.step(0, 0, tap_edges=1 if control.divider_run else 0)
+        if control.counter.finished:
+            break
+    assert control.counter.value == logic.BAND_WINDOW
+    assert control.dco_fault == 0 and not control.counter.timed_out
+
+
+def test_band_step_reports_the_trim_again_as_its_result_is_taken():
+    """On bands 44 MHz apart from 4.2125 GHz the trim's check fails and the coarse code steps; the
+    RTL reports the trim, not the band step, on the edge its start code is taken."""
+    from model.plant import BankTable, Plant
+    table = BankTable(name="bands_44mhz", run="made up for a test",
+                      band_bottom_hz=[4.2125e9 + 44e6 * k for k in range(32)], medium_unit_hz=[2e6] * 31,
+                      fine_unit_hz=60e3, fine_units=95, prop_unit_hz=25e3)
+    _, states = divider_gaps_to_acquire(Plant(table, reference_hz=150e6))
+    assert states == ["BIAS_WAIT", "DCO_START", "BAND_SEARCH", "TRIM", "BAND_STEP", "TRIM", "ACQUIRE"]
