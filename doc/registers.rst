@@ -144,6 +144,10 @@ count off 512 by more than one while locked. The watch count is needed because a
 12 MHz off makes bb a square wave whose window sums keep the lock flag. The lock flag clears the failure
 count, and a second failure before it sets ref_fault.
 
+A failure also drops a tap count that is running. Usually none is, but an acquire that starts near a
+medium end, as it can after a band step, meets that end within a few windows and fails while its lock
+count at W = 96 still runs.
+
 States
 ------
 
@@ -171,7 +175,8 @@ States
      - the coarse code steps once toward the target (one cycle)
    * - 5
      - confirm
-     - tap count at medium 16, W = 512, second band check, starting code
+     - tap count at medium 16, W = 512, second band check, starting code; the state reads trim again
+       on the cycle the result is taken
    * - 6
      - acquire
      - dividers released, medium code one unit a window from c0 until a reversal

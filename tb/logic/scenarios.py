@@ -5,6 +5,8 @@ from verdict import (Checks, VerdictError, false_locks, falls, mean_frequency_er
 
 DIVIDE = 32
 LOCK_FROM_RESET_S = 200e-6
+RELEASE_CYCLES = 2
+LOCK_COUNT_CYCLES = 96
 RELOCK_FROM_STANDBY_S = 1.5e-6
 
 # lock figures: the mean over the last FINAL_CYCLES reference cycles of a locked run, and the mean
@@ -433,6 +435,48 @@ async def offset_preset(bench, case):
     return checks
 
 
+def logic_edges_between(bench, start_s, end_s):
+    return sum(1 for time in bench.record.logic_time_s if start_s < time <= end_s)
+
+
+# the DCO steps as acquire starts from a code near a medium end: acquire fails while the W = 96
+# count runs, the count is dropped and a second calibration locks
+async def acquire_failed_in_lock_count(bench, case):
+    checks = Checks()
+    settings = case["settings"]
+    released = await reset_pulse(bench)
+    got = await bench.until(in_state("ACQUIRE"), 150e-6)
+    if not got:
+        checks.add("acquire", False, f"no acquire (state {bench.state_name()})")
+        return checks
+    entered = bench.time_s
+    stepped = "BAND_STEP" in states_between(bench, released, entered)
+    checks.add("band step", stepped, f"trim {'took' if stepped else 'did not take'} its band step, "
+               f"acquire from medium {bench.codes.medium}")
+    bench.set_plant("drift_hz", settings["offset_hz"])
+
+    got = await bench.until(in_state("BAND_SEARCH", "FAULT"), 20e-6)
+    if not got or bench.state_name() != "BAND_SEARCH":
+        checks.add("acquire failure", False, f"no band search 20 us after the offset "
+                   f"(state {bench.state_name()})")
+        return checks
+    failed = bench.time_s
+    cycles = logic_edges_between(bench, entered, failed)
+    checks.add("acquire failure", cycles < RELEASE_CYCLES + LOCK_COUNT_CYCLES,
+               f"acquire failed {cycles} logic cycles after it began, with the W = {LOCK_COUNT_CYCLES} "
+               "count started at the release", key=True)
+
+    # the lock time from reset must allow one recalibration after a failed acquire
+    await lock_and_hold(bench, checks, released, LOCK_FROM_RESET_S, "lock")
+    calibrations = await bench.read_register("calibrations")
+    checks.add("two calibrations", calibrations == 2, f"{calibrations} band searches since reset", key=True)
+    check_final_lock(checks, bench)
+    check_no_false_lock(checks, bench)
+    check_flags(checks, bench, ref_fault=0, dco_fault=0, trim_fault=0, ref_lost=0)
+    mirror_check(checks, bench, case, released)
+    return checks
+
+
 LOCK_WINDOW_CYCLES = 16
 ACQUIRE_WINDOW_CYCLES = 8
 
@@ -630,6 +674,7 @@ SCENARIOS = {
     "disturb_locked": disturb_locked,
     "ratio": ratio,
     "offset_preset": offset_preset,
+    "acquire_failed_in_lock_count": acquire_failed_in_lock_count,
     "standby_in_wake_acquire": standby_in_wake_acquire,
     "wake_offset": wake_offset,
     "reference_stopped": reference_stopped,
