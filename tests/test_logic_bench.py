@@ -45,7 +45,10 @@ def test_mean_frequency_error_rejects_short_or_bad_records():
 
 
 def test_mean_phase_error():
-    assert mean_phase_error([5e-12, -1e-12, 3e-12], 2) == pytest.approx(1e-12)
+    # pytest's default absolute tolerance is 1 ps, as large as the answer, so it is set to 0
+    assert mean_phase_error([5e-12, -1e-12, 3e-12], 2) == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert mean_phase_error([5e-12, -1e-12, 3e-12], 3) == pytest.approx(7e-12 / 3, rel=1e-9, abs=0)
+    assert mean_phase_error([-5e-12, -3e-12], 2) == pytest.approx(-4e-12, rel=1e-9, abs=0)
 
 
 # edges of flags
