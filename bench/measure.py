@@ -1,10 +1,7 @@
 """Simulation runs and waveform measurements shared by the benches."""
-import fcntl
-import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -32,111 +29,22 @@ def run_niced(increment=10):
     NICE = increment
 
 
-# Identical decks run once on a machine: the loop and model benches fit the same DCO at a corner.
-# The first run of a deck holds a lock and keeps its outputs under build/deck_cache, keyed by the
-# deck with every included file's contents (for a cell netlist, the subcircuits the deck reaches) in
-# place of its path; a later run of the same deck waits for the lock and copies them.
-DECK_CACHE = Path(__file__).resolve().parents[1] / "build" / "deck_cache"
-INCLUDE = re.compile(r"^\s*\.(include|lib)\s+\"?([^\"\s]+)\"?(.*)$", re.IGNORECASE)
-
-
-def _subckts(path):
-    blocks, name = {}, None
-    for line in Path(path).read_text(errors="replace").splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            name, blocks[words[1].lower()] = words[1].lower(), []
-        if name:
-            blocks[name].append(line)
-        if words and words[0].lower() == ".ends":
-            name = None
-    return blocks
-
-
-def _instanced(lines):
-    names = set()
-    for line in lines:
-        words = [word for word in line.split() if "=" not in word]
-        if len(words) > 1 and words[0][0] in "xX":
-            names.add(words[-1].lower())
-    return names
-
-
-def _include_digest(path, deck_lines, depth=0):
-    path = Path(path)
-    if not path.is_file():
-        return f"missing:{path}"
-    if depth > 2 or path.suffix == ".lib":
-        return f"kit:{path}"
-    blocks = _subckts(path)
-    if blocks:
-        wanted, seen = _instanced(deck_lines), set()
-        while wanted - seen:
-            name = (wanted - seen).pop()
-            seen.add(name)
-            wanted |= _instanced(blocks.get(name, []))
-        text = "\n".join("\n".join(blocks[name]) for name in sorted(seen) if name in blocks)
-    else:
-        text = path.read_text(errors="replace")
-        for line in text.splitlines():
-            match = INCLUDE.match(line)
-            if match:
-                text += _include_digest(match.group(2), deck_lines, depth + 1)
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
-def deck_key(name, text):
-    """Digest of a deck with its run name and included paths replaced by their contents."""
-    lines = text.splitlines()
-    keyed = []
-    for line in lines:
-        match = INCLUDE.match(line)
-        keyed.append(f".{match.group(1)} {_include_digest(match.group(2), lines)}{match.group(3)}" if match
-                     else re.sub(rf"(?<![\w.]){re.escape(name)}\.", "RUN.", line))
-    return hashlib.sha256("\n".join(keyed).encode()).hexdigest()[:32]
-
-
 def run_ngspice(folder, name, text):
     """Write text as folder/name.sp, run it in batch and return the data file and the CPU seconds.
 
     The deck names its data file DATA_FILE, which becomes folder/name.txt, and needs a .control
-    block, where one thread is set before the first analysis. A deck already run on this machine is
-    copied from the deck cache with 0 CPU seconds.
+    block, where one thread is set before the first analysis.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not re.match(r"^[\w.+-]+$", name):
         raise MeasureError(f"run name {name!r} is not a plain file name")
-    key = deck_key(name, text)
-    store = DECK_CACHE / key
-    DECK_CACHE.mkdir(parents=True, exist_ok=True)
-    with open(DECK_CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        # outputs of an earlier run in this folder must be neither read nor kept
-        for stale in folder.glob(f"{name}.*"):
-            if stale.is_file() and stale.suffix != ".sp":
-                stale.unlink()
-        if (store / "done").is_file():
-            source = (store / "done").read_text().strip()
-            for kept in store.iterdir():
-                if kept.name != "done":
-                    target = name + kept.name[3:] if kept.name.startswith("RUN.") else kept.name
-                    shutil.copyfile(kept, folder / target)
-            lines = _deck_lines(folder / f"{name}.sp", text, f"{name}.txt")
-            lines.insert(1, f"* outputs copied from the deck cache, first run {source}")
-            (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-            check_log(folder / f"{name}.log")
-            return folder / f"{name}.txt", 0.0
-        before = {path.name: path.stat().st_mtime_ns for path in folder.iterdir()}
-        data, cpu_s = _run_ngspice(folder, name, text)
-        store.mkdir(parents=True, exist_ok=True)
-        for made in folder.iterdir():
-            if made.suffix == ".sp" or before.get(made.name) == made.stat().st_mtime_ns or not made.is_file():
-                continue
-            kept = "RUN" + made.name[len(name):] if made.name.startswith(name + ".") else made.name
-            shutil.copyfile(made, store / kept)
-        (store / "done").write_text(f"{folder / name}\n")
-        return data, cpu_s
+
+    # outputs of an earlier run in this folder must be neither read nor kept
+    for stale in folder.glob(f"{name}.*"):
+        if stale.is_file() and stale.suffix != ".sp":
+            stale.unlink()
+    return _run_ngspice(folder, name, text)
 
 
 def _deck_lines(deck, text, data_name):

@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-from measure import deck_key  # noqa: E402
 from measure import (MeasureError, average_power, check_log, counts_between, crossings, decisions, frequency,
                      lock_rise, numbered_ports, phase_errors, read_wrdata, rise_time, run_ngspice, settled,
                      slope, subckt_ports,
@@ -313,14 +312,11 @@ def test_subckt_ports_and_bank_units(tmp_path):
         numbered_ports(["VDD", "VSS"], "f")
 
 
-# deck cache
+# every run simulates
 
 CELLS = """* cells
 .subckt load a b
 r1 a b 1k
-.ends
-.subckt unused a b
-r1 a b 5k
 .ends
 """
 
@@ -329,42 +325,27 @@ def cell_deck(cells):
     return RC_DECK.replace("r1 in out 1k", f".include {cells}\nx1 in out load")
 
 
-def test_same_deck_in_two_folders_runs_once(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(CELLS)
-    first, cpu_first = run_ngspice(tmp_path / "a", "rc", cell_deck(cells))
-    second, cpu_second = run_ngspice(tmp_path / "b", "other", cell_deck(cells))
-    assert cpu_second == 0.0 and second.name == "other.txt"
-    assert first.read_text() == second.read_text()
-    assert "deck cache" in (tmp_path / "b" / "other.sp").read_text().splitlines()[1]
-
-
-def test_deck_cache_follows_the_reached_subcircuits_only(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(CELLS)
-    key = deck_key("rc", cell_deck(cells))
-    cells.write_text(CELLS.replace("r1 a b 5k", "r1 a b 9k"))
-    assert deck_key("rc", cell_deck(cells)) == key
-    cells.write_text(CELLS.replace("r1 a b 1k", "r1 a b 2k"))
-    assert deck_key("rc", cell_deck(cells)) != key
-    data, cpu = run_ngspice(tmp_path / "c", "rc", cell_deck(cells))
+def time_constant(data):
     wave = read_wrdata(data, ["time", "v(out)"])
-    assert crossings(wave["time"], wave["v(out)"], 1 - np.exp(-1))[0] == pytest.approx(2e-9, rel=0.02)
+    return crossings(wave["time"], wave["v(out)"], 1 - np.exp(-1))[0]
 
 
-def test_failed_deck_is_not_kept(tmp_path):
-    broken = RC_DECK.replace("c1 out 0 1p", "c1 out 0 1p\nx9 out 0 nosuchcell")
-    for folder in ("d", "e"):
-        with pytest.raises(MeasureError):
-            run_ngspice(tmp_path / folder, "rc", broken)
+def test_a_changed_cell_changes_the_figure(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    data, _ = run_ngspice(tmp_path / "run", "rc", cell_deck(cells))
+    assert time_constant(data) == pytest.approx(1e-9, rel=0.02)
+    cells.write_text(CELLS.replace("r1 a b 1k", "r1 a b 2k"))
+    data, cpu_s = run_ngspice(tmp_path / "run", "rc", cell_deck(cells))
+    assert time_constant(data) == pytest.approx(2e-9, rel=0.02)
+    assert cpu_s > 0
 
 
 def test_stale_outputs_of_a_folder_are_not_kept(tmp_path):
-    # an earlier run's extra output file in the folder must reach neither the cache nor a later reader
     folder = tmp_path / "a"
     folder.mkdir()
     (folder / "rc.000.txt").write_text("stale\n")
+    (folder / "rc.txt").write_text("stale\n")
     run_ngspice(folder, "rc", RC_DECK)
     assert not (folder / "rc.000.txt").exists()
-    run_ngspice(tmp_path / "b", "rc", RC_DECK)
-    assert not (tmp_path / "b" / "rc.000.txt").exists()
+    assert time_constant(folder / "rc.txt") == pytest.approx(1e-9, rel=0.02)
