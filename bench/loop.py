@@ -3,10 +3,9 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +15,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
 import cosim  # noqa: E402
 import dco  # noqa: E402
+import measure  # noqa: E402
 from measure import (MeasureError, average_power, counts_between, crossings, decisions, frequency,  # noqa: E402
                      phase_errors, read_wrdata, rise_time, run_ngspice, settled, wrong_decisions)
 
@@ -37,8 +37,10 @@ SWEEP_SPACING = 10e6
 STEP = 4e-12
 PRE_RUN = 25e-9
 SETTLE = 15e-9                     # DCO start-up, then counted cycles
-CYCLES = 46
-STEP_CYCLE = 12                    # first counted reference edge that comes PHASE_STEP later
+# The run starts at the detector's threshold and dithers from its first cycles, so the first change
+# of decision, three cycles ahead of the step, needs six cycles at most; 34 follow the step.
+STEP_CYCLE = 6                     # first counted reference edge that comes PHASE_STEP later
+CYCLES = STEP_CYCLE + 34
 # threshold run: codes held, the reference drawn across the detector's threshold in the loop
 SWEEP_FROM = -3e-12                # feedback early at the first counted edge
 SWEEP_RATE = 1e-12                 # and this much later each cycle
@@ -115,11 +117,6 @@ OUTPUTS = {"coarse": "c", "medium": "m", "fine": "f", "prop_enable": "p", "dco_e
 
 # DCO fit at this corner
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def local_slope(codes, frequencies, code):
     """Hz a unit about code, from the two sampled codes that bracket it (the nearest pair at an end)."""
     codes = np.asarray(codes, float)
@@ -135,37 +132,54 @@ def local_slope(codes, frequencies, code):
     return float(slope)
 
 
-def dco_fit(header, netlist, folder, units, pool):
-    """Lock codes and the medium and fine units about them, from AC resonances calibrated by two
-    settled transients, as the DCO bench finds its codes, each bank's slope scaled by its span in two
-    more settled runs.
+def dco_fit(header, netlist, folder, units, pool, wait=True):
+    """Lock codes and the medium and fine units about them, from AC resonances calibrated by
+    settled transients, as the DCO bench finds its codes.
 
+    The calibration runs are the medium bank's ends in the band nearest in AC, so they also give the
+    medium span; the fine bank's ends at the lock codes give the fine span, by which the fine slope
+    is scaled. When the calibrated band differs from that guess, the medium ends run again in it.
+    Without wait, the codes and the unscaled units come back at once with a function that waits
+    for the bank ends and returns the whole fit.
     The medium and fine sweeps sample a few codes only: ngspice holds on to memory with every AC
     setting, and 96 fine settings took 15 GB, too much for three corners side by side.
     """
     mid, target = dco.FINE_MID, dco.trap_corrected(TARGET_HZ, STEP)
-    middles = [(band, dco.MEDIUM_MID, mid, 0, 0) for band in range(2 ** units["coarse"])]
-    low = pool.submit(dco.settled_run, header, netlist, folder, (0, 0, mid))
-    band_ac = dco.ac_resonances(header, netlist, folder, "ac_bands", middles, [BAND_WINDOW] * len(middles))
+    top = units["medium"]
+
+    def medium_ends(band):
+        return [pool.submit(dco.settled_run, header, netlist, folder, (band, medium, mid)) for medium in (0, top)]
+
+    def settled_hz(runs):
+        return [run.result()[1]["frequency"] for run in runs]
+
+    settings = [(band, dco.MEDIUM_MID, mid, 0, 0) for band in range(2 ** units["coarse"])]
+    band_ac = dco.ac_resonances(header, netlist, folder, "ac_bands", settings, [BAND_WINDOW] * len(settings))
     guess = int(np.argmin(np.abs(np.asarray(band_ac) - target)))
-    middle = pool.submit(dco.settled_run, header, netlist, folder, (guess, dco.MEDIUM_MID, mid))
-    low_ac = dco.ac_resonances(header, netlist, folder, "ac_low", [(0, 0, mid, 0, 0)], [dco.AC_WIDE])[0]
-    transients = [low.result()[1]["frequency"], middle.result()[1]["frequency"]]
-    calibration, _ = dco.fit_inverse_square([low_ac, band_ac[guess]], transients)
+    ends = medium_ends(guess)
+    guess_ac = dco.ac_resonances(header, netlist, folder, "ac_guess", [(guess, 0, mid, 0, 0), (guess, top, mid, 0, 0)],
+                                 [dco.AC_WIDE] * 2)
+    transients = settled_hz(ends)
+    calibration, _ = dco.fit_inverse_square(guess_ac, transients)
     band_mid = dco.calibrated(calibration, band_ac)
     coarse = int(np.argmin(np.abs(band_mid - target)))
+    runs = 2
+    if coarse != guess:
+        ends, runs = medium_ends(coarse), runs + 2
 
     def sweep(name, settings, centre, half):
         window = (centre - half, centre + half, int(round(half / SWEEP_SPACING)) + 1)
         found = dco.ac_resonances(header, netlist, folder, name, settings, [window] * len(settings))
         return dco.calibrated(calibration, found), found
 
-    medium_codes = sorted(set(range(0, units["medium"] + 1, 4)) | {dco.MEDIUM_MID, units["medium"]})
+    medium_codes = sorted(set(range(0, top + 1, 4)) | {dco.MEDIUM_MID, top})
     medium_hz, medium_ac = sweep("ac_medium", [(coarse, m, mid, 0, 0) for m in medium_codes], band_ac[coarse], MEDIUM_HALF)
     if np.any(np.diff(medium_hz) <= 0):
         raise LoopError("DCO fit: the medium bank does not raise the frequency at every sampled code")
-    medium = dco.interpolate_code(medium_codes, medium_hz, target, units["medium"])
+    medium = dco.interpolate_code(medium_codes, medium_hz, target, top)
     centre_ac = float(np.interp(medium, medium_codes, medium_ac))
+    fine_ends = [pool.submit(dco.settled_run, header, netlist, folder, (coarse, medium, fine))
+                 for fine in (0, units["fine"])]
     fine_codes = sorted(set(range(0, units["fine"] + 1, 16)) | {mid, units["fine"]})
     fine_hz, _ = sweep("ac_fine", [(coarse, medium, f, 0, 0) for f in fine_codes], centre_ac, FINE_HALF)
     if np.any(np.diff(fine_hz) <= 0):
@@ -174,21 +188,27 @@ def dco_fit(header, netlist, folder, units, pool):
     span_counts = dco.tap_count(medium_hz[-1]) - dco.tap_count(medium_hz[0])
     codes = dict(coarse=coarse, medium=medium, fine=fine, prop_units=dco.trim_units(span_counts))
 
+    fit = dict(codes=codes, medium_unit_hz=local_slope(medium_codes, medium_hz, medium),
+               fine_unit_hz=local_slope(fine_codes, fine_hz, fine),
+               band_mid_hz={str(band): float(f) for band, f in enumerate(band_mid)},
+               calibration=list(calibration), transients_hz=transients, guess=guess, runs=runs + 2)
+
     # The banks' units move the swinging tank by 0.96 to 1.26 times their AC step (DCO bench's fine
-    # scale at fast and slow), so each bank's slope is scaled by its span in settled runs.
-    ends = {name: [pool.submit(dco.settled_run, header, netlist, folder, code) for code in pair]
-            for name, pair in (("medium", ((coarse, 0, mid), (coarse, units["medium"], mid))),
-                               ("fine", ((coarse, medium, 0), (coarse, medium, units["fine"]))))}
-    spans = {name: ends[name][1].result()[1]["frequency"] - ends[name][0].result()[1]["frequency"]
-             for name in ends}
-    scales = {"medium": spans["medium"] / float(medium_hz[-1] - medium_hz[0]),
-              "fine": spans["fine"] / float(fine_hz[-1] - fine_hz[0])}
-    if not all(0.5 < scale < 2.0 for scale in scales.values()):
-        raise LoopError(f"DCO fit: bank scales {scales} from the settled spans")
-    return dict(codes=codes, medium_unit_hz=scales["medium"] * local_slope(medium_codes, medium_hz, medium),
-                fine_unit_hz=scales["fine"] * local_slope(fine_codes, fine_hz, fine), scales=scales,
-                band_mid_hz={str(band): float(f) for band, f in enumerate(band_mid)},
-                calibration=list(calibration), transients_hz=transients, runs=11)
+    # scale at fast and slow). The calibration passes through the medium ends of its own band, so
+    # there the medium scale is 1 by construction.
+    def finish():
+        medium_span, fine_span = (np.diff(settled_hz(ends))[0], np.diff(settled_hz(fine_ends))[0])
+        scales = {"medium": medium_span / float(medium_hz[-1] - medium_hz[0]),
+                  "fine": fine_span / float(fine_hz[-1] - fine_hz[0])}
+        if not all(0.5 < scale < 2.0 for scale in scales.values()):
+            raise LoopError(f"DCO fit: bank scales {scales} from the settled spans")
+        fine_ac = np.interp(fine, fine_codes, fine_hz)
+        residuals = [float(hz - ac) for hz, ac in zip(settled_hz(fine_ends), (fine_hz[0], fine_hz[-1]))]
+        return dict(fit, medium_unit_hz=scales["medium"] * fit["medium_unit_hz"],
+                    fine_unit_hz=scales["fine"] * fit["fine_unit_hz"], scales=scales,
+                    lock_ac_hz=float(fine_ac), fine_end_residuals_hz=residuals)
+
+    return finish() if wait else (fit, finish)
 
 
 def modulation_fit(header, netlist, folder, codes):
@@ -434,7 +454,7 @@ def reference_bias(header, netlist, folder, vdd, delay):
                                                                    bias),
                                                     names, REFERENCE_BIAS_RUN)
             for index, bias in enumerate((None, 0.45 * vdd))]
-    (wave_a, _), (wave_b, _) = concurrently(*jobs)[0]
+    (wave_a, _), (wave_b, _) = concurrently(*jobs)
     last = int(REFERENCE_BIAS_RUN / PERIOD) - 2
     first = int(delay // PERIOD) + 1
     early = [cycle_means(wave, "v(xref.bias_in)", first, first + 2).mean() for wave in (wave_a, wave_b)]
@@ -502,6 +522,17 @@ def first_lock(time, flag, level, hold_from):
     return first, bool(first < hold_from and not np.any(falls > first))
 
 
+def first_turn(taken, step_index):
+    """Cycle of the first change of decision, which must come three cycles or more before the step."""
+    taken = np.asarray(taken)
+    if taken.ndim != 1 or taken.size < step_index or not np.all(np.isin(taken, (0, 1))):
+        raise MeasureError("one decision of 0 or 1 is needed for each cycle before the step")
+    turns = np.nonzero(np.diff(taken[:step_index].astype(int)))[0] + 1
+    if turns.size == 0 or step_index - turns[0] < 3:
+        raise MeasureError("the loop does not turn about its lock point for 3 cycles before the step")
+    return int(turns[0])
+
+
 def lock_point(errors, step_index, taken=None):
     """Mean phase error before the step, from the point where the loop first turns about its lock.
 
@@ -514,10 +545,7 @@ def lock_point(errors, step_index, taken=None):
         raise MeasureError("a phase error trace with a step inside it is needed")
     before = errors[:step_index]
     if taken is not None:
-        taken = np.asarray(taken)
-        if taken.ndim != 1 or taken.size < step_index or not np.all(np.isin(taken, (0, 1))):
-            raise MeasureError("one decision of 0 or 1 is needed for each cycle before the step")
-        turns = np.nonzero(np.diff(taken[:step_index].astype(int)))[0] + 1
+        return float(before[first_turn(taken, step_index):].mean())
     else:
         # The model's noiseless trace holds equal values between moves, so only the moves count.
         motion = np.sign(np.diff(before))
@@ -563,6 +591,31 @@ def detector_threshold(errors, taken, scatter=THRESHOLD_SCATTER):
     if late_one - early_zero > scatter:
         raise MeasureError(f"a 1 at {late_one * 1e12:.2f} ps lies above a 0 at {early_zero * 1e12:.2f} ps")
     return float((late_one + early_zero) / 2)
+
+
+def centre_offset(tank_hz, predicted_hz, first):
+    """Mean of the measured less the predicted frequency over the cycles from first on."""
+    tank_hz, predicted_hz = np.asarray(tank_hz, float), np.asarray(predicted_hz, float)
+    if tank_hz.ndim != 1 or tank_hz.shape != predicted_hz.shape or not 0 <= first < tank_hz.size:
+        raise MeasureError("one measured and one predicted frequency are needed for each cycle")
+    if not (np.all(np.isfinite(tank_hz)) and np.all(np.isfinite(predicted_hz))):
+        raise MeasureError("a measured or predicted frequency is not finite")
+    return float(np.mean(tank_hz[first:] - predicted_hz[first:]))
+
+
+def centre_bound_hz(fit):
+    """The fit's largest residual at a settled run that it did not fit: the fine bank's ends and the
+    modulation run, each against the calibrated AC resonance of its codes."""
+    residuals = list(fit["fine_end_residuals_hz"]) + [fit["free_hz"] - fit["lock_ac_hz"]]
+    if not all(math.isfinite(value) for value in residuals):
+        raise MeasureError("a residual of the DCO fit is not finite")
+    return float(max(abs(value) for value in residuals))
+
+
+def predicted_hz(fit, medium_codes, fine_codes, taken):
+    """The fit's frequency for the codes the logic drove and the decision acting, one a cycle."""
+    return [fitted_hz(fit, medium, fine) - bit * fit["step_hz"]
+            for medium, fine, bit in zip(medium_codes, fine_codes, taken)]
 
 
 def agreement_pct(transistor_cycles, model_cycles):
@@ -621,7 +674,7 @@ def step_codes(pre, fit, units):
 
     Every frequency here is true (trap-corrected), as the DCO fit's are.
     """
-    codes = dict(pre["codes"])
+    codes = dict(pre["codes"], ratio=int(round(fit["medium_unit_hz"] / fit["fine_unit_hz"])))
     error = pre["held_hz"] - fit["step_hz"] / 2 - dco.trap_corrected(TARGET_HZ, STEP)
     fine = codes["fine"] - error / fit["fine_unit_hz"]
     if not FINE_EDGE <= fine <= units["fine"] - FINE_EDGE:
@@ -713,21 +766,23 @@ def step_run(header, netlist, ports, units, folder, fit, pre, threshold, vdd, bi
 
     # each decision acts from its falling reference edge to the next
     falls = edges(wave, "v(xdut.ref_clock)", reference[0], "fall")[:CYCLES + 1]
-    drops, fine_codes = [], []
+    drops, fine_codes, medium_codes, tank_hz = [], [], [], []
     for start, end in zip(falls[:-1] + WINDOW_DELAY, falls[1:]):
         fine = window_mean(wave, "v(fine_code)", start, end)
         medium = window_mean(wave, "v(medium_code)", start, end)
         held = (pre["held_hz"] + (fine - pre["codes"]["fine"]) * fit["fine_unit_hz"]
                 + (medium - pre["codes"]["medium"]) * fit["medium_unit_hz"])
-        drops.append(held - tank_frequency(wave, start, end))
+        tank_hz.append(tank_frequency(wave, start, end))
+        drops.append(held - tank_hz[-1])
         fine_codes.append(fine)
+        medium_codes.append(medium)
     down, up = correction_ratios(drops, taken, fit["step_hz"])
     power = sum(average_power(wave["time"], wave[f"i(vsup_{name})"], vdd, reference[0], reference[-1])
                 for name in supplies)
     return dict(codes=codes, cpu_s=cpu, stop_s=float(wave["time"][-1]), errors_s=errors.tolist(),
                 dco_counts=counts.tolist(), tap_counts=taps.tolist(), decisions=taken.tolist(), wrong=wrong,
-                judged=judged, drops_hz=[float(x) for x in drops], fine_codes=fine_codes, down_ratio=down,
-                up_ratio=up, power_w=float(power))
+                judged=judged, drops_hz=[float(x) for x in drops], fine_codes=fine_codes, medium_codes=medium_codes,
+                tank_hz=[float(x) for x in tank_hz], down_ratio=down, up_ratio=up, power_w=float(power))
 
 
 def settling_run(header, netlist, units, folder, fit, pre, vdd, bias):
@@ -764,20 +819,28 @@ def settling_run(header, netlist, units, folder, fit, pre, vdd, bias):
                 sharpness=float(sharpness), phase_check_s=phase_spread, stop_s=float(wave["time"][-1]))
 
 
+PARTS = {"reference": "reference paths", "dco": "DCO fit", "pre": "held pre-run", "threshold": "threshold run",
+         "step": "step run", "settle": "settling run"}
+
+
+def run_cpu(folder):
+    """CPU of every ngspice run of this bench under folder, each run and summed by part."""
+    folder = Path(folder).resolve()
+    runs, parts = [], {name: 0.0 for name in PARTS.values()}
+    for deck, seconds in measure.RUNS:
+        relative = Path(deck).resolve().relative_to(folder)
+        if relative.parts[0] not in PARTS:
+            raise LoopError(f"run {relative} belongs to no part of the bench")
+        parts[PARTS[relative.parts[0]]] += seconds
+        runs.append((str(relative.with_suffix("")), seconds))
+    return dict(runs=runs, parts=parts)
+
+
 def concurrently(*jobs):
-    """Run the jobs side by side; results and the CPU of each, told apart by the order they end in."""
-    cpu = [0.0] * len(jobs)
+    """Run the jobs side by side and return their results in order."""
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        pending = {pool.submit(job): index for index, job in enumerate(jobs)}
-        futures = dict(pending)
-        last = children_cpu()
-        while pending:
-            done, _ = wait(pending, return_when=FIRST_COMPLETED)
-            now = children_cpu()
-            for future in done:
-                cpu[pending.pop(future)] = (now - last) / len(done)
-            last = now
-    return [future.result() for future in futures], cpu
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 # model
@@ -832,60 +895,69 @@ def main():
     units = bank_units(ports)
 
     started = time.monotonic()
-    before = children_cpu()
+    wall = {}
+
+    def lap(name):
+        wall[name] = time.monotonic() - started - sum(wall.values())
+
     references = {"pre": reference_bias(header, netlist, folder / "reference" / "pre", vdd, 0.0)}
-    bias, reference_cpu = references["pre"]["bias_v"], children_cpu() - before
+    bias = references["pre"]["bias_v"]
+    lap("reference path")
 
-    # DCO fit, then the modulation run beside the held pre-run
-    before = children_cpu()
-    with ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
-        fit = dco_fit(header, netlist, folder / "dco", units, pool)
-    search_cpu = children_cpu() - before
-    wall = {"reference path and DCO fit": time.monotonic() - started}
-    codes = dict(fit["codes"], ratio=int(round(fit["medium_unit_hz"] / fit["fine_unit_hz"])))
+    # The pre-run and threshold run hold the codes, so the logic never uses the medium to fine
+    # ratio there, and they start before the fine bank's ends have scaled the fit.
+    with ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool, ThreadPoolExecutor(max_workers=2) as branches:
+        provisional, finish_fit = dco_fit(header, netlist, folder / "dco", units, pool, wait=False)
+        lap("DCO code search")
+        held = dict(provisional["codes"],
+                    ratio=int(round(provisional["medium_unit_hz"] / provisional["fine_unit_hz"])))
 
-    def pre_and_threshold():
-        pre = pre_run(header, netlist, ports, units, folder, codes, vdd, bias)
-        (references["threshold"], references["settle"]), _ = concurrently(
-            lambda: reference_bias(header, netlist, folder / "reference" / "threshold", vdd,
-                                   sweep_reference(pre)[0]),
-            lambda: reference_bias(header, netlist, folder / "reference" / "settle", vdd, settle_delay(pre)))
-        pre["threshold"] = threshold_run(header, netlist, ports, units, folder, pre, vdd,
-                                         references["threshold"]["bias_v"])
-        return pre
+        def fit_and_modulation():
+            fit = finish_fit()
+            fit.update(modulation_fit(header, netlist, folder / "dco", fit["codes"]))
+            return fit
 
-    (modulation, pre), (modulation_cpu, pre_cpu) = concurrently(
-        lambda: modulation_fit(header, netlist, folder / "dco", codes), pre_and_threshold)
-    fit.update(modulation, cpu_s=search_cpu + modulation_cpu)
-    pre["cpu_s"] = pre_cpu
+        def threshold_and_reference(pre):
+            references["threshold"] = reference_bias(header, netlist, folder / "reference" / "threshold", vdd,
+                                                     sweep_reference(pre)[0])
+            return threshold_run(header, netlist, ports, units, folder, pre, vdd, references["threshold"]["bias_v"])
+
+        side = branches.submit(fit_and_modulation)
+        pre = pre_run(header, netlist, ports, units, folder, held, vdd, bias)
+        pending_threshold = branches.submit(threshold_and_reference, pre)
+        fit = side.result()
+        references["settle"] = reference_bias(header, netlist, folder / "reference" / "settle", vdd,
+                                              settle_delay(pre))
+        pre["threshold"] = pending_threshold.result()
     threshold = pre["threshold"]
-    wall["modulation beside pre-run and threshold run"] = time.monotonic() - started - sum(wall.values())
+    lap("bank ends, modulation and settling reference path beside pre-run, threshold run and its reference path")
     run_codes, _, centre_error = step_codes(pre, fit, units)
-    print(f"DCO fit: codes {fit['codes']}, proportional step {fit['step_hz'] / 1e3:.1f} kHz, medium unit "
-          f"{fit['medium_unit_hz'] / 1e6:.3f} MHz, fine unit {fit['fine_unit_hz'] / 1e3:.2f} kHz, "
-          f"{fit['runs'] + 1} DCO runs, {fit['cpu_s']:.0f} s CPU (AC {search_cpu:.0f} s with six settled runs, modulation "
-          f"{modulation_cpu:.0f} s, halves {fit['step_spread_hz'] / 1e3:.1f} kHz apart; AC slopes scaled by "
-          f"{fit['scales']['medium']:.3f} medium and {fit['scales']['fine']:.3f} fine)", file=sys.stderr)
-    print(f"held pre-run: {pre['held_hz'] / 1e9:.6f} GHz, centre {centre_error / 1e3:.1f} kHz from 4.8 GHz, "
-          f"codes for the step run {run_codes}, {pre['cpu_s']:.0f} s CPU with the threshold run", file=sys.stderr)
+    print(f"DCO fit: codes {fit['codes']} (AC guess band {fit['guess']}), proportional step "
+          f"{fit['step_hz'] / 1e3:.1f} kHz, medium unit {fit['medium_unit_hz'] / 1e6:.3f} MHz, fine unit "
+          f"{fit['fine_unit_hz'] / 1e3:.2f} kHz, {fit['runs']} settled runs and one modulation run, halves "
+          f"{fit['step_spread_hz'] / 1e3:.1f} kHz apart; AC slopes scaled by {fit['scales']['medium']:.3f} medium "
+          f"and {fit['scales']['fine']:.3f} fine; fine ends against the calibrated AC "
+          f"{' and '.join(f'{r / 1e3:.1f}' for r in fit['fine_end_residuals_hz'])} kHz, lock codes' modulation "
+          f"run {(fit['free_hz'] - fit['lock_ac_hz']) / 1e3:.1f} kHz", file=sys.stderr)
+    print(f"held pre-run: {pre['held_hz'] / 1e9:.6f} GHz, {(pre['held_hz'] - fitted_hz(fit, held['medium'], held['fine'])) / 1e3:.1f} "
+          f"kHz from the fit's free frequency at its codes, centre {centre_error / 1e3:.1f} kHz from 4.8 GHz, "
+          f"codes for the step run {run_codes}", file=sys.stderr)
     sweep = np.array(threshold["errors_s"]) * 1e12
     print(f"threshold run (whole deck, codes held): decisions {''.join(map(str, threshold['decisions']))} over "
           f"{' '.join(f'{e:.2f}' for e in sweep)} ps, {threshold['wrong']} of {threshold['judged']} judged wrong, "
           f"threshold {threshold['threshold_s'] * 1e12:.2f} ps", file=sys.stderr)
-    before = children_cpu()
     references["step"] = reference_bias(header, netlist, folder / "reference" / "step", vdd,
                                         step_delay(pre, fit, units, threshold["threshold_s"]))
-    reference_cpu += children_cpu() - before
+    lap("step reference path")
     for name, reference in references.items():
         print(f"reference path for the {name} run: coupled input starts at {reference['bias_v']:.4f} V (operating "
               f"point {reference['operating_point_v']:.4f} V, settled {reference['settled_v']:.4f} V)",
               file=sys.stderr)
-    (step, settle), (step_cpu, settle_cpu) = concurrently(
+    step, settle = concurrently(
         lambda: step_run(header, netlist, ports, units, folder, fit, pre, threshold["threshold_s"], vdd,
                          references["step"]["bias_v"]),
         lambda: settling_run(header, netlist, units, folder, fit, pre, vdd, references["settle"]["bias_v"]))
-    step["cpu_s"], settle["cpu_s"] = step_cpu, settle_cpu
-    wall["reference paths, step and settling runs"] = time.monotonic() - started - sum(wall.values())
+    lap("step run beside settling run")
 
     # the settling figure of both traces; the record and the run lines come first even when one fails
     failure, transistor_cycles, model = None, None, None
@@ -909,8 +981,18 @@ def main():
     decisions_ok = (step["wrong"] == 0 and threshold["wrong"] == 0
                     and 0 < sum(step["decisions"]) < len(step["decisions"]))
     settle_ok = settle["flag_held"] and settle["held"] and settle["phase_check_s"] <= PHASE_CHECK
+    centre_ok, centre_hz, centre_bound = False, None, centre_bound_hz(fit)
+    try:
+        predicted = predicted_hz(fit, step["medium_codes"], step["fine_codes"], step["decisions"])
+        centre_hz = centre_offset(step["tank_hz"], predicted, first_turn(step["decisions"], STEP_CYCLE))
+        centre_ok = abs(centre_hz) <= centre_bound
+        print(f"transistor step run: frequency {centre_hz / 1e3:.1f} kHz from the DCO fit's prediction for the "
+              f"driven codes and decisions, over the cycles from the first change of decision (bound "
+              f"{centre_bound / 1e3:.1f} kHz)", file=sys.stderr)
+    except MeasureError as error:
+        print(f"transistor step run: centre not judged, {error}", file=sys.stderr)
     for name, ok in (("counts", counts_ok), ("correction", correction_ok), ("decisions", decisions_ok),
-                     ("settling", settle_ok)):
+                     ("settling", settle_ok), ("centre", centre_ok)):
         if not ok:
             print(f"loop bench: {name} check failed", file=sys.stderr)
     errors = np.array(step["errors_s"]) * 1e12
@@ -930,13 +1012,16 @@ def main():
     centre = lock_point(step["errors_s"], STEP_CYCLE, step["decisions"])
     print(f"transistor step run: back within {RETURN_BAND * 1e12:g} ps of its lock point ({centre * 1e12:.2f} ps) "
           f"{transistor_cycles:.2f} cycles after the step", file=sys.stderr)
-    print(f"CPU at {corner}: reference path {reference_cpu:.0f} s, DCO fit {fit['cpu_s']:.0f} s, "
-          f"pre-run, threshold run and their reference paths {pre['cpu_s']:.0f} s, step run "
-          f"{step['cpu_s']:.0f} s, settling run {settle['cpu_s']:.0f} s; wall "
-          f"{', '.join(f'{name} {seconds:.0f} s' for name, seconds in wall.items())}", file=sys.stderr)
+    parts = run_cpu(folder)
+    for name, seconds in parts["runs"]:
+        print(f"CPU of run {name}: {seconds:.0f} s", file=sys.stderr)
+    print(f"CPU at {corner}: {', '.join(f'{name} {seconds:.0f} s' for name, seconds in parts['parts'].items())}, "
+          f"{sum(parts['parts'].values()):.0f} s in all; wall "
+          f"{', '.join(f'{name} {seconds:.0f} s' for name, seconds in wall.items())}, "
+          f"{sum(wall.values()):.0f} s in all", file=sys.stderr)
 
     figures = [
-        ("locked", int(counts_ok and correction_ok and decisions_ok and settle_ok),
+        ("locked", int(counts_ok and correction_ok and decisions_ok and settle_ok and centre_ok),
          "transistor step run and settling run together"),
         ("settle_lock_ns", settle["lock_rise_s"] * 1e9 if settle["lock_rise_s"] is not None else None,
          "settling run (behavioural DCO and dividers)"),

@@ -1,7 +1,6 @@
 """Simulation runs and waveform measurements shared by the benches."""
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -22,6 +21,10 @@ LOG_FAILURES = ("timestep too small", "simulation(s) aborted", "aborted", "fatal
 # their simulators niced, so that on a shared machine the loop bench's runs get the cores first.
 # Results do not depend on it.
 NICE = 0
+
+
+# every run of this process with its CPU seconds
+RUNS = []
 
 
 def run_niced(increment=10):
@@ -61,16 +64,18 @@ def _run_ngspice(folder, name, text):
     deck.write_text("\n".join(_deck_lines(deck, text, data.name)) + "\n")
 
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=env,
-                                preexec_fn=(lambda: os.nice(NICE)) if NICE else None)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, env=env,
+                                   preexec_fn=(lambda: os.nice(NICE)) if NICE else None)
+        # The run's own usage, not the process-wide children's, as runs of other threads end meanwhile.
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu_s = usage.ru_utime + usage.ru_stime
+    RUNS.append((deck, cpu_s))
 
-    if result.returncode != 0:
-        raise MeasureError(f"{deck}: ngspice exit code {result.returncode}")
+    if process.returncode != 0:
+        raise MeasureError(f"{deck}: ngspice exit code {process.returncode}")
     check_log(log)
     if not data.is_file() or data.stat().st_size == 0:
         raise MeasureError(f"{deck}: no data written")
