@@ -17,13 +17,13 @@ DIVIDE = 16
 
 # search
 # A 2 ps first grid over the +-3 ps row, then at most four skews a side a run: a threshold inside
-# the grid is bracketed to 0.1 ps in three sweep runs. The settle cycle, at -PRIME_PS, is the first
+# the grid is bracketed to 0.25 ps in three sweep runs, the last with two skews a side. The settle cycle, at -PRIME_PS, is the first
 # sweep's forced 1.
 SETTLE_CYCLES = 1
 SWEEP = 4
 FIRST_SKEWS_PS = [-4.0, -2.0, 0.0, 2.0, 4.0]
 PRIME_PS = 50.0
-RESOLUTION_PS = 0.1
+RESOLUTION_PS = 0.25
 # Near its threshold the detector's decision is noisy: 1s above 0s over up to 0.27 ps (tt sample 8).
 # Such a region counts as the threshold; its worse end is the figure, and one wider than a third
 # of the row's 3 ps is no threshold.

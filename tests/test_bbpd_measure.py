@@ -61,12 +61,13 @@ def test_sweeps_aim_each_history():
 
 def test_sweeps_stop_at_the_resolution():
     # the last run takes half as many skews again, for skews that land off plan
-    assert bbpd.inner_count(0.0, 0.4) == 5
+    assert bbpd.inner_count(0.0, 1.0) == 5
+    assert bbpd.inner_count(0.0, 0.4) == 2
     assert bbpd.inner_count(0.0, 0.1) == 2
     assert bbpd.inner_count(0.0, 2.0) == bbpd.SWEEP
     assert bbpd.inner_count(-50.0, 4.0) == bbpd.SWEEP
-    plan = bbpd.sweeps({1: (1.0, 1.4), 0: (0.8, 1.0)})
-    assert plan == pytest.approx([1 + k / 15 for k in range(1, 6)] + [bbpd.PRIME_PS, 0.8 + 2 / 15, 0.8 + 1 / 15])
+    plan = bbpd.sweeps({1: (1.0, 2.0), 0: (0.8, 1.2)})
+    assert plan == pytest.approx([1 + k / 6 for k in range(1, 6)] + [bbpd.PRIME_PS, 0.8 + 0.8 / 3, 0.8 + 0.4 / 3])
 
 
 # bb_prev
@@ -157,7 +158,7 @@ def test_search_averages_the_two_histories():
 
 def test_search_tolerates_skews_landing_off_plan():
     found = bbpd.search(FakeBench(-2.5, landing_ps=0.08), log=lambda text: None)
-    assert found == pytest.approx(-2.5, abs=0.1)
+    assert found == pytest.approx(-2.5, abs=bbpd.RESOLUTION_PS)
 
 
 def test_search_out_of_range_raises():
