@@ -618,6 +618,26 @@ def predicted_hz(fit, medium_codes, fine_codes, taken):
             for medium, fine, bit in zip(medium_codes, fine_codes, taken)]
 
 
+def trace_agreement(transistor, transistor_taken, model, model_taken, step_index, step_s=PHASE_STEP):
+    """The model's trace against the transistors', both taken about their own lock points.
+
+    return_pct is the difference of the return cycles over the transistors'; rms_pct the rms
+    difference of the two traces from the step to the end, over the step.
+    """
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    if transistor.shape != model.shape or transistor.ndim != 1 or transistor.size <= step_index:
+        raise MeasureError(f"traces of {transistor.size} and {model.size} cycles cannot be compared cycle by cycle")
+    if not step_s > 0:
+        raise MeasureError(f"phase step {step_s!r} s")
+    cycles = {name: return_cycles(trace, step_index, taken=taken)
+              for name, trace, taken in (("transistor", transistor, transistor_taken), ("model", model, model_taken))}
+    difference = ((model - lock_point(model, step_index, model_taken))
+                  - (transistor - lock_point(transistor, step_index, transistor_taken)))[step_index:]
+    return dict(transistor_cycles=cycles["transistor"], model_cycles=cycles["model"],
+                return_pct=agreement_pct(cycles["transistor"], cycles["model"]),
+                rms_pct=float(100 * np.sqrt(np.mean(difference ** 2)) / step_s))
+
+
 def agreement_pct(transistor_cycles, model_cycles):
     """Model's settling figure against the transistors', in percent of the transistors'."""
     for value in (transistor_cycles, model_cycles):
@@ -688,6 +708,14 @@ def step_codes(pre, fit, units):
     # the codes' change moves the feedback edge from the DCO start on
     feedback = pre["feedback_s"] * (1 - moved_hz / TARGET_HZ)
     return codes, float(np.mod(feedback, PERIOD)), float(error)
+
+
+def step_centre_error(pre, fit, codes):
+    """Centre (held less half the step) at the step run's codes, less the frequency the deck
+    simulates as 4.8 GHz, from the held pre-run and the fitted units."""
+    moved_hz = ((codes["fine"] - pre["codes"]["fine"]) * fit["fine_unit_hz"]
+                + (codes["medium"] - pre["codes"]["medium"]) * fit["medium_unit_hz"])
+    return float(pre["held_hz"] + moved_hz - fit["step_hz"] / 2 - dco.trap_corrected(TARGET_HZ, STEP))
 
 
 def step_delay(pre, fit, units, threshold):
@@ -873,15 +901,15 @@ def model_parameters(fit, corner, units):
                                    medium_units_hz=(medium_unit,) * units["medium"])
 
 
-def model_step(fit, corner, units, cycles):
-    """The model's phase error trace around the same step, without detector or DCO jitter."""
-    from model.nonlinear import step_response
+def model_step(fit, corner, units, codes, centre_error_hz, start_phase_s, cycles):
+    """The model's phase errors and decisions from the step run's own start, without jitter."""
+    from model.nonlinear import step_from_start
 
-    before = 10
     params = model_parameters(fit, corner, units)
-    trace = np.asarray(step_response(params, step_s=PHASE_STEP, cycles=cycles, detector_jitter_s=0.0,
-                                     before=before), float)
-    return trace, before
+    start = {name: int(codes[name]) for name in ("coarse", "medium", "fine", "prop_units", "ratio")}
+    result = step_from_start(params, start, float(centre_error_hz), float(start_phase_s), STEP_CYCLE,
+                             cycles - STEP_CYCLE, step_s=PHASE_STEP)
+    return np.asarray(result["errors_s"], float), np.asarray(result["decisions"], int)
 
 
 # bench
@@ -963,8 +991,12 @@ def main():
     failure, transistor_cycles, model = None, None, None
     try:
         transistor_cycles = return_cycles(step["errors_s"], STEP_CYCLE, taken=step["decisions"])
-        trace, before = model_step(fit, corner, units, CYCLES - STEP_CYCLE + 1)
-        model = dict(errors_s=trace.tolist(), return_cycles=return_cycles(trace, before))
+        start_phase = step["errors_s"][0] - threshold["threshold_s"]
+        trace, taken = model_step(fit, corner, units, run_codes, step_centre_error(pre, fit, run_codes), start_phase,
+                                  len(step["errors_s"]))
+        model = dict(errors_s=trace.tolist(), decisions=taken.tolist(), start_phase_s=start_phase,
+                     centre_error_hz=step_centre_error(pre, fit, run_codes),
+                     **trace_agreement(step["errors_s"], step["decisions"], trace, taken, STEP_CYCLE))
     except ImportError as error:
         print(f"model: not run, {error}", file=sys.stderr)
     except MeasureError as error:
@@ -1032,9 +1064,16 @@ def main():
         ("power_mw", step["power_w"] * 1e3, "transistor step run"),
     ]
     if model is not None:
-        figures += [("model_return_cycles", model["return_cycles"], "model nonlinear loop on the DCO fit"),
-                    ("model_error_pct", agreement_pct(transistor_cycles, model["return_cycles"]),
-                     "model nonlinear loop against the transistor step run")]
+        print(f"model from the step run's start (codes {run_codes}, centre {model['centre_error_hz'] / 1e3:.1f} kHz "
+              f"from 4.8 GHz, first edge {model['start_phase_s'] * 1e12:.2f} ps from the threshold): phase error "
+              f"per cycle (ps) {' '.join(f'{e * 1e12:.2f}' for e in model['errors_s'])}", file=sys.stderr)
+        print(f"model_error_pct: return cycles {model['model_cycles']:.2f} (model) against {model['transistor_cycles']:.2f} "
+              f"(transistor step run), {model['return_pct']:.1f} %; rms difference of the traces about their lock "
+              f"points from the step on, {model['rms_pct']:.1f} % of the step", file=sys.stderr)
+        figures += [("model_return_cycles", model["model_cycles"],
+                     "model nonlinear loop on the DCO fit, from the step run's start"),
+                    ("model_error_pct", max(model["return_pct"], model["rms_pct"]),
+                     "model nonlinear loop against the transistor step run, cycle by cycle")]
     for name, value, run in figures:
         if value is None:
             print(f"{name}: not measured, no lock rise in the {run}", file=sys.stderr)

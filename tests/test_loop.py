@@ -397,3 +397,126 @@ def test_sweep_reference_plan():
     errors = fb - edges[first:first + 4]
     assert errors[0] == pytest.approx(loop.SWEEP_FROM, abs=0.05 * PS)
     assert np.diff(errors) == pytest.approx(loop.SWEEP_RATE, abs=0.01 * PS)
+
+
+# the step run's start, with the step at STEP_CYCLE
+
+def dithered(trace, step_index):
+    """Decisions that first change at cycle 2, so the lock point averages whole pairs of cycles."""
+    return np.array([int(k >= 2 and k % 2 == 0) for k in range(step_index)] + [1] * (trace.size - step_index))
+
+
+def test_lock_point_needs_three_cycles_before_the_short_step():
+    step_index = loop.STEP_CYCLE
+    trace = step_trace(step_index=step_index, cycles=loop.CYCLES + 1)
+    taken = dithered(trace, step_index)
+    assert loop.first_turn(taken, step_index) == 2
+    assert loop.return_cycles(trace, step_index, taken=taken) == pytest.approx(20.0, abs=1e-9)
+    late = taken.copy()
+    late[:step_index - 2] = 0
+    with pytest.raises(MeasureError):
+        loop.first_turn(late, step_index)
+    with pytest.raises(MeasureError):
+        loop.return_cycles(trace, step_index, taken=late)
+
+
+# model against transistors, cycle by cycle
+
+def test_trace_agreement_known_answer_both_orders():
+    step_index = loop.STEP_CYCLE
+    transistor = step_trace(offset=2 * PS, slew=0.2 * PS, step_index=step_index, cycles=40)
+    model = step_trace(offset=0.0, slew=0.25 * PS, step_index=step_index, cycles=40)
+    taken = dithered(transistor, step_index)
+    found = loop.trace_agreement(transistor, taken, model, taken, step_index)
+    # returns in 20 and 16 cycles; the lock points differ by 2 ps, which the comparison removes
+    assert found["transistor_cycles"] == pytest.approx(20.0, abs=1e-9)
+    assert found["model_cycles"] == pytest.approx(16.0, abs=1e-9)
+    assert found["return_pct"] == pytest.approx(20.0)
+    steps = np.arange(40 - step_index)
+    difference = np.minimum(-5 * PS + 0.25 * PS * steps, 0.1 * PS) - np.minimum(-5 * PS + 0.2 * PS * steps, 0.1 * PS)
+    assert found["rms_pct"] == pytest.approx(100 * np.sqrt(np.mean(difference ** 2)) / (5 * PS))
+    swapped = loop.trace_agreement(model, taken, transistor, taken, step_index)
+    assert swapped["return_pct"] == pytest.approx(100 * 4 / 16)
+    assert swapped["rms_pct"] == pytest.approx(found["rms_pct"])
+
+
+def test_trace_agreement_identical_traces_agree():
+    step_index = loop.STEP_CYCLE
+    trace = step_trace(step_index=step_index, cycles=40)
+    taken = dithered(trace, step_index)
+    found = loop.trace_agreement(trace, taken, trace + 3 * PS, taken, step_index)
+    assert found["return_pct"] == pytest.approx(0.0) and found["rms_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trace_agreement_garbled():
+    step_index = loop.STEP_CYCLE
+    trace = step_trace(step_index=step_index, cycles=40)
+    taken = dithered(trace, step_index)
+    with pytest.raises(MeasureError):
+        loop.trace_agreement(trace, taken, trace[:-1], taken, step_index)
+    with pytest.raises(MeasureError):
+        loop.trace_agreement(trace, taken, trace, np.ones(trace.size, int), step_index)
+    broken = trace.copy()
+    broken[20] = np.nan
+    with pytest.raises(MeasureError):
+        loop.trace_agreement(trace, taken, broken, taken, step_index)
+
+
+# the step run's frequency against the fit
+
+FIT = dict(codes=dict(coarse=18, medium=15, fine=47, prop_units=9), free_hz=4.8002e9, medium_unit_hz=3e6,
+           fine_unit_hz=35e3, step_hz=200e3, fine_end_residuals_hz=[-40e3, 25e3], lock_ac_hz=4.80015e9)
+
+
+def test_predicted_frequency_for_driven_codes_and_decisions():
+    predicted = loop.predicted_hz(FIT, [15, 15, 16], [47, 49, 47], [0, 1, 1])
+    assert predicted == pytest.approx([4.8002e9, 4.8002e9 + 70e3 - 200e3, 4.8002e9 + 3e6 - 200e3])
+
+
+def test_centre_offset_judges_a_wrongly_wired_fine_bank():
+    medium, fine = [15] * 8, [47, 48, 48, 49, 49, 50, 50, 51]
+    taken = [0, 1, 0, 1, 0, 1, 0, 1]
+    predicted = loop.predicted_hz(FIT, medium, fine, taken)
+    bound = loop.centre_bound_hz(FIT)
+    assert bound == pytest.approx(50e3)
+    # a deck that follows the fit, 10 kHz off, passes
+    assert loop.centre_offset(np.array(predicted) + 10e3, predicted, 1) == pytest.approx(10e3)
+    # a fine bank that the logic drives but the tank does not follow: stuck at its preset code 47
+    stuck = [loop.fitted_hz(FIT, 15, 47) - bit * FIT["step_hz"] for bit in taken]
+    offset = loop.centre_offset(stuck, predicted, 1)
+    assert offset == pytest.approx(-35e3 * np.mean([1, 1, 2, 2, 3, 3, 4]))
+    assert abs(offset) > bound
+    # the same in the other direction
+    assert loop.centre_offset(predicted, stuck, 1) == pytest.approx(-offset)
+
+
+def test_centre_offset_garbled():
+    with pytest.raises(MeasureError):
+        loop.centre_offset([1.0, 2.0], [1.0], 0)
+    with pytest.raises(MeasureError):
+        loop.centre_offset([1.0, np.nan], [1.0, 2.0], 0)
+    with pytest.raises(MeasureError):
+        loop.centre_offset([1.0, 2.0], [1.0, 2.0], 2)
+    with pytest.raises(MeasureError):
+        loop.centre_bound_hz(dict(FIT, lock_ac_hz=float("nan")))
+
+
+def test_step_centre_error_follows_the_code_change():
+    pre = dict(codes=dict(medium=15, fine=47), held_hz=4.8061e9)
+    base = loop.step_centre_error(pre, FIT, dict(medium=15, fine=47))
+    assert base == pytest.approx(4.8061e9 - 100e3 - loop.dco.trap_corrected(loop.TARGET_HZ, loop.STEP))
+    assert loop.step_centre_error(pre, FIT, dict(medium=15, fine=45)) == pytest.approx(base - 70e3)
+    assert loop.step_centre_error(pre, FIT, dict(medium=16, fine=47)) == pytest.approx(base + 3e6)
+
+
+def test_run_cpu_by_part(tmp_path, monkeypatch):
+    runs = [(tmp_path / "dco" / "a.sp", 10.0), (tmp_path / "step" / "step.sp", 30.0),
+            (tmp_path / "reference" / "pre" / "start0" / "reference.sp", 2.0)]
+    monkeypatch.setattr(loop.measure, "RUNS", runs)
+    found = loop.run_cpu(tmp_path)
+    assert found["parts"]["DCO fit"] == 10.0 and found["parts"]["step run"] == 30.0
+    assert found["parts"]["reference paths"] == 2.0 and found["parts"]["settling run"] == 0.0
+    assert found["runs"][1] == ("step/step", 30.0)
+    monkeypatch.setattr(loop.measure, "RUNS", runs + [(tmp_path / "other" / "x.sp", 1.0)])
+    with pytest.raises(loop.LoopError):
+        loop.run_cpu(tmp_path)
