@@ -31,10 +31,11 @@ smoke: $(RTL) tb/control_smoke.sv
 	vvp -n build/tb/control_smoke.vvp | tee build/tb/control_smoke.log
 	grep -q "^control_smoke PASS" build/tb/control_smoke.log
 
-# whole sign-off on every configuration, then the open list. Every bench run starts at once: signoff
-# takes them in the order of the locked rows, which puts the loop bench, the longest chain, last,
-# and the niced benches (bench/measure.py) leave the cores to it.
-SIGNOFF_JOBS ?= 40
+# whole sign-off on every configuration. signoff starts its bench runs in the order of the locked
+# rows, as many at once as its job count, and the loop bench's three runs come 26th to 28th. Only a
+# count of 28 or more starts them at once; the niced benches (bench/measure.py) then leave the cores
+# to them, and a smaller count would start the loop's chains last.
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores > 28 ? cores : 28 )))
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -18,7 +18,8 @@ LOG_FAILURES = ("timestep too small", "simulation(s) aborted", "aborted", "fatal
                 "no such vector", "cannot open", "unknown subckt")
 
 # Benches off the loop bench's serial chain (DCO rows, periodic jitter, duty, detector offset) run
-# their simulators niced, so that on a shared machine the loop bench's runs get the cores first.
+# their simulators at the lowest priority. signoff starts every bench run at once, and at nice 10
+# their 22 runs would still take about a fifth of the cores from the loop's chains.
 # Results do not depend on it.
 NICE = 0
 
@@ -27,7 +28,7 @@ NICE = 0
 RUNS = []
 
 
-def run_niced(increment=10):
+def run_niced(increment=19):
     global NICE
     NICE = increment
 
