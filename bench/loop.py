@@ -612,6 +612,15 @@ def centre_bound_hz(fit):
     return float(max(abs(value) for value in residuals))
 
 
+def centre_verdict(step, fit):
+    """(True when the step run's frequency follows the fit for its driven codes, the offset, the bound),
+    over the cycles from the first change of decision on."""
+    predicted = predicted_hz(fit, step["medium_codes"], step["fine_codes"], step["decisions"])
+    offset = centre_offset(step["tank_hz"], predicted, first_turn(step["decisions"], STEP_CYCLE))
+    bound = centre_bound_hz(fit)
+    return abs(offset) <= bound, offset, bound
+
+
 def predicted_hz(fit, medium_codes, fine_codes, taken):
     """The fit's frequency for the codes the logic drove and the decision acting, one a cycle."""
     return [fitted_hz(fit, medium, fine) - bit * fit["step_hz"]
@@ -1013,11 +1022,9 @@ def main():
     decisions_ok = (step["wrong"] == 0 and threshold["wrong"] == 0
                     and 0 < sum(step["decisions"]) < len(step["decisions"]))
     settle_ok = settle["flag_held"] and settle["held"] and settle["phase_check_s"] <= PHASE_CHECK
-    centre_ok, centre_hz, centre_bound = False, None, centre_bound_hz(fit)
+    centre_ok = False
     try:
-        predicted = predicted_hz(fit, step["medium_codes"], step["fine_codes"], step["decisions"])
-        centre_hz = centre_offset(step["tank_hz"], predicted, first_turn(step["decisions"], STEP_CYCLE))
-        centre_ok = abs(centre_hz) <= centre_bound
+        centre_ok, centre_hz, centre_bound = centre_verdict(step, fit)
         print(f"transistor step run: frequency {centre_hz / 1e3:.1f} kHz from the DCO fit's prediction for the "
               f"driven codes and decisions, over the cycles from the first change of decision (bound "
               f"{centre_bound / 1e3:.1f} kHz)", file=sys.stderr)

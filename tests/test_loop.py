@@ -490,6 +490,22 @@ def test_centre_offset_judges_a_wrongly_wired_fine_bank():
     assert loop.centre_offset(predicted, stuck, 1) == pytest.approx(-offset)
 
 
+def test_centre_verdict_both_ways():
+    taken = [0, 0, 1, 0, 1, 0, 1, 1, 1, 1]
+    medium, fine = [15] * 10, [47, 47, 47, 47, 47, 47, 49, 51, 53, 55]
+    followed = np.array(loop.predicted_hz(FIT, medium, fine, taken)) - 20e3
+    step = dict(decisions=taken, medium_codes=medium, fine_codes=fine, tank_hz=list(followed))
+    ok, offset, bound = loop.centre_verdict(step, FIT)
+    assert ok and offset == pytest.approx(-20e3) and bound == pytest.approx(50e3)
+    # the tank holds its preset fine code while the logic moves it: 35 kHz a code over cycles 2 to 9
+    stuck = dict(step, tank_hz=[loop.fitted_hz(FIT, 15, 47) - bit * FIT["step_hz"] for bit in taken])
+    ok, offset, _ = loop.centre_verdict(stuck, FIT)
+    assert not ok and offset == pytest.approx(-35e3 * (2 + 4 + 6 + 8) / 8)
+    # a medium unit wired to nothing: the whole trace lies one medium unit above the prediction
+    high = dict(step, tank_hz=list(np.array(loop.predicted_hz(FIT, medium, fine, taken)) + FIT["medium_unit_hz"]))
+    assert not loop.centre_verdict(high, FIT)[0]
+
+
 def test_centre_offset_garbled():
     with pytest.raises(MeasureError):
         loop.centre_offset([1.0, 2.0], [1.0], 0)
