@@ -949,23 +949,22 @@ def main():
         held = dict(provisional["codes"],
                     ratio=int(round(provisional["medium_unit_hz"] / provisional["fine_unit_hz"])))
 
-        def fit_and_modulation():
+        pending_pre = branches.submit(pre_run, header, netlist, ports, units, folder, held, vdd, bias)
+
+        def fit_modulation_and_settle_reference():
             fit = finish_fit()
             fit.update(modulation_fit(header, netlist, folder / "dco", fit["codes"]))
+            references["settle"] = reference_bias(header, netlist, folder / "reference" / "settle", vdd,
+                                                  settle_delay(pending_pre.result()))
             return fit
 
-        def threshold_and_reference(pre):
-            references["threshold"] = reference_bias(header, netlist, folder / "reference" / "threshold", vdd,
-                                                     sweep_reference(pre)[0])
-            return threshold_run(header, netlist, ports, units, folder, pre, vdd, references["threshold"]["bias_v"])
-
-        side = branches.submit(fit_and_modulation)
-        pre = pre_run(header, netlist, ports, units, folder, held, vdd, bias)
-        pending_threshold = branches.submit(threshold_and_reference, pre)
+        side = branches.submit(fit_modulation_and_settle_reference)
+        pre = pending_pre.result()
+        references["threshold"] = reference_bias(header, netlist, folder / "reference" / "threshold", vdd,
+                                                 sweep_reference(pre)[0])
+        pre["threshold"] = threshold_run(header, netlist, ports, units, folder, pre, vdd,
+                                         references["threshold"]["bias_v"])
         fit = side.result()
-        references["settle"] = reference_bias(header, netlist, folder / "reference" / "settle", vdd,
-                                              settle_delay(pre))
-        pre["threshold"] = pending_threshold.result()
     threshold = pre["threshold"]
     lap("bank ends, modulation and settling reference path beside pre-run, threshold run and its reference path")
     run_codes, _, centre_error = step_codes(pre, fit, units)
