@@ -37,9 +37,10 @@ SWEEP_SPACING = 10e6
 STEP = 4e-12
 PRE_RUN = 25e-9
 SETTLE = 15e-9                     # DCO start-up, then counted cycles
-# The run starts at the detector's threshold and dithers from its first cycles, so the first change
-# of decision, three cycles ahead of the step, needs six cycles at most; 34 follow the step.
-STEP_CYCLE = 6                     # first counted reference edge that comes PHASE_STEP later
+# The run starts at the detector's threshold, placed to within about 0.7 ps, and its first change of
+# decision came at the 5th cycle at tt (the model's from the same start at the 6th); the lock point
+# needs three cycles after it before the step. 34 cycles follow the step.
+STEP_CYCLE = 10                    # first counted reference edge that comes PHASE_STEP later
 CYCLES = STEP_CYCLE + 34
 # threshold run: codes held, the reference drawn across the detector's threshold in the loop
 SWEEP_FROM = -3e-12                # feedback early at the first counted edge
@@ -1045,19 +1046,17 @@ def main():
           f"rose at {settle['lock_rise_s']} s and held {settle['flag_held']}, last {HOLD_CYCLES} cycles mean "
           f"{settle['mean_s'] * 1e12:.2f} ps, spread {settle['spread_s'] * 1e12:.2f} ps, edge phase against "
           f"integrated phase {settle['phase_check_s'] * 1e12:.3f} ps, {settle['cpu_s']:.0f} s CPU", file=sys.stderr)
-    if failure is not None:
-        raise failure
-    centre = lock_point(step["errors_s"], STEP_CYCLE, step["decisions"])
-    print(f"transistor step run: back within {RETURN_BAND * 1e12:g} ps of its lock point ({centre * 1e12:.2f} ps) "
-          f"{transistor_cycles:.2f} cycles after the step", file=sys.stderr)
     parts = run_cpu(folder)
-    for name, seconds in parts["runs"]:
-        print(f"CPU of run {name}: {seconds:.0f} s", file=sys.stderr)
     print(f"CPU at {corner}: {', '.join(f'{name} {seconds:.0f} s' for name, seconds in parts['parts'].items())}, "
           f"{sum(parts['parts'].values()):.0f} s in all; wall "
           f"{', '.join(f'{name} {seconds:.0f} s' for name, seconds in wall.items())}, "
           f"{sum(wall.values()):.0f} s in all", file=sys.stderr)
 
+    if failure is not None:
+        raise failure
+    centre = lock_point(step["errors_s"], STEP_CYCLE, step["decisions"])
+    print(f"transistor step run: back within {RETURN_BAND * 1e12:g} ps of its lock point ({centre * 1e12:.2f} ps) "
+          f"{transistor_cycles:.2f} cycles after the step", file=sys.stderr)
     figures = [
         ("locked", int(counts_ok and correction_ok and decisions_ok and settle_ok and centre_ok),
          "transistor step run and settling run together"),
@@ -1094,3 +1093,6 @@ if __name__ == "__main__":
     except (MeasureError, LoopError, dco.MeasurementError, cosim.CosimError, KeyError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        for name, seconds in run_cpu(os.environ["SIGNOFF_DIR"])["runs"]:
+            print(f"CPU of run {name}: {seconds:.0f} s", file=sys.stderr)
