@@ -536,3 +536,54 @@ def test_run_cpu_by_part(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.measure, "RUNS", runs + [(tmp_path / "other" / "x.sp", 1.0)])
     with pytest.raises(loop.LoopError):
         loop.run_cpu(tmp_path)
+
+
+# DCO fit on a DCO of known units
+
+class FakeDCO:
+    """Settled frequency 4.4 GHz + 20 MHz a band + 2 MHz a medium unit + 55 kHz a fine unit; the
+    AC resonance scales it by ac_scale and sees 50 kHz fine units."""
+
+    def __init__(self, ac_scale):
+        self.ac_scale, self.settled = ac_scale, []
+
+    def frequency(self, coarse, medium, fine, fine_unit=55e3):
+        return 4.4e9 + 20e6 * coarse + 2e6 * (medium - loop.dco.MEDIUM_MID) + fine_unit * (fine - loop.dco.FINE_MID)
+
+    def settled_run(self, header, netlist, folder, code):
+        self.settled.append(tuple(code))
+        return tuple(code), dict(frequency=self.frequency(*code)), None
+
+    def ac_resonances(self, header, netlist, folder, name, settings, windows):
+        return [self.ac_scale * self.frequency(c, m, f, 50e3) for c, m, f, _, _ in settings]
+
+
+class Pool:
+    def submit(self, function, *args):
+        class Done:
+            def __init__(self, value):
+                self.value = value
+
+            def result(self):
+                return self.value
+        return Done(function(*args))
+
+
+UNITS = dict(coarse=5, medium=31, fine=95, prop=16)
+
+
+@pytest.mark.parametrize("ac_scale, runs", [(1.0, 4), (1.01, 6)])
+def test_dco_fit_known_units(monkeypatch, ac_scale, runs):
+    fake = FakeDCO(ac_scale)
+    monkeypatch.setattr(loop.dco, "settled_run", fake.settled_run)
+    monkeypatch.setattr(loop.dco, "ac_resonances", fake.ac_resonances)
+    fit = loop.dco_fit("h", "n", "f", UNITS, Pool())
+    target = loop.dco.trap_corrected(loop.TARGET_HZ, loop.STEP)
+    assert fit["codes"]["coarse"] == 20 and fit["codes"]["medium"] == 16 + round((target - 4.8e9) / 2e6)
+    # the medium ends run in the calibrated band; with the AC 1 % high the guess lay two bands lower
+    assert len(fake.settled) == runs == fit["runs"]
+    assert (20, 0, loop.dco.FINE_MID) in fake.settled and (20, 31, loop.dco.FINE_MID) in fake.settled
+    assert fit["guess"] == (20 if ac_scale == 1.0 else 18)
+    assert fit["medium_unit_hz"] == pytest.approx(2e6, rel=1e-3)
+    assert fit["fine_unit_hz"] == pytest.approx(55e3, rel=1e-3)
+    assert fit["scales"]["fine"] == pytest.approx(1.1, rel=1e-3)
