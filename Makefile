@@ -5,9 +5,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all rtl rtl-check test pytest smoke signoff loop loop-behavioural colpitts-sweep dco pj-rails bench crossings clean
+.PHONY: setup all rtl rtl-check test pytest smoke signoff loop loop-behavioural colpitts-sweep dco pj-rails bench crossings clean
 
 all: rtl
+
+# packages and tools, so that `make loop` and `make test` run on a fresh machine
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@for tool in ngspice iverilog vvp yosys signoff; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@yosys -q -p "help read_slang" >/dev/null || { echo "yosys has no read_slang" >&2; exit 1; }
 
 # logic compiles as the loop benches compile it
 rtl: build/rtl/control.vvp
@@ -40,14 +47,15 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: pytest rtl-check smoke signoff
+test: setup
+	$(MAKE) pytest rtl-check smoke signoff
 
 # one bench at one corner while designing: make bench BENCH=dco CORNER=slow
 bench: all
 	signoff sim signoff/vantank.toml $(BENCH) --corner $(CORNER)
 
 # the loop in its two-run form at typical
-loop: all
+loop: setup all
 	signoff sim signoff/vantank.toml loop --corner tt
 
 dco:
