@@ -2,7 +2,7 @@ bias: reference current, start-up and power
 
 * supply ramp 1 us
 vdd VDD 0 pwl(0 0 1u {vdd})
-xbias VDD 0 vbn vbn_dco bias
+xbias VDD 0 vbn vbn_dco VDD bias
 
 * loads: 131 units on vbn (driver 106, divider 20, converter 5), 50 DCO tail units on vbn_dco
 vtails tails 0 0.5

@@ -76,7 +76,7 @@ def deck(header, netlist, units):
         "vdd VDD 0 {vdd}",
         "vss VSS 0 0",
         "vdrv VDRV 0 {vdd}",
-        "xbias VDD VSS vbn vbn_dco bias",
+        "xbias VDD VSS vbn vbn_dco VDD bias",
         "cwire_vbn vbn VSS 40f",
         "",
         "* oscillator at mid codes, half the proportional units enabled and bb low",

@@ -164,7 +164,7 @@ def deck(header, netlist, ripple_on, codes, units):
         f"rground ground_ripple vss_ip {SUPPLY_OHM:g}",
         "",
         "* bias",
-        "xbias vdd_ip vss_ip vbn vbn_dco bias",
+        "xbias vdd_ip vss_ip vbn vbn_dco vdd_ip bias",
         "cwire_vbn vbn vss_ip 40f",
         "",
         f"* oscillator at the lock codes, trimmed proportional units enabled with bb low",

@@ -12,7 +12,7 @@
 + p7 p8 p9 p10 p11 p12 p13 p14 p15
 
 * bias
-xbias vdd_bias VSS vbn vbn_dco bias
+xbias vdd_bias VSS vbn vbn_dco en bias
 
 * oscillator and its banks
 xcoil out_p out_n vdd_dco coil
