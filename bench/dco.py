@@ -25,6 +25,8 @@ LOGIC_HZ = 75e6
 TAP_DIVIDE = 64
 TRIM_CONSTANT = 140
 TRIM_UNITS_MIN, TRIM_UNITS_MAX = 4, 16
+TRIM_SPAN_MIN, TRIM_SPAN_MAX = 10, 40
+TRIM_FAULT_UNITS = 8
 MEDIUM_UNITS, FINE_UNITS, PROP_UNITS = 31, 95, 16
 MEDIUM_MID, FINE_MID = 16, 47
 
@@ -41,9 +43,11 @@ KICK = "PULSE(0 8m 0 10p 10p 100p)"
 # take tens of ns to reach their bias, so codes never change within a run. Every run settles
 # 15 ns. A window's spread is the difference of its two halves; windows of 2 to 3 ns at 4 ps
 # show 100 to 200 kHz of spread from the crossing interpolation alone.
-CODE_SETTLE_S = {"band": 15e-9, "lock": 15e-9}
-CODE_WINDOW_S = {"band": 3e-9, "lock": 3e-9}
-SPREAD_LIMIT_HZ = {"band": 1e6, "lock": 400e3, "wake": 300e3, "step": 30e3}
+# The range ends settle 5 ns at 2 ps: at 4 ps a 5.25 GHz end had under 50 steps a cycle.
+CODE_SETTLE_S = {"band": 15e-9, "lock": 15e-9, "end": 5e-9}
+CODE_WINDOW_S = {"band": 3e-9, "lock": 3e-9, "end": 3e-9}
+CODE_STEP_S = {"band": STEP_S["fast"], "lock": STEP_S["fast"], "end": STEP_S["precise"]}
+SPREAD_LIMIT_HZ = {"band": 1e6, "lock": 400e3, "end": 1e6, "wake": 300e3, "step": 30e3}
 
 # AC sweeps: resonance of the drain impedance, one operating point per code setting
 AC_WIDE = (4.0e9, 5.8e9, 73)
@@ -297,10 +301,19 @@ def tap_count(f_dco, window=TRIM_WINDOW):
     return math.floor(f_dco / TAP_DIVIDE * window / LOGIC_HZ)
 
 
+def trim_fault(span_counts):
+    """The logic's trim_fault: a medium span outside its window of counts."""
+    if not isinstance(span_counts, (int, np.integer)):
+        raise MeasurementError(f"medium span of {span_counts!r} counts")
+    return not TRIM_SPAN_MIN <= span_counts <= TRIM_SPAN_MAX
+
+
 def trim_units(span_counts):
-    if span_counts <= 0:
-        raise MeasurementError(f"medium span of {span_counts} counts")
-    return int(min(max(round(TRIM_CONSTANT / span_counts), TRIM_UNITS_MIN), TRIM_UNITS_MAX))
+    """Proportional units as the logic sets them: round half up, clamped, 8 on a trim fault."""
+    if trim_fault(span_counts):
+        return TRIM_FAULT_UNITS
+    units = (2 * TRIM_CONSTANT + span_counts) // (2 * span_counts)
+    return int(min(max(units, TRIM_UNITS_MIN), TRIM_UNITS_MAX))
 
 
 def q_from_impedance(z):
@@ -310,16 +323,35 @@ def q_from_impedance(z):
     return z.imag / z.real
 
 
-def least_overlap(pairs):
-    """pairs: (top of band k, bottom of band k+1, medium span) -> least overlap / span."""
+def overlap_ratio(top, bottom, span):
+    """Overlap of band k's top over band k+1's bottom, as a share of the medium span."""
+    if not (span > 0 and math.isfinite(span) and math.isfinite(top) and math.isfinite(bottom)):
+        raise MeasurementError("bad band pair")
+    return (top - bottom) / span
+
+
+def worst_pair(pairs):
+    """Index k of the pair (top of band k, bottom of band k+1, medium span) of least overlap."""
     if not pairs:
         raise MeasurementError("no coarse band pairs")
-    ratios = []
-    for top, bottom, span in pairs:
-        if not (span > 0 and math.isfinite(top) and math.isfinite(bottom)):
-            raise MeasurementError("bad band pair")
-        ratios.append((top - bottom) / span)
-    return min(ratios)
+    ratios = [overlap_ratio(*pair) for pair in pairs]
+    return int(np.argmin(ratios))
+
+
+def least_overlap(pairs):
+    """pairs: (top of band k, bottom of band k+1, medium span) -> least overlap / span."""
+    return overlap_ratio(*pairs[worst_pair(pairs)])
+
+
+def varactor_overdrive(tap_levels, thresholds):
+    """Least tap level above the on varactor's threshold, over the two taps (V)."""
+    tap_levels = [float(v) for v in tap_levels]
+    thresholds = [float(v) for v in thresholds]
+    if not tap_levels or len(tap_levels) != len(thresholds):
+        raise MeasurementError("one threshold is needed for each tap")
+    if not all(math.isfinite(v) and 0 < v < 2 for v in tap_levels + thresholds):
+        raise MeasurementError("a tap level or threshold is missing or out of range")
+    return min(v - vth for v, vth in zip(tap_levels, thresholds))
 
 
 # small-signal resonance
@@ -533,7 +565,7 @@ def dco_netlist_lines(netlist, coarse, medium, fine, prop_units, bb, enable="VDD
         f"ven en 0 {'{vdd}' if enable == 'VDD' else enable}",
     ]
     if _netlist_has(netlist, "bias"):
-        lines.append("xbias VDD VSS vbn vbn_dco bias")
+        lines.append("xbias VDD VSS vbn vbn_dco en bias")
     else:
         lines += [
             "* bench bias until the bias cell exists",
@@ -595,8 +627,9 @@ def dco_deck(header, netlist, coarse, medium, fine, prop_units, bb, stop_s, step
                  header, netlist, body, stop_s, step_s, ["v(out_p)", "v(out_n)", CORE_CURRENT], data_file)
 
 
-COARSE_PROBES = [f"v(xcoarse.{name}{k})" for k in range(5) for name in ("plate_p", "plate_n", "switch_")]
-CODE_VECTORS = ["v(out_p)", "v(out_n)", CORE_CURRENT] + COARSE_PROBES
+COARSE_PROBES = [vector for k in range(5) for vector in
+                 (f"v(xcoarse.xbit{k}_0.plate_p)", f"v(xcoarse.xbit{k}_0.plate_n)", f"v(xcoarse.switch_{k})")]
+CODE_VECTORS = ["v(out_p)", "v(out_n)", CORE_CURRENT] + COARSE_PROBES + ["v(tap_p)", "v(tap_n)"]
 
 
 def code_deck(header, netlist, code, settle_s, window_s, data_file, step_s=STEP_S["fast"]):
@@ -783,8 +816,8 @@ def coil_q(header, workdir, frequency):
 
 def run_code(header, netlist, workdir, code, kind):
     """Frequency of one code in its window after settling, with the run's data for further probes."""
-    settle, window = CODE_SETTLE_S[kind], CODE_WINDOW_S[kind]
-    text = code_deck(header, netlist, code, settle, window, "DATA_FILE")
+    settle, window, step = CODE_SETTLE_S[kind], CODE_WINDOW_S[kind], CODE_STEP_S[kind]
+    text = code_deck(header, netlist, code, settle, window, "DATA_FILE", step)
     table = _runner(workdir).run(f"{kind}_c{code[0]}_m{code[1]}_f{code[2]}", text, CODE_VECTORS)
     t = table[:, 0]
     if t[-1] < (settle + window) * 0.999:
@@ -793,10 +826,11 @@ def run_code(header, netlist, workdir, code, kind):
     swing = 0.5 * (np.max(table[window_mask, 1]) - np.min(table[window_mask, 1]))
     if swing < 0.1:
         raise MeasurementError(f"DCO not oscillating at {code} (swing {swing:.3f} V)")
-    frequency, spread = checked_window(t, table[:, 1] - table[:, 2], settle, settle + window, STEP_S["fast"],
+    frequency, spread = checked_window(t, table[:, 1] - table[:, 2], settle, settle + window, step,
                                        SPREAD_LIMIT_HZ[kind], f"codes {code}")
     phase = pulse_phase_deg(t, table[:, 1], table[:, 3], frequency, settle)
-    return tuple(code), dict(frequency=frequency, spread=spread, swing=swing, phase=phase,
+    taps = [float(np.mean(table[window_mask, column])) for column in (-2, -1)]
+    return tuple(code), dict(frequency=frequency, spread=spread, swing=swing, phase=phase, taps=taps,
                              window=(settle, settle + window)), table
 
 
@@ -845,6 +879,55 @@ def ac_band_settings():
 def settled_run(header, netlist, workdir, code):
     """One 15 ns settled transient at (coarse, medium, fine), no proportional units."""
     return run_code(header, netlist, workdir, code, "lock")
+
+
+def end_run(header, netlist, workdir, code):
+    """A range end: 5 ns settled at 2 ps."""
+    return run_code(header, netlist, workdir, code, "end")
+
+
+OVERDRIVE_UNIT = MEDIUM_UNITS - 1
+
+
+def overdrive_deck(header, netlist, code, data_file):
+    """Operating point at (coarse, medium, fine): the taps and the threshold of an on medium varactor."""
+    coarse, medium, fine = code
+    if not medium <= OVERDRIVE_UNIT:
+        raise MeasurementError("the overdrive needs the last medium unit on (code below 31)")
+    body = dco_netlist_lines(netlist, coarse, medium, fine, 0, 0)
+    device = f"@n.xmedium.xunit{OVERDRIVE_UNIT}.xm_varactor_{{}}.nsg13_lv_nmos[vth]"
+    control = [".control", "op", "let tap_p = v(tap_p)", "let tap_n = v(tap_n)",
+               f"let vth_p = {device.format('p')}", f"let vth_n = {device.format('n')}",
+               "set wr_singlescale", "set wr_vecnames", f"wrdata {data_file} tap_p tap_n vth_p vth_n",
+               ".endc", ".end"]
+    return "\n".join([f"dco operating point, coarse {coarse} medium {medium} fine {fine}",
+                      f".include {header}", f".include {netlist}", ""] + body + [""] + control) + "\n"
+
+
+def read_operating_point(path, names):
+    """The one row of an operating point's wrdata file, by name."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    rows = [line.split() for line in lines if line.strip()]
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
+        raise MeasurementError(f"{path}: expected a header and one row")
+    try:
+        values = dict(zip([name.lower() for name in rows[0]], [float(word) for word in rows[1]]))
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no column {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def operating_point(header, netlist, workdir, code):
+    runner = _runner(workdir)
+    stem = runner.stem(f"op_c{code[0]}_m{code[1]}_f{code[2]}")
+    data, _ = measure.run_ngspice(runner.workdir, stem, overdrive_deck(header, netlist, code, "DATA_FILE"))
+    return read_operating_point(data, ["tap_p", "tap_n", "vth_p", "vth_n"])
 
 
 def lock_medium(fit, ac_medium, target_hz=NOMINAL_HZ):
@@ -901,14 +984,6 @@ def modulation_run(header, netlist, workdir, coarse, medium, fine, units):
     return modulation_step(times, directions, high, BB_STEP_S)
 
 
-def wake_run(header, netlist, workdir, coarse, medium, fine, units):
-    text = wake_deck(header, netlist, coarse, medium, fine, units, "DATA_FILE")
-    table = _runner(workdir).run(f"wake_c{coarse}_m{medium}_f{fine}_p{units}", text, ["v(out_p)", "v(out_n)"])
-    centre = STANDBY_S + WAKE_AFTER_S
-    return checked_window(table[:, 0], table[:, 1] - table[:, 2], centre - WAKE_WINDOW_S / 2,
-                          centre + WAKE_WINDOW_S / 2, STEP_S["fast"], SPREAD_LIMIT_HZ["wake"], "wake")[0]
-
-
 def log(text):
     print(f"dco bench: {text}", file=sys.stderr, flush=True)
 
@@ -925,60 +1000,72 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     runner = _runner(workdir)
     pool = ThreadPoolExecutor(POOL)
-    transient, vgd = {}, []
+    transient, vgd, futures = {}, [], {}
 
-    def settled(code):
-        return pool.submit(settled_run, header, netlist, workdir, code)
+    def start(code, kind="lock"):
+        """Each code runs once; a later request for it waits for the same run."""
+        if code not in futures:
+            futures[code] = pool.submit(end_run if kind == "end" else settled_run, header, netlist, workdir, code)
+        return futures[code]
 
-    def collect(futures):
-        for code, future in futures.items():
-            _, result, table = future.result()
+    def collect(codes):
+        for code in codes:
+            if code in transient:
+                continue
+            _, result, table = start(code).result()
             transient[code] = result
-            worst = coarse_vgd(table, CODE_SETTLE_S["lock"])
+            worst = coarse_vgd(table, result["window"][0])
             if worst is not None:
                 vgd.append(worst)
 
     # every band's edges in AC, with the range ends as transients
     lowest, highest = (0, 0, 0), (31, MEDIUM_UNITS, FINE_UNITS)
-    ends = {code: settled(code) for code in (lowest, highest)}
+    for code in (lowest, highest):
+        start(code, "end")
     settings = ac_band_settings()
-    band_future = pool.submit(ac_resonances, header, netlist, workdir, "ac_bands", settings, [AC_WIDE] * len(settings))
-    band_ac = band_future.result()
+    band_ac = pool.submit(ac_resonances, header, netlist, workdir, "ac_bands", settings,
+                          [AC_WIDE] * len(settings)).result()
     bottoms_ac, tops_ac = band_ac[0:64:2], band_ac[1:64:2]
-    collect(ends)
 
-    # lock band from a two-point calibration; its third point follows
+    # The worst pair's rank does not depend on the medium scale, so its three transients (band k's
+    # bottom and top, band k+1's bottom, all at fine 0) start now.
+    pairs_ac = [(tops_ac[k], bottoms_ac[k + 1], tops_ac[k] - bottoms_ac[k]) for k in range(31)]
+    pair = worst_pair(pairs_ac)
+    pair_codes = ((pair, 0, 0), (pair, MEDIUM_UNITS, 0), (pair + 1, 0, 0))
+    for code in pair_codes:
+        start(code, "end")
+    collect((lowest, highest))
+
+    # The lock band is picked once from a two-point calibration and kept, as the logic keeps its
+    # band search's result.
     first_fit, _ = fit_inverse_square([bottoms_ac[0], tops_ac[31]], [transient[lowest]["frequency"],
                                                                       transient[highest]["frequency"]])
     coarse = lock_band(list(calibrated(first_fit, bottoms_ac)), list(calibrated(first_fit, tops_ac)))
     edge_low, edge_high, middle = (coarse, 0, FINE_MID), (coarse, MEDIUM_UNITS, FINE_MID), (coarse, MEDIUM_MID, FINE_MID)
-    lock_runs = {code: settled(code) for code in (edge_low, edge_high)}
+    for code in (edge_low, edge_high, middle):
+        start(code)
     medium_settings = [(coarse, m, FINE_MID, 0, 0) for m in range(MEDIUM_UNITS + 1)]
     guesses = np.interp(range(MEDIUM_UNITS + 1), [0, MEDIUM_UNITS], [bottoms_ac[coarse], tops_ac[coarse]])
     medium_ac = pool.submit(ac_resonances, header, netlist, workdir, "ac_medium", medium_settings,
                             narrow_windows(guesses)).result()
-    lock_runs[middle] = settled(middle)
     medium_code = lock_medium(first_fit, medium_ac)
     fine_low, fine_high = (coarse, medium_code, 0), (coarse, medium_code, FINE_UNITS)
-    fine_runs = {code: settled(code) for code in (fine_low, fine_high)}
+    for code in (fine_low, fine_high):
+        start(code)
     fine_settings = [(coarse, medium_code, f, 0, 0) for f in range(FINE_UNITS + 1)]
     fine_ac = pool.submit(ac_resonances, header, netlist, workdir, "ac_fine", fine_settings,
                           narrow_windows([medium_ac[medium_code]] * (FINE_UNITS + 1))).result()
     fine_code = interpolate_code(range(FINE_UNITS + 1), calibrated(first_fit, fine_ac), NOMINAL_HZ, FINE_UNITS)
 
     # trim from the lock band's transient edges, as the logic counts them
-    collect({code: lock_runs[code] for code in (edge_low, edge_high)})
+    collect((edge_low, edge_high))
     span_counts = tap_count(transient[edge_high]["frequency"]) - tap_count(transient[edge_low]["frequency"])
-    units = trim_units(span_counts)
+    units, fault = trim_units(span_counts), trim_fault(span_counts)
     lock_codes = (coarse, medium_code, fine_code)
     modulation = pool.submit(modulation_run, header, netlist, workdir, *lock_codes, units)
-    wake = pool.submit(wake_run, header, netlist, workdir, *lock_codes, units)
-    prop_ac = ac_resonances(header, netlist, workdir, "ac_prop", [(*lock_codes, units, 0), (*lock_codes, units, 1)],
-                            [AC_WIDE, AC_WIDE])
-    collect({middle: lock_runs[middle]})
-    collect(fine_runs)
+    bias_point = operating_point(header, netlist, workdir, middle)
+    collect((middle, fine_low, fine_high) + pair_codes)
     f_bb0, prop_step, step_spread = modulation.result()
-    f_wake = wake.result()
     pool.shutdown()
     if not step_spread <= SPREAD_LIMIT_HZ["step"]:
         raise MeasurementError(f"proportional step differs by {step_spread / 1e3:.1f} kHz between halves")
@@ -986,10 +1073,9 @@ def main():
         raise MeasurementError("bb = 1 does not lower the frequency")
 
     # coarse calibration on the three coarse points, unit scales on the lock band's spans
-    ac_at = {lowest: bottoms_ac[0], highest: None, middle: medium_ac[MEDIUM_MID],
+    ac_at = {lowest: bottoms_ac[0], highest: band_ac[64], middle: medium_ac[MEDIUM_MID],
              edge_low: medium_ac[0], edge_high: medium_ac[MEDIUM_UNITS], fine_low: fine_ac[0],
              fine_high: fine_ac[FINE_UNITS]}
-    ac_at[highest] = band_ac[64]
     points = (lowest, middle, highest)
     fit, fit_residual = fit_inverse_square([ac_at[c] for c in points], [transient[c]["frequency"] for c in points])
     band_points = (edge_low, middle, edge_high)
@@ -1007,9 +1093,9 @@ def main():
         log(f"code {code}: AC {ac_at[code] / 1e9:.6f} GHz, calibrated {float(calibrated(fit, ac_at[code])) / 1e9:.6f}"
             f" GHz, transient {transient[code]['frequency'] / 1e9:.6f} GHz (spread {transient[code]['spread'] / 1e3:.0f} kHz)")
     log(f"lock point bb = 0 transient {f_bb0 / 1e9:.6f} GHz, proportional step {prop_step / 1e3:.1f} kHz, "
-        f"AC step {float(prop_ac[0] - prop_ac[1]) / 1e3:.1f} kHz, scales medium {medium_scale:.4f} fine {fine_scale:.4f}")
+        f"scales medium {medium_scale:.4f} fine {fine_scale:.4f}")
 
-    # the lock band's line through its three transients, then checks at transients that no fit used
+    # the lock band's line through its three transients, then a check at a transient that no fit used
     for code, error in zip(band_points, band_errors):
         if not abs(error) <= EDGE_RESIDUAL_HZ:
             raise MeasurementError(f"lock band line misses {code} by {error / 1e6:.3f} MHz "
@@ -1017,12 +1103,8 @@ def main():
     lock_predicted = (medium_model(medium_ac[medium_code]) + fine_scale * float(
         calibrated(fit, fine_ac[fine_code]) - calibrated(fit, fine_ac[FINE_MID])))
     lock_error = check_residual("lock point", lock_predicted, f_bb0, EDGE_RESIDUAL_HZ)
-    # The proportional units scale from AC to the swinging tank by 1.09 to 1.37 where the fine units take
-    # 0.96 to 1.26, so the fine scale does not carry over; no figure uses the AC step, which is printed.
-    prop_predicted = fine_scale * float(calibrated(fit, prop_ac[0]) - calibrated(fit, prop_ac[1]))
-    prop_error = prop_predicted - prop_step
 
-    # calibrated units and bands
+    # calibrated units; the worst pair's overlap from its own transients
     medium_calibrated = np.array([medium_model(f) for f in medium_ac])
     medium_units = np.diff(medium_calibrated)
     fine_units = fine_scale * np.diff(calibrated(fit, fine_ac))
@@ -1030,16 +1112,20 @@ def main():
         raise MeasurementError("a calibrated medium or fine unit does not raise the frequency")
     bottoms = calibrated(fit, bottoms_ac)
     tops = bottoms + medium_scale * (calibrated(fit, tops_ac) - bottoms)
-    pairs = [(tops[k], bottoms[k + 1], tops[k] - bottoms[k]) for k in range(31)]
-    overlap = least_overlap(pairs)
-    if lock_band(list(bottoms), list(tops)) != coarse:
-        raise MeasurementError("the lock band moved with the final calibration")
+    pair_bottom, pair_top, next_bottom = (transient[code]["frequency"] for code in pair_codes)
+    overlap = overlap_ratio(pair_top, next_bottom, pair_top - pair_bottom)
+    overlap_ac = overlap_ratio(tops[pair], bottoms[pair + 1], tops[pair] - bottoms[pair])
     fine_span = transient[fine_high]["frequency"] - transient[fine_low]["frequency"]
     largest_medium = largest_unit(unit_steps(range(MEDIUM_UNITS + 1), medium_calibrated))
     largest_fine = float(np.max(fine_units))
+    overdrive_static = varactor_overdrive([bias_point["tap_p"], bias_point["tap_n"]],
+                                          [bias_point["vth_p"], bias_point["vth_n"]])
+    overdrive = varactor_overdrive(transient[middle]["taps"], [bias_point["vth_p"], bias_point["vth_n"]])
 
     mid = transient[middle]
     q = coil_q(header, workdir, f_bb0)
+    if not vgd:
+        raise MeasurementError("no run had a coarse switch off")
     figures = [
         ("fmin_ghz", transient[lowest]["frequency"] / 1e9),
         ("fmax_ghz", transient[highest]["frequency"] / 1e9),
@@ -1049,13 +1135,12 @@ def main():
         ("pulse_phase_deg", mid["phase"]),
         ("coil_q", q),
         ("prop_step_khz", prop_step / 1e3),
+        ("trim_fault", float(fault)),
         ("prop_medium_ratio", prop_step / units / float(np.mean(medium_units))),
         ("fine_medium_ratio", fine_span / FINE_UNITS / float(np.mean(medium_units))),
+        ("varactor_overdrive_mv", 1e3 * overdrive),
         ("coarse_vgd_max_v", max(vgd)),
-        ("wake_error_khz", (f_wake - f_bb0) / 1e3),
     ]
-    if not vgd:
-        raise MeasurementError("no run had a coarse switch off")
     for name, value in figures:
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is not finite")
@@ -1064,23 +1149,27 @@ def main():
     table = band_table(corner or "unknown", run, bottoms, medium_units, fine_span / FINE_UNITS, prop_step / units)
     table.update(band_top_hz=[float(f) for f in tops], fine_unit_each_hz=[float(u) for u in fine_units],
                  lock_codes=dict(coarse=coarse, medium=medium_code, fine=fine_code, prop_units=units),
-                 source="bands and units: AC resonances calibrated by settled transients; fine span and "
-                        "proportional step: transients")
+                 trim_fault=bool(fault),
+                 source="bands and units: AC resonances calibrated by settled transients; fine span, "
+                        "proportional step and the worst pair's overlap: transients")
     Path(workdir, "bank_table.json").write_text(json.dumps(table, indent=1) + "\n")
 
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    worst_pair = min(range(31), key=lambda k: (pairs[k][0] - pairs[k][1]) / pairs[k][2])
-    log("transient figures: fmin, fmax, fine span, pulse phase, proportional step, wake error, coarse vgd "
-        "(15 ns settled, 4 ps trap, corrected)")
-    log("AC calibrated by transients: band edges and overlap, every medium and fine unit")
+    log("transient figures: fmin and fmax (5 ns settled, 2 ps), the worst pair's overlap (5 ns, 2 ps), fine "
+        "span, pulse phase, coarse vgd (15 ns, 4 ps), proportional step (2 ps), all trap-corrected")
+    log("AC calibrated by transients: the worst pair's rank, every medium and fine unit")
     log(f"calibration 1/f^2 = a + b/f_ac^2 on {points}: fit residual {fit_residual / 1e3:.0f} kHz; "
         f"medium scale {medium_scale:.4f}, fine scale {fine_scale:.4f}")
-    log(f"lock band line residuals {' '.join(f'{e / 1e3:+.0f}' for e in band_errors)} kHz; at unused transients: "
-        f"lock point {lock_error / 1e3:+.0f} kHz (bound {EDGE_RESIDUAL_HZ / 1e3:.0f} kHz), proportional step "
-        f"{100 * prop_error / prop_step:+.1f} % (AC {prop_predicted / 1e3:.1f} kHz, not judged)")
+    log(f"lock band line residuals {' '.join(f'{e / 1e3:+.0f}' for e in band_errors)} kHz; lock point at a "
+        f"transient no fit used {lock_error / 1e3:+.0f} kHz (bound {EDGE_RESIDUAL_HZ / 1e3:.0f} kHz)")
+    log(f"least overlap at bands {pair}/{pair + 1}: transients {pair_bottom / 1e9:.6f}, {pair_top / 1e9:.6f} and "
+        f"{next_bottom / 1e9:.6f} GHz give {overlap:.4f}; calibrated AC gave {overlap_ac:.4f}")
+    log(f"varactor overdrive at {middle}: {1e3 * overdrive_static:+.0f} mV at the operating point, "
+        f"{1e3 * overdrive:+.0f} mV from the mean tap level while oscillating (threshold "
+        f"{1e3 * bias_point['vth_p']:.0f} mV)")
     log(f"lock codes coarse {coarse} medium {medium_code} fine {fine_code}, trim span {span_counts} counts, "
-        f"{units} proportional units, least overlap at bands {worst_pair}/{worst_pair + 1}, "
+        f"{units} proportional units, trim_fault {int(fault)}, "
         f"largest medium unit {largest_medium / 1e6:.3f} MHz, largest fine unit {largest_fine / 1e3:.1f} kHz, "
         f"step spread {step_spread / 1e3:.1f} kHz")
     log(f"{runner.count} ngspice runs, {cpu_s() / 60:.1f} CPU minutes")

@@ -112,13 +112,24 @@ def test_tap_count_is_floored_counts_of_the_divide_by_64_tap():
         dco.tap_count(-1.0)
 
 
-def test_trim_units_round_and_clamp():
+def test_trim_units_round_half_up_and_clamp():
     assert dco.trim_units(20) == 7
     assert dco.trim_units(15) == 9
-    assert dco.trim_units(5) == 16
-    assert dco.trim_units(100) == 4
+    assert dco.trim_units(40) == 4    # 3.5 rounds up, as the logic's divider does
+    assert dco.trim_units(10) == 14
+    assert dco.trim_units(28) == 5
+
+
+def test_trim_follows_the_logic_window():
+    for span in (10, 25, 40):
+        assert not dco.trim_fault(span)
+    for span in (9, 41, 0, -3, 100):
+        assert dco.trim_fault(span)
+        assert dco.trim_units(span) == 8
     with pytest.raises(dco.MeasurementError):
-        dco.trim_units(0)
+        dco.trim_fault(20.5)
+    with pytest.raises(dco.MeasurementError):
+        dco.trim_units(None)
 
 
 def test_trim_of_a_62_mhz_span():
@@ -152,6 +163,61 @@ def test_least_overlap_in_both_orders():
     narrow = (4.87e9, 4.86e9, 60e6)
     assert math.isclose(dco.least_overlap([wide, narrow]), 1 / 6)
     assert math.isclose(dco.least_overlap([narrow, wide]), 1 / 6)
+
+
+def test_worst_pair_in_both_orders():
+    wide = (4.84e9, 4.80e9, 60e6)
+    narrow = (4.87e9, 4.86e9, 60e6)
+    assert dco.worst_pair([wide, narrow, wide]) == 1
+    assert dco.worst_pair([narrow, wide, wide]) == 0
+    assert dco.worst_pair([wide, wide, narrow]) == 2
+
+
+def test_overlap_of_three_transients():
+    # band k from 4.80 to 4.86 GHz, band k+1 from 4.845 GHz: 15 of 60 MHz
+    assert math.isclose(dco.overlap_ratio(4.86e9, 4.845e9, 60e6), 0.25)
+    assert math.isclose(dco.overlap_ratio(4.845e9, 4.86e9, 60e6), -0.25)
+    with pytest.raises(dco.MeasurementError):
+        dco.overlap_ratio(4.86e9, 4.845e9, -60e6)
+    with pytest.raises(dco.MeasurementError):
+        dco.overlap_ratio(float("nan"), 4.845e9, 60e6)
+
+
+def test_varactor_overdrive_takes_the_lower_tap():
+    assert math.isclose(dco.varactor_overdrive([0.55, 0.60], [0.50, 0.50]), 0.05)
+    assert math.isclose(dco.varactor_overdrive([0.60, 0.55], [0.50, 0.50]), 0.05)
+    assert math.isclose(dco.varactor_overdrive([0.415, 0.415], [0.507, 0.507]), -0.092)
+    with pytest.raises(dco.MeasurementError):
+        dco.varactor_overdrive([0.55], [0.50, 0.50])
+    with pytest.raises(dco.MeasurementError):
+        dco.varactor_overdrive([0.55, float("nan")], [0.50, 0.50])
+    with pytest.raises(dco.MeasurementError):
+        dco.varactor_overdrive([], [])
+
+
+def test_operating_point_file(tmp_path):
+    good = tmp_path / "op.txt"
+    good.write_text(" v-sweep tap_p tap_n vth_p vth_n\n 1.2 0.608 0.609 0.438 0.439\n")
+    values = dco.read_operating_point(good, ["tap_p", "tap_n", "vth_p", "vth_n"])
+    assert values == dict(tap_p=0.608, tap_n=0.609, vth_p=0.438, vth_n=0.439)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" v-sweep tap_p tap_n vth_p vth_n\n 1.2 0.608 x 0.438 0.439\n")
+    short = tmp_path / "short.txt"
+    short.write_text(" v-sweep tap_p tap_n\n 1.2 0.608 0.609\n")
+    for path in (garbled, short, tmp_path / "missing.txt"):
+        with pytest.raises(dco.MeasurementError):
+            dco.read_operating_point(path, ["tap_p", "tap_n", "vth_p", "vth_n"])
+
+
+def test_overdrive_deck_reads_an_on_medium_unit(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt bias VDD VSS vbn vbn_dco en\n.ends bias\n")
+    text = dco.overdrive_deck("header.sp", cells, (14, 16, 47), "DATA_FILE")
+    medium = next(line for line in text.splitlines() if line.startswith("xmedium")).split()[4:-1]
+    assert medium[dco.OVERDRIVE_UNIT] == "VSS"
+    assert f"xunit{dco.OVERDRIVE_UNIT}.xm_varactor_p" in text and "\nop\n" in text
+    with pytest.raises(dco.MeasurementError):
+        dco.overdrive_deck("header.sp", cells, (14, 31, 47), "DATA_FILE")
 
 
 def test_least_overlap_reports_a_gap_as_negative():
@@ -283,13 +349,14 @@ def test_bank_table_fields_and_rejects():
 
 def test_code_deck_ties_the_codes_and_probes_the_coarse_switches(tmp_path):
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt bias VDD VSS vbn vbn_dco\n.ends bias\n")
+    cells.write_text(".subckt bias VDD VSS vbn vbn_dco en\n.ends bias\n")
     text = dco.code_deck("header.sp", cells, (5, 3, 47), 5e-9, 2e-9, "DATA_FILE")
     instance = next(line for line in text.splitlines() if line.startswith("xcoarse"))
     assert instance.split()[5:10] == ["VDD", "VSS", "VDD", "VSS", "VSS"]
     fine = next(line for line in text.splitlines() if line.startswith("xfine")).split()[5:-1]
     assert fine.count("VDD") == 47 and len(fine) == 95
-    assert "v(xcoarse.plate_p4)" in text and ".tran 4e-12 7.02e-09" in text
+    assert "v(xcoarse.xbit4_0.plate_p)" in text and ".tran 4e-12 7.02e-09" in text
+    assert ".tran 2e-12" in dco.code_deck("header.sp", cells, (5, 3, 47), 5e-9, 2e-9, "DATA_FILE", 2e-12)
     with pytest.raises(dco.MeasurementError):
         dco.code_deck("header.sp", cells, (32, 0, 0), 5e-9, 2e-9, "DATA_FILE")
 
@@ -301,6 +368,7 @@ def test_coarse_vgd_reads_the_probe_columns_of_a_code_run():
         off = k == 2
         plate = 0.8 + 0.35 * np.sin(2 * np.pi * 1e9 * t) if off else np.zeros_like(t)
         columns += [plate, plate, np.zeros_like(t) if off else np.full_like(t, 1.2)]
+    columns += [np.full_like(t, 0.6), np.full_like(t, 0.6)]
     table = np.column_stack(columns)
     assert abs(dco.coarse_vgd(table, 0.0) - 1.15) < 1e-3
     assert len(columns) == 1 + len(dco.CODE_VECTORS)
