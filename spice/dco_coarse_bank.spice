@@ -8,7 +8,7 @@
 * One unit carries its own plate resistors and switch, so every unit adds the same fixed
 * parasitic and the carry into a bit equals the sum of the lower steps plus one unit.
 .subckt dco_coarse_unit VSS out_p out_n switch lift
-XC_p out_p plate_p cap_cmim w=4u l=4u  ; 25 fF, the bank spans fast's 4.63 to slow's 5.0 GHz
+XC_p out_p plate_p cap_cmim w=4u l=4u  ; 25 fF, the bank spans fast's 4.62 to slow's 5.03 GHz
 XC_n out_n plate_n cap_cmim w=4u l=4u
 XM_switch plate_p switch plate_n VSS sg13_lv_nmos w=12.5u l=0.13u ng=2 as=3.625p ad=2.375p ps=26.16u pd=13.26u  ; on resistance keeps the unit's Q above the tank's
 XR_plate_p lift plate_p VSS rhigh w=0.5u l=40u b=0  ; about 100 kohm, the plates settle within a few ns

@@ -3,7 +3,7 @@
 * One unit: a varactor behind a series cap_cmim on each tap, its gate held at the tap's DC level
 * through a short rhigh.
 .subckt dco_fine_unit VSS tap_p tap_n control
-XC_series_p tap_p gate_p cap_cmim w=1.75u l=1.75u  ; about 56 kHz at tt, 35 units to a medium unit
+XC_series_p tap_p gate_p cap_cmim w=1.75u l=1.75u  ; about 48 kHz at tt, 38 units to a medium unit
 XR_bias_p tap_p gate_p VSS rhigh w=0.5u l=20u b=0  ; short, so its own parasitic (about 1 fF) stays small against the step
 XM_varactor_p control gate_p control VSS sg13_lv_nmos w=1.04u l=0.13u ng=1 as=0.3016p ad=0.3016p ps=2.66u pd=2.66u  ; sets the step with the series cap
 XC_series_n tap_n gate_n cap_cmim w=1.75u l=1.75u

@@ -2,7 +2,7 @@
 
 * one unit: a varactor on each tap, source and drain on the code bit
 .subckt dco_medium_unit VSS tap_p tap_n control
-XM_varactor_p control tap_p control VSS sg13_lv_nmos w=15.4u l=0.13u ng=4 as=3.696p ad=2.926p ps=25.02u pd=16.92u  ; about 2 MHz at tt, a 60 MHz span in the lock band that trims to about 19 counts
+XM_varactor_p control tap_p control VSS sg13_lv_nmos w=15.4u l=0.13u ng=4 as=3.696p ad=2.926p ps=25.02u pd=16.92u  ; about 1.7 MHz at tt, a span of 16 counts in the lock band, 13 at slow
 XM_varactor_n control tap_n control VSS sg13_lv_nmos w=15.4u l=0.13u ng=4 as=3.696p ad=2.926p ps=25.02u pd=16.92u
 .ends dco_medium_unit
 
