@@ -137,8 +137,8 @@ time. ref_lost and status bit 14 report a reference that stops after the DCO has
 Blocks
 ------
 
-Each block is one SPICE subcircuit in ``spice/``. The DCO core and banks are written by
-``bench/dco_banks.py``.
+Each block is one hand-written SPICE subcircuit in ``spice/``; a bank file holds its unit
+subcircuit and the unit's instances.
 
 .. list-table::
    :header-rows: 1
@@ -147,23 +147,27 @@ Each block is one SPICE subcircuit in ``spice/``. The DCO core and banks are wri
    * - cell
      - design
    * - dco_core
-     - Differential NMOS Colpitts: 400u/0.2u core with gates at 1.02 V from a 1.6 kohm divider, C1
-       (1.92 pF) from drain to tap, C2 (1.35 pF) from tap to ground, 30-unit tails (3 mA a side) on the
-       filtered bias. Standby pulls the gates to ground and keeps the tails on their bias. The coil is
-       a pi model of 1.2 nH and Q 11 at 4.8 GHz with its centre tap at VDD.
+     - Differential NMOS Colpitts: 400u/0.2u core whose gates sit on a core replica stacked on a
+       varactor-like diode, so the taps' DC level follows the varactors' threshold; C1 (1.64 pF)
+       from drain to tap, C2 (1.35 pF) from tap to ground, 30-unit tails (3 mA a side) on the
+       filtered bias. Standby cuts the stack and pulls the gates to ground while the tails keep their
+       bias. The coil is a pi model of 1.2 nH with its centre tap at VDD whose turn loss rises with
+       temperature, Q 11.8 at -40 C and 10.2 at 125 C.
    * - dco_coarse_bank
-     - 5-bit binary MIM capacitors on the drains (21 fF unit) with NMOS switches of 12.5u a unit; an
-       open switch's plates sit at 0.8 V, which keeps its gate-to-drain voltage within the rating. A
-       higher code gives a higher frequency.
+     - 5-bit binary bank on the drains, bit k built from 2^k copies of one unit cell (25 fF MIM pair,
+       12.5u NMOS switch, plate resistors), so every carry equals the unit steps. An open switch's
+       plates sit at 0.8 V, which keeps its gate-to-drain voltage within the rating. A higher code
+       gives a higher frequency.
    * - dco_medium_bank
-     - 31 thermometer MOS varactors (sg13_lv_nmos 18u, rfmode=1) on the taps, about 2 MHz a unit.
+     - 31 thermometer MOS varactors (sg13_lv_nmos 15.4u, the kit's default card) on the taps, about
+       1.7 MHz a unit at tt.
    * - dco_fine_bank
-     - 95 thermometer varactors of the same design, each behind a 1.75u series MIM capacitor with a
-       20 um rhigh bias resistor, about 55 kHz a unit: 2r + 2m - 1 with r about 36 fine units to a
-       medium unit.
+     - 95 thermometer varactors of the same design (1.04u), each behind a 1.75u series MIM capacitor
+       with a 20 um rhigh bias resistor, about 48 kHz a unit: 2r + 2m - 1 with r about 38 fine units
+       to a medium unit.
    * - dco_prop_bank
-     - 16 varactors behind the same series capacitor with a 1.35u capacitor from gate to ground,
-       unit i switched by NAND(bb, prop_enable[i]); the trim enables 7 at tt.
+     - 16 varactors (0.68u) behind the same series capacitor with a 1.35u capacitor from gate to
+       ground, unit i switched by NAND(bb, prop_enable[i]).
    * - cml_div2
      - CML master-slave divide by 2 with the clock pair as tail; held and released on run.
    * - cml_to_cmos
@@ -179,6 +183,8 @@ Each block is one SPICE subcircuit in ``spice/``. The DCO core and banks are wri
        flops on the falling edge giving bb and bb_prev.
    * - bias
      - Beta multiplier with start-up, 100 uA reference; vbn_dco is filtered through 200 kohm and 8 pF.
+       The filter resistor is shorted in standby and for about 100 ns after wake (an rhigh and MIM
+       delay from the enable), so the tails' released charge does not shift the DCO at wake.
    * - cml_driver
      - Pre-amplifier from the tank, then an 80u pair with 50 ohm back-termination, 8 mA tail.
 

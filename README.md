@@ -23,14 +23,19 @@ against the medium span, acquires with the medium bank, hands over to the fine b
 stage, measures the medium-to-fine ratio and tracks; standby keeps the codes, and wake relocks from
 them (`doc/datasheet.rst`, Operation). Nothing is drawn yet.
 
+The step run holds the proportional path on transistors for 34 cycles after the step, and its
+frequency in every cycle is judged against what the DCO fit predicts for the codes that the logic
+drove. The integral path, the gear changes and the lock flag are shown by the settling run, whose
+DCO and dividers are behavioural and fitted at the corner, and by the logic bench.
+
 Three kinds of run judge it:
 
 | run | what it is | rows |
 |---|---|---|
 | block benches (`bench/`) | transistor decks of the DCO, divider and driver, detector | DCO rows, periodic jitter, duty, detector offset |
-| loop bench (`bench/loop.py`) | at each corner: a settling run with the DCO and dividers fitted to DCO runs of the same corner, around the transistor reference path and detector and the RTL in co-simulation; then 46 reference cycles of the whole transistor loop, started at the detector's threshold that a held run of the same deck finds, with a 5 ps reference step; then the model on the same step | lock rows, model agreement, power |
+| loop bench (`bench/loop.py`) | at each corner: a settling run with the DCO and dividers fitted to DCO runs of the same corner, around the transistor reference path and detector and the RTL in co-simulation; then 44 reference cycles of the whole transistor loop, started at the detector's threshold that a held run of the same deck finds, with a 5 ps reference step at the tenth; then the model started from the same codes, centre error and threshold phase, compared cycle by cycle | lock rows, model agreement, power |
 | model bench (`model/bench.py`) | at each corner: the blocks measured on transistors (bank table, proportional step, charge-kick sensitivity and .noise of the DCO, input-referred noise of the reference path, detector and divider, divider release error), then the phase-domain model in `model/` | bandwidth, jitter, lock and relock time, false losses |
-| logic bench (`tb/logic_bench.py`) | the RTL in Icarus under cocotb, driven reference cycle by reference cycle by the model's DCO, dividers and detector on the DCO bench's bank tables; 24 cases in `tests/cases/logic_*.json` | logic_bench, logic_cases |
+| logic bench (`tb/logic_bench.py`) | the RTL in Icarus under cocotb, driven reference cycle by reference cycle by the model's DCO, dividers and detector on the DCO bench's bank tables; 40 cases in `tests/cases/logic_*.json` | logic_bench, logic_cases |
 
 ## Results
 
@@ -75,7 +80,8 @@ end of each bracket over 8 mismatch samples, the duty the spread over the same 8
 
 ## Running it
 
-The loop bench at typical, in its two-run form (about 107 CPU minutes):
+Both commands install the Python packages and check the tools first, so they run on a fresh
+machine. The loop bench at typical, in its two-run form:
 
     make loop
 
@@ -87,8 +93,8 @@ The tests and the whole sign-off, as CI runs them:
 
 ## Tools
 
-The project needs ngspice (45, with d_cosim and KLU), Icarus Verilog (13), Python 3 with the packages
-in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+The project needs ngspice (45, with d_cosim and KLU), Icarus Verilog (13), Yosys with read_slang
+built in (for `make rtl-check`), Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
 tool. `signoff run signoff/vantank.toml` judges every row of the specification at every corner. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, which CI prints after the run.
@@ -98,7 +104,7 @@ that failed stands in `signoff/pending`, which CI prints after the run.
 | folder | holds |
 |---|---|
 | `spice/` | one analog block a file, the coil model, the analog top `vantank.spice` |
-| `bench/` | ngspice decks, the command benches (`dco.py`, `bbpd.py`, `duty.py`, `pj.py`, `loop.py`), one measurement module (`measure.py`), the bank generator (`dco_banks.py`), crossed corners and plots |
+| `bench/` | ngspice decks, the command benches (`dco.py`, `bbpd.py`, `duty.py`, `pj.py`, `loop.py`), one measurement module (`measure.py`), crossed corners and plots |
 | `rtl/` | the control logic, one module a file |
 | `tb/` | the logic's smoke and reset tests and the cocotb logic bench |
 | `model/` | phase-domain model of the loop and its bench (`bench.py`, `blocks.py`) |
