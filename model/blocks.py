@@ -26,15 +26,29 @@ BOLTZMANN = 1.380649e-23
 STEP = 4e-12
 SETTLE = 3.5e-9
 
-# Kicks at the 4 ps step, 12 phases a node, one every 6 1/12 cycles with 2 cycles left out after each.
-# The 1/f^3 corner rests on the sensitivity's mean, which is the least certain part: on one tt run,
-# leaving out 1.5 or 3 cycles moved (mean/rms)^2 from 0.046 to 0.084, 2.4 dB in L(1 MHz), and kicks
-# every 5 1/8 cycles doubled it.
+# Calibration runs: 10 ns from the operating point, then a 2 ns window. The core's bias still moves
+# the frequency by 0.1 to 0.3 MHz then, which the bank table can take; the lock point is checked
+# against the settled twin run.
+CALIBRATION_SETTLE = 10e-9
+CALIBRATION_WINDOW = 2e-9
+
+# Twin runs at the lock codes: one with charge kicks and then a bb step, one without, the same deck
+# otherwise. The kicks start once the core's bias has settled, 12 phases on each of out_p and tap_p,
+# one every 5 1/12 cycles; the step follows a kick spacing after the last kick.
+KICK_START = 15e-9
 KICK_PHASES = 12
-KICK_SPACING = 6
-KICK_GUARD = 2
+KICK_CYCLES = 5
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 20e-12
+STEP_SETTLE = 2e-9
+STEP_WINDOW = 4e-9
+SETTLED_WINDOW = 3e-9
+TWIN_MATCH = 20e-15
+
+# The twin runs leave out truncation-error control. Its occasional step cuts fell differently in the
+# two runs, and each changed step left a phase error of a few fs: the edge shift after the bb step
+# moved by -5 to +20 fs from edge to edge. Without it, by 8.1 fs on every edge.
+TWIN_TRTOL = 1e6
 
 # Six releases a sixth of a DCO cycle apart: the worst error taken is never below half a cycle, which
 # six phases already reach.
@@ -123,29 +137,56 @@ def frequency_from_edges(edges):
     return 1.0 / period
 
 
-def phase_jumps(edges, kick_times, guard):
-    """Timing shift of the edges at each kick: the line through the edges after it less the line
-    through the edges before it, both taken at the kick. Edges within guard after a kick are left out."""
-    edges = np.asarray(edges, float)
+def edge_shift(kicked, twin, before):
+    """Kicked run's rising edges less the twin's, edge by edge; the two must agree before `before`."""
+    kicked, twin = np.asarray(kicked, float), np.asarray(twin, float)
+    count = min(kicked.size, twin.size)
+    if count < 6:
+        raise BlockError(f"only {count} edges in the twin runs")
+    shift = kicked[:count] - twin[:count]
+    quiet = twin[:count] < before
+    if quiet.sum() < 3:
+        raise BlockError("fewer than three edges before the first kick")
+    if np.max(np.abs(shift[quiet])) > TWIN_MATCH:
+        raise BlockError(f"the twin runs differ by {np.max(np.abs(shift[quiet])) * 1e15:.1f} fs before the first kick")
+    if np.any(np.abs(shift) > 0.25 * np.median(np.diff(twin[:count]))):
+        raise BlockError("the kicked run's edges moved by more than a quarter cycle against the twin's")
+    return twin[:count], shift
+
+
+def twin_jumps(twin_edges, shift, kick_times, end, width=KICK_WIDTH, cycles=KICK_CYCLES):
+    """Timing shift that each kick adds: the edge shift at the last edge before the next kick (or
+    end) less the one at the last edge before this kick, both clear of the kick's width."""
+    twin_edges, shift = np.asarray(twin_edges, float), np.asarray(shift, float)
     kick_times = np.asarray(kick_times, float)
-    if kick_times.size < 2 or np.any(np.diff(kick_times) <= 0):
-        raise BlockError("kicks must be two or more, in time order")
-    bounds = np.concatenate((kick_times, [edges[-1] + 1e-15]))
-    period = np.median(np.diff(edges))
-    jumps = []
-    for index, kick in enumerate(kick_times):
-        start = kick_times[index - 1] + guard if index else edges[0]
-        before = edges[(edges >= start) & (edges < kick)]
-        after = edges[(edges > kick + guard) & (edges < bounds[index + 1])]
-        if before.size < 3 or after.size < 3:
-            raise BlockError(f"kick {index} has {before.size} edges before and {after.size} after")
-        line_before = np.polyfit(before, np.arange(before.size), 1)
-        line_after = np.polyfit(after, np.arange(after.size), 1)
-        # cycles elapsed from the first edge before the kick to the kick, each side
-        count_before = np.polyval(line_before, kick)
-        count_after = np.polyval(line_after, kick) + np.round((after[0] - before[0]) / period)
-        jumps.append((count_before - count_after) * period)
-    return np.array(jumps)
+    if kick_times.size < 2 or np.any(np.diff(kick_times) <= 0) or not end > kick_times[-1]:
+        raise BlockError("kicks must be two or more, in time order, before the end")
+    bounds = np.concatenate((kick_times, [end])) - width / 2
+    if twin_edges[0] >= bounds[0] or twin_edges[-1] < kick_times[-1]:
+        raise BlockError("the edges do not cover the kicks")
+    last = np.searchsorted(twin_edges, bounds) - 1
+    if np.any(np.diff(last) < cycles):
+        raise BlockError(f"fewer than {cycles} cycles between two kicks")
+    return shift[last[1:]] - shift[last[:-1]]
+
+
+def twin_step(twin_edges, shift, start, stop, step):
+    """Frequency of the twin and the fall of the kicked run's frequency after its bb step, both over
+    [start, stop] and trap-corrected; the third value is the difference of the fall over the halves."""
+    twin_edges, shift = np.asarray(twin_edges, float), np.asarray(shift, float)
+    inside = (twin_edges >= start) & (twin_edges <= stop)
+    if inside.sum() < 12:
+        raise BlockError(f"{inside.sum()} edges in the step window")
+    edges, moved = twin_edges[inside], shift[inside]
+
+    def fall(edges, moved):
+        simulated = frequency_from_edges(edges)
+        slope = np.polyfit(edges, moved, 1)[0]
+        return dco.trap_corrected(simulated, step) - dco.trap_corrected(simulated / (1 + slope), step)
+
+    half = edges.size // 2
+    frequency = dco.trap_corrected(frequency_from_edges(edges), step)
+    return frequency, fall(edges, moved), abs(fall(edges[half:], moved[half:]) - fall(edges[:half], moved[:half]))
 
 
 def kick_phases(edges, kick_times):
@@ -197,6 +238,17 @@ def flicker_corner(psd_white, psd_low, low_hz, dc_ratio):
         raise BlockError("bad inputs for the flicker corner")
     device_corner = low_hz * max(low / white - 1.0, 0.0)
     return max(device_corner * dc_ratio, 1.0)
+
+
+def differential_conductance(z, current):
+    """Re(I / z): z is v(a) - v(b) with I driven into a and out of b."""
+    z = complex(z)
+    if not (math.isfinite(z.real) and math.isfinite(z.imag)) or z == 0 or not current > 0:
+        raise BlockError(f"impedance {z} with {current} A gives no conductance")
+    value = (current / z).real
+    if not value > 0:
+        raise BlockError(f"conductance {value}")
+    return value
 
 
 def integrated_rms(frequency, density, low_hz, high_hz):
@@ -306,9 +358,9 @@ def _header(title, header, netlist):
     return [title, f'.include "{header}"', f'.include "{netlist}"', ""]
 
 
-def _tran(step, stop, saves, klu=True):
+def _tran(step, stop, saves, klu=True, trtol=50):
     solver = " klu" if klu else ""
-    return [f".options method=trap reltol=1e-4 trtol=50{solver}",
+    return [f".options method=trap reltol=1e-4 trtol={trtol:g}{solver}",
             f".tran {step:g} {stop:.6e} 0 {step:g}",
             f".save {' '.join(saves)}",
             ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -324,18 +376,18 @@ def _pwl(points):
 
 
 class Runs:
-    """One corner's runs in one folder, at most WORKERS ngspice runs at once.
+    """One corner's runs in one folder, at most `workers` ngspice runs at once.
 
-    Every run, the DCO bench's included, goes through the pool, so that no more than WORKERS
+    Every run, the DCO bench's included, goes through the pool, so that no more than `workers`
     simulators run at once; nothing waits on the pool from inside it.
     """
 
-    def __init__(self, header, netlist, folder):
+    def __init__(self, header, netlist, folder, workers=WORKERS):
         self.header, self.netlist = str(header), str(netlist)
         self.folder = Path(folder)
         self.dco_folder = self.folder / "dco"
         self.count = 0
-        self.pool = ThreadPoolExecutor(max_workers=WORKERS)
+        self.pool = ThreadPoolExecutor(max_workers=workers)
 
     def submit(self, name, text, columns):
         def job():
@@ -381,38 +433,90 @@ class Runs:
             return medium, found[len(MEDIUM_POINTS):]
         return result
 
-    def settled(self, code):
-        """Frequency of (coarse, medium, fine) after the DCO bench's 15 ns settling."""
-        future = self.call(dco.settled_run, self.header, self.netlist, self.dco_folder, tuple(code))
-        return lambda: future.result()[1]["frequency"]
-
     def resonances(self, name, settings, windows):
         future = self.call(dco.ac_resonances, self.header, self.netlist, self.dco_folder, name, settings, windows)
         return future.result
 
-    # impulse sensitivity from charge kicks on out_p and tap_p
-    def kicks(self, codes, units, frequency):
-        period = 1 / frequency
-        spacing = (KICK_SPACING + 1 / KICK_PHASES) * period
-        times = [SETTLE + 5 * period + k * spacing for k in range(2 * KICK_PHASES)]
-        stop = times[-1] + spacing
-        peak = 2 * KICK_CHARGE / KICK_WIDTH
-        sources = []
-        for node, chosen in (("out_p", times[:KICK_PHASES]), ("tap_p", times[KICK_PHASES:])):
-            points = [(0.0, 0)]
-            for t in chosen:
-                points += [(t - KICK_WIDTH / 2, 0), (t, peak), (t + KICK_WIDTH / 2, 0)]
-            sources.append(f"ikick_{node} 0 {node} PWL({_pwl(points)})")
-        lines = _header("impulse sensitivity by charge kicks", self.header, self.netlist)
-        lines += _dco_lines(self.netlist, codes["coarse"], codes["medium"], codes["fine"], units, "VSS",
-                            sense_tank=True)
-        lines += _kick_source() + sources
-        saves = ["v(out_p)", "v(out_n)", "v(tap_p)", "v(tap_n)", "i(vtank_sense)"]
-        lines += _tran(STEP, stop, saves)
-        future = self.submit("kicks", "\n".join(lines), ["time"] + saves)
+    def calibration(self, code):
+        """Trap-corrected frequency of (coarse, medium, fine) over CALIBRATION_WINDOW after CALIBRATION_SETTLE."""
+        coarse, medium, fine = code
+        stop = CALIBRATION_SETTLE + CALIBRATION_WINDOW
+        lines = _header(f"settled DCO at {coarse} {medium} {fine}", self.header, self.netlist)
+        lines += dco.dco_netlist_lines(self.netlist, coarse, medium, fine, 0, 0) + _kick_source()
+        saves = ["v(out_p)", "v(out_n)"]
+        lines += _tran(STEP, stop + 20e-12, saves)
+        future = self.submit(f"settled_c{coarse}_m{medium}_f{fine}", "\n".join(lines), ["time"] + saves)
 
         def result():
-            return kick_analysis(future.result(), np.array(times), period)
+            wave = future.result()
+            return dco.checked_window(wave["time"], wave["v(out_p)"] - wave["v(out_n)"], CALIBRATION_SETTLE, stop,
+                                      STEP, dco.SPREAD_LIMIT_HZ["band"], f"settled run at {code}")[0]
+        return result
+
+    # twin runs at the lock codes: impulse sensitivity, proportional step and the settled frequency
+    def twins(self, codes, units, frequency):
+        period = 1 / frequency
+        spacing = (KICK_CYCLES + 1 / KICK_PHASES) * period
+        times = np.array([KICK_START + period / 2 + k * spacing for k in range(2 * KICK_PHASES)])
+        step_time = times[-1] + spacing
+        window = (step_time + STEP_SETTLE, step_time + STEP_SETTLE + STEP_WINDOW)
+        stop = window[1] + 50e-12
+        peak = 2 * KICK_CHARGE / KICK_WIDTH
+        common = _header("DCO twin runs at the lock codes", self.header, self.netlist)
+        common += dco.dco_netlist_lines(self.netlist, codes["coarse"], codes["medium"], codes["fine"], units, 0,
+                                        bb_node="bb")
+        common = [("xcoil out_p out_n tank_ct coil\nvtank_sense VDD tank_ct 0" if line.split()[:1] == ["xcoil"]
+                   else line) for line in common]
+        if not any(line.startswith("xcoil out_p out_n tank_ct") for line in common):
+            raise BlockError("the DCO lines lack the coil")
+        common += _kick_source() + [
+            "* bb through two inverters of the kit's devices",
+            "XM_bb1_n bb_b bb_source VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u",
+            "XM_bb1_p bb_b bb_source VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
+            "XM_bb2_n bb bb_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
+            "XM_bb2_p bb bb_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
+            "cwire_bb bb VSS 20f"]
+        saves = ["v(out_p)", "v(out_n)", "v(tap_p)", "v(tap_n)", "i(vtank_sense)"]
+        edge = 50e-12
+        futures = {}
+        # Both runs hold the same source corners, the twin's at zero: the corners are breakpoints, and
+        # with different breakpoints the two runs' time points fall apart and the edges' interpolation
+        # errors, several fs, no longer cancel.
+        for name, kicked in (("twin", False), ("kicked", True)):
+            lines = list(common)
+            for node, chosen in (("out_p", times[:KICK_PHASES]), ("tap_p", times[KICK_PHASES:])):
+                points = [(0.0, 0)]
+                for t in chosen:
+                    points += [(t - KICK_WIDTH / 2, 0), (t, peak if kicked else 0), (t + KICK_WIDTH / 2, 0)]
+                points.append((stop, 0))
+                lines.append(f"ikick_{node} 0 {node} PWL({_pwl(points)})")
+            high = "{vdd}" if kicked else 0
+            bb = [(0.0, 0), (step_time - edge, 0), (step_time, high), (stop, high)]
+            lines.append(f"vbb_source bb_source 0 PWL({_pwl(bb)})")
+            lines += _tran(STEP, stop, saves, trtol=TWIN_TRTOL)
+            futures[name] = self.submit(f"{name}_c{codes['coarse']}_m{codes['medium']}_f{codes['fine']}_p{units}",
+                                        "\n".join(lines), ["time"] + saves)
+
+        def result():
+            return twin_analysis(futures["twin"].result(), futures["kicked"].result(), times, step_time, window)
+        return result
+
+    def wake(self, codes, units):
+        """Frequency over the DCO bench's wake window, 50 ns after a wake from standby at the lock codes."""
+        text = dco.wake_deck(self.header, self.netlist, codes["coarse"], codes["medium"], codes["fine"], units,
+                             DATA_FILE)
+        wake_at, after, width = dco.STANDBY_S, dco.WAKE_AFTER_S, dco.WAKE_WINDOW_S
+        future = self.submit(f"wake_c{codes['coarse']}_m{codes['medium']}_f{codes['fine']}_p{units}", text,
+                             ["time", "v(out_p)", "v(out_n)"])
+
+        def result():
+            wave = future.result()
+            centre = wake_at + after
+            if wave["time"][-1] < centre + width / 2 * 0.999:
+                raise BlockError(f"the wake run stopped at {wave['time'][-1]:g} s")
+            frequency = dco.checked_window(wave["time"], wave["v(out_p)"] - wave["v(out_n)"], centre - width / 2,
+                                           centre + width / 2, STEP, dco.SPREAD_LIMIT_HZ["wake"], "wake")[0]
+            return dict(frequency=frequency, after=after, window=width)
         return result
 
     # device noise at the cycle's bias points, weighted by the sensitivities
@@ -465,26 +569,9 @@ class Runs:
         return result
 
     def coil_conductance(self, frequency):
-        lines = ["coil admittance", f'.include "{self.header}"', "", "xcoil a b ct coil", "vct ct 0 0",
-                 "ia 0 a dc 0 ac 0.5", "ib 0 b dc 0 ac -0.5", "",
-                 ".control", f"ac lin 1 {frequency:.6e} {frequency:.6e}", "let z = v(a) - v(b)",
-                 "let g = real(1/z)", "echo coil_g $&g >> coil_admittance.txt", "let done = 1", f"wrdata {DATA_FILE} done",
-                 ".endc", ".end"]
-        folder = self.folder
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "coil_admittance.txt").unlink(missing_ok=True)
-        future = self.call(run_ngspice, folder, "coil", "\n".join(lines))
-
-        def result():
-            future.result()
-            words = (folder / "coil_admittance.txt").read_text().split()
-            if len(words) != 2 or words[0] != "coil_g":
-                raise BlockError("coil admittance not written")
-            value = float(words[1])
-            if not value > 0:
-                raise BlockError(f"coil conductance {value}")
-            return value
-        return result
+        future = self.call(differential_admittance, self.folder, "coil", ["xcoil a b ct coil"], frequency,
+                           self.header)
+        return future.result
 
     # reference buffer, detector and proportional bank: loop delay and edge slews
     def reference_path(self, tap_volts):
@@ -650,29 +737,52 @@ class Runs:
         return result
 
 
-def kick_analysis(wave, times, period):
-    """Sensitivities at out_p (first half of the kicks) and tap_p, bias points and tank current."""
-    t = wave["time"]
-    edges = rising_edges(t, wave["v(out_p)"] - wave["v(out_n)"], SETTLE)
-    quiet = edges[edges < times[0]]
-    if quiet.size < 4:
-        raise BlockError("too few cycles before the first kick")
-    frequency = frequency_from_edges(quiet)
-    jumps = phase_jumps(edges, times, guard=KICK_GUARD * period)
-    phases = kick_phases(edges, times)
+def differential_admittance(folder, name, element, frequency, header=None):
+    """Differential conductance between a and b of element (nodes a, b and a centre ct held at 0 V),
+    from an AC run that drives 0.5 A into a and out of b."""
+    lines = [f"{name} differential admittance"] + ([f'.include "{header}"'] if header else []) + [""]
+    lines += list(element) + ["vct ct 0 0", "ia 0 a dc 0 ac 0.5", "ib 0 b dc 0 ac -0.5", "",
+                              ".control", f"ac lin 3 {0.999 * frequency:.9e} {1.001 * frequency:.9e}",
+                              "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                              "let zr = real(v(a) - v(b))", "let zi = imag(v(a) - v(b))",
+                              f"wrdata {DATA_FILE} zr zi", ".endc", ".end"]
+    data, _ = run_ngspice(folder, name, "\n".join(lines))
+    columns = read_wrdata(data, ["frequency", "zr", "zi"])
+    if columns["zr"].size != 3 or abs(columns["frequency"][1] / frequency - 1) > 1e-6:
+        raise BlockError(f"{name}: the admittance run did not sweep three points about {frequency:g} Hz")
+    return differential_conductance(complex(columns["zr"][1], columns["zi"][1]), 0.5)
+
+
+def twin_analysis(twin, kicked, times, step_time, window):
+    """Sensitivities at out_p (first half of the kicks) and tap_p, bias points and tank current, the
+    proportional step and the settled frequency, from the twin runs."""
+    t = twin["time"]
+    twin_edges = rising_edges(t, twin["v(out_p)"] - twin["v(out_n)"], KICK_START - 1e-9)
+    kicked_edges = rising_edges(kicked["time"], kicked["v(out_p)"] - kicked["v(out_n)"], KICK_START - 1e-9)
+    twin_edges, shift = edge_shift(kicked_edges, twin_edges, times[0] - KICK_WIDTH)
+    quiet = twin_edges[twin_edges < times[0] - KICK_WIDTH]
+    frequency = frequency_from_edges(twin_edges[twin_edges < step_time])
+    jumps = twin_jumps(twin_edges, shift, times, step_time)
+    phases = kick_phases(twin_edges, times)
     half = times.size // 2
     out = sensitivity(phases[:half], jumps[:half], KICK_CHARGE, frequency)
     tap = sensitivity(phases[half:], jumps[half:], KICK_CHARGE, frequency)
+    free, step, spread = twin_step(twin_edges, shift, window[0], window[1], STEP)
 
-    # bias points over the last whole cycle before the first kick
+    # bias points over the last whole cycle before the first kick, tank current over the settled window
     cycle_start = quiet[-2]
     sample_phases = np.arange(half) / half
     at = cycle_start + sample_phases / frequency
-    bias = {node: np.interp(at, t, wave[f"v({node})"]) for node in ("out_p", "out_n", "tap_p", "tap_n")}
-    window = (t >= quiet[0]) & (t <= quiet[-1])
-    tank_current = float(np.trapezoid(wave["i(vtank_sense)"][window], t[window]) / (t[window][-1] - t[window][0]))
+    bias = {node: np.interp(at, t, twin[f"v({node})"]) for node in ("out_p", "out_n", "tap_p", "tap_n")}
+    settled_from = t[-1] - SETTLED_WINDOW
+    settled, settled_spread = dco.checked_window(t, twin["v(out_p)"] - twin["v(out_n)"], settled_from, t[-1], STEP,
+                                                 dco.SPREAD_LIMIT_HZ["lock"], "settled twin window")
+    whole = twin_edges[twin_edges >= settled_from]
+    inside = (t >= whole[0]) & (t <= whole[-1])
+    tank_current = float(np.trapezoid(twin["i(vtank_sense)"][inside], t[inside]) / (whole[-1] - whole[0]))
     return dict(frequency=frequency, out=out, tap=tap, sample_phases=sample_phases, bias=bias,
-                tank_current=tank_current)
+                tank_current=tank_current, free=free, step=step, step_spread=spread, settled=settled,
+                settled_spread=settled_spread, largest_shift=float(np.max(np.abs(shift))))
 
 
 def read_noise_points(path, count):

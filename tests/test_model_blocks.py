@@ -1,4 +1,5 @@
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -72,27 +73,84 @@ def test_table_from_ac_rejects_falling_or_missing_runs():
 
 # charge kicks and phase noise
 
-def test_phase_jumps_and_sensitivity():
+def _twin_edges(f0, count, drift=0.0):
+    """Rising edges of a DCO whose frequency drifts by `drift` Hz a second, as the core's bias settles."""
+    t, edges = 0.0, []
+    for _ in range(count):
+        edges.append(t)
+        t += 1 / (f0 + drift * t)
+    return np.array(edges)
+
+
+def test_twin_jumps_known_answer_both_signs():
     f0 = 5e9
     period = 1 / f0
-    kicks = np.array([10.3, 20.6, 30.1, 40.8]) * period
-    shifts = np.array([0.5e-12, -0.2e-12, 0.1e-12, 0.3e-12])     # edges later, then earlier
-    edges = np.arange(52) * period
+    twin = _twin_edges(f0, 80, drift=2e15)
+    kicks = twin[[10, 16, 22, 28]] + np.array([0.3, 0.5, 0.1, 0.8]) * period
+    shifts = np.array([0.5e-12, -0.2e-12, 0.1e-12, -0.3e-12])
+    kicked = twin.copy()
     for kick, shift in zip(kicks, shifts):
-        edges[edges > kick] += shift
-    jumps = blocks.phase_jumps(edges, kicks, guard=period)
-    assert jumps == pytest.approx(shifts, abs=1e-16)
+        kicked[kicked > kick] += shift
+    edges, shift = blocks.edge_shift(kicked, twin, kicks[0] - blocks.KICK_WIDTH)
+    jumps = blocks.twin_jumps(edges, shift, kicks, 35 * period)
+    assert jumps == pytest.approx(shifts, abs=1e-18)
     phases = blocks.kick_phases(edges, kicks)
-    assert phases[0] == pytest.approx(0.3, abs=2e-3)
+    assert phases[0] == pytest.approx(0.3, abs=1e-3)
     ordered, h = blocks.sensitivity(phases, jumps, 10e-15, f0)
     # a late edge is a phase delay: negative sensitivity
-    assert h[np.argmin(np.abs(ordered - 0.3))] == pytest.approx(-2 * np.pi * f0 * 0.5e-12 / 10e-15)
+    assert h[np.argmin(np.abs(ordered - 0.3))] == pytest.approx(-2 * np.pi * f0 * 0.5e-12 / 10e-15, rel=1e-3)
+    assert h[np.argmin(np.abs(ordered - 0.5))] == pytest.approx(2 * np.pi * f0 * 0.2e-12 / 10e-15, rel=1e-3)
 
 
-def test_phase_jumps_need_edges_on_both_sides():
-    edges = np.arange(10) * 2e-10
+def test_twin_jumps_reject_close_kicks_and_garbled_runs():
+    period = 1 / 5e9
+    twin = _twin_edges(5e9, 60)
+    kicks = np.array([10.3, 14.5, 22.1]) * period
     with pytest.raises(BlockError):
-        blocks.phase_jumps(edges, np.array([0.1e-10, 1.0e-9]), guard=2e-10)
+        blocks.twin_jumps(twin, np.zeros_like(twin), kicks, 30 * period)
+    with pytest.raises(BlockError):
+        blocks.twin_jumps(twin, np.zeros_like(twin), kicks[::-1], 30 * period)
+    # runs that differ before the first kick are not twins
+    with pytest.raises(BlockError):
+        blocks.edge_shift(twin + 1e-13, twin, 10 * period)
+    with pytest.raises(BlockError):
+        blocks.edge_shift(twin[:3], twin[:3], 10 * period)
+
+
+def test_twin_step_known_answer_and_swapped_runs():
+    f0, step = 4.8e9, 250e3
+    twin = _twin_edges(f0, 400, drift=1e13)
+    start = twin[100]
+    kicked = twin.copy()
+    # after the bb step the kicked run's cycles are longer by the ratio of the two frequencies
+    later = twin > start
+    kicked[later] = start + (twin[later] - start) * f0 / (f0 - step)
+    edges, shift = blocks.edge_shift(kicked, twin, start)
+    # a step as short as this leaves the trapezoidal correction at 1 + 1e-15
+    frequency, fall, spread = blocks.twin_step(edges, shift, twin[120], twin[-1], 1e-20)
+    assert frequency == pytest.approx(f0, rel=1e-3)
+    assert fall == pytest.approx(step, rel=2e-3)
+    assert spread < 1e3
+    edges, shift = blocks.edge_shift(twin, kicked, start)
+    assert blocks.twin_step(edges, shift, twin[120], twin[-1], 1e-20)[1] == pytest.approx(-step, rel=2e-3)
+    with pytest.raises(BlockError):
+        blocks.twin_step(edges, shift, twin[-5], twin[-1], 1e-20)
+
+
+def test_differential_conductance():
+    assert blocks.differential_conductance(complex(125, 0), 0.5) == pytest.approx(1 / 250)
+    # half the current across the same voltage is half the conductance
+    assert blocks.differential_conductance(complex(100, 300), 0.5) == pytest.approx((0.5 / complex(100, 300)).real)
+    with pytest.raises(BlockError):
+        blocks.differential_conductance(complex(-100, 0), 0.5)
+    with pytest.raises(BlockError):
+        blocks.differential_conductance(0j, 0.5)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_resistor_conductance_from_ngspice(tmp_path):
+    element = ["ra a ct 100", "rb ct b 150"]
+    assert blocks.differential_admittance(tmp_path, "resistor", element, 4.8e9) == pytest.approx(1 / 250, rel=1e-9)
 
 
 def test_hajimiri_known_answer():
