@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: measures the blocks at this corner and runs the loop model on them."""
+import dataclasses
 import json
 import math
 import os
@@ -7,7 +8,6 @@ import resource
 import sys
 import time
 import traceback
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,13 +15,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import blocks, linear, nonlinear  # noqa: E402
-import loop  # noqa: E402  (bench/loop.py)
 from model.blocks import FINE_MID, MEDIUM_MID, TARGET_HZ, dco  # noqa: E402
 from model.parameters import LoopParameters  # noqa: E402
 from model.plant import FINE_UNITS, MEDIUM_UNITS  # noqa: E402
 
 OFFSET_HZ = 1e6
-KICK_UNITS = 8
+REFERENCE_JITTERS_S = (0.5e-12, 1e-12, 1.5e-12, 2e-12, 3e-12, 4e-12)
 
 
 def note(text):
@@ -64,92 +63,97 @@ def main():
         note(f"environment: {error!r}")
         return 2
     started = time.time()
-    runs = blocks.Runs(header, netlist, folder / "blocks")
+    workers = int(os.environ.get("MODEL_BENCH_WORKERS", blocks.WORKERS))
+    runs = blocks.Runs(header, netlist, folder / "blocks", workers)
     parts = Parts()
     run_name = f"signoff sim model --corner {corner}, schematic"
 
-    # Lock codes, units and the proportional step from the loop bench's own fit at this corner: the
-    # same decks, so the two benches share their runs through the deck cache.
-    def loop_fit():
-        fit_folder = folder / "blocks" / "loop_fit"
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            fit = loop.dco_fit(header, netlist, fit_folder, loop.bank_units(loop.top_ports()), pool)
-        fit.update(loop.modulation_fit(header, netlist, fit_folder, fit["codes"]))
-        return fit
-    fit_future = runs.call(loop_fit)
-
-    # runs that need no codes
+    # The pool runs in the order of submission, so the chain to the twin runs goes first and the runs
+    # that need no codes fill the workers beside it.
     band_edges = runs.band_edges()
-    low = runs.settled((0, 0, FINE_MID))
-    path = runs.reference_path(0.3 * vdd)
-    stage_noise = runs.stage_noise()
-    coil = runs.coil_conductance(TARGET_HZ)
+    low = runs.calibration((0, 0, FINE_MID))
 
-    # the band nearest the target in raw AC, settled at mid-scale: calibration point, kicks and releases
-    middle = middle_ac = kicks = release = None
+    # the band nearest the target in raw AC, at mid-scale: the second calibration point and the releases
+    middle = middle_ac = None
     parts.run("band_ac", band_edges)
     parts.run("guess", lambda: dco.lock_band(*(list(edges) for edges in parts["band_ac"]), TARGET_HZ), "band_ac")
     if "guess" in parts.values:
         middle_code = (parts["guess"], MEDIUM_MID, FINE_MID)
-        middle = runs.settled(middle_code)
+        middle = runs.calibration(middle_code)
         middle_ac = runs.resonances("ac_middle", [(*middle_code, 0, 0)], [dco.AC_WIDE])
+    path = runs.reference_path(0.3 * vdd)
+    stage_noise = runs.stage_noise()
+    coil = runs.coil_conductance(TARGET_HZ)
     parts.run("middle", middle, "guess")
-    mid_codes = dict(coarse=parts["guess"], medium=MEDIUM_MID, fine=FINE_MID) if "guess" in parts.values else None
-    if "middle" in parts.values:
-        # the proportional units barely load the tank, so the kicks take a mid count rather than the trim's
-        kicks = runs.kicks(mid_codes, KICK_UNITS, parts["middle"])
-        release = runs.release(mid_codes, parts["middle"])
     parts.run("middle_ac", middle_ac, "guess")
     parts.run("low", low)
     parts.run("fit", lambda: dco.fit_inverse_square([parts["band_ac"][0][0], parts["middle_ac"][0]],
                                                     [parts["low"], parts["middle"]])[0],
               "low", "middle", "middle_ac", "band_ac")
 
-    parts.run("loop_fit", fit_future.result)
-    parts.run("coarse", lambda: parts["loop_fit"]["codes"]["coarse"], "loop_fit")
+    # lock codes from the calibrated AC, as the logic's search would find them
+    def lock_band():
+        bottoms, tops = parts["band_ac"]
+        return dco.lock_band(list(dco.calibrated(parts["fit"], bottoms)), list(dco.calibrated(parts["fit"], tops)),
+                             TARGET_HZ)
+    parts.run("coarse", lock_band, "fit", "band_ac")
     lock_ac = None
-    if "coarse" in parts.values and "band_ac" in parts.values:
+    if "coarse" in parts.values:
         coarse = parts["coarse"]
         lock_ac = runs.lock_band_codes(coarse, parts["band_ac"][0][coarse], parts["band_ac"][1][coarse])
-    parts.run("lock_ac", lock_ac, "coarse", "band_ac")
+    parts.run("lock_ac", lock_ac, "coarse")
 
     def lock_codes():
-        fit, codes = parts["fit"], parts["loop_fit"]["codes"]
+        fit = parts["fit"]
         medium_ac, fine_ends_ac = parts["lock_ac"]
         medium_hz = dco.calibrated(fit, medium_ac)
         fine_low, fine_high = dco.calibrated(fit, fine_ends_ac)
         fine_unit = float(fine_high - fine_low) / FINE_UNITS
-        medium, fine = codes["medium"], codes["fine"]
+        medium = dco.interpolate_code(range(MEDIUM_UNITS + 1), medium_hz, TARGET_HZ, MEDIUM_UNITS)
+        fine = int(min(max(round(FINE_MID + (TARGET_HZ - medium_hz[medium]) / fine_unit), 0), FINE_UNITS))
         span = dco.tap_count(medium_hz[-1]) - dco.tap_count(medium_hz[0])
-        return dict(coarse=codes["coarse"], medium=medium, fine=fine, units=codes["prop_units"], span=span,
+        return dict(coarse=parts["coarse"], medium=medium, fine=fine, units=dco.trim_units(span), span=span,
                     medium_hz=medium_hz, fine_unit=fine_unit,
                     predicted=float(medium_hz[medium] + (fine - FINE_MID) * fine_unit))
     parts.run("codes", lock_codes, "lock_ac", "fit")
 
-    # the step's halves are judged in loop.modulation_fit, as in the DCO bench
-    def modulation():
-        fit = parts["loop_fit"]
-        return fit["free_hz"], fit["step_hz"], fit["step_spread_hz"]
-
-    # DCO noise from the kicks
+    # twin runs and the wake, at the lock codes with the trimmed units
+    twins = wake = None
+    if "codes" in parts.values:
+        codes = parts["codes"]
+        twins = runs.twins(codes, codes["units"], codes["predicted"])
+        wake = runs.wake(codes, codes["units"])
+    release = None
+    if "middle" in parts.values:
+        release = runs.release(dict(coarse=parts["guess"], medium=MEDIUM_MID, fine=FINE_MID), parts["middle"])
+    parts.run("isf", twins, "codes")
     noise = None
-    parts.run("isf", kicks, "middle")
     if "isf" in parts.values:
-        noise = runs.weighted_noise(mid_codes, KICK_UNITS, parts["isf"], parts["isf"]["frequency"], OFFSET_HZ)
+        noise = runs.weighted_noise(parts["codes"], parts["codes"]["units"], parts["isf"], parts["isf"]["frequency"],
+                                    OFFSET_HZ)
 
-    parts.run("modulation", modulation, "loop_fit")
+    def modulation():
+        isf = parts["isf"]
+        if not (math.isfinite(isf["step"]) and isf["step"] > 0):
+            raise blocks.BlockError(f"bb = 1 moves the frequency by {-isf['step'] / 1e3:.1f} kHz")
+        if not isf["step_spread"] <= dco.SPREAD_LIMIT_HZ["step"]:
+            raise blocks.BlockError(f"proportional step {isf['step'] / 1e3:.1f} kHz differs by "
+                                    f"{isf['step_spread'] / 1e3:.1f} kHz between the halves of its window")
+        return isf["free"], isf["step"], isf["step_spread"]
+    parts.run("modulation", modulation, "isf")
 
     def table():
         codes, fit = parts["codes"], parts["fit"]
-        f_bb0, step, _ = parts["modulation"]
-        dco.check_residual("lock point", codes["predicted"], f_bb0, blocks.LOCK_RESIDUAL_HZ)
+        dco.check_residual("lock point", codes["predicted"], parts["isf"]["settled"], blocks.LOCK_RESIDUAL_HZ)
         band_low = dco.calibrated(fit, parts["band_ac"][0])
         return blocks.table_from_ac(corner, run_name, band_low, codes["coarse"], codes["medium_hz"],
-                                    codes["fine_unit"], step, codes["units"])
-    parts.run("table", table, "codes", "modulation")
+                                    codes["fine_unit"], parts["modulation"][1], codes["units"])
+    parts.run("table", table, "codes", "modulation", "isf")
     if "table" in parts.values:
         parts["table"].save(folder / "bank_table.json")
 
+    parts.run("wake", wake, "codes")
+    parts.run("wake_error", lambda: parts["wake"]["frequency"] - parts["isf"]["settled"], "wake", "isf")
     parts.run("noise", noise, "isf")
     parts.run("coil", coil)
     parts.run("path", path)
@@ -168,7 +172,8 @@ def main():
         core = out_p - blocks.periodic_sample(*isf["tap"], phases)
         dc_ratio = float(np.mean(core) ** 2 / np.mean(core ** 2))
         corner_hz = blocks.flicker_corner(white, low_noise, OFFSET_HZ, dc_ratio)
-        return dict(noise_1mhz=noise_1mhz, corner_hz=corner_hz, power=vdd * abs(isf["tank_current"]), points=len(phases))
+        return dict(noise_1mhz=noise_1mhz, corner_hz=corner_hz, power=vdd * abs(isf["tank_current"]), points=len(phases),
+                    dc_ratio=dc_ratio)
     parts.run("phase_noise", phase_noise, "isf", "noise", "coil")
 
     def edge_jitter():
@@ -180,7 +185,7 @@ def main():
 
     def parameters():
         table, noise, jitter = parts["table"], parts["phase_noise"], parts["edge_jitter"]
-        return LoopParameters(
+        values = dict(
             corner=corner, bank=table, prop_step_hz=parts["modulation"][1], prop_units=parts["codes"]["units"],
             fine_unit_hz=table.fine_unit_hz, medium_units_hz=tuple(table.medium_unit_hz),
             buffer_jitter_rms_s=jitter["buffer"], detector_jitter_rms_s=jitter["detector"],
@@ -188,7 +193,12 @@ def main():
             dco_flicker_corner_hz=noise["corner_hz"], dco_power_w=noise["power"],
             release_error_worst_s=parts["release"]["worst"], proportional_delay_s=parts["path"]["prop_delay"],
             runs={"blocks": run_name})
-    params = parts.run("parameters", parameters, "table", "phase_noise", "edge_jitter", "release", "path")
+        # the relock figure alone needs the wake error, so a model without the field still gives the others
+        if "wake_error_hz" in {field.name for field in dataclasses.fields(LoopParameters)}:
+            values["wake_error_hz"] = parts["wake_error"]
+        return LoopParameters(**values)
+    params = parts.run("parameters", parameters, "table", "phase_noise", "edge_jitter", "release", "path",
+                       "wake_error")
     report_blocks(parts, runs, started)
     if params is not None:
         (folder / "loop_parameters.json").write_text(json.dumps(
@@ -218,6 +228,8 @@ def main():
         return max(result["lock_s"], result["lock_with_recalibration_s"], result["forced_recalibration_s"]) * 1e6
 
     def relock():
+        if not hasattr(params, "wake_error_hz"):
+            raise blocks.BlockError("the model's parameters take no wake error, so relock would start from none")
         result = nonlinear.relock_time_s(params)
         note(f"relock worst at {result['worst_point']}")
         return result["relock_s"] * 1e6
@@ -238,14 +250,28 @@ def main():
                 figures.append((name, value))
             else:
                 parts.failed[name] = "not finite"
+    if "parameters" in parts.values:
+        def against_jitter():
+            return linear.bandwidth_against_reference_jitter(params, REFERENCE_JITTERS_S)
+        pairs = parts.run("bandwidth_against_jitter", against_jitter, "parameters")
+        if pairs is not None:
+            note("track-gear bandwidth against reference jitter (model on this corner's block figures): "
+                 + ", ".join(f"{jitter * 1e12:g} ps {bandwidth / 1e6:.3f} MHz" for jitter, bandwidth in pairs))
+            figures += [(f"jtf_bw_mhz_ref{round(jitter * 1e15)}fs", bandwidth / 1e6) for jitter, bandwidth in pairs]
+    if "wake_error" in parts.values:
+        note(f"wake error {parts['wake_error'] / 1e6:.3f} MHz: the wake run (standby, woken, "
+             f"{parts['wake']['window'] * 1e9:g} ns window {parts['wake']['after'] * 1e9:g} ns after the wake) against "
+             f"the settled twin run at the same codes and bb = 0, {run_name}")
+        figures.append(("wake_error_mhz", parts["wake_error"] / 1e6))
     for name, value in figures:
         print(f"{name} = {value:.6g}", flush=True)
 
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
-    note(f"CPU {(children.ru_utime + children.ru_stime) / 60:.1f} min in {runs.count} ngspice runs (each run's "
-         f"process counted once, as the kernel sums waited-for children), {(own.ru_utime + own.ru_stime) / 60:.1f} "
-         f"min in the model; {time.time() - started:.0f} s wall")
+    simulator, model = (children.ru_utime + children.ru_stime) / 60, (own.ru_utime + own.ru_stime) / 60
+    note(f"CPU {simulator + model:.1f} min: {simulator:.1f} min in {runs.count} ngspice runs (each run's process "
+         f"counted once, as the kernel sums waited-for children) and {model:.1f} min in the model; "
+         f"{time.time() - started:.0f} s wall with {workers} workers")
     if parts.failed:
         for name, reason in parts.failed.items():
             note(f"FAILED {name}: {reason}")
@@ -258,10 +284,11 @@ def report_blocks(parts, runs, started):
     if "codes" in values and "modulation" in values:
         codes = values["codes"]
         f_bb0, step, spread = values["modulation"]
+        isf = values["isf"]
         note(f"lock codes coarse {codes['coarse']} medium {codes['medium']} fine {codes['fine']}, trim span "
              f"{codes['span']} counts, {codes['units']} units; calibrated AC {codes['predicted'] / 1e9:.6f} GHz against "
-             f"the toggling run's {f_bb0 / 1e9:.6f} GHz at bb = 0; proportional step {step / 1e3:.1f} kHz "
-             f"({spread / 1e3:.1f} kHz between halves)")
+             f"the twin run's settled {isf['settled'] / 1e9:.6f} GHz at bb = 0; proportional step {step / 1e3:.1f} kHz "
+             f"from the bb step against the twin at {f_bb0 / 1e9:.6f} GHz ({spread / 1e3:.1f} kHz between halves)")
     if "table" in values:
         table = values["table"]
         note(f"bank table: band bottoms {table.band_bottom_hz[0] / 1e9:.4f} to {table.band_bottom_hz[-1] / 1e9:.4f} GHz, "
@@ -269,9 +296,12 @@ def report_blocks(parts, runs, started):
              f"fine unit {table.fine_unit_hz / 1e3:.1f} kHz (AC calibrated by two settled transients)")
     if "phase_noise" in values and "isf" in values:
         noise = values["phase_noise"]
-        note(f"DCO {values['isf']['frequency'] / 1e9:.4f} GHz, L(1 MHz) {noise['noise_1mhz']:.1f} dBc/Hz estimated from "
-             f"charge-kick sensitivities and .noise at {noise['points']} bias points, 1/f^3 corner "
-             f"{noise['corner_hz'] / 1e3:.1f} kHz, tank power {noise['power'] * 1e3:.2f} mW")
+        isf = values["isf"]
+        note(f"DCO {isf['frequency'] / 1e9:.4f} GHz, L(1 MHz) {noise['noise_1mhz']:.1f} dBc/Hz estimated from "
+             f"charge-kick sensitivities (kicked run less its unkicked twin, edge by edge) and .noise at "
+             f"{noise['points']} bias points, 1/f^3 corner {noise['corner_hz'] / 1e3:.1f} kHz (sensitivity mean over rms "
+             f"squared {noise['dc_ratio']:.4f}), coil {values['coil'] * 1e3:.3f} mS, tank power "
+             f"{noise['power'] * 1e3:.2f} mW")
     if "edge_jitter" in values:
         jitter = values["edge_jitter"]
         note(f"edge jitter (input-referred .noise over input slew): buffer {jitter['buffer'] * 1e15:.1f} fs, "
