@@ -1,5 +1,6 @@
 """Block runs at one corner for the loop model, through the corner's header and netlist."""
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -45,10 +46,12 @@ STEP_WINDOW = 4e-9
 SETTLED_WINDOW = 3e-9
 TWIN_MATCH = 20e-15
 
-# The twin runs leave out truncation-error control. Its occasional step cuts fell differently in the
-# two runs, and each changed step left a phase error of a few fs: the edge shift after the bb step
-# moved by -5 to +20 fs from edge to edge. Without it, by 8.1 fs on every edge.
-TWIN_TRTOL = 1e6
+# The DCO frequency runs leave out truncation-error control. Its occasional step cuts fell differently
+# in the two twin runs, and each changed step left a phase error of a few fs: the edge shift after the
+# bb step moved by -5 to +20 fs from edge to edge, and by 8.1 fs on every edge without it. The cuts
+# also make the trapezoidal correction at 4 ps overshoot: the settled twin read 0.19 MHz higher with
+# them, so the wake run and the calibration runs take the same setting as the twins.
+DCO_TRTOL = 1e6
 
 # Six releases a sixth of a DCO cycle apart: the worst error taken is never below half a cycle, which
 # six phases already reach.
@@ -444,7 +447,7 @@ class Runs:
         lines = _header(f"settled DCO at {coarse} {medium} {fine}", self.header, self.netlist)
         lines += dco.dco_netlist_lines(self.netlist, coarse, medium, fine, 0, 0) + _kick_source()
         saves = ["v(out_p)", "v(out_n)"]
-        lines += _tran(STEP, stop + 20e-12, saves)
+        lines += _tran(STEP, stop + 20e-12, saves, trtol=DCO_TRTOL)
         future = self.submit(f"settled_c{coarse}_m{medium}_f{fine}", "\n".join(lines), ["time"] + saves)
 
         def result():
@@ -493,7 +496,7 @@ class Runs:
             high = "{vdd}" if kicked else 0
             bb = [(0.0, 0), (step_time - edge, 0), (step_time, high), (stop, high)]
             lines.append(f"vbb_source bb_source 0 PWL({_pwl(bb)})")
-            lines += _tran(STEP, stop, saves, trtol=TWIN_TRTOL)
+            lines += _tran(STEP, stop, saves, trtol=DCO_TRTOL)
             futures[name] = self.submit(f"{name}_c{codes['coarse']}_m{codes['medium']}_f{codes['fine']}_p{units}",
                                         "\n".join(lines), ["time"] + saves)
 
@@ -505,6 +508,10 @@ class Runs:
         """Frequency over the DCO bench's wake window, 50 ns after a wake from standby at the lock codes."""
         text = dco.wake_deck(self.header, self.netlist, codes["coarse"], codes["medium"], codes["fine"], units,
                              DATA_FILE)
+        options = re.findall(r"(?m)^\.options .*\btrtol=\S+", text)
+        if len(options) != 1:
+            raise BlockError(f"the wake deck has {len(options)} .options lines with trtol, one expected")
+        text = text.replace(options[0], re.sub(r"\btrtol=\S+", f"trtol={DCO_TRTOL:g}", options[0]))
         wake_at, after, width = dco.STANDBY_S, dco.WAKE_AFTER_S, dco.WAKE_WINDOW_S
         future = self.submit(f"wake_c{codes['coarse']}_m{codes['medium']}_f{codes['fine']}_p{units}", text,
                              ["time", "v(out_p)", "v(out_n)"])
