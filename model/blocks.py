@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT / "bench") not in sys.path:
     sys.path.insert(0, str(ROOT / "bench"))
 import dco  # noqa: E402
-from measure import DATA_FILE, crossings, read_wrdata, run_ngspice  # noqa: E402
+from measure import DATA_FILE, MeasureError, crossings, read_wrdata, run_ngspice, subckt_ports  # noqa: E402
 
 from .plant import COARSE_CODES, FINE_UNITS, MEDIUM_UNITS, BankTable  # noqa: E402
 
@@ -357,6 +357,19 @@ def _dco_lines(netlist, coarse, medium, fine, prop_units, bb_node=None, sense_ta
     return out
 
 
+def _bias_line(netlist):
+    """The bias cell enabled, whether or not it has an enable port."""
+    try:
+        ports = subckt_ports(netlist, "bias")
+    except MeasureError as error:
+        raise BlockError(str(error)) from error
+    nodes = {"VDD": "VDD", "VSS": "VSS", "vbn": "vbn", "vbn_dco": "vbn_dco", "en": "VDD"}
+    unknown = [port for port in ports if port not in nodes]
+    if unknown:
+        raise BlockError(f"the bias cell has ports {', '.join(unknown)} that the bench does not drive")
+    return "xbias " + " ".join(nodes[port] for port in ports) + " bias"
+
+
 def _header(title, header, netlist):
     return [title, f'.include "{header}"', f'.include "{netlist}"', ""]
 
@@ -644,7 +657,7 @@ class Runs:
             "detector": (["vref ref_low 0 0", "vfb fb 0 DC 0.6 AC 1",
                           "xdetector VDD VSS ref_low fb bb bb_prev bang_bang_detector"],
                          "vfb", "xdetector.fb_b", "vfb"),
-            "divider": (["xbias VDD VSS vbn vbn_dco bias", "vcm in_n 0 DC {vdd-0.3}", "vin in_p 0 DC {vdd-0.3} AC 1",
+            "divider": ([_bias_line(self.netlist), "vcm in_n 0 DC {vdd-0.3}", "vin in_p 0 DC {vdd-0.3} AC 1",
                          "xconvert VDD VSS in_p in_n clock_div vbn cml_to_cmos",
                          "xdiv16 VDD VSS clock_div VSS fb tspc_div16"],
                         "vin", "xconvert.amp_b", "vin"),

@@ -246,3 +246,16 @@ def test_noise_points_file(tmp_path):
         blocks.read_noise_points(path, 1)
     with pytest.raises(BlockError):
         blocks.read_noise_points(tmp_path / "missing.txt", 1)
+
+
+def test_bias_line_drives_the_enable_high(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias VDD VSS vbn vbn_dco en\n.ends bias\n")
+    assert blocks._bias_line(netlist) == "xbias VDD VSS vbn vbn_dco VDD bias"
+    netlist.write_text(".subckt bias VDD VSS vbn vbn_dco\n.ends bias\n")
+    assert blocks._bias_line(netlist) == "xbias VDD VSS vbn vbn_dco bias"
+    netlist.write_text(".subckt bias VDD VSS vbn vbn_dco sleep\n.ends bias\n")
+    with pytest.raises(BlockError):
+        blocks._bias_line(netlist)
+    with pytest.raises(BlockError):
+        blocks._bias_line(tmp_path / "missing.spice")
