@@ -504,10 +504,10 @@ class Runs:
                 points = [(0.0, 0)]
                 for t in chosen:
                     points += [(t - KICK_WIDTH / 2, 0), (t, peak if kicked else 0), (t + KICK_WIDTH / 2, 0)]
-                points.append((stop, 0))
                 lines.append(f"ikick_{node} 0 {node} PWL({_pwl(points)})")
             high = "{vdd}" if kicked else 0
-            bb = [(0.0, 0), (step_time - edge, 0), (step_time, high), (stop, high)]
+            # no corner at the stop time, where ngspice would write the last point twice
+            bb = [(0.0, 0), (step_time - edge, 0), (step_time, high)]
             lines.append(f"vbb_source bb_source 0 PWL({_pwl(bb)})")
             lines += _tran(STEP, stop, saves, trtol=DCO_TRTOL)
             futures[name] = self.submit(f"{name}_c{codes['coarse']}_m{codes['medium']}_f{codes['fine']}_p{units}",
