@@ -260,3 +260,147 @@ that a run could show is listed here.
      - Printed by the DCO bench and kept within the kit's rating.
      - ``dco`` bench prints coarse_vgd_max_v; the off plates are held at 0.8 V.
 
+
+Review of the calibrating loop
+------------------------------
+
+The self-calibrating loop was read as a design review in four parts (analog blocks and their benches,
+the logic and its bench, the model, the loop bench with sign-off and CI), with short single-block
+runs and the RTL in Icarus. Each finding is answered below by the change made and the test or run
+that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The loop and model benches shared DCO fits through a deck cache whose key missed changes to
+       the top netlist, and the cache outlived the run.
+     - benches shared results; stale figures
+     - Cache and its tests removed; every run simulates, and results pass only within one bench.
+     - ``test_a_changed_cell_changes_the_figure`` in ``tests/test_measure.py``; the CI log, in which
+       every ngspice run reports its own CPU.
+   * - E2
+     - CI took 96 minutes and 704 CPU minutes on 8 cores and could not finish on a smaller machine.
+     - blocks every landing
+     - The varactors' RF card is dropped (units resized to the same steps; ``doc/notes.rst``, Varactors'
+       RF card); the wake run moved into the model bench; the loop bench calibrates on the guess
+       band's medium ends and starts the step ten cycles in; the detector bracket resolves 0.25 ps;
+       the DCO bench's range ends settle 5 ns at 2 ps; the model bench takes no loop bench fit;
+       the job count starts the loop's chains at once with the other benches niced.
+     - CI wall time, total CPU and CPU by bench in ``doc/notes.rst`` (Sign-off CPU).
+   * - E3
+     - At ss, 1.14 V, -40 C the taps sat 92 mV below the varactors' threshold (overlap 0.049), and the
+       coarse carry into bit 4 was 24 MHz against a 14.6 MHz bit 0.
+     - blocks crossings
+     - Core gate bias from a core replica over a varactor-like diode; coarse bits from repeated unit
+       cells.
+     - ``dco`` bench at every corner, which prints the varactors' overdrive; the slow and cold crossing
+       (overlap 0.406).
+   * - E4
+     - The tails' charge released at wake shifted the filtered bias, and the DCO woke 2.6 to 3.2 MHz
+       off, which the relock grid ignored.
+     - blocks relock_time
+     - The bias filter's resistor is shorted in standby and for about 100 ns after wake; the model
+       bench measures the wake error and centres the relock grid on it.
+     - ``model`` bench (wake_error_mhz and relock_time at every corner);
+       ``test_relock_grid_centres_on_the_wake_error``.
+   * - E5
+     - Standby two or three acquire windows after a wake kept the ramped medium code.
+     - blocks relock_time for a host that toggles standby
+     - Standby in acquire or boost keeps the starting code, in the RTL and the mirror.
+     - ``logic`` bench cases ``logic_standby_acquire_two_*`` and ``logic_standby_acquire_three_*`` at
+       tt, slow and fast; mirror tests of standby in acquire, boost and track.
+   * - E6
+     - Lock rose again 50 ns after a reference returned, 40 ps out of phase, and no register kept the
+       loss.
+     - breaks the lock flag's meaning
+     - ref_lost is a loss of lock: lock and the quiet-window count clear, a running count is dropped
+       and taken again, and status bit 14 stays set until cleared.
+     - ``logic`` bench cases ``logic_reference_stop_2us`` (lock low for two windows after the return,
+       sticky bit read and cleared) and ``logic_reference_stop_band_search``.
+   * - E7
+     - The mirror, behind the relock and false-loss rows, was compared with the RTL only from reset.
+     - untested path behind two rows
+     - The bench replays each case's stimulus on the mirror and compares state entries, divider edges
+       and lock rises; wake cases run on the slow and fast tables.
+     - ``logic`` bench, mirror comparison in 30 cases; ``logic_wake_drift_*_slow`` and ``*_fast``;
+       ``logic_acquire_fail_band_step``.
+   * - E8
+     - model_agreement compared a model settled for 3000 cycles with a transistor run started from
+       preset codes off its centre.
+     - row not measured as defined
+     - The model starts from the step run's codes, centre error and threshold phase, with the same
+       cycles before the step and the same lock-point rule, and the traces are compared cycle by cycle.
+     - ``loop`` bench model_error_pct; ``test_trace_agreement_*`` in ``tests/test_loop.py``;
+       ``test_start_on_centre_dithers_about_zero`` and its neighbours in
+       ``tests/test_model_nonlinear.py``.
+   * - E9
+     - lock_time never took the trim's band-step path.
+     - margin smaller than shown
+     - The reference is swept from 147 to 153 MHz in 0.1 MHz steps at every corner.
+     - ``model`` bench lock_time; ``test_band_step_reference_sets_the_worst_lock_in_either_order``.
+   * - E10
+     - The charge kicks started while the bias settled, the ISF mean was not resolved, and the coil's
+       conductance was read at twice its value.
+     - dco_fom and jitter unreliable
+     - Kicks from 15 ns, at least 5 cycles apart, against an unkicked twin edge by edge; g = Re(0.5/z).
+     - ``test_twin_jumps_*``, ``test_twin_step_*`` and ``test_resistor_conductance_from_ngspice`` in
+       ``tests/test_model_blocks.py``; ``model`` bench.
+   * - E11
+     - The dither term used (1 - 2/pi) sigma^2 where the detector-referred term is (pi/2 - 1) sigma^2.
+     - jitter about 5 % low
+     - Constant fixed.
+     - ``test_tracked_reference_and_dither_match_a_sign_detector_loop``.
+   * - E12
+     - The coil's loss had no temperature dependence, so coil_q could not fail.
+     - row that cannot fail
+     - Turn resistance with a temperature coefficient: Q 11.8 at -40 C, 10.2 at 125 C.
+     - ``dco`` bench coil_q at every corner.
+   * - E13
+     - A fine or medium bank wired wrong in the top passed the step run when the held centre was near.
+     - test gap, lock rows
+     - Each cycle's frequency in the step run is judged against the fit's prediction for the codes the
+       logic drove; the README says what the settling run shows.
+     - ``loop`` bench; ``test_centre_offset_judges_a_wrongly_wired_fine_bank`` and
+       ``test_centre_verdict_both_ways``.
+   * - E14
+     - The worst band pair's overlap came from scaled AC, never from a transient.
+     - row not measured at its worst
+     - Band k's bottom and top and band k+1's bottom from settled transients.
+     - ``dco`` bench; ``test_overlap_of_three_transients``, ``test_worst_pair_in_both_orders``.
+   * - E15
+     - At the crossings the DCO bench stopped on its own checks (4 ps at 5.25 GHz, a re-picked lock
+       band).
+     - crossings unjudged
+     - Range ends at 2 ps after 5 ns; the lock band keeps its first pick.
+     - ``dco`` bench at every corner and at the slow and cold crossing; the other crossings are
+       listed in ``signoff/pending`` (crossings).
+   * - E16
+     - The bench clamped the trim to 4 to 16 units where the RTL raises trim_fault outside 10 to 40
+       counts.
+     - figure of a state the chip never reaches
+     - The bench follows the RTL's window and prints trim_fault.
+     - ``test_trim_follows_the_logic_window``; ``dco`` bench trim_fault at every corner.
+   * - E17
+     - ref_lost sampled a clock_logic toggle at its Nyquist rate.
+     - false loss of lock
+     - The toggle changes every second logic cycle.
+     - ``test_reference_toggle_changes_every_second_logic_cycle``; ``logic`` bench reference-loss
+       cases. The flow's SDC is not in this tree yet.
+   * - E18
+     - The locked row bank_dnl was judged by no configuration and stood in no pending row.
+     - locked row skipped
+     - ``dco_banks:spec:bank_dnl`` stands in ``signoff/pending`` until the banks' configurations exist.
+     - ``signoff/pending``.
+   * - E19
+     - The README's commands did not install the Python packages, and yosys was not checked.
+     - a fresh machine fails
+     - ``make loop`` and ``make test`` run ``make setup`` first (packages, tools, yosys with
+       read_slang); ``.ci/run`` checks yosys.
+     - ``.ci/run`` on a clean clone with an empty HOME.
