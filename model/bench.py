@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import blocks, linear, nonlinear  # noqa: E402
-from model.blocks import FINE_MID, MEDIUM_MID, TARGET_HZ, dco  # noqa: E402
+from model.blocks import FINE_MID, TARGET_HZ, dco  # noqa: E402
 from model.parameters import LoopParameters  # noqa: E402
 from model.plant import FINE_UNITS, MEDIUM_UNITS  # noqa: E402
 
@@ -69,24 +69,26 @@ def main():
     run_name = f"signoff sim model --corner {corner}, schematic"
 
     # The pool runs in the order of submission, so the chain to the twin runs goes first and the runs
-    # that need no codes fill the workers beside it.
+    # that need no codes fill the workers beside it. The reference path takes the third worker while
+    # the band AC and the band-0 run give the second calibration code.
     band_edges = runs.band_edges()
     low = runs.calibration((0, 0, FINE_MID))
+    path = runs.reference_path(0.3 * vdd)
 
-    # the band nearest the target in raw AC, at mid-scale: the second calibration point and the releases
+    # the second calibration point and the releases: the code nearest the target in the AC shifted by
+    # the band-0 run
     middle = middle_ac = None
     parts.run("band_ac", band_edges)
-    parts.run("guess", lambda: dco.lock_band(*(list(edges) for edges in parts["band_ac"]), TARGET_HZ), "band_ac")
+    parts.run("low", low)
+    parts.run("guess", lambda: blocks.calibration_code(blocks.shift_fit(float(parts["band_ac"][0][0]), parts["low"]),
+                                                        *parts["band_ac"]), "band_ac", "low")
     if "guess" in parts.values:
-        middle_code = (parts["guess"], MEDIUM_MID, FINE_MID)
-        middle = runs.calibration(middle_code)
-        middle_ac = runs.resonances("ac_middle", [(*middle_code, 0, 0)], [dco.AC_WIDE])
-    path = runs.reference_path(0.3 * vdd)
+        middle = runs.calibration(parts["guess"])
+        middle_ac = runs.resonances("ac_middle", [(*parts["guess"], 0, 0)], [dco.AC_WIDE])
     stage_noise = runs.stage_noise()
     coil = runs.coil_conductance(TARGET_HZ)
     parts.run("middle", middle, "guess")
     parts.run("middle_ac", middle_ac, "guess")
-    parts.run("low", low)
     parts.run("fit", lambda: dco.fit_inverse_square([parts["band_ac"][0][0], parts["middle_ac"][0]],
                                                     [parts["low"], parts["middle"]])[0],
               "low", "middle", "middle_ac", "band_ac")
@@ -125,7 +127,7 @@ def main():
         wake = runs.wake(codes, codes["units"])
     release = None
     if "middle" in parts.values:
-        release = runs.release(dict(coarse=parts["guess"], medium=MEDIUM_MID, fine=FINE_MID), parts["middle"])
+        release = runs.release(dict(zip(("coarse", "medium", "fine"), parts["guess"])), parts["middle"])
     parts.run("isf", twins, "codes")
     noise = None
     if "isf" in parts.values:

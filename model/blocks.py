@@ -122,6 +122,31 @@ def band_tops(bottoms, span_bands, tops):
     return bottoms + np.interp(np.arange(bottoms.size), span_bands, ratio) * bottoms ** 3
 
 
+# calibration
+
+def shift_fit(f_ac, f_transient):
+    """Fit (a, 1) of 1/f^2 = a + 1/f_ac^2 through one settled run, a fixed capacitance beside the AC's."""
+    if not all(isinstance(f, (int, float)) and math.isfinite(f) and f > 0 for f in (f_ac, f_transient)):
+        raise BlockError(f"the one-point calibration needs two frequencies, not {f_ac!r} and {f_transient!r}")
+    return 1 / f_transient ** 2 - 1 / f_ac ** 2, 1.0
+
+
+def calibration_code(fit, bottoms, tops, target_hz=TARGET_HZ):
+    """(coarse, medium, fine) whose calibrated AC lies nearest target_hz, medium interpolated across the band.
+
+    The second calibration run sits here, so that the two-point fit is pinned at the lock frequency: a
+    1/f^2 fit through band 0 and the band nearest in raw AC missed the settled lock point by 2.6 MHz at
+    fast, four bands further up.
+    """
+    bottoms, tops = np.asarray(bottoms, float), np.asarray(tops, float)
+    if bottoms.shape != (COARSE_CODES,) or tops.shape != bottoms.shape or np.any(tops <= bottoms):
+        raise BlockError(f"the calibration code needs {COARSE_CODES} bands, each top above its bottom")
+    low, high = dco.calibrated(fit, bottoms), dco.calibrated(fit, tops)
+    coarse = dco.lock_band(list(low), list(high), target_hz)
+    medium = dco.interpolate_code([0, MEDIUM_UNITS], [low[coarse], high[coarse]], target_hz, MEDIUM_UNITS)
+    return coarse, medium, FINE_MID
+
+
 # waveform arithmetic
 
 def rising_edges(time, value, start=0.0):

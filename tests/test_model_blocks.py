@@ -259,3 +259,46 @@ def test_bias_line_drives_the_enable_high(tmp_path):
         blocks._bias_line(netlist)
     with pytest.raises(BlockError):
         blocks._bias_line(tmp_path / "missing.spice")
+
+
+# calibration
+
+def test_shift_fit_known_answer():
+    fit = blocks.shift_fit(5.0e9, 4.9e9)
+    assert blocks.dco.calibrated(fit, 5.0e9) == pytest.approx(4.9e9, rel=1e-12)
+    # a fixed extra capacitance pulls a lower resonance down by less
+    assert blocks.dco.calibrated(fit, 4.0e9) == pytest.approx((4.0e9 ** -2 + 4.9e9 ** -2 - 5.0e9 ** -2) ** -0.5)
+    assert 4.0e9 - blocks.dco.calibrated(fit, 4.0e9) == pytest.approx(51.4e6, rel=1e-2)
+
+
+@pytest.mark.parametrize("pair", [(5e9, float("nan")), (0.0, 4.9e9), (5e9, -4.9e9), (None, 4.9e9), ([5e9], 4.9e9)])
+def test_shift_fit_rejects_garbled_input(pair):
+    with pytest.raises(BlockError):
+        blocks.shift_fit(*pair)
+
+
+def _bands(step=20e6, span=62e6):
+    bottoms = 4.6e9 + step * np.arange(32)
+    return bottoms, bottoms + span
+
+
+def test_calibration_code_known_answer():
+    bottoms, tops = _bands()
+    # raw AC: band 8 (4.760 to 4.822 GHz) is centred nearest 4.8 GHz, which medium 20 of 31 reaches
+    assert blocks.calibration_code((0.0, 1.0), bottoms, tops) == (8, 20, blocks.FINE_MID)
+    # the AC 50 MHz high: band 11 (4.7709 to 4.8310 GHz once shifted), medium 15
+    fit = blocks.shift_fit(4.85e9, 4.8e9)
+    low, high = blocks.dco.calibrated(fit, bottoms), blocks.dco.calibrated(fit, tops)
+    coarse, medium, fine = blocks.calibration_code(fit, bottoms, tops)
+    assert (coarse, medium, fine) == (11, 15, blocks.FINE_MID)
+    assert abs(low[coarse] + medium / 31 * (high[coarse] - low[coarse]) - 4.8e9) < 1.5e6
+
+
+def test_calibration_code_rejects_garbled_bands():
+    bottoms, tops = _bands()
+    with pytest.raises(BlockError):
+        blocks.calibration_code((0.0, 1.0), bottoms[:-1], tops[:-1])
+    with pytest.raises(BlockError):
+        blocks.calibration_code((0.0, 1.0), tops, bottoms)
+    with pytest.raises(Exception, match="no band holds"):
+        blocks.calibration_code((0.0, 1.0), bottoms + 1e9, tops + 1e9)
