@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "bench/crossings.toml"
 CORNERS = ["slow_cold", "fast_hot_low", "slow_passives_fast", "fast_passives_slow"]
 
-# shortest bench of each block; the mismatch benches run one sample
+# shortest bench of each block; the mismatch benches run two samples, the fewest signoff takes
 BENCHES = {
     "bias": "bias",
     "divider": "cml_div2, cml_to_cmos, tspc_div16, counter_div2",
@@ -32,7 +32,9 @@ LIMITS = {
     "duty_pct": (48, 52), "offset_ps": (-3, 3),
 }
 
-FIGURES = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(-?[0-9.]+(?:[eE][-+]?\d+)?)")
+NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+# one run prints name=value; samples print name=least..greatest(sigma s)
+FIGURES = re.compile(rf"([A-Za-z_][A-Za-z0-9_]*)=({NUMBER})(?:\.\.({NUMBER}))?(?=[,;( ]|$)")
 
 
 class CrossingError(RuntimeError):
@@ -44,8 +46,14 @@ def figures_from(output, bench, corner):
     values = {}
     for line in output.splitlines():
         if line.startswith(f"{bench} {corner}"):
-            values.update({name: float(value) for name, value in FIGURES.findall(line.split(":", 1)[-1])})
+            for name, least, greatest in FIGURES.findall(line.split(":", 1)[-1]):
+                values[name] = (float(least), float(greatest or least))
     return values
+
+
+def shown(value):
+    least, greatest = value
+    return f"{least:g}" if least == greatest else f"{least:g} to {greatest:g}"
 
 
 def verdicts(values):
@@ -55,8 +63,9 @@ def verdicts(values):
         if name not in LIMITS:
             continue
         low, high = LIMITS[name]
-        if (low is not None and value < low) or (high is not None and value > high):
-            misses.append(f"{name} {value:g} (limit {low if low is not None else ''} to "
+        least, greatest = value
+        if (low is not None and least < low) or (high is not None and greatest > high):
+            misses.append(f"{name} {shown(value)} (limit {low if low is not None else ''} to "
                           f"{high if high is not None else ''})")
     return misses
 
@@ -65,8 +74,10 @@ def run(bench, corner, out):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
                "--out", str(out / f"{corner}_{bench}")]
     if bench in SAMPLED:
-        command += ["--samples", "1"]
+        command += ["--samples", "2"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{corner}_{bench}.out").write_text(result.stdout + result.stderr)
     values = figures_from(result.stdout, bench, corner)
     if result.returncode != 0 or not values:
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
@@ -96,13 +107,13 @@ def table(results, date):
     lines += ["", ".. list-table::", "   :header-rows: 1", "   :widths: 12 18 50 20", "",
               "   * - bench", "     - crossing", "     - figures", "     - state"]
     for entry in results:
-        shown = ", ".join(f"{name} {value:g}" for name, value in entry["values"].items())
+        figures = ", ".join(f"{name} {shown(value)}" for name, value in entry["values"].items())
         if not entry["ok"]:
             state = f"failed: {entry['note']}"
         else:
             misses = verdicts(entry["values"])
             state = "missed: " + "; ".join(misses) if misses else "within limits"
-        lines += [f"   * - {entry['bench']}", f"     - {entry['corner']}", f"     - {shown or 'none'}",
+        lines += [f"   * - {entry['bench']}", f"     - {entry['corner']}", f"     - {figures or 'none'}",
                   f"     - {state}"]
     return "\n".join(lines) + "\n"
 

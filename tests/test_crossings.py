@@ -9,14 +9,21 @@ def test_figures_of_one_bench_and_corner():
     output = ("dco slow_cold: fmin_ghz=4.61, fmax_ghz=4.95, band_overlap=0.4\n"
               "dco fast_hot_low: fmin_ghz=4.9\n"
               "Not a sign-off.\n")
-    assert crossings.figures_from(output, "dco", "slow_cold") == {"fmin_ghz": 4.61, "fmax_ghz": 4.95,
-                                                                   "band_overlap": 0.4}
-    assert crossings.figures_from(output, "dco", "fast_hot_low") == {"fmin_ghz": 4.9}
+    assert crossings.figures_from(output, "dco", "slow_cold") == {"fmin_ghz": (4.61, 4.61),
+                                                                   "fmax_ghz": (4.95, 4.95),
+                                                                   "band_overlap": (0.4, 0.4)}
+    assert crossings.figures_from(output, "dco", "fast_hot_low") == {"fmin_ghz": (4.9, 4.9)}
 
 
 def test_exponents_and_signs():
     values = crossings.figures_from("bbpd slow_cold: offset_ps=-1.5e0, x=2E-3", "bbpd", "slow_cold")
-    assert values == {"offset_ps": -1.5, "x": 0.002}
+    assert values == {"offset_ps": (-1.5, -1.5), "x": (0.002, 0.002)}
+
+
+def test_samples_give_their_range():
+    output = "bbpd slow_cold mismatch: offset_ps=-2.5..-1(sigma 1.06), runs=3\n"
+    assert crossings.figures_from(output, "bbpd", "slow_cold") == {"offset_ps": (-2.5, -1.0), "runs": (3.0, 3.0)}
+    assert crossings.figures_from("bbpd slow_cold: offset_ps=-2.5..-1..4", "bbpd", "slow_cold") == {}
 
 
 def test_garbled_output_gives_no_figures():
@@ -25,8 +32,14 @@ def test_garbled_output_gives_no_figures():
 
 
 def test_limits_both_sides():
-    assert crossings.verdicts({"fmin_ghz": 4.70}) == ["fmin_ghz 4.7 (limit  to 4.68)"]
-    assert crossings.verdicts({"fmin_ghz": 4.60}) == []
-    assert crossings.verdicts({"pulse_phase_deg": -21}) and crossings.verdicts({"pulse_phase_deg": 21})
-    assert crossings.verdicts({"pulse_phase_deg": 19.9}) == []
-    assert crossings.verdicts({"unlisted": 1e9}) == []
+    assert crossings.verdicts({"fmin_ghz": (4.70, 4.70)}) == ["fmin_ghz 4.7 (limit  to 4.68)"]
+    assert crossings.verdicts({"fmin_ghz": (4.60, 4.60)}) == []
+    assert crossings.verdicts({"pulse_phase_deg": (-21, -21)}) and crossings.verdicts({"pulse_phase_deg": (21, 21)})
+    assert crossings.verdicts({"pulse_phase_deg": (19.9, 19.9)}) == []
+    assert crossings.verdicts({"unlisted": (1e9, 1e9)}) == []
+
+
+def test_a_range_misses_at_either_end():
+    assert crossings.verdicts({"offset_ps": (-3.5, 1.0)}) == ["offset_ps -3.5 to 1 (limit -3 to 3)"]
+    assert crossings.verdicts({"offset_ps": (-1.0, 3.5)}) == ["offset_ps -1 to 3.5 (limit -3 to 3)"]
+    assert crossings.verdicts({"offset_ps": (-2.9, 2.9)}) == []
