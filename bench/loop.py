@@ -317,7 +317,8 @@ def logic_lines(folder, codes, units, hold, vdd, reference):
 
 
 def control_block(step, stop, saves, max_step=None):
-    return f""".tran {step:g} {stop:.4e} 0 {max_step or step:g}
+    # the stop to 1e-9, as simulate() checks the run reached it
+    return f""".tran {step:g} {stop:.9e} 0 {max_step or step:g}
 .save {' '.join(saves)}
 .control
 set wr_singlescale

@@ -77,7 +77,7 @@ Operation
 After reset the logic waits for the bias, starts the DCO and calibrates it against the reference. The
 band search finds the coarse code by binary search, counting the divide-by-64 tap over 256 logic cycles
 for each of its five bits. The trim then counts the tap over 1536 cycles with the medium bank at each
-end. The two counts set the number of proportional units (140 over the span in counts, within 4 to 16),
+end. The two counts set the number of proportional units (150 over the span in counts, within 4 to 16),
 check that the lock point lies inside the band with an eighth of the span to spare, and give the medium
 code at which acquire starts. A target outside the band steps the coarse code once and confirms the new
 band with a 512-cycle count.

@@ -113,10 +113,10 @@ def test_tap_count_is_floored_counts_of_the_divide_by_64_tap():
 
 
 def test_trim_units_round_half_up_and_clamp():
-    assert dco.trim_units(20) == 7
-    assert dco.trim_units(15) == 9
-    assert dco.trim_units(40) == 4    # 3.5 rounds up, as the logic's divider does
-    assert dco.trim_units(10) == 14
+    assert dco.trim_units(20) == 8    # 7.5 rounds up, as the logic's divider does
+    assert dco.trim_units(15) == 10
+    assert dco.trim_units(40) == 4
+    assert dco.trim_units(10) == 15
     assert dco.trim_units(28) == 5
 
 
@@ -136,7 +136,7 @@ def test_trim_of_a_62_mhz_span():
     f_low = 4.77e9
     span = dco.tap_count(f_low + 62e6) - dco.tap_count(f_low)
     assert span in (19, 20)
-    assert dco.trim_units(span) == 7
+    assert dco.trim_units(span) == 8
 
 
 # coil Q

@@ -587,3 +587,12 @@ def test_dco_fit_known_units(monkeypatch, ac_scale, runs):
     assert fit["medium_unit_hz"] == pytest.approx(2e6, rel=1e-3)
     assert fit["fine_unit_hz"] == pytest.approx(55e3, rel=1e-3)
     assert fit["scales"]["fine"] == pytest.approx(1.1, rel=1e-3)
+
+
+def test_tran_line_keeps_the_step_runs_stop():
+    # 45.5 reference periods after the settling time: four digits wrote 318.33 ns, and the run ended
+    # 3 ps before the stop that simulate() checks
+    stop = loop.SETTLE + (loop.CYCLES + 1.5) * loop.PERIOD
+    written = float(loop.control_block(4e-12, stop, ["time"]).split("\n")[0].split()[2])
+    assert abs(written / stop - 1) < 1e-9
+    assert written >= stop * (1 - 1e-6)

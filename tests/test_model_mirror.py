@@ -31,10 +31,10 @@ def test_band_check_margin_and_confirm_scaling():
 
 
 def test_proportional_units_from_span():
-    assert logic.proportional_units(20, SETTINGS) == (7, False)
+    assert logic.proportional_units(20, SETTINGS) == (8, False)
     assert logic.proportional_units(16, SETTINGS) == (9, False)
     assert logic.proportional_units(40, SETTINGS) == (4, False)
-    assert logic.proportional_units(10, SETTINGS) == (14, False)
+    assert logic.proportional_units(10, SETTINGS) == (15, False)
     assert logic.proportional_units(9, SETTINGS) == (8, True)
     assert logic.proportional_units(41, SETTINGS) == (8, True)
 

@@ -18,7 +18,7 @@ def test_lock_from_reset_finds_the_band_and_locks():
     cycles, control = nonlinear.lock_from_reset(PARAMS, seed=1)
     frequency = PARAMS.bank.frequency(control.coarse, control.medium, control.fine, control.prop_units, 0)
     assert abs(frequency - 4.8e9) < 1e6
-    assert control.prop_units == 7 and control.ratio in (33, 34)
+    assert control.prop_units == 8 and control.ratio in (33, 34)
     # bias and start 450, band search 6 x 272, trim 2 x 1552, acquire, boost 144 and ratio 1281 logic cycles
     assert 80e-6 < cycles * 2 / 150e6 < 95e-6
     assert [event[1] for event in control.events if event[1].isupper()][-1] == "TRACK" and control.calibrated
@@ -86,12 +86,13 @@ def test_locked_loop_gives_one_tap_rise_a_logic_cycle():
     assert abs(rises - 3000) <= 1
 
 
-# A 20 MHz drift is about 9 medium units. With 7 trimmed units the rise loses lock after the
-# handover and recalibrates at seeds 1 to 8. The fall does so at six of them; at seeds 1 and 2 it
-# returns through acquire alone, so seed 1 tests that path here.
-@pytest.mark.parametrize("reference_hz, drift_hz, searches", [(152e6, 0.0, 2), (None, 20e6, 2), (None, -20e6, 1)])
-def test_reference_step_and_drift_while_locked_recover(reference_hz, drift_hz, searches):
-    fell, rose, control = nonlinear.recover_after_disturbance(PARAMS, 1, reference_hz, drift_hz)
+# A 20 MHz drift is about 9 medium units. With 8 trimmed units the fall loses lock after the
+# handover and recalibrates at seeds 1 to 9; at seed 10 it returns through acquire alone, so seed 10
+# tests that path here.
+@pytest.mark.parametrize("reference_hz, drift_hz, seed, searches",
+                         [(152e6, 0.0, 1, 2), (None, 20e6, 1, 2), (None, -20e6, 10, 1)])
+def test_reference_step_and_drift_while_locked_recover(reference_hz, drift_hz, seed, searches):
+    fell, rose, control = nonlinear.recover_after_disturbance(PARAMS, seed, reference_hz, drift_hz)
     events = [event[1] for event in control.events]
     assert events.count("BAND_SEARCH") == searches and control.ref_fault == 0 and control.failures == 0
     reference = reference_hz or 150e6
