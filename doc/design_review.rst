@@ -288,8 +288,8 @@ that shows it.
    * - E2
      - CI took 96 minutes and 704 CPU minutes on 8 cores and could not finish on a smaller machine.
      - blocks every landing
-     - The varactors' RF card is dropped (units resized to the same steps; ``doc/notes.rst``, Varactors'
-       RF card); the wake run moved into the model bench; the loop bench calibrates on the guess
+     - The varactors' RF card is dropped (units resized to the same steps; ``doc/notes.rst``, Review
+       repairs); the wake run moved into the model bench; the loop bench calibrates on the guess
        band's medium ends and starts the step ten cycles in; the detector bracket resolves 0.25 ps;
        the DCO bench's range ends settle 5 ns at 2 ps; the model bench takes no loop bench fit;
        the job count starts the loop's chains at once with the other benches niced.
