@@ -673,6 +673,39 @@ def modulation_deck(header, netlist, coarse, medium, fine, prop_units, data_file
                  header, netlist, body, stop, step_s, ["v(out_p)", "v(out_n)", "v(bb)"], data_file), high
 
 
+# settled proportional step: twin runs, bb held low in one and stepped high in the other, compared edge
+# by edge over a window that starts after the step's fast part has gone (the step falls from about
+# 1.25 to 1 times its settled value over the first 2 to 4 ns at fast)
+TWIN_STEP_AT_S = 12e-9
+TWIN_SETTLE_S = 2e-9
+TWIN_WINDOW_S = 4e-9
+TWIN_STEP_S = STEP_S["fast"]
+
+
+def twin_window():
+    start = TWIN_STEP_AT_S + TWIN_SETTLE_S
+    return start, start + TWIN_WINDOW_S
+
+
+def twin_step_deck(header, netlist, coarse, medium, fine, prop_units, data_file, stepped, step_s=TWIN_STEP_S):
+    """DCO at fixed codes with bb low, then high from TWIN_STEP_AT_S when stepped; both decks hold the
+    same source corners, so that their time points and interpolation errors agree."""
+    high = "{vdd}" if stepped else "0"
+    edge = TWIN_STEP_AT_S
+    body = dco_netlist_lines(netlist, coarse, medium, fine, prop_units, 0, bb_node="bb")
+    body += ["", "* bb through two inverters of the kit's devices",
+             f"vbb_source bb_source 0 PWL(0 0 {edge - BB_EDGE_S:.9e} 0 {edge:.9e} {high})",
+             "XM_bb1_n bb_b bb_source VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u",
+             "XM_bb1_p bb_b bb_source VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
+             "XM_bb2_n bb bb_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
+             "XM_bb2_p bb bb_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
+             "cwire_bb bb VSS 20f",
+             "", "* start-up kick", f"ikick out_n out_p {KICK}"]
+    stop = twin_window()[1] + 50e-12
+    return _deck(f"dco bb {'stepped' if stepped else 'held'}, coarse {coarse} medium {medium} fine {fine} prop {prop_units}",
+                 header, netlist, body, stop, step_s, ["v(out_p)", "v(out_n)"], data_file)
+
+
 def wake_deck(header, netlist, coarse, medium, fine, prop_units, data_file, step_s=STEP_S["fast"]):
     """DCO in standby from the operating point, woken at STANDBY_S."""
     enable = f"PWL(0 0 {STANDBY_S:g} 0 {STANDBY_S + BB_EDGE_S:g} {{vdd}})"
@@ -982,6 +1015,23 @@ def modulation_run(header, netlist, workdir, coarse, medium, fine, units):
     keep = t >= start
     times, directions = crossing_times(t[keep], table[keep, 1] - table[keep, 2])
     return modulation_step(times, directions, high, BB_STEP_S)
+
+
+def twin_step_runs(header, netlist, workdir, coarse, medium, fine, units):
+    """(time, differential output) of the held and the stepped twin, run side by side."""
+    runner = _runner(workdir)
+    name = f"twin_c{coarse}_m{medium}_f{fine}_p{units}"
+    with ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(runner.run, f"{name}_{label}",
+                            twin_step_deck(header, netlist, coarse, medium, fine, units, "DATA_FILE", stepped),
+                            ["v(out_p)", "v(out_n)"])
+                for label, stepped in (("held", False), ("stepped", True))]
+        tables = [job.result() for job in jobs]
+    stop = twin_window()[1]
+    for table in tables:
+        if table[-1, 0] < stop:
+            raise MeasurementError(f"twin run stopped at {table[-1, 0]:g} s")
+    return [(table[:, 0], table[:, 1] - table[:, 2]) for table in tables]
 
 
 def log(text):

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 import cosim  # noqa: E402
 import dco  # noqa: E402
 import measure  # noqa: E402
+from model import blocks as model_blocks  # noqa: E402
 from measure import (MeasureError, average_power, counts_between, crossings, decisions, frequency,  # noqa: E402
                      phase_errors, read_wrdata, rise_time, run_ngspice, settled, wrong_decisions)
 
@@ -213,14 +214,41 @@ def dco_fit(header, netlist, folder, units, pool, wait=True):
 
 
 def modulation_fit(header, netlist, folder, codes):
-    """Frequency with bb low and the proportional step at the lock codes, from one run with bb
-    toggling at the reference rate; cheaper than two held runs and closer to the loop's use."""
-    free, step, spread = dco.modulation_run(header, netlist, folder, codes["coarse"], codes["medium"],
-                                            codes["fine"], codes["prop_units"])
+    """Frequency with bb low from one run with bb toggling at the reference rate, and the proportional
+    step from twin runs with bb held and stepped, read 2 to 6 ns after the step.
+
+    The toggling run's step was 1.37 times the correction the transistor step run made at each
+    change of decision at tt (0.74 and 0.72 of it); the settled step is the one the loop takes.
+    """
+    args = (header, netlist, folder, codes["coarse"], codes["medium"], codes["fine"], codes["prop_units"])
+    with ThreadPoolExecutor(2) as pool:
+        toggling = pool.submit(dco.modulation_run, *args)
+        twins = pool.submit(dco.twin_step_runs, *args)
+        free, toggled, spread = toggling.result()
+        held, stepped = twins.result()
+    step, step_spread = settled_step(held, stepped)
     # judged as in the DCO bench; the transistor run's correction judges the step again
-    if not (math.isfinite(step) and step > 0 and spread <= dco.SPREAD_LIMIT_HZ["step"]):
-        raise LoopError(f"DCO fit: proportional step {step / 1e3:.1f} kHz, halves {spread / 1e3:.1f} kHz apart")
-    return dict(free_hz=free, step_hz=step, step_spread_hz=spread)
+    if not (math.isfinite(step) and step > 0 and step_spread <= dco.SPREAD_LIMIT_HZ["step"]):
+        raise LoopError(f"DCO fit: proportional step {step / 1e3:.1f} kHz, halves {step_spread / 1e3:.1f} kHz apart")
+    if not (math.isfinite(toggled) and spread <= dco.SPREAD_LIMIT_HZ["step"]):
+        raise LoopError(f"DCO fit: toggling run {toggled / 1e3:.1f} kHz, halves {spread / 1e3:.1f} kHz apart")
+    return dict(free_hz=free, step_hz=step, step_spread_hz=step_spread, toggling_step_hz=toggled)
+
+
+def settled_step(held, stepped, step_at=None, window=None, step_s=None):
+    """Fall of the stepped twin's frequency against the held one over the window, and its spread
+    between the window's halves, from (time, differential output) of each."""
+    step_at = dco.TWIN_STEP_AT_S if step_at is None else step_at
+    window = dco.twin_window() if window is None else window
+    step_s = dco.TWIN_STEP_S if step_s is None else step_s
+    try:
+        held_edges = model_blocks.rising_edges(*held, 1e-9)
+        stepped_edges = model_blocks.rising_edges(*stepped, 1e-9)
+        edges, shift = model_blocks.edge_shift(stepped_edges, held_edges, step_at)
+        _, fall, spread = model_blocks.twin_step(edges, shift, window[0], window[1], step_s)
+    except model_blocks.BlockError as problem:
+        raise LoopError(f"DCO fit: twin step runs: {problem}") from problem
+    return float(fall), float(spread)
 
 
 def fitted_hz(fit, medium, fine):
@@ -971,9 +999,9 @@ def main():
     lap("bank ends, modulation and settling reference path beside pre-run, threshold run and its reference path")
     run_codes, _, centre_error = step_codes(pre, fit, units)
     print(f"DCO fit: codes {fit['codes']} (AC guess band {fit['guess']}), proportional step "
-          f"{fit['step_hz'] / 1e3:.1f} kHz, medium unit {fit['medium_unit_hz'] / 1e6:.3f} MHz, fine unit "
-          f"{fit['fine_unit_hz'] / 1e3:.2f} kHz, {fit['runs']} settled runs and one modulation run, halves "
-          f"{fit['step_spread_hz'] / 1e3:.1f} kHz apart; AC slopes scaled by {fit['scales']['medium']:.3f} medium "
+          f"{fit['step_hz'] / 1e3:.1f} kHz settled from the twin runs (halves {fit['step_spread_hz'] / 1e3:.1f} kHz apart; "
+          f"the toggling run's {fit['toggling_step_hz'] / 1e3:.1f} kHz), medium unit {fit['medium_unit_hz'] / 1e6:.3f} MHz, "
+          f"fine unit {fit['fine_unit_hz'] / 1e3:.2f} kHz, {fit['runs']} settled runs, one modulation run and two twin runs; AC slopes scaled by {fit['scales']['medium']:.3f} medium "
           f"and {fit['scales']['fine']:.3f} fine; fine ends against the calibrated AC "
           f"{' and '.join(f'{r / 1e3:.1f}' for r in fit['fine_end_residuals_hz'])} kHz, lock codes' modulation "
           f"run {(fit['free_hz'] - fit['lock_ac_hz']) / 1e3:.1f} kHz", file=sys.stderr)
