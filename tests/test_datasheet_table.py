@@ -1,0 +1,39 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import datasheet_table  # noqa: E402
+
+LOG = """model bench: lock 89.4 us
+jtf_bw_mhz = 2.16387
+jtf_bw_mhz_ref500fs = 4.98281
+jtf_bw_mhz_ref4000fs = 0.89504
+wake_error_mhz = 0.204265
+"""
+
+
+def test_bandwidth_lines_known_answer():
+    assert datasheet_table.bandwidth_against_jitter(LOG) == {500: 4.98281, 4000: 0.89504}
+
+
+def test_garbled_or_missing_bandwidth_fails():
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.bandwidth_against_jitter(LOG.replace("4.98281", "none"))
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.bandwidth_against_jitter(LOG.replace("0.89504", "-0.9"))
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.bandwidth_against_jitter("jtf_bw_mhz = 2.1\n")
+
+
+def test_table_keeps_each_corner_in_its_column(tmp_path):
+    for corner, value in (("tt", "2.5"), ("slow", "3.1"), ("fast", "1.9")):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "command.log").write_text(f"jtf_bw_mhz_ref1000fs = {value}\n")
+    lines = datasheet_table.jitter_table(tmp_path, "run x")
+    row = lines[lines.index("   * - 1") + 1:]
+    assert row[:3] == ["     - 2.5", "     - 3.1", "     - 1.9"]
+    (tmp_path / "fast" / "command.log").unlink()
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.jitter_table(tmp_path, "run x")
