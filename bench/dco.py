@@ -654,6 +654,16 @@ def modulation_window():
     return start, start + BB_CYCLES * BB_PERIOD_S
 
 
+# bb from bb_source through two inverters of the kit's devices, as the detector's retimer drives it
+BB_DRIVER = [
+    "XM_bb1_n bb_b bb_source VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u",
+    "XM_bb1_p bb_b bb_source VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
+    "XM_bb2_n bb bb_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
+    "XM_bb2_p bb bb_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
+    "cwire_bb bb VSS 20f",
+]
+
+
 def modulation_deck(header, netlist, coarse, medium, fine, prop_units, data_file, step_s=BB_STEP_S):
     """DCO at fixed codes with bb toggling at the reference rate through two kit inverters."""
     high = bb_intervals(BB_START_S, BB_SETTLE_CYCLES + BB_CYCLES, BB_PERIOD_S)
@@ -663,11 +673,7 @@ def modulation_deck(header, netlist, coarse, medium, fine, prop_units, data_file
     body += ["", "* bb from a pulse source through two inverters of the kit's devices",
              f"vbb_source bb_source 0 PULSE(0 {{vdd}} {first_rise:.6g} {BB_EDGE_S:g} {BB_EDGE_S:g} "
              f"{BB_PERIOD_S / 2 - BB_EDGE_S:.6g} {BB_PERIOD_S:.6g})",
-             "XM_bb1_n bb_b bb_source VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u",
-             "XM_bb1_p bb_b bb_source VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
-             "XM_bb2_n bb bb_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
-             "XM_bb2_p bb bb_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
-             "cwire_bb bb VSS 20f",
+             *BB_DRIVER,
              "", "* start-up kick", f"ikick out_n out_p {KICK}"]
     return _deck(f"dco with bb toggling, coarse {coarse} medium {medium} fine {fine} prop {prop_units}",
                  header, netlist, body, stop, step_s, ["v(out_p)", "v(out_n)", "v(bb)"], data_file), high
@@ -695,11 +701,7 @@ def twin_step_deck(header, netlist, coarse, medium, fine, prop_units, data_file,
     body = dco_netlist_lines(netlist, coarse, medium, fine, prop_units, 0, bb_node="bb")
     body += ["", "* bb through two inverters of the kit's devices",
              f"vbb_source bb_source 0 PWL(0 0 {edge - BB_EDGE_S:.9e} 0 {edge:.9e} {high})",
-             "XM_bb1_n bb_b bb_source VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u",
-             "XM_bb1_p bb_b bb_source VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
-             "XM_bb2_n bb bb_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
-             "XM_bb2_p bb bb_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
-             "cwire_bb bb VSS 20f",
+             *BB_DRIVER,
              "", "* start-up kick", f"ikick out_n out_p {KICK}"]
     stop = twin_window()[1] + 50e-12
     return _deck(f"dco bb {'stepped' if stepped else 'held'}, coarse {coarse} medium {medium} fine {fine} prop {prop_units}",

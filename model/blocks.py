@@ -511,12 +511,7 @@ class Runs:
         if not any(line.startswith("xcoil out_p out_n tank_ct") for line in common):
             raise BlockError("the DCO lines lack the coil")
         common += _kick_source() + [
-            "* bb through two inverters of the kit's devices",
-            "XM_bb1_n bb_b bb_source VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u",
-            "XM_bb1_p bb_b bb_source VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
-            "XM_bb2_n bb bb_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
-            "XM_bb2_p bb bb_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
-            "cwire_bb bb VSS 20f"]
+            "* bb through two inverters of the kit's devices", *dco.BB_DRIVER]
         saves = ["v(out_p)", "v(out_n)", "v(tap_p)", "v(tap_n)", "i(vtank_sense)"]
         edge = 50e-12
         futures = {}
