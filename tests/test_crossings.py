@@ -1,4 +1,6 @@
 import sys
+
+import pytest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
@@ -43,3 +45,22 @@ def test_a_range_misses_at_either_end():
     assert crossings.verdicts({"offset_ps": (-3.5, 1.0)}) == ["offset_ps -3.5 to 1 (limit -3 to 3)"]
     assert crossings.verdicts({"offset_ps": (-1.0, 3.5)}) == ["offset_ps -1 to 3.5 (limit -3 to 3)"]
     assert crossings.verdicts({"offset_ps": (-2.9, 2.9)}) == []
+
+
+def test_a_missed_row_keeps_its_figures_and_a_broken_run_has_none():
+    missed = ("dco fast_hot_low: fmin_ghz=4.6271, pulse_phase_deg=-35.021\n"
+              "row dco_pulse_phase, missed on the schematic: -35.021 deg (at least -20, at most 20)\n")
+    entry = crossings.outcome(missed, "dco", "fast_hot_low")
+    assert entry["ok"] and crossings.verdicts(entry["values"]) == ["pulse_phase_deg -35.021 (limit -20 to 20)"]
+    broken = "pj slow_cold: the command of bench pj exited with 1: pj bench: ngspice exit code 1\n"
+    assert not crossings.outcome(broken, "pj", "slow_cold")["ok"]
+    sampled = "bbpd slow_cold mismatch: 1 of 2 runs failed: the command of bench bbpd exited with 1\n"
+    assert not crossings.outcome(sampled, "bbpd", "slow_cold")["ok"]
+    assert not crossings.outcome("", "dco", "slow_cold")["ok"]
+
+
+def test_table_only_needs_the_kept_output(tmp_path):
+    with pytest.raises(crossings.CrossingError):
+        crossings.run("dco", "slow_cold", tmp_path, rerun=False)
+    (tmp_path / "slow_cold_dco.out").write_text("dco slow_cold: fmin_ghz=4.29\n")
+    assert crossings.run("dco", "slow_cold", tmp_path, rerun=False)["values"] == {"fmin_ghz": (4.29, 4.29)}
