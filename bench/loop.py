@@ -140,7 +140,8 @@ def dco_fit(header, netlist, folder, units, pool, wait=True):
 
     The calibration runs are the medium bank's ends in the band nearest in AC, so they also give the
     medium span; the fine bank's ends at the lock codes give the fine span, by which the fine slope
-    is scaled. When the calibrated band differs from that guess, the medium ends run again in it.
+    is scaled. When the calibrated band differs from that guess, the medium ends run again in it and
+    calibrate the lock band's sweeps.
     Without wait, the codes and the unscaled units come back at once with a function that waits
     for the bank ends and returns the whole fit.
     The medium and fine sweeps sample a few codes only: ngspice holds on to memory with every AC
@@ -176,6 +177,12 @@ def dco_fit(header, netlist, folder, units, pool, wait=True):
 
     medium_codes = sorted(set(range(0, top + 1, 4)) | {dco.MEDIUM_MID, top})
     medium_hz, medium_ac = sweep("ac_medium", [(coarse, m, mid, 0, 0) for m in medium_codes], band_ac[coarse], MEDIUM_HALF)
+    if coarse != guess:
+        # calibrated again on the lock band's own medium ends: at fast the guess band's calibration,
+        # three bands away, put the lock codes 4.7 MHz off and the step run never turned
+        transients = settled_hz(ends)
+        calibration, _ = dco.fit_inverse_square([medium_ac[0], medium_ac[-1]], transients)
+        medium_hz = dco.calibrated(calibration, medium_ac)
     if np.any(np.diff(medium_hz) <= 0):
         raise LoopError("DCO fit: the medium bank does not raise the frequency at every sampled code")
     medium = dco.interpolate_code(medium_codes, medium_hz, target, top)

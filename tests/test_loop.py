@@ -544,8 +544,8 @@ class FakeDCO:
     """Settled frequency 4.4 GHz + 20 MHz a band + 2 MHz a medium unit + 55 kHz a fine unit; the
     AC resonance scales it by ac_scale and sees 50 kHz fine units."""
 
-    def __init__(self, ac_scale):
-        self.ac_scale, self.settled = ac_scale, []
+    def __init__(self, ac_scale, skew_hz=0.0):
+        self.ac_scale, self.skew_hz, self.settled = ac_scale, skew_hz, []
 
     def frequency(self, coarse, medium, fine, fine_unit=55e3):
         return 4.4e9 + 20e6 * coarse + 2e6 * (medium - loop.dco.MEDIUM_MID) + fine_unit * (fine - loop.dco.FINE_MID)
@@ -555,7 +555,7 @@ class FakeDCO:
         return tuple(code), dict(frequency=self.frequency(*code)), None
 
     def ac_resonances(self, header, netlist, folder, name, settings, windows):
-        return [self.ac_scale * self.frequency(c, m, f, 50e3) for c, m, f, _, _ in settings]
+        return [self.ac_scale * self.frequency(c, m, f, 50e3) + self.skew_hz * c for c, m, f, _, _ in settings]
 
 
 class Pool:
@@ -587,6 +587,19 @@ def test_dco_fit_known_units(monkeypatch, ac_scale, runs):
     assert fit["medium_unit_hz"] == pytest.approx(2e6, rel=1e-3)
     assert fit["fine_unit_hz"] == pytest.approx(55e3, rel=1e-3)
     assert fit["scales"]["fine"] == pytest.approx(1.1, rel=1e-3)
+
+
+def test_dco_fit_calibrates_again_in_a_lock_band_far_from_the_guess(monkeypatch):
+    # the AC strays 2 MHz more each band: calibrated in the guess band four bands down, the lock
+    # band's medium code would come out about four units off
+    fake = FakeDCO(1.01, skew_hz=2e6)
+    monkeypatch.setattr(loop.dco, "settled_run", fake.settled_run)
+    monkeypatch.setattr(loop.dco, "ac_resonances", fake.ac_resonances)
+    fit = loop.dco_fit("h", "n", "f", UNITS, Pool())
+    target = loop.dco.trap_corrected(loop.TARGET_HZ, loop.STEP)
+    assert fit["guess"] == 16 and fit["codes"]["coarse"] == 20 and fit["runs"] == 6
+    assert fit["codes"]["medium"] == 16 + round((target - 4.8e9) / 2e6)
+    assert fit["transients_hz"] == [fake.frequency(20, 0, loop.dco.FINE_MID), fake.frequency(20, 31, loop.dco.FINE_MID)]
 
 
 def test_tran_line_keeps_the_step_runs_stop():
