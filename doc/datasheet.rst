@@ -201,7 +201,15 @@ A blank corner is one the specification does not judge. The DCO, jitter, duty an
 come from transistor benches of the schematics; the loop rows from the loop bench, whose step run
 is the whole transistor loop; the bandwidth, jitter, lock and relock rows from the phase-domain
 model, fed by block measurements made at the same corner. Nothing is drawn yet, so no figure comes
-from an extracted layout.
+from an extracted layout. The power row leaves out the control logic, which runs in co-simulation.
+
+The proportional step row is read from a DCO run with bb toggling at 150 MHz. The step the loop takes
+at each decision is the settled one, read 2 to 6 ns after a bb step, which the loop and model benches
+use: 168.1 kHz at tt against the toggling run's 221.2 kHz at the same codes and 9 units (loop bench,
+tt, schematic), and the transistor step run corrected by 0.97 and 0.95 of the settled figure.
+
+The second table gives the track gear's jitter-transfer bandwidth against the reference's rms jitter
+at each corner, from the model on the block figures of the same run.
 
 .. include:: performance.rst
 
