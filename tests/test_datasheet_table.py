@@ -37,3 +37,21 @@ def test_table_keeps_each_corner_in_its_column(tmp_path):
     (tmp_path / "fast" / "command.log").unlink()
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.jitter_table(tmp_path, "run x")
+
+
+ROW = {"name": "dco_prop_step", "figure": "dco.prop_step_khz", "min": 160, "max": 240, "unit": "kHz",
+       "about": "proportional step after trim"}
+
+
+def test_state_of_a_row_both_ways():
+    assert datasheet_table.state(ROW, {"tt": [200.0], "fast": [239.0]}, set()) == "met"
+    assert datasheet_table.state(ROW, {"tt": [241.0], "fast": [200.0]}, set()) == "missed"
+    assert datasheet_table.state(ROW, {"tt": [200.0], "fast": [159.0]}, {"vantank:spec:dco_prop_step"}) == "missed, pending"
+    assert datasheet_table.state(ROW, {}, {"vantank:spec:dco_prop_step"}) == "not built, pending"
+
+
+def test_markdown_row_keeps_corners_in_order():
+    values = {"dco_prop_step": {"tt": [227.0], "slow": [228.3], "fast": [150.0]}}
+    line = datasheet_table.markdown(values, [ROW], set())[2]
+    assert line == ("| dco_prop_step | proportional step after trim (kHz) | 160 to 240 | 227 | 228.3 | 150 | "
+                    "DCO bench, schematic | missed |")
