@@ -33,7 +33,7 @@ Three kinds of run judge it:
 | run | what it is | rows |
 |---|---|---|
 | block benches (`bench/`) | transistor decks of the DCO, divider and driver, detector | DCO rows, periodic jitter, duty, detector offset |
-| loop bench (`bench/loop.py`) | at each corner: a settling run with the DCO and dividers fitted to DCO runs of the same corner, around the transistor reference path and detector and the RTL in co-simulation; then 44 reference cycles of the whole transistor loop, started at the detector's threshold that a held run of the same deck finds, with a 5 ps reference step at the tenth; then the model started from the same codes, centre error and threshold phase, compared cycle by cycle | lock rows, model agreement, power |
+| loop bench (`bench/loop.py`) | at each corner: a fit of the DCO (bank units from AC resonances calibrated by settled runs in the lock band, the proportional step from twin runs with bb held and stepped); a settling run with the DCO and dividers fitted to DCO runs of the same corner, around the transistor reference path and detector and the RTL in co-simulation; then 44 reference cycles of the whole transistor loop, started at the detector's threshold that a held run of the same deck finds, with a 5 ps reference step at the tenth; then the model started from the same codes, centre error and threshold phase, compared cycle by cycle | lock rows, model agreement, power |
 | model bench (`model/bench.py`) | at each corner: the blocks measured on transistors (bank table, proportional step, charge-kick sensitivity and .noise of the DCO, input-referred noise of the reference path, detector and divider, divider release error), then the phase-domain model in `model/` | bandwidth, jitter, lock and relock time, false losses |
 | logic bench (`tb/logic_bench.py`) | the RTL in Icarus under cocotb, driven reference cycle by reference cycle by the model's DCO, dividers and detector on the DCO bench's bank tables; 40 cases in `tests/cases/logic_*.json` | logic_bench, logic_cases |
 
