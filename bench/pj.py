@@ -27,7 +27,6 @@ STEP_S = 2e-12
 SETTLE_S = 8e-9
 RECORD_S = 40e-9
 HARMONICS = 3
-KICK_V = 0.032  # near the settled swing: the inductor starts with kick over its 1.43 ohm half
 
 # on-chip grid and package ground share between the ideal source and the IP
 SUPPLY_OHM = 0.2
@@ -189,8 +188,8 @@ def deck(header, netlist, ripple_on, codes, units):
         f"cload_p ck_p 0 {LOAD_PAD_F:g}",
         f"cload_n ck_n 0 {LOAD_PAD_F:g}",
         "",
-        "* tank kick",
-        f".ic v(out_p)={{vdd+{KICK_V:g}}} v(out_n)={{vdd-{KICK_V:g}}}",
+        "* start-up kick, the DCO bench's: an .ic of the drains failed the operating point at fast",
+        f"ikick out_n out_p {dco.KICK}",
         "",
         ".options method=trap reltol=1e-4 trtol=50 klu",
         f".save {' '.join(SAVES)}",
