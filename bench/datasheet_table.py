@@ -101,6 +101,11 @@ def read_values(path):
     return values
 
 
+def judged_corners(row):
+    """The corners a row is judged at: its own list, typical for a row of mismatch samples, else all."""
+    return row.get("corners") or (["tt"] if row.get("samples") else ["tt", "slow", "fast"])
+
+
 def within(row, found):
     numbers = [value for corner in found.values() for value in corner]
     return all(row.get("min", -math.inf) <= value <= row.get("max", math.inf) for value in numbers)
@@ -122,7 +127,7 @@ def markdown(values, limits, pending):
         bench = row["figure"].split(".")[0]
         about = row.get("about", row["name"]) + (f", {NOTES[row['name']]}" if row["name"] in NOTES else "")
         unit = f" ({row['unit']})" if row.get("unit") else ""
-        judged = row.get("corners", ["tt", "slow", "fast"])
+        judged = judged_corners(row)
         cells = [span(found.get(corner, [])) if corner in judged and found else "" for corner in ("tt", "slow", "fast")]
         limit = limit_text({key: value for key, value in row.items() if key != "unit"})
         lines.append(f"| {row['name']} | {about}{unit} | {limit} | {' | '.join(cells)} | "
@@ -149,8 +154,7 @@ def main():
         about = row.get("about", row["name"]) + (f", {NOTES[row['name']]}" if row["name"] in NOTES else "")
         cells = [about + (" (stretch)" if row.get("stretch") else ""), limit_text(row)]
         for corner in ("tt", "slow", "fast"):
-            judged = row.get("corners", ["tt", "slow", "fast"])
-            cells.append(span(found.get(corner, [])) if corner in judged else "")
+            cells.append(span(found.get(corner, [])) if corner in judged_corners(row) else "")
         cells.append(SOURCE.get(bench, bench))
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]

@@ -205,8 +205,9 @@ from an extracted layout. The power row leaves out the control logic, which runs
 
 The proportional step row is read from a DCO run with bb toggling at 150 MHz. The step the loop takes
 at each decision is the settled one, read 2 to 6 ns after a bb step, which the loop and model benches
-use: 168.1 kHz at tt against the toggling run's 221.2 kHz at the same codes and 9 units (loop bench,
-tt, schematic), and the transistor step run corrected by 0.97 and 0.95 of the settled figure.
+use: 167.3 kHz at tt against the toggling run's 219.3 kHz at the same codes and 9 units, and the
+transistor step run corrected by 1.014 and 1.013 of the settled figure (loop bench at tt in the run
+of the performance table, schematic).
 
 The second table gives the track gear's jitter-transfer bandwidth against the reference's rms jitter
 at each corner, from the model on the block figures of the same run.

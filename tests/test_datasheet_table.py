@@ -55,3 +55,12 @@ def test_markdown_row_keeps_corners_in_order():
     line = datasheet_table.markdown(values, [ROW], set())[2]
     assert line == ("| dco_prop_step | proportional step after trim (kHz) | 160 to 240 | 227 | 228.3 | 150 | "
                     "DCO bench, schematic | missed |")
+
+
+def test_sampled_rows_are_judged_at_typical_only():
+    sampled = dict(ROW, samples=8)
+    assert datasheet_table.judged_corners(sampled) == ["tt"]
+    assert datasheet_table.judged_corners(dict(ROW, corners=["tt"])) == ["tt"]
+    assert datasheet_table.judged_corners(ROW) == ["tt", "slow", "fast"]
+    line = datasheet_table.markdown({"dco_prop_step": {"tt": [200.0]}}, [sampled], set())[2]
+    assert "| 200 |  |  |" in line

@@ -39,41 +39,43 @@ Three kinds of run judge it:
 
 ## Results
 
-The table is the whole sign-off run of the clean-clone CI of commit d0f4fdd (2026-12-23, 96 minutes
-of wall time and 704 CPU minutes on 8 cores), which ended SIGNOFF OPEN: every row that failed stands
-in `signoff/pending`. The block and loop rows are schematic simulations (loop rows from the two-run
-form: fitted DCO in the settling run, whole transistor deck in the threshold and step runs); the model
-rows come from the phase-domain model on block figures measured on the schematic at the same corner;
-the logic rows from the RTL in Icarus. Nothing is drawn or extracted. The detector offset is the worse
-end of each bracket over 8 mismatch samples, the duty the spread over the same 8.
+The table is the whole sign-off run of the clean-clone CI of commit 4cf5418 (2026-12-24, 45.6 minutes
+of wall time for `make test` and 344 CPU minutes on 8 cores), which ended SIGNOFF OPEN: every row
+that failed stands in `signoff/pending`. `bench/datasheet_table.py --markdown` generated it from that
+run's values. The block and loop rows are schematic simulations (loop rows from the two-run form:
+fitted DCO in the settling run, whole transistor deck in the threshold and step runs); the model rows
+come from the phase-domain model on block figures measured on the schematic at the same corner; the
+logic rows from the RTL in Icarus. Nothing is drawn or extracted. The detector offset is the worse end
+of each bracket over 8 mismatch samples, the duty the spread over the same 8. The crossed corners are
+in `doc/crossings.rst`.
 
 | row | figure | limit | tt | slow | fast | source | state |
 |---|---|---|---|---|---|---|---|
-| dco_fmin | lowest frequency of the lowest coarse band, medium and fine at minimum (GHz) | at most 4.68 | 4.459 | 4.313 | 4.617 | schematic | met |
-| dco_fmax | highest frequency of the highest coarse band, medium and fine at maximum (GHz) | at least 4.92 | 5.121 | 4.966 | 5.276 | schematic | met |
-| dco_band_overlap | least overlap of adjacent coarse bands, as a share of the medium span | at least 0.25 | 0.584 | 0.4114 | 0.692 | schematic | met |
-| dco_fine_unit | largest fine unit over the trimmed proportional step | at most 1 | 0.271 | 0.2201 | 0.3038 | schematic | met |
-| dco_fine_span | fine span over the largest medium unit | at least 1.5 | 2.503 | 2.372 | 2.344 | schematic | met |
-| dco_pulse_phase | tank current pulse peak against the drain voltage extreme, at mid codes (deg) | -20 to 20 | -13.39 | -13.39 | -15.47 | schematic | met |
-| coil_q | quality factor of the coil model at the oscillation frequency | 10 to 12 | 11.03 | 11.03 | 11.03 | schematic | met |
-| dco_prop_step | proportional step after trim (kHz) | 160 to 240 | 202 | 181.5 | 204.6 | schematic | met |
-| periodic_jitter | peak-to-peak periodic jitter at the driver output (ps) | at most 5 | 1.622 | 1.874 | 1.714 | schematic | met |
-| driver_duty | duty cycle of the forwarded clock at the driver output (%) | 48 to 52 | 49.85 to 50.35 |  |  | schematic | met |
-| bbpd_offset | input-referred timing offset of the bang-bang detector (ps) | -3 to 3 | -1.91 to -0.116 |  |  | schematic | met |
-| jtf_bandwidth | track-gear jitter-transfer bandwidth (MHz) | 1.5 to 4 | 2.737 | 2.694 | 2.955 | model | met |
-| jitter | integrated jitter 10 kHz to 75 MHz, estimated from .noise and sensitivity functions (ps) | at most 2 | 0.3787 |  |  | model | met |
-| jitter_stretch | integrated jitter 10 kHz to 75 MHz (ps) | at most 1.5 | 0.3787 |  |  | model | met (stretch) |
-| dco_fom | DCO figure of merit at 1 MHz offset (dB) | at most -172 | -171 |  |  | model | missed (stretch) |
-| lock_time | lock from reset, band search and trim included (us) | at most 200 | 177.5 | 177.5 | 177.5 | model | met |
-| relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.133 | 1.347 | 1.133 | model | met |
-| false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 4.711e-07 | 3.9e-08 | 0.004604 | model | met |
-| lock_typical | transistor loop reaches and holds lock from preset codes and a phase error | at least 1 | 1 |  |  | schematic | met |
-| lock_corners | transistor loop reaches and holds lock at every corner | at least 1 | 1 | 1 | 1 | schematic | met |
-| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 13.21 | 21.64 | 2.522 | model against schematic | missed, pending |
-| power | supply power of the locked loop, driver included (mW) | at most 50 | 22.74 |  |  | schematic | met |
-| logic_bench | failed checks of the self-checking logic bench | at most 0 | 0 |  |  | RTL | met |
-| logic_cases | cases run by the logic bench, the failing calibration among them | at least 6 | 24 |  |  | RTL | met |
-| logic_reset | outputs unknown after reset | at most 0 | 0 |  |  | RTL | met |
+| dco_fmin | lowest frequency of the lowest coarse band, medium and fine at minimum (GHz) | at most 4.68 | 4.451 | 4.299 | 4.616 | DCO bench, schematic | met |
+| dco_fmax | highest frequency of the highest coarse band, medium and fine at maximum (GHz) | at least 4.92 | 5.185 | 5.031 | 5.342 | DCO bench, schematic | met |
+| dco_band_overlap | least overlap of adjacent coarse bands, as a share of the medium span | at least 0.25 | 0.5848 | 0.4351 | 0.6803 | DCO bench, schematic | met |
+| dco_fine_unit | largest fine unit over the trimmed proportional step | at most 1 | 0.2109 | 0.1883 | 0.2257 | DCO bench, schematic | met |
+| dco_fine_span | fine span over the largest medium unit | at least 1.5 | 2.477 | 2.787 | 2.297 | DCO bench, schematic | met |
+| dco_pulse_phase | tank current pulse peak against the drain voltage extreme, at mid codes (deg) | -20 to 20 | -16.02 | -15.72 | -18.76 | DCO bench, schematic | met |
+| coil_q | quality factor of the coil model at the oscillation frequency | 10 to 12 | 11.11 | 10.21 | 11.81 | DCO bench, schematic | met |
+| dco_prop_step | proportional step after trim (kHz) | 160 to 240 | 227 | 228.3 | 227.3 | DCO bench, schematic | met |
+| periodic_jitter | peak-to-peak periodic jitter at the driver output (ps) | at most 5 | 1.112 | 1.523 | 1.418 | periodic-jitter bench, schematic | met |
+| driver_duty | duty cycle of the forwarded clock at the driver output (%) | 48 to 52 | 49.6 to 50.33 |  |  | duty bench, schematic, 8 mismatch samples | met |
+| bbpd_offset | input-referred timing offset of the bang-bang detector (ps) | -3 to 3 | -1.95 to -0.17 |  |  | detector bench, schematic, 8 mismatch samples | met |
+| jtf_bandwidth | track-gear jitter-transfer bandwidth (MHz) | 1.5 to 4 | 2.164 | 2.623 | 2.339 | model on block figures measured at the corner | met |
+| jitter | integrated jitter 10 kHz to 75 MHz, estimated from .noise and sensitivity functions (ps) | at most 2 | 0.3484 |  |  | model on block figures measured at the corner | met |
+| jitter_stretch | integrated jitter 10 kHz to 75 MHz (ps) | at most 1.5 | 0.3484 |  |  | model on block figures measured at the corner | met (stretch) |
+| dco_fom | DCO figure of merit at 1 MHz offset (dB) | at most -172 | -176.8 |  |  | model on block figures measured at the corner | met (stretch) |
+| lock_time | lock from reset, band search and trim included (us) | at most 200 | 177.5 | 177.6 | 177.5 | model on block figures measured at the corner | met |
+| relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.467 | 1.68 | 1.12 | model on block figures measured at the corner | missed, pending |
+| false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 4.828e-10 | 5.204e-07 | 1.385e-05 | model on block figures measured at the corner | met |
+| lock_typical | transistor loop reaches and holds lock from preset codes and a phase error | at least 1 | 1 |  |  | loop bench, schematic | met |
+| lock_corners | transistor loop reaches and holds lock at every corner | at least 1 | 1 | 1 | 1 | loop bench, schematic | met |
+| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 6.358 | 13.27 | 18.98 | loop bench, schematic | met |
+| power | supply power of the locked loop, driver included, the control logic left out: it runs in co-simulation and draws nothing (mW) | at most 50 | 22.86 |  |  | loop bench, schematic | met |
+| logic_bench | failed checks of the self-checking logic bench | at most 0 | 0 |  |  | RTL in Icarus | met |
+| logic_cases | cases run by the logic bench, the failing calibration among them | at least 6 | 40 |  |  | RTL in Icarus | met |
+| logic_reset | outputs unknown after reset | at most 0 | 0 |  |  | RTL in Icarus | met |
 | flow_setup | worst setup slack over the slow and fast corners (ns) | at least 0 |  |  |  | not built | not built, pending |
 | flow_hold | worst hold slack over the slow and fast corners (ns) | at least 0 |  |  |  | not built | not built, pending |
 | flow_route | violations left by the router | at most 0 |  |  |  | not built | not built, pending |
