@@ -135,16 +135,21 @@ def mirror_check(checks, bench, case, released_s):
     checks.add("mirror", ok, detail)
 
 
+def ends_locked(checks, bench, case, released_s, **flags):
+    """The close of a case that ends in lock: final lock, no false lock, no fault flag, the mirror."""
+    check_final_lock(checks, bench)
+    check_no_false_lock(checks, bench)
+    check_flags(checks, bench, **dict(dict(ref_fault=0, dco_fault=0, ref_lost=0), **flags))
+    mirror_check(checks, bench, case, released_s)
+    return checks
+
+
 # lock from reset at one reference, with one bank table and plant
 async def lock_from_reset(bench, case):
     checks = Checks()
     released = await reset_pulse(bench)
     await lock_and_hold(bench, checks, released, LOCK_FROM_RESET_S, "lock")
-    check_final_lock(checks, bench)
-    check_no_false_lock(checks, bench)
-    check_flags(checks, bench, ref_fault=0, dco_fault=0, trim_fault=0, ref_lost=0)
-    mirror_check(checks, bench, case, released)
-    return checks
+    return ends_locked(checks, bench, case, released, trim_fault=0)
 
 
 # a reference the banks cannot reach: two calibrations fail, then ref_fault
@@ -235,11 +240,7 @@ async def reset_in_band_search(bench, case):
     bench.set_reset(1)
     released = bench.time_s
     await lock_and_hold(bench, checks, released, LOCK_FROM_RESET_S, "lock")
-    check_final_lock(checks, bench)
-    check_no_false_lock(checks, bench)
-    check_flags(checks, bench, ref_fault=0, dco_fault=0, trim_fault=0, ref_lost=0)
-    mirror_check(checks, bench, case, released)
-    return checks
+    return ends_locked(checks, bench, case, released, trim_fault=0)
 
 
 async def standby_for(bench, duration_s):
@@ -329,11 +330,7 @@ async def standby_acquire(bench, case):
     searched = "BAND_SEARCH" in states_between(bench, woke)
     checks.add("second kept codes", not searched, "wake ran the band search" if searched
                else "wake kept the codes")
-    check_final_lock(checks, bench)
-    check_no_false_lock(checks, bench)
-    check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
-    mirror_check(checks, bench, case, released)
-    return checks
+    return ends_locked(checks, bench, case, released)
 
 
 # a reference step or a DCO drift while locked: loss, recovery, lock at the new frequency (S3)
@@ -364,11 +361,7 @@ async def disturb_locked(bench, case):
     else:
         checks.summary("recovered " + ("through a new band search" if searched
                                        else "in acquire, without a band search"))
-    check_final_lock(checks, bench)
-    check_no_false_lock(checks, bench)
-    check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
-    mirror_check(checks, bench, case, released)
-    return checks
+    return ends_locked(checks, bench, case, released)
 
 
 def centre_frequency(table, codes, fine):
@@ -533,11 +526,7 @@ async def standby_in_wake_acquire(bench, case):
                f"release, {ramped} at standby, {kept} kept", key=True)
     woke = wake(bench)
     await relock_kept(bench, checks, woke, "relock")
-    check_final_lock(checks, bench)
-    check_no_false_lock(checks, bench)
-    check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
-    mirror_check(checks, bench, case, released)
-    return checks
+    return ends_locked(checks, bench, case, released)
 
 
 # the DCO a whole number of medium units off when it wakes
@@ -558,11 +547,7 @@ async def wake_offset(bench, case):
     woke = wake(bench)
     checks.summary(f"DCO {offset_hz / 1e6:+.2f} MHz ({units:+d} medium units) off at wake, medium {medium}")
     await relock_kept(bench, checks, woke, "relock")
-    check_final_lock(checks, bench)
-    check_no_false_lock(checks, bench)
-    check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
-    mirror_check(checks, bench, case, released)
-    return checks
+    return ends_locked(checks, bench, case, released)
 
 
 # the reference stops for a while and returns: lock stays low for two lock windows after the
@@ -599,11 +584,7 @@ async def reference_stopped(bench, case):
                f"status {status:#06x} after the return, {cleared:#06x} after the clear", key=True)
 
     await lock_and_hold(bench, checks, restored, LOCK_FROM_RESET_S, "relock")
-    check_final_lock(checks, bench)
-    check_no_false_lock(checks, bench)
-    check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
-    mirror_check(checks, bench, case, released)
-    return checks
+    return ends_locked(checks, bench, case, released)
 
 
 # a slow DCO drift while locked, which track must follow without losing lock
@@ -628,11 +609,7 @@ async def drift_ramp(bench, case):
     searched = "BAND_SEARCH" in states_between(bench, start)
     checks.add("no recalibration", not searched, "the ramp ran the band search" if searched
                else "no band search in the ramp")
-    check_final_lock(checks, bench)
-    check_no_false_lock(checks, bench)
-    check_flags(checks, bench, ref_fault=0, dco_fault=0, ref_lost=0)
-    mirror_check(checks, bench, case, released)
-    return checks
+    return ends_locked(checks, bench, case, released)
 
 
 # the reference stops in the middle of a band-search count: the step counts again, and the
