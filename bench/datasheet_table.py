@@ -39,7 +39,7 @@ def span(values):
 # what a row's figure leaves out, where its words do not say it
 NOTES = {"power": "the control logic left out: it runs in co-simulation and draws nothing"}
 
-JITTER_FIGURE = re.compile(r"^jtf_bw_mhz_ref(\d+)fs = (\S+)$")
+JITTER_FIGURE = re.compile(r"^jtf_bw_mhz_ref(\d+)fs = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
 
 
 class TableError(RuntimeError):
@@ -52,13 +52,9 @@ def bandwidth_against_jitter(text):
     for line in text.splitlines():
         if line.startswith("jtf_bw_mhz_ref"):
             match = JITTER_FIGURE.match(line.strip())
-            try:
-                value = float(match.group(2)) if match else float("nan")
-            except ValueError:
-                value = float("nan")
-            if not match or not value > 0:
+            if not match or not float(match.group(2)) > 0:
                 raise TableError(f"unreadable bandwidth line {line!r}")
-            found[int(match.group(1))] = value
+            found[int(match.group(1))] = float(match.group(2))
     if not found:
         raise TableError("no bandwidth against reference jitter in the log")
     return found
@@ -81,6 +77,11 @@ def jitter_table(folder, run_name, corners=("tt", "slow", "fast")):
         lines.append(f"   * - {jitter / 1000:g}")
         lines += [f"     - {by_corner[corner][jitter]:.3g}" for corner in corners]
     return lines
+
+
+def figure_words(row):
+    """The row's words, with what its figure leaves out."""
+    return row.get("about", row["name"]) + (f", {NOTES[row['name']]}" if row["name"] in NOTES else "")
 
 
 def limit_text(row):
@@ -113,11 +114,12 @@ def within(row, found):
 
 def state(row, found, pending):
     stretch = " (stretch)" if row.get("stretch") else ""
+    listed = f"vantank:spec:{row['name']}" in pending
     if not found:
-        return "not built, pending" if f"vantank:spec:{row['name']}" in pending else "not run"
+        return "not built, pending" if listed else "not run"
     if within(row, found):
         return "met" + stretch
-    return "missed" + stretch + (", pending" if f"vantank:spec:{row['name']}" in pending else "")
+    return "missed" + stretch + (", pending" if listed else "")
 
 
 def markdown(values, limits, pending):
@@ -125,12 +127,11 @@ def markdown(values, limits, pending):
     for row in limits:
         found = values.get(row["name"], {})
         bench = row["figure"].split(".")[0]
-        about = row.get("about", row["name"]) + (f", {NOTES[row['name']]}" if row["name"] in NOTES else "")
         unit = f" ({row['unit']})" if row.get("unit") else ""
         judged = judged_corners(row)
         cells = [span(found.get(corner, [])) if corner in judged and found else "" for corner in ("tt", "slow", "fast")]
         limit = limit_text({key: value for key, value in row.items() if key != "unit"})
-        lines.append(f"| {row['name']} | {about}{unit} | {limit} | {' | '.join(cells)} | "
+        lines.append(f"| {row['name']} | {figure_words(row)}{unit} | {limit} | {' | '.join(cells)} | "
                      f"{SOURCE.get(bench, bench) if found else 'not built'} | {state(row, found, pending)} |")
     return lines
 
@@ -151,8 +152,7 @@ def main():
     for row in limits:
         found = values.get(row["name"], {})
         bench = row["figure"].split(".")[0]
-        about = row.get("about", row["name"]) + (f", {NOTES[row['name']]}" if row["name"] in NOTES else "")
-        cells = [about + (" (stretch)" if row.get("stretch") else ""), limit_text(row)]
+        cells = [figure_words(row) + (" (stretch)" if row.get("stretch") else ""), limit_text(row)]
         for corner in ("tt", "slow", "fast"):
             cells.append(span(found.get(corner, [])) if corner in judged_corners(row) else "")
         cells.append(SOURCE.get(bench, bench))

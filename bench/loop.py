@@ -242,12 +242,9 @@ def modulation_fit(header, netlist, folder, codes):
     return dict(free_hz=free, step_hz=step, step_spread_hz=step_spread, toggling_step_hz=toggled)
 
 
-def settled_step(held, stepped, step_at=None, window=None, step_s=None):
+def settled_step(held, stepped, step_at=dco.TWIN_STEP_AT_S, window=dco.twin_window(), step_s=dco.TWIN_STEP_S):
     """Fall of the stepped twin's frequency against the held one over the window, and its spread
     between the window's halves, from (time, differential output) of each."""
-    step_at = dco.TWIN_STEP_AT_S if step_at is None else step_at
-    window = dco.twin_window() if window is None else window
-    step_s = dco.TWIN_STEP_S if step_s is None else step_s
     try:
         held_edges = model_blocks.rising_edges(*held, 1e-9)
         stepped_edges = model_blocks.rising_edges(*stepped, 1e-9)
