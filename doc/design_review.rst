@@ -337,7 +337,12 @@ that shows it.
      - row not measured as defined
      - The model starts from the step run's codes, centre error and threshold phase, with the same
        cycles before the step and the same lock-point rule, and the traces are compared cycle by cycle.
-     - ``loop`` bench model_error_pct; ``test_trace_agreement_*`` in ``tests/test_loop.py``;
+       The model takes the settled proportional step from twin runs, the one the transistor step run
+       corrects by (toggling read 1.37 times it at tt), and a lock band away from the AC guess is
+       calibrated on its own medium ends.
+     - ``loop`` bench model_error_pct (6.4, 13.3 and 19.0 % in the clean-clone CI of 4cf5418);
+       ``test_trace_agreement_*``, ``test_settled_step_*`` and
+       ``test_dco_fit_calibrates_again_in_a_lock_band_far_from_the_guess`` in ``tests/test_loop.py``;
        ``test_start_on_centre_dithers_about_zero`` and its neighbours in
        ``tests/test_model_nonlinear.py``.
    * - E9
