@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: setup all rtl rtl-check test pytest smoke signoff loop loop-behavioural colpitts-sweep dco pj-rails bench crossings clean
+.PHONY: setup all rtl rtl-check test pytest smoke signoff loop loop-behavioural colpitts-sweep dco drift pj-rails bench crossings clean
 
 all: rtl
 
@@ -68,6 +68,10 @@ pj-rails:
 # each block bench once at the crossed corners, rewrites doc/crossings.rst (a few CPU hours)
 crossings: all
 	$(PYTHON) bench/crossings.py --jobs 4
+
+# DCO drift over temperature at the lock codes of each corner, for the tracking range in the datasheet
+drift:
+	signoff sim signoff/vantank.toml drift --corner tt,slow,fast -j 1 --out build/drift
 
 # C2/C1 sweep of the Colpitts core, rewrites doc/plots/colpitts_ratio.*
 colpitts-sweep:
