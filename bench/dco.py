@@ -47,7 +47,7 @@ KICK = "PULSE(0 8m 0 10p 10p 100p)"
 CODE_SETTLE_S = {"band": 15e-9, "lock": 15e-9, "end": 5e-9}
 CODE_WINDOW_S = {"band": 3e-9, "lock": 3e-9, "end": 3e-9}
 CODE_STEP_S = {"band": STEP_S["fast"], "lock": STEP_S["fast"], "end": STEP_S["precise"]}
-SPREAD_LIMIT_HZ = {"band": 1e6, "lock": 400e3, "end": 1e6, "wake": 300e3, "step": 30e3}
+SPREAD_LIMIT_HZ = {"band": 1e6, "lock": 400e3, "end": 1e6, "wake": 300e3, "step": 30e3, "held": 2e3}
 
 # AC sweeps: resonance of the drain impedance, one operating point per code setting
 AC_WIDE = (4.0e9, 5.8e9, 73)
@@ -57,15 +57,25 @@ AC_NARROW_POINTS = 25
 # calibration bounds: the model's error at a transient that no fit used
 EDGE_RESIDUAL_HZ = 0.5e6
 
-# proportional step: bb toggles at the reference rate through two kit inverters from the start, so
-# the units settle with the DCO; 4 cycles measured after 3, at 2 ps (at 4 ps every bb edge left a
-# numerical phase kick, the step came out 13 % high and its halves 13 to 33 kHz apart)
+# bb toggling at the reference rate, for the loop bench's free-running frequency: bb through two kit
+# inverters from the start, so the units settle with the DCO; 4 cycles measured after 3, at 2 ps (at
+# 4 ps every bb edge left a numerical phase kick, and the fit's halves came out 13 to 33 kHz apart)
 BB_PERIOD_S = 1 / 150e6
 BB_START_S = 0.5e-9
 BB_SETTLE_CYCLES = 3
 BB_CYCLES = 4
 BB_STEP_S = STEP_S["precise"]
 BB_EDGE_S = 50e-12
+
+# Held proportional step: twin runs, bb held low in one and stepped high in the other, compared
+# crossing by crossing 6 to 10 ns after the edge. The tank's answer to the NAND edge lifts the step
+# by up to a fifth for 3 to 4 ns (it is negative in the first ns), and from 6 ns on it stays flat to
+# 0.3 kHz. 2 ps gave the same step as 4 ps within 0.03 kHz at twice the CPU.
+TWIN_STEP_AT_S = 12e-9
+TWIN_SETTLE_S = 6e-9
+TWIN_WINDOW_S = 4e-9
+TWIN_STEP_S = STEP_S["fast"]
+TWIN_MATCH_S = 20e-15
 
 # wake from standby
 STANDBY_S = 4e-9
@@ -247,6 +257,77 @@ def modulation_step(times, directions, high_intervals, step_s, delays=np.arange(
     step_true = f0_true - trap_corrected(f0 - step, step_s)
     scale = step_true / step if step != 0 else 1.0
     return f0_true, step_true, abs(halves[1] - halves[0]) * abs(scale)
+
+
+def twin_crossings(held, stepped, start_s, before_s, match_s=TWIN_MATCH_S):
+    """Crossings of the held twin after start_s, their directions, and the stepped twin's delay at
+    each, paired crossing by crossing. The twins must agree to match_s before before_s."""
+    paired = []
+    for name, (t, v) in (("held", held), ("stepped", stepped)):
+        t, v = _check_trace(t, v, f"{name} twin")
+        keep = t >= start_s
+        if keep.sum() < 8:
+            raise MeasurementError(f"{name} twin ends before {start_s:g} s")
+        paired.append(crossing_times(t[keep], v[keep]))
+    (times, directions), (times_stepped, directions_stepped) = paired
+    count = min(times.size, times_stepped.size)
+    if count < 12:
+        raise MeasurementError(f"only {count} crossings in the twin runs")
+    times, directions = times[:count], directions[:count]
+    if np.any(directions != directions_stepped[:count]) or np.any(directions[1:] == directions[:-1]):
+        raise MeasurementError("the twins' crossings do not pair up")
+    delay = times_stepped[:count] - times
+    quiet = times < before_s
+    if quiet.sum() < 3:
+        raise MeasurementError("fewer than three crossings before the bb edge")
+    if np.max(np.abs(delay[quiet])) > match_s:
+        raise MeasurementError(f"the twins differ by {np.max(np.abs(delay[quiet])) * 1e15:.1f} fs before the bb edge")
+    if np.any(np.abs(delay) > 0.5 * np.median(np.diff(times))):
+        raise MeasurementError("the stepped twin moved by more than a quarter cycle")
+    return times, directions, delay
+
+
+def _delay_fit(times, directions, delay):
+    """Least-squares slope of the delay in time, with a duty term per crossing direction."""
+    design = np.column_stack([np.ones_like(times), times - times[0], directions])
+    solution, *_ = np.linalg.lstsq(design, delay, rcond=None)
+    return solution[1], solution[2]
+
+
+def held_step(held, stepped, edge_s, window, step_s, period_s=BB_PERIOD_S):
+    """Proportional step held after a bb edge, from the twin pair's (time, differential output).
+
+    Returns the held twin's frequency over the window, the step (held less stepped frequency),
+    both trap-corrected, the difference of the step over the window's halves, and the share of the
+    held step that the first period_s after the edge carries in phase.
+    """
+    start, stop = window
+    if not edge_s < start < stop:
+        raise MeasurementError("the held-step window must follow the bb edge")
+    times, directions, delay = twin_crossings(held, stepped, edge_s - 1e-9, edge_s)
+    if times[-1] < stop or times[0] > edge_s:
+        raise MeasurementError("the twin runs do not cover the bb edge and the window")
+    inside = np.nonzero((times >= start) & (times <= stop))[0]
+    if inside.size < 24:
+        raise MeasurementError(f"{inside.size} crossings in the held-step window")
+
+    def step_over(index):
+        f_sim = frequency_from_crossings(times[index], directions[index])
+        slope, duty = _delay_fit(times[index], directions[index], delay[index])
+        return f_sim, f_sim - f_sim / (1 + slope), duty
+
+    f_sim, step_sim, duty = step_over(inside)
+    frequency = trap_corrected(f_sim, step_s)
+    step = frequency - trap_corrected(f_sim - step_sim, step_s)
+    half = inside.size // 2
+    halves = step_over(inside[half:])[1] - step_over(inside[:half])[1]
+    spread = abs(halves * step / step_sim) if step_sim != 0 else math.inf
+
+    # phase the stepped twin has lost one period after the edge, against the held step alone
+    rising = delay - duty * directions
+    lost = np.interp(edge_s + period_s, times, rising) - np.interp(edge_s, times, rising)
+    share = lost * f_sim / (step_sim * period_s) if step_sim != 0 else math.nan
+    return dict(frequency=float(frequency), step=float(step), spread=float(spread), first_share=float(share))
 
 
 def gate_drain_max(t, plates, gate, t_start):
@@ -679,15 +760,6 @@ def modulation_deck(header, netlist, coarse, medium, fine, prop_units, data_file
                  header, netlist, body, stop, step_s, ["v(out_p)", "v(out_n)", "v(bb)"], data_file), high
 
 
-# settled proportional step: twin runs, bb held low in one and stepped high in the other, compared edge
-# by edge over a window that starts after the step's fast part has gone (the step falls from about
-# 1.25 to 1 times its settled value over the first 2 to 4 ns at fast)
-TWIN_STEP_AT_S = 12e-9
-TWIN_SETTLE_S = 2e-9
-TWIN_WINDOW_S = 4e-9
-TWIN_STEP_S = STEP_S["fast"]
-
-
 def twin_window():
     start = TWIN_STEP_AT_S + TWIN_SETTLE_S
     return start, start + TWIN_WINDOW_S
@@ -1019,21 +1091,22 @@ def modulation_run(header, netlist, workdir, coarse, medium, fine, units):
     return modulation_step(times, directions, high, BB_STEP_S)
 
 
+def twin_run(header, netlist, workdir, coarse, medium, fine, units, stepped):
+    """(time, differential output) of the held or the stepped twin."""
+    name = f"twin_c{coarse}_m{medium}_f{fine}_p{units}_{'stepped' if stepped else 'held'}"
+    table = _runner(workdir).run(name, twin_step_deck(header, netlist, coarse, medium, fine, units, "DATA_FILE",
+                                                      stepped), ["v(out_p)", "v(out_n)"])
+    if table[-1, 0] < twin_window()[1]:
+        raise MeasurementError(f"twin run stopped at {table[-1, 0]:g} s")
+    return table[:, 0], table[:, 1] - table[:, 2]
+
+
 def twin_step_runs(header, netlist, workdir, coarse, medium, fine, units):
     """(time, differential output) of the held and the stepped twin, run side by side."""
-    runner = _runner(workdir)
-    name = f"twin_c{coarse}_m{medium}_f{fine}_p{units}"
     with ThreadPoolExecutor(2) as pool:
-        jobs = [pool.submit(runner.run, f"{name}_{label}",
-                            twin_step_deck(header, netlist, coarse, medium, fine, units, "DATA_FILE", stepped),
-                            ["v(out_p)", "v(out_n)"])
-                for label, stepped in (("held", False), ("stepped", True))]
-        tables = [job.result() for job in jobs]
-    stop = twin_window()[1]
-    for table in tables:
-        if table[-1, 0] < stop:
-            raise MeasurementError(f"twin run stopped at {table[-1, 0]:g} s")
-    return [(table[:, 0], table[:, 1] - table[:, 2]) for table in tables]
+        jobs = [pool.submit(twin_run, header, netlist, workdir, coarse, medium, fine, units, stepped)
+                for stepped in (False, True)]
+        return [job.result() for job in jobs]
 
 
 def log(text):
@@ -1114,13 +1187,18 @@ def main():
     span_counts = tap_count(transient[edge_high]["frequency"]) - tap_count(transient[edge_low]["frequency"])
     units, fault = trim_units(span_counts), trim_fault(span_counts)
     lock_codes = (coarse, medium_code, fine_code)
-    modulation = pool.submit(modulation_run, header, netlist, workdir, *lock_codes, units)
+    log(f"lock codes {lock_codes}, trim span {span_counts} counts, {units} proportional units")
+    twins = [pool.submit(twin_run, header, netlist, workdir, *lock_codes, units, stepped) for stepped in (False, True)]
     bias_point = operating_point(header, netlist, workdir, middle)
     collect((middle, fine_low, fine_high) + pair_codes)
-    f_bb0, prop_step, step_spread = modulation.result()
+    held = held_step(*[twin.result() for twin in twins], TWIN_STEP_AT_S, twin_window(), TWIN_STEP_S)
     pool.shutdown()
-    if not step_spread <= SPREAD_LIMIT_HZ["step"]:
-        raise MeasurementError(f"proportional step differs by {step_spread / 1e3:.1f} kHz between halves")
+    f_bb0, prop_step, step_spread = held["frequency"], held["step"], held["spread"]
+    log(f"held proportional step {prop_step / 1e3:.2f} kHz, spread {step_spread / 1e3:.2f} kHz, first reference "
+        f"cycle {held['first_share']:.3f} of it")
+    if not step_spread <= SPREAD_LIMIT_HZ["held"]:
+        raise MeasurementError(f"the held proportional step differs by {step_spread / 1e3:.2f} kHz between the "
+                               f"halves of its window (bound {SPREAD_LIMIT_HZ['held'] / 1e3:.0f} kHz)")
     if not prop_step > 0:
         raise MeasurementError("bb = 1 does not lower the frequency")
 
@@ -1144,7 +1222,7 @@ def main():
     for code in (lowest, middle, highest, edge_low, edge_high, fine_low, fine_high):
         log(f"code {code}: AC {ac_at[code] / 1e9:.6f} GHz, calibrated {float(calibrated(fit, ac_at[code])) / 1e9:.6f}"
             f" GHz, transient {transient[code]['frequency'] / 1e9:.6f} GHz (spread {transient[code]['spread'] / 1e3:.0f} kHz)")
-    log(f"lock point bb = 0 transient {f_bb0 / 1e9:.6f} GHz, proportional step {prop_step / 1e3:.1f} kHz, "
+    log(f"lock point bb = 0 (held twin) {f_bb0 / 1e9:.6f} GHz, held proportional step {prop_step / 1e3:.1f} kHz, "
         f"scales medium {medium_scale:.4f} fine {fine_scale:.4f}")
 
     # the lock band's line through its three transients, then a check at a transient that no fit used
@@ -1187,7 +1265,10 @@ def main():
         ("pulse_phase_deg", mid["phase"]),
         ("coil_q", q),
         ("prop_step_khz", prop_step / 1e3),
+        ("prop_first_share", held["first_share"]),
         ("trim_fault", float(fault)),
+        ("trim_span_counts", float(span_counts)),
+        ("prop_units", float(units)),
         ("prop_medium_ratio", prop_step / units / float(np.mean(medium_units))),
         ("fine_medium_ratio", fine_span / FINE_UNITS / float(np.mean(medium_units))),
         ("varactor_overdrive_mv", 1e3 * overdrive),
@@ -1209,7 +1290,9 @@ def main():
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     log("transient figures: fmin and fmax (5 ns settled, 2 ps), the worst pair's overlap (5 ns, 2 ps), fine "
-        "span, pulse phase, coarse vgd (15 ns, 4 ps), proportional step (2 ps), all trap-corrected")
+        "span, pulse phase, coarse vgd (15 ns, 4 ps), held proportional step (twin pair, "
+        f"{(twin_window()[0] - TWIN_STEP_AT_S) * 1e9:.0f} to {(twin_window()[1] - TWIN_STEP_AT_S) * 1e9:.0f} ns "
+        f"after the bb edge, {TWIN_STEP_S * 1e12:.0f} ps), all trap-corrected")
     log("AC calibrated by transients: the worst pair's rank, every medium and fine unit")
     log(f"calibration 1/f^2 = a + b/f_ac^2 on {points}: fit residual {fit_residual / 1e3:.0f} kHz; "
         f"medium scale {medium_scale:.4f}, fine scale {fine_scale:.4f}")
@@ -1223,7 +1306,8 @@ def main():
     log(f"lock codes coarse {coarse} medium {medium_code} fine {fine_code}, trim span {span_counts} counts, "
         f"{units} proportional units, trim_fault {int(fault)}, "
         f"largest medium unit {largest_medium / 1e6:.3f} MHz, largest fine unit {largest_fine / 1e3:.1f} kHz, "
-        f"step spread {step_spread / 1e3:.1f} kHz")
+        f"held step {prop_step / units / 1e3:.2f} kHz a unit, spread {step_spread / 1e3:.2f} kHz, first reference "
+        f"cycle {held['first_share']:.3f} of it")
     log(f"{runner.count} ngspice runs, {cpu_s() / 60:.1f} CPU minutes")
     return 0
 

@@ -113,11 +113,13 @@ def test_tap_count_is_floored_counts_of_the_divide_by_64_tap():
 
 
 def test_trim_units_round_half_up_and_clamp():
-    assert dco.trim_units(20) == 8    # 7.5 rounds up, as the logic's divider does
-    assert dco.trim_units(15) == 10
-    assert dco.trim_units(40) == 4
-    assert dco.trim_units(10) == 15
-    assert dco.trim_units(28) == 5
+    assert dco.TRIM_CONSTANT == 132
+    assert dco.trim_units(16) == 8
+    assert dco.trim_units(24) == 6    # 5.5 rounds up, as the logic's divider does
+    assert dco.trim_units(20) == 7
+    assert dco.trim_units(13) == 10
+    assert dco.trim_units(40) == 4    # 3.3 clamps to the fewest units
+    assert dco.trim_units(10) == 13
 
 
 def test_trim_follows_the_logic_window():
@@ -136,7 +138,7 @@ def test_trim_of_a_62_mhz_span():
     f_low = 4.77e9
     span = dco.tap_count(f_low + 62e6) - dco.tap_count(f_low)
     assert span in (19, 20)
-    assert dco.trim_units(span) == 8
+    assert dco.trim_units(span) == 7
 
 
 # coil Q
@@ -302,6 +304,81 @@ def test_modulation_step_rejects_too_few_toggles():
         dco.modulation_step(times, directions, [(1.0, 2.0)], h)
     with pytest.raises(dco.MeasurementError):
         dco.modulation_step(times, directions[::-1] * 0 + 1, high, h)
+
+
+# held step from the twin pair
+
+EDGE_S, WINDOW = 12e-9, (18e-9, 22e-9)
+
+
+def twin_pair(step_hz, excess=-1.2, tau_s=0.8e-9, f0=4.8e9, h=4e-12, stop=22.1e-9, edge_s=EDGE_S):
+    """Held and stepped differential outputs; after the edge the stepped twin runs step_hz slow, with
+    an excess of excess * step_hz that decays with tau_s."""
+    t = np.arange(0.0, stop, h)
+    after = np.clip(t - edge_s, 0.0, None)
+    lost = step_hz * (after + excess * tau_s * (1 - np.exp(-after / tau_s)))
+    return (t, np.sin(2 * np.pi * f0 * t + 0.3) + 0.02), (t, np.sin(2 * np.pi * (f0 * t - lost) + 0.3) + 0.02)
+
+
+def first_share(excess=-1.2, tau_s=0.8e-9, period_s=dco.BB_PERIOD_S):
+    return 1 + excess * tau_s * (1 - math.exp(-period_s / tau_s)) / period_s
+
+
+@pytest.mark.parametrize("step_hz", [200e3, 100e3, -200e3])
+def test_held_step_size_sign_and_first_cycle(step_hz):
+    h = 4e-12
+    held = dco.held_step(*twin_pair(step_hz), EDGE_S, WINDOW, h)
+    expected = dco.trap_corrected(4.8e9, h) - dco.trap_corrected(4.8e9 - step_hz, h)
+    assert abs(held["step"] - expected) < 0.5e3
+    assert abs(held["frequency"] - dco.trap_corrected(4.8e9, h)) < 5e3
+    assert held["spread"] < 0.5e3
+    assert abs(held["first_share"] - first_share()) < 0.01
+    assert abs(first_share() - 0.856) < 0.001
+
+
+def test_held_step_is_not_the_transient_and_an_early_window_is_not_flat():
+    pair = twin_pair(200e3, excess=0.5, tau_s=1.2e-9)
+    settled = dco.held_step(*pair, EDGE_S, WINDOW, 4e-12)
+    assert abs(settled["step"] / (dco.trap_corrected(4.8e9, 4e-12) - dco.trap_corrected(4.8e9 - 200e3, 4e-12)) - 1) < 0.005
+    early = dco.held_step(*pair, EDGE_S, (EDGE_S + 1e-9, EDGE_S + 5e-9), 4e-12)
+    assert early["step"] > 1.04 * settled["step"]
+    assert early["spread"] > dco.SPREAD_LIMIT_HZ["held"]
+
+
+def test_held_step_rejects_garbled_twins():
+    held, stepped = twin_pair(200e3)
+    with pytest.raises(dco.MeasurementError):    # twins apart before the edge
+        dco.held_step(held, (stepped[0], np.roll(stepped[1], 3)), EDGE_S, WINDOW, 4e-12)
+    with pytest.raises(dco.MeasurementError):    # runs end inside the window
+        short = [(t[t < 20e-9], v[t < 20e-9]) for t, v in (held, stepped)]
+        dco.held_step(*short, EDGE_S, WINDOW, 4e-12)
+    with pytest.raises(dco.MeasurementError):    # window before the edge
+        dco.held_step(held, stepped, EDGE_S, (10e-9, 14e-9), 4e-12)
+    with pytest.raises(dco.MeasurementError):    # a flat trace
+        dco.held_step(held, (stepped[0], np.full_like(stepped[1], 0.5)), EDGE_S, WINDOW, 4e-12)
+    with pytest.raises(dco.MeasurementError):    # a missing sample
+        broken = stepped[1].copy()
+        broken[4000] = np.nan
+        dco.held_step(held, (stepped[0], broken), EDGE_S, WINDOW, 4e-12)
+    with pytest.raises(dco.MeasurementError, match="quarter cycle"):    # a stepped twin 0.3 cycle off
+        dco.held_step(held, twin_pair(200e3, excess=750.0, tau_s=2e-9)[1], EDGE_S, (18e-9, 21.5e-9), 4e-12)
+
+
+def test_twin_window_follows_the_edge_by_six_to_ten_ns():
+    start, stop = dco.twin_window()
+    assert (start - dco.TWIN_STEP_AT_S, stop - dco.TWIN_STEP_AT_S) == pytest.approx((6e-9, 10e-9))
+
+
+def test_twin_decks_differ_only_in_the_bb_level(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    held = dco.twin_step_deck("header.spice", str(netlist), 17, 9, 38, 8, "DATA_FILE", False)
+    stepped = dco.twin_step_deck("header.spice", str(netlist), 17, 9, 38, 8, "DATA_FILE", True)
+    differing = [(a, b) for a, b in zip(held.splitlines(), stepped.splitlines()) if a != b]
+    assert len(differing) == 2
+    assert "held" in differing[0][0] and "stepped" in differing[0][1]
+    assert differing[1][0].endswith(" 0)") and differing[1][1].endswith(" {vdd})")
+    assert f".tran 4e-12 {dco.twin_window()[1] + 50e-12:g}" in held
 
 
 # window check, coarse switches, codes, table
