@@ -123,26 +123,41 @@ reference returns.
 
 When the reference returns the logic treats the loss as a loss of lock. The lock flag and the count of
 quiet lock windows are cleared, the lock window starts afresh, and a tap count that was running (the lock
-count at W = 96 or the watch count at W = 512) is dropped, because the tap went on counting while
-clock_logic stood still. A dropped lock count starts again once ref_lost has cleared, and a dropped
-band-search, trim or confirm count is taken again in the same calibration step. Lock therefore
-returns no earlier than two quiet lock windows after the reference, and only once the phase has been
-pulled in.
+count or the watch count) is dropped, because the tap went on counting while clock_logic stood still. A
+dropped band-search, trim or confirm count is taken again in the same calibration step.
+
+In acquire, boost, ratio and track the reference may have come back at another frequency, so lock then
+needs a tap count over the watch window (W = 512) that reads 512 within one, started once ref_lost has
+cleared. A count at W = 96 would not do: one count is 50 MHz there, and a reference back 2 MHz off, 64 MHz
+at the DCO, still reads 95. A count off by more than one is a failure and reruns the calibration. Lock
+therefore returns no earlier than 512 logic cycles (6.8 us) after the reference, and only once the phase
+has been pulled in and two lock windows in a row are quiet.
 
 ref_lost itself lasts only as long as the reference is missing, and no register can be read while it is,
 so status bit 14 (ref_lost_seen) keeps it. The bit is set while the logic sees ref_lost, holds through
 the return and is cleared by writing 1 to it at address 0x01, or by reset. A loss that outlasts the
 write sets it again.
 
+Loss of lock
+------------
+
+A loss of lock after the lock flag has risen returns to acquire from the codes in use, without a band
+search. Six loud lock windows in a row make a loss. So does a watch count off 512 by more than one while
+locked, because a DCO more than about 12 MHz off makes bb a square wave whose window sums keep the lock
+flag. After a watch miss lock also needs a count over the watch window that reads 512 within one, as after
+a reference loss. A reference dropout shorter than the silence monitor (8 tap cycles, about 107 ns)
+raises no ref_lost, but the tap edges counted while clock_logic stood still put the running watch count 3
+to 6 counts high, so the dropout ends as a watch miss and the loop relocks from its codes.
+
 Failures
 --------
 
 A failure reruns the band search and the trim. It is a calibration whose band check fails, an acquire
 that sits at a medium end or finds no reversal, a loss of lock before the lock flag has risen since the
-handover to boost, codes pinned at both ends in track, a lock count off 96 by more than one, or a watch
-count off 512 by more than one while locked. The watch count is needed because a DCO more than about
-12 MHz off makes bb a square wave whose window sums keep the lock flag. The lock flag clears the failure
-count, and a second failure before it sets ref_fault.
+handover to boost, codes pinned at both ends in track, or a lock count off its window by more than one
+(96 after a calibration, 512 after a reference loss or a watch miss). The lock flag clears the failure
+count, and a second failure before it sets ref_fault. Only reset clears ref_fault and leaves the fault
+state.
 
 A failure also drops a tap count that is running. Usually none is, but an acquire that starts near a
 medium end, as it can after a band step, meets that end within a few windows and fails while its lock
@@ -179,7 +194,8 @@ States
        on the cycle the result is taken
    * - 6
      - acquire
-     - dividers released, medium code one unit a window from c0 until a reversal
+     - dividers released, medium code one unit a window from c0 until a reversal; the handover code is
+       halfway back from the reversal to c0, and after a wake halfway less the ramp's first unit
    * - 7
      - boost
      - six stages of 24 cycles, the fine integral's gain halved each stage: medium code as a one-unit

@@ -329,6 +329,7 @@ class Control:
         self.failures = 0
         self.locked_since_handover = False
         self.lock_count_pending = False
+        self.lock_count_window = self.settings.LOCK_COUNT_WINDOW
         self.watching = False
         self.pair_register = (0, 0)
         self.pair = (0, 0)
@@ -376,7 +377,10 @@ class Control:
         if outcome in REGISTERED_OUTCOMES:
             yield
         self._stop_watch()
-        if outcome == "lost":
+        if outcome == "missed":
+            self._require_count(self.settings.WATCH_WINDOW)
+            outcome = yield from self._hold_lock(self.medium, wake=False)
+        elif outcome == "lost":
             outcome = "unlocked"
             if self.locked_since_handover:
                 outcome = yield from self._hold_lock(self.medium, wake=False)
@@ -408,20 +412,28 @@ class Control:
             self._sequence = self._standby()
         next(self._sequence)
         if self.recount and not self.reference_lost and self.state in GEARS and not self.counter.busy:
-            self.counter.start(self.settings.LOCK_COUNT_WINDOW)
+            self.counter.start(self.lock_count_window)
             self.recount = False
             self.lock_counting = True
         return self.outputs()
 
     def _reference_loss(self):
-        """The tap kept counting while clock_logic stood still: the running count is void, a lock count
-        starts again once the reference is back, and lock and the quiet windows clear."""
-        self.recount = self.recount or self.lock_counting
+        """The tap kept counting while clock_logic stood still: the running count is void, lock and the
+        quiet windows clear, and lock needs a count over the watch window, which starts once the
+        reference is back (or at the release of an acquire that has not released its dividers yet). A
+        reference back 2 MHz off leaves the DCO 64 MHz off, 1.3 counts at W = 96 but 6.8 at W = 512."""
+        self._require_count(self.settings.WATCH_WINDOW)
+        self.recount = self.recount or self.lock_counting or not (self.state == "ACQUIRE" and not self.divider_run)
         self.lock_counting = False
         self.counter.abort()
         self.watching = False
         self.lock = 0
         self.quiet_windows = 0
+
+    def _require_count(self, window):
+        """Lock waits for a count over `window` that reads it within one."""
+        self.lock_count_pending = True
+        self.lock_count_window = window
 
     def _enter(self, state):
         if state != self.state:
@@ -511,7 +523,7 @@ class Control:
     def _calibrate(self):
         settings = self.settings
         self.calibrated = False
-        self.lock_count_pending = True
+        self._require_count(settings.LOCK_COUNT_WINDOW)
         self.lock = 0
 
         self._enter("BAND_SEARCH")
@@ -582,7 +594,9 @@ class Control:
 
         A loss before the lock flag has risen since the handover is a failed acquire, so that a loop
         that hands over and loses again, as it does beyond the medium span, recalibrates and ends in
-        ref_fault at the second failure instead of retrying for ever.
+        ref_fault at the second failure instead of retrying for ever. A loss after the flag acquires
+        again from the kept codes, and so does a watch count off its window, with the lock count
+        required.
         """
         while True:
             handed_over = yield from self._acquire(c0, wake)
@@ -598,6 +612,10 @@ class Control:
                     yield
             self._stop_watch()
             self.ratio_active = self.loss_hold = False
+            if outcome == "missed":
+                self._require_count(self.settings.WATCH_WINDOW)
+                c0, wake = self.medium, False
+                continue
             if outcome != "lost":
                 return outcome
             if not self.locked_since_handover:
@@ -607,15 +625,18 @@ class Control:
     def _acquire(self, c0, wake):
         settings = self.settings
         self._enter("ACQUIRE")
-        self.recount = self.lock_counting = False
+        # a loss or a watch miss drops the count in progress, as the sequencer aborts it
+        if self.lock_counting or self.watching:
+            self.counter.abort()
+        self.recount = self.lock_counting = self.watching = False
         self.c0 = c0
         self.medium = c0
         self.lock = 0
         self.divider_run = 0
         yield from self._wait(settings.RELEASE_CYCLES)
         self.divider_run = 1
-        if self.lock_count_pending and not wake and not self.counter.busy:
-            self.counter.start(settings.LOCK_COUNT_WINDOW)
+        if self.lock_count_pending and not self.counter.busy:
+            self.counter.start(self.lock_count_window)
             self.lock_counting = True
 
         direction = 0
@@ -643,10 +664,18 @@ class Control:
                     windows += 1
                 window_sum = window_cycles = 0
             if reversal:
-                self.medium = self.c0 = c0 + int((self.medium - c0) / 2)
+                self.medium = self.c0 = c0 + self._half_travel(self.medium - c0, wake)
                 return True
             if edge_windows >= settings.EDGE_WINDOWS or windows >= settings.ACQUIRE_LIMIT:
                 return False
+
+    @staticmethod
+    def _half_travel(travel, wake):
+        """Handover code less c0: half the ramp's travel, truncated, and after a wake half the travel
+        less its first unit, which the ramp takes while the phase settles from the release."""
+        if wake:
+            travel -= sign(travel)
+        return int(travel / 2)
 
     def _boost(self):
         self._enter("BOOST")
@@ -781,8 +810,8 @@ class Control:
 
     def _watch(self):
         """While locked the tap is counted over WATCH_WINDOW again and again; a reading off by more
-        than one is a failed calibration. Beyond about 12 MHz of error bb is a square wave whose window
-        sums both set and keep the lock flag, so only a count sees it."""
+        than one is a loss of lock ('missed'). Beyond about 12 MHz of error bb is a square wave whose
+        window sums both set and keep the lock flag, so only a count sees it."""
         settings = self.settings
         counter = self.counter
         if self.watching and counter.timed_out:
@@ -793,7 +822,7 @@ class Control:
             if abs(counter.value - settings.WATCH_WINDOW) > 1:
                 self.lock = 0
                 self.events.append((self.cycles, "watch"))
-                return "count"
+                return "missed"
             return None
         if self.lock and not self.watching and not counter.busy:
             counter.start(settings.WATCH_WINDOW)
@@ -806,14 +835,14 @@ class Control:
         if not (self.lock_counting and self.counter.finished):
             return None
         self.lock_counting = False
-        if abs(self.counter.value - self.settings.LOCK_COUNT_WINDOW) > 1:
+        if abs(self.counter.value - self.lock_count_window) > 1:
             self.lock = 0
             return "count"
         self.lock_count_pending = False
         return None
 
     def _lock_windows(self, value):
-        """Lock window accounting; 'lost', 'pinned' or 'count' when the loop must leave track."""
+        """Lock window accounting; 'lost', 'pinned', 'missed' or 'count' when the loop must leave track."""
         settings = self.settings
         outcome = self._watch()
         if outcome:

@@ -146,7 +146,7 @@ module control #(
     logic [COUNT_BITS-1:0] count_window, count_value;
 
     logic [1:0] filter_mode;
-    logic filter_load, load_fine, recentre_enable, handover, acquire_failed, boost_finished;
+    logic filter_load, load_fine, recentre_enable, wake_acquire, handover, acquire_failed, boost_finished;
     logic [4:0] load_medium, medium_code, start_code;
     logic [6:0] fine_code;
     logic [FRACTION_BITS+6:0] accumulator;
@@ -224,6 +224,7 @@ module control #(
         .load_medium(load_medium),
         .load_fine(load_fine),
         .recentre_enable(recentre_enable),
+        .wake_acquire(wake_acquire),
         .medium_code(medium_code),
         .start_code(start_code),
         .handover(handover),
@@ -325,6 +326,7 @@ module control #(
         .load(filter_load),
         .load_medium(load_medium),
         .load_fine(load_fine),
+        .wake(wake_acquire),
         .force_codes(force_codes),
         .force_medium(force_medium),
         .force_fine(force_fine),

@@ -5,10 +5,12 @@
 // step that releases the dividers, lets them settle and then counts. Acquire releases the dividers
 // afresh, hands over to boost at a reversal and boost to track, through the ratio measurement after a
 // calibration. Failed calibrations or acquires, a loss before the first lock flag since the handover and
-// a watch count off its window while locked rerun the calibration; a second failure before the lock flag
-// sets ref_fault. Standby keeps every code so that a calibrated wake goes straight to acquire; in acquire
-// and boost it keeps the starting code c0. A reference loss voids the tap count that runs across it, and
-// a calibration step counts again.
+// a lock count off its window rerun the calibration; a second failure before the lock flag sets
+// ref_fault. A loss after the lock flag, or a watch count off its window while locked, acquires again from
+// the kept codes. Standby keeps every code so that a calibrated wake goes straight to acquire; in acquire
+// and boost it keeps the starting code c0. A reference loss voids the tap count that runs across it and a
+// calibration step counts again. After a reference loss or a watch miss in the gears, lock needs a good
+// count over the watch window.
 module sequencer #(
     parameter int COUNT_BITS = 13,
     parameter int BIAS_CYCLES = 150,
@@ -71,6 +73,7 @@ module sequencer #(
     output logic [4:0]            load_medium,
     output logic                  load_fine,
     output logic                  recentre_enable,
+    output logic                  wake_acquire,
     input  logic [4:0]            medium_code,
     input  logic [4:0]            start_code,
     input  logic                  handover,
@@ -117,13 +120,14 @@ module sequencer #(
     logic [3:0] state;
     logic [TIMER_BITS-1:0] timer;
     logic [1:0] step_phase;
-    logic released, count_needed, lock_counting, watching, lock_seen, recount;
+    logic released, count_needed, long_count, lock_counting, watching, lock_seen, recount;
 
     // next values
     logic [3:0] state_next;
     logic [TIMER_BITS-1:0] timer_next;
     logic [1:0] step_next, failures_next;
     logic released_next, count_needed_next, lock_counting_next, watching_next, lock_seen_next, recount_next;
+    logic wake_acquire_next, long_count_next;
     logic dco_enable_next, divider_run_next, calibrated_next, ref_fault_next;
     logic [4:0] coarse_next;
     logic [15:0] prop_enable_next;
@@ -131,7 +135,8 @@ module sequencer #(
 
     // counts and events
     logic in_gears, calibrating, counting_step, lock_count_done, lock_count_good, watch_done, watch_good;
-    logic loop_running, failure;
+    logic loop_running, failure, watch_missed;
+    logic [COUNT_BITS-1:0] lock_count_window;
     always_comb begin
         in_gears = (state == ACQUIRE) || (state == BOOST) || (state == RATIO) || (state == TRACK);
         calibrating = (state == BAND_SEARCH) || (state == TRIM);
@@ -139,20 +144,21 @@ module sequencer #(
         band_count_done = count_done && counting_step && state == BAND_SEARCH && !reference_lost;
         trim_count_done = count_done && counting_step && state == TRIM && !reference_lost;
         lock_count_done = count_done && lock_counting && in_gears && !reference_lost;
-        lock_count_good = (count_value >= COUNT_BITS'(LOCK_COUNT_WINDOW - LOCK_COUNT_TOLERANCE))
-                          && (count_value <= COUNT_BITS'(LOCK_COUNT_WINDOW + LOCK_COUNT_TOLERANCE));
+        lock_count_window = long_count ? COUNT_BITS'(WATCH_WINDOW) : COUNT_BITS'(LOCK_COUNT_WINDOW);
+        lock_count_good = (count_value >= lock_count_window - COUNT_BITS'(LOCK_COUNT_TOLERANCE))
+                          && (count_value <= lock_count_window + COUNT_BITS'(LOCK_COUNT_TOLERANCE));
         watch_done = count_done && watching && in_gears && !reference_lost;
         watch_good = (count_value >= COUNT_BITS'(WATCH_WINDOW - 1)) && (count_value <= COUNT_BITS'(WATCH_WINDOW + 1));
         loop_running = (state == BOOST) || (state == RATIO) || (state == TRACK);
+        watch_missed = watch_done && !watch_good;
         failure = ((state == ACQUIRE) && acquire_failed)
                   || ((state == TRIM) && trim_finished && trim_failed && step_phase == STEP_IDLE)
                   || (loop_running && pinned)
                   || (loop_running && loss && !lock_seen)
-                  || (lock_count_done && !lock_count_good)
-                  || (watch_done && !watch_good);
+                  || (lock_count_done && !lock_count_good);
         count_window = (state == BAND_SEARCH) ? band_window
                        : (state == TRIM) ? trim_count_window
-                       : watching ? COUNT_BITS'(WATCH_WINDOW) : COUNT_BITS'(LOCK_COUNT_WINDOW);
+                       : watching ? COUNT_BITS'(WATCH_WINDOW) : lock_count_window;
     end
 
     // gear of the loop filter
@@ -176,9 +182,11 @@ module sequencer #(
         step_next = step_phase;
         released_next = released;
         count_needed_next = count_needed;
+        long_count_next = long_count;
         lock_counting_next = lock_counting;
         watching_next = watching;
         recount_next = recount;
+        wake_acquire_next = wake_acquire;
         lock_seen_next = lock_seen || locked;
         failures_next = locked ? 2'd0 : failures;
         dco_enable_next = dco_enable;
@@ -211,12 +219,17 @@ module sequencer #(
             watching_next = 1'b1;
         end
 
-        // the tap kept counting while clock_logic stood still, so a count across a reference loss is
-        // void; a lock count starts again once the reference is back
+        // The tap kept counting while clock_logic stood still, so a count across a reference loss is
+        // void. The reference may return at another frequency, which the window sums can take for lock,
+        // so lock needs a count again, over the watch window: at W = 96 one count is 50 MHz, and a
+        // reference back 2 MHz off (64 MHz at the DCO) still reads within one count. An acquire not yet
+        // released starts it at its release.
         if (reference_lost && in_gears) begin
             count_start = 1'b0;
             count_abort = 1'b1;
-            recount_next = recount || lock_counting;
+            count_needed_next = 1'b1;
+            long_count_next = 1'b1;
+            recount_next = recount || lock_counting || !(state == ACQUIRE && !released);
             lock_counting_next = 1'b0;
             watching_next = 1'b0;
         end else if (recount && in_gears && !count_busy) begin
@@ -338,9 +351,11 @@ module sequencer #(
                         state_next = ACQUIRE;
                         timer_next = '0;
                         released_next = 1'b0;
+                        wake_acquire_next = 1'b0;
                         divider_run_next = 1'b0;
                         load_medium = trim_start_code;
                         count_needed_next = 1'b1;
+                        long_count_next = 1'b0;
                         prop_enable_next = unit_thermometer(units);
                     end
                 end
@@ -363,15 +378,20 @@ module sequencer #(
                     end
                 end
 
-                // a loss after the lock flag returns to acquire from the current medium code
-                BOOST, RATIO, TRACK: if (loss) begin
+                // A loss after the lock flag returns to acquire from the current medium code. So does a
+                // watch count off its window, as a reference dropout shorter than the silence monitor
+                // makes it, but the frequency is then in doubt and lock needs a good count first.
+                BOOST, RATIO, TRACK: if (loss || watch_missed) begin
                     state_next = ACQUIRE;
                     timer_next = '0;
                     released_next = 1'b0;
+                    wake_acquire_next = 1'b0;
                     divider_run_next = 1'b0;
                     filter_load = 1'b1;
                     count_start = 1'b0;
                     count_abort = 1'b1;
+                    count_needed_next = count_needed || watch_missed;
+                    long_count_next = long_count || watch_missed;
                     lock_counting_next = 1'b0;
                     watching_next = 1'b0;
                     recount_next = 1'b0;
@@ -404,6 +424,7 @@ module sequencer #(
                         state_next = ACQUIRE;
                         timer_next = '0;
                         released_next = 1'b0;
+                        wake_acquire_next = 1'b1;
                         filter_load = 1'b1;
                         count_needed_next = 1'b0;
                     end
@@ -425,9 +446,11 @@ module sequencer #(
             step_phase <= STEP_IDLE;
             released <= 1'b1;
             count_needed <= 1'b0;
+            long_count <= 1'b0;
             lock_counting <= 1'b0;
             watching <= 1'b0;
             recount <= 1'b0;
+            wake_acquire <= 1'b0;
             lock_seen <= 1'b0;
             failures <= 2'd0;
             dco_enable <= WARM_START;
@@ -443,9 +466,11 @@ module sequencer #(
             step_phase <= step_next;
             released <= released_next;
             count_needed <= count_needed_next;
+            long_count <= long_count_next;
             lock_counting <= lock_counting_next;
             watching <= watching_next;
             recount <= recount_next;
+            wake_acquire <= wake_acquire_next;
             lock_seen <= lock_seen_next;
             failures <= failures_next;
             dco_enable <= dco_enable_next;

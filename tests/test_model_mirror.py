@@ -176,6 +176,37 @@ def test_acquire_hands_over_halfway_back_to_c0():
     assert control.state == "BOOST" and control.c0 == 12 and not outcome
 
 
+def test_half_travel_of_the_handover():
+    half = Control._half_travel
+    assert [half(travel, False) for travel in (-3, -2, -1, 0, 1, 2, 3, 5)] == [-1, -1, 0, 0, 0, 1, 1, 2]
+    assert [half(travel, True) for travel in (-3, -2, -1, 0, 1, 2, 3, 5)] == [-1, 0, 0, 0, 0, 0, 1, 2]
+
+
+@pytest.mark.parametrize("wake, pairs, handover", [
+    (True, [(0, 0)] * 19 + [(1, 1)] * 3, 18),      # ramp 18 to 20, the slow corner's worst wake
+    (False, [(0, 0)] * 19 + [(1, 1)] * 3, 19),
+    (True, [(1, 1)] * 19 + [(0, 0)] * 3, 18),      # ramp 18 to 16
+    (False, [(1, 1)] * 19 + [(0, 0)] * 3, 17),
+])
+def test_wake_handover_leaves_the_ramps_first_unit_out(wake, pairs, handover):
+    control = Control()
+    control.start_in_track(20, 18, 47, 8)
+    outcome = []
+
+    def sequence():
+        outcome.append((yield from control._hold_lock(18, wake=wake)))
+        while True:
+            yield
+    control._sequence = sequence()
+    next(control._sequence)
+    ramp = []
+    for pair in pairs:
+        control.step(*pair)
+        ramp.append(control.medium)
+    assert max(ramp) - min(ramp) >= 2
+    assert control.state == "BOOST" and control.c0 == handover and not outcome
+
+
 def run_hold(control, pairs, c0=14, taps=0):
     """Acquire, boost and track from c0 on a list of pairs; the outcome once _hold_lock returns."""
     outcome = []
@@ -230,9 +261,9 @@ def test_loss_after_the_lock_flag_returns_to_acquire_and_clears_the_failures():
     assert outcome is None and control.state == "ACQUIRE" and not control.lock
 
 
-def test_watch_count_off_by_more_than_one_recalibrates():
+def test_watch_count_off_by_more_than_one_is_a_loss():
     settings = Settings(WATCH_WINDOW=64)
-    for skip, expected in [(None, None), (16, "count")]:
+    for skip, expected in [(None, None), (16, "missed")]:
         control = Control(settings)
         control.start_in_track(20, 14, 47, 8)
         outcome = []
@@ -250,6 +281,47 @@ def test_watch_count_off_by_more_than_one_recalibrates():
                 break
         assert (outcome[0] if outcome else None) == expected
         assert control.lock == (expected is None)
+
+
+def test_watch_miss_acquires_from_the_kept_codes_with_the_lock_count():
+    """A watch count off its window (here every 16th tap edge missing) takes the loop back to acquire
+    from its medium code, not to a band search, and lock then waits for a good W = 96 count."""
+    for taps_after, expected in ((1, None), (2, "count")):
+        control = Control(Settings(WATCH_WINDOW=64))
+        control.start_in_track(20, 14, 47, 8)
+        control.failures = 0
+        outcome = []
+
+        def sequence():
+            outcome.append((yield from control._hold_lock(14, wake=False)))
+            while True:
+                yield
+        control._sequence = sequence()
+        next(control._sequence)
+        pairs = handover_pairs() + quiet_windows(4)
+        for pair in pairs:
+            control.step(*pair, tap_edges=1)
+        assert control.lock and control.watching
+        kept = control.medium
+        cycle = 0
+        while control.state != "ACQUIRE":
+            control.step(cycle % 2, cycle % 2, tap_edges=int(cycle % 16 != 0))
+            cycle += 1
+            assert cycle < 200
+        assert ("watch" in {event for _, event in control.events}) and not outcome
+        assert control.medium == kept and control.lock_count_pending and not control.lock
+        assert not any("failure" in event for _, event in control.events)
+
+        # the DCO slow for two windows, a reversal, then quiet windows; the count decides the lock
+        pairs = handover_pairs() + quiet_windows(12)
+        for pair in pairs:
+            control.step(*pair, tap_edges=taps_after)
+            if outcome:
+                break
+        if expected is None:
+            assert control.lock and not control.lock_count_pending and not outcome
+        else:
+            assert outcome == [expected] and not control.lock
 
 
 def test_kick_and_watch_settings_out_of_range_fail():
@@ -388,13 +460,29 @@ def test_reference_loss_clears_lock_and_quiet_windows_and_drops_the_watch():
     # the reference stops: tap edges, no logic edge; then it returns
     assert control.step(0, 1, tap_edges=150)["lock"] == 0
     lock_after = []
-    for cycle in range(4 * SETTINGS.LOCK_WINDOW):
+    for cycle in range(SETTINGS.WATCH_WINDOW + 8 * SETTINGS.LOCK_WINDOW):
         lock_after.append(control.step(cycle % 2, cycle % 2, tap_edges=1)["lock"])
     assert control.ref_lost_seen == 1
     first = lock_after.index(1)
-    # lock only after two whole quiet windows
-    assert first >= 2 * SETTINGS.LOCK_WINDOW - 1
-    assert control.state == "TRACK"
+    # lock only after a good count over the watch window, and two whole quiet windows
+    assert first >= SETTINGS.WATCH_WINDOW
+    assert control.state == "TRACK" and not control.lock_count_pending
+
+
+def test_reference_back_at_another_frequency_never_reads_as_locked():
+    """After a reference loss lock needs a count over the watch window. A reference back at 152 MHz
+    with the DCO still at 4.8 GHz gives 75 tap edges in 76 logic cycles: 505 counts at W = 512, so the
+    count fails and the loop recalibrates with lock low; at W = 96 it would read 95, within one."""
+    control = locked_in_track()
+    control.step(0, 1, tap_edges=150)
+    lock_after = []
+    for cycle in range(3 * SETTINGS.WATCH_WINDOW):
+        lock_after.append(control.step(cycle % 2, cycle % 2, tap_edges=int(cycle % 76 != 75))["lock"])
+        if control.state == "BAND_SEARCH":
+            break
+    assert control.state == "BAND_SEARCH" and 1 not in lock_after
+    assert control.lock_count_pending and control.failures == 1
+    assert abs(control.counter.value - 505) <= 1
 
 
 def test_reference_loss_restarts_a_running_lock_count():
@@ -410,8 +498,8 @@ def test_reference_loss_restarts_a_running_lock_count():
         busy.append(control.counter.busy)
     assert control.ref_lost_seen == 1
     assert False in busy and busy[-1] and not control.recount
-    # the fresh count reads W and the lock follows
-    for cycle in range(200):
+    # the fresh count, now over the watch window, reads W and the lock follows
+    for cycle in range(SETTINGS.WATCH_WINDOW + 100):
         control.step(cycle % 2, cycle % 2, tap_edges=1)
     assert not control.lock_count_pending and control.lock
 
@@ -505,3 +593,33 @@ def test_band_step_reports_the_trim_again_as_its_result_is_taken():
                       fine_unit_hz=60e3, fine_units=95, prop_unit_hz=25e3)
     _, states = divider_gaps_to_acquire(Plant(table, reference_hz=150e6))
     assert states == ["BIAS_WAIT", "DCO_START", "BAND_SEARCH", "TRIM", "BAND_STEP", "TRIM", "ACQUIRE"]
+
+
+# relock at the slow corner's worst point
+def slow_inputs():
+    import json
+    from model.parameters import LoopParameters
+    from model.plant import BankTable
+    data = json.loads((Path(__file__).resolve().parent / "cases" / "model_slow_inputs.json").read_text())
+    parameters = dict(data["parameters"], bank=BankTable.from_dict(data["bank"]))
+    parameters["medium_units_hz"] = tuple(parameters["medium_units_hz"])
+    return LoopParameters.from_dict(parameters)
+
+
+def test_slow_worst_wake_relocks_with_the_wake_handover(monkeypatch):
+    """The slow corner's worst grid point (+104 ps, the wake error plus 1 MHz, seed 1) through the model's
+    relock path: acquire ramps medium 18 to 20, and the wake handover takes 18 where the midpoint took 19
+    and rang through boost to 1.68 us."""
+    from model import nonlinear
+    params = slow_inputs()
+    period = nonlinear.LOGIC_DIVIDE / params.reference_hz
+    drift = params.wake_error_hz + 1e6
+    assert params.release_error_worst_s == pytest.approx(104e-12, abs=1e-12)
+    assert drift == pytest.approx(1.263e6, abs=1e3)
+
+    relock = nonlinear.relock_once(params, 1, params.release_error_worst_s, drift) * period
+    assert relock <= 1.35e-6
+
+    monkeypatch.setattr(Control, "_half_travel", staticmethod(lambda travel, wake: int(travel / 2)))
+    midpoint = nonlinear.relock_once(params, 1, params.release_error_worst_s, drift) * period
+    assert midpoint > 1.5e-6 and midpoint - relock >= 0.3e-6

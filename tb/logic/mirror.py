@@ -9,7 +9,7 @@ from cases import make_plant
 # The RTL's reset synchroniser and bus sampling shift its sequence by a few logic cycles against
 # the mirror, so lock times agree within MIRROR_LOCK_WINDOWS lock windows and the fine code, which
 # dithers in lock, within MIRROR_FINE_CODES.
-MIRROR_LOCK_WINDOWS = 4
+MIRROR_LOCK_WINDOWS = 1
 MIRROR_FINE_CODES = 4
 RESET_SYNC_EDGES = 1
 

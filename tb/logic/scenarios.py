@@ -550,8 +550,8 @@ async def wake_offset(bench, case):
     return ends_locked(checks, bench, case, released)
 
 
-# the reference stops for a while and returns: lock stays low for two lock windows after the
-# return and the sticky bit keeps the loss for the register block
+# the reference stops for a while and returns, at its old frequency or another: lock stays low for
+# two lock windows after the return and the sticky bit keeps the loss for the register block
 async def reference_stopped(bench, case):
     from registers import REF_LOST_SEEN
     checks = Checks()
@@ -567,6 +567,8 @@ async def reference_stopped(bench, case):
     lost = bench.flags["ref_lost"] == 1 and bench.flags["lock"] == 0
     checks.add("ref_lost", lost, f"after {us(settings['stop_s'])} without reference: ref_lost "
                f"{bench.flags['ref_lost']}, lock {bench.flags['lock']}")
+    if "return_hz" in settings:
+        bench.set_plant("reference_hz", settings["return_hz"])
     bench.restore_reference()
     restored = bench.time_s
     await bench.logic_cycles(2 * LOCK_WINDOW_CYCLES)
@@ -584,6 +586,40 @@ async def reference_stopped(bench, case):
                f"status {status:#06x} after the return, {cleared:#06x} after the clear", key=True)
 
     await lock_and_hold(bench, checks, restored, LOCK_FROM_RESET_S, "relock")
+    searched = "BAND_SEARCH" in states_between(bench, restored)
+    checks.summary("recovered " + ("through a new band search" if searched
+                                   else "in acquire, without a band search"))
+    return ends_locked(checks, bench, case, released)
+
+
+# a reference dropout shorter than the silence monitor: the watch count misses, and the loop relocks
+# from its kept codes without a band search
+async def reference_dropout(bench, case):
+    checks = Checks()
+    settings = case["settings"]
+    released = await lock_first(bench, checks)
+    if released is None:
+        return checks
+    await bench.run_for(settings.get("delay_s", 0.0))
+    stopped = bench.stop_reference()
+    await bench.run_for(settings["stop_s"])
+    bench.restore_reference()
+    restored = bench.time_s
+    times, levels = flag_history(bench, "ref_lost")
+    raised = bool(rises(times, levels, after=stopped))
+    checks.summary(f"reference absent {us(settings['stop_s'])}, ref_lost "
+                   f"{'raised' if raised else 'not raised'}")
+
+    got = await bench.until(lambda b: not locked(b), settings.get("loss_s", 10e-6))
+    if not got:
+        checks.add("loss", False, f"lock still high {us(bench.time_s - restored)} after the dropout")
+        return checks
+    lost = bench.time_s
+    checks.add("loss", True, f"lock fell {us(lost - restored)} after the return", key=True)
+    await lock_and_hold(bench, checks, restored, settings["relock_s"], "relock")
+    searched = "BAND_SEARCH" in states_between(bench, stopped)
+    checks.add("kept codes", not searched, "the dropout ran the band search" if searched
+               else "relocked from the kept codes, no band search", key=True)
     return ends_locked(checks, bench, case, released)
 
 
@@ -655,6 +691,7 @@ SCENARIOS = {
     "standby_in_wake_acquire": standby_in_wake_acquire,
     "wake_offset": wake_offset,
     "reference_stopped": reference_stopped,
+    "reference_dropout": reference_dropout,
     "drift_ramp": drift_ramp,
     "reference_stopped_in_band_search": reference_stopped_in_band_search,
 }
