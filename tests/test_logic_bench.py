@@ -276,3 +276,22 @@ def test_flag_levels_hold_each_change_until_the_next_from_the_start():
     times, levels = flag_levels(FlagBench(record), "lock", 1.0)
     assert times == [0.0, 1.0, 2.0, 3.0, 4.0]
     assert levels == [1, 0, 0, 0, 1]
+
+
+# the room the band check guarantees
+def test_band_check_room_known_answer():
+    from verdict import band_check_room
+    # span 16, margin 2 counts of 3.125 MHz at 150 MHz and W = 1536, and 47 fine codes of 50 kHz
+    room, beyond = band_check_room(1534, 1550, 1536, 150e6, 50e3)
+    assert room == pytest.approx(2 * 3.125e6 + 47 * 50e3) and beyond == 0
+    room, beyond = band_check_room(1520, 1559, 1536, 150e6, 50e3)
+    assert room == pytest.approx(4 * 3.125e6 + 47 * 50e3) and beyond == 12
+    assert band_check_room(1534, 1550, 768, 150e6, 50e3)[0] == pytest.approx(2 * 6.25e6 + 47 * 50e3)
+
+
+def test_band_check_room_refuses_garbled_counts():
+    from verdict import VerdictError, band_check_room
+    for arguments in [(1550, 1534, 1536, 150e6, 50e3), (0, 16, 1536, 150e6, 50e3), (1534, 1550, 0, 150e6, 50e3),
+                      (1534, 1550, 1536, 150e6, 0.0)]:
+        with pytest.raises(VerdictError):
+            band_check_room(*arguments)

@@ -1,6 +1,6 @@
 """Stimulus and checks of each kind of logic bench case."""
 
-from verdict import (Checks, VerdictError, false_locks, falls, mean_frequency_error,
+from verdict import (Checks, VerdictError, band_check_room, false_locks, falls, mean_frequency_error,
                      mean_phase_error, ratio_verdict, rises, true_ratio)
 
 DIVIDE = 32
@@ -623,15 +623,52 @@ async def reference_dropout(bench, case):
     return ends_locked(checks, bench, case, released)
 
 
-# a slow DCO drift while locked, which track must follow without losing lock
+CONFIRM_WINDOW = 512
+
+
+async def tracking_room(bench, case, checks):
+    """The room for an upward DCO drift that the calibration left: what the band check guarantees from
+    the trim counts, and what the table gives in the calibrated band. None when the calibration took a
+    band step, whose bottom count no register holds."""
+    from bench.bank_tables import tracking_room as table_room
+    if "BAND_STEP" in states_between(bench, 0.0):
+        checks.add("trim counts", False, "the calibration took a band step")
+        return None
+    n0 = await bench.read_register("trim_low")
+    n31 = await bench.read_register("trim_high")
+    window = CONFIRM_WINDOW * await bench.read_register("trim_multiple")
+    reference = bench.plant.reference_hz
+    table = case["bank"]
+    guaranteed, beyond = band_check_room(n0, n31, window, reference, table.fine_unit_hz)
+    codes = bench.codes
+    room = {"guaranteed_hz": guaranteed, "edge_counts": beyond,
+            "table_hz": table_room(table, codes.coarse, codes.prop_units, reference)["up_hz"]}
+    checks.summary(f"trim counts {n0} and {n31} at W = {window}, the lock count {beyond} beyond the band "
+                   f"check's edge; room {guaranteed / 1e6:.2f} MHz guaranteed, {room['table_hz'] / 1e6:.2f} MHz "
+                   f"in band {codes.coarse} of the table")
+    return room
+
+
+# a slow DCO drift while locked, which track must follow without losing lock, or, beyond the room
+# that the calibration left, must recover from through a band search
 async def drift_ramp(bench, case):
     checks = Checks()
     settings = case["settings"]
     released = await lock_first(bench, checks)
     if released is None:
         return checks
+    room = await tracking_room(bench, case, checks)
+    if room is None:
+        return checks
+    edge = settings["edge_counts"]
+    checks.add("lock point", room["edge_counts"] <= edge,
+               f"lock count {room['edge_counts']} counts beyond the band-check edge (at most {edge})")
+    if settings["room"] == "guaranteed":
+        total_hz = settings["share"] * room["guaranteed_hz"]
+    else:
+        total_hz = room["table_hz"] + settings["excess_hz"]
     start = bench.time_s
-    total_hz, duration_s = settings["drift_hz"], settings["ramp_s"]
+    duration_s = settings["ramp_s"]
     steps = settings.get("steps", 4000)
     for step in range(1, steps + 1):
         await bench.run_for(duration_s / steps)
@@ -639,12 +676,21 @@ async def drift_ramp(bench, case):
     await bench.run_for(TAIL_S)
     times, levels = flag_history(bench, "lock")
     dropped = falls(times, levels, after=start)
-    checks.add("lock held", not dropped and locked(bench),
-               f"lock held through {total_hz / 1e6:+.0f} MHz over {us(duration_s)}" if not dropped
-               else f"lock fell {us(dropped[0] - start)} into the ramp", key=True)
     searched = "BAND_SEARCH" in states_between(bench, start)
-    checks.add("no recalibration", not searched, "the ramp ran the band search" if searched
-               else "no band search in the ramp")
+    if settings.get("recalibrate", False):
+        checks.add("loss", bool(dropped), f"lock fell {us(dropped[0] - start)} into the "
+                   f"{total_hz / 1e6:+.2f} MHz ramp" if dropped else
+                   f"lock held through {total_hz / 1e6:+.2f} MHz", key=True)
+        checks.add("recalibration", searched, "recovered through a new band search" if searched
+                   else "no band search after the loss", key=True)
+        if dropped and not locked(bench):
+            await lock_and_hold(bench, checks, dropped[0], LOCK_FROM_RESET_S, "relock")
+    else:
+        checks.add("lock held", not dropped and locked(bench),
+                   f"lock held through {total_hz / 1e6:+.2f} MHz over {us(duration_s)}" if not dropped
+                   else f"lock fell {us(dropped[0] - start)} into the {total_hz / 1e6:+.2f} MHz ramp", key=True)
+        checks.add("no recalibration", not searched, "the ramp ran the band search" if searched
+                   else "no band search in the ramp")
     return ends_locked(checks, bench, case, released)
 
 

@@ -100,6 +100,17 @@ def ratio_verdict(measured, trim_fault, truth, low=20, high=60, tolerance=1):
     return ok, f"ratio {measured} against a true {truth:.2f}, trim_fault {trim_fault}"
 
 
+def band_check_room(n0, n31, window, reference_hz, fine_unit_hz, fine_mid=47):
+    """Upward DCO drift that the band check guarantees, with the lock count's distance beyond the
+    check's edge in counts. The check keeps the lock count span/8 counts above the bottom count n0,
+    which is taken at fine mid-scale, so the fine bank adds its codes from mid-scale to 0."""
+    if not (0 < n0 < n31 and window > 0 and reference_hz > 0 and fine_unit_hz > 0):
+        raise VerdictError(f"trim counts {n0} and {n31} at W = {window} hold no band")
+    margin = (n31 - n0) >> 3
+    count_hz = DIVIDE * reference_hz / window
+    return margin * count_hz + fine_mid * fine_unit_hz, window - n0 - margin
+
+
 class Checks:
     """A case's checks in order; the first failed one gives the case's reason."""
 
