@@ -295,3 +295,13 @@ def test_band_check_room_refuses_garbled_counts():
                       (1534, 1550, 1536, 150e6, 0.0)]:
         with pytest.raises(VerdictError):
             band_check_room(*arguments)
+
+
+def test_tap_edge_on_the_reference_edge_goes_after_it():
+    from harness import tap_time
+    period = 1 / 150e6
+    assert tap_time(period, period) == pytest.approx(period + 1e-12, abs=1e-18)
+    assert tap_time(period - 0.4e-12, period) == pytest.approx(period + 1e-12, abs=1e-18)
+    assert tap_time(period - 1.5e-12, period) == period - 1.5e-12
+    assert tap_time(period - 104e-12, period) == period - 104e-12
+    assert tap_time(0.5 * period, period) == 0.5 * period

@@ -20,6 +20,17 @@ def thermometer_count(value, width, name):
     return count
 
 
+EDGE_GUARD_S = 1e-12
+
+
+def tap_time(offset_s, period_s):
+    """A tap edge's time in its reference period. Edges are booked in whole ps, so one within 1 ps of
+    the next reference edge would land on the logic clock's edge, where the logic's sample of the tap
+    side depends on the simulator's event order. It goes 1 ps after that edge, and the mirror counts it
+    there too."""
+    return period_s + EDGE_GUARD_S if offset_s >= period_s - EDGE_GUARD_S else offset_s
+
+
 @dataclass
 class Codes:
     coarse: int
@@ -223,9 +234,9 @@ class LogicBench:
             raise BenchError(f"{len(rises)} tap rises and {len(falls)} falls in one reference "
                              "period, more than a request can carry")
         if rises:
-            self.request("rise_request", start_s + rises[0])
+            self.request("rise_request", start_s + tap_time(rises[0], period_s))
         if falls:
-            self.request("fall_request", start_s + falls[0])
+            self.request("fall_request", start_s + tap_time(falls[0], period_s))
         if self.pending_level is not None:
             pair = (result["bb_prev"] << 1) | result["bb"]
             self.request("pair_request", start_s + period_s / 2, pair)

@@ -5,6 +5,7 @@ from dataclasses import fields
 import model.logic_mirror as logic_mirror
 
 from cases import make_plant
+from harness import EDGE_GUARD_S
 
 # The RTL's reset synchroniser and bus sampling shift its sequence by a few logic cycles against
 # the mirror, so lock times agree within MIRROR_LOCK_WINDOWS lock windows and the fine code, which
@@ -29,7 +30,7 @@ def replay(case, bench, first_cycle):
     start_s = record.cycle_time_s[first_cycle]
     outputs = control.outputs()
     pair = (0, 0)
-    taps = 0
+    taps = late = 0
     standby = 0
     levels = {"dco_enable": [], "divider_run": [], "lock": [], "time_s": []}
     # the RTL's reset synchroniser holds the logic for one more edge than the mirror
@@ -42,15 +43,22 @@ def replay(case, bench, first_cycle):
                 standby = value
         if record.rising[cycle] and held:
             held -= 1
+            taps += late
         elif record.rising[cycle]:
             outputs = control.step(pair[0], pair[1], taps, standby)
-            taps = 0
+            taps = late
             for name in ("dco_enable", "divider_run", "lock"):
                 levels[name].append(outputs[name])
             levels["time_s"].append(record.cycle_time_s[cycle] - start_s)
+        else:
+            taps += late
         result = plant.cycle(outputs["coarse"], outputs["medium"], outputs["fine"],
                              outputs["prop_units"], outputs["dco_enable"], outputs["divider_run"])
-        taps += len(result["tap_edges"])
+        # an edge within a ps of the next reference edge comes after the logic edge there, as the bench
+        # books it
+        period_s = 1.0 / plant.reference_hz
+        late = sum(1 for time in result["tap_edges"] if time >= period_s - EDGE_GUARD_S)
+        taps += len(result["tap_edges"]) - late
         pair = (result["bb_prev"], result["bb"])
     return control, outputs, levels
 
