@@ -1,6 +1,6 @@
 """Stimulus and checks of each kind of logic bench case."""
 
-from verdict import (Checks, VerdictError, false_locks, falls, mean_frequency_error,
+from verdict import (Checks, VerdictError, band_check_room, false_locks, falls, mean_frequency_error,
                      mean_phase_error, ratio_verdict, rises, true_ratio)
 
 DIVIDE = 32
@@ -550,8 +550,8 @@ async def wake_offset(bench, case):
     return ends_locked(checks, bench, case, released)
 
 
-# the reference stops for a while and returns: lock stays low for two lock windows after the
-# return and the sticky bit keeps the loss for the register block
+# the reference stops for a while and returns, at its old frequency or another: lock stays low for
+# two lock windows after the return and the sticky bit keeps the loss for the register block
 async def reference_stopped(bench, case):
     from registers import REF_LOST_SEEN
     checks = Checks()
@@ -567,6 +567,8 @@ async def reference_stopped(bench, case):
     lost = bench.flags["ref_lost"] == 1 and bench.flags["lock"] == 0
     checks.add("ref_lost", lost, f"after {us(settings['stop_s'])} without reference: ref_lost "
                f"{bench.flags['ref_lost']}, lock {bench.flags['lock']}")
+    if "return_hz" in settings:
+        bench.set_plant("reference_hz", settings["return_hz"])
     bench.restore_reference()
     restored = bench.time_s
     await bench.logic_cycles(2 * LOCK_WINDOW_CYCLES)
@@ -584,18 +586,89 @@ async def reference_stopped(bench, case):
                f"status {status:#06x} after the return, {cleared:#06x} after the clear", key=True)
 
     await lock_and_hold(bench, checks, restored, LOCK_FROM_RESET_S, "relock")
+    searched = "BAND_SEARCH" in states_between(bench, restored)
+    checks.summary("recovered " + ("through a new band search" if searched
+                                   else "in acquire, without a band search"))
     return ends_locked(checks, bench, case, released)
 
 
-# a slow DCO drift while locked, which track must follow without losing lock
+# a reference dropout shorter than the silence monitor: the watch count misses, and the loop relocks
+# from its kept codes without a band search
+async def reference_dropout(bench, case):
+    checks = Checks()
+    settings = case["settings"]
+    released = await lock_first(bench, checks)
+    if released is None:
+        return checks
+    await bench.run_for(settings.get("delay_s", 0.0))
+    stopped = bench.stop_reference()
+    await bench.run_for(settings["stop_s"])
+    bench.restore_reference()
+    restored = bench.time_s
+    times, levels = flag_history(bench, "ref_lost")
+    raised = bool(rises(times, levels, after=stopped))
+    checks.summary(f"reference absent {us(settings['stop_s'])}, ref_lost "
+                   f"{'raised' if raised else 'not raised'}")
+
+    got = await bench.until(lambda b: not locked(b), settings.get("loss_s", 10e-6))
+    if not got:
+        checks.add("loss", False, f"lock still high {us(bench.time_s - restored)} after the dropout")
+        return checks
+    lost = bench.time_s
+    checks.add("loss", True, f"lock fell {us(lost - restored)} after the return", key=True)
+    await lock_and_hold(bench, checks, restored, settings["relock_s"], "relock")
+    searched = "BAND_SEARCH" in states_between(bench, stopped)
+    checks.add("kept codes", not searched, "the dropout ran the band search" if searched
+               else "relocked from the kept codes, no band search", key=True)
+    return ends_locked(checks, bench, case, released)
+
+
+CONFIRM_WINDOW = 512
+
+
+async def tracking_room(bench, case, checks):
+    """The room for an upward DCO drift that the calibration left: what the band check guarantees from
+    the trim counts, and what the table gives in the calibrated band. None when the calibration took a
+    band step, whose bottom count no register holds."""
+    from bench.bank_tables import tracking_room as table_room
+    if "BAND_STEP" in states_between(bench, 0.0):
+        checks.add("trim counts", False, "the calibration took a band step")
+        return None
+    n0 = await bench.read_register("trim_low")
+    n31 = await bench.read_register("trim_high")
+    window = CONFIRM_WINDOW * await bench.read_register("trim_multiple")
+    reference = bench.plant.reference_hz
+    table = case["bank"]
+    guaranteed, beyond = band_check_room(n0, n31, window, reference, table.fine_unit_hz)
+    codes = bench.codes
+    room = {"guaranteed_hz": guaranteed, "edge_counts": beyond,
+            "table_hz": table_room(table, codes.coarse, codes.prop_units, reference)["up_hz"]}
+    checks.summary(f"trim counts {n0} and {n31} at W = {window}, the lock count {beyond} beyond the band "
+                   f"check's edge; room {guaranteed / 1e6:.2f} MHz guaranteed, {room['table_hz'] / 1e6:.2f} MHz "
+                   f"in band {codes.coarse} of the table")
+    return room
+
+
+# a slow DCO drift while locked, which track must follow without losing lock, or, beyond the room
+# that the calibration left, must recover from through a band search
 async def drift_ramp(bench, case):
     checks = Checks()
     settings = case["settings"]
     released = await lock_first(bench, checks)
     if released is None:
         return checks
+    room = await tracking_room(bench, case, checks)
+    if room is None:
+        return checks
+    edge = settings["edge_counts"]
+    checks.add("lock point", room["edge_counts"] <= edge,
+               f"lock count {room['edge_counts']} counts beyond the band-check edge (at most {edge})")
+    if settings["room"] == "guaranteed":
+        total_hz = settings["share"] * room["guaranteed_hz"]
+    else:
+        total_hz = room["table_hz"] + settings["excess_hz"]
     start = bench.time_s
-    total_hz, duration_s = settings["drift_hz"], settings["ramp_s"]
+    duration_s = settings["ramp_s"]
     steps = settings.get("steps", 4000)
     for step in range(1, steps + 1):
         await bench.run_for(duration_s / steps)
@@ -603,12 +676,21 @@ async def drift_ramp(bench, case):
     await bench.run_for(TAIL_S)
     times, levels = flag_history(bench, "lock")
     dropped = falls(times, levels, after=start)
-    checks.add("lock held", not dropped and locked(bench),
-               f"lock held through {total_hz / 1e6:+.0f} MHz over {us(duration_s)}" if not dropped
-               else f"lock fell {us(dropped[0] - start)} into the ramp", key=True)
     searched = "BAND_SEARCH" in states_between(bench, start)
-    checks.add("no recalibration", not searched, "the ramp ran the band search" if searched
-               else "no band search in the ramp")
+    if settings.get("recalibrate", False):
+        checks.add("loss", bool(dropped), f"lock fell {us(dropped[0] - start)} into the "
+                   f"{total_hz / 1e6:+.2f} MHz ramp" if dropped else
+                   f"lock held through {total_hz / 1e6:+.2f} MHz", key=True)
+        checks.add("recalibration", searched, "recovered through a new band search" if searched
+                   else "no band search after the loss", key=True)
+        if dropped and not locked(bench):
+            await lock_and_hold(bench, checks, dropped[0], LOCK_FROM_RESET_S, "relock")
+    else:
+        checks.add("lock held", not dropped and locked(bench),
+                   f"lock held through {total_hz / 1e6:+.2f} MHz over {us(duration_s)}" if not dropped
+                   else f"lock fell {us(dropped[0] - start)} into the {total_hz / 1e6:+.2f} MHz ramp", key=True)
+        checks.add("no recalibration", not searched, "the ramp ran the band search" if searched
+                   else "no band search in the ramp")
     return ends_locked(checks, bench, case, released)
 
 
@@ -655,6 +737,7 @@ SCENARIOS = {
     "standby_in_wake_acquire": standby_in_wake_acquire,
     "wake_offset": wake_offset,
     "reference_stopped": reference_stopped,
+    "reference_dropout": reference_dropout,
     "drift_ramp": drift_ramp,
     "reference_stopped_in_band_search": reference_stopped_in_band_search,
 }
