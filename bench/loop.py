@@ -49,7 +49,15 @@ SWEEP_RATE = 1e-12                 # and this much later each cycle
 SWEEP_CYCLES = 9
 THRESHOLD_SCATTER = 1e-12          # a 1 this far above a 0 fails
 PHASE_STEP = 5e-12
-OFFSET_BOUND = 3e-12               # detector offset limit; smaller errors are not judged
+OFFSET_BOUND = 3e-12               # the specification's detector offset limit, for the threshold
+# The threshold run places the threshold to half its 1 ps sweep, and the detector's threshold after a
+# 0 and after a 1 differ by a few tenths of a ps, so decisions within 1 ps of it are not judged.
+DECISION_MARGIN = 1e-12
+JUDGED_LEAST = 8                   # the return from the step alone spans 13 to 32 cycles
+CENTRE_SHARE = 0.25                # of the held step
+# The pre-run holds the fine code this many units off the fit's, so that the step run's centring
+# always moves the fine bank and a fine bank that does not follow its code shows in the centre.
+FINE_PROBE = 10
 WINDOW_DELAY = 0.4e-9              # falling reference edge to the proportional units switching, with margin
 CORRECTION_RANGE = (0.7, 1.4)      # transistor correction over the fitted proportional step
 RETURN_BAND = 1e-12
@@ -627,38 +635,59 @@ def detector_threshold(errors, taken, scatter=THRESHOLD_SCATTER):
     return float((late_one + early_zero) / 2)
 
 
-def centre_offset(tank_hz, predicted_hz, first):
+def centre_offset(tank_hz, predicted, first):
     """Mean of the measured less the predicted frequency over the cycles from first on."""
-    tank_hz, predicted_hz = np.asarray(tank_hz, float), np.asarray(predicted_hz, float)
-    if tank_hz.ndim != 1 or tank_hz.shape != predicted_hz.shape or not 0 <= first < tank_hz.size:
+    tank_hz, predicted = np.asarray(tank_hz, float), np.asarray(predicted, float)
+    if tank_hz.ndim != 1 or tank_hz.shape != predicted.shape or not 0 <= first < tank_hz.size:
         raise MeasureError("one measured and one predicted frequency are needed for each cycle")
-    if not (np.all(np.isfinite(tank_hz)) and np.all(np.isfinite(predicted_hz))):
+    if not (np.all(np.isfinite(tank_hz)) and np.all(np.isfinite(predicted))):
         raise MeasureError("a measured or predicted frequency is not finite")
-    return float(np.mean(tank_hz[first:] - predicted_hz[first:]))
+    return float(np.mean(tank_hz[first:] - predicted[first:]))
 
 
-def centre_bound_hz(fit):
-    """The fit's largest residual at a settled run that it did not fit: the fine bank's ends and the
-    modulation run, each against the calibrated AC resonance of its codes."""
-    residuals = list(fit["fine_end_residuals_hz"]) + [fit["free_hz"] - fit["lock_ac_hz"]]
-    if not all(math.isfinite(value) for value in residuals):
-        raise MeasureError("a residual of the DCO fit is not finite")
-    return float(max(abs(value) for value in residuals))
+def centre_bound_hz(step_hz):
+    """The centre check's bound, a share of the held proportional step."""
+    if not (math.isfinite(step_hz) and step_hz > 0):
+        raise MeasureError(f"held step {step_hz!r} Hz")
+    return CENTRE_SHARE * float(step_hz)
 
 
-def centre_verdict(step, fit):
-    """(True when the step run's frequency follows the fit for its driven codes, the offset, the bound),
-    over the cycles from the first change of decision on."""
-    predicted = predicted_hz(fit, step["medium_codes"], step["fine_codes"], step["decisions"])
-    offset = centre_offset(step["tank_hz"], predicted, first_turn(step["decisions"], STEP_CYCLE))
-    bound = centre_bound_hz(fit)
-    return abs(offset) <= bound, offset, bound
+def held_hz(pre, fit, medium, fine):
+    """The held pre-run's frequency moved by the fitted units to other medium and fine codes."""
+    return (pre["held_hz"] + (fine - pre["codes"]["fine"]) * fit["fine_unit_hz"]
+            + (medium - pre["codes"]["medium"]) * fit["medium_unit_hz"])
 
 
-def predicted_hz(fit, medium_codes, fine_codes, taken):
-    """The fit's frequency for the codes the logic drove and the decision acting, one a cycle."""
-    return [fitted_hz(fit, medium, fine) - bit * fit["step_hz"]
+def predicted_hz(pre, fit, medium_codes, fine_codes, taken):
+    """The held pre-run's frequency for the codes the logic drove, less the held step while bb is 1,
+    one a cycle."""
+    return [held_hz(pre, fit, medium, fine) - bit * fit["step_hz"]
             for medium, fine, bit in zip(medium_codes, fine_codes, taken)]
+
+
+def centre_verdict(step, pre, fit):
+    """(True when the step run's frequency follows the held pre-run for its driven codes, the offset,
+    the bound, how far the step run's fine code lies from the pre-run's in Hz), over the cycles from
+    the first change of decision on.
+
+    The fine code must have moved by twice the bound or more, or a fine bank that does not follow its
+    code would pass; a dead fine bank reads at the pre-run as if the DCO lay there, so the centring
+    moves nothing and the check fails on the move.
+    """
+    bound = centre_bound_hz(fit["step_hz"])
+    moved = abs(step["codes"]["fine"] - pre["codes"]["fine"]) * fit["fine_unit_hz"]
+    predicted = predicted_hz(pre, fit, step["medium_codes"], step["fine_codes"], step["decisions"])
+    offset = centre_offset(step["tank_hz"], predicted, first_turn(step["decisions"], STEP_CYCLE))
+    return abs(offset) <= bound and moved >= 2 * bound, offset, bound, float(moved)
+
+
+def decisions_verdict(step, threshold):
+    """(True when no decision of the step run lies on the wrong side of the measured threshold by
+    more than DECISION_MARGIN and enough of them were that far out, wrong, judged)."""
+    wrong, judged = wrong_decisions(np.asarray(step["errors_s"])[:-1], step["decisions"], DECISION_MARGIN,
+                                    threshold["threshold_s"])
+    swung = 0 < sum(step["decisions"]) < len(step["decisions"])
+    return wrong == 0 and judged >= JUDGED_LEAST and swung, wrong, judged
 
 
 def trace_agreement(transistor, transistor_taken, model, model_taken, step_index, step_s=PHASE_STEP):
@@ -731,6 +760,14 @@ def pre_run(header, netlist, ports, units, folder, codes, vdd, bias):
                 fb_rise_s=rise_time(wave["time"], wave["v(xdut.fb)"], 0.0, vdd))
 
 
+def probe_codes(codes, units):
+    """The fit's codes with the fine code FINE_PROBE units lower, or higher near the bank's bottom."""
+    for fine in (codes["fine"] - FINE_PROBE, codes["fine"] + FINE_PROBE):
+        if FINE_EDGE <= fine <= units["fine"] - FINE_EDGE:
+            return dict(codes, fine=fine)
+    raise LoopError(f"no fine code {FINE_PROBE} units from {codes['fine']} inside the recentring thresholds")
+
+
 def step_codes(pre, fit, units):
     """Codes that put the loaded centre (held less half the step) where the deck simulates 4.8 GHz,
     and the feedback phase that they give at the pre-run's first counted edge.
@@ -793,9 +830,8 @@ def threshold_run(header, netlist, ports, units, folder, pre, vdd, bias):
                         f"{SWEEP_CYCLES + 1} needed")
     errors = phase_errors(reference, edges(wave, "v(xdut.fb)", SETTLE - PERIOD / 2))[:-1]
     taken = decisions(wave["time"], wave["v(bb)"], vdd / 2, reference[:-1], 0.75 * PERIOD)
-    wrong, judged = wrong_decisions(errors, taken, OFFSET_BOUND)
     return dict(cpu_s=cpu, delay_s=delay, drift_s=drift, errors_s=errors.tolist(), decisions=taken.tolist(),
-                wrong=wrong, judged=judged, threshold_s=detector_threshold(errors, taken))
+                threshold_s=detector_threshold(errors, taken))
 
 
 def settle_delay(pre):
@@ -833,7 +869,6 @@ def step_run(header, netlist, ports, units, folder, fit, pre, threshold, vdd, bi
     tap_edges = edges(wave, "v(count_tap)", gates[0])
     taps = counts_between(feedback, tap_edges[tap_edges < feedback[-1]])
     taken = decisions(wave["time"], wave["v(bb)"], vdd / 2, reference[:-1], 0.75 * PERIOD)
-    wrong, judged = wrong_decisions(errors[:-1], taken, OFFSET_BOUND)
 
     # each decision acts from its falling reference edge to the next
     falls = edges(wave, "v(xdut.ref_clock)", reference[0], "fall")[:CYCLES + 1]
@@ -841,18 +876,15 @@ def step_run(header, netlist, ports, units, folder, fit, pre, threshold, vdd, bi
     for start, end in zip(falls[:-1] + WINDOW_DELAY, falls[1:]):
         fine = window_mean(wave, "v(fine_code)", start, end)
         medium = window_mean(wave, "v(medium_code)", start, end)
-        held = (pre["held_hz"] + (fine - pre["codes"]["fine"]) * fit["fine_unit_hz"]
-                + (medium - pre["codes"]["medium"]) * fit["medium_unit_hz"])
         tank_hz.append(tank_frequency(wave, start, end))
-        drops.append(held - tank_hz[-1])
+        drops.append(held_hz(pre, fit, medium, fine) - tank_hz[-1])
         fine_codes.append(fine)
         medium_codes.append(medium)
     down, up = correction_ratios(drops, taken, fit["step_hz"])
     power = sum(average_power(wave["time"], wave[f"i(vsup_{name})"], vdd, reference[0], reference[-1])
                 for name in supplies)
     return dict(codes=codes, cpu_s=cpu, stop_s=float(wave["time"][-1]), errors_s=errors.tolist(),
-                dco_counts=counts.tolist(), tap_counts=taps.tolist(), decisions=taken.tolist(), wrong=wrong,
-                judged=judged, drops_hz=[float(x) for x in drops], fine_codes=fine_codes, medium_codes=medium_codes,
+                dco_counts=counts.tolist(), tap_counts=taps.tolist(), decisions=taken.tolist(), drops_hz=[float(x) for x in drops], fine_codes=fine_codes, medium_codes=medium_codes,
                 tank_hz=[float(x) for x in tank_hz], down_ratio=down, up_ratio=up, power_w=float(power))
 
 
@@ -980,7 +1012,7 @@ def main():
     with ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool, ThreadPoolExecutor(max_workers=2) as branches:
         provisional, finish_fit = dco_fit(header, netlist, folder / "dco", units, pool, wait=False)
         lap("DCO code search")
-        held = dict(provisional["codes"],
+        held = dict(probe_codes(provisional["codes"], units),
                     ratio=int(round(provisional["medium_unit_hz"] / provisional["fine_unit_hz"])))
 
         pending_pre = branches.submit(pre_run, header, netlist, ports, units, folder, held, vdd, bias)
@@ -1009,13 +1041,14 @@ def main():
           f"and {fit['scales']['fine']:.3f} fine; fine ends against the calibrated AC "
           f"{' and '.join(f'{r / 1e3:.1f}' for r in fit['fine_end_residuals_hz'])} kHz, lock codes' modulation "
           f"run {(fit['free_hz'] - fit['lock_ac_hz']) / 1e3:.1f} kHz", file=sys.stderr)
-    print(f"held pre-run: {pre['held_hz'] / 1e9:.6f} GHz, {(pre['held_hz'] - fitted_hz(fit, held['medium'], held['fine'])) / 1e3:.1f} "
+    print(f"held pre-run: codes {held} ({FINE_PROBE} fine units off the fit's), {pre['held_hz'] / 1e9:.6f} GHz, "
+          f"{(pre['held_hz'] - fitted_hz(fit, held['medium'], held['fine'])) / 1e3:.1f} "
           f"kHz from the fit's free frequency at its codes, centre {centre_error / 1e3:.1f} kHz from 4.8 GHz, "
           f"codes for the step run {run_codes}", file=sys.stderr)
     sweep = np.array(threshold["errors_s"]) * 1e12
     print(f"threshold run (whole deck, codes held): decisions {''.join(map(str, threshold['decisions']))} over "
-          f"{' '.join(f'{e:.2f}' for e in sweep)} ps, {threshold['wrong']} of {threshold['judged']} judged wrong, "
-          f"threshold {threshold['threshold_s'] * 1e12:.2f} ps", file=sys.stderr)
+          f"{' '.join(f'{e:.2f}' for e in sweep)} ps, threshold {threshold['threshold_s'] * 1e12:.2f} ps",
+          file=sys.stderr)
     references["step"] = reference_bias(header, netlist, folder / "reference" / "step", vdd,
                                         step_delay(pre, fit, units, threshold["threshold_s"]))
     lap("step reference path")
@@ -1052,25 +1085,37 @@ def main():
     counts_ok = all(count == RATIO for count in step["dco_counts"]) and all(count == 2 for count in step["tap_counts"])
     low, high = CORRECTION_RANGE
     correction_ok = low <= step["down_ratio"] <= high and low <= step["up_ratio"] <= high
-    decisions_ok = (step["wrong"] == 0 and threshold["wrong"] == 0
-                    and 0 < sum(step["decisions"]) < len(step["decisions"]))
+    offset_ok = abs(threshold["threshold_s"]) <= OFFSET_BOUND
+    print(f"threshold check: {threshold['threshold_s'] * 1e12:.2f} ps, bound +-{OFFSET_BOUND * 1e12:g} ps, "
+          f"{'passed' if offset_ok else 'failed'}", file=sys.stderr)
+    decisions_ok, wrong = False, None
+    try:
+        decisions_ok, wrong, judged = decisions_verdict(step, threshold)
+        print(f"decisions check: {wrong} of {judged} decisions wrong, judged where the phase error lies more than "
+              f"{DECISION_MARGIN * 1e12:g} ps from the {threshold['threshold_s'] * 1e12:.2f} ps threshold, "
+              f"{JUDGED_LEAST} judged needed, {'passed' if decisions_ok else 'failed'}", file=sys.stderr)
+    except MeasureError as error:
+        print(f"decisions check: not judged, failed: {error}", file=sys.stderr)
     settle_ok = settle["flag_held"] and settle["held"] and settle["phase_check_s"] <= PHASE_CHECK
     centre_ok = False
     try:
-        centre_ok, centre_hz, centre_bound = centre_verdict(step, fit)
-        print(f"transistor step run: frequency {centre_hz / 1e3:.1f} kHz from the DCO fit's prediction for the "
-              f"driven codes and decisions, over the cycles from the first change of decision (bound "
-              f"{centre_bound / 1e3:.1f} kHz)", file=sys.stderr)
+        centre_ok, centre_hz, centre_bound, fine_moved = centre_verdict(step, pre, fit)
+        print(f"centre check: step run {centre_hz / 1e3:.1f} kHz from the held pre-run moved to the driven codes, "
+              f"less the held step while bb is 1, over the cycles from the first change of decision; bound "
+              f"+-{centre_bound / 1e3:.1f} kHz ({CENTRE_SHARE:g} of the {fit['step_hz'] / 1e3:.1f} kHz held step); "
+              f"fine code {step['codes']['fine'] - pre['codes']['fine']:+d} units from the pre-run's, "
+              f"{fine_moved / 1e3:.1f} kHz against the {2 * centre_bound / 1e3:.1f} kHz needed; "
+              f"{'passed' if centre_ok else 'failed'}", file=sys.stderr)
     except MeasureError as error:
-        print(f"transistor step run: centre not judged, {error}", file=sys.stderr)
-    for name, ok in (("counts", counts_ok), ("correction", correction_ok), ("decisions", decisions_ok),
-                     ("settling", settle_ok), ("centre", centre_ok)):
+        print(f"centre check: not judged, failed: {error}", file=sys.stderr)
+    for name, ok in (("counts", counts_ok), ("correction", correction_ok), ("threshold", offset_ok),
+                     ("decisions", decisions_ok), ("settling", settle_ok), ("centre", centre_ok)):
         if not ok:
             print(f"loop bench: {name} check failed", file=sys.stderr)
     errors = np.array(step["errors_s"]) * 1e12
     print(f"transistor step run (whole deck, schematic): {len(step['dco_counts'])} feedback cycles of "
           f"{sorted(set(step['dco_counts']))} DCO cycles, tap {sorted(set(step['tap_counts']))} feedback cycles, "
-          f"decisions {''.join(map(str, step['decisions']))}, {step['wrong']} of {step['judged']} judged wrong, "
+          f"decisions {''.join(map(str, step['decisions']))}, "
           f"phase error {errors.min():.2f} to {errors.max():.2f} ps, step at edge {STEP_CYCLE}, correction "
           f"{step['down_ratio']:.3f} down and {step['up_ratio']:.3f} up of the fitted step, {step['cpu_s']:.0f} s CPU",
           file=sys.stderr)
@@ -1091,11 +1136,12 @@ def main():
     print(f"transistor step run: back within {RETURN_BAND * 1e12:g} ps of its lock point ({centre * 1e12:.2f} ps) "
           f"{transistor_cycles:.2f} cycles after the step", file=sys.stderr)
     figures = [
-        ("locked", int(counts_ok and correction_ok and decisions_ok and settle_ok and centre_ok),
-         "transistor step run and settling run together"),
+        ("locked", int(counts_ok and correction_ok and offset_ok and decisions_ok and settle_ok and centre_ok),
+         "lock flag of the settling run (behavioural DCO and dividers) with the threshold run's offset and the "
+         "transistor step run's counts, corrections, decisions and centre"),
         ("settle_lock_ns", settle["lock_rise_s"] * 1e9 if settle["lock_rise_s"] is not None else None,
          "settling run (behavioural DCO and dividers)"),
-        ("wrong_decisions", step["wrong"], "transistor step run"),
+        ("wrong_decisions", wrong, "transistor step run, about the threshold run's threshold"),
         ("correction_down_ratio", step["down_ratio"], "transistor step run against the DCO fit"),
         ("correction_up_ratio", step["up_ratio"], "transistor step run against the DCO fit"),
         ("return_cycles", transistor_cycles, "transistor step run"),
@@ -1114,7 +1160,7 @@ def main():
                      "model nonlinear loop against the transistor step run, cycle by cycle")]
     for name, value, run in figures:
         if value is None:
-            print(f"{name}: not measured, no lock rise in the {run}", file=sys.stderr)
+            print(f"{name}: not measured in the {run}", file=sys.stderr)
             continue
         print(f"{name} comes from the {run}", file=sys.stderr)
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)

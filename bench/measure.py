@@ -1,4 +1,5 @@
 """Simulation runs and waveform measurements shared by the benches."""
+import math
 import os
 import re
 import subprocess
@@ -291,17 +292,21 @@ def decisions(time, value, level, reference_edges, delay):
     return (np.interp(samples, time, value) > level).astype(int)
 
 
-def wrong_decisions(errors, taken, bound):
-    """Decisions of the wrong sign where the phase error exceeds bound, and how many were judged.
+def wrong_decisions(errors, taken, bound, threshold=0.0):
+    """Decisions of the wrong sign where the phase error lies more than bound from the detector's
+    threshold, and how many were judged.
 
-    A late feedback edge (positive error) means a slow DCO, which the detector must answer with 0
-    (proportional units off, frequency up); an early one with 1.
+    A feedback edge later than the threshold (positive error) means a slow DCO, which the detector
+    must answer with 0 (proportional units off, frequency up); an earlier one with 1.
     """
-    errors, taken = np.asarray(errors, float), np.asarray(taken, int)
-    if errors.shape != taken.shape or errors.size == 0:
+    errors, taken = np.asarray(errors, float), np.asarray(taken)
+    if errors.ndim != 1 or errors.shape != taken.shape or errors.size == 0:
         raise MeasureError("one decision is needed for each phase error")
     if not np.all(np.isin(taken, (0, 1))):
         raise MeasureError("decisions must be 0 or 1")
+    if not (np.all(np.isfinite(errors)) and math.isfinite(threshold) and bound >= 0):
+        raise MeasureError("phase errors, threshold and bound must be finite")
+    errors = errors - threshold
     judged = np.abs(errors) > bound
     expected = (errors < 0).astype(int)
     return int(np.sum(judged & (taken != expected))), int(np.sum(judged))

@@ -462,48 +462,115 @@ def test_trace_agreement_garbled():
         loop.trace_agreement(trace, taken, broken, taken, step_index)
 
 
-# the step run's frequency against the fit
+# the step run's frequency against the held pre-run
 
 FIT = dict(codes=dict(coarse=18, medium=15, fine=47, prop_units=9), free_hz=4.8002e9, medium_unit_hz=3e6,
-           fine_unit_hz=35e3, step_hz=200e3, fine_end_residuals_hz=[-40e3, 25e3], lock_ac_hz=4.80015e9)
+           fine_unit_hz=35e3, step_hz=200e3)
+
+# held step and fine unit as CI measures them: the held steps of the twin runs at tt, slow and fast, the
+# DCO bench's fine units, and the top of the step row with slow's fine unit for the widest bound
+CI_FIGURES = {"tt": (157.4e3, 47.9e3), "slow": (184.3e3, 43.0e3), "fast": (153.0e3, 51.3e3),
+              "row top": (240e3, 43.0e3)}
+TARGET = loop.dco.trap_corrected(loop.TARGET_HZ, loop.STEP)
+
+
+class Tank:
+    """A DCO whose centre lies error_codes fine units above what the fit predicts at its lock codes;
+    fine_gain scales how far the tank follows the fine code (1 wired right, 0 stuck, -1 reversed)."""
+
+    def __init__(self, fit, error_codes, fine_gain=1.0, stuck_at=None):
+        self.fit, self.error_codes, self.fine_gain, self.stuck_at = fit, error_codes, fine_gain, stuck_at
+
+    def hz(self, medium, fine, bit=0):
+        codes, unit = self.fit["codes"], self.fit["fine_unit_hz"]
+        fine = self.stuck_at if self.stuck_at is not None else fine
+        return (TARGET + self.fit["step_hz"] / 2 + self.error_codes * unit
+                + self.fine_gain * (fine - codes["fine"]) * unit
+                + (medium - codes["medium"]) * self.fit["medium_unit_hz"] - bit * self.fit["step_hz"])
+
+
+def ci_fit(corner):
+    step, fine_unit = CI_FIGURES[corner]
+    return dict(FIT, step_hz=step, fine_unit_hz=fine_unit, medium_unit_hz=1.7e6)
+
+
+def bench_runs(fit, tank, correction=1.0, scatter_hz=5e3):
+    """The pre-run and step run records as the bench makes them on this tank: the pre-run at the probe
+    codes, the step run at the codes its centring gives, dithering, then bb at 1 after the step
+    while the integral moves the fine code up by one unit."""
+    held = loop.probe_codes(fit["codes"], UNITS)
+    pre = dict(codes=held, held_hz=tank.hz(held["medium"], held["fine"]), feedback_s=15.4e-9)
+    codes, _, _ = loop.step_codes(pre, fit, UNITS)
+    cycles = loop.CYCLES
+    taken = [int(k % 2 == 1) for k in range(loop.STEP_CYCLE)] + [1] * (cycles - loop.STEP_CYCLE)
+    fine = [codes["fine"] + (k - loop.STEP_CYCLE) / (cycles - loop.STEP_CYCLE) if k >= loop.STEP_CYCLE
+            else codes["fine"] for k in range(cycles)]
+    medium = [codes["medium"]] * cycles
+    tank_hz = [tank.hz(m, f) - bit * correction * fit["step_hz"] + (scatter_hz if k % 3 else -2 * scatter_hz)
+               for k, (m, f, bit) in enumerate(zip(medium, fine, taken))]
+    return pre, dict(codes=codes, decisions=taken, medium_codes=medium, fine_codes=fine, tank_hz=tank_hz)
 
 
 def test_predicted_frequency_for_driven_codes_and_decisions():
-    predicted = loop.predicted_hz(FIT, [15, 15, 16], [47, 49, 47], [0, 1, 1])
-    assert predicted == pytest.approx([4.8002e9, 4.8002e9 + 70e3 - 200e3, 4.8002e9 + 3e6 - 200e3])
+    pre = dict(codes=dict(medium=15, fine=37), held_hz=4.8061e9)
+    predicted = loop.predicted_hz(pre, FIT, [15, 15, 16], [37, 39, 37], [0, 1, 1])
+    assert predicted == pytest.approx([4.8061e9, 4.8061e9 + 70e3 - 200e3, 4.8061e9 + 3e6 - 200e3])
 
 
-def test_centre_offset_judges_a_wrongly_wired_fine_bank():
-    medium, fine = [15] * 8, [47, 48, 48, 49, 49, 50, 50, 51]
-    taken = [0, 1, 0, 1, 0, 1, 0, 1]
-    predicted = loop.predicted_hz(FIT, medium, fine, taken)
-    bound = loop.centre_bound_hz(FIT)
-    assert bound == pytest.approx(50e3)
-    # a deck that follows the fit, 10 kHz off, passes
-    assert loop.centre_offset(np.array(predicted) + 10e3, predicted, 1) == pytest.approx(10e3)
-    # a fine bank that the logic drives but the tank does not follow: stuck at its preset code 47
-    stuck = [loop.fitted_hz(FIT, 15, 47) - bit * FIT["step_hz"] for bit in taken]
-    offset = loop.centre_offset(stuck, predicted, 1)
-    assert offset == pytest.approx(-35e3 * np.mean([1, 1, 2, 2, 3, 3, 4]))
-    assert abs(offset) > bound
-    # the same in the other direction
-    assert loop.centre_offset(predicted, stuck, 1) == pytest.approx(-offset)
+def test_centre_bound_is_a_share_of_the_held_step():
+    assert loop.centre_bound_hz(200e3) == pytest.approx(loop.CENTRE_SHARE * 200e3)
+    assert loop.centre_bound_hz(100e3) == pytest.approx(loop.centre_bound_hz(200e3) / 2)
+    # smaller than half the step, the whole move of one decision
+    assert loop.centre_bound_hz(157.4e3) < 157.4e3 / 2
+    for step in (0.0, -200e3, float("nan")):
+        with pytest.raises(MeasureError):
+            loop.centre_bound_hz(step)
 
 
-def test_centre_verdict_both_ways():
-    taken = [0, 0, 1, 0, 1, 0, 1, 1, 1, 1]
-    medium, fine = [15] * 10, [47, 47, 47, 47, 47, 47, 49, 51, 53, 55]
-    followed = np.array(loop.predicted_hz(FIT, medium, fine, taken)) - 20e3
-    step = dict(decisions=taken, medium_codes=medium, fine_codes=fine, tank_hz=list(followed))
-    ok, offset, bound = loop.centre_verdict(step, FIT)
-    assert ok and offset == pytest.approx(-20e3) and bound == pytest.approx(50e3)
-    # the tank holds its preset fine code while the logic moves it: 35 kHz a code over cycles 2 to 9
-    stuck = dict(step, tank_hz=[loop.fitted_hz(FIT, 15, 47) - bit * FIT["step_hz"] for bit in taken])
-    ok, offset, _ = loop.centre_verdict(stuck, FIT)
-    assert not ok and offset == pytest.approx(-35e3 * (2 + 4 + 6 + 8) / 8)
-    # a medium unit wired to nothing: the whole trace lies one medium unit above the prediction
-    high = dict(step, tank_hz=list(np.array(loop.predicted_hz(FIT, medium, fine, taken)) + FIT["medium_unit_hz"]))
-    assert not loop.centre_verdict(high, FIT)[0]
+@pytest.mark.parametrize("corner", CI_FIGURES)
+@pytest.mark.parametrize("error_codes", [-5, 0, 5])
+def test_centre_passes_a_tank_that_follows_its_codes(corner, error_codes):
+    fit = ci_fit(corner)
+    pre, step = bench_runs(fit, Tank(fit, error_codes), correction=0.95)
+    ok, offset, bound, moved = loop.centre_verdict(step, pre, fit)
+    assert bound == pytest.approx(loop.CENTRE_SHARE * fit["step_hz"])
+    assert ok and abs(offset) < bound / 2 and moved >= 2 * bound
+
+
+@pytest.mark.parametrize("corner", CI_FIGURES)
+@pytest.mark.parametrize("error_codes", [-5, 0, 5])
+@pytest.mark.parametrize("wiring", [dict(fine_gain=0.0), dict(fine_gain=-1.0), dict(fine_gain=0.5),
+                                    dict(stuck_at=47)])
+def test_centre_fails_a_fine_bank_wired_wrong_at_the_bound_ci_produces(corner, error_codes, wiring):
+    # the fine bank disconnected, reversed, with half its units, or stuck at a code of its own
+    fit = ci_fit(corner)
+    pre, step = bench_runs(fit, Tank(fit, error_codes, **wiring))
+    ok, offset, bound, moved = loop.centre_verdict(step, pre, fit)
+    assert not ok
+    # a bank that answers its code wrongly misses the centre; a dead one leaves the centring no move
+    assert abs(offset) > bound or moved < 2 * bound
+
+
+def test_centre_offset_sign_both_ways():
+    fit = ci_fit("tt")
+    pre, step = bench_runs(fit, Tank(fit, 0), scatter_hz=0.0)
+    predicted = loop.predicted_hz(pre, fit, step["medium_codes"], step["fine_codes"], step["decisions"])
+    assert loop.centre_offset(np.array(predicted) + 30e3, predicted, 1) == pytest.approx(30e3)
+    assert loop.centre_offset(np.array(predicted) - 30e3, predicted, 1) == pytest.approx(-30e3)
+    high = dict(step, tank_hz=list(np.array(step["tank_hz"]) + 1.01 * loop.centre_bound_hz(fit["step_hz"])))
+    assert not loop.centre_verdict(high, pre, fit)[0]
+    low = dict(step, tank_hz=list(np.array(step["tank_hz"]) - 1.01 * loop.centre_bound_hz(fit["step_hz"])))
+    assert not loop.centre_verdict(low, pre, fit)[0]
+
+
+def test_centre_fails_when_the_fine_code_hardly_moved():
+    fit = ci_fit("tt")
+    pre, step = bench_runs(fit, Tank(fit, 0))
+    # a pre-run one unit from the step run's fine code would pass a stuck fine bank
+    near = dict(pre, codes=dict(pre["codes"], fine=step["codes"]["fine"] - 1),
+                held_hz=pre["held_hz"] + (step["codes"]["fine"] - 1 - pre["codes"]["fine"]) * fit["fine_unit_hz"])
+    ok, offset, bound, moved = loop.centre_verdict(step, near, fit)
+    assert abs(offset) < bound and moved == pytest.approx(fit["fine_unit_hz"]) and not ok
 
 
 def test_centre_offset_garbled():
@@ -513,8 +580,71 @@ def test_centre_offset_garbled():
         loop.centre_offset([1.0, np.nan], [1.0, 2.0], 0)
     with pytest.raises(MeasureError):
         loop.centre_offset([1.0, 2.0], [1.0, 2.0], 2)
+
+
+def test_probe_codes_move_the_fine_code():
+    codes = dict(coarse=18, medium=15, fine=47, prop_units=9)
+    assert loop.probe_codes(codes, UNITS) == dict(codes, fine=47 - loop.FINE_PROBE)
+    low = dict(codes, fine=loop.FINE_EDGE + loop.FINE_PROBE - 1)
+    assert loop.probe_codes(low, UNITS)["fine"] == low["fine"] + loop.FINE_PROBE
+    with pytest.raises(loop.LoopError):
+        loop.probe_codes(codes, dict(UNITS, fine=loop.FINE_PROBE + 2 * loop.FINE_EDGE - 1))
+
+
+# the step run's decisions about the threshold run's threshold
+
+THRESHOLD = 1.93 * PS
+
+
+def decision_record(threshold=THRESHOLD, step_s=5 * PS, slew=0.2 * PS, detector_at=None):
+    """A step run dithering about the threshold, stepped early by step_s at STEP_CYCLE and slewing
+    back; the detector decides about detector_at (the threshold unless given)."""
+    cycles = loop.CYCLES
+    errors = np.array([threshold + (0.2 * PS if k % 2 else -0.2 * PS) if k < loop.STEP_CYCLE
+                       else min(threshold - step_s + slew * (k - loop.STEP_CYCLE), threshold + 0.2 * PS)
+                       for k in range(cycles + 1)])
+    decide_at = threshold if detector_at is None else detector_at
+    taken = (errors[:-1] < decide_at).astype(int)
+    return dict(errors_s=errors.tolist(), decisions=taken.tolist())
+
+
+def test_decisions_judged_about_the_threshold():
+    ok, wrong, judged = loop.decisions_verdict(decision_record(), dict(threshold_s=THRESHOLD))
+    # the step's 5 ps less the 1 ps margin at 0.2 ps a cycle
+    assert ok and wrong == 0 and judged == 20
+    # about zero, as before, a bound of 3 ps judged a handful only
+    record = decision_record()
+    assert loop.wrong_decisions(np.array(record["errors_s"][:-1]), record["decisions"], 3 * PS)[1] < loop.JUDGED_LEAST
+
+
+def test_decisions_of_a_detector_off_its_threshold_fail():
+    # the step run's detector turns at zero, 1.93 ps from where the threshold run found it
+    ok, wrong, _ = loop.decisions_verdict(decision_record(detector_at=0.0), dict(threshold_s=THRESHOLD))
+    assert not ok and wrong > 0
+    # and the other way: a threshold found early at -1.93 ps and a detector turning 1.93 ps earlier still
+    ok, wrong, _ = loop.decisions_verdict(decision_record(threshold=-THRESHOLD, detector_at=-2 * THRESHOLD),
+                                          dict(threshold_s=-THRESHOLD))
+    assert not ok and wrong > 0
+
+
+def test_decisions_of_swapped_sign_fail():
+    record = decision_record()
+    swapped = dict(record, decisions=[1 - bit for bit in record["decisions"]])
+    ok, wrong, judged = loop.decisions_verdict(swapped, dict(threshold_s=THRESHOLD))
+    assert not ok and wrong == judged == 20
+
+
+def test_decisions_too_few_judged_fail():
+    ok, wrong, judged = loop.decisions_verdict(decision_record(step_s=2 * PS), dict(threshold_s=THRESHOLD))
+    assert not ok and wrong == 0 and judged < loop.JUDGED_LEAST
+
+
+def test_decisions_garbled():
+    record = decision_record()
     with pytest.raises(MeasureError):
-        loop.centre_bound_hz(dict(FIT, lock_ac_hz=float("nan")))
+        loop.decisions_verdict(dict(record, decisions=record["decisions"][:-1]), dict(threshold_s=THRESHOLD))
+    with pytest.raises(MeasureError):
+        loop.decisions_verdict(record, dict(threshold_s=float("nan")))
 
 
 def test_step_centre_error_follows_the_code_change():

@@ -215,6 +215,21 @@ def test_wrong_decisions_sign_and_bound():
         wrong_decisions(errors, [0, 1], 3e-12)
     with pytest.raises(MeasureError):
         wrong_decisions(errors, [0, 1, 2, 1], 3e-12)
+    with pytest.raises(MeasureError):
+        wrong_decisions([5e-12, np.nan], [0, 1], 3e-12)
+    with pytest.raises(MeasureError):
+        wrong_decisions(errors, [0, 1, 1, 1], 1e-12, threshold=np.nan)
+
+
+def test_wrong_decisions_about_the_threshold():
+    # threshold 2 ps late: a 0 at 0.5 ps is wrong, the 1s at 1.5 and 2.5 ps are not judged
+    errors = np.array([1.5e-12, 0.5e-12, 2.5e-12, 4e-12, -1e-12])
+    taken = [1, 0, 1, 0, 1]
+    assert wrong_decisions(errors, taken, 1e-12, threshold=2e-12) == (1, 3)
+    # about zero the 1s at 1.5 and 2.5 ps read wrong and the 0 at 0.5 ps goes unjudged
+    assert wrong_decisions(errors, taken, 1e-12) == (2, 3)
+    # the threshold early by as much turns the signs about it
+    assert wrong_decisions(-errors, [0, 1, 0, 1, 0], 1e-12, threshold=-2e-12) == (1, 3)
 
 
 def test_slope_sign_and_size():
