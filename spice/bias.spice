@@ -1,4 +1,5 @@
-* Beta-multiplier reference, 100 uA into the contract diode, RC-filtered copy for the DCO tails
+* Beta-multiplier reference, 100 uA into the contract diode at tt (99 to 113 uA at fast and slow),
+* RC-filtered copy for the DCO tails
 .subckt bias VDD VSS vbn vbn_dco en
 
 * core, K = 4

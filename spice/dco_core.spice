@@ -11,9 +11,9 @@ XM_enable_p en_b en VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=
 * fraction of VDD left the tap varactors below threshold at ss, 1.14 V and -40 C.
 * Standby cuts the stack's current and pulls the gates to ground, which stops the core while the
 * tail gates stay on their filtered bias.
-XM_gate_enable gate_top en_b VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u  ; about 60 ohm, small against the top resistor
+XM_gate_enable gate_top en_b VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.52p ps=17.16u pd=8.76u  ; about 255 ohm at tt, 180 to 350 at fast and slow, a fifth of the top resistor
 XR_gate_top gate_top gate_bias VSS rhigh w=1u l=0.7u b=0  ; about 1 kohm, low drop for the stack's headroom at 1.14 V
-XM_gate_replica gate_bias gate_bias stack VSS sg13_lv_nmos w=13.5u l=0.2u ng=2 as=3.915p ad=2.565p ps=28.16u pd=14.26u  ; the core's current density at about 100 uA
+XM_gate_replica gate_bias gate_bias stack VSS sg13_lv_nmos w=13.5u l=0.2u ng=2 as=3.915p ad=2.565p ps=28.16u pd=14.26u  ; the core's current density, at 113 uA at tt, 92 at slow and 162 at fast
 XM_gate_varactor stack stack VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u  ; the varactors' length; wide, so the taps sit only as high as ss at -40 C needs, for the core's drain headroom
 XM_gate_off gate_bias en_b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  ; empties the 2.7 pF of gate node within a few ns
 XC_gate_bias gate_bias VSS cap_cmim w=30u l=30u  ; 1.4 pF, holds both gates at AC ground
