@@ -15,6 +15,8 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = {
     "dco": "DCO bench, schematic",
@@ -36,8 +38,13 @@ def span(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
-# what a row's figure leaves out, where its words do not say it
-NOTES = {"power": "the control logic left out: it runs in co-simulation and draws nothing"}
+# what a row's figure leaves out or assumes, where its words do not say it
+REFERENCE_JITTER = "at 1.2 ps rms of reference jitter"
+LOCK_FLAG = ("the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the "
+             "corner")
+NOTES = {"power": "the control logic left out: it runs in co-simulation and draws nothing",
+         "jtf_bandwidth": REFERENCE_JITTER, "jitter": REFERENCE_JITTER, "jitter_stretch": REFERENCE_JITTER,
+         "lock_typical": LOCK_FLAG, "lock_corners": LOCK_FLAG}
 
 JITTER_FIGURE = re.compile(r"^jtf_bw_mhz_ref(\d+)fs = (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
 
@@ -60,7 +67,30 @@ def bandwidth_against_jitter(text):
     return found
 
 
-def jitter_table(folder, run_name, corners=("tt", "slow", "fast")):
+def holding_range(by_corner, low, high):
+    """(least, most) reference jitter in fs over which the bandwidth lies within low to high MHz at
+    every corner, interpolated on logarithmic scales between the printed jitters.
+
+    The bandwidth falls as the jitter rises; a corner that never enters the range, or an end that
+    lies beyond the printed jitters, fails.
+    """
+    least, most = [], []
+    for corner, found in by_corner.items():
+        jitters = np.array(sorted(found), float)
+        bandwidths = np.array([found[int(jitter)] for jitter in jitters])
+        if jitters.size < 2 or np.any(np.diff(bandwidths) >= 0):
+            raise TableError(f"{corner}: the bandwidth does not fall at every printed reference jitter")
+        inside = (bandwidths >= low) & (bandwidths <= high)
+        if not inside.any() or inside[0] or inside[-1]:
+            raise TableError(f"{corner}: the printed reference jitters do not bracket {low:g} to {high:g} MHz")
+        logs = np.log(jitters), np.log(bandwidths)
+        # np.interp wants a rising abscissa, so the falling bandwidth is read backwards
+        least.append(float(np.exp(np.interp(np.log(high), logs[1][::-1], logs[0][::-1]))))
+        most.append(float(np.exp(np.interp(np.log(low), logs[1][::-1], logs[0][::-1]))))
+    return max(least), min(most)
+
+
+def jitter_table(folder, run_name, corners=("tt", "slow", "fast"), limits=(1.5, 4.0)):
     by_corner = {}
     for corner in corners:
         log = Path(folder) / corner / "command.log"
@@ -76,6 +106,10 @@ def jitter_table(folder, run_name, corners=("tt", "slow", "fast")):
     for jitter in jitters:
         lines.append(f"   * - {jitter / 1000:g}")
         lines += [f"     - {by_corner[corner][jitter]:.3g}" for corner in corners]
+    least, most = holding_range(by_corner, *limits)
+    lines += ["", f"The bandwidth lies within the specification's {limits[0]:g} to {limits[1]:g} MHz at every corner "
+              f"for reference jitter from {least / 1000:.2f} to {most / 1000:.2f} ps rms, interpolated on "
+              "logarithmic scales between the printed points."]
     return lines
 
 
@@ -159,7 +193,8 @@ def main():
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
     if len(sys.argv) == 4:
-        lines += jitter_table(sys.argv[3], sys.argv[2])
+        bandwidth = next(row for row in limits if row["name"] == "jtf_bandwidth")
+        lines += jitter_table(sys.argv[3], sys.argv[2], limits=(bandwidth["min"], bandwidth["max"]))
     print("\n".join(lines))
 
 

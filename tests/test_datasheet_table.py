@@ -30,7 +30,8 @@ def test_garbled_or_missing_bandwidth_fails():
 def test_table_keeps_each_corner_in_its_column(tmp_path):
     for corner, value in (("tt", "2.5"), ("slow", "3.1"), ("fast", "1.9")):
         (tmp_path / corner).mkdir()
-        (tmp_path / corner / "command.log").write_text(f"jtf_bw_mhz_ref1000fs = {value}\n")
+        (tmp_path / corner / "command.log").write_text(
+            f"jtf_bw_mhz_ref500fs = 6.5\njtf_bw_mhz_ref1000fs = {value}\njtf_bw_mhz_ref4000fs = 0.9\n")
     lines = datasheet_table.jitter_table(tmp_path, "run x")
     row = lines[lines.index("   * - 1") + 1:]
     assert row[:3] == ["     - 2.5", "     - 3.1", "     - 1.9"]
@@ -64,3 +65,48 @@ def test_sampled_rows_are_judged_at_typical_only():
     assert datasheet_table.judged_corners(ROW) == ["tt", "slow", "fast"]
     line = datasheet_table.markdown({"dco_prop_step": {"tt": [200.0]}}, [sampled], set())[2]
     assert "| 200 |  |  |" in line
+
+
+def test_rows_carry_their_conditions():
+    for name in ("jtf_bandwidth", "jitter", "jitter_stretch"):
+        assert "1.2 ps rms of reference jitter" in datasheet_table.figure_words(dict(ROW, name=name, about="x"))
+    for name in ("lock_typical", "lock_corners"):
+        assert "lock flag from the settling run" in datasheet_table.figure_words(dict(ROW, name=name, about="x"))
+    assert datasheet_table.figure_words(ROW) == "proportional step after trim"
+
+
+def falling(scale):
+    """Bandwidth as 2.5 MHz at 1 ps over the jitter, times scale."""
+    return {jitter: scale * 2.5e3 / jitter for jitter in (500, 1000, 1500, 2000, 4000)}
+
+
+def test_holding_range_known_answer():
+    # 1/jitter: 4 MHz at 0.625 ps and 1.5 MHz at 1.667 ps
+    least, most = datasheet_table.holding_range({"tt": falling(1.0)}, 1.5, 4.0)
+    assert least == pytest.approx(625.0) and most == pytest.approx(2500 / 1.5)
+
+
+def test_holding_range_narrowest_over_corners_in_either_order():
+    corners = {"tt": falling(1.0), "slow": falling(1.2)}
+    expected = (1.2 * 625.0, 2500 / 1.5)
+    assert datasheet_table.holding_range(corners, 1.5, 4.0) == pytest.approx(expected)
+    assert datasheet_table.holding_range(dict(reversed(corners.items())), 1.5, 4.0) == pytest.approx(expected)
+
+
+def test_holding_range_needs_bracketing_and_falling_figures():
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.holding_range({"tt": falling(3.0)}, 1.5, 4.0)      # 1.875 MHz at 4 ps, still inside
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.holding_range({"tt": falling(0.5)}, 1.5, 4.0)      # 2.5 MHz at 0.5 ps, inside at the start
+    rising = {jitter: 1e-3 * jitter for jitter in (500, 1000, 4000)}
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.holding_range({"tt": rising}, 1.5, 4.0)
+
+
+def test_table_states_the_range(tmp_path):
+    for corner in ("tt", "slow", "fast"):
+        (tmp_path / corner).mkdir()
+        lines = [f"jtf_bw_mhz_ref{jitter}fs = {value:.6g}" for jitter, value in falling(1.0).items()]
+        (tmp_path / corner / "command.log").write_text("\n".join(lines) + "\n")
+    text = "\n".join(datasheet_table.jitter_table(tmp_path, "run x"))
+    assert "from 0.62 to 1.67 ps rms" in text
