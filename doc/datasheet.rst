@@ -13,9 +13,9 @@ Every analog block is a transistor schematic; nothing is drawn yet. The logic ca
 itself after reset: it finds the band, trims the proportional step against the medium span, acquires
 with the medium bank, hands over to the fine bank and measures the medium-to-fine ratio. Its figures
 come from three kinds of run, named in the performance table: transistor benches of the blocks, the
-loop bench's two-run form (a settling run with the DCO fitted at the corner, and 46 reference cycles
-of the whole transistor loop with a 5 ps reference step), and the phase-domain model fed by block
-measurements at the same corner.
+loop bench's two-run form (a settling run with the DCO fitted at the corner, and 44 reference cycles
+of the whole transistor loop with a 5 ps reference step at the tenth), and the phase-domain model fed
+by block measurements at the same corner.
 
 Pins
 ----
@@ -110,7 +110,7 @@ within one. While locked, a tap count over 512 cycles repeats and must read 512 
    * - a loss before the lock flag has risen since the handover, acquire pinned at a medium end for
        four windows, no reversal within 40 windows, a watch count off by more than one
      - the band search and trim run again; a second failure in a row sets ref_fault and stops the logic
-       with the DCO running and the codes held
+       with the DCO running and the codes held, until reset, which alone clears ref_fault
    * - no tap count acknowledged within twice its window
      - dco_fault, the logic stops
    * - no logic clock toggle for 8 tap cycles
@@ -198,21 +198,87 @@ Performance
 
 Every row of the specification at the three corners, from the run named in the table's first line.
 A blank corner is one the specification does not judge. The DCO, jitter, duty and detector figures
-come from transistor benches of the schematics; the loop rows from the loop bench, whose step run
-is the whole transistor loop; the bandwidth, jitter, lock and relock rows from the phase-domain
-model, fed by block measurements made at the same corner. Nothing is drawn yet, so no figure comes
-from an extracted layout. The power row leaves out the control logic, which runs in co-simulation.
+come from transistor benches of the schematics; the loop rows from the loop bench; the bandwidth,
+jitter, lock and relock rows from the phase-domain model, fed by block measurements made at the same
+corner. Nothing is drawn yet, so no figure comes from an extracted layout. The power row leaves out
+the control logic, which runs in co-simulation.
 
-The proportional step row is read from a DCO run with bb toggling at 150 MHz. The step the loop takes
-at each decision is the settled one, read 2 to 6 ns after a bb step, which the loop and model benches
-use: 167.3 kHz at tt against the toggling run's 219.3 kHz at the same codes and 9 units, and the
-transistor step run corrected by 1.014 and 1.013 of the settled figure (loop bench at tt in the run
-of the performance table, schematic).
+The lock rows combine two runs. The lock flag is the settling run's, whose DCO and dividers are
+behavioural and fitted at the corner around the transistor reference path and detector. The
+transistor step run (the whole deck, 44 reference cycles) must show the divider counts, decisions
+of both signs and none wrong beyond 1 ps of the detector's threshold in the loop, a correction of
+0.7 to 1.4 held steps at each change of decision, and a centre within a quarter of the held step of
+the held pre-run moved to the codes the logic drove.
 
-The second table gives the track gear's jitter-transfer bandwidth against the reference's rms jitter
-at each corner, from the model on the block figures of the same run.
+The proportional step is the held step, read from twin DCO runs with bb held and stepped once the
+tank's answer to the NAND edge has gone, 6 to 10 ns after the edge. The first reference cycle after
+a change of decision carries about 0.88 of it, which the model carries as a phase kick.
+
+The bandwidth and jitter rows assume 1.2 ps rms of jitter on the reference from 10 kHz to 75 MHz. The
+detector's gain, and with it the bandwidth, follows the jitter at its input. The second table gives
+the track gear's bandwidth against the reference's rms jitter at each corner, from the model on the
+block figures of the same run. In the clean-clone CI of commit 4cf5418 the bandwidth row held at every
+corner for reference jitter from 0.81 to 1.90 ps rms, interpolated between the printed points.
 
 .. include:: performance.rst
+
+Standby power
+-------------
+
+In standby the DCO core and both dividers stop and the codes are held, while the bias, the reference
+buffer, the logic clock divider and the detector keep running on the reference. The CML driver and
+the CML divider chain have no enable, so their tails keep drawing from vbn, and they take nearly all
+of the standby power. The figures are from ``signoff sim signoff/vantank.toml standby`` at each corner
+(``bench/standby.sp``: the analog top on the schematic, dco_enable and divider_run low, the reference
+at 150 MHz, averaged from 150 to 300 ns, run on 2026-12-24). The control logic is not in the netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 48 12 12 12
+
+   * - supply
+     - blocks
+     - tt (mW)
+     - slow (mW)
+     - fast (mW)
+   * - vdd_drv
+     - CML driver
+     - 11.64
+     - 11.03
+     - 12.65
+   * - vdd_div
+     - CML divide by 2, CML-to-CMOS converter, TSPC divide by 16 and the count tap
+     - 2.152
+     - 1.903
+     - 2.521
+   * - vdd_bias
+     - bias
+     - 0.362
+     - 0.390
+     - 0.374
+   * - vdd_ref
+     - reference buffer and logic clock divider
+     - 0.036
+     - 0.032
+     - 0.044
+   * - vdd_det
+     - detector
+     - 0.016
+     - 0.014
+     - 0.018
+   * - vdd_dco
+     - DCO core and banks
+     - 0.004
+     - 0.005
+     - 0.005
+   * - all
+     -
+     - 14.21
+     - 13.38
+     - 15.61
+
+The other blocks draw 0.42 to 0.44 mW together. An enable for the tails of the driver, the CML divider
+and the converter is a design change for later.
 
 Plots
 -----

@@ -409,3 +409,116 @@ that shows it.
      - ``make loop`` and ``make test`` run ``make setup`` first (packages, tools, yosys with
        read_slang); ``.ci/run`` checks yosys.
      - ``.ci/run`` on a clean clone with an empty HOME.
+
+Review of the repaired loop
+---------------------------
+
+The loop with the repairs E1 to E19 was read again in three parts: the DCO with its banks and bias;
+the logic, its bench and the model's lock and relock; and the loop bench, the model bench's block
+measurements, sign-off, CI and the documents. The readers ran twin and toggling runs of the DCO deck
+at tt, slow and fast, operating points at the crossings, the logic bench on the current DCO's bank
+tables with added cases and the model's relock grid with variants of the wake rule, and read the
+clean-clone CI of the same tree. Two cases held on runs kept out of the repairs: the band overlap at
+ss, 1.14 V and -40 C (0.37 to 0.40 at the carries 7/8, 15/16 and 23/24) and the DCO frequency 50 ns
+after a 200 ns standby (within +0.05 to +0.22 MHz of its value 300 ns after wake). No requirement was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - dco_prop_step read bb toggling at 150 MHz, twice the fastest rate at which bb changes in lock.
+       The step held 6 to 26 ns after a bb edge is 157.4, 184.3 and 153.0 kHz at tt, slow and fast
+       against the 227 to 228 kHz printed, and the first reference cycle after an edge carries about
+       0.88 of it. The trim and the proportional unit were set on the toggling figure.
+     - binding row met as printed, missed at tt and fast as the loop takes it
+     - The row reads the held step from twin runs 6 to 10 ns after the edge, and the trim constant
+       centres it on 200 kHz with the trimmed count inside 16 at the crossings; the model takes the
+       held step and the first cycle's phase kick.
+     - ``dco`` bench's held-step row at every corner; ``make crossings``.
+   * - F2
+     - The logic bench ran on bank tables from before the repairs. On the current tables
+       logic_drift_ramp lost lock 391 us into its 20 MHz ramp, because the band check leaves less room
+       than the ramp: 6.2 MHz at tt and fast and 3.1 MHz at slow, plus half the fine span, against
+       9.4 MHz of DCO drift between -40 and 27 C at the lock codes.
+     - row judged on a DCO that no longer exists; tracking range unstated
+     - Tables regenerated from the current DCO and committed with their generator and the netlists'
+       hash; drift cases sized to the room from their own table; the datasheet states the tracking
+       range after calibration at every corner.
+     - ``logic`` bench on the regenerated tables; the netlist-hash test; drift cases at and beyond
+       the room.
+   * - F3
+     - relock_time was 1.68 us at slow: after a wake the midpoint handover landed one medium unit the
+       wrong way, boost rang and lock came after the sixth window.
+     - binding row missed
+     - After a wake only, the handover is c0 + trunc((travel - sign(travel))/2), since one unit of the
+       ramp belongs to the release.
+     - The handover in the RTL and the model's mirror; a model test at slow's worst point; the
+       ``model`` bench's relock_time at every corner.
+   * - F4
+     - A reference that returned at 152 MHz after a 2 us stop read as locked for 6.8 us, and a
+       dropout of 40 to 80 ns started a full band search with lock low for about 100 us.
+     - lock flag that lies; needless recalibration
+     - After ref_lost, lock needs the W = 96 count again; a watch-count miss while locked acquires
+       from the kept codes with the count required and recalibrates only if that fails.
+     - ``logic`` cases for a return at 152 MHz and for dropouts of 40 and 80 ns.
+   * - F5
+     - The model bench took its bank units and trim span from calibrated AC without the settled-span
+       scaling, so it trimmed 8 units where the DCO and loop benches trim 9.
+     - model rows for a loop gain the chip does not have
+     - Settled runs at the lock band's medium and fine ends scale the model bench's table and count
+       its trim span, in its own runs.
+     - ``model`` bench's printed span and units beside the ``dco`` bench's at every corner.
+   * - F6
+     - The loop bench's centre bound (239, 213 and 278 kHz at tt, slow and fast) exceeded the whole
+       proportional step, and its test asserted a 50 kHz bound that CI never used. Decisions were
+       judged beyond 3 ps from zero rather than from the measured threshold of about 1.9 ps, so 3, 1
+       and 11 decisions were judged.
+     - transistor evidence for the lock rows looser than stated
+     - The centre is judged against the held pre-run, whose fine code sits ten units off the fit's so
+       that the step run's centring always moves the fine bank, within a quarter of the held step.
+       Decisions are judged beyond 1 ps from the threshold run's threshold, at least 8 of them, and the
+       threshold within the 3 ps offset limit. The results tables say that the lock flag comes from
+       the settling run.
+     - ``loop`` bench; ``test_centre_fails_a_fine_bank_wired_wrong_at_the_bound_ci_produces`` and
+       ``test_decisions_of_a_detector_off_its_threshold_fail`` in ``tests/test_loop.py``.
+   * - F7
+     - jtf_bandwidth and jitter are computed at 1.2 ps rms of reference jitter, which neither README
+       nor datasheet stated, and the bandwidth row holds only over part of the jitter range. The
+       datasheet gave 46 reference cycles for a step run of 44.
+     - figure without its condition
+     - The reference jitter stands beside both rows, with the range over which the bandwidth holds,
+       computed from the model bench's printed bandwidth against reference jitter. A bandwidth that
+       holds from 0.5 to 4 ps needs the proportional step set from measured jitter, a mode for later.
+     - README and datasheet tables; ``test_holding_range_known_answer`` in
+       ``tests/test_datasheet_table.py``.
+   * - F8
+     - The wake error was taken against a run from the operating point, whose vbn_dco sits 0.5 mV
+       above its running value (about 87 kHz at tt), and read 50 ns after wake, before the bypass
+       opens at 82 to 112 ns.
+     - relock input under-read at slow, where it is tight
+     - A reference run with vbn_dco preset to its running value, and the wake run read after the
+       bypass opens as well.
+     - ``model`` bench's wake error at every corner.
+   * - F9
+     - The beta multiplier's current follows the rppd corner (64 to 161 uA over the crossings), while
+       the tails need 2.5 to 3.2 mA for the pulse phase and for start-up at slow. The pulse phase is
+       -35.0 deg at fast_hot_low and -27.9 deg at slow_passives_fast.
+     - crossings miss with two recorded attempts
+     - A start-up amplitude trim: tails of a fixed part and binary segments, stepped down from full
+       tail while a swing comparator trips, the code kept over standby. It waits until the layout and
+       the flow have landed, as the crossings' third attempt.
+     - ``make crossings``, once built; until then the crossings row in ``signoff/pending``.
+
+Of the lesser points, the comments that the devices contradicted are corrected: the core's gate
+enable is about 255 ohm at tt, and the gate stack carries 113 uA at tt, 92 at slow and 162 at fast.
+The standby power is in the datasheet; the driver and the divider chain draw nearly all of it, and an
+enable for them is a design change for later. The loop model's proportional retime delay and
+integral latency are still constants, and a register write of the trim multiple during the trim
+still changes the window between its two counts.

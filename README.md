@@ -23,10 +23,12 @@ against the medium span, acquires with the medium bank, hands over to the fine b
 stage, measures the medium-to-fine ratio and tracks; standby keeps the codes, and wake relocks from
 them (`doc/datasheet.rst`, Operation). Nothing is drawn yet.
 
-The step run holds the proportional path on transistors for 34 cycles after the step, and its
-frequency in every cycle is judged against what the DCO fit predicts for the codes that the logic
-drove. The integral path, the gear changes and the lock flag are shown by the settling run, whose
-DCO and dividers are behavioural and fitted at the corner, and by the logic bench.
+The step run holds the proportional path on transistors for 34 cycles after the step. Its frequency
+in every cycle is judged against the held pre-run of the same deck, moved by the fitted units to the
+codes that the logic drove, within a quarter of the held proportional step, and its decisions against
+the detector's threshold that the threshold run measured. The integral path, the gear changes and the
+lock flag are shown by the settling run, whose DCO and dividers are behavioural and fitted at the
+corner, and by the logic bench.
 
 Three kinds of run judge it:
 
@@ -47,7 +49,10 @@ fitted DCO in the settling run, whole transistor deck in the threshold and step 
 come from the phase-domain model on block figures measured on the schematic at the same corner; the
 logic rows from the RTL in Icarus. Nothing is drawn or extracted. The detector offset is the worse end
 of each bracket over 8 mismatch samples, the duty the spread over the same 8. The crossed corners are
-in `doc/crossings.rst`.
+in `doc/crossings.rst`. The bandwidth and jitter rows assume 1.2 ps rms of reference jitter. In the
+same run the bandwidth row held at every corner for reference jitter from 0.81 to 1.90 ps rms
+(the model bench's bandwidth against reference jitter, interpolated between its printed points, in
+`doc/datasheet.rst`).
 
 | row | figure | limit | tt | slow | fast | source | state |
 |---|---|---|---|---|---|---|---|
@@ -62,15 +67,15 @@ in `doc/crossings.rst`.
 | periodic_jitter | peak-to-peak periodic jitter at the driver output (ps) | at most 5 | 1.112 | 1.523 | 1.418 | periodic-jitter bench, schematic | met |
 | driver_duty | duty cycle of the forwarded clock at the driver output (%) | 48 to 52 | 49.6 to 50.33 |  |  | duty bench, schematic, 8 mismatch samples | met |
 | bbpd_offset | input-referred timing offset of the bang-bang detector (ps) | -3 to 3 | -1.95 to -0.17 |  |  | detector bench, schematic, 8 mismatch samples | met |
-| jtf_bandwidth | track-gear jitter-transfer bandwidth (MHz) | 1.5 to 4 | 2.164 | 2.623 | 2.339 | model on block figures measured at the corner | met |
-| jitter | integrated jitter 10 kHz to 75 MHz, estimated from .noise and sensitivity functions (ps) | at most 2 | 0.3484 |  |  | model on block figures measured at the corner | met |
-| jitter_stretch | integrated jitter 10 kHz to 75 MHz (ps) | at most 1.5 | 0.3484 |  |  | model on block figures measured at the corner | met (stretch) |
+| jtf_bandwidth | track-gear jitter-transfer bandwidth, at 1.2 ps rms of reference jitter (MHz) | 1.5 to 4 | 2.164 | 2.623 | 2.339 | model on block figures measured at the corner | met |
+| jitter | integrated jitter 10 kHz to 75 MHz, estimated from .noise and sensitivity functions, at 1.2 ps rms of reference jitter (ps) | at most 2 | 0.3484 |  |  | model on block figures measured at the corner | met |
+| jitter_stretch | integrated jitter 10 kHz to 75 MHz, at 1.2 ps rms of reference jitter (ps) | at most 1.5 | 0.3484 |  |  | model on block figures measured at the corner | met (stretch) |
 | dco_fom | DCO figure of merit at 1 MHz offset (dB) | at most -172 | -176.8 |  |  | model on block figures measured at the corner | met (stretch) |
 | lock_time | lock from reset, band search and trim included (us) | at most 200 | 177.5 | 177.6 | 177.5 | model on block figures measured at the corner | met |
 | relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.467 | 1.68 | 1.12 | model on block figures measured at the corner | missed, pending |
 | false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 4.828e-10 | 5.204e-07 | 1.385e-05 | model on block figures measured at the corner | met |
-| lock_typical | transistor loop reaches and holds lock from preset codes and a phase error | at least 1 | 1 |  |  | loop bench, schematic | met |
-| lock_corners | transistor loop reaches and holds lock at every corner | at least 1 | 1 | 1 | 1 | loop bench, schematic | met |
+| lock_typical | transistor loop reaches and holds lock from preset codes and a phase error, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 |  |  | loop bench, schematic | met |
+| lock_corners | transistor loop reaches and holds lock at every corner, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 | 1 | 1 | loop bench, schematic | met |
 | model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 6.358 | 13.27 | 18.98 | loop bench, schematic | met |
 | power | supply power of the locked loop, driver included, the control logic left out: it runs in co-simulation and draws nothing (mW) | at most 50 | 22.86 |  |  | loop bench, schematic | met |
 | logic_bench | failed checks of the self-checking logic bench | at most 0 | 0 |  |  | RTL in Icarus | met |
