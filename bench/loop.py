@@ -50,9 +50,9 @@ SWEEP_CYCLES = 9
 THRESHOLD_SCATTER = 1e-12          # a 1 this far above a 0 fails
 PHASE_STEP = 5e-12
 OFFSET_BOUND = 3e-12               # the specification's detector offset limit, for the threshold
-# The threshold run places the threshold to half its 1 ps sweep, and the detector's threshold after a
-# 0 and after a 1 differ by a few tenths of a ps, so decisions within 1 ps of it are not judged.
-DECISION_MARGIN = 1e-12
+# Decisions are judged only beyond the threshold run's bracket, by this much more. The detector's
+# threshold moves by a few tenths of a ps with its history and between the held and the acting loop.
+DECISION_ALLOWANCE = 0.5e-12
 JUDGED_LEAST = 8                   # the return from the step alone spans 13 to 32 cycles
 CENTRE_SHARE = 0.25                # of the held step
 # The pre-run holds the fine code this many units off the fit's, so that the step run's centring
@@ -618,9 +618,9 @@ def return_cycles(errors, step_index, band=RETURN_BAND, taken=None):
     return float(k - 1 + (distance[k - 1] - band) / (distance[k - 1] - distance[k]))
 
 
-def detector_threshold(errors, taken, scatter=THRESHOLD_SCATTER):
-    """Phase error at which the detector turns from 1 (feedback early) to 0, from a sweep across it:
-    midway between the latest error that decided 1 and the earliest that decided 0."""
+def threshold_bracket(errors, taken, scatter=THRESHOLD_SCATTER):
+    """(latest error that decided 1, earliest that decided 0) of a sweep across the detector's
+    threshold, where the detector turns from 1 (feedback early) to 0."""
     errors, taken = np.asarray(errors, float), np.asarray(taken)
     if errors.ndim != 1 or errors.shape != taken.shape or errors.size < 2 or not np.all(np.isfinite(errors)):
         raise MeasureError("one finite phase error is needed for each decision")
@@ -632,7 +632,14 @@ def detector_threshold(errors, taken, scatter=THRESHOLD_SCATTER):
     late_one, early_zero = errors[taken == 1].max(), errors[taken == 0].min()
     if late_one - early_zero > scatter:
         raise MeasureError(f"a 1 at {late_one * 1e12:.2f} ps lies above a 0 at {early_zero * 1e12:.2f} ps")
-    return float((late_one + early_zero) / 2)
+    return float(late_one), float(early_zero)
+
+
+def decision_margin(threshold):
+    """Distance from the threshold beyond which a decision is judged: half the threshold run's
+    bracket and the allowance."""
+    late_one, early_zero = threshold["bracket_s"]
+    return abs(early_zero - late_one) / 2 + DECISION_ALLOWANCE
 
 
 def centre_offset(tank_hz, predicted, first):
@@ -683,9 +690,9 @@ def centre_verdict(step, pre, fit):
 
 def decisions_verdict(step, threshold):
     """(True when no decision of the step run lies on the wrong side of the measured threshold by
-    more than DECISION_MARGIN and enough of them were that far out, wrong, judged)."""
-    wrong, judged = wrong_decisions(np.asarray(step["errors_s"])[:-1], step["decisions"], DECISION_MARGIN,
-                                    threshold["threshold_s"])
+    more than its margin and enough of them were that far out, wrong, judged)."""
+    wrong, judged = wrong_decisions(np.asarray(step["errors_s"])[:-1], step["decisions"],
+                                    decision_margin(threshold), threshold["threshold_s"])
     swung = 0 < sum(step["decisions"]) < len(step["decisions"])
     return wrong == 0 and judged >= JUDGED_LEAST and swung, wrong, judged
 
@@ -830,8 +837,9 @@ def threshold_run(header, netlist, ports, units, folder, pre, vdd, bias):
                         f"{SWEEP_CYCLES + 1} needed")
     errors = phase_errors(reference, edges(wave, "v(xdut.fb)", SETTLE - PERIOD / 2))[:-1]
     taken = decisions(wave["time"], wave["v(bb)"], vdd / 2, reference[:-1], 0.75 * PERIOD)
+    bracket = threshold_bracket(errors, taken)
     return dict(cpu_s=cpu, delay_s=delay, drift_s=drift, errors_s=errors.tolist(), decisions=taken.tolist(),
-                threshold_s=detector_threshold(errors, taken))
+                bracket_s=bracket, threshold_s=float(np.mean(bracket)))
 
 
 def settle_delay(pre):
@@ -1092,8 +1100,10 @@ def main():
     try:
         decisions_ok, wrong, judged = decisions_verdict(step, threshold)
         print(f"decisions check: {wrong} of {judged} decisions wrong, judged where the phase error lies more than "
-              f"{DECISION_MARGIN * 1e12:g} ps from the {threshold['threshold_s'] * 1e12:.2f} ps threshold, "
-              f"{JUDGED_LEAST} judged needed, {'passed' if decisions_ok else 'failed'}", file=sys.stderr)
+              f"{decision_margin(threshold) * 1e12:.2f} ps from the {threshold['threshold_s'] * 1e12:.2f} ps "
+              f"threshold (half its {abs(np.diff(threshold['bracket_s'])[0]) * 1e12:.2f} ps bracket and "
+              f"{DECISION_ALLOWANCE * 1e12:g} ps), {JUDGED_LEAST} judged needed, "
+              f"{'passed' if decisions_ok else 'failed'}", file=sys.stderr)
     except MeasureError as error:
         print(f"decisions check: not judged, failed: {error}", file=sys.stderr)
     settle_ok = settle["flag_held"] and settle["held"] and settle["phase_check_s"] <= PHASE_CHECK

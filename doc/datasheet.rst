@@ -206,9 +206,10 @@ the control logic, which runs in co-simulation.
 The lock rows combine two runs. The lock flag is the settling run's, whose DCO and dividers are
 behavioural and fitted at the corner around the transistor reference path and detector. The
 transistor step run (the whole deck, 44 reference cycles) must show the divider counts, decisions
-of both signs and none wrong beyond 1 ps of the detector's threshold in the loop, a correction of
-0.7 to 1.4 held steps at each change of decision, and a centre within a quarter of the held step of
-the held pre-run moved to the codes the logic drove.
+of both signs and none wrong more than 0.5 ps beyond the bracket in which a held run of the same deck
+found the detector's threshold, a correction of 0.7 to 1.4 held steps at each change of decision,
+and a centre within a quarter of the held step of the held pre-run moved to the codes the logic
+drove.
 
 The proportional step is the held step, read from twin DCO runs with bb held and stepped once the
 tank's answer to the NAND edge has gone, 6 to 10 ns after the edge. The first reference cycle after

@@ -483,8 +483,8 @@ eased.
      - transistor evidence for the lock rows looser than stated
      - The centre is judged against the held pre-run, whose fine code sits ten units off the fit's so
        that the step run's centring always moves the fine bank, within a quarter of the held step.
-       Decisions are judged beyond 1 ps from the threshold run's threshold, at least 8 of them, and the
-       threshold within the 3 ps offset limit. The results tables say that the lock flag comes from
+       Decisions are judged more than 0.5 ps beyond the threshold run's bracket, at least 8 of them,
+       and the threshold within the 3 ps offset limit. The results tables say that the lock flag comes from
        the settling run.
      - ``loop`` bench; ``test_centre_fails_a_fine_bank_wired_wrong_at_the_bound_ci_produces`` and
        ``test_decisions_of_a_detector_off_its_threshold_fail`` in ``tests/test_loop.py``.

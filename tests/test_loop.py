@@ -337,43 +337,44 @@ def test_lock_point_garbled_decisions():
         loop.lock_point(trace, 13, np.full(trace.size, 2))
 
 
-def test_detector_threshold_known_answer():
+def test_threshold_bracket_known_answer():
     errors = np.arange(-3, 6) * PS
     taken = (errors < 1.5 * PS).astype(int)
-    assert loop.detector_threshold(errors, taken) == pytest.approx(1.5 * PS)
+    assert loop.threshold_bracket(errors, taken) == pytest.approx((1 * PS, 2 * PS))
     # order of the sweep does not matter
-    assert loop.detector_threshold(errors[::-1], taken[::-1]) == pytest.approx(1.5 * PS)
+    assert loop.threshold_bracket(errors[::-1], taken[::-1]) == pytest.approx((1 * PS, 2 * PS))
 
 
-def test_detector_threshold_swapped_sign():
+def test_threshold_bracket_swapped_sign():
     # 0 when early and 1 when late: a detector of the wrong sign fails
     errors = np.arange(-3, 6) * PS
     with pytest.raises(MeasureError):
-        loop.detector_threshold(errors, (errors > 1.5 * PS).astype(int))
+        loop.threshold_bracket(errors, (errors > 1.5 * PS).astype(int))
 
 
-def test_detector_threshold_scatter():
+def test_threshold_bracket_scatter():
     errors = np.arange(-3, 6) * 0.4 * PS
     taken = (errors < 0.3 * PS).astype(int)
     taken[np.argmin(np.abs(errors - 0.4 * PS))] = 1     # a 1 just above the first 0
     taken[np.argmin(np.abs(errors - 0.0))] = 0
-    assert loop.detector_threshold(errors, taken) == pytest.approx(0.2 * PS)
+    # a 1 above a 0 by no more than the scatter leaves the bracket turned over
+    assert loop.threshold_bracket(errors, taken) == pytest.approx((0.4 * PS, 0.0))
     taken = (errors < 0.3 * PS).astype(int)
     taken[-1] = 1
     with pytest.raises(MeasureError):
-        loop.detector_threshold(errors, taken)
+        loop.threshold_bracket(errors, taken)
 
 
-def test_detector_threshold_not_crossed_fails():
+def test_threshold_bracket_not_crossed_fails():
     errors = np.arange(-3, 6) * PS
     with pytest.raises(MeasureError):
-        loop.detector_threshold(errors, np.ones(errors.size, int))
+        loop.threshold_bracket(errors, np.ones(errors.size, int))
     with pytest.raises(MeasureError):
-        loop.detector_threshold(errors[:-1], np.ones(errors.size, int))
+        loop.threshold_bracket(errors[:-1], np.ones(errors.size, int))
     bad = errors.copy()
     bad[3] = np.nan
     with pytest.raises(MeasureError):
-        loop.detector_threshold(bad, (errors < 0).astype(int))
+        loop.threshold_bracket(bad, (errors < 0).astype(int))
 
 
 def test_reference_drift_moves_each_edge():
@@ -593,7 +594,9 @@ def test_probe_codes_move_the_fine_code():
 
 # the step run's decisions about the threshold run's threshold
 
-THRESHOLD = 1.93 * PS
+THRESHOLD = 2.26 * PS
+# the threshold run at tt after the change: a 1 at 1.55 ps and a 0 at 2.96 ps
+MEASURED = dict(threshold_s=THRESHOLD, bracket_s=(1.55 * PS, 2.96 * PS))
 
 
 def decision_record(threshold=THRESHOLD, step_s=5 * PS, slew=0.2 * PS, detector_at=None):
@@ -608,43 +611,63 @@ def decision_record(threshold=THRESHOLD, step_s=5 * PS, slew=0.2 * PS, detector_
     return dict(errors_s=errors.tolist(), decisions=taken.tolist())
 
 
+def test_decision_margin_from_the_bracket():
+    assert loop.decision_margin(MEASURED) == pytest.approx(0.705 * PS + loop.DECISION_ALLOWANCE)
+    # a bracket turned over by scatter counts by its width as well
+    turned = dict(MEASURED, bracket_s=(2.96 * PS, 1.55 * PS))
+    assert loop.decision_margin(turned) == pytest.approx(loop.decision_margin(MEASURED))
+
+
 def test_decisions_judged_about_the_threshold():
-    ok, wrong, judged = loop.decisions_verdict(decision_record(), dict(threshold_s=THRESHOLD))
-    # the step's 5 ps less the 1 ps margin at 0.2 ps a cycle
-    assert ok and wrong == 0 and judged == 20
+    ok, wrong, judged = loop.decisions_verdict(decision_record(), MEASURED)
+    # the step's 5 ps less the 1.205 ps margin at 0.2 ps a cycle
+    assert ok and wrong == 0 and judged == 19
     # about zero, as before, a bound of 3 ps judged a handful only
     record = decision_record()
     assert loop.wrong_decisions(np.array(record["errors_s"][:-1]), record["decisions"], 3 * PS)[1] < loop.JUDGED_LEAST
 
 
+def test_decisions_of_the_tt_step_run_pass():
+    # phase errors and decisions of the step run at tt after the change, about the threshold run's bracket;
+    # the 0 at 1.24 ps lies 0.31 ps early of the bracket, inside the allowance
+    errors = [2.58, 1.96, 2.19, 1.57, 1.85, 1.47, 1.75, 1.37, 1.66, 1.28, -3.42, -3.74, -3.23, -3.55, -3.04,
+              -3.36, -2.84, -3.13, -2.54, -2.80, -2.21, -2.46, -1.87, -2.12, -1.52, -1.77, -1.18, -1.43, -0.83,
+              -1.08, -0.49, -0.73, -0.14, -0.39, 0.21, -0.04, 0.55, 0.30, 0.90, 0.65, 1.24, 0.94, 1.31, 1.01, 1.37]
+    taken = [int(bit) for bit in "00010101011111111111111111111111111111110101"]
+    ok, wrong, judged = loop.decisions_verdict(dict(errors_s=list(np.array(errors) * PS), decisions=taken), MEASURED)
+    assert ok and wrong == 0 and judged == 32
+    # about the threshold alone with a 1 ps margin it failed on that decision
+    assert loop.wrong_decisions(np.array(errors[:-1]) * PS, taken, 1 * PS, THRESHOLD) == (1, 33)
+
+
 def test_decisions_of_a_detector_off_its_threshold_fail():
-    # the step run's detector turns at zero, 1.93 ps from where the threshold run found it
-    ok, wrong, _ = loop.decisions_verdict(decision_record(detector_at=0.0), dict(threshold_s=THRESHOLD))
+    # the step run's detector turns at zero, 2.26 ps from where the threshold run found it
+    ok, wrong, _ = loop.decisions_verdict(decision_record(detector_at=0.0), MEASURED)
     assert not ok and wrong > 0
-    # and the other way: a threshold found early at -1.93 ps and a detector turning 1.93 ps earlier still
-    ok, wrong, _ = loop.decisions_verdict(decision_record(threshold=-THRESHOLD, detector_at=-2 * THRESHOLD),
-                                          dict(threshold_s=-THRESHOLD))
+    # and the other way: a threshold found early at -2.26 ps and a detector turning 2.26 ps earlier still
+    early = dict(threshold_s=-THRESHOLD, bracket_s=(-2.96 * PS, -1.55 * PS))
+    ok, wrong, _ = loop.decisions_verdict(decision_record(threshold=-THRESHOLD, detector_at=-2 * THRESHOLD), early)
     assert not ok and wrong > 0
 
 
 def test_decisions_of_swapped_sign_fail():
     record = decision_record()
     swapped = dict(record, decisions=[1 - bit for bit in record["decisions"]])
-    ok, wrong, judged = loop.decisions_verdict(swapped, dict(threshold_s=THRESHOLD))
-    assert not ok and wrong == judged == 20
+    ok, wrong, judged = loop.decisions_verdict(swapped, MEASURED)
+    assert not ok and wrong == judged == 19
 
 
 def test_decisions_too_few_judged_fail():
-    ok, wrong, judged = loop.decisions_verdict(decision_record(step_s=2 * PS), dict(threshold_s=THRESHOLD))
+    ok, wrong, judged = loop.decisions_verdict(decision_record(step_s=2 * PS), MEASURED)
     assert not ok and wrong == 0 and judged < loop.JUDGED_LEAST
 
 
 def test_decisions_garbled():
     record = decision_record()
     with pytest.raises(MeasureError):
-        loop.decisions_verdict(dict(record, decisions=record["decisions"][:-1]), dict(threshold_s=THRESHOLD))
+        loop.decisions_verdict(dict(record, decisions=record["decisions"][:-1]), MEASURED)
     with pytest.raises(MeasureError):
-        loop.decisions_verdict(record, dict(threshold_s=float("nan")))
+        loop.decisions_verdict(record, dict(MEASURED, threshold_s=float("nan")))
 
 
 def test_step_centre_error_follows_the_code_change():
@@ -741,7 +764,7 @@ def test_tran_line_keeps_the_step_runs_stop():
     assert written >= stop * (1 - 1e-6)
 
 
-def twin_pair(fall_hz, f0=4.8e9, step_at=12e-9, stop=18.05e-9, dt=1e-12):
+def twin_pair(fall_hz, f0=4.8e9, step_at=12e-9, stop=loop.dco.twin_window()[1] + 0.05e-9, dt=1e-12):
     t = np.arange(0.0, stop, dt)
     phase_held = f0 * t
     phase_stepped = phase_held - fall_hz * np.clip(t - step_at, 0.0, None)
