@@ -441,7 +441,8 @@ eased.
      - The row reads the held step from twin runs 6 to 10 ns after the edge, and the trim constant
        centres it on 200 kHz with the trimmed count inside 16 at the crossings; the model takes the
        held step and the first cycle's phase kick.
-     - ``dco`` bench's held-step row at every corner; ``make crossings``.
+     - ``dco`` bench's held-step row at every corner; ``test_held_step_is_not_the_transient_and_an_early_window_is_not_flat``;
+       ``make crossings``.
    * - F2
      - The logic bench ran on bank tables from before the repairs. On the current tables
        logic_drift_ramp lost lock 391 us into its 20 MHz ramp, because the band check leaves less room
@@ -451,30 +452,34 @@ eased.
      - Tables regenerated from the current DCO and committed with their generator and the netlists'
        hash; drift cases sized to the room from their own table; the datasheet states the tracking
        range after calibration at every corner.
-     - ``logic`` bench on the regenerated tables; the netlist-hash test; drift cases at and beyond
-       the room.
+     - ``logic`` bench on the regenerated tables (``tests/cases/bank_*.json``);
+       ``test_hash_keeps_comment_edits_and_sees_values_and_names`` in ``tests/test_bank_tables.py``;
+       cases logic_drift_ramp, logic_drift_ramp_slow and logic_drift_beyond_room.
    * - F3
      - relock_time was 1.68 us at slow: after a wake the midpoint handover landed one medium unit the
        wrong way, boost rang and lock came after the sixth window.
      - binding row missed
      - After a wake only, the handover is c0 + trunc((travel - sign(travel))/2), since one unit of the
        ramp belongs to the release.
-     - The handover in the RTL and the model's mirror; a model test at slow's worst point; the
-       ``model`` bench's relock_time at every corner.
+     - The handover in the RTL and the model's mirror (``test_wake_handover_leaves_the_ramps_first_unit_out``);
+       ``test_slow_worst_wake_relocks_with_the_wake_handover``; the ``model`` bench's relock_time at
+       every corner.
    * - F4
      - A reference that returned at 152 MHz after a 2 us stop read as locked for 6.8 us, and a
        dropout of 40 to 80 ns started a full band search with lock low for about 100 us.
      - lock flag that lies; needless recalibration
      - After ref_lost, lock needs the W = 96 count again; a watch-count miss while locked acquires
        from the kept codes with the count required and recalibrates only if that fails.
-     - ``logic`` cases for a return at 152 MHz and for dropouts of 40 and 80 ns.
+     - ``logic`` cases logic_reference_return_152, logic_reference_dropout_40ns and
+       logic_reference_dropout_80ns.
    * - F5
      - The model bench took its bank units and trim span from calibrated AC without the settled-span
        scaling, so it trimmed 8 units where the DCO and loop benches trim 9.
      - model rows for a loop gain the chip does not have
      - Settled runs at the lock band's medium and fine ends scale the model bench's table and count
        its trim span, in its own runs.
-     - ``model`` bench's printed span and units beside the ``dco`` bench's at every corner.
+     - ``model`` bench's printed span and units beside the ``dco`` bench's at every corner;
+       ``test_settled_span_counts_as_the_logic_does``, ``test_scaled_medium_puts_the_ends_on_the_settled_runs``.
    * - F6
      - The loop bench's centre bound (239, 213 and 278 kHz at tt, slow and fast) exceeded the whole
        proportional step, and its test asserted a 50 kHz bound that CI never used. Decisions were
@@ -505,7 +510,8 @@ eased.
      - relock input under-read at slow, where it is tight
      - A reference run with vbn_dco preset to its running value, and the wake run read after the
        bypass opens as well.
-     - ``model`` bench's wake error at every corner.
+     - ``model`` bench's wake error at every corner; ``test_filter_offset_against_the_operating_point``,
+       ``test_wake_reads_both_windows``.
    * - F9
      - The beta multiplier's current follows the rppd corner (64 to 161 uA over the crossings), while
        the tails need 2.5 to 3.2 mA for the pulse phase and for start-up at slow. The pulse phase is
