@@ -77,7 +77,7 @@ Operation
 After reset the logic waits for the bias, starts the DCO and calibrates it against the reference. The
 band search finds the coarse code by binary search, counting the divide-by-64 tap over 256 logic cycles
 for each of its five bits. The trim then counts the tap over 1536 cycles with the medium bank at each
-end. The two counts set the number of proportional units (150 over the span in counts, within 4 to 16),
+end. The two counts set the number of proportional units (132 over the span in counts, within 4 to 16),
 check that the lock point lies inside the band with an eighth of the span to spare, and give the medium
 code at which acquire starts. A target outside the band steps the coarse code once and confirms the new
 band with a 512-cycle count.
@@ -85,7 +85,9 @@ band with a 512-cycle count.
 Acquire moves the medium code one unit per eight logic cycles toward the detector's majority and hands
 over at the first reversal. The medium code then goes halfway back from the reversal toward its starting
 code, because a ramp reverses about as far past the target as it started short of it, so the handover
-leaves little frequency error with the phase near zero. A boost of six stages of 24 logic cycles follows: the medium
+leaves little frequency error with the phase near zero. After a wake the first unit of the ramp belongs
+to the divider release rather than to the frequency error, so the handover goes halfway back less that
+unit, c0 + trunc((travel - sign(travel))/2). A boost of six stages of 24 logic cycles follows: the medium
 code acts as a one-unit proportional path in the first stage, a fine-bank kick of 16, 8 and 4 codes
 takes its place in the next three, and the fine integral gain steps down from 2 to 1/16 of a code a
 decision. The fine code is recentred during the boost as in track, so a starting code up to about two
@@ -97,7 +99,9 @@ steps the medium code once toward the side with room, shifts the fine code by th
 edge, and compares the averaged accumulator before and after. Loud windows from the step until the
 second average ends do not count toward a loss. Lock is then declared after two windows of
 32 decisions whose sums lie within 16, and, after a calibration, a tap count over 96 cycles that reads 96
-within one. While locked, a tap count over 512 cycles repeats and must read 512 within one.
+within one. While locked, a tap count over 512 cycles repeats and must read 512 within one. After a
+reference loss or a watch miss lock needs a count over 512 cycles that reads 512 within one, because a
+reference that returns 2 MHz off puts the DCO 64 MHz off, which a 96-cycle count still reads as 95.
 
 .. list-table::
    :header-rows: 1
@@ -105,10 +109,11 @@ within one. While locked, a tap count over 512 cycles repeats and must read 512 
 
    * - event
      - response
-   * - six windows in a row with sums beyond 20, or the fine code pinned
-     - lock falls, acquire restarts from the current medium code
+   * - six windows in a row with sums beyond 20, the fine code pinned, or a watch count off by more
+       than one while locked (a reference dropout shorter than the silence monitor ends this way)
+     - lock falls, acquire restarts from the current codes, and lock needs the 512-cycle count
    * - a loss before the lock flag has risen since the handover, acquire pinned at a medium end for
-       four windows, no reversal within 40 windows, a watch count off by more than one
+       four windows, no reversal within 40 windows, a lock count off its window by more than one
      - the band search and trim run again; a second failure in a row sets ref_fault and stops the logic
        with the DCO running and the codes held, until reset, which alone clears ref_fault
    * - no tap count acknowledged within twice its window
@@ -116,8 +121,8 @@ within one. While locked, a tap count over 512 cycles repeats and must read 512 
    * - no logic clock toggle for 8 tap cycles
      - ref_lost is set and lock forced low from the tap's clock domain; lock and the quiet-window
        count clear, a running count is dropped and taken again, and status bit 14 (ref_lost_seen)
-       stays set until written with 1. Lock stays low for at least two windows after the reference
-       returns.
+       stays set until written with 1. Lock returns no earlier than 512 logic cycles (6.8 us) after
+       the reference, after a count that reads 512 within one.
    * - a span outside 10 to 40 counts, or a ratio outside 20 to 60
      - trim_fault, with 8 units or the clamped ratio
 
@@ -133,6 +138,60 @@ and dividers stopped. ref_lost lives in the count_tap domain, which the DCO cloc
 with the DCO off. No flag rises and the register bus cannot be read. A host sees a missing reference
 at power-up only as a clock_logic output that does not toggle, or as lock not rising within the lock
 time. ref_lost and status bit 14 report a reference that stops after the DCO has started.
+
+Tracking after calibration
+--------------------------
+
+Once calibrated, the loop follows a drifting DCO with the fine bank and by recentring it with the
+medium bank, but it keeps the coarse band that the calibration chose. The room it has is the distance
+from the lock point to the ends of the band's medium range, plus the fine bank's half span. The band
+check guarantees an eighth of the medium span on either side (2 counts of the trim window, 6.25 MHz,
+at tt and fast, 1 count at slow) plus the fine half span. Beyond the room the watch count misses and the
+loop recalibrates, with lock low for about 90 us.
+
+The table sets the least room over the reference range against the DCO's drift at fixed lock codes
+from -40 to 125 C. The room is the model mirror's calibration on each corner's bank table, the
+reference swept from 147 to 153 MHz in 20 kHz steps (``python3 bench/bank_tables.py --tracking`` on the
+tables of the netlists hashed in them). "Up" is room for the DCO to drift up, "down" for it to drift
+down. The band check's own guarantee is the logic bench's drift cases at tt and slow, and the same
+rule (2 counts plus 47 fine units) on the fast table. The drift is ``make drift`` on 2026-12-24 (schematic, lock codes found at the corner's own
+temperature, then 15 ns settled runs at -40, 27, 85 and 125 C). The frequency peaks near 85 C, so a
+part calibrated cold and warmed sees the largest rise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - corner
+     - up room (MHz)
+     - down room (MHz)
+     - band check alone (MHz)
+     - drift up, cold to warm (MHz)
+     - drift down, warm to cold (MHz)
+   * - tt
+     - 10.34
+     - 24.59
+     - 8.56
+     - 8.05
+     - 8.05
+   * - slow
+     - 5.46
+     - 16.59
+     - 5.19
+     - 5.33
+     - 5.33
+   * - fast
+     - 13.79
+     - 31.49
+     - 8.70
+     - 8.43
+     - 8.43
+
+At slow the room is no larger than the drift: 5.46 MHz against 5.33 MHz is inside the accuracy of
+either figure, and the band check alone guarantees only 5.19 MHz. A part calibrated at -40 C in a slow
+process with the lock point at the band check's edge can therefore recalibrate once as it warms. A
+band choice that centres the lock code was tried and taken out (design notes, Loop logic); a band step
+in track is the design that follows.
 
 Blocks
 ------
@@ -166,8 +225,8 @@ subcircuit and the unit's instances.
        with a 20 um rhigh bias resistor, about 48 kHz a unit: 2r + 2m - 1 with r about 38 fine units
        to a medium unit.
    * - dco_prop_bank
-     - 16 varactors (0.68u) behind the same series capacitor with a 1.35u capacitor from gate to
-       ground, unit i switched by NAND(bb, prop_enable[i]).
+     - 16 varactors (1.08u) behind the same series capacitor with a 1.35u capacitor from gate to
+       ground, unit i switched by NAND(bb, prop_enable[i]), about 24.5 kHz a unit held at tt.
    * - cml_div2
      - CML master-slave divide by 2 with the clock pair as tail; held and released on run.
    * - cml_to_cmos
