@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Model bench: measures the blocks at this corner and runs the loop model on them."""
-import dataclasses
 import json
 import math
 import os
@@ -69,65 +68,75 @@ def main():
     run_name = f"signoff sim model --corner {corner}, schematic"
 
     # The pool runs in the order of submission, so the chain to the twin runs goes first and the runs
-    # that need no codes fill the workers beside it. The reference path takes the third worker while
-    # the band AC and the band-0 run give the second calibration code.
+    # that need no codes fill the workers beside it.
     band_edges = runs.band_edges()
-    low = runs.calibration((0, 0, FINE_MID))
+    low = runs.settled((0, 0, FINE_MID))
+    opening = runs.bypass_opening()
     path = runs.reference_path(0.3 * vdd)
 
-    # the second calibration point and the releases: the code nearest the target in the AC shifted by
-    # the band-0 run
-    middle = middle_ac = None
+    # The band-0 run shifts the AC to a first guess of the lock band, whose medium ends (the DCO bench's
+    # settled runs) pin the calibration there and, once the calibrated AC keeps that band, give the
+    # trim's span.
     parts.run("band_ac", band_edges)
     parts.run("low", low)
     parts.run("guess", lambda: blocks.calibration_code(blocks.shift_fit(float(parts["band_ac"][0][0]), parts["low"]),
                                                         *parts["band_ac"]), "band_ac", "low")
+    guess_ends = guess_top = None
     if "guess" in parts.values:
-        middle = runs.calibration(parts["guess"])
-        middle_ac = runs.resonances("ac_middle", [(*parts["guess"], 0, 0)], [dco.AC_WIDE])
+        band = parts["guess"][0]
+        guess_ends = runs.settled_pair((band, 0, FINE_MID), (band, MEDIUM_UNITS, FINE_MID))
+        guess_top = runs.resonances("ac_guess_top", [(band, MEDIUM_UNITS, FINE_MID, 0, 0)], [dco.AC_WIDE])
     stage_noise = runs.stage_noise()
     coil = runs.coil_conductance(TARGET_HZ)
-    parts.run("middle", middle, "guess")
-    parts.run("middle_ac", middle_ac, "guess")
-    parts.run("fit", lambda: dco.fit_inverse_square([parts["band_ac"][0][0], parts["middle_ac"][0]],
-                                                    [parts["low"], parts["middle"]])[0],
-              "low", "middle", "middle_ac", "band_ac")
+    parts.run("guess_ends", guess_ends, "guess")
+    parts.run("guess_top", guess_top, "guess")
 
-    # lock codes from the calibrated AC, as the logic's search would find them
+    def fit():
+        bottoms, band = parts["band_ac"][0], parts["guess"][0]
+        return dco.fit_inverse_square([bottoms[0], bottoms[band], parts["guess_top"][0]],
+                                      [parts["low"], *parts["guess_ends"]])
+    parts.run("fit", lambda: fit()[0], "low", "guess_ends", "guess_top", "band_ac")
+
+    # lock band from the calibrated AC, as the logic's search would find it
     def lock_band():
         bottoms, tops = parts["band_ac"]
         return dco.lock_band(list(dco.calibrated(parts["fit"], bottoms)), list(dco.calibrated(parts["fit"], tops)),
                              TARGET_HZ)
     parts.run("coarse", lock_band, "fit", "band_ac")
-    lock_ac = None
+    lock_ac = ends = None
     if "coarse" in parts.values:
         coarse = parts["coarse"]
         lock_ac = runs.lock_band_codes(coarse, parts["band_ac"][0][coarse], parts["band_ac"][1][coarse])
+        ends = ((lambda: parts["guess_ends"]) if coarse == parts["guess"][0]
+                else runs.settled_pair((coarse, 0, FINE_MID), (coarse, MEDIUM_UNITS, FINE_MID)))
     parts.run("lock_ac", lock_ac, "coarse")
+    parts.run("ends", ends, "coarse")
 
+    # lock codes: the medium bank stretched onto its settled ends, the fine code from the calibrated AC
     def lock_codes():
         fit = parts["fit"]
         medium_ac, fine_ends_ac = parts["lock_ac"]
-        medium_hz = dco.calibrated(fit, medium_ac)
+        medium_hz, medium_scale = blocks.scaled_medium(dco.calibrated(fit, medium_ac), *parts["ends"])
         fine_low, fine_high = dco.calibrated(fit, fine_ends_ac)
         fine_unit = float(fine_high - fine_low) / FINE_UNITS
         medium = dco.interpolate_code(range(MEDIUM_UNITS + 1), medium_hz, TARGET_HZ, MEDIUM_UNITS)
         fine = int(min(max(round(FINE_MID + (TARGET_HZ - medium_hz[medium]) / fine_unit), 0), FINE_UNITS))
-        span = dco.tap_count(medium_hz[-1]) - dco.tap_count(medium_hz[0])
+        span = blocks.settled_span(*parts["ends"])
         return dict(coarse=parts["coarse"], medium=medium, fine=fine, units=dco.trim_units(span), span=span,
-                    medium_hz=medium_hz, fine_unit=fine_unit,
-                    predicted=float(medium_hz[medium] + (fine - FINE_MID) * fine_unit))
-    parts.run("codes", lock_codes, "lock_ac", "fit")
+                    trim_fault=dco.trim_fault(span), medium_hz=medium_hz, medium_scale=medium_scale,
+                    fine_unit_ac=fine_unit, predicted=float(medium_hz[medium] + (fine - FINE_MID) * fine_unit))
+    parts.run("codes", lock_codes, "lock_ac", "fit", "ends")
 
-    # twin runs and the wake, at the lock codes with the trimmed units
-    twins = wake = None
+    # twin runs and the wake at the lock codes with the trimmed units, then the fine bank's ends there
+    twins = wake = fine_ends = release = None
+    parts.run("opening", opening)
     if "codes" in parts.values:
         codes = parts["codes"]
         twins = runs.twins(codes, codes["units"], codes["predicted"])
-        wake = runs.wake(codes, codes["units"])
-    release = None
-    if "middle" in parts.values:
-        release = runs.release(dict(zip(("coarse", "medium", "fine"), parts["guess"])), parts["middle"])
+        if "opening" in parts.values:
+            wake = runs.wake(codes, codes["units"], parts["opening"])
+        fine_ends = runs.settled_pair((codes["coarse"], codes["medium"], 0), (codes["coarse"], codes["medium"], FINE_UNITS))
+        release = runs.release(codes, codes["predicted"])
     parts.run("isf", twins, "codes")
     noise = None
     if "isf" in parts.values:
@@ -143,24 +152,31 @@ def main():
                                     f"{isf['step_spread'] / 1e3:.1f} kHz between the halves of its window")
         return isf["free"], isf["step"], isf["step_spread"]
     parts.run("modulation", modulation, "isf")
+    parts.run("fine_ends", fine_ends, "codes")
 
     def table():
         codes, fit = parts["codes"], parts["fit"]
-        dco.check_residual("lock point", codes["predicted"], parts["isf"]["settled"], blocks.LOCK_RESIDUAL_HZ)
+        fine_unit = blocks.settled_fine_unit(*parts["fine_ends"])
+        predicted = float(codes["medium_hz"][codes["medium"]] + (codes["fine"] - FINE_MID) * fine_unit)
+        dco.check_residual("lock point", predicted, parts["isf"]["settled"], blocks.LOCK_RESIDUAL_HZ)
         band_low = dco.calibrated(fit, parts["band_ac"][0])
-        return blocks.table_from_ac(corner, run_name, band_low, codes["coarse"], codes["medium_hz"],
-                                    codes["fine_unit"], parts["modulation"][1], codes["units"])
-    parts.run("table", table, "codes", "modulation", "isf")
+        band_low[codes["coarse"]] = codes["medium_hz"][0]
+        return blocks.table_from_ac(corner, run_name, band_low, codes["coarse"], codes["medium_hz"], fine_unit,
+                                    parts["modulation"][1], codes["units"])
+    parts.run("table", table, "codes", "modulation", "isf", "fine_ends")
     if "table" in parts.values:
         parts["table"].save(folder / "bank_table.json")
 
-    parts.run("wake", wake, "codes")
-    parts.run("wake_error", lambda: parts["wake"]["frequency"] - parts["isf"]["settled"], "wake", "isf")
+    parts.run("wake", wake, "codes", "opening")
+    parts.run("wake_errors", lambda: {read: parts["wake"][read] - parts["isf"]["settled"] for read in ("early", "late")},
+              "wake", "isf")
+    parts.run("wake_error", lambda: blocks.worse_wake_error(parts["wake_errors"]["early"],
+                                                            parts["wake_errors"]["late"])[0], "wake_errors")
     parts.run("noise", noise, "isf")
     parts.run("coil", coil)
     parts.run("path", path)
     parts.run("stage_noise", stage_noise)
-    parts.run("release", release, "middle")
+    parts.run("release", release, "codes")
     runs.pool.shutdown(wait=True)
 
     def phase_noise():
@@ -194,10 +210,7 @@ def main():
             divider_jitter_rms_s=jitter["divider"], dco_noise_1mhz_dbc_hz=noise["noise_1mhz"],
             dco_flicker_corner_hz=noise["corner_hz"], dco_power_w=noise["power"],
             release_error_worst_s=parts["release"]["worst"], proportional_delay_s=parts["path"]["prop_delay"],
-            runs={"blocks": run_name})
-        # the relock figure alone needs the wake error, so a model without the field still gives the others
-        if "wake_error_hz" in {field.name for field in dataclasses.fields(LoopParameters)}:
-            values["wake_error_hz"] = parts["wake_error"]
+            prop_first_cycle_share=parts["isf"]["share"], wake_error_hz=parts["wake_error"], runs={"blocks": run_name})
         return LoopParameters(**values)
     params = parts.run("parameters", parameters, "table", "phase_noise", "edge_jitter", "release", "path",
                        "wake_error")
@@ -230,8 +243,6 @@ def main():
         return max(result["lock_s"], result["lock_with_recalibration_s"], result["forced_recalibration_s"]) * 1e6
 
     def relock():
-        if not hasattr(params, "wake_error_hz"):
-            raise blocks.BlockError("the model's parameters take no wake error, so relock would start from none")
         result = nonlinear.relock_time_s(params)
         note(f"relock worst at {result['worst_point']}")
         return result["relock_s"] * 1e6
@@ -260,11 +271,7 @@ def main():
             note("track-gear bandwidth against reference jitter (model on this corner's block figures): "
                  + ", ".join(f"{jitter * 1e12:g} ps {bandwidth / 1e6:.3f} MHz" for jitter, bandwidth in pairs))
             figures += [(f"jtf_bw_mhz_ref{round(jitter * 1e15)}fs", bandwidth / 1e6) for jitter, bandwidth in pairs]
-    if "wake_error" in parts.values:
-        note(f"wake error {parts['wake_error'] / 1e6:.3f} MHz: the wake run (standby, woken, "
-             f"{parts['wake']['window'] * 1e9:g} ns window {parts['wake']['after'] * 1e9:g} ns after the wake) against "
-             f"the settled twin run at the same codes and bb = 0, {run_name}")
-        figures.append(("wake_error_mhz", parts["wake_error"] / 1e6))
+    figures += block_figures(parts, run_name)
     for name, value in figures:
         print(f"{name} = {value:.6g}", flush=True)
 
@@ -281,6 +288,41 @@ def main():
     return 0
 
 
+def block_figures(parts, run_name):
+    """The block measurements that the DCO bench also makes, to be set beside its figures."""
+    values, figures = parts.values, []
+    if "codes" in values:
+        codes = values["codes"]
+        note(f"trim from the settled medium ends of band {codes['coarse']}: {codes['span']} counts, {codes['units']} "
+             f"units, trim_fault {int(codes['trim_fault'])}, {run_name}")
+        figures += [("trim_span_counts", codes["span"]), ("prop_units", codes["units"]),
+                    ("trim_fault", int(codes["trim_fault"]))]
+    if "modulation" in values:
+        isf = values["isf"]
+        note(f"held proportional step {isf['step'] / 1e3:.1f} kHz (stepped less held twin, {isf['window'][0] * 1e9:g} to "
+             f"{isf['window'][1] * 1e9:g} ns after the bb edge); the first reference cycle after the units switch "
+             f"({isf['switch_after_edge'] * 1e12:.0f} ps after the bb edge) carries {isf['share']:.3f} of its phase, a "
+             f"kick of {isf['kick'] * 1e15:+.1f} fs (quiet stretch drifting {isf['quiet_drift'] * 1e15:+.1f} fs a cycle), "
+             f"{run_name}")
+        figures += [("prop_step_khz", isf["step"] / 1e3), ("prop_first_cycle_share", isf["share"]),
+                    ("prop_kick_fs", isf["kick"] * 1e15)]
+    if "wake_errors" in values and "wake_error" in values:
+        wake, errors = values["wake"], values["wake_errors"]
+        note(f"wake error {errors['early'] / 1e6:+.3f} MHz {wake['after'] * 1e9:g} ns after the wake and "
+             f"{errors['late'] / 1e6:+.3f} MHz {wake['late_after'] * 1e9:.1f} ns after it (the bias filter's bypass opened "
+             f"at {wake['opening'] * 1e9:.1f} ns), {wake['window'] * 1e9:g} ns windows against the settled twin with "
+             f"its tail filter preset ({values['isf']['filter_offset'] * 1e6:+.1f} uV from its running value); relock "
+             f"takes {values['wake_error'] / 1e6:+.3f} MHz, {run_name}")
+        figures += [("wake_error_early_mhz", errors["early"] / 1e6), ("wake_error_late_mhz", errors["late"] / 1e6),
+                    ("wake_error_mhz", values["wake_error"] / 1e6)]
+    if "path" in values:
+        path = values["path"]
+        note(f"proportional units switch {path['retime_delay'] * 1e9:.3f} ns after the falling reference edge, "
+             f"{path['prop_delay'] * 1e9:.3f} ns after the rising one, which the model takes, {run_name}")
+        figures += [("retime_delay_ns", path["retime_delay"] * 1e9), ("prop_delay_ns", path["prop_delay"] * 1e9)]
+    return figures
+
+
 def report_blocks(parts, runs, started):
     values = parts.values
     if "codes" in values and "modulation" in values:
@@ -292,10 +334,13 @@ def report_blocks(parts, runs, started):
              f"the twin run's settled {isf['settled'] / 1e9:.6f} GHz at bb = 0; proportional step {step / 1e3:.1f} kHz "
              f"from the bb step against the twin at {f_bb0 / 1e9:.6f} GHz ({spread / 1e3:.1f} kHz between halves)")
     if "table" in values:
-        table = values["table"]
+        table, codes = values["table"], values["codes"]
         note(f"bank table: band bottoms {table.band_bottom_hz[0] / 1e9:.4f} to {table.band_bottom_hz[-1] / 1e9:.4f} GHz, "
-             f"medium units {min(table.medium_unit_hz) / 1e6:.3f} to {max(table.medium_unit_hz) / 1e6:.3f} MHz, "
-             f"fine unit {table.fine_unit_hz / 1e3:.1f} kHz (AC calibrated by two settled transients)")
+             f"medium units {min(table.medium_unit_hz) / 1e6:.3f} to {max(table.medium_unit_hz) / 1e6:.3f} MHz "
+             f"(span {table.medium_span_hz / 1e6:.2f} MHz, calibrated AC stretched by {codes['medium_scale']:.4f}), "
+             f"fine unit {table.fine_unit_hz / 1e3:.2f} kHz from the settled fine ends ({codes['fine_unit_ac'] / 1e3:.2f} "
+             f"kHz in calibrated AC); AC calibrated on band 0 and the lock band's medium ends, settled runs as the DCO "
+             f"bench's")
     if "phase_noise" in values and "isf" in values:
         noise = values["phase_noise"]
         isf = values["isf"]

@@ -1,6 +1,5 @@
 """Block runs at one corner for the loop model, through the corner's header and netlist."""
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -27,30 +26,51 @@ BOLTZMANN = 1.380649e-23
 STEP = 4e-12
 SETTLE = 3.5e-9
 
-# Calibration runs: 10 ns from the operating point, then a 2 ns window. The core's bias still moves
-# the frequency by 0.1 to 0.3 MHz then, which the bank table can take; the lock point is checked
-# against the settled twin run.
-CALIBRATION_SETTLE = 10e-9
-CALIBRATION_WINDOW = 2e-9
+# Calibration and bank-end runs are the DCO bench's settled runs (15 ns, then a 3 ns window), so that
+# the trim span is counted from the same frequencies. The lock point is checked against the settled
+# twin run.
 
 # Twin runs at the lock codes: one with charge kicks and then a bb step, one without, the same deck
-# otherwise. The kicks start once the core's bias has settled, 12 phases on each of out_p and tap_p,
-# one every 5 1/12 cycles; the step follows a kick spacing after the last kick.
-KICK_START = 15e-9
+# otherwise. The kicks start once the bias has settled, 12 phases on each of out_p and tap_p, one
+# every 5 1/12 cycles. The held step is read over the DCO bench's twin window after the bb edge.
+KICK_START = 24e-9
 KICK_PHASES = 12
 KICK_CYCLES = 5
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 20e-12
-STEP_SETTLE = 2e-9
-STEP_WINDOW = 4e-9
 SETTLED_WINDOW = 3e-9
 TWIN_MATCH = 20e-15
+
+# After the last kick the edge shift kept moving for about 3 ns at tt (27 fs, falling with about
+# 0.8 ns), so the bb step comes four kick spacings after it, and the first cycle is taken against a
+# line through the shift over the quiet stretch before the step. The line may drift by at most
+# QUIET_DRIFT of the held step's phase over a reference cycle.
+STEP_SPACINGS = 4
+QUIET_STRETCH = 1.5e-9
+QUIET_DRIFT = 0.05
+
+# Both twins hold vbn_dco to a copy of vbn, offset by the operating point's own difference, through
+# 100 ohm until just before the first kick. From the operating point vbn settles 0.6 mV lower over
+# about 20 ns at tt, and behind the 200 kohm filter vbn_dco would follow only over microseconds, so
+# the settled twin, the wake run's reference, would sit that far from its running value. Tied to vbn
+# itself, vbn_dco's 8.6 pF slowed vbn's settling past the first kick.
+PRESET_RELEASE = KICK_START - 0.5e-9
+PRESET_ON_OHM = 100
+PRESET_LIMIT_V = 0.1e-3
+
+# Wake: the bias filter's bypass opens 82 to 112 ns after the wake (fast to slow). A run of the bias
+# cell alone finds the opening, and the wake run is read 50 ns after the wake, as the DCO bench reads
+# it, and again once the core has followed the opening. At tt the opening moved the DCO by +50 kHz
+# and the frequency was flat within 2 kHz 3 ns later.
+WAKE_BYPASS_SETTLE = 4e-9
+WAKE_OPENING_LATEST = 200e-9
+BIAS_STEP = 20e-12
 
 # The DCO frequency runs leave out truncation-error control. Its occasional step cuts fell differently
 # in the two twin runs, and each changed step left a phase error of a few fs: the edge shift after the
 # bb step moved by -5 to +20 fs from edge to edge, and by 8.1 fs on every edge without it. The cuts
 # also make the trapezoidal correction at 4 ps overshoot: the settled twin read 0.19 MHz higher with
-# them, so the wake run and the calibration runs take the same setting as the twins.
+# them, so the wake run takes the same setting as the twins. The DCO bench's settled runs keep it.
 DCO_TRTOL = 1e6
 
 # Six releases a sixth of a DCO cycle apart: the worst error taken is never below half a cycle, which
@@ -110,6 +130,33 @@ def table_from_ac(name, run, band_low_hz, lock_band, medium_hz, fine_unit, prop_
                      fine_units=FINE_UNITS, prop_unit_hz=float(prop_step_hz / prop_units))
 
 
+def settled_span(low_hz, high_hz):
+    """The trim's span in counts between the lock band's settled medium ends, as the logic counts it."""
+    if not (math.isfinite(low_hz) and math.isfinite(high_hz) and 0 < low_hz < high_hz):
+        raise BlockError(f"medium ends at {low_hz!r} and {high_hz!r} Hz give no span")
+    return dco.tap_count(high_hz) - dco.tap_count(low_hz)
+
+
+def scaled_medium(medium_hz, low_hz, high_hz):
+    """The lock band's medium codes from calibrated AC, stretched so that the ends fall on the settled
+    runs at medium 0 and 31, and the stretch (settled span over AC span)."""
+    medium_hz = np.asarray(medium_hz, float)
+    if medium_hz.shape != (MEDIUM_UNITS + 1,) or not np.all(np.isfinite(medium_hz)):
+        raise BlockError(f"the medium bank needs {MEDIUM_UNITS + 1} finite codes")
+    ac_span, span = medium_hz[-1] - medium_hz[0], high_hz - low_hz
+    if not (ac_span > 0 and span > 0 and math.isfinite(span)):
+        raise BlockError("a medium span does not raise the frequency")
+    scale = span / ac_span
+    return low_hz + (medium_hz - medium_hz[0]) * scale, float(scale)
+
+
+def settled_fine_unit(low_hz, high_hz):
+    """Mean fine unit from the settled runs at fine 0 and at the top fine code."""
+    if not (math.isfinite(low_hz) and math.isfinite(high_hz) and 0 < low_hz < high_hz):
+        raise BlockError(f"fine ends at {low_hz!r} and {high_hz!r} Hz give no span")
+    return (high_hz - low_hz) / FINE_UNITS
+
+
 def band_tops(bottoms, span_bands, tops):
     """Every band's top from its bottom and the spans of span_bands, with span / f^3 interpolated in the code."""
     bottoms, tops = np.asarray(bottoms, float), np.asarray(tops, float)
@@ -134,9 +181,9 @@ def shift_fit(f_ac, f_transient):
 def calibration_code(fit, bottoms, tops, target_hz=TARGET_HZ):
     """(coarse, medium, fine) whose calibrated AC lies nearest target_hz, medium interpolated across the band.
 
-    The second calibration run sits here, so that the two-point fit is pinned at the lock frequency: a
-    1/f^2 fit through band 0 and the band nearest in raw AC missed the settled lock point by 2.6 MHz at
-    fast, four bands further up.
+    The band's medium ends are the calibration's second and third runs, so that the fit is pinned at
+    the lock frequency: a 1/f^2 fit through band 0 and the band nearest in raw AC missed the settled
+    lock point by 2.6 MHz at fast, four bands further up.
     """
     bottoms, tops = np.asarray(bottoms, float), np.asarray(tops, float)
     if bottoms.shape != (COARSE_CODES,) or tops.shape != bottoms.shape or np.any(tops <= bottoms):
@@ -215,6 +262,57 @@ def twin_step(twin_edges, shift, start, stop, step):
     half = edges.size // 2
     frequency = dco.trap_corrected(frequency_from_edges(edges), step)
     return frequency, fall(edges, moved), abs(fall(edges[half:], moved[half:]) - fall(edges[:half], moved[:half]))
+
+
+def switch_time(time, control, after):
+    """Fall of a proportional unit's control through half its high level after `after`, the moment
+    bb = 1 takes the unit on."""
+    time, control = np.asarray(time, float), np.asarray(control, float)
+    keep = time >= after
+    if keep.sum() < 2 or time.shape != control.shape or not np.all(np.isfinite(control)):
+        raise BlockError("no control trace after the bb step")
+    high = float(control[keep][0])
+    if not high > 0:
+        raise BlockError("the control is not high before the bb step")
+    falls = crossings(time[keep], control[keep], high / 2, "fall")
+    rises = crossings(time[keep], control[keep], high / 2, "rise")
+    if falls.size != 1 or rises.size != 0:
+        raise BlockError(f"the control fell {falls.size} and rose {rises.size} times after the bb step")
+    return float(falls[0])
+
+
+def first_cycle_kick(twin_edges, shift, switch, period, quiet, window):
+    """The first reference cycle's phase after the proportional units switch, against the held step.
+
+    shift is the stepped run's edges less the held run's, a later edge positive. Its level at the
+    switch comes from a line through the quiet stretch before the bb edge, and the held step's phase
+    over one cycle from its slope over the window. Returns the first cycle's share of the held
+    phase, the kick (the first cycle's phase less the held phase, in seconds of edge time) and the
+    quiet stretch's drift over one cycle.
+    """
+    twin_edges, shift = np.asarray(twin_edges, float), np.asarray(shift, float)
+    if twin_edges.shape != shift.shape or not np.all(np.isfinite(shift)):
+        raise BlockError("one finite shift is needed for each edge")
+    if not (period > 0 and quiet[0] < quiet[1] <= switch < window[0] < window[1]):
+        raise BlockError("the quiet stretch, the switch and the window must follow each other")
+    if twin_edges[-1] < switch + period:
+        raise BlockError("the edges end before the first reference cycle after the switch")
+
+    inside = (twin_edges >= quiet[0]) & (twin_edges <= quiet[1])
+    if inside.sum() < 6:
+        raise BlockError(f"{inside.sum()} edges in the quiet stretch before the bb step")
+    drift, level = np.polyfit(twin_edges[inside] - switch, shift[inside], 1)
+    inside = (twin_edges >= window[0]) & (twin_edges <= window[1])
+    if inside.sum() < 12:
+        raise BlockError(f"{inside.sum()} edges in the step window")
+    held = np.polyfit(twin_edges[inside], shift[inside], 1)[0] * period
+    if not held > 0:
+        raise BlockError("bb = 1 does not make the stepped run's edges later")
+    if abs(drift * period) > QUIET_DRIFT * held:
+        raise BlockError(f"the edge shift drifts by {drift * period * 1e15:.1f} fs a cycle before the bb step, "
+                         f"against {held * 1e15:.1f} fs of held step")
+    first = float(np.interp(switch + period, twin_edges, shift)) - level
+    return dict(share=first / held, kick=first - held, held=held, drift=drift * period)
 
 
 def kick_phases(edges, kick_times):
@@ -340,6 +438,25 @@ def paired_delay(sources, targets):
     return float(np.mean(delays))
 
 
+def retime_delay(rises, falls, targets):
+    """Mean time from each falling reference edge to the next target edge, checked to fall before the
+    next rising edge: the retiming flop's delay to the proportional units."""
+    rises, falls, targets = (np.asarray(a, float) for a in (rises, falls, targets))
+    if rises.size < 2 or falls.size < 1:
+        raise BlockError("the retime delay needs two rising and one falling reference edge")
+    delays = []
+    for fall in falls:
+        later = targets[targets > fall]
+        next_rise = rises[rises > fall]
+        if later.size and next_rise.size:
+            if later[0] >= next_rise[0]:
+                raise BlockError("a proportional edge comes after the next rising reference edge")
+            delays.append(later[0] - fall)
+    if not delays:
+        raise BlockError("no proportional edge follows a falling reference edge")
+    return float(np.mean(delays))
+
+
 def release_errors(release_times, first_edges, dco_period):
     """First feedback edge after each release against the aim, the middle of the latencies' range.
 
@@ -399,13 +516,37 @@ def _header(title, header, netlist):
     return [title, f'.include "{header}"', f'.include "{netlist}"', ""]
 
 
-def _tran(step, stop, saves, klu=True, trtol=50):
+def _tran(step, stop, saves, klu=True, trtol=50, before_run=()):
     solver = " klu" if klu else ""
     return [f".options method=trap reltol=1e-4 trtol={trtol:g}{solver}",
             f".tran {step:g} {stop:.6e} 0 {step:g}",
             f".save {' '.join(saves)}",
-            ".control", "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+            ".control", *before_run, "run", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
             f"wrdata {DATA_FILE} {' '.join(saves)}", ".endc", ".end"]
+
+
+def wake_enable():
+    """The enable's source for a wake from standby at dco.STANDBY_S, as the DCO bench wakes it."""
+    return f"PWL(0 0 {dco.STANDBY_S:g} 0 {dco.STANDBY_S + dco.BB_EDGE_S:g} {{vdd}})"
+
+
+# The operating point's own difference of vbn_dco against vbn (the filter's leakage) is kept while
+# the preset holds the filter.
+PRESET_CONTROL = ("op", "let preset_offset = v(vbn_dco) - v(vbn)", "alter vpreset_offset dc = $&preset_offset")
+
+
+def preset_lines(release, edge=50e-12):
+    """vbn_dco held through PRESET_ON_OHM to a copy of vbn, offset as PRESET_CONTROL sets it, from just
+    after the operating point to `release`."""
+    if not release > 2 * edge:
+        raise BlockError(f"the preset cannot end at {release:g} s")
+    control = [(0.0, 0), (edge, 1), (release - edge, 1), (release, 0)]
+    return ["* tail filter preset to its running value: a copy of vbn that does not load it",
+            "epreset preset_copy 0 vbn 0 1",
+            "vpreset_offset preset preset_copy 0",
+            "spreset preset vbn_dco preset_control 0 preset_switch",
+            f".model preset_switch sw vt=0.5 vh=0 ron={PRESET_ON_OHM:g} roff=1e12",
+            f"vpreset_control preset_control 0 PWL({_pwl(control)})"]
 
 
 def _kick_source():
@@ -478,30 +619,25 @@ class Runs:
         future = self.call(dco.ac_resonances, self.header, self.netlist, self.dco_folder, name, settings, windows)
         return future.result
 
-    def calibration(self, code):
-        """Trap-corrected frequency of (coarse, medium, fine) over CALIBRATION_WINDOW after CALIBRATION_SETTLE."""
-        coarse, medium, fine = code
-        stop = CALIBRATION_SETTLE + CALIBRATION_WINDOW
-        lines = _header(f"settled DCO at {coarse} {medium} {fine}", self.header, self.netlist)
-        lines += dco.dco_netlist_lines(self.netlist, coarse, medium, fine, 0, 0) + _kick_source()
-        saves = ["v(out_p)", "v(out_n)"]
-        lines += _tran(STEP, stop + 20e-12, saves, trtol=DCO_TRTOL)
-        future = self.submit(f"settled_c{coarse}_m{medium}_f{fine}", "\n".join(lines), ["time"] + saves)
+    def settled(self, code):
+        """Frequency of the DCO bench's settled run at (coarse, medium, fine), proportional units off."""
+        future = self.call(dco.settled_run, self.header, self.netlist, self.dco_folder, tuple(code))
+        return lambda: future.result()[1]["frequency"]
 
-        def result():
-            wave = future.result()
-            return dco.checked_window(wave["time"], wave["v(out_p)"] - wave["v(out_n)"], CALIBRATION_SETTLE, stop,
-                                      STEP, dco.SPREAD_LIMIT_HZ["band"], f"settled run at {code}")[0]
-        return result
+    def settled_pair(self, first, second):
+        """Settled runs at two codes; a function that waits for both frequencies."""
+        pair = [self.settled(first), self.settled(second)]
+        return lambda: [frequency() for frequency in pair]
 
-    # twin runs at the lock codes: impulse sensitivity, proportional step and the settled frequency
+    # twin runs at the lock codes: impulse sensitivity, proportional step and its first cycle, and the
+    # settled frequency that the wake is read against
     def twins(self, codes, units, frequency):
         period = 1 / frequency
         spacing = (KICK_CYCLES + 1 / KICK_PHASES) * period
         times = np.array([KICK_START + period / 2 + k * spacing for k in range(2 * KICK_PHASES)])
-        step_time = times[-1] + spacing
-        window = (step_time + STEP_SETTLE, step_time + STEP_SETTLE + STEP_WINDOW)
-        stop = window[1] + 50e-12
+        step_time = times[-1] + STEP_SPACINGS * spacing
+        window = (step_time + dco.TWIN_SETTLE_S, step_time + dco.TWIN_SETTLE_S + dco.TWIN_WINDOW_S)
+        stop = max(window[1], step_time + 1e-9 + PERIOD) + 50e-12
         peak = 2 * KICK_CHARGE / KICK_WIDTH
         common = _header("DCO twin runs at the lock codes", self.header, self.netlist)
         common += dco.dco_netlist_lines(self.netlist, codes["coarse"], codes["medium"], codes["fine"], units, 0,
@@ -511,8 +647,9 @@ class Runs:
         if not any(line.startswith("xcoil out_p out_n tank_ct") for line in common):
             raise BlockError("the DCO lines lack the coil")
         common += _kick_source() + [
-            "* bb through two inverters of the kit's devices", *dco.BB_DRIVER]
-        saves = ["v(out_p)", "v(out_n)", "v(tap_p)", "v(tap_n)", "i(vtank_sense)"]
+            "* bb through two inverters of the kit's devices", *dco.BB_DRIVER] + preset_lines(PRESET_RELEASE)
+        saves = ["v(out_p)", "v(out_n)", "v(tap_p)", "v(tap_n)", "i(vtank_sense)", "v(vbn)", "v(vbn_dco)",
+                 "v(xprop.control0)"]
         edge = 50e-12
         futures = {}
         # Both runs hold the same source corners, the twin's at zero: the corners are breakpoints, and
@@ -529,7 +666,7 @@ class Runs:
             # no corner at the stop time, where ngspice would write the last point twice
             bb = [(0.0, 0), (step_time - edge, 0), (step_time, high)]
             lines.append(f"vbb_source bb_source 0 PWL({_pwl(bb)})")
-            lines += _tran(STEP, stop, saves, trtol=DCO_TRTOL)
+            lines += _tran(STEP, stop, saves, trtol=DCO_TRTOL, before_run=PRESET_CONTROL)
             futures[name] = self.submit(f"{name}_c{codes['coarse']}_m{codes['medium']}_f{codes['fine']}_p{units}",
                                         "\n".join(lines), ["time"] + saves)
 
@@ -537,26 +674,35 @@ class Runs:
             return twin_analysis(futures["twin"].result(), futures["kicked"].result(), times, step_time, window)
         return result
 
-    def wake(self, codes, units):
-        """Frequency over the DCO bench's wake window, 50 ns after a wake from standby at the lock codes."""
-        text = dco.wake_deck(self.header, self.netlist, codes["coarse"], codes["medium"], codes["fine"], units,
-                             DATA_FILE)
-        options = re.findall(r"(?m)^\.options .*\btrtol=\S+", text)
-        if len(options) != 1:
-            raise BlockError(f"the wake deck has {len(options)} .options lines with trtol, one expected")
-        text = text.replace(options[0], re.sub(r"\btrtol=\S+", f"trtol={DCO_TRTOL:g}", options[0]))
-        wake_at, after, width = dco.STANDBY_S, dco.WAKE_AFTER_S, dco.WAKE_WINDOW_S
-        future = self.submit(f"wake_c{codes['coarse']}_m{codes['medium']}_f{codes['fine']}_p{units}", text,
-                             ["time", "v(out_p)", "v(out_n)"])
+    # wake from standby at the lock codes
+    def bypass_opening(self):
+        """Time from the wake to the opening of the bias filter's bypass, in a run of the bias cell alone."""
+        wake_at = dco.STANDBY_S
+        lines = _header("bias filter bypass after a wake", self.header, self.netlist)
+        lines += ["vdd VDD 0 {vdd}", "vss VSS 0 0", f"ven en 0 {wake_enable()}", "xbias VDD VSS vbn vbn_dco en bias"]
+        saves = ["v(xbias.short)"]
+        # no time point at the stop, where ngspice would write the last point twice
+        lines += _tran(BIAS_STEP, wake_at + WAKE_OPENING_LATEST + BIAS_STEP / 2, saves, klu=False)
+        future = self.submit("bypass", "\n".join(lines), ["time"] + saves)
+        return lambda: bypass_opening(future.result()["time"], future.result()["v(xbias.short)"], wake_at)
+
+    def wake(self, codes, units, opening):
+        """Frequency 50 ns after a wake from standby, as the DCO bench reads it, and once the core has
+        followed the opening of the bias filter's bypass, expected `opening` after the wake."""
+        wake_at, width = dco.STANDBY_S, dco.WAKE_WINDOW_S
+        stop = wake_at + max(dco.WAKE_AFTER_S + width / 2, opening + WAKE_BYPASS_SETTLE + width) + 0.2e-9
+        lines = _header(f"DCO woken at {codes['coarse']} {codes['medium']} {codes['fine']}", self.header, self.netlist)
+        lines += dco.dco_netlist_lines(self.netlist, codes["coarse"], codes["medium"], codes["fine"], units, 0,
+                                       enable=wake_enable())
+        lines += ["* start-up kick at the wake", f"ikick out_n out_p PULSE(0 8m {wake_at:g} 10p 10p 100p)"]
+        saves = ["v(out_p)", "v(out_n)", "v(xbias.short)"]
+        lines += _tran(STEP, stop, saves, trtol=DCO_TRTOL)
+        future = self.submit(f"wake_c{codes['coarse']}_m{codes['medium']}_f{codes['fine']}_p{units}",
+                             "\n".join(lines), ["time"] + saves)
 
         def result():
             wave = future.result()
-            centre = wake_at + after
-            if wave["time"][-1] < centre + width / 2 * 0.999:
-                raise BlockError(f"the wake run stopped at {wave['time'][-1]:g} s")
-            frequency = dco.checked_window(wave["time"], wave["v(out_p)"] - wave["v(out_n)"], centre - width / 2,
-                                           centre + width / 2, STEP, dco.SPREAD_LIMIT_HZ["wake"], "wake")[0]
-            return dict(frequency=frequency, after=after, window=width)
+            return wake_reads(wave["time"], wave["v(out_p)"] - wave["v(out_n)"], wave["v(xbias.short)"], wake_at)
         return result
 
     # device noise at the cycle's bias points, weighted by the sensitivities
@@ -658,11 +804,13 @@ class Runs:
             vdd = float(np.max(wave["v(ref_clock)"]))
             keep = t > start + REFERENCE_SETTLE_CYCLES * PERIOD
             ref_edges = crossings(t[keep], wave["v(ref_clock)"][keep], vdd / 2, "rise")
+            ref_falls = crossings(t[keep], wave["v(ref_clock)"][keep], vdd / 2, "fall")
             control = np.concatenate([crossings(t[keep], wave["v(xprop.control0)"][keep], vdd / 2, edge)
                                       for edge in ("rise", "fall")])
             bb_edges = np.concatenate([crossings(t[keep], wave["v(bb)"][keep], vdd / 2, edge)
                                        for edge in ("rise", "fall")])
             return dict(prop_delay=paired_delay(ref_edges, np.sort(control)),
+                        retime_delay=retime_delay(ref_edges, ref_falls, np.sort(control)),
                         bb_delay=paired_delay(ref_edges, np.sort(bb_edges)),
                         reference_slew=slew_at(t[keep], wave["v(ref_in)"][keep], 0.4))
         return result
@@ -795,19 +943,25 @@ def differential_admittance(folder, name, element, frequency, header=None):
 
 def twin_analysis(twin, kicked, times, step_time, window):
     """Sensitivities at out_p (first half of the kicks) and tap_p, bias points and tank current, the
-    proportional step and the settled frequency, from the twin runs."""
+    held proportional step and its first cycle, and the settled frequency, from the twin runs."""
     t = twin["time"]
     twin_edges = rising_edges(t, twin["v(out_p)"] - twin["v(out_n)"], KICK_START - 1e-9)
     kicked_edges = rising_edges(kicked["time"], kicked["v(out_p)"] - kicked["v(out_n)"], KICK_START - 1e-9)
     twin_edges, shift = edge_shift(kicked_edges, twin_edges, times[0] - KICK_WIDTH)
     quiet = twin_edges[twin_edges < times[0] - KICK_WIDTH]
     frequency = frequency_from_edges(twin_edges[twin_edges < step_time])
-    jumps = twin_jumps(twin_edges, shift, times, step_time)
+    spacing = times[1] - times[0]
+    jumps = twin_jumps(twin_edges, shift, times, times[-1] + spacing)
     phases = kick_phases(twin_edges, times)
     half = times.size // 2
     out = sensitivity(phases[:half], jumps[:half], KICK_CHARGE, frequency)
     tap = sensitivity(phases[half:], jumps[half:], KICK_CHARGE, frequency)
     free, step, spread = twin_step(twin_edges, shift, window[0], window[1], STEP)
+
+    # the first reference cycle after the units switch, against the quiet stretch before the bb edge
+    switch = switch_time(kicked["time"], kicked["v(xprop.control0)"], step_time - 0.5e-9)
+    kick = first_cycle_kick(twin_edges, shift, switch, PERIOD,
+                            (step_time - QUIET_STRETCH, step_time - 50e-12), window)
 
     # bias points over the last whole cycle before the first kick, tank current over the settled window
     cycle_start = quiet[-2]
@@ -820,9 +974,78 @@ def twin_analysis(twin, kicked, times, step_time, window):
     whole = twin_edges[twin_edges >= settled_from]
     inside = (t >= whole[0]) & (t <= whole[-1])
     tank_current = float(np.trapezoid(twin["i(vtank_sense)"][inside], t[inside]) / (whole[-1] - whole[0]))
+    offset = filter_offset(t, twin["v(vbn)"], twin["v(vbn_dco)"], whole)
     return dict(frequency=frequency, out=out, tap=tap, sample_phases=sample_phases, bias=bias,
                 tank_current=tank_current, free=free, step=step, step_spread=spread, settled=settled,
-                settled_spread=settled_spread, largest_shift=float(np.max(np.abs(shift))))
+                settled_spread=settled_spread, largest_shift=float(np.max(np.abs(shift))),
+                window=(window[0] - step_time, window[1] - step_time), switch_after_edge=switch - step_time,
+                share=kick["share"], kick=kick["kick"],
+                quiet_drift=kick["drift"], filter_offset=offset)
+
+
+def filter_offset(time, vbn, vbn_dco, edges):
+    """How far the tail filter sits from its running value over whole DCO cycles from edges[0] to
+    edges[-1]: the mean of vbn_dco - vbn there, less its value at the operating point (the first
+    sample), which the filter's leakage sets. Raises beyond PRESET_LIMIT_V."""
+    time, vbn, vbn_dco = (np.asarray(a, float) for a in (time, vbn, vbn_dco))
+    edges = np.asarray(edges, float)
+    if not (time.shape == vbn.shape == vbn_dco.shape) or time.size < 3 or edges.size < 2:
+        raise BlockError("the filter offset needs vbn and vbn_dco over two DCO edges or more")
+    if not (np.all(np.isfinite(vbn)) and np.all(np.isfinite(vbn_dco))):
+        raise BlockError("vbn or vbn_dco is not finite")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    if inside.sum() < 3:
+        raise BlockError("no samples between the edges")
+    difference = vbn_dco - vbn
+    offset = float(np.trapezoid(difference[inside], time[inside]) / (time[inside][-1] - time[inside][0])) - difference[0]
+    if not abs(offset) <= PRESET_LIMIT_V:
+        raise BlockError(f"vbn_dco sits {offset * 1e3:+.3f} mV from its running value in the settled twin window "
+                         f"(bound {PRESET_LIMIT_V * 1e3:.2f} mV)")
+    return offset
+
+
+def bypass_opening(time, short, wake_at):
+    """Time from wake_at to the one fall of the bypass control `short` through half its high level,
+    where the bias filter's bypass opens."""
+    time, short = np.asarray(time, float), np.asarray(short, float)
+    if time.shape != short.shape or time.size < 3 or not np.all(np.isfinite(short)):
+        raise BlockError("the bypass control trace is missing or not finite")
+    after = time >= wake_at
+    if after.sum() < 3:
+        raise BlockError("the bypass control ends before the wake")
+    high = float(short[after][0])
+    if not high > 0:
+        raise BlockError("the bypass is not closed at the wake")
+    falls = crossings(time[after], short[after], high / 2, "fall")
+    rises = crossings(time[after], short[after], high / 2, "rise")
+    if falls.size != 1 or rises.size != 0:
+        raise BlockError(f"the bypass control fell {falls.size} and rose {rises.size} times after the wake")
+    return float(falls[0] - wake_at)
+
+
+def wake_reads(time, differential, short, wake_at, after=None, width=None, settle=WAKE_BYPASS_SETTLE):
+    """The woken DCO's frequency over a window `after` the wake, and over one starting `settle` after
+    the bias filter's bypass opens; both trap-corrected and checked for spread."""
+    after = dco.WAKE_AFTER_S if after is None else after
+    width = dco.WAKE_WINDOW_S if width is None else width
+    time = np.asarray(time, float)
+    opening = bypass_opening(time, short, wake_at)
+    late = wake_at + opening + settle
+    if time[-1] < late + width * 0.999 or time[-1] < wake_at + after + width / 2 * 0.999:
+        raise BlockError(f"the wake run stopped at {time[-1]:g} s, before its windows ended")
+    early_hz = dco.checked_window(time, differential, wake_at + after - width / 2, wake_at + after + width / 2, STEP,
+                                  dco.SPREAD_LIMIT_HZ["wake"], "wake")[0]
+    late_hz = dco.checked_window(time, differential, late, late + width, STEP, dco.SPREAD_LIMIT_HZ["wake"],
+                                 "wake after the bypass opens")[0]
+    return dict(early=early_hz, late=late_hz, opening=opening, after=after, late_after=late - wake_at, window=width)
+
+
+def worse_wake_error(early_hz, late_hz):
+    """The wake error of larger size and the read it came from, 'early' or 'late'."""
+    for value in (early_hz, late_hz):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BlockError(f"wake errors must be finite numbers, got {early_hz!r} and {late_hz!r}")
+    return (float(early_hz), "early") if abs(early_hz) >= abs(late_hz) else (float(late_hz), "late")
 
 
 def read_noise_points(path, count):

@@ -54,9 +54,11 @@ def open_loop(params, frequency_hz, sigma_s=None, prop_step_hz=None):
     z = np.exp(2j * math.pi * np.asarray(frequency_hz, float) * period)
     gain = detector_gain_per_s(sigma) * period / params.dco_frequency_hz
 
-    # the old decision holds the frequency for the proportional delay, the new one for the rest of the cycle
+    # The old decision holds the frequency for the proportional delay, the new one for the rest of the
+    # cycle. The first cycle after a change carries only its share of the held step's phase.
     delayed = params.proportional_delay_s / period
-    proportional = (step / 2) * ((1 - delayed) + delayed / z)
+    kick = params.prop_first_cycle_share - 1.0
+    proportional = (step / 2) * ((1 - delayed) + delayed / z + kick * (1 - 1 / z))
     # a pair's decisions reach the fine code 3 and 4 reference cycles later with one logic latency
     latency = 2 * params.integral_latency_logic_cycles
     integral_step = params.fine_unit_hz / 2 ** FRACTION_BITS

@@ -20,7 +20,8 @@ def make_plant(params, seed, **options):
     return Plant(params.bank, reference_hz=options.pop("reference_hz", params.reference_hz),
                  detector_jitter_s=options.pop("detector_jitter_s", params.detector_input_jitter_rms_s),
                  seed=seed, dco_cycle_jitter_s=options.pop("dco_jitter_s", dco_cycle_jitter_s(params)),
-                 retime_delay_s=params.proportional_delay_s - 0.5 / params.reference_hz, **options)
+                 retime_delay_s=params.proportional_delay_s - 0.5 / params.reference_hz,
+                 first_cycle_share=params.prop_first_cycle_share, **options)
 
 
 def logic_cycle(control, plant, standby=0):
@@ -294,6 +295,16 @@ def step_from_start(params, codes, centre_error_hz, start_phase_s, before, after
 
 
 # lock detector in lock, many lanes at once
+def advance_lanes(error, frequency, previous, new, prop_step, delayed, kick, period):
+    """Each lane's phase error at the next reference edge (a late feedback edge positive): the previous
+    decision holds the proportional units for `delayed` of the cycle, the new one for the rest, and a
+    change of decision adds its kick (Hz s, negative when the first cycle carries less than the held
+    step)."""
+    previous, new = np.asarray(previous, float), np.asarray(new, float)
+    mean = delayed * (frequency - previous * prop_step) + (1 - delayed) * (frequency - new * prop_step)
+    return error - (period * mean / DIVIDE - 1.0) * DIVIDE / mean + (new - previous) * kick / mean
+
+
 def track_lanes(params, fine_codes, cycles, seed=1, lanes_per_code=100, settings=None, noise=None):
     """Window sums of the lock detector with the loop held in track, vectorised over lanes.
 
@@ -320,6 +331,7 @@ def track_lanes(params, fine_codes, cycles, seed=1, lanes_per_code=100, settings
     sigma = params.detector_input_jitter_rms_s
     walk = dco_cycle_jitter_s(params)
     delayed = params.proportional_delay_s / period
+    kick = (params.prop_first_cycle_share - 1.0) * period * prop_step
     random = np.random.default_rng(seed)
 
     error = np.zeros(lanes)
@@ -332,10 +344,7 @@ def track_lanes(params, fine_codes, cycles, seed=1, lanes_per_code=100, settings
         nonlocal error, bb
         draw = noise(lanes) if noise else random.standard_normal(lanes)
         new = error + sigma * draw < 0
-        slow_first = frequency - bb * prop_step
-        slow_second = frequency - new * prop_step
-        mean = delayed * slow_first + (1 - delayed) * slow_second
-        error = error - (period * mean / DIVIDE - 1.0) * DIVIDE / mean
+        error = advance_lanes(error, frequency, bb, new, prop_step, delayed, kick, period)
         if walk:
             error = error + walk * random.standard_normal(lanes)
         previous, bb = bb, new

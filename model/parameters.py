@@ -72,6 +72,9 @@ class LoopParameters:
     reference_hz: float = REFERENCE_HZ
     dco_frequency_hz: float = DIVIDE * REFERENCE_HZ
     proportional_delay_s: float = 0.5 / REFERENCE_HZ
+    # share of the held proportional step's phase that the first reference cycle after a change of bb
+    # carries; the rest is a phase kick at each change
+    prop_first_cycle_share: float = 1.0
     integral_latency_logic_cycles: int = 2
     # DCO frequency error just after wake from standby
     wake_error_hz: float = 0.0
@@ -101,6 +104,9 @@ class LoopParameters:
                 raise ParameterError(f"{name} must be a finite number, got {value!r}")
         if not -200 < self.dco_noise_1mhz_dbc_hz < -40:
             raise ParameterError(f"dco_noise_1mhz_dbc_hz {self.dco_noise_1mhz_dbc_hz} is not a phase noise in dBc/Hz")
+        share = self.prop_first_cycle_share
+        if isinstance(share, bool) or not isinstance(share, (int, float)) or not 0 < share < 2:
+            raise ParameterError(f"prop_first_cycle_share must lie between 0 and 2, got {share!r}")
         if self.proportional_delay_s >= self.reference_period_s:
             raise ParameterError("proportional_delay_s must lie inside one reference period")
         if self.release_error_worst_s < 0:

@@ -121,7 +121,7 @@ class Plant:
 
     def __init__(self, table, reference_hz=150e6, detector_jitter_s=1.25e-12, seed=1,
                  drift_hz=0.0, release_error_s=0.0, dead=False, *, dco_cycle_jitter_s=0.0,
-                 detector_offset_s=0.0, retime_delay_s=0.0):
+                 detector_offset_s=0.0, retime_delay_s=0.0, first_cycle_share=1.0):
         if not isinstance(table, BankTable):
             raise PlantError("table must be a BankTable")
         self.table = table
@@ -134,6 +134,10 @@ class Plant:
         if not math.isfinite(retime_delay_s):
             raise PlantError("retime_delay_s must be finite")
         self.retime_delay_s = float(retime_delay_s)
+        if isinstance(first_cycle_share, bool) or not isinstance(first_cycle_share, (int, float)) \
+                or not 0 < first_cycle_share < 2:
+            raise PlantError(f"first_cycle_share must lie between 0 and 2, got {first_cycle_share!r}")
+        self.first_cycle_share = float(first_cycle_share)
         self.drift_hz = float(drift_hz)
         self.release_error_s = float(release_error_s)
         self.dead = bool(dead)
@@ -252,9 +256,13 @@ class Plant:
             raise PlantError(f"proportional delay {split * 1e9:.3f} ns outside the reference period")
         first_hz = slow_hz if old_bb else fast_hz
         second_hz = slow_hz if self.bb else fast_hz
+
+        # The tank's answer to the units' edge gives the first reference cycle after a change of bb
+        # only first_cycle_share of the held step's phase. The rest is a phase kick at the switch.
+        kick = -(self.bb - old_bb) * (self.first_cycle_share - 1.0) * period * step_hz / DIVIDE
         if running:
             self._advance(0.0, split, first_hz, rises, falls, walk)
-            self._advance(split, period - split, second_hz, rises, falls)
+            self._advance(split, period - split, second_hz, rises, falls, kick)
         self.time_s += period
         mean_hz = (split * first_hz + (period - split) * second_hz) / period
         return self._result(error, rises, falls, mean_hz if oscillating else 0.0)

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import blocks  # noqa: E402
-from model.blocks import BlockError  # noqa: E402
+from model.blocks import BlockError, dco  # noqa: E402
 
 
 # counter
@@ -302,3 +302,180 @@ def test_calibration_code_rejects_garbled_bands():
         blocks.calibration_code((0.0, 1.0), tops, bottoms)
     with pytest.raises(Exception, match="no band holds"):
         blocks.calibration_code((0.0, 1.0), bottoms + 1e9, tops + 1e9)
+
+
+# trim span and bank scaling from settled runs
+
+def test_settled_span_counts_as_the_logic_does():
+    # W = 1536 over the tap of a 64th: 0.32 counts a megahertz
+    assert blocks.settled_span(4.77e9, 4.83e9) == 1545 - 1526
+    assert blocks.settled_span(4.71e9, 4.83e9) == 1545 - 1507
+    for ends in ((4.83e9, 4.77e9), (4.8e9, 4.8e9), (float("nan"), 4.83e9), (-4.77e9, 4.83e9)):
+        with pytest.raises(BlockError):
+            blocks.settled_span(*ends)
+
+
+def test_scaled_medium_puts_the_ends_on_the_settled_runs():
+    medium_ac = 4.77e9 + 1.7e6 * np.arange(32) + 2e3 * np.arange(32) ** 2
+    low, high = 4.7703e9, 4.7703e9 + 56.0e6
+    scaled, scale = blocks.scaled_medium(medium_ac, low, high)
+    assert scaled[0] == pytest.approx(low) and scaled[-1] == pytest.approx(high)
+    assert scale == pytest.approx(56.0e6 / (medium_ac[-1] - medium_ac[0]))
+    # the units keep their shape and grow by the scale
+    assert np.diff(scaled) == pytest.approx(scale * np.diff(medium_ac))
+    with pytest.raises(BlockError):
+        blocks.scaled_medium(medium_ac, high, low)
+    with pytest.raises(BlockError):
+        blocks.scaled_medium(medium_ac[::-1], low, high)
+    with pytest.raises(BlockError):
+        blocks.scaled_medium(medium_ac[:31], low, high)
+
+
+def test_settled_fine_unit():
+    assert blocks.settled_fine_unit(4.8e9, 4.8e9 + 95 * 48e3) == pytest.approx(48e3)
+    with pytest.raises(BlockError):
+        blocks.settled_fine_unit(4.8e9 + 95 * 48e3, 4.8e9)
+    with pytest.raises(BlockError):
+        blocks.settled_fine_unit(float("nan"), 4.8e9)
+
+
+# held step and its first cycle
+
+def _stepped_twin(share, drift=0.0, f0=4.8e9, step=160e3, switch=40.1e-9, decay=0.7e-9):
+    """Held run's edges and the stepped run's shift: a level from the kicks, the held step's phase from
+    the switch on, and a kick that settles with `decay`, sized so that the first cycle carries `share`."""
+    edges = np.arange(6000) / f0
+    held = step / f0
+    period = 1 / 150e6
+    kick = (share - 1) * held * period / (1 - math.exp(-period / decay))
+    after = np.clip(edges - switch, 0, None)
+    shift = -7.3e-15 + drift * (edges - switch) + held * after + kick * (1 - np.exp(-after / decay))
+    return edges, shift, held * period
+
+
+def test_first_cycle_kick_known_answer():
+    edges, shift, held = _stepped_twin(0.88)
+    result = blocks.first_cycle_kick(edges, shift, 40.1e-9, 1 / 150e6, (36.5e-9, 40.0e-9), (46.0e-9, 50.0e-9))
+    assert result["share"] == pytest.approx(0.88, abs=2e-3)
+    assert result["kick"] == pytest.approx(-0.12 * held, rel=0.02)
+    assert result["held"] == pytest.approx(held, rel=1e-3)
+    # a kick the other way
+    edges, shift, held = _stepped_twin(1.2)
+    assert blocks.first_cycle_kick(edges, shift, 40.1e-9, 1 / 150e6, (36.5e-9, 40.0e-9),
+                                   (46.0e-9, 50.0e-9))["share"] == pytest.approx(1.2, abs=2e-3)
+
+
+def test_first_cycle_kick_refuses_swapped_runs_drift_and_short_runs():
+    edges, shift, _ = _stepped_twin(0.88)
+    arguments = (40.1e-9, 1 / 150e6, (36.5e-9, 40.0e-9), (46.0e-9, 50.0e-9))
+    with pytest.raises(BlockError, match="later"):
+        blocks.first_cycle_kick(edges, -shift, *arguments)
+    edges_drifting, drifting, _ = _stepped_twin(0.88, drift=4e-6)
+    with pytest.raises(BlockError, match="drifts"):
+        blocks.first_cycle_kick(edges_drifting, drifting, *arguments)
+    short = edges < 45e-9
+    with pytest.raises(BlockError):
+        blocks.first_cycle_kick(edges[short], shift[short], *arguments)
+    with pytest.raises(BlockError):
+        blocks.first_cycle_kick(edges, shift, 40.1e-9, 1 / 150e6, (40.0e-9, 36.5e-9), (46.0e-9, 50.0e-9))
+
+
+def test_switch_time_takes_the_fall_of_the_control():
+    time = np.arange(0, 50e-9, 4e-12)
+    control = np.clip(1.2 - (time - 40.05e-9) / 40e-12 * 1.2, 0, 1.2)
+    assert blocks.switch_time(time, control, 39.5e-9) == pytest.approx(40.05e-9 + 20e-12, abs=1e-15)
+    with pytest.raises(BlockError):
+        blocks.switch_time(time, 1.2 - control, 39.5e-9)
+    with pytest.raises(BlockError):
+        blocks.switch_time(time, np.full_like(time, 1.2), 39.5e-9)
+    bouncing = control + 1.2 * ((time > 42e-9) & (time < 43e-9))
+    with pytest.raises(BlockError):
+        blocks.switch_time(time, bouncing, 39.5e-9)
+
+
+# tail filter preset and wake
+
+def test_filter_offset_against_the_operating_point():
+    time = np.arange(0, 50e-9, 4e-12)
+    ripple = 1.8e-3 * np.sin(2 * np.pi * 9.6e9 * time) * (time > 1e-9)
+    vbn = 0.5524 + 0.0006 * np.exp(-time / 8e-9) + ripple
+    edges = np.arange(47e-9, 50e-9, 1 / 4.8e9)
+    # the filter holds the operating point's own difference (-0.086 mV) about vbn's running value
+    held = 0.5524 - 0.086e-3 + 0.0006 * (time == 0)
+    assert blocks.filter_offset(time, vbn, held, edges) == pytest.approx(0.0, abs=2e-6)
+    assert blocks.filter_offset(time, vbn, held + 0.04e-3 * (time > 0), edges) == pytest.approx(0.04e-3, abs=2e-6)
+    with pytest.raises(BlockError, match="running value"):
+        blocks.filter_offset(time, vbn, held + 0.5e-3 * (time > 0), edges)
+    with pytest.raises(BlockError):
+        blocks.filter_offset(time, vbn, np.full_like(time, np.nan), edges)
+    with pytest.raises(BlockError):
+        blocks.filter_offset(time, vbn[:-1], held, edges)
+
+
+def test_preset_lines_open_the_switch_at_the_release():
+    lines = blocks.preset_lines(25.5e-9)
+    control = next(line for line in lines if line.startswith("vpreset_control"))
+    values = [float(word) for word in control.split("PWL(")[1].rstrip(")").split()]
+    assert values == pytest.approx([0, 0, 50e-12, 1, 25.45e-9, 1, 25.5e-9, 0])
+    assert any(line.startswith("spreset preset vbn_dco") for line in lines)
+    assert "epreset preset_copy 0 vbn 0 1" in lines
+    assert any(line.startswith("vpreset_offset preset preset_copy") for line in lines)
+    assert "alter vpreset_offset dc = $&preset_offset" in blocks.PRESET_CONTROL
+    with pytest.raises(BlockError):
+        blocks.preset_lines(80e-12)
+
+
+def _bypass_control(time, wake_at=4e-9, opening=103e-9):
+    return np.where(time < wake_at + opening, 1.2, np.clip(1.2 - (time - wake_at - opening) / 30e-12 * 1.2, 0, 1.2))
+
+
+def test_bypass_opening_known_answer():
+    time = np.arange(0, 204e-9, 20e-12)
+    assert blocks.bypass_opening(time, _bypass_control(time), 4e-9) == pytest.approx(103e-9 + 15e-12, abs=1e-15)
+    with pytest.raises(BlockError):
+        blocks.bypass_opening(time, 1.2 - _bypass_control(time), 4e-9)
+    with pytest.raises(BlockError):
+        blocks.bypass_opening(time, np.full_like(time, 1.2), 4e-9)
+    with pytest.raises(BlockError):
+        blocks.bypass_opening(time[:-5], _bypass_control(time), 4e-9)
+
+
+def test_wake_reads_both_windows():
+    step = 1e-12
+    time = np.arange(0, 130e-9, step)
+    wake_at, opening = 4e-9, 103e-9
+    early_hz, late_hz = 4.8004e9, 4.7991e9
+    change = wake_at + opening + 2e-9
+    phase = np.where(time < change, early_hz * time, early_hz * change + late_hz * (time - change))
+    differential = np.sin(2 * np.pi * phase)
+    reads = blocks.wake_reads(time, differential, _bypass_control(time), wake_at)
+    assert reads["opening"] == pytest.approx(103e-9 + 15e-12, abs=1e-15)
+    assert reads["early"] == pytest.approx(dco.trap_corrected(early_hz, blocks.STEP), abs=2e3)
+    assert reads["late"] == pytest.approx(dco.trap_corrected(late_hz, blocks.STEP), abs=2e3)
+    assert reads["late_after"] == pytest.approx(103e-9 + 15e-12 + blocks.WAKE_BYPASS_SETTLE)
+    short = time < 115e-9
+    with pytest.raises(BlockError, match="stopped"):
+        blocks.wake_reads(time[short], differential[short], _bypass_control(time[short]), wake_at)
+
+
+def test_worse_wake_error_in_both_orders():
+    assert blocks.worse_wake_error(0.2e6, -0.35e6) == (-0.35e6, "late")
+    assert blocks.worse_wake_error(-0.35e6, 0.2e6) == (-0.35e6, "early")
+    assert blocks.worse_wake_error(0.3e6, 0.1e6) == (0.3e6, "early")
+    for garbled in ((float("nan"), 0.1e6), (0.1e6, None), (True, 0.1e6)):
+        with pytest.raises(BlockError):
+            blocks.worse_wake_error(*garbled)
+
+
+def test_retime_delay_from_the_falling_edge():
+    period = 1 / 150e6
+    rises = np.arange(6) * period
+    falls = rises[:-1] + 0.48 * period
+    targets = falls + 0.45e-9
+    assert blocks.retime_delay(rises, falls, targets) == pytest.approx(0.45e-9)
+    # measured from the rising edges it would read half a period more, which the decision's own delay holds
+    assert blocks.paired_delay(rises, targets) == pytest.approx(0.48 * period + 0.45e-9)
+    with pytest.raises(BlockError):
+        blocks.retime_delay(rises, falls, falls + 0.6 * period)
+    with pytest.raises(BlockError):
+        blocks.retime_delay(rises, falls, np.array([]))

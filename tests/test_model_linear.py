@@ -138,3 +138,18 @@ def test_tracked_reference_and_dither_match_a_sign_detector_loop():
     predicted = math.hypot(parts["reference"], parts["dither"])
     assert _sign_detector_loop_rms(params, sigma) == pytest.approx(predicted, rel=0.015, abs=0)
     assert 0.3e-12 < predicted < 0.42e-12
+
+
+def test_first_cycle_share_acts_as_a_later_switch():
+    # a first cycle that carries 1 - (d2 - d1) of the held phase after a switch at d1 of the cycle is
+    # the same loop as a switch at d2
+    frequency = np.logspace(5, math.log10(75e6), 50)
+    early = plan_nominal_parameters(proportional_delay_s=0.52 / 150e6, prop_first_cycle_share=1 - 0.3)
+    late = plan_nominal_parameters(proportional_delay_s=0.82 / 150e6)
+    assert linear.open_loop(early, frequency) == pytest.approx(linear.open_loop(late, frequency), rel=1e-9)
+    assert linear.jtf_bandwidth_hz(early) == pytest.approx(linear.jtf_bandwidth_hz(late), rel=1e-6)
+    # a smaller first cycle delays the correction, which peaks the response and moves its -3 dB point up
+    nominal = plan_nominal_parameters()
+    assert (linear.jtf_bandwidth_hz(nominal.with_changes(prop_first_cycle_share=0.88))
+            > linear.jtf_bandwidth_hz(nominal)
+            > linear.jtf_bandwidth_hz(nominal.with_changes(prop_first_cycle_share=1.12)))

@@ -208,3 +208,32 @@ def test_band_step_reference_sets_the_worst_lock_in_either_order():
     for result in results:
         assert (result["lock_with_recalibration_s"] - without["lock_with_recalibration_s"]
                 == pytest.approx(2 * step_s, abs=0.5e-6))
+
+
+@pytest.mark.parametrize("share", [0.5, 0.88, 1.3])
+def test_first_cycle_share_kicks_the_phase_at_the_first_change(share):
+    # the early start decides bb = 1 at once, a change from the plant's bb = 0, and holds it for a while
+    held = nonlinear.step_from_start(PARAMS, _start_codes(), 0.0, -2e-12, 0, 6, step_s=0.0)
+    kicked = nonlinear.step_from_start(PARAMS.with_changes(prop_first_cycle_share=share), _start_codes(), 0.0,
+                                       -2e-12, 0, 6, step_s=0.0)
+    assert held["decisions"][:4] == kicked["decisions"][:4] == [1] * 4
+    step_hz = PARAMS.prop_units * PARAMS.bank.prop_unit_hz
+    expected = (share - 1) * (1 / 150e6) * step_hz / PARAMS.bank.frequency(*(_start_codes()[name] for name in
+                                                                             ("coarse", "medium", "fine")), 8, 0)
+    # a share below 1 lags by less, so the feedback edge comes earlier against its reference edge
+    difference = np.array(kicked["errors_s"][1:4]) - np.array(held["errors_s"][1:4])
+    assert difference == pytest.approx([-expected] * 3, rel=0.02)
+
+
+def test_lanes_take_the_kick_at_each_change_of_decision():
+    period = 1 / 150e6
+    frequency = np.full(4, 4.8e9)
+    previous = np.array([False, True, False, True])
+    new = np.array([True, False, False, True])
+    plain = nonlinear.advance_lanes(np.zeros(4), frequency, previous, new, 200e3, 0.55, 0.0, period)
+    kicked = nonlinear.advance_lanes(np.zeros(4), frequency, previous, new, 200e3, 0.55, -0.12 * period * 200e3,
+                                     period)
+    lag = 0.12 * period * 200e3 / 4.8e9
+    assert kicked - plain == pytest.approx([-lag, lag, 0.0, 0.0], rel=1e-3, abs=1e-21)
+    # bb = 1 slows the DCO: a lane that decides 1 falls behind one that decides 0
+    assert plain[0] > plain[2]

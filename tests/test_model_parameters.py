@@ -34,7 +34,9 @@ def test_missing_field_fails(name):
 @pytest.mark.parametrize("name, value", [
     ("prop_step_hz", float("nan")), ("prop_step_hz", -200e3), ("prop_units", 8.0), ("prop_units", 0),
     ("detector_jitter_rms_s", "1e-12"), ("dco_noise_1mhz_dbc_hz", 106.0), ("release_error_worst_s", -1e-12),
-    ("medium_units_hz", (2e6,) * 30), ("wake_error_hz", float("nan")), ("proportional_delay_s", 7e-9), ("wake_error_hz", "3e6"), ("bank", {}), ("buffer_spectrum", [1, 2]),
+    ("medium_units_hz", (2e6,) * 30), ("wake_error_hz", float("nan")), ("proportional_delay_s", 7e-9), ("wake_error_hz", "3e6"),
+    ("prop_first_cycle_share", 0.0), ("prop_first_cycle_share", 2.0), ("prop_first_cycle_share", float("nan")),
+    ("prop_first_cycle_share", True), ("bank", {}), ("buffer_spectrum", [1, 2]),
 ])
 def test_garbled_field_fails(name, value):
     data = nominal_data()

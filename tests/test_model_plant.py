@@ -176,3 +176,9 @@ def test_detector_jitter_is_seeded_and_gaussian():
     # the phase holds at 0.5 ps, so bb = 1 with probability Q(0.5)
     assert np.mean(decisions[0]) == pytest.approx(0.3085, abs=0.03)
 
+
+
+@pytest.mark.parametrize("share", [0.0, 2.5, float("nan"), "0.9", True])
+def test_garbled_first_cycle_share_fails(share):
+    with pytest.raises(PlantError):
+        Plant(plan_nominal_table(), first_cycle_share=share)
