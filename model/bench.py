@@ -147,7 +147,7 @@ def main():
         isf = parts["isf"]
         if not (math.isfinite(isf["step"]) and isf["step"] > 0):
             raise blocks.BlockError(f"bb = 1 moves the frequency by {-isf['step'] / 1e3:.1f} kHz")
-        if not isf["step_spread"] <= dco.SPREAD_LIMIT_HZ["step"]:
+        if not isf["step_spread"] <= dco.SPREAD_LIMIT_HZ["held"]:
             raise blocks.BlockError(f"proportional step {isf['step'] / 1e3:.1f} kHz differs by "
                                     f"{isf['step_spread'] / 1e3:.1f} kHz between the halves of its window")
         return isf["free"], isf["step"], isf["step_spread"]
