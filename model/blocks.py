@@ -33,7 +33,7 @@ SETTLE = 3.5e-9
 # Twin runs at the lock codes: one with charge kicks and then a bb step, one without, the same deck
 # otherwise. The kicks start once the bias has settled, 12 phases on each of out_p and tap_p, one
 # every 5 1/12 cycles. The held step is read over the DCO bench's twin window after the bb edge.
-KICK_START = 24e-9
+KICK_START = 32e-9
 KICK_PHASES = 12
 KICK_CYCLES = 5
 KICK_CHARGE = 10e-15
@@ -50,10 +50,11 @@ QUIET_STRETCH = 1.5e-9
 QUIET_DRIFT = 0.05
 
 # Both twins hold vbn_dco to a copy of vbn, offset by the operating point's own difference, through
-# 100 ohm until just before the first kick. From the operating point vbn settles 0.6 mV lower over
-# about 20 ns at tt, and behind the 200 kohm filter vbn_dco would follow only over microseconds, so
-# the settled twin, the wake run's reference, would sit that far from its running value. Tied to vbn
-# itself, vbn_dco's 8.6 pF slowed vbn's settling past the first kick.
+# 100 ohm until just before the first kick. From the operating point vbn settles 0.6 mV lower at tt
+# and 1.4 mV lower at slow, where it comes within 0.05 mV only after about 30 ns; behind the
+# 200 kohm filter vbn_dco would follow over microseconds, so the settled twin, the wake run's
+# reference, would sit that far from its running value. Tied to vbn itself, vbn_dco's 8.6 pF slowed
+# vbn's settling further.
 PRESET_RELEASE = KICK_START - 0.5e-9
 PRESET_ON_OHM = 100
 PRESET_LIMIT_V = 0.1e-3
