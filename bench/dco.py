@@ -76,6 +76,8 @@ TWIN_SETTLE_S = 6e-9
 TWIN_WINDOW_S = 4e-9
 TWIN_STEP_S = STEP_S["fast"]
 TWIN_MATCH_S = 20e-15
+# a period past the window, so that a crossing lies beyond its end at any phase
+TWIN_TAIL_S = 300e-12
 
 # wake from standby
 STANDBY_S = 4e-9
@@ -775,7 +777,7 @@ def twin_step_deck(header, netlist, coarse, medium, fine, prop_units, data_file,
              f"vbb_source bb_source 0 PWL(0 0 {edge - BB_EDGE_S:.9e} 0 {edge:.9e} {high})",
              *BB_DRIVER,
              "", "* start-up kick", f"ikick out_n out_p {KICK}"]
-    stop = twin_window()[1] + 50e-12
+    stop = twin_window()[1] + TWIN_TAIL_S
     return _deck(f"dco bb {'stepped' if stepped else 'held'}, coarse {coarse} medium {medium} fine {fine} prop {prop_units}",
                  header, netlist, body, stop, step_s, ["v(out_p)", "v(out_n)"], data_file)
 

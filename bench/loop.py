@@ -228,39 +228,25 @@ def dco_fit(header, netlist, folder, units, pool, wait=True):
     return finish() if wait else (fit, finish)
 
 
-def modulation_fit(header, netlist, folder, codes):
-    """Frequency with bb low from one run with bb toggling at the reference rate, and the proportional
-    step from twin runs with bb held and stepped, read 2 to 6 ns after the step.
-
-    The toggling run's step was 1.37 times the correction the transistor step run made at each
-    change of decision at tt (0.74 and 0.72 of it); the settled step is the one the loop takes.
-    """
+def twin_fit(header, netlist, folder, codes):
+    """Free frequency (bb low), the held proportional step and the first reference cycle's share of it,
+    from twin runs with bb held and stepped, read as the DCO bench reads them."""
     args = (header, netlist, folder, codes["coarse"], codes["medium"], codes["fine"], codes["prop_units"])
-    with ThreadPoolExecutor(2) as pool:
-        toggling = pool.submit(dco.modulation_run, *args)
-        twins = pool.submit(dco.twin_step_runs, *args)
-        free, toggled, spread = toggling.result()
-        held, stepped = twins.result()
-    step, step_spread = settled_step(held, stepped)
-    # judged as in the DCO bench; the transistor run's correction judges the step again
-    if not (math.isfinite(step) and step > 0 and step_spread <= dco.SPREAD_LIMIT_HZ["step"]):
-        raise LoopError(f"DCO fit: proportional step {step / 1e3:.1f} kHz, halves {step_spread / 1e3:.1f} kHz apart")
-    if not (math.isfinite(toggled) and spread <= dco.SPREAD_LIMIT_HZ["step"]):
-        raise LoopError(f"DCO fit: toggling run {toggled / 1e3:.1f} kHz, halves {spread / 1e3:.1f} kHz apart")
-    return dict(free_hz=free, step_hz=step, step_spread_hz=step_spread, toggling_step_hz=toggled)
+    result = held_step(*dco.twin_step_runs(*args))
+    step, spread, share = result["step"], result["spread"], result["first_share"]
+    if not (math.isfinite(step) and step > 0 and spread <= dco.SPREAD_LIMIT_HZ["held"]):
+        raise LoopError(f"DCO fit: held step {step / 1e3:.1f} kHz, halves {spread / 1e3:.2f} kHz apart")
+    if not 0 < share < 2:
+        raise LoopError(f"DCO fit: the first reference cycle carries {share:.3f} of the held step")
+    return dict(free_hz=result["frequency"], step_hz=step, step_spread_hz=spread, first_share=share)
 
 
-def settled_step(held, stepped, step_at=dco.TWIN_STEP_AT_S, window=dco.twin_window(), step_s=dco.TWIN_STEP_S):
-    """Fall of the stepped twin's frequency against the held one over the window, and its spread
-    between the window's halves, from (time, differential output) of each."""
+def held_step(held, stepped, step_s=dco.TWIN_STEP_S):
+    """The DCO bench's held step of a twin pair of (time, differential output)."""
     try:
-        held_edges = model_blocks.rising_edges(*held, 1e-9)
-        stepped_edges = model_blocks.rising_edges(*stepped, 1e-9)
-        edges, shift = model_blocks.edge_shift(stepped_edges, held_edges, step_at)
-        _, fall, spread = model_blocks.twin_step(edges, shift, window[0], window[1], step_s)
-    except model_blocks.BlockError as problem:
+        return dco.held_step(held, stepped, dco.TWIN_STEP_AT_S, dco.twin_window(), step_s)
+    except dco.MeasurementError as problem:
         raise LoopError(f"DCO fit: twin step runs: {problem}") from problem
-    return float(fall), float(spread)
 
 
 def fitted_hz(fit, medium, fine):
@@ -980,6 +966,7 @@ def model_parameters(fit, corner, units):
                       medium_unit_hz=[medium_unit] * units["medium"], fine_unit_hz=fine_unit,
                       fine_units=units["fine"], prop_unit_hz=fit["step_hz"] / codes["prop_units"])
     return plan_nominal_parameters(corner=corner, bank=table, prop_step_hz=fit["step_hz"],
+                                   prop_first_cycle_share=fit["first_share"],
                                    prop_units=codes["prop_units"], fine_unit_hz=fine_unit,
                                    medium_units_hz=(medium_unit,) * units["medium"])
 
@@ -1025,14 +1012,14 @@ def main():
 
         pending_pre = branches.submit(pre_run, header, netlist, ports, units, folder, held, vdd, bias)
 
-        def fit_modulation_and_settle_reference():
+        def fit_step_and_settle_reference():
             fit = finish_fit()
-            fit.update(modulation_fit(header, netlist, folder / "dco", fit["codes"]))
+            fit.update(twin_fit(header, netlist, folder / "dco", fit["codes"]))
             references["settle"] = reference_bias(header, netlist, folder / "reference" / "settle", vdd,
                                                   settle_delay(pending_pre.result()))
             return fit
 
-        side = branches.submit(fit_modulation_and_settle_reference)
+        side = branches.submit(fit_step_and_settle_reference)
         pre = pending_pre.result()
         references["threshold"] = reference_bias(header, netlist, folder / "reference" / "threshold", vdd,
                                                  sweep_reference(pre)[0])
@@ -1040,15 +1027,15 @@ def main():
                                          references["threshold"]["bias_v"])
         fit = side.result()
     threshold = pre["threshold"]
-    lap("bank ends, modulation and settling reference path beside pre-run, threshold run and its reference path")
+    lap("bank ends, twin runs and settling reference path beside pre-run, threshold run and its reference path")
     run_codes, _, centre_error = step_codes(pre, fit, units)
     print(f"DCO fit: codes {fit['codes']} (AC guess band {fit['guess']}), proportional step "
-          f"{fit['step_hz'] / 1e3:.1f} kHz settled from the twin runs (halves {fit['step_spread_hz'] / 1e3:.1f} kHz apart; "
-          f"the toggling run's {fit['toggling_step_hz'] / 1e3:.1f} kHz), medium unit {fit['medium_unit_hz'] / 1e6:.3f} MHz, "
-          f"fine unit {fit['fine_unit_hz'] / 1e3:.2f} kHz, {fit['runs']} settled runs, one modulation run and two twin runs; AC slopes scaled by {fit['scales']['medium']:.3f} medium "
+          f"{fit['step_hz'] / 1e3:.1f} kHz held in the twin runs (halves {fit['step_spread_hz'] / 1e3:.2f} kHz apart, "
+          f"{fit['first_share']:.3f} of it in the first reference cycle), medium unit {fit['medium_unit_hz'] / 1e6:.3f} MHz, "
+          f"fine unit {fit['fine_unit_hz'] / 1e3:.2f} kHz, {fit['runs']} settled runs and two twin runs; AC slopes scaled by {fit['scales']['medium']:.3f} medium "
           f"and {fit['scales']['fine']:.3f} fine; fine ends against the calibrated AC "
-          f"{' and '.join(f'{r / 1e3:.1f}' for r in fit['fine_end_residuals_hz'])} kHz, lock codes' modulation "
-          f"run {(fit['free_hz'] - fit['lock_ac_hz']) / 1e3:.1f} kHz", file=sys.stderr)
+          f"{' and '.join(f'{r / 1e3:.1f}' for r in fit['fine_end_residuals_hz'])} kHz, lock codes' held "
+          f"twin {(fit['free_hz'] - fit['lock_ac_hz']) / 1e3:.1f} kHz", file=sys.stderr)
     print(f"held pre-run: codes {held} ({FINE_PROBE} fine units off the fit's), {pre['held_hz'] / 1e9:.6f} GHz, "
           f"{(pre['held_hz'] - fitted_hz(fit, held['medium'], held['fine'])) / 1e3:.1f} "
           f"kHz from the fit's free frequency at its codes, centre {centre_error / 1e3:.1f} kHz from 4.8 GHz, "

@@ -378,7 +378,7 @@ def test_twin_decks_differ_only_in_the_bb_level(tmp_path):
     assert len(differing) == 2
     assert "held" in differing[0][0] and "stepped" in differing[0][1]
     assert differing[1][0].endswith(" 0)") and differing[1][1].endswith(" {vdd})")
-    assert f".tran 4e-12 {dco.twin_window()[1] + 50e-12:g}" in held
+    assert f".tran 4e-12 {dco.twin_window()[1] + dco.TWIN_TAIL_S:g}" in held
 
 
 # window check, coarse switches, codes, table
@@ -565,3 +565,13 @@ def test_lock_band_line_rejects_bad_input():
         dco.lock_band_line([4.8e9, 4.81e9, 4.82e9], [4.8e9, float("nan"), 4.82e9])
     with pytest.raises(dco.MeasurementError):
         dco.lock_band_line([4.8e9, 4.81e9, 4.82e9], [4.82e9, 4.81e9, 4.8e9])
+
+
+@pytest.mark.parametrize("phase", np.linspace(0.0, 1.0, 10, endpoint=False))
+def test_twin_runs_as_long_as_the_decks_read_at_every_phase(phase):
+    t = np.arange(0.0, dco.twin_window()[1] + dco.TWIN_TAIL_S, 4e-12)
+    lost = 200e3 * np.clip(t - dco.TWIN_STEP_AT_S, 0.0, None)
+    held = (t, np.sin(2 * np.pi * (4.8e9 * t + phase)))
+    stepped = (t, np.sin(2 * np.pi * (4.8e9 * t - lost + phase)))
+    result = dco.held_step(held, stepped, dco.TWIN_STEP_AT_S, dco.twin_window(), 4e-12)
+    assert result["step"] == pytest.approx(200e3, rel=0.02)

@@ -764,36 +764,36 @@ def test_tran_line_keeps_the_step_runs_stop():
     assert written >= stop * (1 - 1e-6)
 
 
-def twin_pair(fall_hz, f0=4.8e9, step_at=12e-9, stop=loop.dco.twin_window()[1] + 0.05e-9, dt=1e-12):
+def twin_pair(fall_hz, f0=4.8e9, step_at=12e-9, stop=loop.dco.twin_window()[1] + 0.3e-9, dt=1e-12):
     t = np.arange(0.0, stop, dt)
     phase_held = f0 * t
     phase_stepped = phase_held - fall_hz * np.clip(t - step_at, 0.0, None)
     return (t, np.sin(2 * np.pi * phase_held)), (t, np.sin(2 * np.pi * phase_stepped))
 
 
-def test_settled_step_known_answer_and_sign():
+def test_held_step_known_answer_and_sign():
     held, stepped = twin_pair(160e3)
-    step, spread = loop.settled_step(held, stepped, step_s=1e-13)
-    assert step == pytest.approx(160e3, rel=0.02)
-    assert spread < 5e3
+    result = loop.held_step(held, stepped, step_s=1e-13)
+    assert result["step"] == pytest.approx(160e3, rel=0.02)
+    assert result["spread"] < 5e3
+    assert result["first_share"] == pytest.approx(1.0, abs=0.02)
     # the runs swapped read a rise, not a fall
-    step, _ = loop.settled_step(stepped, held, step_s=1e-13)
-    assert step == pytest.approx(-160e3, rel=0.02)
+    assert loop.held_step(stepped, held, step_s=1e-13)["step"] == pytest.approx(-160e3, rel=0.02)
 
 
-def test_settled_step_tells_two_steps_apart():
-    small, _ = loop.settled_step(*twin_pair(100e3), step_s=1e-13)
-    large, _ = loop.settled_step(*twin_pair(200e3), step_s=1e-13)
+def test_held_step_tells_two_steps_apart():
+    small = loop.held_step(*twin_pair(100e3), step_s=1e-13)["step"]
+    large = loop.held_step(*twin_pair(200e3), step_s=1e-13)["step"]
     assert large / small == pytest.approx(2.0, rel=0.03)
 
 
-def test_settled_step_refuses_garbled_twins():
+def test_held_step_refuses_garbled_twins():
     held, stepped = twin_pair(160e3)
     t, v = stepped
     early = (t, np.sin(2 * np.pi * (4.8e9 * t + 0.05)))     # differs before the step
     with pytest.raises(loop.LoopError):
-        loop.settled_step(held, early, step_s=1e-13)
+        loop.held_step(held, early, step_s=1e-13)
     with pytest.raises(loop.LoopError):
-        loop.settled_step(held, (t[:2000], v[:2000]), step_s=1e-13)    # stops before the window
+        loop.held_step(held, (t[:2000], v[:2000]), step_s=1e-13)    # stops before the window
     with pytest.raises(loop.LoopError):
-        loop.settled_step(held, (t, np.zeros_like(v)), step_s=1e-13)   # no edges
+        loop.held_step(held, (t, np.zeros_like(v)), step_s=1e-13)   # no edges
