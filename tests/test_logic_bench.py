@@ -305,3 +305,43 @@ def test_tap_edge_on_the_reference_edge_goes_after_it():
     assert tap_time(period - 1.5e-12, period) == period - 1.5e-12
     assert tap_time(period - 104e-12, period) == period - 104e-12
     assert tap_time(0.5 * period, period) == 0.5 * period
+
+
+# the mirror's plant at a reset release
+class Pin:
+    value = 0
+
+
+class PinDut:
+    def __init__(self):
+        self.reset_n = Pin()
+
+    def __getitem__(self, name):
+        return Pin()
+
+
+def decisions(plant, cycles):
+    return [plant.cycle(16, 18, 67, 8, 1, 1)["bb"] for _ in range(cycles)]
+
+
+def test_replay_plant_goes_on_from_the_bench_plant_at_the_reset_release():
+    from harness import LogicBench
+    from mirror import ReplayError, released_plant
+    from model.plant import Plant
+    bank = table()
+    # 20 kHz above 4.8 GHz, inside the 200 kHz step, the phase dithers about zero and the detector's
+    # noise decides; the first run draws noise, as a band search cut by a reset does
+    bench = LogicBench(PinDut(), Plant(bank, seed=1))
+    decisions(bench.plant, 300)
+    bench.record.cycle_time_s.extend([0.0] * 300)
+    bench.set_reset(1)
+    later = decisions(bench.plant, 400)
+
+    assert decisions(released_plant(bench, 300), 400) == later
+    # each copy starts at the release again
+    assert decisions(released_plant(bench, 300), 400) == later
+    fresh = Plant(bank, seed=1)
+    decisions(fresh, 1)
+    assert decisions(fresh, 400) != later
+    with pytest.raises(ReplayError):
+        released_plant(bench, 299)

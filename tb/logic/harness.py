@@ -1,5 +1,6 @@
 """Reference-cycle driver of the RTL `control` around the phase-domain plant."""
 
+import copy
 from dataclasses import dataclass, field
 
 from cocotb.handle import Immediate
@@ -90,6 +91,8 @@ class LogicBench:
         self.record = Record()
         # stimulus by reference cycle, for the mirror's replay: (cycle, kind, name, value)
         self.actions = []
+        # plant at each reset release, by reference cycle, where the mirror's replay may start
+        self.plant_at_release = {}
         self.status_address = REGISTERS["status"] if status_address is None else status_address
 
     @property
@@ -293,6 +296,10 @@ class LogicBench:
     def set_reset(self, level):
         self.dut.reset_n.value = level
         self.log("pin", "reset_n", level)
+        # A plant that ran before the release has drawn detector noise and holds its last decision,
+        # so the mirror's replay takes the plant as it stands here, not a fresh one.
+        if level:
+            self.plant_at_release[len(self.record.cycle_time_s)] = copy.deepcopy(self.plant)
 
     def set_standby(self, level):
         self.dut.standby.value = level

@@ -1,10 +1,10 @@
 """The Python mirror of the logic on the same stimulus as an RTL case, and the comparison."""
 
+import copy
 from dataclasses import fields
 
 import model.logic_mirror as logic_mirror
 
-from cases import make_plant
 from harness import EDGE_GUARD_S
 
 # The RTL's reset synchroniser and bus sampling shift its sequence by a few logic cycles against
@@ -15,17 +15,32 @@ MIRROR_FINE_CODES = 4
 RESET_SYNC_EDGES = 1
 
 
+class ReplayError(Exception):
+    pass
+
+
+def released_plant(bench, cycle):
+    """A copy of the bench's plant as it stood at the reset release before reference cycle `cycle`."""
+    if cycle not in bench.plant_at_release:
+        raise ReplayError(f"no reset release at reference cycle {cycle}, where the replay starts")
+    return copy.deepcopy(bench.plant_at_release[cycle])
+
+
 def replay(case, bench, first_cycle):
     """Steps the mirror and its own plant through the bench's reference cycles from first_cycle on,
     with the same stimulus: pins and plant settings at the same reference cycle, and a logic edge
-    wherever the bench had a rising clock_logic edge. Returns the control, its outputs at the end,
-    its dco_enable and divider_run levels and lock level, one a logic edge, and the times of those
-    edges from first_cycle."""
+    wherever the bench had a rising clock_logic edge. The plant starts as the bench's stood at the
+    reset release of first_cycle. Returns the control, its outputs at the end, its dco_enable and
+    divider_run levels and lock level, one a logic edge, and the times of those edges from
+    first_cycle."""
     record = bench.record
-    plant = make_plant(case)
+    plant = released_plant(bench, first_cycle)
     control = logic_mirror.Control(**case["parameters"])
     actions = {}
     for cycle, kind, name, value in bench.actions:
+        # the plant's own settings before first_cycle are in its copy already
+        if kind == "plant" and cycle < first_cycle:
+            continue
         actions.setdefault(max(cycle, first_cycle), []).append((kind, name, value))
     start_s = record.cycle_time_s[first_cycle]
     outputs = control.outputs()
@@ -147,7 +162,10 @@ def compare_with_mirror(bench, case, released_s):
     first = next((index for index, time in enumerate(record.cycle_time_s) if time >= released_s), None)
     if first is None:
         return False, "no cycle recorded after the release"
-    control, outputs, levels = replay(case, bench, first)
+    try:
+        control, outputs, levels = replay(case, bench, first)
+    except ReplayError as error:
+        return False, str(error)
     start_s = record.cycle_time_s[first]
     logic_s = 2 / case["reference_hz"]
 
