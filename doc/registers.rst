@@ -108,7 +108,9 @@ Writes
 A ratio written to 0x05 is clamped to 20 to 60 like a measured one, and a clamp sets trim_fault until the
 next ratio is written or measured. trim_fault is also set while the last trim's span lay outside 10 to 40
 counts. A units value above 16 is taken as 16. A band window below 16 is taken as 16 and one above 8191 as
-8191. A trim multiple of 0 is taken as 1 and one above 7 as 7.
+8191. A trim multiple of 0 is taken as 1 and one above 7 as 7. The trim takes the multiple when it starts
+and keeps it for both its counts and the confirm count, so a multiple written during a trim takes effect at
+the next trim.
 
 Reference loss
 --------------

@@ -266,6 +266,7 @@ module control #(
     prop_trim #(
         .COUNT_BITS(COUNT_BITS),
         .CONFIRM_WINDOW(CONFIRM_WINDOW),
+        .TRIM_MULTIPLE(TRIM_WINDOW / CONFIRM_WINDOW),
         .SPAN_MIN(SPAN_MIN),
         .SPAN_MAX(SPAN_MAX),
         .TRIM_CONSTANT(TRIM_CONSTANT),

@@ -9,6 +9,7 @@
 module prop_trim #(
     parameter int COUNT_BITS = 13,
     parameter int CONFIRM_WINDOW = 512,
+    parameter int TRIM_MULTIPLE = 3,
     parameter int SPAN_MIN = 10,
     parameter int SPAN_MAX = 40,
     parameter int TRIM_CONSTANT = 132,      // 8, 10 and 7 units at tt, slow and fast
@@ -51,6 +52,7 @@ module prop_trim #(
 
     logic [3:0] phase;
     logic stepped;
+    logic [2:0] multiple;
     logic [COUNT_BITS-1:0] middle_count;
     logic signed [WIDE-1:0] low_end;                // n0, or n0' predicted from the confirm count
     logic [DIVIDE_BITS-1:0] remainder;
@@ -62,11 +64,11 @@ module prop_trim #(
     logic [COUNT_BITS-1:0] trim_window;
     logic signed [WIDE-1:0] scaled_middle, span, margin, target, predicted_low, check_low, distance;
     logic in_band, below;
-    assign scaled_middle = (trim_multiple[0] ? WIDE'(middle_count) : '0)
-                           + (trim_multiple[1] ? WIDE'(middle_count) << 1 : '0)
-                           + (trim_multiple[2] ? WIDE'(middle_count) << 2 : '0);
+    assign scaled_middle = (multiple[0] ? WIDE'(middle_count) : '0)
+                           + (multiple[1] ? WIDE'(middle_count) << 1 : '0)
+                           + (multiple[2] ? WIDE'(middle_count) << 2 : '0);
     always_comb begin
-        trim_window = COUNT_BITS'(trim_multiple * CONFIRM_WINDOW);
+        trim_window = COUNT_BITS'(multiple * CONFIRM_WINDOW);
         span = WIDE'(high_count) - WIDE'(low_count);
         margin = span >>> 3;
         target = WIDE'(trim_window);
@@ -100,6 +102,7 @@ module prop_trim #(
             phase <= DONE;
             coarse <= 5'd0;
             stepped <= 1'b0;
+            multiple <= 3'(TRIM_MULTIPLE);
             span_fault <= 1'b0;
             units <= 5'(PRESET_PROP_UNITS);
             start_code <= 5'(PRESET_MEDIUM);
@@ -128,6 +131,9 @@ module prop_trim #(
                 phase <= COUNT_LOW;
                 coarse <= start_coarse;
                 stepped <= 1'b0;
+                // A register write during the trim would part the windows of its counts, so the
+                // multiple is taken here and a write waits for the next trim.
+                multiple <= trim_multiple;
             end else begin
                 case (phase)
                     COUNT_LOW: if (count_done) begin

@@ -109,7 +109,7 @@ module control_smoke;
     end
 
     int taken, enable_cycle, run_cycle, medium_before, fine_before;
-    logic [15:0] value, status;
+    logic [15:0] value, status, high_count;
     real phase_start;
     initial begin
         // reset, asserted after time 0 so that it is an edge
@@ -136,6 +136,15 @@ module control_smoke;
         check(prop_enable == 0 && $countones(medium_bus) == 16 && $countones(fine) == 47,
               "band search codes: units off, medium 16, fine 47");
 
+        // a trim multiple written while the trim's first count runs waits for the next trim
+        for (int i = 0; i < 4000; i++) begin
+            read_register(6'h01, status);
+            if (status[11:8] == 4'd3) break;
+        end
+        check(status[11:8] == 4'd3, "trim reached");
+        cycles(100);
+        write_register(6'h0c, 16'd1);
+
         // calibration, acquire, boost, ratio and track to lock, well inside 200 us
         wait_lock(15000, taken);
         check(lock == 1, "lock from reset");
@@ -152,6 +161,13 @@ module control_smoke;
         read_register(6'h0e, value);
         check(value == 1, $sformatf("%0d calibrations", value));
         check(coarse == 16, $sformatf("coarse %0d", coarse));
+        read_register(6'h08, value);
+        read_register(6'h09, high_count);
+        check(value >= 1520 && value <= 1535 && high_count - value >= 18 && high_count - value <= 22,
+              $sformatf("trim counts %0d and %0d, both at W = 1536", value, high_count));
+        read_register(6'h0c, value);
+        check(value == 1, $sformatf("trim multiple %0d written", value));
+        write_register(6'h0c, 16'd3);
         check(dco_hz() > 4.798e9 && dco_hz() < 4.802e9, $sformatf("DCO %.4f GHz in lock", dco_hz() / 1e9));
         cycles(2000);
         check(lock == 1, "lock held");
