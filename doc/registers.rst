@@ -111,8 +111,8 @@ counts. A units value above 16 is taken as 16. A band window below 16 is taken a
 8191. A trim multiple of 0 is taken as 1 and one above 7 as 7. The trim takes the multiple when it starts
 and keeps it for both its counts and the confirm count, so a multiple written during a trim takes effect at
 the next trim. The band window is not latched: the tap counter reads it on every cycle, so a write during a
-band-search count changes the count that is running. Write it only while the logic is in reset's wait
-states or in track.
+band-search count changes the count that is running. Write it only while no band search runs, in track
+for example, so that it serves the next calibration.
 
 Reference loss
 --------------
