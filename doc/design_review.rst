@@ -451,7 +451,8 @@ eased.
      - row judged on a DCO that no longer exists; tracking range unstated
      - Tables regenerated from the current DCO and committed with their generator and the netlists'
        hash; drift cases sized to the room from their own table; the datasheet states the tracking
-       range after calibration at every corner.
+       range after calibration at every corner against the drift run (``make drift``). At slow the
+       room does not clear the drift with margin, which stands in pending as ``tracking``.
      - ``logic`` bench on the regenerated tables (``tests/cases/bank_*.json``);
        ``test_hash_keeps_comment_edits_and_sees_values_and_names`` in ``tests/test_bank_tables.py``;
        cases logic_drift_ramp, logic_drift_ramp_slow and logic_drift_beyond_room.
@@ -463,13 +464,17 @@ eased.
        ramp belongs to the release.
      - The handover in the RTL and the model's mirror (``test_wake_handover_leaves_the_ramps_first_unit_out``);
        ``test_slow_worst_wake_relocks_with_the_wake_handover``; the ``model`` bench's relock_time at
-       every corner.
+       every corner. The slow corner still misses (pending): its release run now finds a release
+       error of 189 ps where a release meets a DCO edge.
    * - F4
      - A reference that returned at 152 MHz after a 2 us stop read as locked for 6.8 us, and a
        dropout of 40 to 80 ns started a full band search with lock low for about 100 us.
      - lock flag that lies; needless recalibration
-     - After ref_lost, lock needs the W = 96 count again; a watch-count miss while locked acquires
-       from the kept codes with the count required and recalibrates only if that fails.
+     - After ref_lost, and after a watch-count miss while locked, lock needs a count over the watch
+       window (W = 512) that reads 512 within one; the miss acquires from the kept codes and recalibrates
+       only if that count fails. W = 96 was built first and did not serve: a reference back 2 MHz off
+       puts the DCO 64 MHz off, 1.28 counts at W = 96, which still reads 95, and lock rose 2.38 us after
+       the return.
      - ``logic`` cases logic_reference_return_152, logic_reference_dropout_40ns and
        logic_reference_dropout_80ns.
    * - F5
@@ -525,6 +530,7 @@ eased.
 Of the lesser points, the comments that the devices contradicted are corrected: the core's gate
 enable is about 255 ohm at tt, and the gate stack carries 113 uA at tt, 92 at slow and 162 at fast.
 The standby power is in the datasheet; the driver and the divider chain draw nearly all of it, and an
-enable for them is a design change for later. The loop model's proportional retime delay and
-integral latency are still constants, and a register write of the trim multiple during the trim
-still changes the window between its two counts.
+enable for them is a design change for later. The model bench now takes the measured proportional
+retime delay; the loop bench's model comparison keeps the constant delay and integral latency. The
+trim takes the trim multiple when it starts, so a write during the trim waits for the next one
+(``tb/control_smoke.sv``). ref_fault is left only by reset, as the datasheet says.
