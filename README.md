@@ -96,7 +96,10 @@ The tests and the whole sign-off, as CI runs them:
 
     make test
 
-`make bench BENCH=dco CORNER=slow` runs one bench at one corner while designing.
+`make bench BENCH=dco CORNER=slow` runs one bench at one corner while designing. `make drift` runs the
+DCO at each corner's lock codes from -40 to 125 C, for the tracking range in the datasheet, and
+`python3 bench/bank_tables.py --run` regenerates the logic bench's bank tables from the DCO bench; a test
+fails when `spice/` changes without them.
 
 ## Tools
 
@@ -111,7 +114,7 @@ that failed stands in `signoff/pending`, which CI prints after the run.
 | folder | holds |
 |---|---|
 | `spice/` | one analog block a file, the coil model, the analog top `vantank.spice` |
-| `bench/` | ngspice decks, the command benches (`dco.py`, `bbpd.py`, `duty.py`, `pj.py`, `loop.py`), one measurement module (`measure.py`), crossed corners and plots |
+| `bench/` | ngspice decks (the standby power in `standby.sp`), the command benches (`dco.py`, `bbpd.py`, `duty.py`, `pj.py`, `loop.py`, `drift.py`), one measurement module (`measure.py`), the bank-table generator, crossed corners and plots |
 | `rtl/` | the control logic, one module a file |
 | `tb/` | the logic's smoke and reset tests and the cocotb logic bench |
 | `model/` | phase-domain model of the loop and its bench (`bench.py`, `blocks.py`) |
