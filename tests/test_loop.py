@@ -797,3 +797,15 @@ def test_held_step_refuses_garbled_twins():
         loop.held_step(held, (t[:2000], v[:2000]), step_s=1e-13)    # stops before the window
     with pytest.raises(loop.LoopError):
         loop.held_step(held, (t, np.zeros_like(v)), step_s=1e-13)   # no edges
+
+
+def test_model_takes_the_fits_step_and_first_cycle_share():
+    fit = dict(FIT, first_share=0.85, band_mid_hz={"17": 4.75e9, "18": 4.7805e9, "19": 4.81e9})
+    params = loop.model_parameters(fit, "tt", UNITS)
+    assert params.prop_step_hz == pytest.approx(200e3)
+    assert params.prop_first_cycle_share == pytest.approx(0.85)
+    assert params.bank.prop_unit_hz == pytest.approx(200e3 / 9)
+    # a fit without the share must not fall back to a whole held step in the first cycle
+    del fit["first_share"]
+    with pytest.raises(KeyError):
+        loop.model_parameters(fit, "tt", UNITS)
