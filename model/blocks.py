@@ -265,21 +265,28 @@ def twin_step(twin_edges, shift, start, stop, step):
     return frequency, fall(edges, moved), abs(fall(edges[half:], moved[half:]) - fall(edges[:half], moved[:half]))
 
 
-def switch_time(time, control, after):
-    """Fall of a proportional unit's control through half its high level after `after`, the moment
-    bb = 1 takes the unit on."""
-    time, control = np.asarray(time, float), np.asarray(control, float)
+def single_fall(time, trace, after, what, event):
+    """Time of the one fall of a control trace through half the level it holds at `after`, which must
+    be high, with no rise after it."""
+    time, trace = np.asarray(time, float), np.asarray(trace, float)
+    if time.shape != trace.shape or not np.all(np.isfinite(trace)):
+        raise BlockError(f"the {what} trace is missing or not finite")
     keep = time >= after
-    if keep.sum() < 2 or time.shape != control.shape or not np.all(np.isfinite(control)):
-        raise BlockError("no control trace after the bb step")
-    high = float(control[keep][0])
+    if keep.sum() < 3:
+        raise BlockError(f"the {what} trace ends before the {event}")
+    high = float(trace[keep][0])
     if not high > 0:
-        raise BlockError("the control is not high before the bb step")
-    falls = crossings(time[keep], control[keep], high / 2, "fall")
-    rises = crossings(time[keep], control[keep], high / 2, "rise")
+        raise BlockError(f"the {what} is not high at the {event}")
+    falls = crossings(time[keep], trace[keep], high / 2, "fall")
+    rises = crossings(time[keep], trace[keep], high / 2, "rise")
     if falls.size != 1 or rises.size != 0:
-        raise BlockError(f"the control fell {falls.size} and rose {rises.size} times after the bb step")
+        raise BlockError(f"the {what} fell {falls.size} and rose {rises.size} times after the {event}")
     return float(falls[0])
+
+
+def switch_time(time, control, after):
+    """Fall of a proportional unit's control after `after`, the moment bb = 1 takes the unit on."""
+    return single_fall(time, control, after, "control", "bb step")
 
 
 def first_cycle_kick(twin_edges, shift, switch, period, quiet, window):
@@ -1006,22 +1013,9 @@ def filter_offset(time, vbn, vbn_dco, edges):
 
 
 def bypass_opening(time, short, wake_at):
-    """Time from wake_at to the one fall of the bypass control `short` through half its high level,
-    where the bias filter's bypass opens."""
-    time, short = np.asarray(time, float), np.asarray(short, float)
-    if time.shape != short.shape or time.size < 3 or not np.all(np.isfinite(short)):
-        raise BlockError("the bypass control trace is missing or not finite")
-    after = time >= wake_at
-    if after.sum() < 3:
-        raise BlockError("the bypass control ends before the wake")
-    high = float(short[after][0])
-    if not high > 0:
-        raise BlockError("the bypass is not closed at the wake")
-    falls = crossings(time[after], short[after], high / 2, "fall")
-    rises = crossings(time[after], short[after], high / 2, "rise")
-    if falls.size != 1 or rises.size != 0:
-        raise BlockError(f"the bypass control fell {falls.size} and rose {rises.size} times after the wake")
-    return float(falls[0] - wake_at)
+    """Time from wake_at to the one fall of the bypass control `short`, where the bias filter's bypass
+    opens."""
+    return single_fall(time, short, wake_at, "bypass control", "wake") - wake_at
 
 
 def wake_reads(time, differential, short, wake_at, after=None, width=None, settle=WAKE_BYPASS_SETTLE):
