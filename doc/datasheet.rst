@@ -277,8 +277,8 @@ a change of decision carries about 0.88 of it, which the model carries as a phas
 The bandwidth and jitter rows assume 1.2 ps rms of jitter on the reference from 10 kHz to 75 MHz. The
 detector's gain, and with it the bandwidth, follows the jitter at its input. The second table gives
 the track gear's bandwidth against the reference's rms jitter at each corner, from the model on the
-block figures of the same run. In the clean-clone CI of commit 4cf5418 the bandwidth row held at every
-corner for reference jitter from 0.81 to 1.90 ps rms, interpolated between the printed points.
+block figures of the same run. In the clean-clone CI of commit 934de77 the bandwidth row held at every
+corner for reference jitter from 0.94 to 2.28 ps rms, interpolated between the printed points.
 
 .. include:: performance.rst
 
