@@ -57,14 +57,8 @@ AC_NARROW_POINTS = 25
 # calibration bounds: the model's error at a transient that no fit used
 EDGE_RESIDUAL_HZ = 0.5e6
 
-# bb toggling at the reference rate, for the loop bench's free-running frequency: bb through two kit
-# inverters from the start, so the units settle with the DCO; 4 cycles measured after 3, at 2 ps (at
-# 4 ps every bb edge left a numerical phase kick, and the fit's halves came out 13 to 33 kHz apart)
+# bb: one reference period, and its edge through the kit inverters
 BB_PERIOD_S = 1 / 150e6
-BB_START_S = 0.5e-9
-BB_SETTLE_CYCLES = 3
-BB_CYCLES = 4
-BB_STEP_S = STEP_S["precise"]
 BB_EDGE_S = 50e-12
 
 # Held proportional step: twin runs, bb held low in one and stepped high in the other, compared
@@ -211,54 +205,6 @@ def interpolate_code(codes, frequencies, target_hz, highest):
     code = float(np.interp(target_hz, frequencies, codes,
                            left=codes[0] - 1e9, right=codes[-1] + 1e9))
     return int(min(max(round(code), 0), highest))
-
-
-def bb_integral(times, high_intervals, delay):
-    """Time spent with bb high (delayed by delay) up to each time."""
-    times = np.asarray(times, float)
-    total = np.zeros_like(times)
-    for start, stop in high_intervals:
-        if not stop > start:
-            raise MeasurementError("bad bb interval")
-        total += np.clip(times - (start + delay), 0.0, stop - start)
-    return total
-
-
-def _modulation_fit(times, directions, high_intervals, delay):
-    k = np.arange(times.size, dtype=float)
-    origin = times[0]
-    x = times - origin
-    design = np.column_stack([np.ones_like(x), x, -bb_integral(times, high_intervals, delay), x * x, directions])
-    solution, residual, *_ = np.linalg.lstsq(design, k / 2.0, rcond=None)
-    error = float(np.sum((design @ solution - k / 2.0) ** 2))
-    return solution[1], solution[2], error
-
-
-def modulation_step(times, directions, high_intervals, step_s, delays=np.arange(0.0, 1.0e-9, 10e-12)):
-    """f(bb=0) and f(bb=0) - f(bb=1) from crossing times of a DCO whose bb toggles.
-
-    The phase in cycles is fitted as c + f0 t - step * (time with bb high) + a t^2, with a duty
-    offset per crossing direction; the delay from bb to the tank is the one of least residual.
-    Returns (f0, step, spread) with spread the difference of the step over the two halves.
-    """
-    times = np.asarray(times, float)
-    directions = np.asarray(directions, float)
-    if times.size < 40 or times.shape != directions.shape:
-        raise MeasurementError(f"{times.size} crossings for the modulation fit")
-    if np.any(directions[1:] == directions[:-1]) or np.any(np.diff(times) <= 0):
-        raise MeasurementError("crossings do not alternate")
-    inside = [(a, b) for a, b in high_intervals if times[0] < b and a < times[-1]]
-    if len(inside) < 2:
-        raise MeasurementError("bb toggles too few times in the window")
-    best = min(delays, key=lambda d: _modulation_fit(times, directions, high_intervals, d)[2])
-    f0, step, _ = _modulation_fit(times, directions, high_intervals, best)
-    half = times.size // 2
-    halves = [_modulation_fit(times[:half], directions[:half], high_intervals, best)[1],
-              _modulation_fit(times[half:], directions[half:], high_intervals, best)[1]]
-    f0_true = trap_corrected(f0, step_s)
-    step_true = f0_true - trap_corrected(f0 - step, step_s)
-    scale = step_true / step if step != 0 else 1.0
-    return f0_true, step_true, abs(halves[1] - halves[0]) * abs(scale)
 
 
 def twin_crossings(held, stepped, start_s, before_s, match_s=TWIN_MATCH_S):
@@ -724,19 +670,6 @@ def code_deck(header, netlist, code, settle_s, window_s, data_file, step_s=STEP_
                  settle_s + window_s + 20e-12, step_s, CODE_VECTORS, data_file)
 
 
-def bb_intervals(start_s, cycles, period_s=BB_PERIOD_S):
-    """Intervals with bb high: it rises half a period after start_s in each cycle."""
-    return [(start_s + (k + 0.5) * period_s, start_s + (k + 1) * period_s) for k in range(cycles)]
-
-
-def modulation_window():
-    """Measured span of the modulation run: whole bb cycles after the settling ones."""
-    start = BB_START_S + BB_SETTLE_CYCLES * BB_PERIOD_S
-    if start < SETTLE_S:
-        raise MeasurementError("the modulation run measures before the core has settled")
-    return start, start + BB_CYCLES * BB_PERIOD_S
-
-
 # bb from bb_source through two inverters of the kit's devices, as the detector's retimer drives it
 BB_DRIVER = [
     "XM_bb1_n bb_b bb_source VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u",
@@ -745,21 +678,6 @@ BB_DRIVER = [
     "XM_bb2_p bb bb_b VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
     "cwire_bb bb VSS 20f",
 ]
-
-
-def modulation_deck(header, netlist, coarse, medium, fine, prop_units, data_file, step_s=BB_STEP_S):
-    """DCO at fixed codes with bb toggling at the reference rate through two kit inverters."""
-    high = bb_intervals(BB_START_S, BB_SETTLE_CYCLES + BB_CYCLES, BB_PERIOD_S)
-    stop = modulation_window()[1]
-    body = dco_netlist_lines(netlist, coarse, medium, fine, prop_units, 0, bb_node="bb")
-    first_rise = high[0][0]
-    body += ["", "* bb from a pulse source through two inverters of the kit's devices",
-             f"vbb_source bb_source 0 PULSE(0 {{vdd}} {first_rise:.6g} {BB_EDGE_S:g} {BB_EDGE_S:g} "
-             f"{BB_PERIOD_S / 2 - BB_EDGE_S:.6g} {BB_PERIOD_S:.6g})",
-             *BB_DRIVER,
-             "", "* start-up kick", f"ikick out_n out_p {KICK}"]
-    return _deck(f"dco with bb toggling, coarse {coarse} medium {medium} fine {fine} prop {prop_units}",
-                 header, netlist, body, stop, step_s, ["v(out_p)", "v(out_n)", "v(bb)"], data_file), high
 
 
 def twin_window():
@@ -1079,18 +997,6 @@ def find_codes_fast(header, netlist, workdir, target_hz, pool=None):
     span_counts = tap_count(calibrated(fit, medium_ac[-1])) - tap_count(calibrated(fit, medium_ac[0]))
     return dict(coarse=coarse, medium=medium, fine=fine, prop_units=trim_units(span_counts),
                 frequency=float(calibrated(fit, fine_ac[fine])))
-
-
-def modulation_run(header, netlist, workdir, coarse, medium, fine, units):
-    text, high = modulation_deck(header, netlist, coarse, medium, fine, units, "DATA_FILE")
-    table = _runner(workdir).run(f"bb_c{coarse}_m{medium}_f{fine}_p{units}", text, ["v(out_p)", "v(out_n)", "v(bb)"])
-    t = table[:, 0]
-    start, stop = modulation_window()
-    if t[-1] < stop * 0.999:
-        raise MeasurementError(f"modulation run stopped at {t[-1]:g} s")
-    keep = t >= start
-    times, directions = crossing_times(t[keep], table[keep, 1] - table[keep, 2])
-    return modulation_step(times, directions, high, BB_STEP_S)
 
 
 def twin_run(header, netlist, workdir, coarse, medium, fine, units, stepped):

@@ -16,7 +16,6 @@ sys.path.insert(0, str(ROOT))
 import cosim  # noqa: E402
 import dco  # noqa: E402
 import measure  # noqa: E402
-from model import blocks as model_blocks  # noqa: E402
 from measure import (MeasureError, average_power, counts_between, crossings, decisions, frequency,  # noqa: E402
                      phase_errors, read_wrdata, rise_time, run_ngspice, settled, wrong_decisions)
 

@@ -277,35 +277,6 @@ def test_every_band_pair_counts_and_the_worst_is_found_anywhere():
 
 # proportional step from the modulation
 
-def modulated(step_hz, delay_s=0.2e-9, f0=4.8e9, h=4e-12):
-    start = 5e-9
-    t = np.arange(start, start + 4 * dco.BB_PERIOD_S, h)
-    high = dco.bb_intervals(start, 4)
-    phase = f0 * t - step_hz * dco.bb_integral(t, high, delay_s)
-    times, directions = dco.crossing_times(t, np.sin(2 * np.pi * phase) + 0.03)
-    return times, directions, high, h
-
-
-@pytest.mark.parametrize("step_hz", [100e3, 200e3])
-def test_modulation_step_size_and_sign(step_hz):
-    times, directions, high, h = modulated(step_hz)
-    f0, step, spread = dco.modulation_step(times, directions, high, h)
-    assert abs(step / dco.trap_corrected(4.8e9, h) * 4.8e9 - step_hz) < 2e3
-    assert spread < 2e3
-    times, directions, high, h = modulated(-step_hz)
-    assert dco.modulation_step(times, directions, high, h)[1] < 0
-
-
-def test_modulation_step_rejects_too_few_toggles():
-    times, directions, high, h = modulated(200e3)
-    with pytest.raises(dco.MeasurementError):
-        dco.modulation_step(times[:30], directions[:30], high, h)
-    with pytest.raises(dco.MeasurementError):
-        dco.modulation_step(times, directions, [(1.0, 2.0)], h)
-    with pytest.raises(dco.MeasurementError):
-        dco.modulation_step(times, directions[::-1] * 0 + 1, high, h)
-
-
 # held step from the twin pair
 
 EDGE_S, WINDOW = 12e-9, (18e-9, 22e-9)
