@@ -5,9 +5,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: setup all rtl rtl-check test pytest smoke signoff loop loop-behavioural colpitts-sweep dco drift pj-rails bench crossings clean
+.PHONY: setup all rtl layout layout-plots rtl-check test pytest smoke signoff loop loop-behavioural colpitts-sweep dco drift pj-rails bench crossings clean
 
-all: rtl
+all: rtl layout
+
+# bank GDS into build/layout, the kit's PCells under gdstk
+layout:
+	$(PYTHON) layout/dco_banks.py
+
+# bank pictures for the datasheet
+layout-plots:
+	$(PYTHON) layout/dco_banks.py --plots
 
 # packages and tools, so that `make loop` and `make test` run on a fresh machine
 setup:
