@@ -23,10 +23,12 @@ from model.plant import DIVIDE, BankTable, Plant, PlantError  # noqa: E402
 CORNERS = ("tt", "slow", "fast")
 CASES = ROOT / "tests" / "cases"
 SPICE = ROOT / "spice"
+LAYOUT = ROOT / "layout" / "dco_banks.py"
 GENERATOR = "bench/bank_tables.py"
 HASH_RULE = ("sha256 over the files under spice/ in name order, each as its path and its lines with comment "
              "lines, end-of-line comments (from ' ;' or ' $ ') and blank lines left out, so that an edit of "
-             "comments alone keeps the hash")
+             "comments alone keeps the hash, then over the bank layout script's lines with blank and '#' "
+             "lines left out, because the drawn banks are simulated from their extraction")
 # 20 kHz of reference is 0.64 MHz at the DCO, a fifth of a trim count
 TRACKING_REFERENCES_HZ = tuple(147e6 + 0.02e6 * step for step in range(301))
 
@@ -57,7 +59,7 @@ def netlist_lines(text):
     return kept
 
 
-def netlist_hash(folder=SPICE):
+def netlist_hash(folder=SPICE, layout=LAYOUT):
     folder = Path(folder)
     files = sorted(path for path in folder.rglob("*") if path.is_file())
     if not files:
@@ -67,6 +69,15 @@ def netlist_hash(folder=SPICE):
         digest.update(path.relative_to(folder).as_posix().encode() + b"\n")
         for line in netlist_lines(path.read_text()):
             digest.update(line.encode() + b"\n")
+    if layout is not None:
+        try:
+            text = Path(layout).read_text()
+        except OSError as error:
+            raise TableError(f"no bank layout script: {error}") from error
+        digest.update(b"layout\n")
+        for line in text.splitlines():
+            if line.strip() and not line.strip().startswith("#"):
+                digest.update(line.rstrip().encode() + b"\n")
     return digest.hexdigest()
 
 

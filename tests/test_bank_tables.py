@@ -47,7 +47,22 @@ def hash_of(tmp_path, files):
         old.unlink()
     for name, text in files.items():
         (folder / name).write_text(text)
-    return bank_tables.netlist_hash(folder)
+    return bank_tables.netlist_hash(folder, layout=None)
+
+
+def test_hash_sees_the_layout_script_but_not_its_comments(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "cell.spice").write_text(CELL)
+    script = tmp_path / "banks.py"
+    script.write_text("width = 1.75\n")
+    first = bank_tables.netlist_hash(tmp_path / "spice", layout=script)
+    assert first != bank_tables.netlist_hash(tmp_path / "spice", layout=None)
+    script.write_text("# strap\n\nwidth = 1.75\n")
+    assert bank_tables.netlist_hash(tmp_path / "spice", layout=script) == first
+    script.write_text("width = 1.64\n")
+    assert bank_tables.netlist_hash(tmp_path / "spice", layout=script) != first
+    with pytest.raises(bank_tables.TableError):
+        bank_tables.netlist_hash(tmp_path / "spice", layout=tmp_path / "missing.py")
 
 
 def test_hash_keeps_comment_edits_and_sees_values_and_names(tmp_path):
