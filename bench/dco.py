@@ -922,9 +922,13 @@ def overdrive_deck(header, netlist, code, data_file):
     if not medium <= OVERDRIVE_UNIT:
         raise MeasurementError("the overdrive needs the last medium unit on (code below 31)")
     body = dco_netlist_lines(netlist, coarse, medium, fine, 0, 0)
-    device = f"@n.xmedium.xunit{OVERDRIVE_UNIT}.xm_varactor_{{}}.nsg13_lv_nmos[vth]"
+    unit = OVERDRIVE_UNIT
+    paths = [measure.device_path(netlist, "dco_medium_bank", "dco_medium_unit", f"xunit{unit}.xm_varactor_{side}",
+                                 "sg13_lv_nmos", [f"m{unit}", f"tap_{side}", f"m{unit}", "VSS"])
+             for side in "pn"]
+    device = "@n.xmedium.{}.nsg13_lv_nmos[vth]"
     control = [".control", "op", "let tap_p = v(tap_p)", "let tap_n = v(tap_n)",
-               f"let vth_p = {device.format('p')}", f"let vth_n = {device.format('n')}",
+               f"let vth_p = {device.format(paths[0])}", f"let vth_n = {device.format(paths[1])}",
                "set wr_singlescale", "set wr_vecnames", f"wrdata {data_file} tap_p tap_n vth_p vth_n",
                ".endc", ".end"]
     return "\n".join([f"dco operating point, coarse {coarse} medium {medium} fine {fine}",

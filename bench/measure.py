@@ -116,6 +116,50 @@ def subckt_ports(netlist, cell):
     return [port for port in found[0] if "=" not in port and port.lower() != "params:"]
 
 
+def subckt_lines(netlist, cell):
+    """The body of a subcircuit in a netlist file, continuation lines joined, comments left out."""
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{netlist}: {error}") from error
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.split(";")[0].rstrip())
+    starts = [index for index, line in enumerate(lines) if line.split()[0].lower() == ".subckt"
+              and len(line.split()) > 1 and line.split()[1].lower() == cell.lower()]
+    if len(starts) != 1:
+        raise MeasureError(f"{netlist}: {len(starts)} definitions of subcircuit {cell}")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.split()[0].lower() == ".ends":
+            return body
+        body.append(line)
+    raise MeasureError(f"{netlist}: subcircuit {cell} has no .ends")
+
+
+def device_path(netlist, cell, unit_cell, unit_path, model, nodes):
+    """Path below an instance of cell to one device, in the schematic or in a flat extraction.
+
+    The schematic reaches it through an instance of unit_cell (unit_path, e.g. xunit30.xm_varactor_p);
+    an extracted cell is flat and renumbers its devices, so there it is the first instance of model
+    on exactly these nodes.
+    """
+    body = subckt_lines(netlist, cell)
+    words = [line.split() for line in body if line[0].lower() == "x"]
+    if any(unit_cell.lower() in (word.lower() for word in line) for line in words):
+        return unit_path.lower()
+    wanted = [node.lower() for node in nodes]
+    for line in words:
+        terminals = [word for word in line[1:] if "=" not in word]
+        if len(terminals) == len(wanted) + 1 and terminals[-1].lower() == model.lower() \
+                and [node.lower() for node in terminals[:-1]] == wanted:
+            return line[0].lower()
+    raise MeasureError(f"{netlist}: no {model} on {' '.join(nodes)} in {cell}")
+
+
 def numbered_ports(ports, prefix):
     """How many ports are named prefix0, prefix1, ... in order, with no gap."""
     numbers = [int(port[len(prefix):]) for port in ports

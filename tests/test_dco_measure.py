@@ -213,11 +213,18 @@ def test_operating_point_file(tmp_path):
 
 def test_overdrive_deck_reads_an_on_medium_unit(tmp_path):
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt bias VDD VSS vbn vbn_dco en\n.ends bias\n")
+    units = " ".join(f"m{k}" for k in range(31))
+    cells.write_text(".subckt bias VDD VSS vbn vbn_dco en\n.ends bias\n"
+                     f".subckt dco_medium_bank VDD VSS tap_p tap_n {units}\n"
+                     + "".join(f"X{2 * k + i} m{k} tap_{side} m{k} VSS sg13_lv_nmos w=3.85u l=0.13u\n"
+                               for k in range(31) for i, side in enumerate("np"))
+                     + ".ends dco_medium_bank\n")
     text = dco.overdrive_deck("header.sp", cells, (14, 16, 47), "DATA_FILE")
     medium = next(line for line in text.splitlines() if line.startswith("xmedium")).split()[4:-1]
     assert medium[dco.OVERDRIVE_UNIT] == "VSS"
-    assert f"xunit{dco.OVERDRIVE_UNIT}.xm_varactor_p" in text and "\nop\n" in text
+    unit = dco.OVERDRIVE_UNIT
+    assert f"@n.xmedium.x{2 * unit + 1}.nsg13_lv_nmos[vth]" in text and "\nop\n" in text
+    assert f"@n.xmedium.x{2 * unit}.nsg13_lv_nmos[vth]" in text
     with pytest.raises(dco.MeasurementError):
         dco.overdrive_deck("header.sp", cells, (14, 31, 47), "DATA_FILE")
 

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 from measure import (MeasureError, average_power, check_log, counts_between, crossings, decisions, frequency,
                      lock_rise, numbered_ports, phase_errors, read_wrdata, rise_time, run_ngspice, settled,
-                     slope, subckt_ports,
+                     slope, subckt_ports, device_path,
                      wrong_decisions)
 
 REFERENCE_PERIOD = 1 / 150e6
@@ -325,6 +325,47 @@ def test_subckt_ports_and_bank_units(tmp_path):
         numbered_ports(["f0", "f1", "f3"], "f")
     with pytest.raises(MeasureError):
         numbered_ports(["VDD", "VSS"], "f")
+
+
+SCHEMATIC_MEDIUM = """.subckt dco_medium_unit VSS tap_p tap_n control
+XM_varactor_p control tap_p control VSS sg13_lv_nmos w=15.4u l=0.13u ng=4
+.ends dco_medium_unit
+.subckt dco_medium_bank VDD VSS tap_p tap_n m0 m1
+Xunit0 VSS tap_p tap_n m0 dco_medium_unit
+Xunit1 VSS tap_p tap_n m1 dco_medium_unit
+.ends dco_medium_bank
+"""
+
+EXTRACTED_MEDIUM = """* dco_medium_bank, extracted
+.subckt dco_medium_bank VDD VSS tap_p tap_n m0 m1
+X0 m1 tap_n m1 VSS sg13_lv_nmos ad=0.7p w=3.85u l=0.13u
+X1 m0 tap_p m0 VSS sg13_lv_nmos ad=0.7p w=3.85u l=0.13u
+X2 m1 tap_p
++ m1 VSS sg13_lv_nmos ad=0.7p w=3.85u l=0.13u
+Cw0 VSS tap_p 2.2e-14
+.ends dco_medium_bank
+"""
+
+
+def test_device_path_in_schematic_and_extracted_banks(tmp_path):
+    nodes = ["m1", "tap_p", "m1", "VSS"]
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC_MEDIUM)
+    assert device_path(schematic, "dco_medium_bank", "dco_medium_unit", "xunit1.xm_varactor_p",
+                       "sg13_lv_nmos", nodes) == "xunit1.xm_varactor_p"
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED_MEDIUM)
+    assert device_path(extracted, "dco_medium_bank", "dco_medium_unit", "xunit1.xm_varactor_p",
+                       "sg13_lv_nmos", nodes) == "x2"
+    assert device_path(extracted, "dco_medium_bank", "dco_medium_unit", "xunit1.xm_varactor_p",
+                       "sg13_lv_nmos", ["m1", "tap_n", "m1", "VSS"]) == "x0"
+    for cell, wanted in (("dco_medium_bank", ["m2", "tap_p", "m2", "VSS"]), ("dco_fine_bank", nodes)):
+        with pytest.raises(MeasureError):
+            device_path(extracted, cell, "dco_medium_unit", "xunit1.xm_varactor_p", "sg13_lv_nmos", wanted)
+    unended = tmp_path / "unended.spice"
+    unended.write_text(EXTRACTED_MEDIUM.replace(".ends dco_medium_bank\n", ""))
+    with pytest.raises(MeasureError):
+        device_path(unended, "dco_medium_bank", "dco_medium_unit", "x", "sg13_lv_nmos", nodes)
 
 
 # every run simulates
