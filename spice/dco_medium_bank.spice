@@ -42,7 +42,4 @@ Xunit28 VSS tap_p tap_n m28 dco_medium_unit
 Xunit29 VSS tap_p tap_n m29 dco_medium_unit
 Xunit30 VSS tap_p tap_n m30 dco_medium_unit
 
-* wires
-cwire_tap_p tap_p VSS 20f
-cwire_tap_n tap_n VSS 20f
 .ends dco_medium_bank
