@@ -75,6 +75,8 @@ def place(cell, device, x, y, rotation=0.0, x_reflection=False):
 
 
 # vias, ties and code lines
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+CUTS = [VIA1, VIA2, VIA3, VIA4]
 TRACK = 0.42  # code line pitch on Metal2
 
 
@@ -96,6 +98,14 @@ def cuts(cell, layer, x0, y0, x1, y1, size=0.19, space=0.22):
             x = left + i * (size + space)
             y = bottom + j * (size + space)
             rect(cell, layer, x, y, x + size, y + size)
+
+
+def stack(cell, bottom, top, x0, y0, x1, y1):
+    """Metal pads from one metal up to another over a box, with their vias (0 is Metal1)."""
+    for level in range(bottom, top + 1):
+        rect(cell, METALS[level], x0, y0, x1, y1)
+    for level in range(bottom, top):
+        cuts(cell, CUTS[level], x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
 
 
 TIE = 2.4  # length of one substrate tie piece, 0.6 um wide
@@ -230,6 +240,130 @@ def dco_medium_bank(devices):
     return bank
 
 
+# fine bank
+FINE_PITCH = 3.2  # column pitch: one MIM plate, two resistors
+FINE_COLUMNS = 19
+FINE_ROWS = 5
+FINE_BAND = 32.0  # channel edge to channel edge across a band of resistors
+FINE_STRIP = (2.5, 6.0)  # a side's TopMetal1 tap strip above its channel edge
+
+
+def fine_far_end():
+    """The resistor's far end stacked up to TopMetal1, in the side's own frame."""
+    end = gdstk.Cell("dco_fine_far_end")
+    rect(end, METAL1, 0.445, 26.15, 0.905, 26.87)
+    stack(end, 0, 4, 0.445, 26.41, 0.905, 26.87)
+    rect(end, METAL5, 0.365, 26.41, 0.985, 27.03)
+    rect(end, TOPVIA1, 0.465, 26.51, 0.885, 26.93)
+    return end
+
+
+def fine_side(devices, far_end):
+    """One side of a fine unit above its channel edge: the varactor, its substrate tie, the
+    series MIM, and the bias resistor rising from the MIM's plate into the band, whose far end
+    reaches the facing side's TopMetal1 strip. The facing side is this one turned half a turn."""
+    side = gdstk.Cell("dco_fine_side")
+
+    # varactor, source and drain joined at the channel, gate stacked up to the MIM's plate
+    place(side, devices["fine_varactor"], 1.07, 0.48)
+    for x in (1.14, 1.65):
+        rect(side, METAL1, x, 0, x + 0.16, 0.48)
+    rect(side, METAL1, 1.14, 0, 1.81, 0.26)
+    rect(side, GATPOLY, 1.325, 1.59, 1.625, 1.98)
+    rect(side, CONT, 1.395, 1.75, 1.555, 1.91)
+    stack(side, 0, 4, 1.245, 1.70, 1.705, 2.16)
+
+    # substrate tie onto the row's Metal2 ground line
+    place(side, devices["fine_tie"], 0.2, 0.48)
+    rect(side, METAL1, 0.37, 0.8, 0.63, 1.2)
+    rect(side, VIA1, 0.405, 0.905, 0.595, 1.095)
+
+    # series MIM, its bottom plate the gate node
+    place(side, devices["fine_series"], 0.6, 2.3)
+
+    # bias resistor, its near end on the plate
+    place(side, devices["fine_bias"], 0.425, 6.0)
+    rect(side, METAL1, 0.445, 5.13, 0.905, 5.85)
+    stack(side, 0, 4, 0.445, 5.13, 0.905, 5.59)
+    rect(side, METAL5, 0.445, 4.65, 0.905, 5.13)
+    place(side, far_end, 0, 0)
+    return side
+
+
+def dco_fine_bank(devices):
+    """The bank sits left of the core below the medium bank, its tap ports on the right edge
+    facing the core's tap_p and tap_n and its code lines leaving on the left edge."""
+    bank = gdstk.Cell("dco_fine_bank")
+    far_end = fine_far_end()
+    side = fine_side(devices, far_end)
+    channel = FINE_COLUMNS * TRACK + 0.6
+    row_pitch = FINE_BAND + channel
+
+    # slots, 95 units about a centre unit
+    slots = [(c * FINE_PITCH, -r * row_pitch)
+             for r in range(FINE_ROWS) for c in range(FINE_COLUMNS)]
+    order = centroid_order(slots)
+    code = {slot: k for k, slot in enumerate(order)}
+
+    # Units: the side above a channel is p in even rows, and the side below is the same side
+    # turned half a turn, so that the sides facing across a band share one polarity.
+    right = FINE_COLUMNS * FINE_PITCH
+    x_start, x_trunk_p, x_trunk_n = -2.0, right + 2.0, right + 5.0
+    strips = []
+    for r in range(FINE_ROWS):
+        centre = -r * row_pitch
+        top, bottom = centre + channel / 2, centre - channel / 2
+        polarity = ("tap_p", "tap_n") if r % 2 == 0 else ("tap_n", "tap_p")
+        strips.append((polarity[0], top + FINE_STRIP[0], top + FINE_STRIP[1]))
+        strips.append((polarity[1], bottom - FINE_STRIP[1], bottom - FINE_STRIP[0]))
+        row = sorted((slot for slot in slots if slot[1] == centre), reverse=True)
+        for j, (x, _) in enumerate(row):
+            place(bank, side, x, top)
+            place(bank, side, x + 2.95, bottom, rotation=math.pi)
+            track = centre + (j + 1) // 2 * (1 if j % 2 else -1) * TRACK
+            code_line(bank, x + 1.475, bottom - 0.1, top + 0.1, track, x_start - 1.5,
+                      f"f{code[(x, centre)]}")
+        for y in (top + 0.8, bottom - 1.2):
+            rect(bank, METAL2, x_start - 0.5, y, x_trunk_n + 3.0, y + 0.4)
+            cuts(bank, VIA1, x_start - 0.4, y + 0.05, x_start - 0.1, y + 0.35)
+            cuts(bank, VIA1, x_trunk_n + 2.6, y + 0.05, x_trunk_n + 2.9, y + 0.35)
+
+        # Far ends with no resistor where a side has no facing neighbour: beside the end
+        # columns, and along the outer sides, so that every plate sees the same tap metal.
+        place(bank, far_end, -FINE_PITCH + 2.95, top + FINE_BAND, rotation=math.pi)
+        place(bank, far_end, right, bottom - FINE_BAND)
+        for c in range(FINE_COLUMNS):
+            if r == 0:
+                place(bank, far_end, c * FINE_PITCH + 2.95, top + FINE_BAND, rotation=math.pi)
+            if r == FINE_ROWS - 1:
+                place(bank, far_end, c * FINE_PITCH, bottom - FINE_BAND)
+
+    # the outer sides' resistors end on strips of their own
+    edge = channel / 2 + FINE_BAND - FINE_STRIP[1]
+    lowest = -(FINE_ROWS - 1) * row_pitch
+    strips.append(("tap_p", edge, edge + 1.7))
+    strips.append(("tap_n", lowest - edge - 1.7, lowest - edge))
+
+    # TopMetal1 strips over the MIMs, joined by Metal5 trunks at the right; every strip runs
+    # over both trunks
+    for name, y0, y1 in strips:
+        trunk = x_trunk_p if name == "tap_p" else x_trunk_n
+        rect(bank, TOPMETAL1, x_start, y0, x_trunk_n + 1.1, y1)
+        cuts(bank, TOPVIA1, trunk + 0.1, y0 + 0.42, trunk + 0.7, y1 - 0.42, 0.42, 0.42)
+    for name, trunk in (("tap_p", x_trunk_p), ("tap_n", x_trunk_n)):
+        ends = [y for strip, y0, y1 in strips if strip == name for y in (y0, y1)]
+        rect(bank, METAL5, trunk, min(ends), trunk + 0.8, max(ends))
+        label(bank, METAL5, name, trunk + 0.4, (min(ends) + max(ends)) / 2)
+
+    # substrate ties around the bank, and the port the schematic leaves open
+    top = max(y1 for _, _, y1 in strips) + 2.0
+    bottom = min(y0 for _, y0, _ in strips) - 2.0
+    tie_ring(bank, devices["tie"], x_start - 0.5, bottom, x_trunk_n + 3.0, top)
+    label(bank, METAL1, "VSS", x_start - 0.2, (top + bottom) / 2)
+    rect(bank, METAL2, x_start - 1.5, bottom + 0.5, x_start - 1.0, bottom + 1.0)
+    label(bank, METAL2, "VDD", x_start - 1.25, bottom + 0.75)
+    return bank
+
 
 # output
 def write(bank):
@@ -259,12 +393,16 @@ def picture(name):
 DEVICE_SPECS = {
     "tie": ("ptap1", {"w": "0.6u", "l": f"{TIE}u"}),
     "medium_varactor": ("nmos", {"w": "15.4u", "l": "0.13u", "ng": "4"}),
+    "fine_varactor": ("nmos", {"w": "1.04u", "l": "0.13u", "ng": "1"}),
+    "fine_series": ("cmim", {"w": "1.75u", "l": "1.75u"}),
+    "fine_bias": ("rhigh", {"w": "0.5u", "l": "20u", "b": "0"}),
+    "fine_tie": ("ptap1", {"w": "0.6u", "l": "1.0u"}),
 }
 
 
 def main():
     devices = kit_devices(DEVICE_SPECS)
-    banks = [dco_medium_bank(devices)]
+    banks = [dco_medium_bank(devices), dco_fine_bank(devices)]
     for bank in banks:
         write(bank)
         if "--plots" in sys.argv:

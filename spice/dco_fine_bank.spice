@@ -116,7 +116,4 @@ Xunit92 VSS tap_p tap_n f92 dco_fine_unit
 Xunit93 VSS tap_p tap_n f93 dco_fine_unit
 Xunit94 VSS tap_p tap_n f94 dco_fine_unit
 
-* wires
-cwire_tap_p tap_p VSS 15f
-cwire_tap_n tap_n VSS 15f
 .ends dco_fine_bank
