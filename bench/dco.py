@@ -656,9 +656,37 @@ def dco_deck(header, netlist, coarse, medium, fine, prop_units, bb, stop_s, step
                  header, netlist, body, stop_s, step_s, ["v(out_p)", "v(out_n)", CORE_CURRENT], data_file)
 
 
-COARSE_PROBES = [vector for k in range(5) for vector in
-                 (f"v(xcoarse.xbit{k}_0.plate_p)", f"v(xcoarse.xbit{k}_0.plate_n)", f"v(xcoarse.switch_{k})")]
-CODE_VECTORS = ["v(out_p)", "v(out_n)", CORE_CURRENT] + COARSE_PROBES + ["v(tap_p)", "v(tap_n)"]
+def coarse_plates(netlist):
+    """Plates of one unit of each coarse bit: the bit's first unit in the schematic; in a flat
+    extraction, whose inner nets have no schematic names, the first switch on the bit's gate line
+    whose two ends each reach out_p or out_n through a MIM."""
+    body = measure.subckt_lines(netlist, "dco_coarse_bank")
+    instances = [[word.lower() for word in line.split() if "=" not in word] for line in body
+                 if line[0].lower() == "x"]
+    if any(words[-1] == "dco_coarse_unit" for words in instances):
+        return {k: (f"xbit{k}_0.plate_p", f"xbit{k}_0.plate_n") for k in range(5)}
+    side = {words[2]: words[1][-1] for words in instances
+            if len(words) == 4 and words[-1] == "cap_cmim" and words[1] in ("out_p", "out_n")}
+    plates = {}
+    for k in range(5):
+        for words in instances:
+            if len(words) == 6 and words[-1] == "sg13_lv_nmos" and words[2] == f"switch_{k}":
+                ends = {side.get(words[1]): words[1], side.get(words[3]): words[3]}
+                if set(ends) == {"p", "n"}:
+                    plates[k] = (ends["p"], ends["n"])
+                    break
+        else:
+            raise MeasurementError(f"{netlist}: no switch of coarse bit {k} between two MIM plates")
+    return plates
+
+
+def code_vectors(netlist):
+    """Vectors of a code run: the drains, the core current, the plates and switch gate of one unit
+    of each coarse bit, and the taps."""
+    plates = coarse_plates(netlist)
+    probes = [vector for k in range(5) for vector in
+              (f"v(xcoarse.{plates[k][0]})", f"v(xcoarse.{plates[k][1]})", f"v(xcoarse.switch_{k})")]
+    return ["v(out_p)", "v(out_n)", CORE_CURRENT] + probes + ["v(tap_p)", "v(tap_n)"]
 
 
 def code_deck(header, netlist, code, settle_s, window_s, data_file, step_s=STEP_S["fast"]):
@@ -667,7 +695,7 @@ def code_deck(header, netlist, code, settle_s, window_s, data_file, step_s=STEP_
     body = dco_netlist_lines(netlist, coarse, medium, fine, 0, 0)
     body += ["", "* start-up kick", f"ikick out_n out_p {KICK}"]
     return _deck(f"dco coarse {coarse} medium {medium} fine {fine}", header, netlist, body,
-                 settle_s + window_s + 20e-12, step_s, CODE_VECTORS, data_file)
+                 settle_s + window_s + 20e-12, step_s, code_vectors(netlist), data_file)
 
 
 # bb from bb_source through two inverters of the kit's devices, as the detector's retimer drives it
@@ -845,7 +873,7 @@ def run_code(header, netlist, workdir, code, kind):
     """Frequency of one code in its window after settling, with the run's data for further probes."""
     settle, window, step = CODE_SETTLE_S[kind], CODE_WINDOW_S[kind], CODE_STEP_S[kind]
     text = code_deck(header, netlist, code, settle, window, "DATA_FILE", step)
-    table = _runner(workdir).run(f"{kind}_c{code[0]}_m{code[1]}_f{code[2]}", text, CODE_VECTORS)
+    table = _runner(workdir).run(f"{kind}_c{code[0]}_m{code[1]}_f{code[2]}", text, code_vectors(netlist))
     t = table[:, 0]
     if t[-1] < (settle + window) * 0.999:
         raise MeasurementError(f"run of {code} stopped at {t[-1]:g} s")

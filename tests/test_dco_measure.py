@@ -402,9 +402,44 @@ def test_bank_table_fields_and_rejects():
         dco.band_table("tt", "run", [4.5e9] * 32, [2e6] * 30 + [float("nan")], 60e3, 25e3)
 
 
+SCHEMATIC_COARSE = (".subckt dco_coarse_unit VSS out_p out_n switch lift\n.ends dco_coarse_unit\n"
+                    ".subckt dco_coarse_bank VDD VSS out_p out_n c0 c1 c2 c3 c4\n"
+                    + "".join(f"Xbit{k}_0 VSS out_p out_n switch_{k} lift_{k} dco_coarse_unit\n" for k in range(5))
+                    + ".ends dco_coarse_bank\n")
+
+
+def extracted_coarse(swap_bit=None, drop_bit=None):
+    """A flat coarse bank: per bit, an inverter and lift inverter on the gate line, then a switch
+    between plates a and b, with a on out_p unless swap_bit turns that unit round."""
+    lines = [".subckt dco_coarse_bank VDD VSS out_p out_n c0 c1 c2 c3 c4"]
+    for k in range(5):
+        a, b = f"net_{k}_a", f"net_{k}_b"
+        lines += [f"X{10 * k} lift_{k} switch_{k} VSS VSS sg13_lv_nmos w=0.3u l=0.13u",
+                  f"X{10 * k + 1} switch_{k} c{k} VDD VDD sg13_lv_pmos w=1u l=0.13u"]
+        if k != drop_bit:
+            lines.append(f"X{10 * k + 2} {b} switch_{k} {a} VSS sg13_lv_nmos w=6.25u l=0.13u")
+        top_a, top_b = ("out_n", "out_p") if k == swap_bit else ("out_p", "out_n")
+        lines += [f"X{10 * k + 3} {top_a} {a} cap_cmim l=4u w=4u", f"X{10 * k + 4} {top_b} {b} cap_cmim l=4u w=4u"]
+    return "\n".join(lines + [".ends dco_coarse_bank", ""])
+
+
+def test_coarse_plates_in_schematic_and_extracted_banks(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(SCHEMATIC_COARSE)
+    assert dco.coarse_plates(cells)[3] == ("xbit3_0.plate_p", "xbit3_0.plate_n")
+    cells.write_text(extracted_coarse())
+    assert dco.coarse_plates(cells)[2] == ("net_2_a", "net_2_b")
+    cells.write_text(extracted_coarse(swap_bit=4))
+    plates = dco.coarse_plates(cells)
+    assert plates[4] == ("net_4_b", "net_4_a") and plates[0] == ("net_0_a", "net_0_b")
+    cells.write_text(extracted_coarse(drop_bit=1))
+    with pytest.raises(dco.MeasurementError):
+        dco.coarse_plates(cells)
+
+
 def test_code_deck_ties_the_codes_and_probes_the_coarse_switches(tmp_path):
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt bias VDD VSS vbn vbn_dco en\n.ends bias\n")
+    cells.write_text(".subckt bias VDD VSS vbn vbn_dco en\n.ends bias\n" + SCHEMATIC_COARSE)
     text = dco.code_deck("header.sp", cells, (5, 3, 47), 5e-9, 2e-9, "DATA_FILE")
     instance = next(line for line in text.splitlines() if line.startswith("xcoarse"))
     assert instance.split()[5:10] == ["VDD", "VSS", "VDD", "VSS", "VSS"]
@@ -416,7 +451,7 @@ def test_code_deck_ties_the_codes_and_probes_the_coarse_switches(tmp_path):
         dco.code_deck("header.sp", cells, (32, 0, 0), 5e-9, 2e-9, "DATA_FILE")
 
 
-def test_coarse_vgd_reads_the_probe_columns_of_a_code_run():
+def test_coarse_vgd_reads_the_probe_columns_of_a_code_run(tmp_path):
     t = np.linspace(0.0, 4e-9, 401)
     columns = [t, np.zeros_like(t), np.zeros_like(t), np.full_like(t, 5e-3)]
     for k in range(5):
@@ -426,7 +461,9 @@ def test_coarse_vgd_reads_the_probe_columns_of_a_code_run():
     columns += [np.full_like(t, 0.6), np.full_like(t, 0.6)]
     table = np.column_stack(columns)
     assert abs(dco.coarse_vgd(table, 0.0) - 1.15) < 1e-3
-    assert len(columns) == 1 + len(dco.CODE_VECTORS)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(SCHEMATIC_COARSE)
+    assert len(columns) == 1 + len(dco.code_vectors(cells))
 
 
 # AC resonance
