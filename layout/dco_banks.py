@@ -1,4 +1,5 @@
 """DCO banks, one leaf cell each, in gdstk on devices from the kit's PCells"""
+import math
 import os
 import pathlib
 import sys
@@ -73,6 +74,286 @@ def place(cell, device, x, y, rotation=0.0, x_reflection=False):
     cell.add(gdstk.Reference(device, (x, y), rotation=rotation, x_reflection=x_reflection))
 
 
+# switched banks: device specs, vias, gate contacts
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
+CUTS = [(VIA1, 0.19), (VIA2, 0.19), (VIA3, 0.19), (VIA4, 0.19), (TOPVIA1, 0.42), (TOPVIA2, 0.9)]
+PADS = [0.31, 0.4, 0.4, 0.4, 0.62, 1.9, 2.0]
+
+SWITCHED_DEVICES = {
+    "coarse_cap": ("cmim", {"w": "4u", "l": "4u"}),
+    "coarse_switch": ("nmos", {"w": "12.5u", "l": "0.13u", "ng": "2"}),
+    "coarse_resistor_40": ("rhigh", {"w": "0.5u", "l": "40u", "b": "0"}),
+    "coarse_resistor_80": ("rhigh", {"w": "0.5u", "l": "80u", "b": "0"}),
+    "coarse_bias_cap": ("cmim", {"w": "20u", "l": "20u"}),
+    "coarse_nmos_0.3": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    "coarse_pmos_0.3": ("pmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    "coarse_strip": ("ptap1", {"w": "1u", "l": "66.5u"}),
+    "coarse_strip_west": ("ptap1", {"w": "1u", "l": "14u"}),
+    "coarse_rail": ("ptap1", {"w": "123.72u", "l": "1u"}),
+    "coarse_well_tap": ("ntap1", {"w": "24.4u", "l": "1u"}),
+}
+COARSE_INVERTERS = [("0.5", "1"), ("0.707", "1.414"), ("1", "2"), ("1.414", "2.828"), ("2", "4")]
+for n_width, p_width in COARSE_INVERTERS:
+    SWITCHED_DEVICES[f"coarse_nmos_{n_width}"] = ("nmos", {"w": f"{n_width}u", "l": "0.13u", "ng": "1"})
+    SWITCHED_DEVICES[f"coarse_pmos_{p_width}"] = ("pmos", {"w": f"{p_width}u", "l": "0.13u", "ng": "1"})
+
+
+def via(cell, x, y, bottom, top):
+    """Stacked vias centred on (x, y) from metal bottom to metal top, each metal padded."""
+    first, last = METALS.index(bottom), METALS.index(top)
+    for level in range(first, last + 1):
+        half = PADS[level] / 2
+        rect(cell, METALS[level], x - half, y - half, x + half, y + half)
+    for level in range(first, last):
+        layer, size = CUTS[level]
+        rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def gate_contact(cell, fingers, edge, direction):
+    """Poly bar and contact beyond the gate ends, its Metal1 pad 0.2 um clear of the strips."""
+    centre = (fingers[0][0] + fingers[-1][1]) / 2
+    near, middle, far = edge + 0.2 * direction, edge + 0.35 * direction, edge + 0.5 * direction
+    for left, right in fingers:
+        rect(cell, GATPOLY, left, edge, right, far)
+    rect(cell, GATPOLY, min(fingers[0][0], centre - 0.15), near, max(fingers[-1][1], centre + 0.15), far)
+    rect(cell, CONT, centre - 0.08, middle - 0.08, centre + 0.08, middle + 0.08)
+    rect(cell, METAL1, centre - 0.15, near, centre + 0.15, far)
+    return centre, middle
+
+
+def resistor(cell, device, x, y, length):
+    """Straight rhigh along +x, body from x, centred on y; returns the Metal1 pad centres of both ends."""
+    place(cell, device, x, y + 0.25, rotation=-math.pi / 2)
+    return (x - 0.28, y), (x + length + 0.28, y)
+
+
+def active_height(device):
+    """Height of a MOSFET's active area as the PCell drew it, on the kit's 5 nm grid."""
+    heights = [y for polygon in device.get_polygons(layer=ACTIV[0], datatype=ACTIV[1]) for _, y in polygon.points]
+    return round(max(heights) - min(heights), 3)
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def wire(cell, layer, x0, y0, x1, y1, width=0.2):
+    """Straight wire of the given width between two points on one axis."""
+    half = width / 2
+    rect(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+# coarse bank
+ROW = 7.6  # unit row pitch, set by the switch's 6.25 um fingers and its gate contact
+TRACKS = (1.4, 3.0, 4.6, 6.2)  # plate resistor tracks in a row, two for each unit of a tile
+TILE = 58.86  # two units back to back, the second turned by 180 degrees about the tile's centre
+GAP = 6.0  # between the tiles, where an out_n strip faces an out_p strip
+SLOTS = [
+    # bit of each unit slot, rows from the core side, columns tile 1 A, tile 1 B, tile 2 A, tile 2 B
+    [3, 4, 3, 4],
+    [4, 2, 4, 3],
+    [3, 4, 1, 4],
+    [4, 0, 4, 2],
+    [2, 4, None, 4],
+    [4, 1, 4, 3],
+    [3, 4, 2, 4],
+    [4, 3, 4, 3],
+]
+CHANNEL = [f"switch_{bit}" for bit in range(5)] + [f"lift_{bit}" for bit in range(5)]
+
+
+def coarse_unit(devices):
+    """One unit as drawn for column A: MIM_p, switch, MIM_n, and the plate resistors heading east."""
+    unit = gdstk.Cell("dco_coarse_unit")
+
+    # MIMs, their plates widened on Metal5 to shield the lines beneath from the drain strips. MIM_n
+    # stands 4 um clear of the switch, which halves the strips' coupling across the pair.
+    place(unit, devices["coarse_cap"], 2.2, 1.8)
+    place(unit, devices["coarse_cap"], 13.6, 1.8)
+    rect(unit, METAL5, 1.6, 0.105, 6.8, 7.495)
+    rect(unit, METAL5, 13.0, 0.105, 18.2, 7.495)
+
+    # switch, drain strip to plate_p, source strips to plate_n
+    place(unit, devices["coarse_switch"], 7.0, 0.4)
+    gate_contact(unit, [(7.34, 7.47), (7.85, 7.98)], 6.65, 1)
+    via(unit, 7.66, 7.0, METAL1, METAL2)
+    for x in (7.15, 8.17):
+        via(unit, x, TRACKS[0], METAL1, METAL2)
+    via(unit, 7.66, TRACKS[1], METAL1, METAL2)
+
+    # plate resistors, heads beside the switch, tails joined for the lift line
+    head_n, tail_n = resistor(unit, devices["coarse_resistor_40"], 9.43, TRACKS[0], 40)
+    head_p, tail_p = resistor(unit, devices["coarse_resistor_40"], 9.43, TRACKS[1], 40)
+    via(unit, *head_n, METAL1, METAL2)
+    via(unit, *head_p, METAL1, METAL2)
+    wire(unit, METAL2, 7.15, TRACKS[0], 14.5, TRACKS[0])
+    via(unit, 14.5, TRACKS[0], METAL2, METAL5)
+    wire(unit, METAL2, 6.2, TRACKS[1], head_p[0], TRACKS[1])
+    via(unit, 6.2, TRACKS[1], METAL2, METAL5)
+    rect(unit, METAL1, tail_n[0] - 0.13, TRACKS[0] - 0.23, tail_p[0] + 0.13, TRACKS[1] + 0.23)
+    via(unit, tail_n[0], (TRACKS[0] + TRACKS[1]) / 2, METAL1, METAL2)
+    return unit
+
+
+def coarse_drains(bank, top, width):
+    """Drain strips on TopMetal1 over the MIM columns, joined on TopMetal2 below the array.
+
+    Left of the axis out_p takes the upper spine and out_n the lower, right of it the reverse, and
+    the two cross next to the axis, so that each bus is the other's mirror image.
+    """
+    columns = {"out_p": [2.2, TILE - 17.6], "out_n": [13.6, TILE - 6.2]}
+    strips = {
+        net: sorted(x + 2 + tile * (TILE + GAP) for tile in range(2) for x in left) for net, left in columns.items()
+    }
+    upper, lower, jumper = -3.0, -11.0, -14.0  # spines 6 um apart, their sidewalls face across the pair
+    spines = {"out_p": (upper, lower), "out_n": (lower, upper)}
+    for net, xs in strips.items():
+        for index, x in enumerate(xs):
+            level = spines[net][index // 2]
+            bottom = jumper if net == "out_n" and index in (1, 2) else level
+            rect(bank, TOPMETAL1, x - 1.89, bottom - 0.95, x + 1.89, top)
+            via(bank, x, level, TOPMETAL1, TOPMETAL2)
+            if bottom == jumper:
+                via(bank, x, jumper, METAL5, TOPMETAL1)
+        wire(bank, TOPMETAL2, xs[0], spines[net][0], xs[1], spines[net][0], 2.0)
+        wire(bank, TOPMETAL2, xs[2], spines[net][1], xs[3], spines[net][1], 2.0)
+
+    # out_p reaches over the nearest out_n strip to the first out_p strip east of the axis, and
+    # out_n passes under that strip on Metal5
+    wire(bank, TOPMETAL2, strips["out_p"][1], upper, strips["out_p"][2], upper, 2.0)
+    via(bank, strips["out_p"][2], upper, TOPMETAL1, TOPMETAL2)
+    wire(bank, METAL5, strips["out_n"][1], jumper, strips["out_n"][2], jumper, 0.62)
+    label(bank, TOPMETAL2, "out_n", width / 2 - 30, lower)
+    label(bank, TOPMETAL2, "out_p", width / 2 + 30, lower)
+
+
+def coarse_drivers(bank, devices, first, bus_y):
+    """For each bit the code inverter, whose output drives the switch gates, and the lift inverter,
+    which takes the plates to plate_bias while the switches are open. Returns the outputs' x."""
+    outputs = {}
+    drivers = [first + 5 * bit for bit in range(5)]
+    rect(bank, NWELL, first - 0.8, 71.69, drivers[-1] + 3.8, 78.3)
+    place(bank, devices["coarse_well_tap"], first - 0.5, 77.0)
+    for bit, x in enumerate(drivers):
+        for offset, nmos, pmos, output in (
+            (0, f"coarse_nmos_{COARSE_INVERTERS[bit][0]}", f"coarse_pmos_{COARSE_INVERTERS[bit][1]}", f"switch_{bit}"),
+            (2.2, "coarse_nmos_0.3", "coarse_pmos_0.3", f"lift_{bit}"),
+        ):
+            left = x + offset
+            n_top = 68.5 + active_height(devices[nmos])
+            p_top = 72.0 + active_height(devices[pmos])
+            place(bank, devices[nmos], left, 68.5)
+            place(bank, devices[pmos], left, 72.0)
+            gate_contact(bank, [(left + 0.34, left + 0.47)], n_top, 1)
+            gate_contact(bank, [(left + 0.34, left + 0.47)], 72.0, -1)
+            rect(bank, METAL1, left + 0.255, n_top + 0.2, left + 0.555, 71.8)
+
+            # sources: VSS below, VDD above, the lift inverter's PMOS to plate_bias on Metal2
+            rect(bank, METAL1, left + 0.07, 67.8, left + 0.23, 68.6)
+            if output.startswith("switch"):
+                rect(bank, METAL1, left + 0.07, p_top - 0.1, left + 0.23, 77.2)
+            else:
+                rect(bank, METAL1, left + 0.07, p_top - 0.1, left + 0.23, 73.0)
+                via(bank, left + 0.15, 72.85, METAL1, METAL2)
+                wire(bank, METAL2, left + 0.15, 72.85, left + 0.15, 79.0)
+
+            # drains joined on Metal3, down to the output's bus line
+            n_drain, p_drain = snap((68.5 + n_top) / 2), snap((72.0 + p_top) / 2)
+            via(bank, left + 0.66, n_drain, METAL1, METAL3)
+            via(bank, left + 0.66, p_drain, METAL1, METAL3)
+            wire(bank, METAL3, left + 0.66, p_drain, left + 0.66, bus_y[output])
+            via(bank, left + 0.66, bus_y[output], METAL2, METAL3)
+            outputs[output] = left + 0.66
+
+        # code in from the north edge, switch line on to the lift inverter's gate
+        rect(bank, METAL1, x - 0.6, 71.0, x + 0.4, 71.3)
+        via(bank, x - 0.45, 71.15, METAL1, METAL3)
+        wire(bank, METAL3, x - 0.45, 71.15, x - 0.45, 83.5)
+        label(bank, METAL3, f"c{bit}", x - 0.45, 83.4)
+        via(bank, x + 0.66, 71.15, METAL2, METAL3)
+        wire(bank, METAL2, x + 0.66, 71.15, x + 2.605, 71.15)
+        via(bank, x + 2.605, 71.15, METAL1, METAL2)
+    return outputs
+
+
+def coarse_bank(devices):
+    """dco_coarse_bank: 31 units common-centroid in four columns of eight, two tiles wide.
+
+    The bank sits below the core, its south edge against the core's drains: out_n leaves there west
+    of the axis and out_p east of it, at mirror positions. Codes enter at the north edge.
+    """
+    bank = gdstk.Cell("dco_coarse_bank")
+    unit = coarse_unit(devices)
+    width = 2 * TILE + GAP
+    top = len(SLOTS) * ROW
+    centre = TILE / 2
+
+    # units and their switch and lift stubs into the channel of their tile
+    channels = [tile * (TILE + GAP) + centre for tile in range(2)]
+    line_x = {name: [middle - 2.7 + 0.6 * index for middle in channels] for index, name in enumerate(CHANNEL)}
+    for row, bits in enumerate(SLOTS):
+        y = row * ROW
+        for column, bit in enumerate(bits):
+            if bit is None:
+                continue
+            tile, turned = divmod(column, 2)
+            x = tile * (TILE + GAP)
+            if turned:
+                place(bank, unit, x + TILE, y + ROW, rotation=math.pi)
+                gate, lift = (x + TILE - 7.66, y + ROW - 7.0), (x + TILE - 49.71, y + ROW - 2.2)
+            else:
+                place(bank, unit, x, y)
+                gate, lift = (x + 7.66, y + 7.0), (x + 49.71, y + 2.2)
+            for name, (stub_x, stub_y) in ((f"switch_{bit}", gate), (f"lift_{bit}", lift)):
+                line = line_x[name][tile]
+                wire(bank, METAL2, stub_x, stub_y, line, stub_y)
+                via(bank, line, stub_y, METAL2, METAL3)
+
+    # substrate strips at the edges and on the axis, joined by the rail under the drivers
+    for x in (0, width / 2 - 0.5, width - 1):
+        place(bank, devices["coarse_strip"], x, 0)
+        rect(bank, METAL1, x + 0.08, 66.0, x + 0.92, 67.5)
+    place(bank, devices["coarse_rail"], 0, 67.0)
+    place(bank, devices["coarse_strip_west"], 0, 68.5)
+    rect(bank, METAL1, 0.08, 67.5, 0.92, 69.0)
+    label(bank, METAL1, "VSS", 10, 67.5)
+
+    coarse_drains(bank, top, width)
+
+    # channel lines on Metal3 down each tile's middle, fed by a Metal2 bus above the array
+    bus_y = {name: top + 0.6 + 0.6 * index for index, name in enumerate(CHANNEL)}
+    for name, xs in line_x.items():
+        for x in xs:
+            wire(bank, METAL3, x, 0.4, x, bus_y[name])
+            via(bank, x, bus_y[name], METAL2, METAL3)
+    first = width / 2 - 12.2
+    outputs = coarse_drivers(bank, devices, first, bus_y)
+    for name, y in bus_y.items():
+        xs = line_x[name] + [outputs[name]]
+        wire(bank, METAL2, min(xs), y, max(xs), y)
+    label(bank, METAL1, "VDD", first, 77.5)
+
+    # plate bias capacitor in the first tile's middle, where only the plate resistors run beneath
+    place(bank, devices["coarse_bias_cap"], centre - 10, top - 21.4)
+    rect(bank, METAL5, centre - 9.5, top - 2, centre - 7.5, 67.5)
+    via(bank, centre - 8.5, 67.5, METAL1, METAL5)
+    rect(bank, TOPMETAL1, centre + 6.5, top - 3, centre + 8.5, 79.8)
+    via(bank, centre + 7.5, 79.0, METAL2, TOPMETAL1)
+
+    # plate bias divider
+    bottom_west, bottom_east = resistor(bank, devices["coarse_resistor_80"], 2.5, 80.6, 80)
+    top_west, top_east = resistor(bank, devices["coarse_resistor_40"], first + 1, 82.2, 40)
+    rect(bank, METAL1, 0.08, 80.4, bottom_west[0] + 0.13, 80.8)
+    rect(bank, METAL1, top_west[0] - 0.13, 77.2, top_west[0] + 0.13, top_west[1])
+    via(bank, *bottom_east, METAL1, METAL2)
+    via(bank, *top_east, METAL1, METAL2)
+    wire(bank, METAL2, centre + 7.5, 79.0, top_east[0], 79.0)
+    wire(bank, METAL2, bottom_east[0], 79.0, bottom_east[0], bottom_east[1])
+    wire(bank, METAL2, top_east[0], 79.0, top_east[0], top_east[1])
+    return bank
+
 # output
 def write(bank):
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -98,7 +379,8 @@ def picture(name):
 
 
 def main():
-    banks = []
+    devices = kit_devices(SWITCHED_DEVICES)
+    banks = [coarse_bank(devices)]
     for bank in banks:
         write(bank)
         if "--plots" in sys.argv:

@@ -83,7 +83,4 @@ Xbit4_13 VSS out_p out_n switch_4 lift_4 dco_coarse_unit
 Xbit4_14 VSS out_p out_n switch_4 lift_4 dco_coarse_unit
 Xbit4_15 VSS out_p out_n switch_4 lift_4 dco_coarse_unit
 
-* wires
-cwire_out_p out_p VSS 15f
-cwire_out_n out_n VSS 15f
 .ends dco_coarse_bank
