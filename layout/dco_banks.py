@@ -79,7 +79,7 @@ TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 CUTS = [(VIA1, 0.19), (VIA2, 0.19), (VIA3, 0.19), (VIA4, 0.19), (TOPVIA1, 0.42), (TOPVIA2, 0.9)]
-PADS = [0.31, 0.4, 0.4, 0.4, 0.62, 1.9, 2.0]
+PADS = [0.31, 0.4, 0.4, 0.4, 0.62, 1.9, 2.0]  # TopMetal1 1.64 where no TopVia2 lands
 
 SWITCHED_DEVICES = {
     "coarse_cap": ("cmim", {"w": "4u", "l": "4u"}),
@@ -94,6 +94,16 @@ SWITCHED_DEVICES = {
     "coarse_rail": ("ptap1", {"w": "123.72u", "l": "1u"}),
     "coarse_well_tap": ("ntap1", {"w": "24.4u", "l": "1u"}),
 }
+SWITCHED_DEVICES.update({
+    "prop_series_cap": ("cmim", {"w": "1.75u", "l": "1.75u"}),
+    "prop_shunt_cap": ("cmim", {"w": "1.35u", "l": "1.35u"}),
+    "prop_resistor": ("rhigh", {"w": "0.5u", "l": "20u", "b": "0"}),
+    "prop_varactor": ("nmos", {"w": "1.08u", "l": "0.13u", "ng": "1"}),
+    "prop_nmos": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    "prop_pmos": ("pmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
+    "prop_strip": ("ptap1", {"w": "1u", "l": "54.4u"}),
+    "prop_well_tap": ("ntap1", {"w": "1u", "l": "54.4u"}),
+})
 COARSE_INVERTERS = [("0.5", "1"), ("0.707", "1.414"), ("1", "2"), ("1.414", "2.828"), ("2", "4")]
 for n_width, p_width in COARSE_INVERTERS:
     SWITCHED_DEVICES[f"coarse_nmos_{n_width}"] = ("nmos", {"w": f"{n_width}u", "l": "0.13u", "ng": "1"})
@@ -104,7 +114,7 @@ def via(cell, x, y, bottom, top):
     """Stacked vias centred on (x, y) from metal bottom to metal top, each metal padded."""
     first, last = METALS.index(bottom), METALS.index(top)
     for level in range(first, last + 1):
-        half = PADS[level] / 2
+        half = (1.64 if METALS[level] == top == TOPMETAL1 else PADS[level]) / 2
         rect(cell, METALS[level], x - half, y - half, x + half, y + half)
     for level in range(first, last):
         layer, size = CUTS[level]
@@ -123,10 +133,11 @@ def gate_contact(cell, fingers, edge, direction):
     return centre, middle
 
 
-def resistor(cell, device, x, y, length):
-    """Straight rhigh along +x, body from x, centred on y; returns the Metal1 pad centres of both ends."""
-    place(cell, device, x, y + 0.25, rotation=-math.pi / 2)
-    return (x - 0.28, y), (x + length + 0.28, y)
+def resistor(cell, device, x, y, length, direction=1):
+    """Straight rhigh along x (east for direction 1, west for -1), its body from x, centred on y.
+    Returns the Metal1 pad centres of the near and the far end."""
+    place(cell, device, x, y + 0.25 * direction, rotation=-math.pi / 2 * direction)
+    return (x - 0.28 * direction, y), (x + (length + 0.28) * direction, y)
 
 
 def active_height(device):
@@ -354,6 +365,127 @@ def coarse_bank(devices):
     wire(bank, METAL2, top_east[0], 79.0, top_east[0], top_east[1])
     return bank
 
+# proportional bank
+PROP_ROW = 3.4  # unit row pitch, set by the series MIM's Metal5 plate
+PROP_ORDER = [15, 13, 11, 9, 7, 5, 3, 1, 0, 2, 4, 6, 8, 10, 12, 14]  # enable of each row from the core side
+PROP_LINES = [f"p{index}" for index in range(4)] + ["bb"] + [f"p{index}" for index in range(4, 16)]
+
+
+def prop_side(unit, devices, sign):
+    """Varactor side of a unit, drawn east of the NAND for tap_p (sign 1) and mirrored for tap_n.
+
+    The gate node is kept small: its Metal5 stands 0.95 um clear of the VSS column and reaches the
+    varactor and the shunt MIM's top plate through a narrow neck, since every fF there shrinks the step.
+    """
+    def x(value):
+        return sign * value
+
+    # shunt MIM, its bottom plate on the VSS column, its top plate carried to the gate node on TopMetal1
+    place(unit, devices["prop_shunt_cap"], min(x(5.6), x(6.95)), 1.025)
+    rect(unit, TOPMETAL1, x(5.455), 0.88, x(9.63), 2.52)
+    via(unit, x(8.81), 1.7, METAL5, TOPMETAL1)
+
+    # series MIM under the inner tap strip, its bottom plate necked over the varactor to the via
+    place(unit, devices["prop_series_cap"], min(x(11.215), x(12.965)), 0.825)
+    rect(unit, METAL5, x(8.5), 1.39, x(10.615), 2.3)
+
+    # varactor, source and drain on the control line, gate straight up to the gate node
+    place(unit, devices["prop_varactor"], min(x(9.5), x(10.31)), 0.56)
+    gate_contact(unit, [(min(x(9.84), x(9.97)), max(x(9.84), x(9.97)))], 1.64, 1)
+    via(unit, x(9.905), 1.99, METAL1, METAL5)
+    for strip in (9.65, 10.16):
+        via(unit, x(strip), 1.05, METAL1, METAL2)
+    rect(unit, METAL2, x(9.45), 0.85, x(10.36), 1.25)
+
+    # bias resistor from the gate node out to the outer tap strip
+    near, far = resistor(unit, devices["prop_resistor"], x(11.32), 1.7, 20, sign)
+    rect(unit, METAL1, x(9.755), 1.84, x(11.17), 2.14)
+    via(unit, *far, METAL1, TOPMETAL1)
+
+
+def prop_unit(devices):
+    """One unit: the NAND of bb and its enable on the axis, a varactor side for each tap."""
+    unit = gdstk.Cell("dco_prop_unit")
+
+    # NAND: bb on the west pair, the enable on the east pair, the NMOS in series outside the NWell
+    for left, device in ((-3.2, "prop_nmos"), (-1.77, "prop_pmos"), (0.96, "prop_pmos"), (2.39, "prop_nmos")):
+        place(unit, devices[device], left, 0.9)
+        gate_contact(unit, [(left + 0.34, left + 0.47)], 1.2, 1)
+    rect(unit, METAL1, -2.945, 1.4, -1.215, 1.7)
+    rect(unit, METAL1, 1.215, 1.4, 2.945, 1.7)
+    via(unit, -2.4, 1.65, METAL1, METAL2)
+    rect(unit, METAL1, 1.93, 1.7, 2.23, 2.75)
+    via(unit, 2.08, 2.6, METAL1, METAL2)
+
+    # PMOS sources to the NWell tap, NMOS stack across the axis on Metal2, east NMOS source to VSS
+    rect(unit, METAL1, -1.19, 0.9, -0.42, 1.2)
+    rect(unit, METAL1, 0.42, 0.9, 1.19, 1.2)
+    rect(unit, METAL1, -3.13, 0.2, -2.97, 0.9)
+    rect(unit, METAL1, 2.46, 0.2, 2.62, 0.9)
+    via(unit, -3.05, 0.35, METAL1, METAL2)
+    via(unit, 2.54, 0.35, METAL1, METAL2)
+    wire(unit, METAL2, -3.05, 0.35, 2.54, 0.35)
+    rect(unit, METAL1, 2.97, 0.9, 3.78, 1.2)
+
+    # control: the west NMOS and PMOS drains, the east PMOS drain and both varactors on one Metal2 line
+    rect(unit, METAL1, -2.62, 0.9, -1.54, 1.2)
+    via(unit, -1.62, 1.05, METAL1, METAL2)
+    via(unit, 1.62, 1.05, METAL1, METAL2)
+    wire(unit, METAL2, -10.16, 1.05, 10.16, 1.05)
+
+    for sign in (1, -1):
+        prop_side(unit, devices, sign)
+    return unit
+
+
+def prop_bank(devices):
+    """dco_prop_bank: 16 units in one column, enabled from the middle row outwards.
+
+    The bank sits below the core, its south edge against the core's source taps: tap_n leaves there
+    west of the axis and tap_p east of it. bb and the enables enter at the north edge.
+    """
+    bank = gdstk.Cell("dco_prop_bank")
+    unit = prop_unit(devices)
+    top = len(PROP_ORDER) * PROP_ROW
+    line_x = {name: -4.8 + 0.6 * index for index, name in enumerate(PROP_LINES)}
+
+    # units, each enable's stub at its row, bb down the axis as one spine
+    for row, enable in enumerate(PROP_ORDER):
+        y = row * PROP_ROW
+        place(bank, unit, 0, y)
+        line = line_x[f"p{enable}"]
+        wire(bank, METAL2, line, y + 2.6, 2.08, y + 2.6)
+        via(bank, line, y + 2.6, METAL2, METAL3)
+        wire(bank, METAL3, line, y + 2.6, line, top + 1.0)
+        via(bank, line_x["bb"], y + 1.65, METAL2, METAL3)
+    wire(bank, METAL3, line_x["bb"], 1.65, line_x["bb"], top + 1.0)
+    for name, x in line_x.items():
+        label(bank, METAL3, name, x, top + 0.9)
+
+    # wells and substrate: the NWell tap on the axis, substrate strips either side of the NAND
+    rect(bank, NWELL, -2.08, -0.3, 2.08, top + 0.3)
+    place(bank, devices["prop_well_tap"], -0.5, 0)
+    label(bank, METAL1, "VDD", 0, top - 1)
+    for sign in (1, -1):
+        place(bank, devices["prop_strip"], min(sign * 3.7, sign * 4.7), 0)
+        rect(bank, METAL1, sign * 3.78, -1.9, sign * 4.62, 0.2)
+
+        # VSS column of the shunt MIMs' bottom plates, down to the rail
+        rect(bank, METAL5, sign * 5.0, 0.225, sign * 7.55, top)
+        via(bank, sign * 6.3, -1.5, METAL1, METAL5)
+        rect(bank, METAL5, sign * 5.0, -1.81, sign * 7.55, 0.225)
+
+        # tap strips over the series MIMs and over the resistors' far ends, joined below the array
+        rect(bank, TOPMETAL1, sign * 11.27, -3.8, sign * 12.91, top)
+        rect(bank, TOPMETAL1, sign * 30.78, -3.8, sign * 32.42, top)
+        rect(bank, TOPMETAL1, sign * 11.27, -3.8, sign * 32.42, -2.16)
+    rect(bank, METAL1, -7.0, -1.9, 7.0, -1.1)
+    label(bank, METAL1, "VSS", 0, -1.5)
+    label(bank, TOPMETAL1, "tap_n", -21.8, -2.98)
+    label(bank, TOPMETAL1, "tap_p", 21.8, -2.98)
+    return bank
+
+
 # output
 def write(bank):
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -380,7 +512,7 @@ def picture(name):
 
 def main():
     devices = kit_devices(SWITCHED_DEVICES)
-    banks = [coarse_bank(devices)]
+    banks = [coarse_bank(devices), prop_bank(devices)]
     for bank in banks:
         write(bank)
         if "--plots" in sys.argv:

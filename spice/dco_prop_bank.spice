@@ -37,7 +37,4 @@ Xunit13 VDD VSS tap_p tap_n bb p13 control13 dco_prop_unit
 Xunit14 VDD VSS tap_p tap_n bb p14 control14 dco_prop_unit
 Xunit15 VDD VSS tap_p tap_n bb p15 control15 dco_prop_unit
 
-* wires
-cwire_tap_p tap_p VSS 8f
-cwire_tap_n tap_n VSS 8f
 .ends dco_prop_bank
