@@ -364,6 +364,9 @@ def dco_fine_bank(devices):
     label(bank, METAL1, "VSS", x_start - 0.2, (top + bottom) / 2)
     rect(bank, METAL2, x_start - 1.5, bottom + 0.5, x_start - 1.0, bottom + 1.0)
     label(bank, METAL2, "VDD", x_start - 1.25, bottom + 0.75)
+    return bank
+
+
 # switched banks: device specs, vias, gate contacts
 VIA_METALS = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 VIA_CUTS = [(VIA1, 0.19), (VIA2, 0.19), (VIA3, 0.19), (VIA4, 0.19), (TOPVIA1, 0.42), (TOPVIA2, 0.9)]
