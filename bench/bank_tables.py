@@ -81,18 +81,28 @@ def netlist_hash(folder=SPICE, layout=LAYOUT):
     return digest.hexdigest()
 
 
-def check_run_netlists(run_dir, folder=SPICE):
-    """A run's copies of the cells (netlists/CELL.schematic.spice) must read as spice/CELL.spice does."""
+DRAWN = ("dco_coarse_bank", "dco_medium_bank", "dco_fine_bank", "dco_prop_bank")
+
+
+def check_run_netlists(run_dir, folder=SPICE, drawn=DRAWN):
+    """A run's copies of the cells must read as spice/CELL.spice does (netlists/CELL.schematic.spice),
+    and each drawn bank must have been simulated from its extraction (netlists/CELL.spice)."""
     copies = sorted(Path(run_dir).rglob("netlists/*.schematic.spice"))
     if not copies:
         raise TableError(f"no cell netlists under {run_dir}")
     for copy in copies:
         cell = copy.name.removesuffix(".schematic.spice")
+        if cell in drawn:
+            raise TableError(f"{copy}: the drawn bank {cell} was simulated as its schematic")
         source = Path(folder) / f"{cell}.spice"
         if not source.is_file():
             raise TableError(f"{copy} has no source {source}")
         if netlist_lines(copy.read_text()) != netlist_lines(source.read_text()):
             raise TableError(f"{copy} differs from {source}: the run was not made from this tree")
+    for cell in drawn:
+        extracted = sorted(Path(run_dir).rglob(f"netlists/{cell}.spice"))
+        if len(extracted) != 1 or "extracted" not in extracted[0].read_text().split("\n", 1)[0]:
+            raise TableError(f"{run_dir}: no extracted netlist of the drawn bank {cell}")
 
 
 # tables
@@ -140,8 +150,9 @@ def write_tables(folders, commands, hash_value, date):
     for corner in CORNERS:
         check_run_netlists(folders[corner])
     for corner in CORNERS:
-        run = (f"{commands[corner]}, schematic, {date}, on the netlists of netlist_hash (its cells checked "
-               "against spice/); copied from that run's bank_table.json")
+        run = (f"{commands[corner]}, extracted banks and schematic blocks, {date}, on the netlists of "
+               "netlist_hash (its schematic cells checked against spice/, its banks extracted from the "
+               "layout script's GDS); copied from that run's bank_table.json")
         table = corner_table(corner, find_table(folders[corner]), run, hash_value)
         (CASES / f"bank_{corner}.json").write_text(json.dumps(table, indent=1) + "\n")
         print(f"wrote tests/cases/bank_{corner}.json from {find_table(folders[corner])}")

@@ -81,12 +81,17 @@ def test_run_netlists_must_match_the_cells(tmp_path):
     run = tmp_path / "run" / "netlists"
     run.mkdir(parents=True)
     (run / "cell.schematic.spice").write_text(CELL.replace("w=1u l=0.13u  ; one finger\n+ ng=1", "w=1u l=0.13u ng=1"))
-    bank_tables.check_run_netlists(tmp_path / "run", tmp_path / "spice")
+    (run / "bank.spice").write_text("* bank, extracted by Magic\n.subckt bank a b\n.ends bank\n")
+    bank_tables.check_run_netlists(tmp_path / "run", tmp_path / "spice", drawn=("bank",))
+    with pytest.raises(bank_tables.TableError, match="no extracted netlist"):
+        bank_tables.check_run_netlists(tmp_path / "run", tmp_path / "spice", drawn=("bank", "other_bank"))
+    with pytest.raises(bank_tables.TableError, match="simulated as its schematic"):
+        bank_tables.check_run_netlists(tmp_path / "run", tmp_path / "spice", drawn=("bank", "cell"))
     (run / "cell.schematic.spice").write_text(CELL.replace("w=2u", "w=3u"))
     with pytest.raises(bank_tables.TableError, match="not made from this tree"):
-        bank_tables.check_run_netlists(tmp_path / "run", tmp_path / "spice")
+        bank_tables.check_run_netlists(tmp_path / "run", tmp_path / "spice", drawn=("bank",))
     with pytest.raises(bank_tables.TableError):
-        bank_tables.check_run_netlists(tmp_path / "empty", tmp_path / "spice")
+        bank_tables.check_run_netlists(tmp_path / "empty", tmp_path / "spice", drawn=("bank",))
 
 
 # a run's table
