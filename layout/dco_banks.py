@@ -790,6 +790,8 @@ def picture(name):
     view = lay.LayoutView()
     view.load_layout(str(BUILD / f"{name}.gds"))
     view.load_layer_props(str(kit / "sg13g2.lyp"))
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
     PLOTS.mkdir(parents=True, exist_ok=True)
