@@ -21,7 +21,14 @@ Every analog block is a transistor subcircuit in `spice/`, and the whole control
 after reset it waits for the bias, starts the DCO, searches the band, trims the proportional step
 against the medium span, acquires with the medium bank, hands over to the fine bank through a boost
 stage, measures the medium-to-fine ratio and tracks; standby keeps the codes, and wake relocks from
-them (`doc/datasheet.rst`, Operation). Nothing is drawn yet.
+them (`doc/datasheet.rst`, Operation).
+
+The four DCO banks are drawn: `layout/dco_banks.py` places the kit's PCells with gdstk, one leaf cell
+a bank (`make layout` writes `build/layout/`, `make layout-plots` the pictures in `doc/plots/`). Each
+bank has its own configuration of kind analog (`signoff/dco_<bank>_bank.toml`): zero DRC errors in
+the kit's KLayout deck, an LVS match by Magic and netgen, and its code steps on the extracted bank
+(`bench/bank.py`). Every bench of `signoff/vantank.toml` simulates the banks from their extraction
+(Magic, capacitance only) and the other blocks as schematics with estimated wire loads.
 
 The step run holds the proportional path on transistors for 34 cycles after the step. Its frequency
 in every cycle is judged against the held pre-run of the same deck, moved by the fitted units to the
@@ -37,6 +44,7 @@ Three kinds of run judge it:
 | block benches (`bench/`) | transistor decks of the DCO, divider and driver, detector | DCO rows, periodic jitter, duty, detector offset |
 | loop bench (`bench/loop.py`) | at each corner: a fit of the DCO (bank units from AC resonances calibrated by settled runs in the lock band, the proportional step from twin runs with bb held and stepped); a settling run with the DCO and dividers fitted to DCO runs of the same corner, around the transistor reference path and detector and the RTL in co-simulation; then 44 reference cycles of the whole transistor loop, started at the detector's threshold that a held run of the same deck finds, with a 5 ps reference step at the tenth; then the model started from the same codes, centre error and threshold phase, compared cycle by cycle | lock rows, model agreement, power |
 | model bench (`model/bench.py`) | at each corner: the blocks measured on transistors (bank table, proportional step, charge-kick sensitivity and .noise of the DCO, input-referred noise of the reference path, detector and divider, divider release error), then the phase-domain model in `model/` | bandwidth, jitter, lock and relock time, false losses |
+| bank bench (`bench/bank.py`) | at each corner, one extracted bank alone at its DC bias: the differential capacitance at 4.8 GHz at every code | bank_dnl of each bank |
 | logic bench (`tb/logic_bench.py`) | the RTL in Icarus under cocotb, driven reference cycle by reference cycle by the model's DCO, dividers and detector on the DCO bench's bank tables; 40 cases in `tests/cases/logic_*.json` | logic_bench, logic_cases |
 
 ## Results
@@ -104,8 +112,9 @@ fails when `spice/` changes without them.
 ## Tools
 
 The project needs ngspice (45, with d_cosim and KLU), Icarus Verilog (13), Yosys with read_slang
-built in (for `make rtl-check`), Python 3 with the packages in `requirements.txt`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-tool. `signoff run signoff/vantank.toml` judges every row of the specification at every corner. Its
+built in (for `make rtl-check`), Python 3 with the packages in `requirements.txt` (KLayout's Python
+module for the kit's PCells), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off tool, which also runs the kit's DRC deck, Magic and netgen for the drawn banks. `signoff run signoff/vantank.toml` judges every row of the specification at every corner. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, which CI prints after the run.
 
@@ -119,5 +128,6 @@ that failed stands in `signoff/pending`, which CI prints after the run.
 | `tb/` | the logic's smoke and reset tests and the cocotb logic bench |
 | `model/` | phase-domain model of the loop and its bench (`bench.py`, `blocks.py`) |
 | `tests/` | pytest tests of the measurement code and the model; `cases/` holds the logic bench's cases and the bank tables, `faults/` the planted faults |
-| `signoff/` | the configuration, the locked limits and `pending` |
+| `layout/` | the bank layout script |
+| `signoff/` | the configurations, the locked limits and `pending` |
 | `doc/` | datasheet, design review, design notes, plots |
