@@ -19,12 +19,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = {
-    "dco": "DCO bench, schematic",
-    "pj": "periodic-jitter bench, schematic",
-    "duty": "duty bench, schematic, 8 mismatch samples",
-    "bbpd": "detector bench, schematic, 8 mismatch samples",
-    "model": "model on block figures measured at the corner",
-    "loop": "loop bench, schematic",
+    "dco": "DCO bench, extracted banks",
+    "pj": "periodic-jitter bench, extracted banks",
+    "duty": "duty bench, extracted banks, 8 mismatch samples",
+    "bbpd": "detector bench, extracted proportional bank as load, 8 mismatch samples",
+    "model": "model on block figures measured at the corner, extracted banks",
+    "loop": "loop bench, extracted banks",
     "logic": "RTL in Icarus",
     "reset": "RTL in Icarus",
     "flow": "logic flow",

@@ -55,7 +55,7 @@ def test_markdown_row_keeps_corners_in_order():
     values = {"dco_prop_step": {"tt": [227.0], "slow": [228.3], "fast": [150.0]}}
     line = datasheet_table.markdown(values, [ROW], set())[2]
     assert line == ("| dco_prop_step | proportional step after trim (kHz) | 160 to 240 | 227 | 228.3 | 150 | "
-                    "DCO bench, schematic | missed |")
+                    "DCO bench, extracted banks | missed |")
 
 
 def test_sampled_rows_are_judged_at_typical_only():
