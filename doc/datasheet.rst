@@ -9,7 +9,7 @@ has half a reference cycle of delay and no logic in it. The logic, clocked at ha
 integrates the decisions onto a fine bank of varactors (track gear) or steps a medium bank (acquire
 gear). A coarse bank of switched MIM capacitors on the drains sets the band.
 
-Every analog block is a transistor schematic; nothing is drawn yet. The logic calibrates the DCO
+The four DCO banks are drawn and every other analog block is a transistor schematic. The logic calibrates the DCO
 itself after reset: it finds the band, trims the proportional step against the medium span, acquires
 with the medium bank, hands over to the fine bank and measures the medium-to-fine ratio. Its figures
 come from three kinds of run, named in the performance table: transistor benches of the blocks, the
@@ -257,10 +257,11 @@ Performance
 
 Every row of the specification at the three corners, from the run named in the table's first line.
 A blank corner is one the specification does not judge. The DCO, jitter, duty and detector figures
-come from transistor benches of the schematics; the loop rows from the loop bench; the bandwidth,
-jitter, lock and relock rows from the phase-domain model, fed by block measurements made at the same
-corner. Nothing is drawn yet, so no figure comes from an extracted layout. The power row leaves out
-the control logic, which runs in co-simulation.
+come from transistor benches; the loop rows from the loop bench; the bandwidth, jitter, lock and
+relock rows from the phase-domain model, fed by block measurements made at the same corner. Every
+one of these benches simulates the four DCO banks from their extracted layout (Magic, capacitance
+only) and the other blocks as schematics with estimated wire loads. The power row leaves out the
+control logic, which runs in co-simulation.
 
 The lock rows combine two runs. The lock flag is the settling run's, whose DCO and dividers are
 behavioural and fitted at the corner around the transistor reference path and detector. The
