@@ -387,9 +387,9 @@ SWITCHED_DEVICES = {
 }
 SWITCHED_DEVICES.update({
     "prop_series_cap": ("cmim", {"w": "1.75u", "l": "1.75u"}),
-    "prop_shunt_cap": ("cmim", {"w": "1.35u", "l": "1.35u"}),
+    "prop_shunt_cap": ("cmim", {"w": "1.15u", "l": "1.15u"}),
     "prop_resistor": ("rhigh", {"w": "0.5u", "l": "20u", "b": "0"}),
-    "prop_varactor": ("nmos", {"w": "1.08u", "l": "0.13u", "ng": "1"}),
+    "prop_varactor": ("nmos", {"w": "1.75u", "l": "0.13u", "ng": "1"}),
     "prop_nmos": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
     "prop_pmos": ("pmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
     "prop_strip": ("ptap1", {"w": "1u", "l": "54.4u"}),
@@ -668,7 +668,8 @@ def prop_side(unit, devices, sign):
         return sign * value
 
     # shunt MIM, its bottom plate on the VSS column, its top plate carried to the gate node on TopMetal1
-    place(unit, devices["prop_shunt_cap"], min(x(5.6), x(6.95)), 1.025)
+    shunt = float(SWITCHED_DEVICES["prop_shunt_cap"][1]["w"].rstrip("u"))
+    place(unit, devices["prop_shunt_cap"], min(x(5.6), x(5.6 + shunt)), 1.7 - shunt / 2)
     rect(unit, TOPMETAL1, x(5.455), 0.88, x(9.63), 2.52)
     via(unit, x(8.81), 1.7, METAL5, TOPMETAL1)
 
@@ -677,7 +678,7 @@ def prop_side(unit, devices, sign):
     rect(unit, METAL5, x(8.5), 1.39, x(10.615), 2.3)
 
     # varactor, source and drain on the control line, gate straight up to the gate node
-    place(unit, devices["prop_varactor"], min(x(9.5), x(10.31)), 0.56)
+    place(unit, devices["prop_varactor"], min(x(9.5), x(10.31)), 1.64 - active_height(devices["prop_varactor"]))
     gate_contact(unit, [(min(x(9.84), x(9.97)), max(x(9.84), x(9.97)))], 1.64, 1)
     via(unit, x(9.905), 1.99, METAL1, METAL5)
     for strip in (9.65, 10.16):

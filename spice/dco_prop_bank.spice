@@ -9,12 +9,12 @@ XM_nand_na control bb stack VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.
 XM_nand_nb stack enable VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XC_series_p tap_p gate_p cap_cmim w=1.75u l=1.75u  ; the fine unit's series cap
 XR_bias_p tap_p gate_p VSS rhigh w=0.5u l=20u b=0
-XM_varactor_p control gate_p control VSS sg13_lv_nmos w=1.08u l=0.13u ng=1 as=0.3132p ad=0.3132p ps=2.74u pd=2.74u  ; held step 24.5, 22.1 and 26.1 kHz a unit at tt, slow and fast, 196, 221 and 183 kHz trimmed
-XC_shunt_p gate_p VSS cap_cmim w=1.35u l=1.35u  ; loads the gate node, because the series cap alone gave about 32 kHz
+XM_varactor_p control gate_p control VSS sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.5075p ad=0.5075p ps=4.08u pd=4.08u  ; sized on the extracted bank, whose cards take 20 nm off the capacitance length: 0.0621 fF a unit at tt
+XC_shunt_p gate_p VSS cap_cmim w=1.15u l=1.15u  ; smallest MIM the rules allow, as the drawn gate node adds about 1 fF to VSS
 XC_series_n tap_n gate_n cap_cmim w=1.75u l=1.75u
 XR_bias_n tap_n gate_n VSS rhigh w=0.5u l=20u b=0
-XM_varactor_n control gate_n control VSS sg13_lv_nmos w=1.08u l=0.13u ng=1 as=0.3132p ad=0.3132p ps=2.74u pd=2.74u
-XC_shunt_n gate_n VSS cap_cmim w=1.35u l=1.35u
+XM_varactor_n control gate_n control VSS sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.5075p ad=0.5075p ps=4.08u pd=4.08u  ; as on tap_p
+XC_shunt_n gate_n VSS cap_cmim w=1.15u l=1.15u  ; as on tap_p
 .ends dco_prop_unit
 
 .subckt dco_prop_bank VDD VSS tap_p tap_n bb
