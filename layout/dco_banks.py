@@ -163,7 +163,7 @@ def centroid_order(slots):
 
 
 # medium bank
-MEDIUM_PITCH = 2.8  # column pitch
+MEDIUM_PITCH = 3.82  # column pitch
 MEDIUM_COLUMNS = 11
 MEDIUM_ROWS = 3
 GATE_AXIS = 4.5  # tap bus centre above a varactor's origin, shared with the facing row
@@ -174,15 +174,15 @@ def medium_half(devices):
     source and drain fingers joined at the bottom."""
     half = gdstk.Cell("dco_medium_half")
     place(half, devices["medium_varactor"], 0, 0)
-    rect(half, GATPOLY, 0.25, 4.03, 2.09, 4.38)
-    for k in range(4):
+    rect(half, GATPOLY, 0.25, 4.03, 3.11, 4.38)
+    for k in range(6):
         x = 0.405 + 0.51 * k
         rect(half, CONT, x - 0.08, 4.13, x + 0.08, 4.29)
-    rect(half, METAL1, 0.275, 4.08, 2.065, 4.34)
-    for k in range(5):
+    rect(half, METAL1, 0.275, 4.08, 3.085, 4.34)
+    for k in range(7):
         x = 0.07 + 0.51 * k
         rect(half, METAL1, x, -0.48, x + 0.16, 0)
-    rect(half, METAL1, 0.07, -0.48, 2.27, -0.22)
+    rect(half, METAL1, 0.07, -0.48, 3.29, -0.22)
     return half
 
 
@@ -204,7 +204,7 @@ def dco_medium_bank(devices):
 
     # Units, p above the channel in even rows and below it in odd rows. The longest code lines take
     # the middle of the channel, so that no line runs the row's length beside one side's gates.
-    right = (MEDIUM_COLUMNS - 1) * MEDIUM_PITCH + 2.34
+    right = (MEDIUM_COLUMNS - 1) * MEDIUM_PITCH + 3.36
     x_start, x_trunk_p, x_trunk_n = -0.4, right + 1.0, right + 2.6
     for r in range(MEDIUM_ROWS):
         centre = -r * row_pitch
@@ -213,7 +213,7 @@ def dco_medium_bank(devices):
             place(bank, half, x, centre + offset)
             place(bank, half, x, centre - offset, x_reflection=True)
             track = centre + (j + 1) // 2 * (1 if j % 2 else -1) * TRACK
-            code_line(bank, x + 1.17, centre - channel / 2 - 0.1, centre + channel / 2 + 0.1,
+            code_line(bank, x + 1.68, centre - channel / 2 - 0.1, centre + channel / 2 + 0.1,
                       track, x_start - 3.0, f"m{code[(x, centre)]}")
 
     # Tap buses on Metal3 over the gate rows, joined by Metal4 trunks at the right. Every bus runs
@@ -224,10 +224,10 @@ def dco_medium_bank(devices):
         rect(bank, METAL3, x_start, y - 0.35, x_trunk_n + 1.0, y + 0.35)
         for c in range(MEDIUM_COLUMNS):
             x = c * MEDIUM_PITCH
-            rect(bank, METAL1, x + 0.275, y - 0.42, x + 2.065, y + 0.42)
-            rect(bank, METAL2, x + 0.275, y - 0.35, x + 2.065, y + 0.35)
-            cuts(bank, VIA1, x + 0.325, y - 0.3, x + 2.015, y + 0.3)
-            cuts(bank, VIA2, x + 0.325, y - 0.3, x + 2.015, y + 0.3)
+            rect(bank, METAL1, x + 0.275, y - 0.42, x + 3.085, y + 0.42)
+            rect(bank, METAL2, x + 0.275, y - 0.35, x + 3.085, y + 0.35)
+            cuts(bank, VIA1, x + 0.325, y - 0.3, x + 3.035, y + 0.3)
+            cuts(bank, VIA2, x + 0.325, y - 0.3, x + 3.035, y + 0.3)
         cuts(bank, VIA3, trunk + 0.05, y - 0.3, trunk + 0.95, y + 0.3)
     for name, trunk, ends in (("tap_p", x_trunk_p, buses[0::2]), ("tap_n", x_trunk_n, buses[1::2])):
         rect(bank, METAL4, trunk, min(ends) - 0.35, trunk + 1.0, max(ends) + 0.35)
@@ -268,12 +268,12 @@ def fine_side(devices, far_end):
 
     # varactor, source and drain joined at the channel, gate stacked up to the MIM's plate
     place(side, devices["fine_varactor"], 1.07, 0.48)
-    for x in (1.14, 1.65):
+    for x in (1.14, 1.65, 2.16):
         rect(side, METAL1, x, 0, x + 0.16, 0.48)
-    rect(side, METAL1, 1.14, 0, 1.81, 0.26)
-    rect(side, GATPOLY, 1.325, 1.59, 1.625, 1.98)
-    rect(side, CONT, 1.395, 1.75, 1.555, 1.91)
-    stack(side, 0, 4, 1.245, 1.70, 1.705, 2.16)
+    rect(side, METAL1, 1.14, 0, 2.32, 0.26)
+    rect(side, GATPOLY, 1.325, 1.65, 2.135, 2.04)
+    rect(side, CONT, 1.395, 1.81, 1.555, 1.97)
+    stack(side, 0, 4, 1.245, 1.76, 1.705, 2.22)
 
     # substrate tie onto the row's Metal2 ground line
     place(side, devices["fine_tie"], 0.2, 0.48)
@@ -802,8 +802,8 @@ def picture(name):
 # the banks' kit devices
 DEVICE_SPECS = {
     "tie": ("ptap1", {"w": "0.6u", "l": f"{TIE}u"}),
-    "medium_varactor": ("nmos", {"w": "15.4u", "l": "0.13u", "ng": "4"}),
-    "fine_varactor": ("nmos", {"w": "1.04u", "l": "0.13u", "ng": "1"}),
+    "medium_varactor": ("nmos", {"w": "23.1u", "l": "0.13u", "ng": "6"}),
+    "fine_varactor": ("nmos", {"w": "2.2u", "l": "0.13u", "ng": "2"}),
     "fine_series": ("cmim", {"w": "1.75u", "l": "1.75u"}),
     "fine_bias": ("rhigh", {"w": "0.5u", "l": "20u", "b": "0"}),
     "fine_tie": ("ptap1", {"w": "0.6u", "l": "1.0u"}),

@@ -5,10 +5,10 @@
 .subckt dco_fine_unit VSS tap_p tap_n control
 XC_series_p tap_p gate_p cap_cmim w=1.75u l=1.75u  ; about 48 kHz at tt, 38 units to a medium unit
 XR_bias_p tap_p gate_p VSS rhigh w=0.5u l=20u b=0  ; short, so its own parasitic (about 1 fF) stays small against the step
-XM_varactor_p control gate_p control VSS sg13_lv_nmos w=1.04u l=0.13u ng=1 as=0.3016p ad=0.3016p ps=2.66u pd=2.66u  ; sets the step with the series cap
+XM_varactor_p control gate_p control VSS sg13_lv_nmos w=2.2u l=0.13u ng=2 as=0.638p ad=0.418p ps=5.56u pd=2.96u  ; sets the step with the series cap. 2.2u in two fingers, not 1.04u in one, because the extracted model (pre_layout=0) shortens the capacitance length.
 XC_series_n tap_n gate_n cap_cmim w=1.75u l=1.75u
 XR_bias_n tap_n gate_n VSS rhigh w=0.5u l=20u b=0
-XM_varactor_n control gate_n control VSS sg13_lv_nmos w=1.04u l=0.13u ng=1 as=0.3016p ad=0.3016p ps=2.66u pd=2.66u
+XM_varactor_n control gate_n control VSS sg13_lv_nmos w=2.2u l=0.13u ng=2 as=0.638p ad=0.418p ps=5.56u pd=2.96u
 .ends dco_fine_unit
 
 * 95 units hold a medium step from any settled code with 4 codes of margin at the worst corner

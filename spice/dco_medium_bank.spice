@@ -2,8 +2,8 @@
 
 * one unit: a varactor on each tap, source and drain on the code bit
 .subckt dco_medium_unit VSS tap_p tap_n control
-XM_varactor_p control tap_p control VSS sg13_lv_nmos w=15.4u l=0.13u ng=4 as=3.696p ad=2.926p ps=25.02u pd=16.92u  ; about 1.7 MHz at tt, a span of 16 counts in the lock band, 13 at slow
-XM_varactor_n control tap_n control VSS sg13_lv_nmos w=15.4u l=0.13u ng=4 as=3.696p ad=2.926p ps=25.02u pd=16.92u
+XM_varactor_p control tap_p control VSS sg13_lv_nmos w=23.1u l=0.13u ng=6 as=5.159p ad=4.389p ps=33.48u pd=25.38u  ; about 1.7 MHz at tt once extracted, a span of 16 counts in the lock band, 13 at slow. Six fingers, not four, because the extracted model (pre_layout=0) shortens the capacitance length and the step by a third.
+XM_varactor_n control tap_n control VSS sg13_lv_nmos w=23.1u l=0.13u ng=6 as=5.159p ad=4.389p ps=33.48u pd=25.38u
 .ends dco_medium_unit
 
 .subckt dco_medium_bank VDD VSS tap_p tap_n
