@@ -382,7 +382,6 @@ SWITCHED_DEVICES = {
     "coarse_pmos_0.3": ("pmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}),
     "coarse_strip": ("ptap1", {"w": "1u", "l": "66.5u"}),
     "coarse_strip_west": ("ptap1", {"w": "1u", "l": "14u"}),
-    "coarse_rail": ("ptap1", {"w": "123.72u", "l": "1u"}),
     "coarse_well_tap": ("ntap1", {"w": "24.4u", "l": "1u"}),
 }
 SWITCHED_DEVICES.update({
@@ -444,10 +443,16 @@ def wire(cell, layer, x0, y0, x1, y1, width=0.2):
 
 
 # coarse bank
-ROW = 7.6  # unit row pitch, set by the switch's 6.25 um fingers and its gate contact
-TRACKS = (1.4, 3.0, 4.6, 6.2)  # plate resistor tracks in a row, two for each unit of a tile
-TILE = 58.86  # two units back to back, the second turned by 180 degrees about the tile's centre
+ROW = 7.6  # unit row pitch: the switch's 6.25 um fingers, its gate contact and its drain below
+TRACKS = (0.8, 2.4, 5.2, 6.8)  # plate resistor tracks in a row, two for each unit of a tile
+BAND = 20.6  # west end of the resistor band, clear of the unit's second plate
+TILE = 2 * BAND + 40  # two units back to back, the second turned by 180 degrees about the tile's centre
+LIFT = 1.6  # a unit's lift stub, between its resistors
+GATE = 8.3  # its switch stub, 1.4 um from the turned unit's above it
 GAP = 6.0  # between the tiles, where an out_n strip faces an out_p strip
+MARGIN = 3.0  # from the outer substrate strips to the tiles
+COARSE_WIDTH = 2 * (MARGIN + TILE) + GAP
+SWITCHED_DEVICES["coarse_rail"] = ("ptap1", {"w": f"{COARSE_WIDTH:g}u", "l": "1u"})
 SLOTS = [
     # bit of each unit slot, rows from the core side, columns tile 1 A, tile 1 B, tile 2 A, tile 2 B
     [3, 4, 3, 4],
@@ -463,36 +468,52 @@ CHANNEL = [f"switch_{bit}" for bit in range(5)] + [f"lift_{bit}" for bit in rang
 
 
 def coarse_unit(devices):
-    """One unit as drawn for column A: MIM_p, switch, MIM_n, and the plate resistors heading east."""
+    """One unit as drawn for column A: MIM_p, switch, MIM_n, and the plate resistors heading east.
+    Nothing but the MIM lies under a plate, and the p and n metal meet only in the switch: the
+    drain leaves below the fingers, the sources from their outer sides."""
     unit = gdstk.Cell("dco_coarse_unit")
 
-    # MIMs, their plates widened on Metal5 to shield the lines beneath from the drain strips. MIM_n
-    # stands 4 um clear of the switch, which halves the strips' coupling across the pair.
-    place(unit, devices["coarse_cap"], 2.2, 1.8)
-    place(unit, devices["coarse_cap"], 13.6, 1.8)
-    rect(unit, METAL5, 1.6, 0.105, 6.8, 7.495)
-    rect(unit, METAL5, 13.0, 0.105, 18.2, 7.495)
+    # MIMs 12.2 um apart, so that their drain strips stand beyond Magic's 8 um coupling halo. The
+    # plates fill the row where no line passes, shielding the strips from the substrate.
+    place(unit, devices["coarse_cap"], 2.2, 2.2)
+    place(unit, devices["coarse_cap"], 14.4, 2.2)
+    rect(unit, METAL5, 1.6, 0.3, 6.8, 7.3)
+    rect(unit, METAL5, 13.8, 1.45, 19.0, 7.3)
 
-    # switch, drain strip to plate_p, source strips to plate_n
-    place(unit, devices["coarse_switch"], 7.0, 0.4)
-    gate_contact(unit, [(7.34, 7.47), (7.85, 7.98)], 6.65, 1)
-    via(unit, 7.66, 7.0, METAL1, METAL2)
-    for x in (7.15, 8.17):
-        via(unit, x, TRACKS[0], METAL1, METAL2)
-    via(unit, 7.66, TRACKS[1], METAL1, METAL2)
+    # switch midway, gate contact above
+    place(unit, devices["coarse_switch"], 9.64, 1.3)
+    gate_contact(unit, [(9.98, 10.11), (10.49, 10.62)], 7.55, 1)
+    via(unit, 10.3, 7.9, METAL1, METAL2)
+    rect(unit, METAL2, 10.1, 7.7, 10.5, GATE + 0.1)
 
-    # plate resistors, heads beside the switch, tails joined for the lift line
-    head_n, tail_n = resistor(unit, devices["coarse_resistor_40"], 9.43, TRACKS[0], 40)
-    head_p, tail_p = resistor(unit, devices["coarse_resistor_40"], 9.43, TRACKS[1], 40)
-    via(unit, *head_n, METAL1, METAL2)
-    via(unit, *head_p, METAL1, METAL2)
-    wire(unit, METAL2, 7.15, TRACKS[0], 14.5, TRACKS[0])
-    via(unit, 14.5, TRACKS[0], METAL2, METAL5)
-    wire(unit, METAL2, 6.2, TRACKS[1], head_p[0], TRACKS[1])
-    via(unit, 6.2, TRACKS[1], METAL2, METAL5)
-    rect(unit, METAL1, tail_n[0] - 0.13, TRACKS[0] - 0.23, tail_p[0] + 0.13, TRACKS[1] + 0.23)
-    via(unit, tail_n[0], (TRACKS[0] + TRACKS[1]) / 2, METAL1, METAL2)
+    # drain below the fingers, on Metal1 west to MIM_p and east to its resistor
+    rect(unit, METAL1, 10.22, 0.7, 10.38, 1.3)
+    plate_via(unit, 6.5, TRACKS[0])
+    head_p, tail_p = resistor(unit, devices["coarse_resistor_40"], 12.3, TRACKS[0], 40)
+    rect(unit, METAL1, 6.5, TRACKS[0] - 0.1, head_p[0], TRACKS[0] + 0.1)
+
+    # sources from their outer sides up to a Metal5 tab across the drain to MIM_n
+    stack(unit, 0, 4, 9.41, 4.2, 9.87, 4.66)
+    stack(unit, 0, 4, 10.73, 4.2, 11.19, 4.66)
+    rect(unit, METAL5, 9.41, 4.28, 13.9, 4.58)
+
+    # MIM_n's resistor in the band, its head on a tab from the plate
+    head_n, tail_n = resistor(unit, devices["coarse_resistor_40"], BAND, TRACKS[1], 40)
+    plate_via(unit, *head_n)
+    rect(unit, METAL5, 18.9, TRACKS[1] - 0.15, head_n[0], TRACKS[1] + 0.15)
+
+    # tails joined for the lift line
+    via(unit, *tail_p, METAL1, METAL2)
+    via(unit, *tail_n, METAL1, METAL2)
+    wire(unit, METAL2, tail_p[0], TRACKS[0], tail_p[0], LIFT)
+    wire(unit, METAL2, tail_p[0], LIFT, tail_n[0], LIFT)
+    wire(unit, METAL2, tail_n[0], LIFT, tail_n[0], TRACKS[1])
     return unit
+
+
+def plate_via(cell, x, y):
+    """Metal1 to Metal5 on 0.46 um pads, for a plate's small nodes."""
+    stack(cell, 0, 4, x - 0.23, y - 0.23, x + 0.23, y + 0.23)
 
 
 def coarse_drains(bank, top, width):
@@ -501,11 +522,12 @@ def coarse_drains(bank, top, width):
     Left of the axis out_p takes the upper spine and out_n the lower, right of it the reverse, and
     the two cross next to the axis, so that each bus is the other's mirror image.
     """
-    columns = {"out_p": [2.2, TILE - 17.6], "out_n": [13.6, TILE - 6.2]}
+    columns = {"out_p": [2.2, TILE - 18.4], "out_n": [14.4, TILE - 6.2]}
     strips = {
-        net: sorted(x + 2 + tile * (TILE + GAP) for tile in range(2) for x in left) for net, left in columns.items()
+        net: sorted(x + 2 + MARGIN + tile * (TILE + GAP) for tile in range(2) for x in left)
+        for net, left in columns.items()
     }
-    upper, lower, jumper = -3.0, -11.0, -14.0  # spines 6 um apart, their sidewalls face across the pair
+    upper, lower, jumper = -3.0, -13.0, -16.0  # spines 8 um apart, at the edge of Magic's coupling halo
     spines = {"out_p": (upper, lower), "out_n": (lower, upper)}
     for net, xs in strips.items():
         for index, x in enumerate(xs):
@@ -584,12 +606,13 @@ def dco_coarse_bank(devices):
     """
     bank = gdstk.Cell("dco_coarse_bank")
     unit = coarse_unit(devices)
-    width = 2 * TILE + GAP
+    width = COARSE_WIDTH
     top = len(SLOTS) * ROW
-    centre = TILE / 2
+    centre = MARGIN + TILE / 2
 
     # units and their switch and lift stubs into the channel of their tile
     channels = [tile * (TILE + GAP) + centre for tile in range(2)]
+    lift_x = 12.3 + 40.28
     line_x = {name: [middle - 2.7 + 0.6 * index for middle in channels] for index, name in enumerate(CHANNEL)}
     for row, bits in enumerate(SLOTS):
         y = row * ROW
@@ -597,13 +620,13 @@ def dco_coarse_bank(devices):
             if bit is None:
                 continue
             tile, turned = divmod(column, 2)
-            x = tile * (TILE + GAP)
+            x = MARGIN + tile * (TILE + GAP)
             if turned:
                 place(bank, unit, x + TILE, y + ROW, rotation=math.pi)
-                gate, lift = (x + TILE - 7.66, y + ROW - 7.0), (x + TILE - 49.71, y + ROW - 2.2)
+                gate, lift = (x + TILE - 10.3, y + ROW - GATE), (x + TILE - lift_x, y + ROW - LIFT)
             else:
                 place(bank, unit, x, y)
-                gate, lift = (x + 7.66, y + 7.0), (x + 49.71, y + 2.2)
+                gate, lift = (x + 10.3, y + GATE), (x + lift_x, y + LIFT)
             for name, (stub_x, stub_y) in ((f"switch_{bit}", gate), (f"lift_{bit}", lift)):
                 line = line_x[name][tile]
                 wire(bank, METAL2, stub_x, stub_y, line, stub_y)
@@ -621,10 +644,10 @@ def dco_coarse_bank(devices):
     coarse_drains(bank, top, width)
 
     # channel lines on Metal3 down each tile's middle, fed by a Metal2 bus above the array
-    bus_y = {name: top + 0.6 + 0.6 * index for index, name in enumerate(CHANNEL)}
+    bus_y = {name: top + 1.6 + 0.6 * index for index, name in enumerate(CHANNEL)}
     for name, xs in line_x.items():
         for x in xs:
-            wire(bank, METAL3, x, 0.4, x, bus_y[name])
+            wire(bank, METAL3, x, -1.0, x, bus_y[name])
             via(bank, x, bus_y[name], METAL2, METAL3)
     first = width / 2 - 12.2
     outputs = coarse_drivers(bank, devices, first, bus_y)
