@@ -449,21 +449,32 @@ BAND = 20.6  # west end of the resistor band, clear of the unit's second plate
 TILE = 2 * BAND + 40  # two units back to back, the second turned by 180 degrees about the tile's centre
 LIFT = 1.6  # a unit's lift stub, between its resistors
 GATE = 8.3  # its switch stub, 1.4 um from the turned unit's above it
-GAP = 6.0  # between the tiles, where an out_n strip faces an out_p strip
-MARGIN = 3.0  # from the outer substrate strips to the tiles
-COARSE_WIDTH = 2 * (MARGIN + TILE) + GAP
-SWITCHED_DEVICES["coarse_rail"] = ("ptap1", {"w": f"{COARSE_WIDTH:g}u", "l": "1u"})
+MARGIN = 3.0  # from the substrate strips to the tile
+COARSE_WIDTH = 2 * MARGIN + TILE
 SLOTS = [
-    # bit of each unit slot, rows from the core side, columns tile 1 A, tile 1 B, tile 2 A, tile 2 B
-    [3, 4, 3, 4],
-    [4, 2, 4, 3],
-    [3, 4, 1, 4],
-    [4, 0, 4, 2],
-    [2, 4, None, 4],
-    [4, 1, 4, 3],
-    [3, 4, 2, 4],
-    [4, 3, 4, 3],
+    # bit of each unit slot, rows from the core side, columns A and B; each bit but bit 0 is
+    # symmetric about the array's centre
+    [4, 3],
+    [3, 4],
+    [4, 2],
+    [2, 4],
+    [4, 3],
+    [3, 4],
+    [4, 4],
+    [0, 1],
+    [1, None],
+    [4, 4],
+    [4, 3],
+    [3, 4],
+    [4, 2],
+    [2, 4],
+    [4, 3],
+    [3, 4],
 ]
+COARSE_TOP = len(SLOTS) * ROW
+DRIVER_BASE = 60.8  # array top in the frame the drivers and the divider are drawn in
+SWITCHED_DEVICES["coarse_rail"] = ("ptap1", {"w": f"{COARSE_WIDTH:g}u", "l": "1u"})
+SWITCHED_DEVICES["coarse_strip"] = ("ptap1", {"w": "1u", "l": f"{COARSE_TOP + 5.7:g}u"})
 CHANNEL = [f"switch_{bit}" for bit in range(5)] + [f"lift_{bit}" for bit in range(5)]
 
 
@@ -516,37 +527,24 @@ def plate_via(cell, x, y):
     stack(cell, 0, 4, x - 0.23, y - 0.23, x + 0.23, y + 0.23)
 
 
-def coarse_drains(bank, top, width):
-    """Drain strips on TopMetal1 over the MIM columns, joined on TopMetal2 below the array.
-
-    Left of the axis out_p takes the upper spine and out_n the lower, right of it the reverse, and
-    the two cross next to the axis, so that each bus is the other's mirror image.
-    """
+def coarse_drains(bank, top):
+    """Drain strips on TopMetal1 over the MIM columns, joined on TopMetal2 below the array: out_p
+    on the upper spine, out_n on the lower, 8 um apart. Every strip runs down to the lower spine,
+    so both buses carry the same metal and each spine crosses one strip of the other bus. The
+    ports sit on the outer strips at the lower spine, at mirror positions."""
     columns = {"out_p": [2.2, TILE - 18.4], "out_n": [14.4, TILE - 6.2]}
-    strips = {
-        net: sorted(x + 2 + MARGIN + tile * (TILE + GAP) for tile in range(2) for x in left)
-        for net, left in columns.items()
-    }
-    upper, lower, jumper = -3.0, -13.0, -16.0  # spines 8 um apart, at the edge of Magic's coupling halo
-    spines = {"out_p": (upper, lower), "out_n": (lower, upper)}
-    for net, xs in strips.items():
-        for index, x in enumerate(xs):
-            level = spines[net][index // 2]
-            bottom = jumper if net == "out_n" and index in (1, 2) else level
-            rect(bank, TOPMETAL1, x - 1.89, bottom - 0.95, x + 1.89, top)
+    upper, lower = -3.0, -13.0
+    for net, left in columns.items():
+        level = upper if net == "out_p" else lower
+        xs = [MARGIN + x + 2 for x in left]
+        for x in xs:
+            rect(bank, TOPMETAL1, x - 1.89, lower - 0.95, x + 1.89, top)
             via(bank, x, level, TOPMETAL1, TOPMETAL2)
-            if bottom == jumper:
-                via(bank, x, jumper, METAL5, TOPMETAL1)
-        wire(bank, TOPMETAL2, xs[0], spines[net][0], xs[1], spines[net][0], 2.0)
-        wire(bank, TOPMETAL2, xs[2], spines[net][1], xs[3], spines[net][1], 2.0)
-
-    # out_p reaches over the nearest out_n strip to the first out_p strip east of the axis, and
-    # out_n passes under that strip on Metal5
-    wire(bank, TOPMETAL2, strips["out_p"][1], upper, strips["out_p"][2], upper, 2.0)
-    via(bank, strips["out_p"][2], upper, TOPMETAL1, TOPMETAL2)
-    wire(bank, METAL5, strips["out_n"][1], jumper, strips["out_n"][2], jumper, 0.62)
-    label(bank, TOPMETAL2, "out_n", width / 2 - 30, lower)
-    label(bank, TOPMETAL2, "out_p", width / 2 + 30, lower)
+        wire(bank, TOPMETAL2, xs[0], level, xs[1], level, 2.0)
+        port = xs[0] if net == "out_p" else xs[1]
+        if level != lower:
+            via(bank, port, lower, TOPMETAL1, TOPMETAL2)
+        label(bank, TOPMETAL2, net, port, lower)
 
 
 def coarse_drivers(bank, devices, first, bus_y):
@@ -598,81 +596,95 @@ def coarse_drivers(bank, devices, first, bus_y):
     return outputs
 
 
-def dco_coarse_bank(devices):
-    """dco_coarse_bank: 31 units common-centroid in four columns of eight, two tiles wide.
+def shifted(bank, cell, dy):
+    """Everything drawn in a scratch cell, moved up by dy into the bank."""
+    for polygon in cell.polygons:
+        bank.add(polygon.translate(0, dy))
+    for reference in cell.references:
+        reference.origin = (reference.origin[0], reference.origin[1] + dy)
+        bank.add(reference)
+    for text in cell.labels:
+        text.origin = (text.origin[0], text.origin[1] + dy)
+        bank.add(text)
 
-    The bank sits below the core, its south edge against the core's drains: out_n leaves there west
-    of the axis and out_p east of it, at mirror positions. Codes enter at the north edge.
+
+def dco_coarse_bank(devices):
+    """dco_coarse_bank: 31 units common-centroid in one tile of sixteen rows.
+
+    The bank sits below the core, its south edge against the core's drains: out_p leaves there at
+    the west corner and out_n at the east corner, at mirror positions. Codes enter at the north edge.
     """
     bank = gdstk.Cell("dco_coarse_bank")
     unit = coarse_unit(devices)
     width = COARSE_WIDTH
-    top = len(SLOTS) * ROW
+    top = COARSE_TOP
     centre = MARGIN + TILE / 2
 
-    # units and their switch and lift stubs into the channel of their tile
-    channels = [tile * (TILE + GAP) + centre for tile in range(2)]
+    # units and their switch and lift stubs into the channel down the tile's middle
     lift_x = 12.3 + 40.28
-    line_x = {name: [middle - 2.7 + 0.6 * index for middle in channels] for index, name in enumerate(CHANNEL)}
+    line_x = {name: centre - 2.7 + 0.6 * index for index, name in enumerate(CHANNEL)}
     for row, bits in enumerate(SLOTS):
         y = row * ROW
-        for column, bit in enumerate(bits):
+        for turned, bit in enumerate(bits):
             if bit is None:
                 continue
-            tile, turned = divmod(column, 2)
-            x = MARGIN + tile * (TILE + GAP)
             if turned:
-                place(bank, unit, x + TILE, y + ROW, rotation=math.pi)
-                gate, lift = (x + TILE - 10.3, y + ROW - GATE), (x + TILE - lift_x, y + ROW - LIFT)
+                place(bank, unit, MARGIN + TILE, y + ROW, rotation=math.pi)
+                gate, lift = (MARGIN + TILE - 10.3, y + ROW - GATE), (MARGIN + TILE - lift_x, y + ROW - LIFT)
             else:
-                place(bank, unit, x, y)
-                gate, lift = (x + 10.3, y + GATE), (x + lift_x, y + LIFT)
+                place(bank, unit, MARGIN, y)
+                gate, lift = (MARGIN + 10.3, y + GATE), (MARGIN + lift_x, y + LIFT)
             for name, (stub_x, stub_y) in ((f"switch_{bit}", gate), (f"lift_{bit}", lift)):
-                line = line_x[name][tile]
-                wire(bank, METAL2, stub_x, stub_y, line, stub_y)
-                via(bank, line, stub_y, METAL2, METAL3)
+                wire(bank, METAL2, stub_x, stub_y, line_x[name], stub_y)
+                via(bank, line_x[name], stub_y, METAL2, METAL3)
 
-    # substrate strips at the edges and on the axis, joined by the rail under the drivers
-    for x in (0, width / 2 - 0.5, width - 1):
+    # substrate strips at the edges, joined by the rail under the drivers
+    for x in (0, width - 1):
         place(bank, devices["coarse_strip"], x, 0)
-        rect(bank, METAL1, x + 0.08, 66.0, x + 0.92, 67.5)
-    place(bank, devices["coarse_rail"], 0, 67.0)
-    place(bank, devices["coarse_strip_west"], 0, 68.5)
-    rect(bank, METAL1, 0.08, 67.5, 0.92, 69.0)
-    label(bank, METAL1, "VSS", 10, 67.5)
+    coarse_drains(bank, top)
 
-    coarse_drains(bank, top, width)
+    # Drivers, divider and bias connections are drawn for an array top at DRIVER_BASE and moved up
+    # to the array's top.
+    upper = gdstk.Cell("coarse_upper")
+    base = DRIVER_BASE
+    for x in (0, width - 1):
+        rect(upper, METAL1, x + 0.08, base + 5.2, x + 0.92, base + 6.7)
+    place(upper, devices["coarse_rail"], 0, base + 6.2)
+    place(upper, devices["coarse_strip_west"], 0, base + 7.7)
+    rect(upper, METAL1, 0.08, base + 6.7, 0.92, base + 8.2)
+    label(upper, METAL1, "VSS", 10, base + 6.7)
 
-    # channel lines on Metal3 down each tile's middle, fed by a Metal2 bus above the array
-    bus_y = {name: top + 1.6 + 0.6 * index for index, name in enumerate(CHANNEL)}
-    for name, xs in line_x.items():
-        for x in xs:
-            wire(bank, METAL3, x, -1.0, x, bus_y[name])
-            via(bank, x, bus_y[name], METAL2, METAL3)
-    first = width / 2 - 12.2
-    outputs = coarse_drivers(bank, devices, first, bus_y)
+    # channel lines on Metal3 down the tile's middle, fed by a Metal2 bus above the array
+    bus_y = {name: base + 1.6 + 0.6 * index for index, name in enumerate(CHANNEL)}
+    for name, x in line_x.items():
+        wire(bank, METAL3, x, -1.0, x, bus_y[name] + top - base)
+        via(upper, x, bus_y[name], METAL2, METAL3)
+    first = centre - 28.0
+    outputs = coarse_drivers(upper, devices, first, bus_y)
     for name, y in bus_y.items():
-        xs = line_x[name] + [outputs[name]]
-        wire(bank, METAL2, min(xs), y, max(xs), y)
-    label(bank, METAL1, "VDD", first, 77.5)
+        xs = [line_x[name], outputs[name]]
+        wire(upper, METAL2, min(xs), y, max(xs), y)
+    label(upper, METAL1, "VDD", first, 77.5)
 
-    # plate bias capacitor in the first tile's middle, where only the plate resistors run beneath
-    place(bank, devices["coarse_bias_cap"], centre - 10, top - 21.4)
-    rect(bank, METAL5, centre - 9.5, top - 2, centre - 7.5, 67.5)
-    via(bank, centre - 8.5, 67.5, METAL1, METAL5)
-    rect(bank, TOPMETAL1, centre + 6.5, top - 3, centre + 8.5, 79.8)
-    via(bank, centre + 7.5, 79.0, METAL2, TOPMETAL1)
+    # plate bias capacitor in the tile's middle, where only the plate resistors run beneath; its
+    # straps clear of the drivers on the west and of the bus lines on the east
+    place(upper, devices["coarse_bias_cap"], centre - 10, base - 21.4)
+    rect(upper, METAL5, centre + 7.5, base - 2, centre + 9.5, 67.5)
+    via(upper, centre + 8.5, 67.5, METAL1, METAL5)
+    rect(upper, TOPMETAL1, centre - 8.5, base - 3, centre - 6.5, 79.8)
+    via(upper, centre - 7.5, 79.0, METAL2, TOPMETAL1)
 
-    # plate bias divider
-    bottom_west, bottom_east = resistor(bank, devices["coarse_resistor_80"], 2.5, 80.6, 80)
-    top_west, top_east = resistor(bank, devices["coarse_resistor_40"], first + 1, 82.2, 40)
-    rect(bank, METAL1, 0.08, 80.4, bottom_west[0] + 0.13, 80.8)
-    rect(bank, METAL1, top_west[0] - 0.13, 77.2, top_west[0] + 0.13, top_west[1])
-    via(bank, *bottom_east, METAL1, METAL2)
-    via(bank, *top_east, METAL1, METAL2)
-    wire(bank, METAL2, centre + 7.5, 79.0, top_east[0], 79.0)
-    wire(bank, METAL2, bottom_east[0], 79.0, bottom_east[0], bottom_east[1])
-    wire(bank, METAL2, top_east[0], 79.0, top_east[0], top_east[1])
+    # plate bias divider, its Metal2 line along the lift inverters' sources
+    bottom_west, bottom_east = resistor(upper, devices["coarse_resistor_80"], 2.5, 80.6, 80)
+    top_west, top_east = resistor(upper, devices["coarse_resistor_40"], first + 1, 82.2, 40)
+    rect(upper, METAL1, 0.08, 80.4, bottom_west[0] + 0.13, 80.8)
+    rect(upper, METAL1, top_west[0] - 0.13, 77.2, top_west[0] + 0.13, top_west[1])
+    via(upper, *bottom_east, METAL1, METAL2)
+    via(upper, *top_east, METAL1, METAL2)
+    wire(upper, METAL2, first + 2.35, 79.0, bottom_east[0], 79.0)
+    wire(upper, METAL2, bottom_east[0], 79.0, bottom_east[0], bottom_east[1])
+    wire(upper, METAL2, top_east[0], 79.0, top_east[0], top_east[1])
+    shifted(bank, upper, top - base)
     return bank
 
 # proportional bank
