@@ -497,16 +497,20 @@ def coarse_unit(devices):
     via(unit, 10.3, 7.9, METAL1, METAL2)
     rect(unit, METAL2, 10.1, 7.7, 10.5, GATE + 0.1)
 
-    # drain below the fingers, on Metal1 west to MIM_p and east to its resistor
+    # drain below the fingers, on Metal1 to its resistor and up beside the switch to a tab from MIM_p
     rect(unit, METAL1, 10.22, 0.7, 10.38, 1.3)
-    plate_via(unit, 6.5, TRACKS[0])
+    plate_via(unit, 9.0, TRACKS[0])
+    rect(unit, METAL5, 6.7, TRACKS[0] - 0.23, 9.23, TRACKS[0] + 0.23)
     head_p, tail_p = resistor(unit, devices["coarse_resistor_40"], 12.3, TRACKS[0], 40)
-    rect(unit, METAL1, 6.5, TRACKS[0] - 0.1, head_p[0], TRACKS[0] + 0.1)
+    rect(unit, METAL1, 9.0, TRACKS[0] - 0.1, head_p[0], TRACKS[0] + 0.1)
 
-    # sources from their outer sides up to a Metal5 tab across the drain to MIM_n
-    stack(unit, 0, 4, 9.41, 4.2, 9.87, 4.66)
+    # sources from their outer sides: the west one over the drain on Metal2, the east one up to a
+    # Metal5 tab to MIM_n
+    rect(unit, METAL1, 9.41, 4.2, 9.87, 4.66)
+    via(unit, 9.64, 4.43, METAL1, METAL2)
     stack(unit, 0, 4, 10.73, 4.2, 11.19, 4.66)
-    rect(unit, METAL5, 9.41, 4.28, 13.9, 4.58)
+    wire(unit, METAL2, 9.64, 4.43, 10.96, 4.43)
+    rect(unit, METAL5, 10.73, 4.28, 13.9, 4.58)
 
     # MIM_n's resistor in the band, its head on a tab from the plate
     head_n, tail_n = resistor(unit, devices["coarse_resistor_40"], BAND, TRACKS[1], 40)
