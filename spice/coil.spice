@@ -1,12 +1,12 @@
-* centre-tapped differential coil, pi model, 1.2 nH and Q 11.1 at 4.8 GHz and 27 C
+* centre-tapped differential coil, pi model, 1.13 nH and Q 11.1 at 4.8 GHz and 27 C
 .subckt coil a b ct
 
 * turns
 * The turn loss rises about 0.1 %/K, so Q falls from about 11.8 at -40 C to 10.2 at 125 C.
-L_half_a a turn_a 0.375n
-R_half_a turn_a ct 1.42 tc1=1e-3
-L_half_b ct turn_b 0.375n
-R_half_b turn_b b 1.42 tc1=1e-3
+L_half_a a turn_a 0.354n  ; the extracted banks' fixed load took the top band down, so the coil is smaller
+R_half_a turn_a ct 1.38 tc1=1e-3  ; the same Q at the higher frequency
+L_half_b ct turn_b 0.354n
+R_half_b turn_b b 1.38 tc1=1e-3
 K_turns L_half_a L_half_b 0.6
 
 * winding to winding
