@@ -62,11 +62,12 @@ BB_PERIOD_S = 1 / 150e6
 BB_EDGE_S = 50e-12
 
 # Held proportional step: twin runs, bb held low in one and stepped high in the other, compared
-# crossing by crossing 6 to 10 ns after the edge. The tank's answer to the NAND edge lifts the step
-# by up to a fifth for 3 to 4 ns (it is negative in the first ns), and from 6 ns on it stays flat to
-# 0.3 kHz. 2 ps gave the same step as 4 ps within 0.03 kHz at twice the CPU.
+# crossing by crossing 8 to 12 ns after the edge. The tank's answer to the NAND edge lifts the step
+# by up to a fifth for 3 to 4 ns (it is negative in the first ns). On the extracted banks at slow
+# the step still moved by 2.4 kHz across a window from 6 ns, so the window starts at 8 ns.
+# 2 ps gave the same step as 4 ps within 0.03 kHz at twice the CPU.
 TWIN_STEP_AT_S = 12e-9
-TWIN_SETTLE_S = 6e-9
+TWIN_SETTLE_S = 8e-9
 TWIN_WINDOW_S = 4e-9
 TWIN_STEP_S = STEP_S["fast"]
 TWIN_MATCH_S = 20e-15

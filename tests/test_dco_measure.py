@@ -344,7 +344,7 @@ def test_held_step_rejects_garbled_twins():
 
 def test_twin_window_follows_the_edge_by_six_to_ten_ns():
     start, stop = dco.twin_window()
-    assert (start - dco.TWIN_STEP_AT_S, stop - dco.TWIN_STEP_AT_S) == pytest.approx((6e-9, 10e-9))
+    assert (start - dco.TWIN_STEP_AT_S, stop - dco.TWIN_STEP_AT_S) == pytest.approx((8e-9, 12e-9))
 
 
 def test_twin_decks_differ_only_in_the_bb_level(tmp_path):
