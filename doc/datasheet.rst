@@ -208,9 +208,9 @@ subcircuit and the unit's instances.
    * - dco_core
      - Differential NMOS Colpitts: 400u/0.2u core whose gates sit on a core replica stacked on a
        varactor-like diode, so the taps' DC level follows the varactors' threshold; C1 (1.64 pF)
-       from drain to tap, C2 (1.35 pF) from tap to ground, 30-unit tails (3 mA a side) on the
+       from drain to tap, C2 (1.28 pF) from tap to ground, 30-unit tails (3 mA a side) on the
        filtered bias. Standby cuts the stack and pulls the gates to ground while the tails keep their
-       bias. The coil is a pi model of 1.2 nH with its centre tap at VDD whose turn loss rises with
+       bias. The coil is a pi model of 1.13 nH with its centre tap at VDD whose turn loss rises with
        temperature, Q 11.8 at -40 C and 10.2 at 125 C.
    * - dco_coarse_bank
      - 5-bit binary bank on the drains, bit k built from 2^k copies of one unit cell (25 fF MIM pair,
@@ -218,15 +218,15 @@ subcircuit and the unit's instances.
        plates sit at 0.8 V, which keeps its gate-to-drain voltage within the rating. A higher code
        gives a higher frequency.
    * - dco_medium_bank
-     - 31 thermometer MOS varactors (sg13_lv_nmos 15.4u, the kit's default card) on the taps, about
-       1.7 MHz a unit at tt.
+     - 31 thermometer MOS varactors (sg13_lv_nmos 23.1u in six fingers, the kit's default card) on
+       the taps, 4.17 fF of differential capacitance a unit at tt on the extracted bank.
    * - dco_fine_bank
-     - 95 thermometer varactors of the same design (1.04u), each behind a 1.75u series MIM capacitor
-       with a 20 um rhigh bias resistor, about 48 kHz a unit: 2r + 2m - 1 with r about 38 fine units
-       to a medium unit.
+     - 95 thermometer varactors of the same design (2.2u in two fingers), each behind a 1.75u series
+       MIM capacitor with a 20 um rhigh bias resistor, 0.119 fF a unit at tt extracted: 2r + 2m - 1
+       with r about 35 fine units to a medium unit.
    * - dco_prop_bank
-     - 16 varactors (1.08u) behind the same series capacitor with a 1.35u capacitor from gate to
-       ground, unit i switched by NAND(bb, prop_enable[i]), about 24.5 kHz a unit held at tt.
+     - 16 varactors (1.75u) behind the same series capacitor with a 1.15u capacitor from gate to
+       ground, unit i switched by NAND(bb, prop_enable[i]), 0.062 fF a unit at tt extracted.
    * - cml_div2
      - CML master-slave divide by 2 with the clock pair as tail; held and released on run.
    * - cml_to_cmos
@@ -246,6 +246,61 @@ subcircuit and the unit's instances.
        delay from the enable), so the tails' released charge does not shift the DCO at wake.
    * - cml_driver
      - Pre-amplifier from the tank, then an 80u pair with 50 ohm back-termination, 8 mA tail.
+
+Layout
+------
+
+The four DCO banks are drawn by ``layout/dco_banks.py``, which places the kit's PCells with gdstk,
+one leaf cell a bank. Units of the thermometer banks fill from the centre outwards in pairs
+reflected through it, and the coarse bank's bits are common-centroid, so a linear gradient cancels
+at every second code. The banks sit beside the core with their bus ports on the side that faces it.
+The extracted MOSFETs carry ``pre_layout=0``, on which the kit's card takes 20 nm off the
+capacitance length, so the varactors were sized on the extracted banks, not on the schematics.
+Each bank passes the kit's DRC deck with no error, matches its schematic in LVS and holds its DNL row
+at tt, slow and fast (``signoff run signoff/dco_<bank>_bank.toml`` on commit f063e7c, 2026-12-24,
+extracted banks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bank
+     - area (um²)
+     - unit step at tt (fF, differential)
+     - worst DNL (LSB)
+   * - dco_coarse_bank
+     - 13822
+     - 7.97
+     - 0.045 (fast)
+   * - dco_medium_bank
+     - 2484
+     - 4.17
+     - below 1e-8
+   * - dco_fine_bank
+     - 16662
+     - 0.119
+     - 0.016 (slow)
+   * - dco_prop_bank
+     - 3845
+     - 0.062
+     - 0.044 (fast)
+
+The DNL row allows 0.5 LSB. The extracted units are alike, so the DNL left is that of the wiring.
+
+.. figure:: plots/layout_dco_coarse_bank.png
+
+   dco_coarse_bank, 87 um by 158 um.
+
+.. figure:: plots/layout_dco_medium_bank.png
+
+   dco_medium_bank, 50 um by 50 um.
+
+.. figure:: plots/layout_dco_fine_bank.png
+
+   dco_fine_bank, 72 um by 230 um.
+
+.. figure:: plots/layout_dco_prop_bank.png
+
+   dco_prop_bank.
 
 Registers
 ---------
@@ -272,7 +327,7 @@ and a centre within a quarter of the held step of the held pre-run moved to the 
 drove.
 
 The proportional step is the held step, read from twin DCO runs with bb held and stepped once the
-tank's answer to the NAND edge has gone, 6 to 10 ns after the edge. The first reference cycle after
+tank's answer to the NAND edge has gone, 8 to 12 ns after the edge. The first reference cycle after
 a change of decision carries about 0.88 of it, which the model carries as a phase kick.
 
 The bandwidth and jitter rows assume 1.2 ps rms of jitter on the reference from 10 kHz to 75 MHz. The
