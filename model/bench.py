@@ -65,7 +65,7 @@ def main():
     workers = int(os.environ.get("MODEL_BENCH_WORKERS", blocks.WORKERS))
     runs = blocks.Runs(header, netlist, folder / "blocks", workers)
     parts = Parts()
-    run_name = f"signoff sim model --corner {corner}, schematic"
+    run_name = f"signoff sim model --corner {corner}, extracted banks"
 
     # The pool runs in the order of submission, so the chain to the twin runs goes first and the runs
     # that need no codes fill the workers beside it.

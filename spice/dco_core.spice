@@ -29,8 +29,8 @@ XC2_p tap_p VSS cap_cmim w=29.2u l=29.2u  ; 1.28 pF, with the core and extracted
 XC2_n tap_n VSS cap_cmim w=29.2u l=29.2u
 
 * tails, gates always on the filtered bias
-XM_tail_p tap_p vbn_dco VSS VSS sg13_lv_nmos w=120u l=0.5u ng=30 as=23.6p ad=22.8p ps=139.8u pd=131.4u  ; 30 bias units, 3 mA for start-up at the slow corner's lowest band
-XM_tail_n tap_n vbn_dco VSS VSS sg13_lv_nmos w=120u l=0.5u ng=30 as=23.6p ad=22.8p ps=139.8u pd=131.4u
+XM_tail_p tap_p vbn_dco VSS VSS sg13_lv_nmos w=136u l=0.5u ng=34 as=26.64p ad=25.84p ps=157.32u pd=148.92u  ; 34 bias units, 3.4 mA for start-up at the slow corner's lowest band on the extracted banks
+XM_tail_n tap_n vbn_dco VSS VSS sg13_lv_nmos w=136u l=0.5u ng=34 as=26.64p ad=25.84p ps=157.32u pd=148.92u
 XC_tail_gate vbn_dco VSS cap_cmim w=20u l=20u  ; 0.6 pF beside the tails against their kickback
 
 * wires
