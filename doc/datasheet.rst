@@ -208,7 +208,7 @@ subcircuit and the unit's instances.
    * - dco_core
      - Differential NMOS Colpitts: 400u/0.2u core whose gates sit on a core replica stacked on a
        varactor-like diode, so the taps' DC level follows the varactors' threshold; C1 (1.64 pF)
-       from drain to tap, C2 (1.28 pF) from tap to ground, 30-unit tails (3 mA a side) on the
+       from drain to tap, C2 (1.28 pF) from tap to ground, 34-unit tails (3.4 mA a side) on the
        filtered bias. Standby cuts the stack and pulls the gates to ground while the tails keep their
        bias. The coil is a pi model of 1.13 nH with its centre tap at VDD whose turn loss rises with
        temperature, Q 11.8 at -40 C and 10.2 at 125 C.
