@@ -96,28 +96,8 @@ def check_log(path):
             raise MeasureError(f"{path}: {line.strip()}")
 
 
-def subckt_ports(netlist, cell):
-    """Port names of a subcircuit in a netlist file, continuation lines joined."""
-    try:
-        text = Path(netlist).read_text(errors="replace")
-    except OSError as error:
-        raise MeasureError(f"{netlist}: {error}") from error
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found = [line.split()[2:] for line in lines
-             if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt"
-             and line.split()[1].lower() == cell.lower()]
-    if len(found) != 1:
-        raise MeasureError(f"{netlist}: {len(found)} definitions of subcircuit {cell}")
-    return [port for port in found[0] if "=" not in port and port.lower() != "params:"]
-
-
-def subckt_lines(netlist, cell):
-    """The body of a subcircuit in a netlist file, continuation lines joined, comments left out."""
+def _netlist_lines(netlist):
+    """A netlist file's lines, continuation lines joined, comments and blank lines left out."""
     try:
         text = Path(netlist).read_text(errors="replace")
     except OSError as error:
@@ -128,6 +108,22 @@ def subckt_lines(netlist, cell):
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line.split(";")[0].rstrip())
+    return [line for line in lines if line.strip()]
+
+
+def subckt_ports(netlist, cell):
+    """Port names of a subcircuit in a netlist file, continuation lines joined."""
+    found = [line.split()[2:] for line in _netlist_lines(netlist)
+             if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt"
+             and line.split()[1].lower() == cell.lower()]
+    if len(found) != 1:
+        raise MeasureError(f"{netlist}: {len(found)} definitions of subcircuit {cell}")
+    return [port for port in found[0] if "=" not in port and port.lower() != "params:"]
+
+
+def subckt_lines(netlist, cell):
+    """The body of a subcircuit in a netlist file, continuation lines joined, comments left out."""
+    lines = _netlist_lines(netlist)
     starts = [index for index, line in enumerate(lines) if line.split()[0].lower() == ".subckt"
               and len(line.split()) > 1 and line.split()[1].lower() == cell.lower()]
     if len(starts) != 1:
