@@ -55,8 +55,8 @@ that failed stands in `signoff/pending`. `bench/datasheet_table.py --markdown` g
 run's values. The block and loop rows are schematic simulations (loop rows from the two-run form:
 fitted DCO in the settling run, whole transistor deck in the threshold and step runs, the lock flag
 from the settling run); the model rows come from the phase-domain model on block figures measured on
-the schematic at the same corner; the logic rows from the RTL in Icarus. Nothing is drawn or
-extracted. The detector offset is the worse end of each bracket over 8 mismatch samples, the duty the
+the schematic at the same corner; the logic rows from the RTL in Icarus. In that run nothing was
+drawn or extracted. The detector offset is the worse end of each bracket over 8 mismatch samples, the duty the
 spread over the same 8. The crossed corners are in `doc/crossings.rst`. The bandwidth and jitter rows
 assume 1.2 ps rms of reference jitter. In the same run the bandwidth row held at every corner for
 reference jitter from 0.94 to 2.28 ps rms (the model bench's bandwidth against reference jitter,
