@@ -77,6 +77,11 @@ pj-rails:
 crossings: all
 	$(PYTHON) bench/crossings.py --jobs 4
 
+# control logic through the stock OpenROAD flow to a routed layout, and its figures
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run
+
 # DCO drift over temperature at the lock codes of each corner, for the tracking range in the datasheet
 drift:
 	signoff sim signoff/vantank.toml drift --corner tt,slow,fast -j 1 --out build/drift
