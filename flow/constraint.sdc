@@ -24,8 +24,8 @@ source /opt/signoff/sdc.tcl
 set logic_edge [at_mean_arrival clock_logic]
 set tap_edge [at_mean_arrival count_tap]
 
-# Decision pair: bb changes on the falling ref_clock edge, half a reference period ahead of the
-# clock_logic edge that takes it, and one falling edge later after that edge.
+# Decision pair: bb changes on every falling ref_clock edge, which comes half a reference period
+# before the clock_logic edge that takes it and half a reference period after the edge before.
 # The detector's clock-to-bb delay is taken as 0.5 ns.
 set detector_delay 0.5
 set bb_inputs [get_ports {bb_pair[*]}]
