@@ -20,8 +20,9 @@ layout-plots:
 # packages and tools, so that `make loop` and `make test` run on a fresh machine
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice iverilog vvp yosys signoff; do \
+	@for tool in ngspice iverilog vvp yosys openroad klayout signoff; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME holds no flow Makefile" >&2; exit 1; }
 	@yosys -q -p "help read_slang" >/dev/null || { echo "yosys has no read_slang" >&2; exit 1; }
 
 # logic compiles as the loop benches compile it

@@ -27,7 +27,7 @@ SOURCE = {
     "loop": "loop bench, extracted banks",
     "logic": "RTL in Icarus",
     "reset": "RTL in Icarus",
-    "flow": "logic flow",
+    "flow": "stock ORFS flow, routed",
 }
 
 

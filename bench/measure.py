@@ -156,6 +156,35 @@ def device_path(netlist, cell, unit_cell, unit_path, model, nodes):
     raise MeasureError(f"{netlist}: no {model} on {' '.join(nodes)} in {cell}")
 
 
+def drain_on_gate(netlist, cell, unit_cell, model, gate):
+    """Net in cell that the first model device gated by cell's port gate drains, in either netlist.
+
+    The schematic reaches the device through an instance of unit_cell, so there the net is the
+    instance's node on the unit port the device drains. An extracted cell is flat, and its internal
+    nets are named by place, not by the schematic, wherever units are alike.
+    """
+    lines = [line.split() for line in subckt_lines(netlist, cell) if line[0].lower() == "x"]
+    for line in lines:
+        terminals = [word for word in line[1:] if "=" not in word]
+        if terminals[-1].lower() == unit_cell.lower() and gate.lower() in (t.lower() for t in terminals):
+            ports = subckt_ports(netlist, unit_cell)
+            if len(ports) != len(terminals) - 1:
+                raise MeasureError(f"{netlist}: {line[0]} has {len(terminals) - 1} nodes for {len(ports)} ports")
+            nodes = dict(zip((port.lower() for port in ports), terminals[:-1]))
+            inner = [port for port, node in nodes.items() if node.lower() == gate.lower()]
+            for device in subckt_lines(netlist, unit_cell):
+                words = [word for word in device.split()[1:] if "=" not in word]
+                if device[0].lower() == "x" and words[-1].lower() == model.lower() \
+                        and words[1].lower() in inner and words[0].lower() in nodes:
+                    return nodes[words[0].lower()]
+            raise MeasureError(f"{netlist}: no {model} in {unit_cell} gated by {gate} drains a port")
+    for line in lines:
+        terminals = [word for word in line[1:] if "=" not in word]
+        if terminals[-1].lower() == model.lower() and len(terminals) == 5 and terminals[1].lower() == gate.lower():
+            return terminals[0]
+    raise MeasureError(f"{netlist}: no {model} gated by {gate} in {cell}")
+
+
 def numbered_ports(ports, prefix):
     """How many ports are named prefix0, prefix1, ... in order, with no gap."""
     numbers = [int(port[len(prefix):]) for port in ports

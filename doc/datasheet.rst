@@ -77,7 +77,7 @@ Operation
 After reset the logic waits for the bias, starts the DCO and calibrates it against the reference. The
 band search finds the coarse code by binary search, counting the divide-by-64 tap over 256 logic cycles
 for each of its five bits. The trim then counts the tap over 1536 cycles with the medium bank at each
-end. The two counts set the number of proportional units (132 over the span in counts, within 4 to 16),
+end. The two counts set the number of proportional units (176 over the span in counts, within 4 to 16),
 check that the lock point lies inside the band with an eighth of the span to spare, and give the medium
 code at which acquire starts. A target outside the band steps the coarse code once and confirms the new
 band with a 512-cycle count.
@@ -145,53 +145,49 @@ Tracking after calibration
 Once calibrated, the loop follows a drifting DCO with the fine bank and by recentring it with the
 medium bank, but it keeps the coarse band that the calibration chose. The room it has is the distance
 from the lock point to the ends of the band's medium range, plus the fine bank's half span. The band
-check guarantees an eighth of the medium span on either side (2 counts of the trim window, 6.25 MHz,
-at tt and fast, 1 count at slow) plus the fine half span. Beyond the room the watch count misses and the
-loop recalibrates, with lock low for about 90 us.
+check guarantees an eighth of the medium span on either side (1 count of the trim window, 3.125 MHz,
+at tt and slow, 2 counts at fast) plus the fine half span. Beyond the room the watch count misses and
+the loop recalibrates, with lock low for about 90 us.
 
 The table sets the least room over the reference range against the DCO's drift at fixed lock codes
 from -40 to 125 C. The room is the model mirror's calibration on each corner's bank table, the
 reference swept from 147 to 153 MHz in 20 kHz steps (``python3 bench/bank_tables.py --tracking`` on the
-tables of the netlists hashed in them). "Up" is room for the DCO to drift up, "down" for it to drift
-down. The band check's own guarantee is the logic bench's drift cases at tt and slow, and the same
-rule (2 counts plus 47 fine units) on the fast table. The drift is ``make drift`` on 2026-12-24 (schematic, lock codes found at the corner's own
-temperature, then 15 ns settled runs at -40, 27, 85 and 125 C). The frequency peaks near 85 C, so a
-part calibrated cold and warmed sees the largest rise.
+tables of 2026-12-25, extracted banks). "Up" is room for the DCO to drift up, "down" for it to drift
+down. The band check's own guarantee is the rule above at 150 MHz. The drift is ``make drift`` on
+2026-12-25 (extracted banks, lock codes found at the corner's own temperature, then 15 ns settled runs
+at -40, 27, 85 and 125 C), the largest rise from a colder to a warmer temperature.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 16 16 18 18
+   :widths: 16 16 16 16 18
 
    * - corner
      - up room (MHz)
      - down room (MHz)
      - band check alone (MHz)
      - drift up, cold to warm (MHz)
-     - drift down, warm to cold (MHz)
    * - tt
-     - 10.34
-     - 24.59
-     - 8.56
-     - 8.05
-     - 8.05
+     - 8.27
+     - 25.25
+     - 5.33
+     - 7.55
    * - slow
-     - 5.46
-     - 16.59
-     - 5.19
-     - 5.33
-     - 5.33
+     - 5.18
+     - 16.89
+     - 5.11
+     - 4.48
    * - fast
-     - 13.79
-     - 31.49
-     - 8.70
-     - 8.43
-     - 8.43
+     - 10.65
+     - 31.55
+     - 8.55
+     - 11.61
 
-At slow the room is no larger than the drift: 5.46 MHz against 5.33 MHz is inside the accuracy of
-either figure, and the band check alone guarantees only 5.19 MHz. A part calibrated at -40 C in a slow
-process with the lock point at the band check's edge can therefore recalibrate once as it warms. A
-band choice that centres the lock code was tried and taken out (design notes, Loop logic); a band step
-in track is the design that follows.
+At fast the room is smaller than the drift: a fast part calibrated at -40 C and warmed to 125 C can
+recalibrate once. At tt the band check alone guarantees less than the drift, but in the mirror's scan in 0.1 MHz
+steps the band search left the lock point at least one count inside the check's edge there, which the
+up room includes.
+A band choice that centres the lock code was tried and taken out (design notes, Loop logic); a band
+step in track is the design that follows.
 
 Blocks
 ------
@@ -208,7 +204,7 @@ subcircuit and the unit's instances.
    * - dco_core
      - Differential NMOS Colpitts: 400u/0.2u core whose gates sit on a core replica stacked on a
        varactor-like diode, so the taps' DC level follows the varactors' threshold; C1 (1.64 pF)
-       from drain to tap, C2 (1.28 pF) from tap to ground, 34-unit tails (3.4 mA a side) on the
+       from drain to tap, C2 (1.20 pF) from tap to ground, 34-unit tails (3.4 mA a side) on the
        filtered bias. Standby cuts the stack and pulls the gates to ground while the tails keep their
        bias. The coil is a pi model of 1.13 nH with its centre tap at VDD whose turn loss rises with
        temperature, Q 11.8 at -40 C and 10.2 at 125 C.
@@ -218,14 +214,14 @@ subcircuit and the unit's instances.
        plates sit at 0.8 V, which keeps its gate-to-drain voltage within the rating. A higher code
        gives a higher frequency.
    * - dco_medium_bank
-     - 31 thermometer MOS varactors (sg13_lv_nmos 23.1u in six fingers, the kit's default card) on
-       the taps, 4.17 fF of differential capacitance a unit at tt on the extracted bank.
+     - 31 thermometer MOS varactors (sg13_lv_nmos 30u in six fingers, the kit's default card) on
+       the taps, 5.48 fF of differential capacitance a unit at tt on the extracted bank.
    * - dco_fine_bank
-     - 95 thermometer varactors of the same design (2.2u in two fingers), each behind a 1.75u series
-       MIM capacitor with a 20 um rhigh bias resistor, 0.119 fF a unit at tt extracted: 2r + 2m - 1
-       with r about 35 fine units to a medium unit.
+     - 95 thermometer varactors of the same design (3u in two fingers), each behind a 2u series
+       MIM capacitor with a 20 um rhigh bias resistor, 0.166 fF a unit at tt extracted: 2r + 2m - 1
+       with r about 33 fine units to a medium unit.
    * - dco_prop_bank
-     - 16 varactors (1.75u) behind the same series capacitor with a 1.15u capacitor from gate to
+     - 16 varactors (1.75u) behind a 1.75u series capacitor with a 1.15u capacitor from gate to
        ground, unit i switched by NAND(bb, prop_enable[i]), 0.062 fF a unit at tt extracted.
    * - cml_div2
      - CML master-slave divide by 2 with the clock pair as tail; held and released on run.

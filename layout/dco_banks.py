@@ -166,7 +166,8 @@ def centroid_order(slots):
 MEDIUM_PITCH = 3.82  # column pitch
 MEDIUM_COLUMNS = 11
 MEDIUM_ROWS = 3
-GATE_AXIS = 4.5  # tap bus centre above a varactor's origin, shared with the facing row
+MEDIUM_FINGER = 5.0  # varactor finger width, as in the schematic
+GATE_AXIS = MEDIUM_FINGER + 0.65  # tap bus centre above a varactor's origin, shared with the facing row
 
 
 def medium_half(devices):
@@ -174,11 +175,12 @@ def medium_half(devices):
     source and drain fingers joined at the bottom."""
     half = gdstk.Cell("dco_medium_half")
     place(half, devices["medium_varactor"], 0, 0)
-    rect(half, GATPOLY, 0.25, 4.03, 3.11, 4.38)
+    top = MEDIUM_FINGER + 0.18  # gate bar above the fingers
+    rect(half, GATPOLY, 0.25, top, 3.11, top + 0.35)
     for k in range(6):
         x = 0.405 + 0.51 * k
-        rect(half, CONT, x - 0.08, 4.13, x + 0.08, 4.29)
-    rect(half, METAL1, 0.275, 4.08, 3.085, 4.34)
+        rect(half, CONT, x - 0.08, top + 0.1, x + 0.08, top + 0.26)
+    rect(half, METAL1, 0.275, top + 0.05, 3.085, top + 0.31)
     for k in range(7):
         x = 0.07 + 0.51 * k
         rect(half, METAL1, x, -0.48, x + 0.16, 0)
@@ -243,11 +245,12 @@ def dco_medium_bank(devices):
 
 
 # fine bank
-FINE_PITCH = 3.2  # column pitch: one MIM plate, two resistors
+FINE_PITCH = 3.45  # column pitch: one MIM plate, two resistors
 FINE_COLUMNS = 19
 FINE_ROWS = 5
-FINE_BAND = 32.0  # channel edge to channel edge across a band of resistors
-FINE_STRIP = (2.5, 6.0)  # a side's TopMetal1 tap strip above its channel edge
+FINE_BAND = 32.3  # channel edge to channel edge across a band of resistors
+FINE_STRIP = (2.5, 6.3)  # a side's TopMetal1 tap strip above its channel edge
+FINE_FINGER = 1.5  # varactor finger width, as in the schematic
 
 
 def fine_far_end():
@@ -271,9 +274,10 @@ def fine_side(devices, far_end):
     for x in (1.14, 1.65, 2.16):
         rect(side, METAL1, x, 0, x + 0.16, 0.48)
     rect(side, METAL1, 1.14, 0, 2.32, 0.26)
-    rect(side, GATPOLY, 1.325, 1.65, 2.135, 2.04)
-    rect(side, CONT, 1.395, 1.81, 1.555, 1.97)
-    stack(side, 0, 4, 1.245, 1.76, 1.705, 2.22)
+    gate = 0.48 + FINE_FINGER + 0.07  # gate bar above the fingers
+    rect(side, GATPOLY, 1.325, gate, 2.135, gate + 0.39)
+    rect(side, CONT, 1.395, gate + 0.16, 1.555, gate + 0.32)
+    stack(side, 0, 4, 1.245, gate + 0.11, 1.705, gate + 0.57)
 
     # substrate tie onto the row's Metal2 ground line
     place(side, devices["fine_tie"], 0.2, 0.48)
@@ -842,9 +846,9 @@ def picture(name):
 # the banks' kit devices
 DEVICE_SPECS = {
     "tie": ("ptap1", {"w": "0.6u", "l": f"{TIE}u"}),
-    "medium_varactor": ("nmos", {"w": "23.1u", "l": "0.13u", "ng": "6"}),
-    "fine_varactor": ("nmos", {"w": "2.2u", "l": "0.13u", "ng": "2"}),
-    "fine_series": ("cmim", {"w": "1.75u", "l": "1.75u"}),
+    "medium_varactor": ("nmos", {"w": f"{6 * MEDIUM_FINGER:g}u", "l": "0.13u", "ng": "6"}),
+    "fine_varactor": ("nmos", {"w": f"{2 * FINE_FINGER:g}u", "l": "0.13u", "ng": "2"}),
+    "fine_series": ("cmim", {"w": "2u", "l": "2u"}),
     "fine_bias": ("rhigh", {"w": "0.5u", "l": "20u", "b": "0"}),
     "fine_tie": ("ptap1", {"w": "0.6u", "l": "1.0u"}),
 }

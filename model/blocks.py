@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT / "bench") not in sys.path:
     sys.path.insert(0, str(ROOT / "bench"))
 import dco  # noqa: E402
-from measure import DATA_FILE, MeasureError, crossings, read_wrdata, run_ngspice, subckt_ports  # noqa: E402
+from measure import (DATA_FILE, MeasureError, crossings, drain_on_gate, read_wrdata, run_ngspice,  # noqa: E402
+                     subckt_ports)
 
 from .plant import COARSE_CODES, FINE_UNITS, MEDIUM_UNITS, BankTable  # noqa: E402
 
@@ -575,6 +576,8 @@ class Runs:
     def __init__(self, header, netlist, folder, workers=WORKERS):
         self.header, self.netlist = str(header), str(netlist)
         self.folder = Path(folder)
+        # first unit's control, by its enable PMOS: an extraction names alike units' nets by place
+        self.control = "xprop." + drain_on_gate(netlist, "dco_prop_bank", "dco_prop_unit", "sg13_lv_pmos", "p0").lower()
         self.dco_folder = self.folder / "dco"
         self.count = 0
         self.pool = ThreadPoolExecutor(max_workers=workers)
@@ -657,7 +660,7 @@ class Runs:
         common += _kick_source() + [
             "* bb through two inverters of the kit's devices", *dco.BB_DRIVER] + preset_lines(PRESET_RELEASE)
         saves = ["v(out_p)", "v(out_n)", "v(tap_p)", "v(tap_n)", "i(vtank_sense)", "v(vbn)", "v(vbn_dco)",
-                 "v(xprop.control0)"]
+                 f"v({self.control})"]
         edge = 50e-12
         futures = {}
         # Both runs hold the same source corners, the twin's at zero: the corners are breakpoints, and
@@ -679,7 +682,8 @@ class Runs:
                                         "\n".join(lines), ["time"] + saves)
 
         def result():
-            return twin_analysis(futures["twin"].result(), futures["kicked"].result(), times, step_time, window)
+            return twin_analysis(futures["twin"].result(), futures["kicked"].result(), times, step_time, window,
+                                 f"v({self.control})")
         return result
 
     # wake from standby at the lock codes
@@ -798,7 +802,7 @@ class Runs:
                   f"vtap_p tap_p 0 {tap_volts:.6g}", f"vtap_n tap_n 0 {tap_volts:.6g}",
                   "cwire_bb bb VSS 20f", "cwire_ref_clock ref_clock VSS 15f", "cload_bb_prev bb_prev VSS 5f",
                   "cload_clock_logic clock_logic VSS 5f"]
-        saves = ["v(ref_in)", "v(ref_clock)", "v(bb)", "v(xprop.control0)"]
+        saves = ["v(ref_in)", "v(ref_clock)", "v(bb)", f"v({self.control})"]
         # trtol as in the DCO runs: the cap_cmim series resistors of the proportional units
         # otherwise cut the step far below the detector's 4 ps
         lines += [".options method=trap reltol=1e-4 trtol=50", f".tran 2p {stop:.6e} 0 4p", f".save {' '.join(saves)}",
@@ -813,7 +817,7 @@ class Runs:
             keep = t > start + REFERENCE_SETTLE_CYCLES * PERIOD
             ref_edges = crossings(t[keep], wave["v(ref_clock)"][keep], vdd / 2, "rise")
             ref_falls = crossings(t[keep], wave["v(ref_clock)"][keep], vdd / 2, "fall")
-            control = np.concatenate([crossings(t[keep], wave["v(xprop.control0)"][keep], vdd / 2, edge)
+            control = np.concatenate([crossings(t[keep], wave[f"v({self.control})"][keep], vdd / 2, edge)
                                       for edge in ("rise", "fall")])
             bb_edges = np.concatenate([crossings(t[keep], wave["v(bb)"][keep], vdd / 2, edge)
                                        for edge in ("rise", "fall")])
@@ -949,7 +953,7 @@ def differential_admittance(folder, name, element, frequency, header=None):
     return differential_conductance(complex(columns["zr"][1], columns["zi"][1]), 0.5)
 
 
-def twin_analysis(twin, kicked, times, step_time, window):
+def twin_analysis(twin, kicked, times, step_time, window, control):
     """Sensitivities at out_p (first half of the kicks) and tap_p, bias points and tank current, the
     held proportional step and its first cycle, and the settled frequency, from the twin runs."""
     t = twin["time"]
@@ -967,7 +971,7 @@ def twin_analysis(twin, kicked, times, step_time, window):
     free, step, spread = twin_step(twin_edges, shift, window[0], window[1], STEP)
 
     # the first reference cycle after the units switch, against the quiet stretch before the bb edge
-    switch = switch_time(kicked["time"], kicked["v(xprop.control0)"], step_time - 0.5e-9)
+    switch = switch_time(kicked["time"], kicked[control], step_time - 0.5e-9)
     kick = first_cycle_kick(twin_edges, shift, switch, PERIOD,
                             (step_time - QUIET_STRETCH, step_time - 50e-12), window)
 

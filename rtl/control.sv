@@ -29,7 +29,7 @@ module control #(
     parameter int CONFIRM_WINDOW = 512,
     parameter int SPAN_MIN = 10,
     parameter int SPAN_MAX = 40,
-    parameter int TRIM_CONSTANT = 132,      // 8, 10 and 7 units at tt, slow and fast
+    parameter int TRIM_CONSTANT = 176,      // 11, 14 and 10 units at tt, slow and fast
     parameter int TRIM_FAULT_UNITS = 8,
     parameter int PROP_UNITS_MIN = 4,
     parameter int PROP_UNITS_MAX = 16,

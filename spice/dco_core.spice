@@ -25,8 +25,8 @@ XM_core_n out_n gate_bias tap_n VSS sg13_lv_nmos w=400u l=0.2u ng=80 as=77p ad=7
 * Colpitts divider
 XC1_p out_p tap_p cap_cmim w=33u l=33u  ; 1.64 pF, lifts the slow corner's highest band to about 5.0 GHz
 XC1_n out_n tap_n cap_cmim w=33u l=33u
-XC2_p tap_p VSS cap_cmim w=29.2u l=29.2u  ; 1.28 pF, with the core and extracted banks about 1.1 C1 for start-up
-XC2_n tap_n VSS cap_cmim w=29.2u l=29.2u
+XC2_p tap_p VSS cap_cmim w=28.3u l=28.3u  ; 1.20 pF, with the core and extracted banks about 1.1 C1 for start-up
+XC2_n tap_n VSS cap_cmim w=28.3u l=28.3u
 
 * tails, gates always on the filtered bias
 XM_tail_p tap_p vbn_dco VSS VSS sg13_lv_nmos w=136u l=0.5u ng=34 as=26.64p ad=25.84p ps=157.32u pd=148.92u  ; 34 bias units, 3.4 mA for start-up at the slow corner's lowest band on the extracted banks

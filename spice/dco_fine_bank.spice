@@ -3,12 +3,12 @@
 * One unit: a varactor behind a series cap_cmim on each tap, its gate held at the tap's DC level
 * through a short rhigh.
 .subckt dco_fine_unit VSS tap_p tap_n control
-XC_series_p tap_p gate_p cap_cmim w=1.75u l=1.75u  ; about 48 kHz at tt, 38 units to a medium unit
+XC_series_p tap_p gate_p cap_cmim w=2u l=2u  ; 6 fF, twice the varactor, so that the step grows with it
 XR_bias_p tap_p gate_p VSS rhigh w=0.5u l=20u b=0  ; short, so its own parasitic (about 1 fF) stays small against the step
-XM_varactor_p control gate_p control VSS sg13_lv_nmos w=2.2u l=0.13u ng=2 as=0.638p ad=0.418p ps=5.56u pd=2.96u  ; sets the step with the series cap. 2.2u in two fingers, not 1.04u in one, because the extracted model (pre_layout=0) shortens the capacitance length.
-XC_series_n tap_n gate_n cap_cmim w=1.75u l=1.75u
+XM_varactor_p control gate_p control VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=0.87p ad=0.57p ps=7.16u pd=3.76u  ; sets the step with the series cap. Two 1.5u fingers on the extracted bank, whose model (pre_layout=0) shortens the capacitance length, for a medium step of about 33 units
+XC_series_n tap_n gate_n cap_cmim w=2u l=2u
 XR_bias_n tap_n gate_n VSS rhigh w=0.5u l=20u b=0
-XM_varactor_n control gate_n control VSS sg13_lv_nmos w=2.2u l=0.13u ng=2 as=0.638p ad=0.418p ps=5.56u pd=2.96u
+XM_varactor_n control gate_n control VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=0.87p ad=0.57p ps=7.16u pd=3.76u
 .ends dco_fine_unit
 
 * 95 units hold a medium step from any settled code with 4 codes of margin at the worst corner

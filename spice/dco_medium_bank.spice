@@ -2,8 +2,8 @@
 
 * one unit: a varactor on each tap, source and drain on the code bit
 .subckt dco_medium_unit VSS tap_p tap_n control
-XM_varactor_p control tap_p control VSS sg13_lv_nmos w=23.1u l=0.13u ng=6 as=5.159p ad=4.389p ps=33.48u pd=25.38u  ; about 1.7 MHz at tt once extracted, a span of 16 counts in the lock band, 13 at slow. Six fingers, not four, because the extracted model (pre_layout=0) shortens the capacitance length and the step by a third.
-XM_varactor_n control tap_n control VSS sg13_lv_nmos w=23.1u l=0.13u ng=6 as=5.159p ad=4.389p ps=33.48u pd=25.38u
+XM_varactor_p control tap_p control VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=6.7p ad=5.7p ps=42.68u pd=32.28u  ; six 5u fingers: a span of 15 counts at tt, 13 at slow and 18 at fast on the extracted bank, so that one trim count moves the starting code by about two units
+XM_varactor_n control tap_n control VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=6.7p ad=5.7p ps=42.68u pd=32.28u
 .ends dco_medium_unit
 
 .subckt dco_medium_bank VDD VSS tap_p tap_n

@@ -113,13 +113,13 @@ def test_tap_count_is_floored_counts_of_the_divide_by_64_tap():
 
 
 def test_trim_units_round_half_up_and_clamp():
-    assert dco.TRIM_CONSTANT == 132
-    assert dco.trim_units(16) == 8
-    assert dco.trim_units(24) == 6    # 5.5 rounds up, as the logic's divider does
-    assert dco.trim_units(20) == 7
-    assert dco.trim_units(13) == 10
-    assert dco.trim_units(40) == 4    # 3.3 clamps to the fewest units
-    assert dco.trim_units(10) == 13
+    assert dco.TRIM_CONSTANT == 176
+    assert dco.trim_units(16) == 11
+    assert dco.trim_units(32) == 6    # 5.5 rounds up, as the logic's divider does
+    assert dco.trim_units(20) == 9
+    assert dco.trim_units(13) == 14
+    assert dco.trim_units(40) == 4
+    assert dco.trim_units(10) == 16   # 17.6 clamps to the most units
 
 
 def test_trim_follows_the_logic_window():
@@ -138,7 +138,7 @@ def test_trim_of_a_62_mhz_span():
     f_low = 4.77e9
     span = dco.tap_count(f_low + 62e6) - dco.tap_count(f_low)
     assert span in (19, 20)
-    assert dco.trim_units(span) == 7
+    assert dco.trim_units(span) == 9
 
 
 # coil Q

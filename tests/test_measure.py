@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 from measure import (MeasureError, average_power, check_log, counts_between, crossings, decisions, frequency,
                      lock_rise, numbered_ports, phase_errors, read_wrdata, rise_time, run_ngspice, settled,
-                     slope, subckt_ports, device_path,
+                     slope, subckt_ports, device_path, drain_on_gate,
                      wrong_decisions)
 
 REFERENCE_PERIOD = 1 / 150e6
@@ -366,6 +366,59 @@ def test_device_path_in_schematic_and_extracted_banks(tmp_path):
     unended.write_text(EXTRACTED_MEDIUM.replace(".ends dco_medium_bank\n", ""))
     with pytest.raises(MeasureError):
         device_path(unended, "dco_medium_bank", "dco_medium_unit", "x", "sg13_lv_nmos", nodes)
+
+
+SCHEMATIC_PROP = """.subckt dco_prop_unit VDD VSS bb enable control
+XM_nand_nb stack enable VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XM_nand_pa control bb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XM_nand_pb control enable VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+.ends dco_prop_unit
+.subckt dco_prop_bank VDD VSS bb p0 p1
+Xunit1 VDD VSS bb p1 control1 dco_prop_unit
+Xunit0 VDD VSS bb p0 control0 dco_prop_unit
+.ends dco_prop_bank
+"""
+
+EXTRACTED_PROP = """* dco_prop_bank, extracted
+.subckt dco_prop_bank VDD VSS bb p0 p1
+X0 net_a p1 VDD VDD sg13_lv_pmos ad=0.1p w=0.3u l=0.13u
+X1 net_s0 p0 VSS VSS sg13_lv_nmos ad=0.1p w=0.3u l=0.13u
+X2 net_b bb VDD VDD sg13_lv_pmos ad=0.1p w=0.3u l=0.13u
+X3 net_b p0
++ VDD VDD sg13_lv_pmos ad=0.1p w=0.3u l=0.13u
+.ends dco_prop_bank
+"""
+
+
+def test_drain_on_gate_in_schematic_and_extracted_banks(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC_PROP)
+    assert drain_on_gate(schematic, "dco_prop_bank", "dco_prop_unit", "sg13_lv_pmos", "p0") == "control0"
+    assert drain_on_gate(schematic, "dco_prop_bank", "dco_prop_unit", "sg13_lv_pmos", "p1") == "control1"
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED_PROP)
+    assert drain_on_gate(extracted, "dco_prop_bank", "dco_prop_unit", "sg13_lv_pmos", "p0") == "net_b"
+    assert drain_on_gate(extracted, "dco_prop_bank", "dco_prop_unit", "sg13_lv_pmos", "p1") == "net_a"
+    assert drain_on_gate(extracted, "dco_prop_bank", "dco_prop_unit", "sg13_lv_nmos", "p0") == "net_s0"
+
+
+def test_drain_on_gate_rejects_missing_and_garbled_netlists(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC_PROP)
+    with pytest.raises(MeasureError):
+        drain_on_gate(schematic, "dco_prop_bank", "dco_prop_unit", "sg13_lv_nmos", "p0")
+    with pytest.raises(MeasureError):
+        drain_on_gate(schematic, "dco_prop_bank", "dco_prop_unit", "sg13_lv_pmos", "p2")
+    short = tmp_path / "short.spice"
+    short.write_text(SCHEMATIC_PROP.replace("Xunit1 VDD VSS bb p1 control1", "Xunit1 VDD VSS bb p1"))
+    with pytest.raises(MeasureError):
+        drain_on_gate(short, "dco_prop_bank", "dco_prop_unit", "sg13_lv_pmos", "p1")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED_PROP)
+    with pytest.raises(MeasureError):
+        drain_on_gate(extracted, "dco_prop_bank", "dco_prop_unit", "sg13_lv_pmos", "p2")
+    with pytest.raises(MeasureError):
+        drain_on_gate(tmp_path / "absent.spice", "dco_prop_bank", "dco_prop_unit", "sg13_lv_pmos", "p0")
 
 
 # every run simulates

@@ -31,11 +31,12 @@ def test_band_check_margin_and_confirm_scaling():
 
 
 def test_proportional_units_from_span():
-    assert SETTINGS.TRIM_CONSTANT == 132
-    assert logic.proportional_units(20, SETTINGS) == (7, False)       # 6.6
-    assert logic.proportional_units(16, SETTINGS) == (8, False)       # 8.25
-    assert logic.proportional_units(40, SETTINGS) == (4, False)       # 3.3, clamped
-    assert logic.proportional_units(10, SETTINGS) == (13, False)      # 13.2
+    assert SETTINGS.TRIM_CONSTANT == 176
+    assert logic.proportional_units(20, SETTINGS) == (9, False)       # 8.8
+    assert logic.proportional_units(16, SETTINGS) == (11, False)
+    assert logic.proportional_units(32, SETTINGS) == (6, False)       # 5.5 rounds up
+    assert logic.proportional_units(40, SETTINGS) == (4, False)       # 4.4
+    assert logic.proportional_units(10, SETTINGS) == (16, False)      # 17.6, clamped
     assert logic.proportional_units(9, SETTINGS) == (8, True)
     assert logic.proportional_units(41, SETTINGS) == (8, True)
 

@@ -18,9 +18,9 @@ def test_lock_from_reset_finds_the_band_and_locks():
     cycles, control = nonlinear.lock_from_reset(PARAMS, seed=1)
     frequency = PARAMS.bank.frequency(control.coarse, control.medium, control.fine, control.prop_units, 0)
     assert abs(frequency - 4.8e9) < 1e6
-    # the nominal table's 62 MHz medium span counts 19 or 20 at W = 1536: round(132 / span) is 7
+    # the nominal table's 62 MHz medium span counts 19 or 20 at W = 1536: round(176 / span) is 9
     assert control.n31 - control.n0 in (19, 20)
-    assert control.prop_units == 7 and control.ratio in (33, 34)
+    assert control.prop_units == 9 and control.ratio in (33, 34)
     # bias and start 450, band search 6 x 272, trim 2 x 1552, acquire, boost 144 and ratio 1281 logic cycles
     assert 80e-6 < cycles * 2 / 150e6 < 95e-6
     assert [event[1] for event in control.events if event[1].isupper()][-1] == "TRACK" and control.calibrated
