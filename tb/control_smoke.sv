@@ -153,7 +153,7 @@ module control_smoke;
         check(status[11:8] == 4'd9 && status[5] == 1 && status[4:1] == 0,
               $sformatf("track, calibrated, no fault: status %h", status));
         read_register(6'h06, value);
-        check(value == 7, $sformatf("proportional units %0d, round(132 / 20)", value));
+        check(value == 9, $sformatf("proportional units %0d, round(176 / 20)", value));
         read_register(6'h05, value);
         check(value >= 35 && value <= 37, $sformatf("measured ratio %0d, DCO 36.4", value));
         $display("ratio %0d, coarse %0d, medium %0d, fine %0d", value, coarse, $countones(medium_bus),
