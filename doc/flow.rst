@@ -101,8 +101,10 @@ Settings
 Results
 -------
 
-From ``signoff sim signoff/vantank.toml flow --corner tt --out build/flow_sim`` on 2026-12-25, in 7 min
-41 s of wall time and 13 min of CPU on two cores (detailed routing 337 s of it).
+From the flow bench in the clean-clone CI of commit 7ea253a (2026-12-25), with the figures the script
+printed and the rest read from that run's reports (``6_report.json`` and ``6_finish.rpt``). An earlier
+run of the same flow before the trim constant changed in the RTL took 7 min 41 s of wall time and
+13 min of CPU on two cores, detailed routing 337 s of it.
 
 .. list-table::
    :header-rows: 1
@@ -111,14 +113,14 @@ From ``signoff sim signoff/vantank.toml flow --corner tt --out build/flow_sim`` 
      - slow
      - fast
    * - worst setup slack (ns)
-     - 2.380
-     - 2.648
+     - 2.416
+     - 2.663
    * - worst hold slack (ns)
-     - 0.271
-     - 0.114
+     - 0.261
+     - 0.111
    * - power (mW)
-     - 4.89
-     - 7.51
+     - 4.68
+     - 7.17
 
 .. list-table::
    :header-rows: 1
@@ -128,23 +130,23 @@ From ``signoff sim signoff/vantank.toml flow --corner tt --out build/flow_sim`` 
    * - violations left by the detailed router
      - 0
    * - cell area, fill excluded (µm²)
-     - 86,492
+     - 86,712
    * - cells, fill excluded
-     - 6,727
+     - 6,862
    * - registers
      - 624
    * - clock tree buffers, clock inverters
-     - 154, 40
+     - 143, 41
    * - core utilisation
-     - 49.5 %
+     - 49.1 %
    * - die (µm²)
-     - 207,366
+     - 208,529
 
 The worst setup path is bb_pair into its register, whose window is the 2.833 ns that the falling
-reference edge leaves. The worst path between registers, from the sequencer's state into the fine
-bank's thermometer register, keeps 3.44 ns at slow. The bench prints ``power_mw`` at the
+reference edge leaves. In the earlier run the worst path between registers, from the sequencer's
+state into the fine bank's thermometer register, kept 3.44 ns at slow. The bench prints ``power_mw`` at the
 fast corner. Power is the timer's vectorless estimate with its default activities. The flops and the
-clock tree take about 84 % of it, as every register is clocked on every logic cycle, and both corners
+clock tree take about 86 % of it, as every register is clocked on every logic cycle, and both corners
 lie above the 3 mW that the plan gives the logic at typical.
 
 The flow's KLayout DRC and LVS were not run (its ``make lvs`` fails as installed), nor any gate-level

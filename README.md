@@ -61,49 +61,49 @@ must make its row fail:
 
 ## Results
 
-The table is the whole sign-off run of the clean-clone CI of commit 934de77 (2026-12-24, 46.8 minutes
-of wall time for `make test` and 349 CPU minutes on 8 cores), which ended SIGNOFF OPEN: every row
+The table is the whole sign-off run of the clean-clone CI of commit 7ea253a (2026-12-25, 84.9 minutes
+of wall time for `make test` and 633 CPU minutes on 8 cores), which ended SIGNOFF OPEN: every row
 that failed stands in `signoff/pending`. `bench/datasheet_table.py --markdown` generated it from that
-run's values. The block and loop rows are schematic simulations (loop rows from the two-run form:
-fitted DCO in the settling run, whole transistor deck in the threshold and step runs, the lock flag
-from the settling run); the model rows come from the phase-domain model on block figures measured on
-the schematic at the same corner; the logic rows from the RTL in Icarus. In that run nothing was
-drawn or extracted. The detector offset is the worse end of each bracket over 8 mismatch samples, the duty the
-spread over the same 8. The crossed corners are in `doc/crossings.rst`. The bandwidth and jitter rows
-assume 1.2 ps rms of reference jitter. In the same run the bandwidth row held at every corner for
-reference jitter from 0.94 to 2.28 ps rms (the model bench's bandwidth against reference jitter,
-interpolated between its printed points, in `doc/datasheet.rst`).
+run's values. The four DCO banks are simulated from their extracted layouts and every other block from
+its schematic. The loop rows come from the two-run form (fitted DCO in the settling run, whole
+transistor deck in the threshold and step runs, the lock flag from the settling run); the model rows
+from the phase-domain model on block figures measured at the same corner; the logic rows from the RTL
+in Icarus; the flow rows from the stock ORFS flow on the routed logic (`doc/flow.rst`). The detector
+offset is the worse end of each bracket over 8 mismatch samples, the duty the spread over the same 8.
+The crossed corners in `doc/crossings.rst` are from the schematic banks. The bandwidth and jitter rows
+assume 1.2 ps rms of reference jitter; the bandwidth against reference jitter is in
+`doc/datasheet.rst`.
 
 | row | figure | limit | tt | slow | fast | source | state |
 |---|---|---|---|---|---|---|---|
-| dco_fmin | lowest frequency of the lowest coarse band, medium and fine at minimum (GHz) | at most 4.68 | 4.451 | 4.298 | 4.616 | DCO bench, schematic | met |
-| dco_fmax | highest frequency of the highest coarse band, medium and fine at maximum (GHz) | at least 4.92 | 5.185 | 5.03 | 5.342 | DCO bench, schematic | met |
-| dco_band_overlap | least overlap of adjacent coarse bands, as a share of the medium span | at least 0.25 | 0.5844 | 0.4345 | 0.68 | DCO bench, schematic | met |
-| dco_fine_unit | largest fine unit over the trimmed proportional step | at most 1 | 0.2438 | 0.1949 | 0.2801 | DCO bench, schematic | met |
-| dco_fine_span | fine span over the largest medium unit | at least 1.5 | 2.477 | 2.799 | 2.297 | DCO bench, schematic | met |
-| dco_pulse_phase | tank current pulse peak against the drain voltage extreme, at mid codes (deg) | -20 to 20 | -16.07 | -15.72 | -18.77 | DCO bench, schematic | met |
-| coil_q | quality factor of the coil model at the oscillation frequency | 10 to 12 | 11.11 | 10.21 | 11.81 | DCO bench, schematic | met |
-| dco_prop_step | proportional step after trim (kHz) | 160 to 240 | 196.1 | 221.2 | 182.9 | DCO bench, schematic | met |
-| periodic_jitter | peak-to-peak periodic jitter at the driver output (ps) | at most 5 | 1.119 | 1.539 | 1.674 | periodic-jitter bench, schematic | met |
-| driver_duty | duty cycle of the forwarded clock at the driver output (%) | 48 to 52 | 49.6 to 50.33 |  |  | duty bench, schematic, 8 mismatch samples | met |
-| bbpd_offset | input-referred timing offset of the bang-bang detector (ps) | -3 to 3 | -1.95 to -0.17 |  |  | detector bench, schematic, 8 mismatch samples | met |
-| jtf_bandwidth | track-gear jitter-transfer bandwidth, at 1.2 ps rms of reference jitter (MHz) | 1.5 to 4 | 2.747 | 3.06 | 2.605 | model on block figures measured at the corner | met |
-| jitter | integrated jitter 10 kHz to 75 MHz, estimated from .noise and sensitivity functions, at 1.2 ps rms of reference jitter (ps) | at most 2 | 0.3653 |  |  | model on block figures measured at the corner | met |
-| jitter_stretch | integrated jitter 10 kHz to 75 MHz, at 1.2 ps rms of reference jitter (ps) | at most 1.5 | 0.3653 |  |  | model on block figures measured at the corner | met (stretch) |
-| dco_fom | DCO figure of merit at 1 MHz offset (dB) | at most -172 | -183.6 |  |  | model on block figures measured at the corner | met (stretch) |
-| lock_time | lock from reset, band search and trim included (us) | at most 200 | 177.6 | 177.7 | 177.6 | model on block figures measured at the corner | met |
-| relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.307 | 1.773 | 1.147 | model on block figures measured at the corner | missed, pending |
-| false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 0.0001446 | 2.011e-09 | 0.01951 | model on block figures measured at the corner | met |
-| lock_typical | transistor loop reaches and holds lock from preset codes and a phase error, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 |  |  | loop bench, schematic | met |
-| lock_corners | transistor loop reaches and holds lock at every corner, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 | 1 | 1 | loop bench, schematic | met |
-| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 8.84 | 11.28 | 14.21 | loop bench, schematic | met |
-| power | supply power of the locked loop, driver included, the control logic left out: it runs in co-simulation and draws nothing (mW) | at most 50 | 22.86 |  |  | loop bench, schematic | met |
+| dco_fmin | lowest frequency of the lowest coarse band, medium and fine at minimum (GHz) | at most 4.68 | 4.464 | 4.314 | 4.626 | DCO bench, extracted banks | met |
+| dco_fmax | highest frequency of the highest coarse band, medium and fine at maximum (GHz) | at least 4.92 | 5.088 | 4.942 | 5.239 | DCO bench, extracted banks | met |
+| dco_band_overlap | least overlap of adjacent coarse bands, as a share of the medium span | at least 0.25 | 0.589 | 0.4481 | 0.6764 | DCO bench, extracted banks | met |
+| dco_fine_unit | largest fine unit over the trimmed proportional step | at most 1 | 0.2283 | 0.1961 | 0.2784 | DCO bench, extracted banks | met |
+| dco_fine_span | fine span over the largest medium unit | at least 1.5 | 2.625 | 2.905 | 2.39 | DCO bench, extracted banks | met |
+| dco_pulse_phase | tank current pulse peak against the drain voltage extreme, at mid codes (deg) | -20 to 20 | -18.61 | -17.76 | -22.66 | DCO bench, extracted banks | missed, pending |
+| coil_q | quality factor of the coil model at the oscillation frequency | 10 to 12 | 10.9 | 10.01 | 11.6 | DCO bench, extracted banks | met |
+| dco_prop_step | proportional step after trim (kHz) | 160 to 240 | 206.2 | 214.8 | 176.5 | DCO bench, extracted banks | met |
+| periodic_jitter | peak-to-peak periodic jitter at the driver output (ps) | at most 5 | 1.024 | 1.068 | 1.365 | periodic-jitter bench, extracted banks | met |
+| driver_duty | duty cycle of the forwarded clock at the driver output (%) | 48 to 52 | 49.5 to 50.12 |  |  | duty bench, extracted banks, 8 mismatch samples | met |
+| bbpd_offset | input-referred timing offset of the bang-bang detector (ps) | -3 to 3 | -1.95 to -0.17 |  |  | detector bench, extracted proportional bank as load, 8 mismatch samples | met |
+| jtf_bandwidth | track-gear jitter-transfer bandwidth, at 1.2 ps rms of reference jitter (MHz) | 1.5 to 4 | 2.893 | 3.004 | 2.4 | model on block figures measured at the corner, extracted banks | met |
+| jitter | integrated jitter 10 kHz to 75 MHz, estimated from .noise and sensitivity functions, at 1.2 ps rms of reference jitter (ps) | at most 2 | 0.3727 |  |  | model on block figures measured at the corner, extracted banks | met |
+| jitter_stretch | integrated jitter 10 kHz to 75 MHz, at 1.2 ps rms of reference jitter (ps) | at most 1.5 | 0.3727 |  |  | model on block figures measured at the corner, extracted banks | met (stretch) |
+| dco_fom | DCO figure of merit at 1 MHz offset (dB) | at most -172 | -185 |  |  | model on block figures measured at the corner, extracted banks | met (stretch) |
+| lock_time | lock from reset, band search and trim included (us) | at most 200 | 177.6 | 177.7 | 177.6 | model on block figures measured at the corner, extracted banks | met |
+| relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.453 | 1.187 | 1.36 | model on block figures measured at the corner, extracted banks | met |
+| false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 4.896e-13 | 2.724e-18 | 0.002477 | model on block figures measured at the corner, extracted banks | met |
+| lock_typical | transistor loop reaches and holds lock from preset codes and a phase error, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 |  |  | loop bench, extracted banks | met |
+| lock_corners | transistor loop reaches and holds lock at every corner, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 | 1 | 1 | loop bench, extracted banks | met |
+| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 5.782 | 9.343 | 10.44 | loop bench, extracted banks | met |
+| power | supply power of the locked loop, driver included, the control logic left out: it runs in co-simulation and draws nothing (mW) | at most 50 | 23.87 |  |  | loop bench, extracted banks | met |
 | logic_bench | failed checks of the self-checking logic bench | at most 0 | 0 |  |  | RTL in Icarus | met |
 | logic_cases | cases run by the logic bench, the failing calibration among them | at least 6 | 45 |  |  | RTL in Icarus | met |
 | logic_reset | outputs unknown after reset | at most 0 | 0 |  |  | RTL in Icarus | met |
-| flow_setup | worst setup slack over the slow and fast corners (ns) | at least 0 |  |  |  | not built | not built, pending |
-| flow_hold | worst hold slack over the slow and fast corners (ns) | at least 0 |  |  |  | not built | not built, pending |
-| flow_route | violations left by the router | at most 0 |  |  |  | not built | not built, pending |
+| flow_setup | worst setup slack over the slow and fast corners (ns) | at least 0 | 2.416 |  |  | stock ORFS flow, routed | met |
+| flow_hold | worst hold slack over the slow and fast corners (ns) | at least 0 | 0.1112 |  |  | stock ORFS flow, routed | met |
+| flow_route | violations left by the router | at most 0 | 0 |  |  | stock ORFS flow, routed | met |
 
 ## Running it
 
@@ -116,7 +116,8 @@ The tests and the whole sign-off, as CI runs them:
 
     make test
 
-`make bench BENCH=dco CORNER=slow` runs one bench at one corner while designing. `make drift` runs the
+`make bench BENCH=dco CORNER=slow` runs one bench at one corner while designing, and `make flow` the
+logic's stock flow alone. `make drift` runs the
 DCO at each corner's lock codes from -40 to 125 C, for the tracking range in the datasheet, and
 `python3 bench/bank_tables.py --run` regenerates the logic bench's bank tables from the DCO bench; a test
 fails when `spice/` changes without them.
@@ -125,7 +126,8 @@ fails when `spice/` changes without them.
 
 The project needs ngspice (45, with d_cosim and KLU), Icarus Verilog (13), Yosys with read_slang
 built in (for `make rtl-check`), Python 3 with the packages in `requirements.txt` (KLayout's Python
-module for the kit's PCells), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
+module for the kit's PCells), the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD with the stock ORFS flow
+under `$FLOW_HOME` (for the logic flow), and `signoff`, the project's
 sign-off tool, which also runs the kit's DRC deck, Magic and netgen for the drawn banks. `signoff run signoff/vantank.toml` judges every row of the specification at every corner. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`, which CI prints after the run.
@@ -141,5 +143,6 @@ that failed stands in `signoff/pending`, which CI prints after the run.
 | `model/` | phase-domain model of the loop and its bench (`bench.py`, `blocks.py`) |
 | `tests/` | pytest tests of the measurement code and the model; `cases/` holds the logic bench's cases and the bank tables, `faults/` the planted faults |
 | `layout/` | the bank layout script |
+| `flow/` | the logic's ORFS configuration, SDC and run script |
 | `signoff/` | the configurations, the locked limits and `pending` |
 | `doc/` | datasheet, design review, design notes, plots |
