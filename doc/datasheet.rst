@@ -17,6 +17,16 @@ loop bench's two-run form (a settling run with the DCO fitted at the corner, and
 of the whole transistor loop with a 5 ps reference step at the tenth), and the phase-domain model fed
 by block measurements at the same corner.
 
+::
+
+    ref_in ─► ref_buffer ──ref_clock──► bang_bang_detector ◄──── fb 150 MHz ◄─ tspc_div16 ◄─ cml_to_cmos ◄─ cml_div2 ◄─┐
+                  │                        │ bb ─► dco_prop_bank                 └─► counter_div2 ─► count_tap            │
+                  ▼                        │ bb, bb_prev                                     │                          │
+           logic_clock_div ──75 MHz──► control (RTL) ◄─────────────────────────────────────────┘                          │
+                                           │ coarse, medium, fine, prop_enable, dco_enable, divider_run                   │
+                                           ▼                                                                              │
+           bias ─► every block      dco_core + coil + coarse, medium, fine and prop banks ────────────────────────────────┴─► cml_driver ─► ck_p, ck_n
+
 Pins
 ----
 
@@ -74,6 +84,41 @@ Frequency plan
 Operation
 ---------
 
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - mode
+     - entered by
+     - length
+   * - reset
+     - reset_n low
+     - as long as reset_n is held
+   * - bias wait
+     - reset_n high
+     - 150 logic cycles (2.0 us)
+   * - DCO start
+     - the bias wait's end
+     - 300 logic cycles (4.0 us)
+   * - band search
+     - the DCO start's end
+     - 256-cycle counts with their handshakes, 1632 logic cycles (21.8 us) in the model's mirror
+   * - trim
+     - the band search's end
+     - two counts of 1536 logic cycles with their handshakes (3104 cycles, 41.4 us), a 512-cycle count
+       more after a band step
+   * - acquire, boost, ratio measurement, track
+     - the trim's end
+     - lock at most 177.7 us after reset at every corner (lock_time row)
+   * - standby
+     - the standby pin or control register bit 0
+     - as long as it is held; codes kept
+   * - wake
+     - standby released
+     - lock at most 1.453 us after the wake at every corner (relock_time row)
+
+The two lock times are the model's, in the run named in the performance table.
+
 After reset the logic waits for the bias, starts the DCO and calibrates it against the reference. The
 band search finds the coarse code by binary search, counting the divide-by-64 tap over 256 logic cycles
 for each of its five bits. The trim then counts the tap over 1536 cycles with the medium bank at each
@@ -81,6 +126,7 @@ end. The two counts set the number of proportional units (176 over the span in c
 check that the lock point lies inside the band with an eighth of the span to spare, and give the medium
 code at which acquire starts. A target outside the band steps the coarse code once and confirms the new
 band with a 512-cycle count.
+
 The span's count moves by a count or two between bands, so the trimmed step spreads over the
 reference range: 206 to 223 kHz at tt, 230 to 246 kHz at slow and 176 to 194 kHz at fast (the model
 mirror's units at references 0.25 MHz apart, on the bank tables of 2026-12-25, times each table's unit
@@ -302,6 +348,25 @@ The DNL row allows 0.5 LSB. The extracted units are alike, so the DNL left is th
 
    dco_prop_bank, 65 um by 59 um.
 
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - area (um²)
+     - source
+   * - DCO banks, the four together
+     - 38,346
+     - drawn, the table above
+   * - control logic, cells without fill
+     - 86,712
+     - routed by the stock ORFS flow (``doc/flow.rst``), in a die of 208,529
+   * - core, coil, dividers, reference path, detector, bias, driver
+     - not drawn
+     - schematics only
+
 Registers
 ---------
 
@@ -336,6 +401,15 @@ the track gear's bandwidth against the reference's rms jitter at each corner, fr
 block figures of the same run.
 
 .. include:: performance.rst
+
+Power
+-----
+
+Locked at tt the analog part draws 23.87 mW, the driver included (power row, loop bench's step run
+in the run named in the performance table). The control logic is not in that deck; the flow's
+vectorless estimate for it is 4.68 mW at the slow corner and 7.17 mW at the fast one (``doc/flow.rst``),
+above the 3 mW that the plan gives it. The running loop's power was not split by block; the standby
+table below splits the blocks that keep running in standby.
 
 Standby power
 -------------
