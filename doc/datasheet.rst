@@ -405,11 +405,43 @@ block figures of the same run.
 Power
 -----
 
-Locked at tt the analog part draws 23.87 mW, the driver included (power row, loop bench's step run
-in the run named in the performance table). The control logic is not in that deck; the flow's
-vectorless estimate for it is 4.68 mW at the slow corner and 7.17 mW at the fast one (``doc/flow.rst``),
-above the 3 mW that the plan gives it. The running loop's power was not split by block; the standby
-table below splits the blocks that keep running in standby.
+Locked at tt the analog part draws 23.87 mW, the driver included (power row, from the loop bench's
+step run in the run named in the performance table). The table splits it by supply domain: each is
+the mean of that domain's source current in the same run's step waveform over the same reference
+cycles, read from the waveform after the run. The control logic is not in that deck; its figures are
+the flow's vectorless estimate (``doc/flow.rst``), above the 3 mW that the plan gives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60 20
+
+   * - supply
+     - blocks
+     - power (mW)
+   * - vdd_drv
+     - CML driver
+     - 11.89
+   * - vdd_dco
+     - DCO core and banks
+     - 8.40
+   * - vdd_div
+     - CML divide by 2, CML-to-CMOS converter, TSPC divide by 16 and the count tap
+     - 3.16
+   * - vdd_bias
+     - bias
+     - 0.36
+   * - vdd_ref
+     - reference buffer and logic clock divider
+     - 0.04
+   * - vdd_det
+     - detector
+     - 0.03
+   * - all analog
+     -
+     - 23.87
+   * - logic
+     - control logic, flow estimate at the slow and fast corners
+     - 4.68, 7.17
 
 Standby power
 -------------
