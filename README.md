@@ -29,6 +29,8 @@ bank has its own configuration of kind analog (`signoff/dco_<bank>_bank.toml`): 
 the kit's KLayout deck, an LVS match by Magic and netgen, and its code steps on the extracted bank
 (`bench/bank.py`). Every bench of `signoff/vantank.toml` simulates the banks from their extraction
 (Magic, capacitance only) and the other blocks as schematics with estimated wire loads.
+The control logic goes through the kit's stock ORFS flow to a routed layout, timed at slow and fast
+(`make flow`, `doc/flow.rst`).
 
 The step run holds the proportional path on transistors for 34 cycles after the step. Its frequency
 in every cycle is judged against the held pre-run of the same deck, moved by the fitted units to the
