@@ -114,7 +114,7 @@ machine. The loop bench at typical, in its two-run form:
 
     make loop
 
-On a clean clone with an empty HOME (commit f0e1840, 2026-12-25) it took 45.3 minutes of wall time
+On a clean clone with an empty HOME (commit 5029b5c, 2026-12-25) it took 45.3 minutes of wall time
 and 66 CPU minutes, and ended locked with the figures of the results table. The tests and the whole
 sign-off, as CI runs them (84.9 minutes of wall time on 8 cores in the run above):
 
