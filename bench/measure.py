@@ -136,6 +136,11 @@ def subckt_lines(netlist, cell):
     raise MeasureError(f"{netlist}: subcircuit {cell} has no .ends")
 
 
+def _terminals(words):
+    """An instance line's nodes and its subcircuit or model, without its name and parameters."""
+    return [word for word in words[1:] if "=" not in word]
+
+
 def device_path(netlist, cell, unit_cell, unit_path, model, nodes):
     """Path below an instance of cell to one device, in the schematic or in a flat extraction.
 
@@ -149,7 +154,7 @@ def device_path(netlist, cell, unit_cell, unit_path, model, nodes):
         return unit_path.lower()
     wanted = [node.lower() for node in nodes]
     for line in words:
-        terminals = [word for word in line[1:] if "=" not in word]
+        terminals = _terminals(line)
         if len(terminals) == len(wanted) + 1 and terminals[-1].lower() == model.lower() \
                 and [node.lower() for node in terminals[:-1]] == wanted:
             return line[0].lower()
@@ -165,7 +170,7 @@ def drain_on_gate(netlist, cell, unit_cell, model, gate):
     """
     lines = [line.split() for line in subckt_lines(netlist, cell) if line[0].lower() == "x"]
     for line in lines:
-        terminals = [word for word in line[1:] if "=" not in word]
+        terminals = _terminals(line)
         if terminals[-1].lower() == unit_cell.lower() and gate.lower() in (t.lower() for t in terminals):
             ports = subckt_ports(netlist, unit_cell)
             if len(ports) != len(terminals) - 1:
@@ -173,13 +178,13 @@ def drain_on_gate(netlist, cell, unit_cell, model, gate):
             nodes = dict(zip((port.lower() for port in ports), terminals[:-1]))
             inner = [port for port, node in nodes.items() if node.lower() == gate.lower()]
             for device in subckt_lines(netlist, unit_cell):
-                words = [word for word in device.split()[1:] if "=" not in word]
+                words = _terminals(device.split())
                 if device[0].lower() == "x" and words[-1].lower() == model.lower() \
                         and words[1].lower() in inner and words[0].lower() in nodes:
                     return nodes[words[0].lower()]
             raise MeasureError(f"{netlist}: no {model} in {unit_cell} gated by {gate} drains a port")
     for line in lines:
-        terminals = [word for word in line[1:] if "=" not in word]
+        terminals = _terminals(line)
         if terminals[-1].lower() == model.lower() and len(terminals) == 5 and terminals[1].lower() == gate.lower():
             return terminals[0]
     raise MeasureError(f"{netlist}: no {model} gated by {gate} in {cell}")

@@ -577,7 +577,8 @@ class Runs:
         self.header, self.netlist = str(header), str(netlist)
         self.folder = Path(folder)
         # first unit's control, by its enable PMOS: an extraction names alike units' nets by place
-        self.control = "xprop." + drain_on_gate(netlist, "dco_prop_bank", "dco_prop_unit", "sg13_lv_pmos", "p0").lower()
+        node = drain_on_gate(netlist, "dco_prop_bank", "dco_prop_unit", "sg13_lv_pmos", "p0").lower()
+        self.control = f"v(xprop.{node})"
         self.dco_folder = self.folder / "dco"
         self.count = 0
         self.pool = ThreadPoolExecutor(max_workers=workers)
@@ -660,7 +661,7 @@ class Runs:
         common += _kick_source() + [
             "* bb through two inverters of the kit's devices", *dco.BB_DRIVER] + preset_lines(PRESET_RELEASE)
         saves = ["v(out_p)", "v(out_n)", "v(tap_p)", "v(tap_n)", "i(vtank_sense)", "v(vbn)", "v(vbn_dco)",
-                 f"v({self.control})"]
+                 self.control]
         edge = 50e-12
         futures = {}
         # Both runs hold the same source corners, the twin's at zero: the corners are breakpoints, and
@@ -683,7 +684,7 @@ class Runs:
 
         def result():
             return twin_analysis(futures["twin"].result(), futures["kicked"].result(), times, step_time, window,
-                                 f"v({self.control})")
+                                 self.control)
         return result
 
     # wake from standby at the lock codes
@@ -802,7 +803,7 @@ class Runs:
                   f"vtap_p tap_p 0 {tap_volts:.6g}", f"vtap_n tap_n 0 {tap_volts:.6g}",
                   "cwire_bb bb VSS 20f", "cwire_ref_clock ref_clock VSS 15f", "cload_bb_prev bb_prev VSS 5f",
                   "cload_clock_logic clock_logic VSS 5f"]
-        saves = ["v(ref_in)", "v(ref_clock)", "v(bb)", f"v({self.control})"]
+        saves = ["v(ref_in)", "v(ref_clock)", "v(bb)", self.control]
         # trtol as in the DCO runs: the cap_cmim series resistors of the proportional units
         # otherwise cut the step far below the detector's 4 ps
         lines += [".options method=trap reltol=1e-4 trtol=50", f".tran 2p {stop:.6e} 0 4p", f".save {' '.join(saves)}",
@@ -817,7 +818,7 @@ class Runs:
             keep = t > start + REFERENCE_SETTLE_CYCLES * PERIOD
             ref_edges = crossings(t[keep], wave["v(ref_clock)"][keep], vdd / 2, "rise")
             ref_falls = crossings(t[keep], wave["v(ref_clock)"][keep], vdd / 2, "fall")
-            control = np.concatenate([crossings(t[keep], wave[f"v({self.control})"][keep], vdd / 2, edge)
+            control = np.concatenate([crossings(t[keep], wave[self.control][keep], vdd / 2, edge)
                                       for edge in ("rise", "fall")])
             bb_edges = np.concatenate([crossings(t[keep], wave["v(bb)"][keep], vdd / 2, edge)
                                        for edge in ("rise", "fall")])
