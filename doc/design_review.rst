@@ -52,7 +52,9 @@ First review
      - blocks lock_time
      - The trim's two counts double as a band check, with one step and a confirming count.
      - ``logic`` bench cases reference_147 and reference_153 with the fast and slow tables. The sweep of
-       147 to 153 MHz in 0.25 MHz steps is not run.
+       147 to 153 MHz in 0.25 MHz steps runs in the model's mirror of the logic only: on the bank tables
+       of 2026-12-25 it locked at every reference at every corner (design notes, Medium span and fine
+       ratio); the logic bench does not run it.
    * - R6
      - A stopped reference freezes the logic with lock high; a dead DCO hangs the count handshake.
      - blocks loss of lock
@@ -132,7 +134,9 @@ of the acquire algorithm raised a sixth. Each case held for the plan, which now 
      - Fine bank of N at least 2r + 2m - 1 units (95). The ratio is measured with recentring suspended,
        the fine code shifted by the nominal ratio on the medium step, and whole accumulators averaged.
      - ``logic`` bench cases ratio_low, _middle and _high with the fine unit +-20 %; the ``dco`` bench's
-       dco_fine_span row with the largest medium unit.
+       dco_fine_span row with the largest medium unit. On the extracted banks with the 30u medium unit
+       the ratio reached 52 at fast and the mirror lost lock in the ratio step; the fine unit was grown
+       to keep 31 to 36 (design notes, Medium span and fine ratio).
    * - S5
      - Only the divide-by-16 was held, so the first feedback edge after wake landed anywhere in 417 ps.
        With both dividers held the DCO phase is still arbitrary.
