@@ -37,15 +37,17 @@ STEP_S = 4e-12
 REF_EDGE_FULL = 187.5e-12  # 0-100 % of a 150 ps 10-90 edge
 BUFFER_DELAY_GUESS = 120e-12  # the calibration run measures the edges
 
-# Each fb edge is the first count of tspc_div16 after its release, the count at which all four
-# stages toggle, as at every fb edge of the running divider. Clocking it at 2.4 GHz throughout
-# would cost many time points for nothing the detector sees. The clock edge has 30 ps and about
-# the resistance of the cml_to_cmos output inverter.
+# Each fb edge is the 12th count of tspc_div16 after its release, which holds at count 4, and a
+# hold after the edge sets the count again for the next cycle, so the divider runs a burst of 12
+# counts a cycle and never the whole 16. The clock edges have 30 ps and about the resistance of the
+# cml_to_cmos output inverter.
 CLOCK_EDGE_FULL = 37.5e-12
 CLOCK_SOURCE_OHM = 600
-CLOCK_HIGH_S = 1e-9
-RELEASE_LEAD_S = 1e-9
-HOLD_AFTER_S = PERIOD / 2 - 0.15e-9  # fb falls near half a period
+CLOCK_PERIOD_S = 1 / 2.4e9
+RELEASE_COUNT = 12
+RELEASE_LEAD_S = 0.5e-9
+HOLD_AFTER_S = 0.6e-9  # fb stays high in hold
+START_S = 3e-9  # the first cycle's burst and release come before its fb edge
 DIVIDER_DELAY_GUESS = 540e-12  # clk edge to fb edge at tt; the calibration run measures it
 
 # top-level wires and the logic's inputs
@@ -113,22 +115,27 @@ def inner_skews(lo, hi, count):
 
 
 def divider_drive(fb_rise_times, divider_delay, vdd='{vdd}'):
-    """PWL points of the divider clock and of run: one release and one clock edge for each fb edge.
+    """PWL points of the divider clock and of run: one release and a burst of RELEASE_COUNT clock
+    edges, the last of them divider_delay before the fb edge, for each fb edge.
 
     divider_delay is one delay or one for each fb edge."""
     fb = np.asarray(fb_rise_times, dtype=float)
     delays = np.broadcast_to(np.asarray(divider_delay, dtype=float), fb.shape)
-    if fb.size < 1 or np.any(np.diff(fb) <= RELEASE_LEAD_S + HOLD_AFTER_S + np.max(delays)):
+    burst = (RELEASE_COUNT - 1) * CLOCK_PERIOD_S
+    if fb.size < 1 or np.any(np.diff(fb) <= RELEASE_LEAD_S + burst + HOLD_AFTER_S + np.max(delays)):
         raise MeasureError('fb edges must be increasing and a reference period apart')
-    if fb[0] - delays[0] - RELEASE_LEAD_S < 0.2e-9:
+    if fb[0] - delays[0] - burst - RELEASE_LEAD_S < 0.2e-9:
         raise MeasureError('the first fb edge comes too early for its release')
     half = CLOCK_EDGE_FULL / 2
     clock, run = ['0 0'], ['0 0']
     for edge, delay in zip(fb, delays):
-        rise = edge - delay
-        clock += ['%.12e 0' % (rise - half), '%.12e %s' % (rise + half, vdd),
-                  '%.12e %s' % (rise + CLOCK_HIGH_S - half, vdd), '%.12e 0' % (rise + CLOCK_HIGH_S + half)]
-        release, hold = rise - RELEASE_LEAD_S, edge + HOLD_AFTER_S
+        last = edge - delay
+        for count in range(RELEASE_COUNT):
+            rise = last - (RELEASE_COUNT - 1 - count) * CLOCK_PERIOD_S
+            clock += ['%.12e 0' % (rise - half), '%.12e %s' % (rise + half, vdd),
+                      '%.12e %s' % (rise + CLOCK_PERIOD_S / 2 - half, vdd),
+                      '%.12e 0' % (rise + CLOCK_PERIOD_S / 2 + half)]
+        release, hold = last - burst - RELEASE_LEAD_S, edge + HOLD_AFTER_S
         run += ['%.12e 0' % (release - half), '%.12e %s' % (release + half, vdd),
                 '%.12e %s' % (hold - half, vdd), '%.12e 0' % (hold + half)]
     return clock, run
@@ -155,7 +162,7 @@ def bank_ports(netlist):
 
 
 def write_deck(header, netlist, clock, run, ref_cycles):
-    start = 1e-9
+    start = START_S
     ref = ['0 0.4']
     for k in range(ref_cycles):
         t0 = start + k * PERIOD
@@ -176,7 +183,7 @@ def write_deck(header, netlist, clock, run, ref_cycles):
              'xdivider vdd vss ref_clock clock_logic logic_clock_div',
              'cwire_clock_logic clock_logic vss %g' % CLOCK_LOGIC_WIRE_F,
              '',
-             '* fb from the feedback divider, released for one count a cycle',
+             '* fb from the feedback divider, released for a burst of counts a cycle',
              'vrun run 0 pwl(' + ' '.join(run) + ')',
              'vclock clock_source 0 pwl(' + ' '.join(clock) + ')',
              'rclock clock_source clock_div %g' % CLOCK_SOURCE_OHM,
@@ -253,7 +260,7 @@ class Bench:
     def calibrate(self):
         """A short run that measures the reference edges and the divider's delay for the search."""
         cycles = 3
-        nominal = 1e-9 + PERIOD / 2 + REF_EDGE_FULL / 2 + BUFFER_DELAY_GUESS + np.arange(cycles) * PERIOD
+        nominal = START_S + PERIOD / 2 + REF_EDGE_FULL / 2 + BUFFER_DELAY_GUESS + np.arange(cycles) * PERIOD
         fb_plan = nominal[:-1]
         wave = self.simulate(fb_plan, cycles)
         vdd = float(np.median(wave['v(vdd)']))
@@ -289,7 +296,7 @@ class Bench:
         before each (bb_prev), which sets the threshold that the skew was tested against.
         """
         cycles = SETTLE_CYCLES + len(skews_ps) + 1
-        edges = 1e-9 + PERIOD / 2 + REF_EDGE_FULL / 2 + BUFFER_DELAY_GUESS + np.arange(cycles) * PERIOD
+        edges = START_S + PERIOD / 2 + REF_EDGE_FULL / 2 + BUFFER_DELAY_GUESS + np.arange(cycles) * PERIOD
         if self.nominal_edges is not None:
             # measured edges where the last run had them, a period apart beyond
             known = self.nominal_edges[:cycles]

@@ -10,7 +10,7 @@ PARAMETERS = ("PRESET_COARSE", "PRESET_MEDIUM", "PRESET_FINE", "PRESET_PROP_UNIT
 # wrapper vectors, most significant first, as d_cosim maps them onto its node lists
 INPUTS = (("clock_logic", 1), ("reset_n", 1), ("standby", 1), ("bb_prev", 1), ("bb", 1), ("count_tap", 1))
 OUTPUTS = (("coarse", 5), ("medium", 31), ("fine", 95), ("prop_enable", 16),
-           ("dco_enable", 1), ("divider_run", 1), ("lock", 1))
+           ("dco_enable", 1), ("divider_run", 1), ("lock", 1), ("release_code", 8))
 
 
 class CosimError(RuntimeError):

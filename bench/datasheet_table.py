@@ -28,7 +28,21 @@ SOURCE = {
     "logic": "RTL in Icarus",
     "reset": "RTL in Icarus",
     "flow": "stock ORFS flow, routed",
+    "prop_bank": "proportional-bank bench, extracted bank",
 }
+# rows whose runs differ from the rest of their bench's
+ROW_SOURCE = {"release_error": "model bench's release runs, schematic cells"}
+
+
+def spec_rows(root=ROOT):
+    """The specification's rows from the locked limits, then the project's own from its configuration."""
+    rows = tomllib.loads((root / "signoff/vantank.limits.toml").read_text())["spec"]
+    return rows + tomllib.loads((root / "signoff/vantank.toml").read_text()).get("spec", [])
+
+
+def source(row):
+    bench = row["figure"].split(".")[0]
+    return ROW_SOURCE.get(row["name"], SOURCE.get(bench, bench))
 
 
 def span(values):
@@ -160,18 +174,17 @@ def markdown(values, limits, pending):
     lines = ["| row | figure | limit | tt | slow | fast | source | state |", "|---|---|---|---|---|---|---|---|"]
     for row in limits:
         found = values.get(row["name"], {})
-        bench = row["figure"].split(".")[0]
         unit = f" ({row['unit']})" if row.get("unit") else ""
         judged = judged_corners(row)
         cells = [span(found.get(corner, [])) if corner in judged and found else "" for corner in ("tt", "slow", "fast")]
         limit = limit_text({key: value for key, value in row.items() if key != "unit"})
         lines.append(f"| {row['name']} | {figure_words(row)}{unit} | {limit} | {' | '.join(cells)} | "
-                     f"{SOURCE.get(bench, bench) if found else 'not built'} | {state(row, found, pending)} |")
+                     f"{source(row) if found else 'not built'} | {state(row, found, pending)} |")
     return lines
 
 
 def main():
-    limits = tomllib.loads((ROOT / "signoff/vantank.limits.toml").read_text())["spec"]
+    limits = spec_rows()
     if len(sys.argv) == 3 and sys.argv[1] == "--markdown":
         pending = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()}
         print("\n".join(markdown(read_values(sys.argv[2]), limits, pending)))
@@ -185,11 +198,10 @@ def main():
              "   * - figure", "     - limit", "     - tt", "     - slow", "     - fast", "     - source"]
     for row in limits:
         found = values.get(row["name"], {})
-        bench = row["figure"].split(".")[0]
         cells = [figure_words(row) + (" (stretch)" if row.get("stretch") else ""), limit_text(row)]
         for corner in ("tt", "slow", "fast"):
             cells.append(span(found.get(corner, [])) if corner in judged_corners(row) else "")
-        cells.append(SOURCE.get(bench, bench))
+        cells.append(source(row))
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
     if len(sys.argv) == 4:

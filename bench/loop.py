@@ -74,6 +74,7 @@ PHASE_CHECK = 0.3e-12              # edge-measured against integrated feedback p
 BB_LOAD = 16e-15                   # gates of the 16 proportional NANDs
 DIVIDER_OHM = 300                  # output inverter of the divide-by-16, estimated
 FB_LOAD = 20e-15                   # wire and detector input
+RELEASE_CODE_RESET = 128           # the logic's release code out of reset
 
 
 class LoopError(RuntimeError):
@@ -121,7 +122,7 @@ def code_nodes(units):
 INPUTS = {"clock_logic": "clock_logic", "reset_n": "reset_n", "standby": "standby", "bb_prev": "bb_prev",
           "bb": "bb", "count_tap": "count_tap"}
 OUTPUTS = {"coarse": "c", "medium": "m", "fine": "f", "prop_enable": "p", "dco_enable": "en",
-           "divider_run": "run", "lock": "lock"}
+           "divider_run": "run", "lock": "lock", "release_code": "d"}
 
 
 # DCO fit at this corner
@@ -318,7 +319,8 @@ def preset_high(codes, units):
     medium = [int(unit < codes["medium"]) for unit in range(units["medium"])]
     fine = [int(unit < codes["fine"]) for unit in range(units["fine"])]
     prop = [int(unit < codes["prop_units"]) for unit in range(units["prop"])]
-    levels = dict(zip(code_nodes(units), coarse + medium + fine + prop), en=1, run=1)
+    release = {f"d{bit}": (RELEASE_CODE_RESET >> bit) & 1 for bit in range(8)}
+    levels = dict(zip(code_nodes(units), coarse + medium + fine + prop), en=1, run=1, **release)
     return [node for node, level in levels.items() if level]
 
 
@@ -380,7 +382,11 @@ cpad_n ck_n 0 0.3p
 * code probes for the measurement, loading nothing
 bprobe_medium medium_code 0 v = ({_sum(bits('m', units['medium']))}) / {vdd:g}
 bprobe_fine fine_code 0 v = ({_sum(bits('f', units['fine']))}) / {vdd:g}
-.ic v(xdut.out_p)={{vdd+0.05}} v(xdut.out_n)={{vdd-0.05}} v(xdut.xref.bias_in)={bias:.6f}
+* ref_clock starts low and the release flop's slave holds the dividers, so the flop passes the run
+* request on the first rise, at the start, whatever the reference delay; from the operating point alone
+* its latch came up either way
+.ic v(xdut.out_p)={{vdd+0.05}} v(xdut.out_n)={{vdd-0.05}} v(xdut.xref.bias_in)={bias:.6f} v(xdut.ref_clock)=0
++ v(xdut.xrelease.slave_in)={{vdd}}
 """ + control_block(STEP, stop, saves)
 
 

@@ -18,7 +18,7 @@ vcode code_high 0 {vdd}
 vref ref_source 0 PULSE(0 0.8 1n 187p 187p 3.1463n 6.6667n)
 rref ref_source ref_in 50
 
-* enables low, as the logic drives them in standby
+* enables low, as the logic drives them in standby, the release code kept at 128
 xdut vdd_dco vdd_div vdd_ref vdd_det vdd_bias vdd_drv 0 ref_in ck_p ck_n clock_logic bb bb_prev
 + count_tap 0 0 0 0 0 0 code_high code_high code_high code_high code_high code_high code_high
 + code_high code_high code_high code_high code_high code_high code_high code_high code_high
@@ -29,7 +29,8 @@ xdut vdd_dco vdd_div vdd_ref vdd_det vdd_bias vdd_drv 0 ref_in ck_p ck_n clock_l
 + code_high code_high code_high code_high code_high code_high code_high code_high code_high
 + code_high code_high code_high code_high code_high code_high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 code_high code_high code_high code_high
-+ code_high code_high code_high code_high code_high 0 0 0 0 0 0 0 vantank
++ code_high code_high code_high code_high code_high 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 code_high vantank
 
 * line and pads at the driver output
 rload ck_p ck_n 100

@@ -107,8 +107,11 @@ Operation
      - the band search's end
      - two counts of 1536 logic cycles with their handshakes (3104 cycles, 41.4 us), a 512-cycle count
        more after a band step
-   * - acquire, boost, ratio measurement, track
+   * - release trim
      - the trim's end
+     - 96 logic cycles (1.28 us)
+   * - acquire, boost, ratio measurement, track
+     - the release trim's end
      - lock at most 177.7 us after reset at every corner (lock_time row)
    * - standby
      - the standby pin or control register bit 0
@@ -131,6 +134,16 @@ The span's count moves by a count or two between bands, so the trimmed step spre
 reference range: 206 to 223 kHz at tt, 230 to 246 kHz at slow and 176 to 194 kHz at fast (the model
 mirror's units at references 0.25 MHz apart, on the bank tables of 2026-12-25, times each table's unit
 step). The slow bands whose span counts 11 take 16 units, above the row's 240 kHz.
+
+Every release of the dividers goes through divider_release. divider_run leaves the logic on a
+clock_logic edge, a flop on ref_clock takes it on the next reference edge, and an 8-bit delay passes it
+to both dividers. tspc_div16 holds at count 4, so the first feedback edge comes 12 counts after the
+release, a little early of the reference edge that follows the retiming one at code 0 and at every
+corner. The release trim then sets the delay code by successive approximation: for each bit, from the
+top, it releases the dividers three times with the bit set and keeps the bit when at least half of the
+decisions on the second and third feedback edges say early. The code holds through standby, so a wake
+releases with the trimmed delay. What is left is the DCO's phase at the release, which lands the first
+edge anywhere within one DCO period of its aim, and the trim's own scatter.
 
 Acquire moves the medium code one unit per eight logic cycles toward the detector's majority and hands
 over at the first reversal. The medium code then goes halfway back from the reversal toward its starting
@@ -277,8 +290,13 @@ subcircuit and the unit's instances.
      - CML master-slave divide by 2 with the clock pair as tail; held and released on run.
    * - cml_to_cmos
      - Mirror-loaded pair into two inverters.
+   * - divider_release
+     - The logic's divider_run retimed by a master-slave latch pair on ref_clock, then an 8-bit
+       delay (binary-weighted MIM capacitors switched to VSS on one node) into the run inputs of both
+       dividers.
    * - tspc_div16, counter_div2
-     - TSPC divide-by-2 stages; tspc_div16 is held with run.
+     - TSPC divide-by-2 stages; tspc_div16 holds at count 4 while run is low, so fb rises on the
+       12th count after a release.
    * - ref_buffer
      - AC coupling, self-biased inverter with rppd feedback, two inverters.
    * - logic_clock_div

@@ -530,6 +530,11 @@ eased.
        tail while a swing comparator trips, the code kept over standby. It waits until the layout and
        the flow have landed, as the crossings' third attempt.
      - ``make crossings``, once built; until then the crossings row in ``signoff/pending``.
+   * - F10
+     - After a release the first feedback edge came 1.2 to 2.0 ns late, which acquire took for frequency.
+     - blocks lock and relock
+     - Release retimed on ref_clock, TSPC preset, trimmed delay.
+     - release_error row; logic_release cases.
 
 Of the lesser points, the comments that the devices contradicted are corrected: the core's gate
 enable is about 255 ohm at tt, and the gate stack carries 113 uA at tt, 92 at slow and 162 at fast.

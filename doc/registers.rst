@@ -81,6 +81,11 @@ Register map
      - calibrations
      - read
      - bits 7:0 band searches started since reset, held at 255
+   * - 0x0F
+     - release_code
+     - read
+     - bits 7:0 code of the divider release delay, 128 after reset, set by the release trim of each
+       calibration and kept through standby
 
 Control bits
 ------------
@@ -220,3 +225,8 @@ States
    * - 12
      - fault
      - ref_fault or dco_fault set, codes kept, DCO on; left only by reset
+   * - 13
+     - release_trim
+     - after the trim: medium at c0, proportional units off, a successive approximation of the release
+       code from its top bit, three test releases a bit, each one cycle held and three running; a bit
+       is kept when at least three of the six decisions counted were early (96 cycles)

@@ -39,7 +39,7 @@ set_input_delay {*}$logic_edge -min 0.4 $host_inputs
 
 # Codes and enables leave 4 ns of the cycle to the bank drivers and their wiring across the DCO.
 set logic_outputs [get_ports {coarse[*] medium[*] fine[*] prop_enable[*] dco_enable divider_run
-                              reg_read_data[*] lock ref_fault trim_fault dco_fault}]
+                              release_code[*] reg_read_data[*] lock ref_fault trim_fault dco_fault}]
 set_output_delay {*}$logic_edge -max 4.0 $logic_outputs
 set_output_delay {*}$logic_edge -min 0.0 $logic_outputs
 

@@ -73,6 +73,7 @@ def main():
     low = runs.settled((0, 0, FINE_MID))
     opening = runs.bypass_opening()
     path = runs.reference_path(0.3 * vdd)
+    release = runs.release(vdd)
 
     # The band-0 run shifts the AC to a first guess of the lock band, whose medium ends (the DCO bench's
     # settled runs) pin the calibration there and, once the calibrated AC keeps that band, give the
@@ -128,7 +129,7 @@ def main():
     parts.run("codes", lock_codes, "lock_ac", "fit", "ends")
 
     # twin runs and the wake at the lock codes with the trimmed units, then the fine bank's ends there
-    twins = wake = fine_ends = release = None
+    twins = wake = fine_ends = None
     parts.run("opening", opening)
     if "codes" in parts.values:
         codes = parts["codes"]
@@ -136,7 +137,6 @@ def main():
         if "opening" in parts.values:
             wake = runs.wake(codes, codes["units"], parts["opening"])
         fine_ends = runs.settled_pair((codes["coarse"], codes["medium"], 0), (codes["coarse"], codes["medium"], FINE_UNITS))
-        release = runs.release(codes, codes["predicted"])
     parts.run("isf", twins, "codes")
     noise = None
     if "isf" in parts.values:
@@ -176,7 +176,7 @@ def main():
     parts.run("coil", coil)
     parts.run("path", path)
     parts.run("stage_noise", stage_noise)
-    parts.run("release", release, "codes")
+    parts.run("release", release)
     runs.pool.shutdown(wait=True)
 
     def phase_noise():
@@ -209,7 +209,9 @@ def main():
             buffer_jitter_rms_s=jitter["buffer"], detector_jitter_rms_s=jitter["detector"],
             divider_jitter_rms_s=jitter["divider"], dco_noise_1mhz_dbc_hz=noise["noise_1mhz"],
             dco_flicker_corner_hz=noise["corner_hz"], dco_power_w=noise["power"],
-            release_error_worst_s=parts["release"]["worst"], proportional_delay_s=parts["path"]["prop_delay"],
+            release_error_worst_s=parts["release"]["worst"], release_offset_s=parts["release"]["offset"],
+            release_step_s=parts["release"]["step"], release_spread_s=parts["release"]["spread"],
+            proportional_delay_s=parts["path"]["prop_delay"],
             prop_first_cycle_share=parts["isf"]["share"], wake_error_hz=parts["wake_error"], runs={"blocks": run_name})
         return LoopParameters(**values)
     params = parts.run("parameters", parameters, "table", "phase_noise", "edge_jitter", "release", "path",
@@ -315,6 +317,19 @@ def block_figures(parts, run_name):
              f"takes {values['wake_error'] / 1e6:+.3f} MHz, {run_name}")
         figures += [("wake_error_early_mhz", errors["early"] / 1e6), ("wake_error_late_mhz", errors["late"] / 1e6),
                     ("wake_error_mhz", values["wake_error"] / 1e6)]
+    if "release" in values:
+        released = values["release"]
+        fits = ", ".join(f"code {code} {' '.join(f'{e * 1e12:.0f}' for e in errors)}"
+                         for code, errors in list(released["fit_errors"].items()) + released["centre_runs"][:-1])
+        note(f"first feedback edge against its reference edge (reference path, logic flop, release cell and "
+             f"dividers on transistors, tank a 4.8 GHz stand-in), ps: {fits}; centring code {released['code']}: "
+             f"{' '.join(f'{e * 1e12:.0f}' for e in released['errors'])}, worst {released['worst'] * 1e12:.1f} ps ("
+             f"mean {released['mean'] * 1e12:+.1f} ps, sampled worst {released['sampled'] * 1e12:.1f} ps, half a DCO "
+             f"period beyond the mean {(0.5 / TARGET_HZ + abs(released['mean'])) * 1e12:.1f} ps); "
+             f"the model takes {released['offset'] * 1e12:.1f} ps at code 0, {released['step'] * 1e12:.2f} ps a code "
+             f"and a {released['spread'] * 1e12:.0f} ps spread, {run_name}")
+        figures += [("release_error_ps", released["worst"] * 1e12), ("release_code", released["code"]),
+                    ("release_step_ps", released["step"] * 1e12)]
     if "path" in values:
         path = values["path"]
         note(f"proportional units switch {path['retime_delay'] * 1e9:.3f} ns after the falling reference edge, "
@@ -356,8 +371,7 @@ def report_blocks(parts, runs, started):
     if "path" in values and "release" in values:
         delays, released = values["path"], values["release"]
         note(f"proportional delay {delays['prop_delay'] * 1e9:.3f} ns from ref_clock, bb {delays['bb_delay'] * 1e9:.3f} ns; "
-             f"release errors {', '.join(f'{e * 1e12:.0f}' for e in released['errors'])} ps, worst taken "
-             f"{released['worst'] * 1e12:.1f} ps")
+             f"release worst {released['worst'] * 1e12:.1f} ps at code {released['code']}")
     note(f"{runs.count} ngspice runs, {time.time() - started:.0f} s wall for the blocks")
 
 

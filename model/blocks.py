@@ -1,5 +1,6 @@
 """Block runs at one corner for the loop model, through the corner's header and netlist."""
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,10 +11,13 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT / "bench") not in sys.path:
     sys.path.insert(0, str(ROOT / "bench"))
 import dco  # noqa: E402
+import loop  # noqa: E402
 from measure import (DATA_FILE, MeasureError, crossings, drain_on_gate, read_wrdata, run_ngspice,  # noqa: E402
                      subckt_ports)
 
 from .plant import COARSE_CODES, FINE_UNITS, MEDIUM_UNITS, BankTable  # noqa: E402
+
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
@@ -75,9 +79,23 @@ BIAS_STEP = 20e-12
 # them, so the wake run takes the same setting as the twins. The DCO bench's settled runs keep it.
 DCO_TRTOL = 1e6
 
-# Six releases a sixth of a DCO cycle apart: the worst error taken is never below half a cycle, which
-# six phases already reach.
-RELEASES = 6
+# Divider release: the reference path, the logic's output flop and the release cell on transistors,
+# the tank a 4.8 GHz stand-in. A release takes two logic cycles, and the reference runs slow by a
+# share of a DCO period every release, so that the DCO phase at the retiming edge walks through the
+# cycle. The reference is the loop bench's, with the buffer's coupled input started at its settled
+# level, because its 50 ns settling moves the ref_clock edges by tens of ps and the phases would not
+# walk evenly. The fit run takes the codes in turn, a quarter period apart for each code; a centre run
+# takes six releases at the code that centres the first edge on the line through the fit's codes, a
+# sixth apart. The delay is not quite linear in its code (about 9.5 ps a code near 0 and 8.2 near 255
+# at tt), so further centre runs take the secant through the last one.
+RELEASE_CODE_BITS = 8
+RELEASE_FIT_CODES = (0, 255)
+RELEASE_FIT_WALK = 1 / 4
+RELEASE_CENTRE_RELEASES = 6
+RELEASE_CENTRE_RUNS = 3
+RELEASE_START = 12e-9
+RELEASE_TANK_AMPLITUDE = 0.5
+RELEASE_TANK_OHM = 200
 
 # Reference path: two cycles of start-up, then one rising and one falling proportional control edge,
 # each timed to the 4 ps step. The path holds no state that lasts longer than a cycle.
@@ -466,22 +484,35 @@ def retime_delay(rises, falls, targets):
     return float(np.mean(delays))
 
 
-def release_errors(release_times, first_edges, dco_period):
-    """First feedback edge after each release against the aim, the middle of the latencies' range.
+def first_edge_errors(retime_edges, first_edges, dco_period, ratio=32):
+    """Each first feedback edge against its aim, one divided period of the DCO after the reference
+    edge that retimed the release. Positive is late."""
+    retime_edges, first_edges = np.asarray(retime_edges, float), np.asarray(first_edges, float)
+    if retime_edges.size == 0 or retime_edges.shape != first_edges.shape:
+        raise BlockError("one first feedback edge is needed for each retiming edge")
+    if not (math.isfinite(dco_period) and dco_period > 0):
+        raise BlockError(f"bad DCO period {dco_period!r}")
+    if np.any(first_edges <= retime_edges):
+        raise BlockError("a first feedback edge comes before its retiming edge")
+    errors = first_edges - retime_edges - ratio * dco_period
+    if np.any(np.abs(errors) > ratio * dco_period / 2):
+        raise BlockError("a first feedback edge lies more than half a reference period from its aim")
+    return errors
 
-    The preset removes the divider's latency in whole DCO periods, so what is left is where the
-    release falls in the DCO cycle. Returns the errors and the worst magnitude, at least half a
-    DCO period because the DCO phase at a release is arbitrary.
-    """
-    release_times, first_edges = np.asarray(release_times, float), np.asarray(first_edges, float)
-    if release_times.size < 2 or release_times.shape != first_edges.shape:
-        raise BlockError("one first edge is needed for each of two or more releases")
-    latency = first_edges - release_times
-    if np.any(latency <= 0):
-        raise BlockError("a first edge comes before its release")
-    aim = 0.5 * (latency.max() + latency.min())
-    errors = latency - aim
-    return errors, max(float(np.max(np.abs(errors))), dco_period / 2)
+
+def centre_code(codes, errors, top=(1 << RELEASE_CODE_BITS) - 1):
+    """The code at which the mean first-edge error crosses zero, on the line through the codes' means,
+    piecewise; the error must rise with the code and change sign inside the range."""
+    codes = np.asarray(codes, float)
+    means = np.asarray([np.mean(e) for e in errors], float)
+    if codes.size < 2 or codes.size != means.size or np.any(np.diff(codes) <= 0):
+        raise BlockError("two or more rising codes are needed, each with its errors")
+    if np.any(np.diff(means) <= 0):
+        raise BlockError(f"the first-edge error does not rise with the code: {means * 1e12} ps")
+    if not means[0] <= 0 <= means[-1]:
+        raise BlockError(f"no code from {codes[0]:g} to {codes[-1]:g} centres the first edge "
+                         f"({means[0] * 1e12:.0f} to {means[-1] * 1e12:.0f} ps)")
+    return int(min(max(round(float(np.interp(0.0, means, codes))), 0), top))
 
 
 # decks
@@ -870,71 +901,147 @@ class Runs:
             return referred
         return result
 
-    # divider release at several DCO phases
-    def release(self, codes, frequency):
-        period = 1 / frequency
-        first = SETTLE + 0.5e-9
-        hold = 1.2e-9
-        full_run = 8.5e-9
-        short_run = 1.0e-9
-        spacing = round((short_run + hold) / period) * period + period / RELEASES
-        releases = [first] + [first + full_run + hold + k * spacing for k in range(RELEASES - 1)]
-        falls = [first + full_run] + [t + short_run for t in releases[1:]]
-        stop = falls[-1] + 0.2e-9
-        edge = 30e-12
-        points = [(0.0, 0)]
-        for rise, fall in zip(releases, falls):
-            points += [(rise - edge / 2, 0), (rise + edge / 2, "{vdd}"), (fall - edge / 2, "{vdd}"),
-                       (fall + edge / 2, 0)]
-        lines = _header("divider release over DCO phase", self.header, self.netlist)
-        body = _dco_lines(self.netlist, codes["coarse"], codes["medium"], codes["fine"], 0)
-        body = [line for line in body if not line.startswith("xdivider")]
-        if len(body) == len(_dco_lines(self.netlist, codes["coarse"], codes["medium"], codes["fine"], 0)):
-            raise BlockError("the DCO lines have no divider to replace")
-        lines += body + _kick_source()
-        lines += ["* run from the logic's output flop, two inverters after its clock edge",
-                  f"vrun run_source 0 PWL({_pwl(points)})",
-                  "XMrun1_n run_mid run_source VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u",
-                  "XMrun1_p run_mid run_source VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u",
-                  "XMrun2_n run run_mid VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u",
-                  "XMrun2_p run run_mid VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u",
-                  "cwire_run run VSS 10f",
-                  "xdiv2 VDD VSS out_p out_n div_p div_n vbn run cml_div2",
+    # divider release against the reference edge
+    def release_run(self, name, codes, walk, bias):
+        """Releases at codes in turn, the reference slowed by walk DCO periods a release and the buffer's
+        coupled input started at bias; a function that waits for (retiming edges, first feedback edges,
+        codes, wave)."""
+        dco_period = 1 / TARGET_HZ
+        drift = walk * dco_period / 4
+        period = PERIOD + drift
+        releases = len(codes)
+        stop = RELEASE_START + (4 * releases + 2) * period
+        request = [(0.0, 0.0)]
+        bits = {bit: [(0.0, 0.0)] for bit in range(RELEASE_CODE_BITS)}
+        # the logic's flop takes the request on clock_logic, every other reference edge; the request
+        # changes between edges, so the flop holds it two reference cycles and drops it two
+        for index, code in enumerate(codes):
+            up = RELEASE_START + 4 * index * period + period / 2
+            request += [(up - 25e-12, 0.0), (up + 25e-12, "{vdd}"), (up + 2 * period - 25e-12, "{vdd}"),
+                        (up + 2 * period + 25e-12, 0.0)]
+            # The code changes while the dividers are held, whichever edges clock_logic takes: a
+            # capacitor switched under a released delay kicks its node and glitches run.
+            change = up + period / 2
+            for bit in range(RELEASE_CODE_BITS):
+                level = "{vdd}" if (code >> bit) & 1 else 0.0
+                bits[bit] += [(change - 25e-12, bits[bit][-1][1]), (change + 25e-12, level)]
+        lines = _header("divider release against the reference edge", self.header, self.netlist)
+        if "PDK_ROOT" not in os.environ:
+            raise BlockError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
+        lines += [f'.include "{Path(os.environ["PDK_ROOT"]) / STANDARD_CELLS}"', "vdd VDD 0 {vdd}", "vss VSS 0 0", _bias_line(self.netlist),
+                  "* tank stand-in",
+                  f"vtank_p tank_p 0 SIN({{vdd}} {RELEASE_TANK_AMPLITUDE:g} {TARGET_HZ:.9e})",
+                  f"vtank_n tank_n 0 SIN({{vdd}} {-RELEASE_TANK_AMPLITUDE:g} {TARGET_HZ:.9e})",
+                  f"rtank_p tank_p out_p {RELEASE_TANK_OHM:g}", f"rtank_n tank_n out_n {RELEASE_TANK_OHM:g}",
+                  "* reference path",
+                  f"vref ref_source 0 PWL({loop.reference_pwl(RELEASE_START / 2, stop, drift=drift)})",
+                  "rref ref_source ref_in 50",
+                  "xref VDD VSS ref_in ref_clock ref_buffer",
+                  "xlogic_clock VDD VSS ref_clock clock_logic logic_clock_div",
+                  "cwire_ref_clock ref_clock VSS 15f", "cwire_clock_logic clock_logic VSS 10f",
+                  "* the logic's output flop, its buffer and the route to the analog top",
+                  f"vrequest request_d 0 PWL({_pwl(request)})",
+                  "* the flop's reset holds it through the operating point",
+                  f"vreset reset_b 0 PWL(0 0 {RELEASE_START / 4:g} 0 {RELEASE_START / 4 + 50e-12:g} {{vdd}})",
+                  "xflop request_q request_qn clock_logic request_d reset_b VDD VSS sg13g2_dfrbp_1",
+                  "xbuffer request_buffered request_q VDD VSS sg13g2_buf_4",
+                  "rroute request_buffered request 100", "croute request VSS 20f"]
+        lines += [f"vcode{bit} d{bit} 0 PWL({_pwl(bits[bit])})" for bit in range(RELEASE_CODE_BITS)]
+        lines += ["* release and dividers as the top wires them",
+                  "xrelease VDD VSS ref_clock request " + " ".join(f"d{bit}" for bit in range(RELEASE_CODE_BITS))
+                  + " run_release divider_release",
+                  "cwire_run_release run_release VSS 10f",
+                  "xdiv2 VDD VSS out_p out_n div_p div_n vbn run_release cml_div2",
                   "xconvert VDD VSS div_p div_n clock_div vbn cml_to_cmos",
-                  "xdiv16 VDD VSS clock_div run fb tspc_div16",
+                  "xdiv16 VDD VSS clock_div run_release fb tspc_div16",
                   "xtap VDD VSS fb count_tap counter_div2",
-                  "xdetector VDD VSS ref_low fb bb bb_prev bang_bang_detector", "vref_low ref_low 0 0",
-                  "cwire_fb fb VSS 15f", "cwire_count_tap count_tap VSS 10f"]
-        saves = ["v(out_p)", "v(out_n)", "v(clock_div)", "v(fb)", "v(div_p)", "v(div_n)"]
+                  "xdetector VDD VSS ref_clock fb bb bb_prev bang_bang_detector",
+                  "cwire_fb fb VSS 15f", "cwire_count_tap count_tap VSS 10f", "cwire_bb bb VSS 20f"]
+        lines += [f".ic v(xref.bias_in)={bias:.6f}"]
+        saves = ["v(ref_clock)", "v(run_release)", "v(fb)", "v(div_p)", "v(div_n)"]
         lines += _tran(STEP, stop, saves)
-        future = self.submit("release", "\n".join(lines), ["time"] + saves)
+        future = self.submit(name, "\n".join(lines), ["time"] + saves)
 
         def result():
             wave = future.result()
             t = wave["time"]
-            vdd = float(np.max(wave["v(fb)"]))
+            vdd = float(np.max(wave["v(ref_clock)"]))
+            ref = crossings(t, wave["v(ref_clock)"], vdd / 2, "rise")
+            runs = crossings(t, wave["v(run_release)"], vdd / 2, "rise")
             fb = crossings(t, wave["v(fb)"], vdd / 2, "rise")
-            clock = crossings(t, wave["v(clock_div)"], vdd / 2, "rise")
-            first_fb = fb[fb > releases[0]]
-            first_clock = clock[clock > releases[0]]
-            if first_fb.size == 0 or first_clock.size == 0:
-                raise BlockError("no feedback edge after the first release")
-            # from the first divided clock edge to the first feedback edge the chain is fixed, so the
-            # short releases need to run only until their first divided clock edge
-            chain = first_fb[0] - first_clock[0]
-            if not 0 < chain < 8e-9:
-                raise BlockError(f"first feedback edge {chain * 1e9:.2f} ns after the first divided clock edge")
-            first_edges = [first_fb[0]]
-            for rise, fall in zip(releases[1:], falls[1:]):
-                inside = clock[(clock > rise) & (clock < fall)]
-                if inside.size == 0:
-                    raise BlockError(f"no divided clock edge while released at {rise:.4g} s")
-                first_edges.append(inside[0] + chain)
-            errors, worst = release_errors(np.array(releases), np.array(first_edges), period)
-            running = (t > releases[0] + 1e-9) & (t < falls[0])
-            return dict(errors=errors, worst=worst, chain=chain,
+            if runs.size != releases:
+                raise BlockError(f"{name}: {runs.size} releases of the dividers, {releases} requested")
+            retimed, first = [], []
+            for run in runs:
+                before = ref[ref < run]
+                after = fb[fb > run]
+                if before.size == 0 or after.size == 0:
+                    raise BlockError(f"{name}: no retiming edge or no feedback edge about the release at {run:.4g} s")
+                retimed.append(before[-1])
+                first.append(after[0])
+            return np.array(retimed), np.array(first), list(codes), wave
+        return result
+
+    def release(self, vdd):
+        """First feedback edge against its reference edge over the code and the DCO phase: the fit
+        run's codes, then runs at the code that centres the edge, each placed on the secant through the
+        last run and the fit's code on the other side of zero, until the mean lies within the spacing
+        of the phases.
+
+        The first edge falls on a DCO edge, so at one code its error is a sawtooth of one DCO period
+        over the DCO phase at the release, and its worst is half a period beyond its mean. The figure
+        is that, or the worst sampled where it is larger."""
+        dco_period = 1 / TARGET_HZ
+        chain = ThreadPoolExecutor(max_workers=1)
+
+        def centre():
+            bias = loop.reference_bias(self.header, self.netlist, self.folder / "release_reference", vdd,
+                                       RELEASE_START / 2)["bias_v"]
+            fit_codes = [code for _ in range(4) for code in RELEASE_FIT_CODES]
+            retimed, first, codes, _ = self.release_run("release_fit", fit_codes,
+                                                        RELEASE_FIT_WALK / len(RELEASE_FIT_CODES), bias)()
+            errors = first_edge_errors(retimed, first, dco_period)
+            low, high = (errors[np.array(codes) == code] for code in RELEASE_FIT_CODES)
+            code = centre_code(RELEASE_FIT_CODES, [low, high])
+            runs = []
+            for attempt in range(RELEASE_CENTRE_RUNS):
+                retimed, first, _, wave = self.release_run(f"release_centre{attempt}", [code] * RELEASE_CENTRE_RELEASES,
+                                                           1 / RELEASE_CENTRE_RELEASES, bias)()
+                centred = first_edge_errors(retimed, first, dco_period)
+                runs.append((code, centred, first, wave))
+                mean = float(np.mean(centred))
+                if abs(mean) <= dco_period / (2 * RELEASE_CENTRE_RELEASES) or attempt == RELEASE_CENTRE_RUNS - 1:
+                    break
+                if mean > 0:
+                    code = centre_code((RELEASE_FIT_CODES[0], code), [low, centred])
+                else:
+                    code = centre_code((code, RELEASE_FIT_CODES[1]), [centred, high])
+            return bias, low, high, runs
+        pending = chain.submit(centre)
+
+        def result():
+            bias, low, high, runs = pending.result()
+            chain.shutdown()
+            code, errors, first, wave = min(runs, key=lambda run: abs(float(np.mean(run[1]))))
+            offset = float(np.mean(low))
+            if code > RELEASE_FIT_CODES[0]:
+                step = (float(np.mean(errors)) - offset) / (code - RELEASE_FIT_CODES[0])
+            else:
+                step = float(np.mean(high) - offset) / (RELEASE_FIT_CODES[1] - RELEASE_FIT_CODES[0])
+            # the centre runs sample the phase evenly, so their span is (n - 1)/n of the sawtooth's
+            spread = max(float(np.ptp(run[1])) for run in runs) * RELEASE_CENTRE_RELEASES / (RELEASE_CENTRE_RELEASES - 1)
+            sampled = float(np.max(np.abs(errors)))
+            t = wave["time"]
+            level = float(np.max(wave["v(fb)"]))
+            # the dividers run from a quarter period before the first feedback edge on, both edges of fb inside
+            running = (t > first[0] - PERIOD / 4) & (t < first[0] + 3 * PERIOD / 4)
+            return dict(code=code, errors=errors, sampled=sampled, mean=float(np.mean(errors)),
+                        worst=max(sampled, dco_period / 2 + abs(float(np.mean(errors)))),
+                        fit_errors={RELEASE_FIT_CODES[0]: low, RELEASE_FIT_CODES[1]: high},
+                        centre_runs=[(run[0], run[1]) for run in runs], bias=bias,
+                        offset=offset, step=step, spread=spread,
                         divider_slew=slew_at(t[running], (wave["v(div_p)"] - wave["v(div_n)"])[running], 0.0),
-                        feedback_slew=slew_at(t[running], wave["v(fb)"][running], vdd / 2))
+                        feedback_slew=slew_at(t[running], wave["v(fb)"][running], level / 2))
         return result
 
 

@@ -16,6 +16,10 @@ SPAN_MIN = 10
 SPAN_MAX = 40
 TRIM_CONSTANT = 176
 
+# release trim
+RELEASE_TESTS = 3
+RELEASE_RUN_CYCLES = 3
+
 # acquire
 ACQUIRE_WINDOW = 8
 EDGE_WINDOWS = 4
@@ -60,6 +64,8 @@ TRIM_FAULT_UNITS = 8
 QUOTIENT_BITS = 6
 PROP_UNITS_MIN = 4
 PROP_UNITS_MAX = 16
+RELEASE_CODE_RESET = 128
+RELEASE_BITS = 8
 
 
 @dataclass
@@ -76,6 +82,8 @@ class Settings:
     SPAN_MIN: int = SPAN_MIN
     SPAN_MAX: int = SPAN_MAX
     TRIM_CONSTANT: int = TRIM_CONSTANT
+    RELEASE_TESTS: int = RELEASE_TESTS
+    RELEASE_RUN_CYCLES: int = RELEASE_RUN_CYCLES
     ACQUIRE_WINDOW: int = ACQUIRE_WINDOW
     EDGE_WINDOWS: int = EDGE_WINDOWS
     ACQUIRE_LIMIT: int = ACQUIRE_LIMIT
@@ -116,6 +124,11 @@ class Settings:
             raise ValueError("more medium and kick boost stages than boost stages")
         if self.BOOST_FINE_KICK > FINE_MID:
             raise ValueError("a fine kick beyond half the fine bank")
+        if self.RELEASE_TESTS < 1:
+            raise ValueError("the release trim needs a test release a bit")
+        # after fewer running cycles the counted pair would hold a decision from before the release
+        if self.RELEASE_RUN_CYCLES < 3:
+            raise ValueError("the release trim's test releases need three running cycles or more")
 
     def boost_kick(self, stage):
         """Fine codes of the proportional kick in a boost stage, halved each kick stage, else 0."""
@@ -325,6 +338,8 @@ class Control:
         self.loss_hold = False
         self.n0 = self.n31 = 0
         self.c0 = MEDIUM_MID
+        self.trim_units = 0
+        self.release_code = RELEASE_CODE_RESET
         self.state = "RESET"
         self.failures = 0
         self.locked_since_handover = False
@@ -359,7 +374,8 @@ class Control:
     def outputs(self):
         return {"coarse": self.coarse, "medium": self.medium, "fine": self.fine, "prop_units": self.prop_units,
                 "dco_enable": self.dco_enable, "divider_run": self.divider_run,
-                "lock": int(self.lock and not self.monitor.ref_lost and not self.ref_lost_sync[1])}
+                "lock": int(self.lock and not self.monitor.ref_lost and not self.ref_lost_sync[1]),
+                "release_code": self.release_code}
 
     def start_in_track(self, coarse, medium, fine, prop_units, ratio=NOMINAL_RATIO):
         """Warm start as the co-simulation wrapper does it: calibrated, dividers running, track gear."""
@@ -495,6 +511,8 @@ class Control:
             if c0 is None:
                 yield from self._recalibrate_after("failed")
                 continue
+            yield from self._release_trim(c0)
+            self.prop_units = self.trim_units
             self.accumulator = FINE_MID << self.settings.FRACTION_BITS
             outcome = yield from self._hold_lock(c0, wake=False)
             yield from self._recalibrate_after(outcome)
@@ -562,7 +580,7 @@ class Control:
         yield from self._wait(1 + (0 if outside else QUOTIENT_BITS) + 1)
         if band_good(window, self.n0, self.n31, margin):
             yield from self._wait(1 + (QUOTIENT_BITS if 0 < window - self.n0 < span else 0) + 1)
-            self.prop_units = units
+            self.trim_units = units
             return interpolate_c0(window, self.n0, span)
 
         step = -1 if window < self.n0 + margin else 1
@@ -581,11 +599,59 @@ class Control:
             yield from self._wait(1 + (QUOTIENT_BITS if 0 < window - n0 < span else 0))
             self._enter("TRIM")
             yield
-            self.prop_units = units
+            self.trim_units = units
             return interpolate_c0(window, n0, span)
         self._enter("TRIM")
         yield
         return None
+
+    # release trim
+    def _release_trim(self, c0):
+        """The release code by successive approximation from its top bit, with the medium code at c0 and
+        the units off. Each trial releases the dividers RELEASE_TESTS times, each release after a cycle
+        held, and keeps its bit when at least half of the counted decisions were early. Returns on the
+        edge of the last decision, where the sequencer enters acquire.
+
+        A reference loss starts again from the top bit. The dividers run while reference_lost is high,
+        as only the tap's edges clear it, and the search goes on after a held cycle once it falls."""
+        settings = self.settings
+        self._enter("RELEASE_TRIM")
+        self.medium = c0
+        self.prop_units = 0
+        self.divider_run = 0
+        code, bit, cycle, test, early, waiting = 0, RELEASE_BITS - 1, 0, 0, 0, False
+        self.release_code = 1 << bit
+        while True:
+            yield
+            if self.reference_lost:
+                code, bit, cycle, test, early, waiting = 0, RELEASE_BITS - 1, settings.RELEASE_RUN_CYCLES, 0, 0, True
+                self.release_code = 1 << bit
+                self.divider_run = 1
+                continue
+            if cycle != settings.RELEASE_RUN_CYCLES:
+                # a new trial reaches the delay as the dividers leave their held cycle
+                if cycle == 0:
+                    self.release_code = code | (1 << bit)
+                cycle += 1
+                self.divider_run = 1
+                continue
+            cycle = 0
+            self.divider_run = 0
+            if waiting:
+                waiting = False
+                continue
+            # decision on the pair taken as the last running cycle began
+            early += self.pair[0] + self.pair[1]
+            test += 1
+            if test < settings.RELEASE_TESTS:
+                continue
+            if early >= settings.RELEASE_TESTS:
+                code |= 1 << bit
+            test = early = 0
+            if bit == 0:
+                self.release_code = code
+                return
+            bit -= 1
 
     # acquire, boost and track until a failure
     def _hold_lock(self, c0, wake):

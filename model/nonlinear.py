@@ -15,8 +15,14 @@ class LoopError(RuntimeError):
     pass
 
 
-def make_plant(params, seed, **options):
-    """The plant at params; the proportional path keeps its measured delay beyond the falling edge."""
+def make_plant(params, seed, trimmed_release=False, **options):
+    """The plant at params; the proportional path keeps its measured delay beyond the falling edge.
+
+    trimmed_release puts the first feedback edge after a release where the release code and the
+    measured release model put it; otherwise it lands release_error_s from its reference edge."""
+    if trimmed_release and params.release_offset_s is not None:
+        options.update(release_offset_s=params.release_offset_s, release_step_s=params.release_step_s,
+                       release_spread_s=params.release_spread_s)
     return Plant(params.bank, reference_hz=options.pop("reference_hz", params.reference_hz),
                  detector_jitter_s=options.pop("detector_jitter_s", params.detector_input_jitter_rms_s),
                  seed=seed, dco_cycle_jitter_s=options.pop("dco_jitter_s", dco_cycle_jitter_s(params)),
@@ -29,8 +35,8 @@ def logic_cycle(control, plant, standby=0):
     codes = control.outputs()
     arguments = (codes["coarse"], codes["medium"], codes["fine"], codes["prop_units"], codes["dco_enable"],
                  codes["divider_run"])
-    first = plant.cycle(*arguments)
-    second = plant.cycle(*arguments)
+    first = plant.cycle(*arguments, release_code=codes["release_code"])
+    second = plant.cycle(*arguments, release_code=codes["release_code"])
     control.step(second["bb_prev"], second["bb"], len(first["tap_edges"]) + len(second["tap_edges"]), standby)
     return first, second
 
@@ -85,7 +91,7 @@ def lock_from_reset(params, seed, settings=None, reference_hz=None, limit_cycles
     code runs to its top end and the acquire fails there, as a drift beyond the medium span would.
     """
     reference_hz = reference_hz or params.reference_hz
-    plant = make_plant(params, seed, reference_hz=reference_hz,
+    plant = make_plant(params, seed, trimmed_release=True, reference_hz=reference_hz,
                        release_error_s=params.release_error_worst_s)
     control = logic.Control(settings)
     for cycle in range(1, limit_cycles + 1):
@@ -94,7 +100,8 @@ def lock_from_reset(params, seed, settings=None, reference_hz=None, limit_cycles
             codes = control.outputs()
             arguments = [codes[name] for name in ("coarse", "medium", "fine", "prop_units", "dco_enable",
                                                    "divider_run")]
-            taps = len(plant.cycle(*arguments)["tap_edges"]) + len(plant.cycle(*arguments)["tap_edges"])
+            taps = sum(len(plant.cycle(*arguments, release_code=codes["release_code"])["tap_edges"])
+                       for _ in range(2))
             control.step(0, 0, taps)
         else:
             logic_cycle(control, plant)
@@ -156,7 +163,7 @@ def recover_after_disturbance(params, seed=1, reference_hz=None, drift_hz=0.0, s
                               limit_cycles=30000):
     """Lock from reset, then the reference moved to reference_hz or the DCO drifted by drift_hz: logic
     cycles from the disturbance to the fall of the lock flag and to its return, with the control."""
-    plant = make_plant(params, seed, release_error_s=params.release_error_worst_s)
+    plant = make_plant(params, seed, trimmed_release=True, release_error_s=params.release_error_worst_s)
     control = logic.Control(settings)
     for _ in range(limit_cycles):
         logic_cycle(control, plant)

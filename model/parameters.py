@@ -62,7 +62,7 @@ class LoopParameters:
     dco_flicker_corner_hz: float
     dco_power_w: float
 
-    # worst first feedback edge against its reference edge after a release
+    # worst first feedback edge against its reference edge after a trimmed release
     release_error_worst_s: float
 
     reference_jitter_rms_s: float = 1.2e-12
@@ -78,6 +78,11 @@ class LoopParameters:
     integral_latency_logic_cycles: int = 2
     # DCO frequency error just after wake from standby
     wake_error_hz: float = 0.0
+    # first feedback edge against its reference edge by release code: error at code 0, step a code,
+    # and the spread over the DCO phase at the release; None leaves the trim out
+    release_offset_s: float = None
+    release_step_s: float = None
+    release_spread_s: float = None
     runs: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -111,6 +116,12 @@ class LoopParameters:
             raise ParameterError("proportional_delay_s must lie inside one reference period")
         if self.release_error_worst_s < 0:
             raise ParameterError("release_error_worst_s is a magnitude")
+        release = (self.release_offset_s, self.release_step_s, self.release_spread_s)
+        if any(value is not None for value in release):
+            if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in release):
+                raise ParameterError("the release model needs a finite offset, step and spread")
+            if self.release_step_s <= 0 or self.release_spread_s < 0:
+                raise ParameterError("the release step must be positive and its spread not negative")
         units = np.asarray(self.medium_units_hz, float)
         if units.shape != (31,) or not np.all(np.isfinite(units)) or np.any(units <= 0):
             raise ParameterError("medium_units_hz must hold 31 positive steps")

@@ -12,6 +12,9 @@ COARSE_CODES = 32
 MEDIUM_UNITS = 31
 FINE_UNITS = 95
 PROP_UNITS = 16
+RELEASE_CODES = 256
+# the release spread's own stream, so that a release model leaves the noise sequences where they were
+RELEASE_STREAM = 1
 
 
 class PlantError(ValueError):
@@ -117,11 +120,16 @@ class Plant:
 
     The state is the feedback phase at the next reference edge, in feedback cycles since the last
     feedback edge (0 to 1), and the index of the next feedback edge since the divider release.
+
+    A release puts the first feedback edge release_error_s from its reference edge, or, with a release
+    model, offset + code * step + spread * (u - 0.5) at the release code, u uniform in 0..1 for the DCO's
+    phase at the release.
     """
 
     def __init__(self, table, reference_hz=150e6, detector_jitter_s=1.25e-12, seed=1,
                  drift_hz=0.0, release_error_s=0.0, dead=False, *, dco_cycle_jitter_s=0.0,
-                 detector_offset_s=0.0, retime_delay_s=0.0, first_cycle_share=1.0):
+                 detector_offset_s=0.0, retime_delay_s=0.0, first_cycle_share=1.0, release_offset_s=None,
+                 release_step_s=None, release_spread_s=None):
         if not isinstance(table, BankTable):
             raise PlantError("table must be a BankTable")
         self.table = table
@@ -140,6 +148,8 @@ class Plant:
         self.first_cycle_share = float(first_cycle_share)
         self.drift_hz = float(drift_hz)
         self.release_error_s = float(release_error_s)
+        self.release_model = self._release_model(release_offset_s, release_step_s, release_spread_s)
+        self._release_random = np.random.default_rng(np.random.SeedSequence(seed, spawn_key=(RELEASE_STREAM,)))
         self.dead = bool(dead)
         self.reference_present = True
         self.bb = 0
@@ -154,6 +164,37 @@ class Plant:
         self._reference_shift_s = 0.0
         self._codes = None
         self._bank = None
+
+    @staticmethod
+    def _release_model(offset_s, step_s, spread_s):
+        """(offset, step, spread) of the release model, or None when none is given."""
+        given = [value is not None for value in (offset_s, step_s, spread_s)]
+        if not any(given):
+            return None
+        if not all(given):
+            raise PlantError("a release model needs release_offset_s, release_step_s and release_spread_s")
+        values = []
+        for name, value in (("release_offset_s", offset_s), ("release_step_s", step_s),
+                            ("release_spread_s", spread_s)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise PlantError(f"{name} must be a finite number, got {value!r}")
+            values.append(float(value))
+        offset_s, step_s, spread_s = values
+        if step_s <= 0:
+            raise PlantError(f"release_step_s must be positive, a later edge for a larger code, got {step_s!r}")
+        if spread_s < 0:
+            raise PlantError(f"release_spread_s must not be negative, got {spread_s!r}")
+        return offset_s, step_s, spread_s
+
+    def release_error(self, release_code):
+        """The first feedback edge against its reference edge for a release now at release_code."""
+        if self.release_model is None:
+            return self.release_error_s
+        if isinstance(release_code, bool) or not isinstance(release_code, (int, np.integer)) \
+                or not 0 <= release_code < RELEASE_CODES:
+            raise PlantError(f"a release model needs a release code in 0..{RELEASE_CODES - 1}, got {release_code!r}")
+        offset_s, step_s, spread_s = self.release_model
+        return offset_s + int(release_code) * step_s + spread_s * (self._release_random.random() - 0.5)
 
     def shift_reference(self, step_s):
         """Reference edges from the next cycle on come step_s later."""
@@ -199,7 +240,7 @@ class Plant:
             self._codes, self._bank = codes, (free_hz, step_hz)
         return self._bank
 
-    def cycle(self, coarse, medium, fine, prop_units, dco_enable, divider_run) -> dict:
+    def cycle(self, coarse, medium, fine, prop_units, dco_enable, divider_run, *, release_code=None) -> dict:
         period = 1.0 / self.reference_hz
         oscillating = bool(dco_enable) and not self.dead
         running = oscillating and bool(divider_run)
@@ -214,9 +255,13 @@ class Plant:
         elif not self._valid:
             # released this cycle: no feedback edge at this reference edge, the first one lands on the next
             frequency = slow_hz if self.bb else fast_hz
-            self.set_phase_error(self.release_error_s, frequency)
-            if self.release_error_s < 0:
-                rises.append(period + self.release_error_s)
+            release_s = self.release_error(release_code)
+            # the phase holds an edge within half a feedback period of its reference edge
+            if abs(release_s) >= DIVIDE / frequency / 2:
+                raise PlantError(f"release error {release_s * 1e9:.3f} ns beyond half a feedback period")
+            self.set_phase_error(release_s, frequency)
+            if release_s < 0:
+                rises.append(period + release_s)
                 self._edge_index = 1
             self._reference_shift_s = 0.0
             mean_hz = fast_hz - self.bb * (fast_hz - slow_hz)

@@ -2,8 +2,8 @@
 // Logic top of vantank
 //
 // Synchronises reset and standby, registers the detector's decision pair on clock_logic before any
-// arithmetic, and connects the sequencer, the calibration, the loop filter, the ratio measurement, the lock
-// detector, the tap counter and the register block. The lock pin is also forced low from the count_tap
+// arithmetic, and connects the sequencer, the calibration, the release trim, the loop filter, the ratio
+// measurement, the lock detector, the tap counter and the register block. The lock pin is also forced low from the count_tap
 // domain, which still runs when the reference and with it clock_logic have stopped.
 module control #(
     // start and co-simulation presets
@@ -33,6 +33,10 @@ module control #(
     parameter int TRIM_FAULT_UNITS = 8,
     parameter int PROP_UNITS_MIN = 4,
     parameter int PROP_UNITS_MAX = 16,
+
+    // release trim
+    parameter int RELEASE_TESTS = 3,
+    parameter int RELEASE_RUN_CYCLES = 3,
 
     // gears
     parameter int FRACTION_BITS = 5,
@@ -86,7 +90,8 @@ module control #(
     output logic        ref_fault,
     output logic        trim_fault,
     output logic        ref_lost,
-    output logic        dco_fault
+    output logic        dco_fault,
+    output logic [7:0]  release_code
 );
 
     localparam int COUNT_BITS = 13;
@@ -141,6 +146,8 @@ module control #(
     logic trim_band_step, trim_confirming, span_fault;
     logic [COUNT_BITS-1:0] trim_count_window, low_count, high_count;
     logic [4:0] trim_coarse, trim_medium, trim_start_code, units;
+
+    logic release_start, release_enable, release_run, release_finished;
 
     logic count_start, count_abort, count_busy, count_done;
     logic [COUNT_BITS-1:0] count_window, count_value;
@@ -212,6 +219,10 @@ module control #(
         .trim_confirming(trim_confirming),
         .trim_start_code(trim_start_code),
         .units(units),
+        .release_start(release_start),
+        .release_enable(release_enable),
+        .release_run(release_run),
+        .release_finished(release_finished),
         .count_start(count_start),
         .count_window(count_window),
         .count_abort(count_abort),
@@ -298,6 +309,21 @@ module control #(
         .start_code(trim_start_code),
         .low_count(low_count),
         .high_count(high_count)
+    );
+
+    release_trim #(
+        .TESTS(RELEASE_TESTS),
+        .RUN_CYCLES(RELEASE_RUN_CYCLES)
+    ) release_trim_unit (
+        .clock(clock_logic),
+        .reset_n(reset_local_n),
+        .start(release_start),
+        .enable(release_enable),
+        .reference_lost(ref_lost_sync[1]),
+        .pair(pair),
+        .run(release_run),
+        .finished(release_finished),
+        .release_code(release_code)
     );
 
     loop_filter #(
@@ -462,7 +488,8 @@ module control #(
         .high_count(high_count),
         .last_count(count_value),
         .window_sum(window_sum),
-        .calibrations(calibrations)
+        .calibrations(calibrations),
+        .release_code(release_code)
     );
 
 endmodule

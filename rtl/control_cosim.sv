@@ -18,11 +18,12 @@ module control_cosim #(
     output logic [31:0] out_fine_middle,   // fine[63:32]
     output logic [31:0] out_fine_lower,    // fine[31:0]
     output logic [15:0] out_prop_enable,
-    output logic [2:0]  out_flags          // {dco_enable, divider_run, lock}
+    output logic [2:0]  out_flags,         // {dco_enable, divider_run, lock}
+    output logic [7:0]  out_release
 );
 
     // The Icarus shim of d_cosim handles ports of at most 32 bits, so the output vector
-    // {coarse, medium, fine, prop_enable, dco_enable, divider_run, lock} is split at port
+    // {coarse, medium, fine, prop_enable, dco_enable, divider_run, lock, release_code} is split at port
     // boundaries; d_cosim lists the ports in order, most significant bit first, so the
     // node order is that of the whole vector.
 
@@ -60,7 +61,8 @@ module control_cosim #(
         .ref_fault(ref_fault),
         .trim_fault(trim_fault),
         .ref_lost(ref_lost),
-        .dco_fault(dco_fault)
+        .dco_fault(dco_fault),
+        .release_code(out_release)
     );
 
 endmodule

@@ -52,13 +52,15 @@ module registers #(
     input  logic [COUNT_BITS-1:0]    high_count,
     input  logic [COUNT_BITS-1:0]    last_count,
     input  logic signed [7:0]        window_sum,
-    input  logic [7:0]               calibrations
+    input  logic [7:0]               calibrations,
+    input  logic [7:0]               release_code
 );
 
     localparam logic [5:0] CONTROL = 6'h00, STATUS = 6'h01, CODES = 6'h02, FINE = 6'h03,
                            ACCUMULATOR = 6'h04, RATIO = 6'h05, UNITS = 6'h06, START_CODE = 6'h07,
                            TRIM_LOW = 6'h08, TRIM_HIGH = 6'h09, LAST_COUNT = 6'h0a, BAND_WINDOW_REGISTER = 6'h0b,
-                           TRIM_MULTIPLE_REGISTER = 6'h0c, WINDOW_SUM = 6'h0d, CALIBRATIONS = 6'h0e;
+                           TRIM_MULTIPLE_REGISTER = 6'h0c, WINDOW_SUM = 6'h0d, CALIBRATIONS = 6'h0e,
+                           RELEASE_CODE = 6'h0f;
 
     // windows kept between WINDOW_MIN and the counter's full scale
     function automatic logic [COUNT_BITS-1:0] window_value(input logic [15:0] value);
@@ -119,6 +121,7 @@ module registers #(
                 TRIM_MULTIPLE_REGISTER: read_data <= {13'd0, trim_multiple};
                 WINDOW_SUM: read_data <= 16'(window_sum);
                 CALIBRATIONS: read_data <= {8'd0, calibrations};
+                RELEASE_CODE: read_data <= {8'd0, release_code};
                 default: read_data <= '0;
             endcase
         end

@@ -2,7 +2,8 @@
 // Sequencer: start-up, calibration, gears, standby and faults
 //
 // From reset the bias settles, the DCO starts and the band search and trim run, each tap count taken in a
-// step that releases the dividers, lets them settle and then counts. Acquire releases the dividers
+// step that releases the dividers, lets them settle and then counts. The release trim then sets the
+// divider release delay, with the medium code at c0 and the filter held. Acquire releases the dividers
 // afresh, hands over to boost at a reversal and boost to track, through the ratio measurement after a
 // calibration. Failed calibrations or acquires, a loss before the first lock flag since the handover and
 // a lock count off its window rerun the calibration; a second failure before the lock flag sets
@@ -58,6 +59,12 @@ module sequencer #(
     input  logic [4:0]            trim_start_code,
     input  logic [4:0]            units,
 
+    // release trim
+    output logic                  release_start,
+    output logic                  release_enable,
+    input  logic                  release_run,
+    input  logic                  release_finished,
+
     // tap counter
     output logic                  count_start,
     output logic [COUNT_BITS-1:0] count_window,
@@ -105,7 +112,7 @@ module sequencer #(
 
     localparam logic [3:0] BIAS_WAIT = 4'd0, DCO_START = 4'd1, BAND_SEARCH = 4'd2, TRIM = 4'd3,
                            BAND_STEP = 4'd4, CONFIRM = 4'd5, ACQUIRE = 4'd6, BOOST = 4'd7, RATIO = 4'd8,
-                           TRACK = 4'd9, STANDBY = 4'd10, WAKE = 4'd11, FAULT = 4'd12;
+                           TRACK = 4'd9, STANDBY = 4'd10, WAKE = 4'd11, FAULT = 4'd12, RELEASE_TRIM = 4'd13;
     localparam logic [1:0] STEP_IDLE = 2'd0, STEP_RELEASE = 2'd1, STEP_SETTLE = 2'd2, STEP_COUNT = 2'd3;
     localparam logic [1:0] FILTER_HOLD = 2'd0, FILTER_ACQUIRE = 2'd1, FILTER_BOOST = 2'd2, FILTER_TRACK = 2'd3;
     localparam logic [3:0] WARM_STATE = (START_GEAR == 0) ? ACQUIRE : (START_GEAR == 2) ? BOOST : TRACK;
@@ -170,6 +177,7 @@ module sequencer #(
             default: filter_mode = FILTER_HOLD;
         endcase
         recentre_enable = (state == BOOST) || (state == TRACK);
+        release_enable = (state == RELEASE_TRIM);
         ratio_run = (state == RATIO) && !freeze;
         lock_run = (state == BOOST) || (state == RATIO) || (state == TRACK);
         lock_allowed = (state != RATIO) && calibrated && !count_needed;
@@ -198,6 +206,7 @@ module sequencer #(
         calibrations_next = calibrations;
         band_start = 1'b0;
         trim_start = 1'b0;
+        release_start = 1'b0;
         ratio_start = 1'b0;
         count_start = 1'b0;
         count_abort = 1'b0;
@@ -348,12 +357,26 @@ module sequencer #(
                         state_next = TRIM;
                         trim_start = 1'b1;
                     end else if (state == TRIM && trim_finished && step_phase == STEP_IDLE) begin
+                        state_next = RELEASE_TRIM;
+                        release_start = 1'b1;
+                        divider_run_next = 1'b0;
+                        load_medium = trim_start_code;
+                    end
+                end
+
+                // test releases at c0 with the units off, then the trim's codes into acquire
+                RELEASE_TRIM: begin
+                    divider_run_next = release_run;
+                    if (release_finished) begin
                         state_next = ACQUIRE;
                         timer_next = '0;
                         released_next = 1'b0;
                         wake_acquire_next = 1'b0;
                         divider_run_next = 1'b0;
+                        filter_load = 1'b1;
                         load_medium = trim_start_code;
+                        load_fine = 1'b1;
+                        coarse_next = trim_coarse;
                         count_needed_next = 1'b1;
                         long_count_next = 1'b0;
                         prop_enable_next = unit_thermometer(units);

@@ -1,9 +1,12 @@
-* four TSPC divide-by-2 stages, held with qb high while run is low
+* four TSPC divide-by-2 stages, held at count 4 while run is low
 .subckt tspc_div16 VDD VSS clk run out
 
 * run buffer
-* Release is synchronous: cml_div2 holds clk low until its retimed release, so every stage
-* leaves hold with its clock low and first moves on the next rising clk edge.
+* The qb bits count up, so holding qb at 0100 puts the first fb rise on the 12th clk edge and
+* removes the fixed part of the release latency. Release is synchronous: cml_div2 holds clk low
+* until its retimed release, stages 2 and 3 hold with their clock high in the state a running stage
+* has after that clock's rising edge, and stages 1 and 4 with their clock low; so no node moves at
+* release and every stage first moves on a clock edge that the count makes.
 XMrun1_n run_b run VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMrun1_p run_b run VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMrun2_n run_i run_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -20,11 +23,11 @@ XM1_p4 qb1 eval1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps
 XM1_n4 qb1 clk qstack1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM1_n5 qstack1 eval1 hstack1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM1_hold_n hstack1 run_i VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; hold blocks the fall of qb
-XM1_hold_q qb1 run_i VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold sets qb high
+XM1_hold_q qb1 run_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold sets qb low
 XM1_hold_y eval1 run_i VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold keeps the evaluate node high
 cwire_qb1 qb1 VSS 1f
 XMclk2_n clk2 qb1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMclk2_p clk2 qb1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; low in hold, so the next stage holds with its clock low
+XMclk2_p clk2 qb1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; high in hold
 
 * stage 2, positive edge, d = qb
 XM2_p1 pstack2 qb2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
@@ -37,11 +40,12 @@ XM2_p4 qb2 eval2 VDD VDD sg13_lv_pmos w=0.72u l=0.13u ng=1 as=0.2088p ad=0.2088p
 XM2_n4 qb2 clk2 qstack2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XM2_n5 qstack2 eval2 hstack2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XM2_hold_n hstack2 run_i VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  ; hold blocks the fall of qb
-XM2_hold_q qb2 run_i VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold sets qb high
+XM2_hold_q qb2 run_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold sets qb low
+XM2_hold_l latch2 run_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold clears the latch, so the evaluate node stays high with its clock high
 XM2_hold_y eval2 run_i VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold keeps the evaluate node high
 cwire_qb2 qb2 VSS 1f
 XMclk3_n clk3 qb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMclk3_p clk3 qb2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; low in hold, so the next stage holds with its clock low
+XMclk3_p clk3 qb2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; high in hold
 
 * stage 3, positive edge, d = qb
 XM3_p1 pstack3 qb3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
@@ -55,10 +59,10 @@ XM3_n4 qb3 clk3 qstack3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p
 XM3_n5 qstack3 eval3 hstack3 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XM3_hold_n hstack3 run_i VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  ; hold blocks the fall of qb
 XM3_hold_q qb3 run_i VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold sets qb high
-XM3_hold_y eval3 run_i VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold keeps the evaluate node high
+XM3_hold_y eval3 run_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold keeps the evaluate node low, so qb stays high with its clock high
 cwire_qb3 qb3 VSS 1f
 XMclk4_n clk4 qb3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMclk4_p clk4 qb3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; low in hold, so the next stage holds with its clock low
+XMclk4_p clk4 qb3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; low in hold
 
 * stage 4, positive edge, d = qb
 XM4_p1 pstack4 qb4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
@@ -71,11 +75,11 @@ XM4_p4 qb4 eval4 VDD VDD sg13_lv_pmos w=0.72u l=0.13u ng=1 as=0.2088p ad=0.2088p
 XM4_n4 qb4 clk4 qstack4 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XM4_n5 qstack4 eval4 hstack4 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XM4_hold_n hstack4 run_i VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  ; hold blocks the fall of qb
-XM4_hold_q qb4 run_i VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold sets qb high
+XM4_hold_q qb4 run_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold sets qb low
 XM4_hold_y eval4 run_i VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold keeps the evaluate node high
 cwire_qb4 qb4 VSS 1f
 
-* output buffer, fb rises on the first count after release
+* output buffer: fb is high in hold, falls on the 4th count after release and rises on the 12th
 XMbuf1_n buf1 qb4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMbuf1_p buf1 qb4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMbuf2_n buf2 buf1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u

@@ -9,7 +9,7 @@
 + f54 f55 f56 f57 f58 f59 f60 f61 f62 f63 f64 f65 f66 f67 f68 f69
 + f70 f71 f72 f73 f74 f75 f76 f77 f78 f79 f80 f81 f82 f83 f84 f85
 + f86 f87 f88 f89 f90 f91 f92 f93 f94 p0 p1 p2 p3 p4 p5 p6
-+ p7 p8 p9 p10 p11 p12 p13 p14 p15
++ p7 p8 p9 p10 p11 p12 p13 p14 p15 d0 d1 d2 d3 d4 d5 d6 d7
 
 * bias
 xbias vdd_bias VSS vbn vbn_dco en bias
@@ -34,10 +34,11 @@ xprop vdd_dco VSS tap_p tap_n bb
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + dco_prop_bank
 
-* feedback divider and count tap
-xdiv2 vdd_div VSS out_p out_n div_p div_n vbn run cml_div2
+* feedback divider and count tap, released together on a reference edge
+xrelease vdd_div VSS ref_clock run d0 d1 d2 d3 d4 d5 d6 d7 run_release divider_release
+xdiv2 vdd_div VSS out_p out_n div_p div_n vbn run_release cml_div2
 xconvert vdd_div VSS div_p div_n clock_div vbn cml_to_cmos
-xdiv16 vdd_div VSS clock_div run fb tspc_div16
+xdiv16 vdd_div VSS clock_div run_release fb tspc_div16
 xtap vdd_div VSS fb count_tap counter_div2
 
 * reference path and detector
@@ -55,4 +56,5 @@ cwire_ref_clock ref_clock VSS 15f
 cwire_bb bb VSS 20f
 cwire_clock_logic clock_logic VSS 10f
 cwire_count_tap count_tap VSS 10f
+cwire_run_release run_release VSS 10f
 .ends vantank

@@ -16,6 +16,7 @@ module control_smoke;
     logic [94:0] fine;
     logic [15:0] prop_enable;
     logic dco_enable, divider_run, lock, ref_fault, trim_fault, ref_lost, dco_fault;
+    logic [7:0] release_code;
     logic bb = 0, bb_prev = 0;
     int failures = 0;
 
@@ -104,7 +105,7 @@ module control_smoke;
     // every output known on every cycle after reset
     always @(negedge clock_logic) if (reset_n) begin
         if (^{reg_read_data, coarse, medium_bus, fine, prop_enable, dco_enable, divider_run,
-              lock, ref_fault, trim_fault, ref_lost, dco_fault} === 1'bx)
+              lock, ref_fault, trim_fault, ref_lost, dco_fault, release_code} === 1'bx)
             check(0, "X on an output");
     end
 
@@ -117,6 +118,7 @@ module control_smoke;
         #1;
         check(^{coarse, medium_bus, fine, prop_enable, dco_enable, divider_run, lock} !== 1'bx, "X in reset");
         check(dco_enable == 0 && divider_run == 0, "DCO or divider on in reset");
+        check(release_code == 128, $sformatf("release code %0d in reset", release_code));
         cycles(3);
         reset_n = 1;
 
@@ -161,6 +163,9 @@ module control_smoke;
         read_register(6'h0e, value);
         check(value == 1, $sformatf("%0d calibrations", value));
         check(coarse == 16, $sformatf("coarse %0d", coarse));
+        // every feedback edge lands late of its reference edge here, so the release trim clears every bit
+        read_register(6'h0f, value);
+        check(value == 0 && release_code == 0, $sformatf("release code %0d, register %0d", release_code, value));
         read_register(6'h08, value);
         read_register(6'h09, high_count);
         check(value >= 1520 && value <= 1535 && high_count - value >= 18 && high_count - value <= 22,

@@ -11,6 +11,7 @@ module reset_test;
     logic [94:0] fine;
     logic [15:0] prop_enable;
     logic dco_enable, divider_run, lock, ref_fault, trim_fault, ref_lost, dco_fault;
+    logic [7:0] release_code;
 
     control dut (.*, .\medium (medium_bus));
 
@@ -18,7 +19,7 @@ module reset_test;
     always #3.2 count_tap = ~count_tap;
 
     // one flag an output port
-    logic [11:0] unknown = '0;
+    logic [12:0] unknown = '0;
     function automatic logic bad(input logic [94:0] value);
         return ^value === 1'bx;
     endfunction
@@ -36,6 +37,7 @@ module reset_test;
         unknown[9] |= bad(95'(ref_lost));
         unknown[10] |= bad(95'(dco_fault));
         unknown[11] |= bad(95'(reg_read_data));
+        unknown[12] |= bad(95'(release_code));
     end
 
     // decisions from a fixed-seed generator, reads of every register

@@ -36,20 +36,24 @@ class FakeBench:
 
 
 # divider drive
-def test_divider_drive_one_clock_edge_and_release_per_fb_edge():
-    fb = 5e-9 + np.arange(4) * bbpd.PERIOD + np.array([0.0, 50e-12, -60e-12, 0.0])
+def test_divider_drive_a_burst_and_release_per_fb_edge():
+    fb = 7e-9 + np.arange(4) * bbpd.PERIOD + np.array([0.0, 50e-12, -60e-12, 0.0])
     clock, run = bbpd.divider_drive(fb, 150e-12, vdd='1.2')
     clock = np.array([[float(x) for x in p.split()] for p in clock]).T
     run = np.array([[float(x) for x in p.split()] for p in run]).T
     rises = bbpd.crossings(clock[0], clock[1], 0.6, 'rise')
-    assert rises == pytest.approx(fb - 150e-12, abs=1e-16)
+    assert rises.size == 4 * bbpd.RELEASE_COUNT
+    # the last count of each burst comes the divider's delay before its fb edge, at 2.4 GHz
+    assert rises[bbpd.RELEASE_COUNT - 1::bbpd.RELEASE_COUNT] == pytest.approx(fb - 150e-12, abs=1e-16)
+    assert np.diff(rises[:bbpd.RELEASE_COUNT]) == pytest.approx(1 / 2.4e9, rel=1e-9)
     releases = bbpd.crossings(run[0], run[1], 0.6, 'rise')
     holds = bbpd.crossings(run[0], run[1], 0.6, 'fall')
-    assert np.all(releases < rises) and np.all(holds > fb) and np.all(holds[:-1] < releases[1:])
+    firsts = rises[::bbpd.RELEASE_COUNT]
+    assert np.all(releases < firsts) and np.all(holds > fb) and np.all(holds[:-1] < releases[1:])
     with pytest.raises(bbpd.MeasureError):
         bbpd.divider_drive(fb[::-1], 150e-12)
     with pytest.raises(bbpd.MeasureError):
-        bbpd.divider_drive([0.5e-9], 150e-12)
+        bbpd.divider_drive([3e-9], 150e-12)
 
 
 def test_sweeps_aim_each_history():

@@ -14,7 +14,8 @@ from measure import MeasureError  # noqa: E402
 
 NODES_IN = dict(clock_logic="clock_logic", reset_n="reset_n", standby="standby", bb_prev="bb_prev", bb="bb",
                 count_tap="count_tap")
-NODES_OUT = dict(coarse="c", medium="m", fine="f", prop_enable="p", dco_enable="en", divider_run="run", lock="lock")
+NODES_OUT = dict(coarse="c", medium="m", fine="f", prop_enable="p", dco_enable="en", divider_run="run", lock="lock",
+                 release_code="d")
 
 
 def instance_nodes(lines):
@@ -33,9 +34,9 @@ def test_bit_order_most_significant_first():
                       ("clock_logic", "reset_n", "standby", "bb_prev", "bb", "count_tap")]
     expected = ([f"c{i}" for i in range(4, -1, -1)] + [f"m{i}" for i in range(30, -1, -1)]
                 + [f"f{i}" for i in range(94, -1, -1)] + [f"p{i}" for i in range(15, -1, -1)]
-                + ["en", "run", "lock"])
+                + ["en", "run", "lock"] + [f"d{i}" for i in range(7, -1, -1)])
     assert outputs == ["cosim_out_" + name for name in expected]
-    assert len(outputs) == 150
+    assert len(outputs) == 158
 
 
 def test_every_bit_bridged_to_its_node():
@@ -43,7 +44,7 @@ def test_every_bit_bridged_to_its_node():
     for node in NODES_IN.values():
         assert f"acosim_adc_{node} [{node}] [cosim_in_{node}] cosim_adc" in lines
     dac = [line for line in lines if line.startswith("acosim_dac_")]
-    assert len(dac) == 150
+    assert len(dac) == 158
     assert "acosim_dac_f94 [cosim_out_f94] [f94] cosim_dac" in lines
     assert "acosim_dac_c0 [cosim_out_c0] [c0] cosim_dac" in lines
     assert "acosim_dac_lock [cosim_out_lock] [lock] cosim_dac" in lines
@@ -108,7 +109,8 @@ def test_presets_reach_their_nodes_through_ngspice(tmp_path):
             "vclock clock_logic 0 pulse(0 {vdd} 1n 50p 50p 6.617n 13.333n)",
             "vbb bb 0 0", "vbbp bb_prev 0 0", "vtap count_tap 0 0"]
     deck += cosim_lines(vvp, NODES_IN, NODES_OUT, "vdd")
-    probes = ["c0", "c1", "c2", "c3", "c4", "m4", "m5", "f69", "f70", "f94", "p8", "p9", "en", "run", "lock"]
+    probes = ["c0", "c1", "c2", "c3", "c4", "m4", "m5", "f69", "f70", "f94", "p8", "p9", "en", "run", "lock", "d6",
+              "d7"]
     deck += [".tran 10p 280n 0 100p", ".control", "run"]
     deck += [f"meas tran {node}_warm find v({node}) at=30n" for node in probes]
     deck += [f"meas tran {node}_woken find v({node}) at=270n" for node in probes]
@@ -120,7 +122,7 @@ def test_presets_reach_their_nodes_through_ngspice(tmp_path):
                             timeout=120)
     values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M))
     expected = dict(c0=False, c1=True, c2=True, c3=False, c4=True, m4=True, m5=False, f69=True, f70=False,
-                    f94=False, p8=True, p9=False, en=True, run=True, lock=False)
+                    f94=False, p8=True, p9=False, en=True, run=True, lock=False, d6=False, d7=True)
     for moment in ("warm", "woken"):
         assert {node: float(values[f"{node}_{moment}"]) > 0.6 for node in probes} == expected, moment
     # standby stops the DCO and the dividers

@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -110,3 +111,22 @@ def test_table_states_the_range(tmp_path):
         (tmp_path / corner / "command.log").write_text("\n".join(lines) + "\n")
     text = "\n".join(datasheet_table.jitter_table(tmp_path, "run x"))
     assert "from 0.62 to 1.67 ps rms" in text
+
+
+def test_own_rows_follow_the_specification_rows(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/vantank.limits.toml").write_text(
+        '[[spec]]\nname = "a"\nfigure = "dco.a"\nmax = 1\n\n[[spec]]\nname = "b"\nfigure = "pj.b"\nmax = 2\n')
+    (tmp_path / "signoff/vantank.toml").write_text('[[spec]]\nname = "own"\nfigure = "model.own"\nmax = 3\n')
+    rows = datasheet_table.spec_rows(tmp_path)
+    assert [row["name"] for row in rows] == ["a", "b", "own"]
+    (tmp_path / "signoff/vantank.toml").write_text('include = "x"\n')
+    assert [row["name"] for row in datasheet_table.spec_rows(tmp_path)] == ["a", "b"]
+    (tmp_path / "signoff/vantank.toml").write_text('[[spec]\nname = ')
+    with pytest.raises(tomllib.TOMLDecodeError):
+        datasheet_table.spec_rows(tmp_path)
+
+
+def test_row_source_before_the_bench_source():
+    assert datasheet_table.source({"name": "release_error", "figure": "model.release_error_ps"}).startswith("model bench's release")
+    assert datasheet_table.source({"name": "lock_time", "figure": "model.lock_us"}) == datasheet_table.SOURCE["model"]

@@ -159,10 +159,11 @@ def test_garbled_cases_fail(tmp_path):
 
 
 def test_every_case_file_loads():
+    from cases import make_plant
     paths = sorted((ROOT / "tests" / "cases").glob("logic_*.json"))
     assert len(paths) >= 6
     for path in paths:
-        load_case(path)
+        make_plant(load_case(path))
 
 
 def test_bad_table_fails(tmp_path):
@@ -188,7 +189,7 @@ def test_status_word_decodes_flags_state_and_failures():
 def test_garbled_status_words_fail():
     from registers import decode_status
     with pytest.raises(ValueError):
-        decode_status(13 << 8)
+        decode_status(14 << 8)
     with pytest.raises(ValueError):
         decode_status(1 << 15)
     with pytest.raises(ValueError):

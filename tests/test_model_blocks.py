@@ -217,20 +217,37 @@ def test_paired_delay():
         blocks.paired_delay(sources, np.array([]))
 
 
-def test_release_errors_both_orders():
+def test_first_edge_errors_against_one_divided_period():
     period = 1 / 4.8e9
-    releases = np.arange(8) * 3e-9
-    latency = 5e-9 + np.array([0.0, 10, 90, 40, 150, 60, 120, 200]) * 1e-12
-    errors, worst = blocks.release_errors(releases, releases + latency, period)
-    assert worst == pytest.approx(max(100e-12, period / 2))
-    assert errors.max() == pytest.approx(100e-12) and errors.min() == pytest.approx(-100e-12)
-    errors_reversed, worst_reversed = blocks.release_errors(releases[::-1], (releases + latency)[::-1], period)
-    assert worst_reversed == worst
-    wide = latency.copy()
-    wide[4] = 5e-9 + 400e-12
-    assert blocks.release_errors(releases, releases + wide, period)[1] == pytest.approx(200e-12)
+    retimed = np.array([10e-9, 50e-9, 90e-9])
+    errors = np.array([-120e-12, 35e-12, 80e-12])
+    first = retimed + 32 * period + errors
+    assert blocks.first_edge_errors(retimed, first, period) == pytest.approx(errors, abs=1e-15)
+    # the order of the releases does not matter
+    assert blocks.first_edge_errors(retimed[::-1], first[::-1], period) == pytest.approx(errors[::-1], abs=1e-15)
+    # half the period puts every edge 3.3 ns late, beyond half a reference period
     with pytest.raises(BlockError):
-        blocks.release_errors(releases, releases - 1e-9, period)
+        blocks.first_edge_errors(retimed, first, period / 2)
+    with pytest.raises(BlockError):
+        blocks.first_edge_errors(retimed, retimed - 1e-9, period)
+    with pytest.raises(BlockError):
+        blocks.first_edge_errors(retimed, first[:2], period)
+    with pytest.raises(BlockError):
+        blocks.first_edge_errors(retimed, first, float("nan"))
+
+
+def test_centre_code_where_the_error_crosses_zero():
+    codes = (0, 128, 255)
+    errors = [np.array([-510e-12, -490e-12]), np.array([430e-12, 450e-12]), np.array([1.4e-9, 1.42e-9])]
+    # -500 ps at 0 and +440 ps at 128: zero at 68
+    assert blocks.centre_code(codes, errors) == 68
+    # a late edge at code 0 has no centring code, nor has an error that falls with the code
+    with pytest.raises(BlockError):
+        blocks.centre_code(codes, [e + 0.6e-9 for e in errors])
+    with pytest.raises(BlockError):
+        blocks.centre_code(codes, [-e for e in errors])
+    with pytest.raises(BlockError):
+        blocks.centre_code(codes[:2], errors)
 
 
 def test_noise_points_file(tmp_path):

@@ -369,16 +369,116 @@ def test_dividers_stop_as_each_calibration_count_is_taken():
     spends one step between the finished band search and the trim's first count."""
     from model.plant import Plant, plan_nominal_table
     gaps, states = divider_gaps_to_acquire(Plant(plan_nominal_table(), reference_hz=150e6))
-    assert states == ["BIAS_WAIT", "DCO_START", "BAND_SEARCH", "TRIM", "ACQUIRE"]
+    assert states == ["BIAS_WAIT", "DCO_START", "BAND_SEARCH", "TRIM", "RELEASE_TRIM", "ACQUIRE"]
     release = SETTINGS.RELEASE_CYCLES
     # idle step and release between counts; one step more from the search into the trim; after the
     # trim's last count the units step, its quotient, the check, the start code step, its quotient,
-    # the step into acquire and acquire's release
+    # the step into the release trim and its held cycle; a held cycle between its test releases; then
+    # the step into acquire, on the last test's decision, and acquire's release
     band_search = [release + 1] * 5
     into_trim = [release + 2]
     trim = [release + 1]
-    into_acquire = [2 * logic.QUOTIENT_BITS + 4 + release]
-    assert gaps == band_search + into_trim + trim + into_acquire
+    into_release_trim = [2 * logic.QUOTIENT_BITS + 4 + 1]
+    tests = [1] * (logic.RELEASE_BITS * SETTINGS.RELEASE_TESTS - 1)
+    into_acquire = [release]
+    assert gaps == band_search + into_trim + trim + into_release_trim + tests + into_acquire
+
+
+# release trim
+def release_search(target, loss_at=None, standby_after=None):
+    """The release trim from its entry with every counted decision early while the trial code is at or
+    below target; the codes it shows and its (reference_lost, divider_run) levels, one a logic cycle,
+    and the control once acquire is entered."""
+    control = Control()
+    control.start_in_track(20, 14, 47, 8)
+
+    def sequence():
+        yield from control._release_trim(14)
+        control._enter("ACQUIRE")
+        while True:
+            yield
+    control._sequence = sequence()
+    next(control._sequence)
+    codes, levels = [], []
+    for cycle in range(400):
+        if cycle == loss_at:
+            # the logic clock stands still while the tap runs on for 150 edges
+            control.step(0, 0, tap_edges=150)
+        early = int(control.release_code <= target)
+        outputs = control.step(early, early, tap_edges=1)
+        codes.append(outputs["release_code"])
+        levels.append((control.reference_lost, outputs["divider_run"]))
+        if control.state != "RELEASE_TRIM":
+            break
+    return codes, levels, control
+
+
+@pytest.mark.parametrize("target", [0, 1, 70, 127, 128, 150, 254, 255])
+def test_release_trim_finds_the_last_early_code_in_96_cycles(target):
+    codes, _, control = release_search(target)
+    assert control.state == "ACQUIRE" and control.release_code == target
+    assert len(codes) == logic.RELEASE_BITS * SETTINGS.RELEASE_TESTS * (1 + SETTINGS.RELEASE_RUN_CYCLES) == 96
+    # the trial holds over each bit's tests, the top bit first, from the entry edge on, and a new trial
+    # shows on the edge that ends its held cycle
+    assert codes[:12] == [128] * 12
+    assert codes[12:24] == [192 if target >= 128 else 64] * 12
+
+
+def test_release_trim_dividers_held_one_cycle_and_run_three_each_test():
+    control = Control()
+    control._sequence = control._release_trim(14)
+    next(control._sequence)
+    levels = [control.divider_run] + [control.step(0, 0)["divider_run"] for _ in range(12)]
+    assert levels == [0, 1, 1, 1] * 3 + [0]
+    assert control.medium == 14 and control.prop_units == 0
+
+
+def test_release_trim_counts_half_the_decisions_early_as_early():
+    """Three tests a bit, two decisions a test: three early decisions of six keep the bit, two do not."""
+    for pairs, kept in (([(1, 0), (0, 1), (1, 0)], True), ([(1, 1), (0, 0), (0, 1)], True),
+                        ([(1, 0), (0, 0), (0, 1)], False), ([(0, 0), (0, 0), (1, 1)], False)):
+        control = Control()
+        control._sequence = control._release_trim(14)
+        next(control._sequence)
+        for pair in pairs:
+            for cycle in range(1 + SETTINGS.RELEASE_RUN_CYCLES):
+                # the pair counted is the one given on the test's third edge
+                control.step(*(pair if cycle == 2 else (0, 0)))
+        # the next trial reaches the delay as the held cycle ends
+        assert control.release_code == 128
+        control.step(0, 0)
+        assert control.release_code == (128 + 64 if kept else 64)
+
+
+def test_release_trim_starts_again_after_a_reference_loss():
+    codes, levels, control = release_search(70, loss_at=30)
+    assert control.state == "ACQUIRE" and control.release_code == 70
+    assert codes[29] != 128 and 128 in codes[30:34]
+    # the dividers run while reference_lost is high, so that the tap clears it; then a held cycle and a
+    # whole search
+    lost = [index for index, (reference_lost, _) in enumerate(levels) if reference_lost]
+    assert lost and all(levels[index][1] == 1 for index in lost)
+    last_loss = lost[-1]
+    assert levels[last_loss + 1] == (0, 0) and levels[last_loss + 2] == (0, 1)
+    assert codes[last_loss:last_loss + 13] == [128] * 13
+    assert len(codes) == last_loss + 1 + 1 + 96
+
+
+def test_release_code_resets_to_128_and_is_kept_through_standby():
+    assert Control().outputs()["release_code"] == 128
+    _, _, control = release_search(70)
+    for _ in range(4):
+        control.step(0, 0, standby=1)
+    assert control.state == "STANDBY" and control.release_code == 70
+    for _ in range(8):
+        control.step(0, 0)
+    assert control.release_code == 70
+
+
+def test_release_trim_settings_out_of_range_fail():
+    for bad in [dict(RELEASE_TESTS=0), dict(RELEASE_RUN_CYCLES=2), dict(RELEASE_TESTS=2.0)]:
+        with pytest.raises(ValueError):
+            Settings(**bad)
 
 
 # standby in acquire and boost
@@ -594,7 +694,8 @@ def test_band_step_reports_the_trim_again_as_its_result_is_taken():
                       band_bottom_hz=[4.2125e9 + 44e6 * k for k in range(32)], medium_unit_hz=[2e6] * 31,
                       fine_unit_hz=60e3, fine_units=95, prop_unit_hz=25e3)
     _, states = divider_gaps_to_acquire(Plant(table, reference_hz=150e6))
-    assert states == ["BIAS_WAIT", "DCO_START", "BAND_SEARCH", "TRIM", "BAND_STEP", "TRIM", "ACQUIRE"]
+    assert states == ["BIAS_WAIT", "DCO_START", "BAND_SEARCH", "TRIM", "BAND_STEP", "TRIM", "RELEASE_TRIM",
+                      "ACQUIRE"]
 
 
 # relock at the slow corner's worst point

@@ -153,6 +153,88 @@ def test_release_lands_first_edge_at_the_release_error():
         assert plant.cycle(0, 0, 0, 0, 1, 1)["phase_error_s"] == pytest.approx(release, abs=1e-15)
 
 
+RELEASE_MODEL = dict(release_offset_s=-520e-12, release_step_s=7.3e-12, release_spread_s=0.0)
+
+
+def release_plant(**model):
+    """Plant at the nominal table's codes for 4.8 GHz, prop units off, with a release model."""
+    table = plan_nominal_table()
+    return Plant(table, detector_jitter_s=0.0, drift_hz=4.8e9 - table.frequency(0, 0, 0, 0, 0), release_error_s=-104e-12,
+                 **model)
+
+
+def released(plant, code):
+    """Holds the dividers a cycle, releases them at code; the release cycle and the first decision."""
+    plant.cycle(0, 0, 0, 0, 1, 0, release_code=code)
+    release = plant.cycle(0, 0, 0, 0, 1, 1, release_code=code)
+    return release, plant.cycle(0, 0, 0, 0, 1, 1, release_code=code)
+
+
+@pytest.mark.parametrize("code, error", [(0, -520e-12), (70, -9e-12), (100, 210e-12), (255, 1341.5e-12)])
+def test_release_model_puts_the_first_edge_at_the_offset_and_the_code_steps(code, error):
+    plant = release_plant(**RELEASE_MODEL)
+    release, first = released(plant, code)
+    assert first["phase_error_s"] == pytest.approx(error, abs=1e-15)
+    assert first["bb"] == int(error < 0)
+    # an early first edge comes within the release cycle, before the next reference edge
+    assert release["tap_edges"] == ([pytest.approx(PERIOD + error, abs=1e-15)] if error < 0 else [])
+
+
+def test_release_code_without_a_release_model_keeps_the_release_error():
+    plant = locked_codes_error(plan_nominal_table(), 0.0)
+    plant.release_error_s = 30e-12
+    assert released(plant, 200)[1]["phase_error_s"] == pytest.approx(30e-12, abs=1e-15)
+
+
+def test_release_spread_is_uniform_seeded_and_leaves_the_detector_noise_alone():
+    table = plan_nominal_table()
+    drift = 4.8e9 - table.frequency(0, 0, 0, 0, 0)
+    errors = []
+    for seed in (4, 4):
+        plant = Plant(table, detector_jitter_s=0.0, drift_hz=drift, seed=seed,
+                      **dict(RELEASE_MODEL, release_spread_s=208e-12))
+        errors.append([released(plant, 70)[1]["phase_error_s"] for _ in range(2000)])
+    assert errors[0] == errors[1]
+    centre = -520e-12 + 70 * 7.3e-12
+    assert min(errors[0]) >= centre - 104e-12 and max(errors[0]) <= centre + 104e-12
+    assert max(errors[0]) - min(errors[0]) == pytest.approx(208e-12, abs=2e-12)
+    assert np.mean(errors[0]) == pytest.approx(centre, abs=5e-12)
+
+    # the same detector noise after releases with and without the model
+    decisions = []
+    for model in ({}, dict(RELEASE_MODEL, release_spread_s=208e-12)):
+        plant = Plant(table, detector_jitter_s=1e-12, drift_hz=drift, seed=5, **model)
+        for _ in range(3):
+            released(plant, 70)
+        plant.set_phase_error(0.5e-12, 4.8e9)
+        decisions.append([plant.cycle(0, 0, 0, 0, 1, 1)["bb"] for _ in range(500)])
+    assert decisions[0] == decisions[1]
+
+
+@pytest.mark.parametrize("change", [dict(release_step_s=0.0), dict(release_step_s=-7.3e-12),
+                                    dict(release_step_s=float("nan")), dict(release_offset_s=float("inf")),
+                                    dict(release_spread_s=-1e-12), dict(release_spread_s=float("nan")),
+                                    dict(release_offset_s="-520e-12"), dict(release_step_s=True),
+                                    dict(release_spread_s=None)])
+def test_garbled_release_model_fails(change):
+    with pytest.raises(PlantError):
+        Plant(plan_nominal_table(), **dict(RELEASE_MODEL, **change))
+
+
+@pytest.mark.parametrize("code", [None, -1, 256, 7.0, True])
+def test_release_model_needs_a_release_code(code):
+    plant = Plant(plan_nominal_table(), **RELEASE_MODEL)
+    plant.cycle(0, 0, 0, 0, 1, 0)
+    with pytest.raises(PlantError):
+        plant.cycle(0, 0, 0, 0, 1, 1, release_code=code)
+
+
+def test_release_beyond_half_a_feedback_period_fails():
+    plant = release_plant(release_offset_s=0.0, release_step_s=14e-12, release_spread_s=0.0)
+    with pytest.raises(PlantError):
+        released(plant, 255)
+
+
 def test_no_edges_and_bb_held_without_dco_or_divider():
     table = plan_nominal_table()
     plant = locked_codes_error(table, 0.0)

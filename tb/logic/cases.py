@@ -14,7 +14,8 @@ NOMINAL_TABLE = "bank_nominal.json"
 
 KEYS = {"name", "description", "scenario", "table", "reference_hz", "plant", "fine_unit_scale",
         "parameters", "settings"}
-PLANT_KEYS = {"seed", "detector_jitter_s", "drift_hz", "release_error_s", "dead"}
+PLANT_KEYS = {"seed", "detector_jitter_s", "drift_hz", "release_error_s", "dead", "release_offset_s",
+              "release_step_s", "release_spread_s"}
 
 
 class CaseError(ValueError):

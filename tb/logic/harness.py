@@ -40,6 +40,7 @@ class Codes:
     prop_units: int
     dco_enable: int
     divider_run: int
+    release_code: int
 
     def as_plant_arguments(self):
         return (self.coarse, self.medium, self.fine, self.prop_units, self.dco_enable,
@@ -74,8 +75,8 @@ class LogicBench:
         self.plant = plant
         self.ports = {name: dut[name] for name in
                       ("clock_request", "pair_request", "rise_request", "fall_request", "coarse",
-                       "fine", "prop_enable", "dco_enable", "divider_run", "reg_read_data",
-                       "reg_address") + FLAG_NAMES}
+                       "fine", "prop_enable", "dco_enable", "divider_run", "release_code",
+                       "reg_read_data", "reg_address") + FLAG_NAMES}
         self.ports["medium"] = dut["medium_bus"]
         self.toggles = {name: 0 for name in REQUESTS}
         self.now_ps = 0
@@ -88,6 +89,7 @@ class LogicBench:
         self.status_word = None
         self.search_step = None
         self.last_divider_run = 0
+        self.tap_level = 0
         self.record = Record()
         # stimulus by reference cycle, for the mirror's replay: (cycle, kind, name, value)
         self.actions = []
@@ -147,7 +149,8 @@ class LogicBench:
                 fine=thermometer_count(read("fine"), 95, "fine"),
                 prop_units=read("prop_enable").bit_count(),
                 dco_enable=read("dco_enable"),
-                divider_run=read("divider_run"))
+                divider_run=read("divider_run"),
+                release_code=read("release_code"))
         except ValueError as error:
             raise BenchError(f"unknown code output at {self.time_s * 1e6:.3f} us: {error}")
 
@@ -223,7 +226,7 @@ class LogicBench:
         elif self.pending_level is None:
             self.sample_flags()
 
-        result = self.plant.cycle(*self.codes.as_plant_arguments())
+        result = self.plant.cycle(*self.codes.as_plant_arguments(), release_code=self.codes.release_code)
         record = self.record
         record.cycle_time_s.append(start_s)
         record.frequency_hz.append(result["frequency_hz"])
@@ -240,6 +243,18 @@ class LogicBench:
             self.request("rise_request", start_s + tap_time(rises[0], period_s))
         if falls:
             self.request("fall_request", start_s + tap_time(falls[0], period_s))
+        if rises or falls:
+            self.tap_level = int(bool(rises) and (not falls or rises[0] > falls[0]))
+
+        # The plant starts every release on a rising tap edge, as if the tap's divide-by-2 were held low
+        # with the dividers. The tap is brought low while they are held, so that the logic sees each of
+        # the plant's rises and counts the edges that the mirror counts; a rise on a high tap would be
+        # lost, and short test releases would then feed the reference-loss monitor too few edges.
+        codes = self.codes
+        held = not (codes.dco_enable and codes.divider_run) or self.plant.dead
+        if held and self.tap_level:
+            self.request("fall_request", start_s + period_s / 2)
+            self.tap_level = 0
         if self.pending_level is not None:
             pair = (result["bb_prev"] << 1) | result["bb"]
             self.request("pair_request", start_s + period_s / 2, pair)

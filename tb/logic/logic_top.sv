@@ -16,6 +16,7 @@ module logic_top;
     logic [94:0] fine;
     logic [15:0] prop_enable;
     logic dco_enable, divider_run, lock, ref_fault, trim_fault, ref_lost, dco_fault;
+    logic [7:0] release_code;
 
     // edge requests
     logic [31:0] clock_request = '0, pair_request = '0, rise_request = '0, fall_request = '0;
@@ -28,7 +29,7 @@ module logic_top;
         .clock_logic, .reset_n, .standby, .bb_pair, .count_tap,
         .reg_address, .reg_write_data, .reg_write, .reg_read_data,
         .coarse, .\medium (medium_bus), .fine, .prop_enable, .dco_enable, .divider_run,
-        .lock, .ref_fault, .trim_fault, .ref_lost, .dco_fault
+        .lock, .ref_fault, .trim_fault, .ref_lost, .dco_fault, .release_code
     );
 
     // parameter changes of the case, written by the bench for each build

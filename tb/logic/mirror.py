@@ -68,7 +68,8 @@ def replay(case, bench, first_cycle):
         else:
             taps += late
         result = plant.cycle(outputs["coarse"], outputs["medium"], outputs["fine"],
-                             outputs["prop_units"], outputs["dco_enable"], outputs["divider_run"])
+                             outputs["prop_units"], outputs["dco_enable"], outputs["divider_run"],
+                             release_code=outputs["release_code"])
         # an edge within a ps of the next reference edge comes after the logic edge there, as the bench
         # books it
         period_s = 1.0 / plant.reference_hz
@@ -154,7 +155,8 @@ def rise_divergence(rtl, mirror, tolerance_s):
 def compare_with_mirror(bench, case, released_s):
     """Same parameters, the same divider edges from the DCO start, the same state entries within
     eight logic cycles, every lock rise within MIRROR_LOCK_WINDOWS windows, and the same coarse,
-    medium and proportional units at the end, with the fine code within MIRROR_FINE_CODES."""
+    medium, proportional units and release code at the end, with the fine code within
+    MIRROR_FINE_CODES."""
     differences = parameter_differences(bench, case)
     if differences:
         return False, "parameters differ: " + ", ".join(differences)
@@ -198,7 +200,7 @@ def compare_with_mirror(bench, case, released_s):
     if dividers:
         differences.append(dividers)
     codes = bench.codes
-    for name in ("coarse", "medium", "prop_units"):
+    for name in ("coarse", "medium", "prop_units", "release_code"):
         if getattr(codes, name) != outputs[name]:
             differences.append(f"{name} {getattr(codes, name)} against {outputs[name]}")
     if abs(codes.fine - outputs["fine"]) > MIRROR_FINE_CODES:
@@ -208,7 +210,8 @@ def compare_with_mirror(bench, case, released_s):
     shown = ", ".join(f"{rtl * 1e6:.2f}/{mirror * 1e6:.2f}" for rtl, mirror in zip(rtl_rises, mirror_rises))
     return True, (f"mirror agrees: {len(rtl_states)} state entries, {len(rtl_edges)} divider edges, "
                   f"lock rises (RTL/mirror us) {shown or 'none'}, coarse {codes.coarse}, "
-                  f"medium {codes.medium}, fine {codes.fine} against {outputs['fine']}")
+                  f"medium {codes.medium}, fine {codes.fine} against {outputs['fine']}, release code "
+                  f"{codes.release_code}")
 
 
 def flag_levels(bench, name, start_s):

@@ -16,10 +16,11 @@ REGISTERS = {
     "trim_multiple": 0x0C,
     "window_sum": 0x0D,
     "calibrations": 0x0E,
+    "release_code": 0x0F,
 }
 
 STATES = ("BIAS_WAIT", "DCO_START", "BAND_SEARCH", "TRIM", "BAND_STEP", "CONFIRM", "ACQUIRE",
-          "BOOST", "RATIO", "TRACK", "STANDBY", "WAKE", "FAULT")
+          "BOOST", "RATIO", "TRACK", "STANDBY", "WAKE", "FAULT", "RELEASE_TRIM")
 
 STATUS_BITS = ("lock", "ref_fault", "trim_fault", "ref_lost", "dco_fault", "calibrated",
                "dco_enable", "divider_run")

@@ -152,6 +152,29 @@ async def lock_from_reset(bench, case):
     return ends_locked(checks, bench, case, released, trim_fault=0)
 
 
+# lock from reset with a release model: the trimmed release code against the code that puts the mean
+# first feedback edge on its reference edge, and the release trim's length
+RELEASE_TRIM_CYCLES = 96
+
+
+async def release_trim(bench, case):
+    checks = Checks()
+    released = await reset_pulse(bench)
+    await lock_and_hold(bench, checks, released, LOCK_FROM_RESET_S, "lock")
+    plant = case["plant"]
+    offset, step = plant["release_offset_s"], plant["release_step_s"]
+    limit = case["settings"]["release_error_s"]
+    code = await bench.read_register("release_code")
+    error = offset + code * step
+    checks.add("release code", abs(error) <= limit and code == bench.codes.release_code,
+               f"release code {code} (port {bench.codes.release_code}), centre {-offset / step:.1f}: mean first "
+               f"edge {error * 1e12:+.0f} ps from its reference edge (limit {limit * 1e12:.0f} ps)", key=True)
+    cycles = sum(1 for state in bench.record.state if state == "RELEASE_TRIM")
+    checks.add("release trim", cycles == RELEASE_TRIM_CYCLES,
+               f"release trim {cycles} logic cycles (expected {RELEASE_TRIM_CYCLES})")
+    return ends_locked(checks, bench, case, released, trim_fault=0)
+
+
 # a reference the banks cannot reach: two calibrations fail, then ref_fault
 async def out_of_range(bench, case):
     checks = Checks()
@@ -722,8 +745,42 @@ async def reference_stopped_in_band_search(bench, case):
     return checks
 
 
+# the reference stops in the middle of the release trim: the search starts again from its top bit,
+# ends on the code of an undisturbed search, and the calibration goes on to lock without a failure
+async def reference_stopped_in_release_trim(bench, case):
+    checks = Checks()
+    settings = case["settings"]
+    released = await reset_pulse(bench)
+    got = await bench.until(in_state("RELEASE_TRIM"), 150e-6)
+    if not got:
+        checks.add("release trim", False, f"no release trim (state {bench.state_name()})")
+        return checks
+    await bench.logic_cycles(settings["trim_cycles"])
+    before = bench.codes.release_code
+    bench.stop_reference()
+    await bench.run_for(settings["stop_s"])
+    lost = bench.flags["ref_lost"] == 1
+    bench.restore_reference()
+    got = await bench.until(lambda b: b.codes.release_code == 128 and b.codes.divider_run == 0, 1e-6)
+    checks.add("restart", lost and got, f"reference stopped {us(settings['stop_s'])} with release code {before} "
+               f"{settings['trim_cycles']} cycles into the trim, ref_lost {int(lost)}, search "
+               f"{'back at 128' if got else 'not restarted'}", key=True)
+    await lock_and_hold(bench, checks, released, LOCK_FROM_RESET_S, "lock")
+    cycles = sum(1 for state in bench.record.state if state == "RELEASE_TRIM")
+    checks.add("release trim", cycles > RELEASE_TRIM_CYCLES,
+               f"release trim {cycles} logic cycles, {RELEASE_TRIM_CYCLES} undisturbed")
+    calibrations = await bench.read_register("calibrations")
+    checks.add("one calibration", calibrations == 1, f"{calibrations} band searches since reset", key=True)
+    check_final_lock(checks, bench)
+    check_no_false_lock(checks, bench)
+    check_flags(checks, bench, ref_fault=0, dco_fault=0, trim_fault=0, ref_lost=0)
+    mirror_check(checks, bench, case, released)
+    return checks
+
+
 SCENARIOS = {
     "lock_from_reset": lock_from_reset,
+    "release_trim": release_trim,
     "out_of_range": out_of_range,
     "dead_dco": dead_dco,
     "reference_lost": reference_lost,
@@ -740,4 +797,5 @@ SCENARIOS = {
     "reference_dropout": reference_dropout,
     "drift_ramp": drift_ramp,
     "reference_stopped_in_band_search": reference_stopped_in_band_search,
+    "reference_stopped_in_release_trim": reference_stopped_in_release_trim,
 }

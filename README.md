@@ -45,9 +45,10 @@ These runs judge it:
 |---|---|---|
 | block benches (`bench/`) | transistor decks of the DCO, divider and driver, detector | DCO rows, periodic jitter, duty, detector offset |
 | loop bench (`bench/loop.py`) | at each corner: a fit of the DCO (bank units from AC resonances calibrated by settled runs in the lock band, the proportional step from twin runs with bb held and stepped); a settling run with the DCO and dividers fitted to DCO runs of the same corner, around the transistor reference path and detector and the RTL in co-simulation; then 44 reference cycles of the whole transistor loop, started at the detector's threshold that a held run of the same deck finds, with a 5 ps reference step at the tenth; then the model started from the same codes, centre error and threshold phase, compared cycle by cycle | lock rows, model agreement, power |
-| model bench (`model/bench.py`) | at each corner: the blocks measured on transistors (bank table, proportional step, charge-kick sensitivity and .noise of the DCO, input-referred noise of the reference path, detector and divider, divider release error), then the phase-domain model in `model/` | bandwidth, jitter, lock and relock time, false losses |
+| model bench (`model/bench.py`) | at each corner: the blocks measured on transistors (bank table, proportional step, charge-kick sensitivity and .noise of the DCO, input-referred noise of the reference path, detector and divider, the first feedback edge after a divider release against its reference edge, over the release code and the DCO phase), then the phase-domain model in `model/` | bandwidth, jitter, lock and relock time, false losses, release_error |
+| proportional-bank bench (`bench/prop_bank.sp`) | at each corner, the extracted proportional bank alone: its bb step at 1, 4, 8, 12 and 16 enabled units, at 4.8 GHz | prop_code_error |
 | bank bench (`bench/bank.py`) | at each corner, one extracted bank alone at its DC bias: the differential capacitance at 4.8 GHz at every code | bank_dnl of each bank |
-| logic bench (`tb/logic_bench.py`) | the RTL in Icarus under cocotb, driven reference cycle by reference cycle by the model's DCO, dividers and detector on the DCO bench's bank tables; 45 cases in `tests/cases/logic_*.json` | logic_bench, logic_cases |
+| logic bench (`tb/logic_bench.py`) | the RTL in Icarus under cocotb, driven reference cycle by reference cycle by the model's DCO, dividers and detector on the DCO bench's bank tables; 49 cases in `tests/cases/logic_*.json` | logic_bench, logic_cases |
 | flow bench (`flow/run`) | the control logic through the kit's stock ORFS flow to a routed layout, timed at slow and fast with a 5 % derate (`doc/flow.rst`) | flow_setup, flow_hold, flow_route |
 
 Planted faults are patches in `tests/faults/` that sign-off applies to a copy of the project. Each
@@ -57,7 +58,7 @@ must make its row fail:
 |---|---|---|
 | `logic_missing_reset` | dco_enable left out of the sequencer's reset branch | logic_reset (reset test) |
 | `logic_lock_count_bypass` | the lock count's verdict forced good | logic_bench (case logic_offset_150) |
-| `prop_enable_wiring` | every proportional unit on the enable p0, in the schematic and the layout alike | dco_prop_step (DCO bench) |
+| `prop_enable_wiring` | every proportional unit on the enable p0, in the schematic and the layout alike | prop_code_error (proportional-bank bench) |
 | `driver_bias_return` | the driver's gate_n bias resistor on VDD in place of the common-mode node | driver_duty (duty bench) |
 | `fine_code_wiring` | one fine unit's via to its code line left out | LVS of `dco_fine_bank` |
 
