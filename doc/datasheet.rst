@@ -148,9 +148,9 @@ edge anywhere within one DCO period of its aim, and the trim's own scatter.
 Acquire moves the medium code one unit per eight logic cycles toward the detector's majority and hands
 over at the first reversal. The medium code then goes halfway back from the reversal toward its starting
 code, because a ramp reverses about as far past the target as it started short of it, so the handover
-leaves little frequency error with the phase near zero. After a wake the first unit of the ramp belongs
-to the divider release rather than to the frequency error, so the handover goes halfway back less that
-unit, c0 + trunc((travel - sign(travel))/2). A boost of six stages of 24 logic cycles follows: the medium
+leaves little frequency error with the phase near zero. After a wake or a calibration the first unit of
+the ramp belongs to the divider release rather than to the frequency error, so the handover goes halfway
+back less that unit, c0 + trunc((travel - sign(travel))/2). A boost of six stages of 24 logic cycles follows: the medium
 code acts as a one-unit proportional path in the first stage, a fine-bank kick of 16, 8 and 4 codes
 takes its place in the next three, and the fine integral gain steps down from 2 to 1/16 of a code a
 decision. The fine code is recentred during the boost as in track, so a starting code up to about two

@@ -204,7 +204,8 @@ States
    * - 6
      - acquire
      - dividers released, medium code one unit a window from c0 until a reversal; the handover code is
-       halfway back from the reversal to c0, and after a wake halfway less the ramp's first unit
+       halfway back from the reversal to c0, and after a wake or a calibration halfway less the ramp's
+       first unit
    * - 7
      - boost
      - six stages of 24 cycles, the fine integral's gain halved each stage: medium code as a one-unit

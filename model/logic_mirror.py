@@ -514,7 +514,7 @@ class Control:
             yield from self._release_trim(c0)
             self.prop_units = self.trim_units
             self.accumulator = FINE_MID << self.settings.FRACTION_BITS
-            outcome = yield from self._hold_lock(c0, wake=False)
+            outcome = yield from self._hold_lock(c0, wake=True)
             yield from self._recalibrate_after(outcome)
 
     def _recalibrate_after(self, outcome):
@@ -737,8 +737,9 @@ class Control:
 
     @staticmethod
     def _half_travel(travel, wake):
-        """Handover code less c0: half the ramp's travel, truncated, and after a wake half the travel
-        less its first unit, which the ramp takes while the phase settles from the release."""
+        """Handover code less c0: half the ramp's travel, truncated, and after a wake or a calibration
+        half the travel less its first unit, which the ramp takes while the phase settles from the
+        release."""
         if wake:
             travel -= sign(travel)
         return int(travel / 2)

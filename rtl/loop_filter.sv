@@ -2,12 +2,12 @@
 // Loop filter onto the medium and fine banks: acquire, boost and track gears
 //
 // Acquire moves the medium code one unit a window toward the window's sign from its starting code c0 and,
-// at the first reversal, sets it halfway back to c0 (after a wake, less the ramp's first unit), takes that
-// as the new c0 and hands over. Boost integrates onto the fine accumulator with a gain halved every stage;
-// its proportional path is the medium code (one unit about c0) in the first stages, then a kick of the fine
-// code about the integral, halved every stage, then the proportional units alone. Boost and track recentre
-// the fine accumulator with a medium step of one ratio near either end, in boost by moving c0. Outside the
-// gears the codes follow the load inputs or hold.
+// at the first reversal, sets it halfway back to c0 (after a wake or a calibration, less the ramp's first
+// unit), takes that as the new c0 and hands over. Boost integrates onto the fine accumulator with a gain
+// halved every stage; its proportional path is the medium code (one unit about c0) in the first stages, then
+// a kick of the fine code about the integral, halved every stage, then the proportional units alone. Boost
+// and track recentre the fine accumulator with a medium step of one ratio near either end, in boost by
+// moving c0. Outside the gears the codes follow the load inputs or hold.
 module loop_filter #(
     parameter int FRACTION_BITS = 5,
     parameter int FINE_UNITS = 95,
@@ -35,7 +35,7 @@ module loop_filter #(
     input  logic                        load,             // codes from the sequencer, c0 from load_medium
     input  logic [4:0]                  load_medium,
     input  logic                        load_fine,        // fine to mid-scale with the load
-    input  logic                        wake,             // acquire of a wake from kept codes
+    input  logic                        wake,             // acquire of a wake or after a calibration
     input  logic                        force_codes,
     input  logic [4:0]                  force_medium,
     input  logic [6:0]                  force_fine,
@@ -105,8 +105,9 @@ module loop_filter #(
     end
 
     // handover code halfway back from the reversal: a ramp from c0 reverses about as far past the target
-    // as it started short of it. After a wake the first unit of the ramp is taken while the phase is
-    // still settling from the release, not by the frequency error, so it is left out of the travel.
+    // as it started short of it. After a wake or a calibration the first unit of the ramp is taken while
+    // the phase is still settling from the release, which lands within a DCO period of its aim, not by the
+    // frequency error, so it is left out of the travel.
     logic signed [5:0] travel, travel_sign, half_travel;
     logic [4:0] midpoint;
     always_comb begin

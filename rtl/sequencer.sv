@@ -371,7 +371,7 @@ module sequencer #(
                         state_next = ACQUIRE;
                         timer_next = '0;
                         released_next = 1'b0;
-                        wake_acquire_next = 1'b0;
+                        wake_acquire_next = 1'b1;
                         divider_run_next = 1'b0;
                         filter_load = 1'b1;
                         load_medium = trim_start_code;

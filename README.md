@@ -19,9 +19,11 @@ ref_in ─► ref_buffer ──ref_clock──► bang_bang_detector ◄──�
 
 Every analog block is a transistor subcircuit in `spice/`, and the whole control logic is in `rtl/`:
 after reset it waits for the bias, starts the DCO, searches the band, trims the proportional step
-against the medium span, acquires with the medium bank, hands over to the fine bank through a boost
+against the medium span, trims the divider release so that the first feedback edge after a release
+meets its reference edge, acquires with the medium bank, hands over to the fine bank through a boost
 stage, measures the medium-to-fine ratio and tracks; standby keeps the codes, and wake relocks from
-them (`doc/datasheet.rst`, Operation).
+them (`doc/datasheet.rst`, Operation). Both dividers are released through `divider_release`, which
+retimes divider_run on ref_clock and delays it by the trimmed code.
 
 The four DCO banks are drawn: `layout/dco_banks.py` places the kit's PCells with gdstk, one leaf cell
 a bank (`make layout` writes `build/layout/`, `make layout-plots` the pictures in `doc/plots/`). Each
