@@ -112,13 +112,13 @@ Operation
      - 96 logic cycles (1.28 us)
    * - acquire, boost, ratio measurement, track
      - the release trim's end
-     - lock at most 177.7 us after reset at every corner (lock_time row)
+     - lock at most 180.2 us after reset at every corner (lock_time row)
    * - standby
      - the standby pin or control register bit 0
      - as long as it is held; codes kept
    * - wake
      - standby released
-     - lock at most 1.453 us after the wake at every corner (relock_time row)
+     - lock at most 1.333 us after the wake at every corner (relock_time row)
 
 The two lock times are the model's, in the run named in the performance table.
 

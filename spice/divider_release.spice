@@ -1,27 +1,31 @@
 * divider release: the run request retimed on ref_clock, then a trimmed delay to both dividers
 .subckt divider_release VDD VSS ref_clock request d0 d1 d2 d3 d4 d5 d6 d7 run
 
-* inverted clock
-XMclock_b_n clock_b ref_clock VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; light load on ref_clock
-XMclock_b_p clock_b ref_clock VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* local clocks
+* ref_clock sees one small gate; the latches' own gates would add 3.5 fF to the detector's
+* reference input
+XMclock_b_n clock_b ref_clock VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; 0.5 fF on ref_clock
+XMclock_b_p clock_b ref_clock VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMclock_n clock clock_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  ; the latches' true clock
+XMclock_p clock clock_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * master latch, transparent while ref_clock is low
 XMmaster_pass_n request clock_b master_in VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMmaster_pass_p request ref_clock master_in VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMmaster_pass_p request clock master_in VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMmaster_n master_out master_in VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMmaster_p master_out master_in VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMmaster_keep_p1 master_keep_p master_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; weak keeper, static while the reference stops
 XMmaster_keep_p2 master_in clock_b master_keep_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMmaster_keep_n2 master_in ref_clock master_keep_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMmaster_keep_n2 master_in clock master_keep_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMmaster_keep_n1 master_keep_n master_out VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 
 * slave latch, transparent while ref_clock is high
-XMslave_pass_n master_out ref_clock slave_in VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; drives the delay driver too
+XMslave_pass_n master_out clock slave_in VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; drives the delay driver too
 XMslave_pass_p master_out clock_b slave_in VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMslave_n slave_out slave_in VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMslave_p slave_out slave_in VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMslave_keep_p1 slave_keep_p slave_out VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; weak keeper
-XMslave_keep_p2 slave_in ref_clock slave_keep_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMslave_keep_p2 slave_in clock slave_keep_p VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMslave_keep_n2 slave_in clock_b slave_keep_n VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMslave_keep_n1 slave_keep_n slave_out VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 cwire_slave_in slave_in VSS 1f

@@ -66,10 +66,14 @@ must make its row fail:
 
 ## Results
 
-The table is the whole sign-off run of the clean-clone CI of commit 7ea253a (2026-12-25, 84.9 minutes
-of wall time for `make test` and 633 CPU minutes on 8 cores), which ended SIGNOFF OPEN: every row
-that failed stands in `signoff/pending`. `bench/datasheet_table.py --markdown` generated it from that
-run's values. The four DCO banks are simulated from their extracted layouts and every other block from
+The table is the whole sign-off run of the clean-clone CI of commit 1cdb8d5 (2026-12-26, 90.6 minutes
+of wall time for `.ci/run` and 645 CPU minutes on 8 cores), which ended SIGNOFF FAIL: the loop bench's
+threshold run put the detector's threshold in the loop at 4.15 ps at slow, beyond its 3 ps bound, so
+lock_corners failed there; every other row that failed stands in `signoff/pending`. The release cell
+has since buffered its clock (notes, Divider release). On that tree the loop bench's threshold run at
+slow put the threshold at 2.19 ps, and no whole run of it has been made.
+`bench/datasheet_table.py --markdown` generated the table from that run's values. The last two rows
+are the project's own. The four DCO banks are simulated from their extracted layouts and every other block from
 its schematic. The loop rows come from the two-run form (fitted DCO in the settling run, whole
 transistor deck in the threshold and step runs, the lock flag from the settling run); the model rows
 from the phase-domain model on block figures measured at the same corner; the logic rows from the RTL
@@ -91,24 +95,26 @@ assume 1.2 ps rms of reference jitter; the bandwidth against reference jitter is
 | dco_prop_step | proportional step after trim (kHz) | 160 to 240 | 206.2 | 214.8 | 176.5 | DCO bench, extracted banks | met |
 | periodic_jitter | peak-to-peak periodic jitter at the driver output (ps) | at most 5 | 1.024 | 1.068 | 1.365 | periodic-jitter bench, extracted banks | met |
 | driver_duty | duty cycle of the forwarded clock at the driver output (%) | 48 to 52 | 49.5 to 50.12 |  |  | duty bench, extracted banks, 8 mismatch samples | met |
-| bbpd_offset | input-referred timing offset of the bang-bang detector (ps) | -3 to 3 | -1.95 to -0.17 |  |  | detector bench, extracted proportional bank as load, 8 mismatch samples | met |
+| bbpd_offset | input-referred timing offset of the bang-bang detector (ps) | -3 to 3 | -2.758 to 1.66 |  |  | detector bench, extracted proportional bank as load, 8 mismatch samples | met |
 | jtf_bandwidth | track-gear jitter-transfer bandwidth, at 1.2 ps rms of reference jitter (MHz) | 1.5 to 4 | 2.893 | 3.004 | 2.4 | model on block figures measured at the corner, extracted banks | met |
 | jitter | integrated jitter 10 kHz to 75 MHz, estimated from .noise and sensitivity functions, at 1.2 ps rms of reference jitter (ps) | at most 2 | 0.3727 |  |  | model on block figures measured at the corner, extracted banks | met |
 | jitter_stretch | integrated jitter 10 kHz to 75 MHz, at 1.2 ps rms of reference jitter (ps) | at most 1.5 | 0.3727 |  |  | model on block figures measured at the corner, extracted banks | met (stretch) |
 | dco_fom | DCO figure of merit at 1 MHz offset (dB) | at most -172 | -185 |  |  | model on block figures measured at the corner, extracted banks | met (stretch) |
-| lock_time | lock from reset, band search and trim included (us) | at most 200 | 177.6 | 177.7 | 177.6 | model on block figures measured at the corner, extracted banks | met |
-| relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.453 | 1.187 | 1.36 | model on block figures measured at the corner, extracted banks | met |
-| false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 4.896e-13 | 2.724e-18 | 0.002477 | model on block figures measured at the corner, extracted banks | met |
+| lock_time | lock from reset, band search and trim included (us) | at most 200 | 180.2 | 180.1 | 180.2 | model on block figures measured at the corner, extracted banks | met |
+| relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.147 | 1.307 | 1.333 | model on block figures measured at the corner, extracted banks | met |
+| false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 4.904e-13 | 2.726e-18 | 0.00248 | model on block figures measured at the corner, extracted banks | met |
 | lock_typical | transistor loop reaches and holds lock from preset codes and a phase error, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 |  |  | loop bench, extracted banks | met |
-| lock_corners | transistor loop reaches and holds lock at every corner, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 | 1 | 1 | loop bench, extracted banks | met |
-| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 5.782 | 9.343 | 10.44 | loop bench, extracted banks | met |
+| lock_corners | transistor loop reaches and holds lock at every corner, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 | 0 | 1 | loop bench, extracted banks | missed |
+| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 8.871 | 13.58 | 4.09 | loop bench, extracted banks | met |
 | power | supply power of the locked loop, driver included, the control logic left out: it runs in co-simulation and draws nothing (mW) | at most 50 | 23.87 |  |  | loop bench, extracted banks | met |
 | logic_bench | failed checks of the self-checking logic bench | at most 0 | 0 |  |  | RTL in Icarus | met |
-| logic_cases | cases run by the logic bench, the failing calibration among them | at least 6 | 45 |  |  | RTL in Icarus | met |
+| logic_cases | cases run by the logic bench, the failing calibration among them | at least 6 | 49 |  |  | RTL in Icarus | met |
 | logic_reset | outputs unknown after reset | at most 0 | 0 |  |  | RTL in Icarus | met |
-| flow_setup | worst setup slack over the slow and fast corners (ns) | at least 0 | 2.416 |  |  | stock ORFS flow, routed | met |
-| flow_hold | worst hold slack over the slow and fast corners (ns) | at least 0 | 0.1112 |  |  | stock ORFS flow, routed | met |
+| flow_setup | worst setup slack over the slow and fast corners (ns) | at least 0 | 2.415 |  |  | stock ORFS flow, routed | met |
+| flow_hold | worst hold slack over the slow and fast corners (ns) | at least 0 | 0.1135 |  |  | stock ORFS flow, routed | met |
 | flow_route | violations left by the router | at most 0 | 0 |  |  | stock ORFS flow, routed | met |
+| prop_code_error | largest deviation of the proportional bank's bb step at 1, 4, 8 and 12 enabled units from as many sixteenths of its step at 16, extracted bank at 4.8 GHz (units) | at most 0.5 | 0.07045 | 0.0661 | 0.07565 | proportional-bank bench, extracted bank | met |
+| release_error | first feedback edge against its reference edge after a release at the centring code, worst over the DCO phase, reference path, logic flop, release cell and dividers on transistors (ps) | at most 130 | 112.7 | 109.5 | 105.7 | model bench's release runs, schematic cells | met |
 
 ## Running it
 
@@ -117,9 +123,9 @@ machine. The loop bench at typical, in its two-run form:
 
     make loop
 
-On a clean clone with an empty HOME (commit 5029b5c, 2026-12-25) it took 45.3 minutes of wall time
-and 66 CPU minutes, and ended locked with the figures of the results table. The tests and the whole
-sign-off, as CI runs them (84.9 minutes of wall time on 8 cores in the run above):
+On a clean clone with an empty HOME (commit 5029b5c, 2026-12-25, before the divider release cell) it
+took 45.3 minutes of wall time and 66 CPU minutes, and ended locked; it was not rerun on this tree. The
+tests and the whole sign-off, as CI runs them (90.6 minutes of wall time on 8 cores in the run above):
 
     make test
 
