@@ -322,7 +322,7 @@ The extracted MOSFETs carry ``pre_layout=0``, on which the kit's card takes 20 n
 capacitance length, so the varactors were sized on the extracted banks, not on the schematics.
 Each bank passes the kit's DRC deck with no error, matches its schematic in LVS and holds its DNL row
 at tt, slow and fast (``signoff run signoff/dco_<bank>_bank.toml`` in the clean-clone CI of commit
-7ea253a, 2026-12-25, extracted banks).
+1cdb8d5, 2026-12-26, extracted banks).
 
 .. list-table::
    :header-rows: 1
@@ -379,8 +379,8 @@ Area
      - 38,346
      - drawn, the table above
    * - control logic, cells without fill
-     - 86,712
-     - routed by the stock ORFS flow (``doc/flow.rst``), in a die of 208,529
+     - 89,376
+     - routed by the stock ORFS flow (``doc/flow.rst``), in a die of 214,684
    * - core, coil, dividers, reference path, detector, bias, driver
      - not drawn
      - schematics only
@@ -459,7 +459,7 @@ the flow's vectorless estimate (``doc/flow.rst``), above the 3 mW that the plan 
      - 23.87
    * - logic
      - control logic, flow estimate at the slow and fast corners
-     - 4.68, 7.17
+     - 5.05, 7.73
 
 Standby power
 -------------

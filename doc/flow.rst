@@ -101,7 +101,7 @@ Settings
 Results
 -------
 
-From the flow bench in the clean-clone CI of commit 7ea253a (2026-12-25), with the figures the script
+From the flow bench in the clean-clone CI of commit 1cdb8d5 (2026-12-26), with the figures the script
 printed and the rest read from that run's reports (``6_report.json`` and ``6_finish.rpt``). An earlier
 run of the same flow before the trim constant changed in the RTL took 7 min 41 s of wall time and
 13 min of CPU on two cores, detailed routing 337 s of it.
@@ -113,14 +113,14 @@ run of the same flow before the trim constant changed in the RTL took 7 min 41 s
      - slow
      - fast
    * - worst setup slack (ns)
-     - 2.416
-     - 2.663
+     - 2.415
+     - 2.662
    * - worst hold slack (ns)
-     - 0.261
-     - 0.111
+     - 0.272
+     - 0.114
    * - power (mW)
-     - 4.68
-     - 7.17
+     - 5.05
+     - 7.73
 
 .. list-table::
    :header-rows: 1
@@ -130,17 +130,17 @@ run of the same flow before the trim constant changed in the RTL took 7 min 41 s
    * - violations left by the detailed router
      - 0
    * - cell area, fill excluded (µm²)
-     - 86,712
+     - 89,376
    * - cells, fill excluded
-     - 6,862
+     - 6,948
    * - registers
-     - 624
+     - 652
    * - clock tree buffers, clock inverters
-     - 143, 41
+     - 157, 40
    * - core utilisation
-     - 49.1 %
+     - 49.4 %
    * - die (µm²)
-     - 208,529
+     - 214,684
 
 The worst setup path is bb_pair into its register, whose window is the 2.833 ns that the falling
 reference edge leaves. In the earlier run the worst path between registers, from the sequencer's
