@@ -4,7 +4,7 @@ from dataclasses import MISSING, dataclass, field, fields
 
 import numpy as np
 
-from .plant import BankTable
+from .plant import BankTable, Plant, PlantError
 
 REFERENCE_HZ = 150e6
 DIVIDE = 32
@@ -116,12 +116,10 @@ class LoopParameters:
             raise ParameterError("proportional_delay_s must lie inside one reference period")
         if self.release_error_worst_s < 0:
             raise ParameterError("release_error_worst_s is a magnitude")
-        release = (self.release_offset_s, self.release_step_s, self.release_spread_s)
-        if any(value is not None for value in release):
-            if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) for v in release):
-                raise ParameterError("the release model needs a finite offset, step and spread")
-            if self.release_step_s <= 0 or self.release_spread_s < 0:
-                raise ParameterError("the release step must be positive and its spread not negative")
+        try:
+            Plant.release_model_of(self.release_offset_s, self.release_step_s, self.release_spread_s)
+        except PlantError as error:
+            raise ParameterError(str(error)) from None
         units = np.asarray(self.medium_units_hz, float)
         if units.shape != (31,) or not np.all(np.isfinite(units)) or np.any(units <= 0):
             raise ParameterError("medium_units_hz must hold 31 positive steps")

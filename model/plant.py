@@ -148,7 +148,7 @@ class Plant:
         self.first_cycle_share = float(first_cycle_share)
         self.drift_hz = float(drift_hz)
         self.release_error_s = float(release_error_s)
-        self.release_model = self._release_model(release_offset_s, release_step_s, release_spread_s)
+        self.release_model = self.release_model_of(release_offset_s, release_step_s, release_spread_s)
         self._release_random = np.random.default_rng(np.random.SeedSequence(seed, spawn_key=(RELEASE_STREAM,)))
         self.dead = bool(dead)
         self.reference_present = True
@@ -166,7 +166,7 @@ class Plant:
         self._bank = None
 
     @staticmethod
-    def _release_model(offset_s, step_s, spread_s):
+    def release_model_of(offset_s, step_s, spread_s):
         """(offset, step, spread) of the release model, or None when none is given."""
         given = [value is not None for value in (offset_s, step_s, spread_s)]
         if not any(given):

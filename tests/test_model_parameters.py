@@ -58,3 +58,13 @@ def test_spectrum_interpolates_in_log_log_and_rejects_garbage():
     for frequency, psd in [((1e6, 1e4), (1e-30, 1e-34)), ((1e4,), (1e-30,)), ((1e4, 1e6), (1e-30, 0.0))]:
         with pytest.raises(ParameterError):
             Spectrum(frequency, psd)
+
+
+def test_release_model_all_or_none_and_sound():
+    assert plan_nominal_parameters().release_offset_s is None
+    kept = plan_nominal_parameters(release_offset_s=-5e-10, release_step_s=8e-12, release_spread_s=2.08e-10)
+    assert kept.release_step_s == 8e-12
+    for bad in (dict(release_offset_s=-5e-10), dict(release_offset_s=-5e-10, release_step_s=-8e-12, release_spread_s=2e-10),
+                dict(release_offset_s=-5e-10, release_step_s=8e-12, release_spread_s=float("inf"))):
+        with pytest.raises(ParameterError):
+            plan_nominal_parameters(**bad)
