@@ -31,7 +31,8 @@ SOURCE = {
     "prop_bank": "proportional-bank bench, extracted bank",
 }
 # rows whose runs differ from the rest of their bench's
-ROW_SOURCE = {"release_error": "model bench's release runs, schematic cells"}
+ROW_SOURCE = {"release_error": "model bench's release runs, schematic cells",
+              "release_race": "model bench's release phase sweep, schematic cells"}
 
 
 def spec_rows(root=ROOT):

@@ -211,6 +211,7 @@ def main():
             dco_flicker_corner_hz=noise["corner_hz"], dco_power_w=noise["power"],
             release_error_worst_s=parts["release"]["worst"], release_offset_s=parts["release"]["offset"],
             release_step_s=parts["release"]["step"], release_spread_s=parts["release"]["spread"],
+            release_race_error_s=parts["release"]["race_error"],
             proportional_delay_s=parts["path"]["prop_delay"],
             prop_first_cycle_share=parts["isf"]["share"], wake_error_hz=parts["wake_error"], runs={"blocks": run_name})
         return LoopParameters(**values)
@@ -247,6 +248,9 @@ def main():
     def relock():
         result = nonlinear.relock_time_s(params)
         note(f"relock worst at {result['worst_point']}")
+        if result["missed"]:
+            note(f"no held relock within the limit at {len(result['missed'])} points (release s, drift Hz, seed): "
+                 + ", ".join(f"({release:.4g}, {drift:.4g}, {seed})" for release, drift, seed in result["missed"]))
         return result["relock_s"] * 1e6
 
     def losses():
@@ -327,9 +331,20 @@ def block_figures(parts, run_name):
              f"mean {released['mean'] * 1e12:+.1f} ps, sampled worst {released['sampled'] * 1e12:.1f} ps, half a DCO "
              f"period beyond the mean {(0.5 / TARGET_HZ + abs(released['mean'])) * 1e12:.1f} ps); "
              f"the model takes {released['offset'] * 1e12:.1f} ps at code 0, {released['step'] * 1e12:.2f} ps a code "
-             f"and a {released['spread'] * 1e12:.0f} ps spread, {run_name}")
+             f"and a {released['spread'] * 1e12:.0f} ps spread; {released['races']} races at the centring code "
+             f"(more than a DCO period and {blocks.RACE_TOLERANCE * 1e12:g} ps above the lowest edge), raced errors "
+             f"ps: {' '.join(f'{e * 1e12:.0f}' for e in released['raced']) or 'none'}, {run_name}")
+        gaps = ", ".join(f"{low * 360:.1f} to {high * 360:.1f} deg" for low, high in released["gaps"])
+        note(f"release phase sweep at code {released['code']} across the wrap ({gaps} of DCO phase): "
+             f"{released['sweep_errors'].size} releases in {released['sweep_runs']} runs, at most "
+             f"{released['sweep_spacing'] * 1e12:.2f} ps apart, within {released['sweep_missed'] * 1e12:.2f} ps of "
+             f"their planned phases; errors ps by phase: "
+             + " ".join(f"{phase * 360:.1f}:{error * 1e12:.0f}" for phase, error in
+                        sorted(zip(released["sweep_phases"], released["sweep_errors"])))
+             + f", {run_name}")
         figures += [("release_error_ps", released["worst"] * 1e12), ("release_code", released["code"]),
-                    ("release_step_ps", released["step"] * 1e12)]
+                    ("release_step_ps", released["step"] * 1e12), ("release_races", released["races"]),
+                    ("release_sweep_releases", released["sweep_errors"].size)]
     if "path" in values:
         path = values["path"]
         note(f"proportional units switch {path['retime_delay'] * 1e9:.3f} ns after the falling reference edge, "
@@ -371,7 +386,7 @@ def report_blocks(parts, runs, started):
     if "path" in values and "release" in values:
         delays, released = values["path"], values["release"]
         note(f"proportional delay {delays['prop_delay'] * 1e9:.3f} ns from ref_clock, bb {delays['bb_delay'] * 1e9:.3f} ns; "
-             f"release worst {released['worst'] * 1e12:.1f} ps at code {released['code']}")
+             f"release worst {released['worst'] * 1e12:.1f} ps at code {released['code']}, {released['races']} races")
     note(f"{runs.count} ngspice runs, {time.time() - started:.0f} s wall for the blocks")
 
 

@@ -97,6 +97,18 @@ RELEASE_START = 12e-9
 RELEASE_TANK_AMPLITUDE = 0.5
 RELEASE_TANK_OHM = 200
 
+# At slow a release that meets the DCO edge cml_div2 would count first (a window of 3 to 6 ps at the
+# wrap) can put the first edge two DCO periods late. Six phases do not find it, so after the centre
+# runs the DCO phase is stepped across each gap of the chosen run where the error rises, in 1.8 ps
+# steps over three runs at once. The measured phases must then cover the gap at 2 ps or closer.
+RELEASE_SWEEP_STEP = 1.8e-12
+RELEASE_SWEEP_SPACING = 2e-12
+RELEASE_SWEEP_RUNS = 3
+
+# A release is a race when its first edge lies more than a DCO period above the sawtooth's low end.
+# The tolerance covers the slower retiming right at the wrap, a few ps at slow.
+RACE_TOLERANCE = 10e-12
+
 # Reference path: two cycles of start-up, then one rising and one falling proportional control edge,
 # each timed to the 4 ps step. The path holds no state that lasts longer than a cycle.
 REFERENCE_CYCLES = 5
@@ -498,6 +510,122 @@ def first_edge_errors(retime_edges, first_edges, dco_period, ratio=32):
     if np.any(np.abs(errors) > ratio * dco_period / 2):
         raise BlockError("a first feedback edge lies more than half a reference period from its aim")
     return errors
+
+
+def release_phases(retimed, tank_phase=0.0):
+    """DCO phase (cycles, 0 to 1) at each retiming edge, with the tank's sine started at tank_phase degrees."""
+    retimed = np.asarray(retimed, float)
+    if retimed.ndim != 1 or retimed.size == 0 or not np.all(np.isfinite(retimed)):
+        raise BlockError("DCO phases need one finite retiming edge or more")
+    if isinstance(tank_phase, bool) or not isinstance(tank_phase, (int, float)) or not math.isfinite(tank_phase):
+        raise BlockError(f"bad tank phase {tank_phase!r}")
+    return np.mod(retimed * TARGET_HZ + tank_phase / 360, 1.0)
+
+
+def wrap_gaps(phases, errors):
+    """(low, high) phases in cycles of each gap between neighbouring releases, sorted cyclically by the
+    DCO phase, across which the first-edge error rises; high is above low, past 1 where the gap wraps."""
+    phases, errors = np.asarray(phases, float), np.asarray(errors, float)
+    if phases.ndim != 1 or phases.size < 2 or phases.shape != errors.shape:
+        raise BlockError("the wrap needs two or more releases, one error each")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(errors))) or np.any((phases < 0) | (phases >= 1)):
+        raise BlockError("phases must lie in 0..1 and errors be finite")
+    order = np.argsort(phases)
+    phases, errors = phases[order], errors[order]
+    following = np.append(phases[1:], phases[0] + 1)
+    rising = np.roll(errors, -1) > errors
+    gaps = [(float(low), float(high)) for low, high in zip(phases[rising], following[rising])]
+    if not gaps:
+        raise BlockError("the first-edge error rises across no gap of the DCO phase")
+    return gaps
+
+
+def _slots(retimed, walk):
+    """Half reference periods from the reference source's start to the source edge before each
+    retiming edge, and the buffer's delay from that edge, in a release run at walk. The buffer must
+    take less than half a period."""
+    retimed = np.asarray(retimed, float)
+    if retimed.ndim != 1 or retimed.size < 2 or not np.all(np.isfinite(retimed)):
+        raise BlockError("the sweep needs the retiming edges of two releases or more")
+    if not (isinstance(walk, (int, float)) and math.isfinite(walk) and 0 < walk < 1):
+        raise BlockError(f"bad walk {walk!r}")
+    half = (PERIOD + walk / TARGET_HZ / 4) / 2
+    slots = np.floor((retimed - RELEASE_START / 2) / half)
+    if slots[0] < 0 or np.any(np.diff(slots) != 8):
+        raise BlockError("the retiming edges do not come every four reference periods")
+    return slots, retimed - RELEASE_START / 2 - slots * half
+
+
+def sweep_plan(retimed, walk, low, high, step=RELEASE_SWEEP_STEP, runs=RELEASE_SWEEP_RUNS):
+    """Runs that step the DCO phase at the release from one step below low to one step beyond high
+    (cycles), predicted from the retiming edges of a run at `walk`: each run's tank phase (degrees),
+    walk (the step in DCO periods) and the phases its releases will meet (cycles, 0 to 1).
+
+    A release's source edge keeps its place in the reference's edges, so a change of walk moves it by
+    its count of periods times the change of drift. The buffer's delay is taken from a line through
+    the measured run's releases."""
+    slots, delays = _slots(retimed, walk)
+    if not (math.isfinite(low) and math.isfinite(high) and low < high <= low + 1):
+        raise BlockError(f"no gap from {low!r} to {high!r}")
+    if not (0 < step and math.isfinite(step) and isinstance(runs, int) and runs >= 1):
+        raise BlockError(f"bad step {step!r} or run count {runs!r}")
+    cycle = step * TARGET_HZ
+    count = math.ceil((high - low) / cycle) + 3
+    planned = low - cycle + cycle * np.arange(count)
+    if count < runs:
+        raise BlockError(f"{count} releases for {runs} runs")
+    line = np.polyfit(np.arange(slots.size), delays, 1)
+    half = (PERIOD + cycle / TARGET_HZ / 4) / 2
+    plans = []
+    for chunk in np.array_split(planned, runs):
+        index = np.arange(chunk.size)
+        edges = RELEASE_START / 2 + np.polyval(line, index) + (slots[0] + 8 * index) * half
+        tank_phase = 360 * float(np.mod(chunk[0] - edges[0] * TARGET_HZ, 1.0))
+        plans.append(dict(tank_phase=tank_phase, walk=cycle, phases=release_phases(edges, tank_phase)))
+    return plans
+
+
+def sweep_coverage(phases, low, high, spacing=RELEASE_SWEEP_SPACING):
+    """Largest spacing (s) of the measured sweep phases (cycles) across the gap from low to high;
+    raises unless a release lies at or beyond each end and neighbours lie no further apart than spacing."""
+    phases = np.asarray(phases, float)
+    if phases.ndim != 1 or phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise BlockError("the sweep's coverage needs two or more finite phases")
+    if not (math.isfinite(low) and math.isfinite(high) and low < high < low + 1):
+        raise BlockError(f"no gap from {low!r} to {high!r}")
+    middle = (low + high) / 2
+    unwrapped = np.sort(middle + np.mod(phases - middle + 0.5, 1.0) - 0.5)
+    below, above = unwrapped[unwrapped <= low], unwrapped[unwrapped >= high]
+    if below.size == 0 or above.size == 0:
+        raise BlockError(f"the sweep from {unwrapped[0]:.4f} to {unwrapped[-1]:.4f} cycles does not reach both "
+                         f"ends of the gap {low:.4f} to {high:.4f}")
+    across = unwrapped[(unwrapped >= below[-1]) & (unwrapped <= above[0])]
+    largest = float(np.max(np.diff(across))) / TARGET_HZ
+    if largest > spacing:
+        raise BlockError(f"the sweep leaves {largest * 1e12:.2f} ps between releases across the gap "
+                         f"{low:.4f} to {high:.4f} cycles (bound {spacing * 1e12:.1f} ps)")
+    return largest
+
+
+def raced_errors(errors, dco_period, tolerance=RACE_TOLERANCE):
+    """Errors of the releases whose first edge lies more than a DCO period and the tolerance above the
+    lowest, in rising order."""
+    try:
+        errors = np.asarray(errors, float)
+    except (TypeError, ValueError) as error:
+        raise BlockError(f"unreadable first-edge errors: {error}") from None
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise BlockError("races need one finite first-edge error or more")
+    if isinstance(dco_period, bool) or not isinstance(dco_period, (int, float)) \
+            or not (math.isfinite(dco_period) and dco_period > 0):
+        raise BlockError(f"bad DCO period {dco_period!r}")
+    return np.sort(errors[errors > errors.min() + dco_period + tolerance])
+
+
+def count_races(errors, dco_period, tolerance=RACE_TOLERANCE):
+    """Races among the releases at one code, and the largest raced error (None when none)."""
+    raced = raced_errors(errors, dco_period, tolerance)
+    return int(raced.size), (float(raced[-1]) if raced.size else None)
 
 
 def centre_code(codes, errors, top=(1 << RELEASE_CODE_BITS) - 1):
@@ -902,10 +1030,12 @@ class Runs:
         return result
 
     # divider release against the reference edge
-    def release_run(self, name, codes, walk, bias):
-        """Releases at codes in turn, the reference slowed by walk DCO periods a release and the buffer's
-        coupled input started at bias; a function that waits for (retiming edges, first feedback edges,
-        codes, wave)."""
+    def release_run(self, name, codes, walk, bias, tank_phase=0.0):
+        """Releases at codes in turn, the reference slowed by walk DCO periods a release, the buffer's
+        coupled input started at bias and the tank's sine at tank_phase degrees; a function that waits
+        for (retiming edges, first feedback edges, codes, wave)."""
+        if isinstance(tank_phase, bool) or not isinstance(tank_phase, (int, float)) or not math.isfinite(tank_phase):
+            raise BlockError(f"{name}: bad tank phase {tank_phase!r}")
         dco_period = 1 / TARGET_HZ
         drift = walk * dco_period / 4
         period = PERIOD + drift
@@ -930,8 +1060,8 @@ class Runs:
             raise BlockError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
         lines += [f'.include "{Path(os.environ["PDK_ROOT"]) / STANDARD_CELLS}"', "vdd VDD 0 {vdd}", "vss VSS 0 0", _bias_line(self.netlist),
                   "* tank stand-in",
-                  f"vtank_p tank_p 0 SIN({{vdd}} {RELEASE_TANK_AMPLITUDE:g} {TARGET_HZ:.9e})",
-                  f"vtank_n tank_n 0 SIN({{vdd}} {-RELEASE_TANK_AMPLITUDE:g} {TARGET_HZ:.9e})",
+                  f"vtank_p tank_p 0 SIN({{vdd}} {RELEASE_TANK_AMPLITUDE:g} {TARGET_HZ:.9e} 0 0 {tank_phase:.9f})",
+                  f"vtank_n tank_n 0 SIN({{vdd}} {-RELEASE_TANK_AMPLITUDE:g} {TARGET_HZ:.9e} 0 0 {tank_phase:.9f})",
                   f"rtank_p tank_p out_p {RELEASE_TANK_OHM:g}", f"rtank_n tank_n out_n {RELEASE_TANK_OHM:g}",
                   "* reference path",
                   f"vref ref_source 0 PWL({loop.reference_pwl(RELEASE_START / 2, stop, drift=drift)})",
@@ -986,12 +1116,13 @@ class Runs:
         """First feedback edge against its reference edge over the code and the DCO phase: the fit
         run's codes, then runs at the code that centres the edge, each placed on the secant through the
         last run and the fit's code on the other side of zero, until the mean lies within the spacing
-        of the phases.
+        of the phases. The centre run of smallest mean is then swept across its wrap.
 
         The first edge falls on a DCO edge, so at one code its error is a sawtooth of one DCO period
         over the DCO phase at the release, and its worst is half a period beyond its mean. The figure
-        is that, or the worst sampled where it is larger."""
+        is that, or the worst sampled in the chosen centre run and the sweep where it is larger."""
         dco_period = 1 / TARGET_HZ
+        centre_walk = 1 / RELEASE_CENTRE_RELEASES
         chain = ThreadPoolExecutor(max_workers=1)
 
         def centre():
@@ -1006,9 +1137,9 @@ class Runs:
             runs = []
             for attempt in range(RELEASE_CENTRE_RUNS):
                 retimed, first, _, wave = self.release_run(f"release_centre{attempt}", [code] * RELEASE_CENTRE_RELEASES,
-                                                           1 / RELEASE_CENTRE_RELEASES, bias)()
+                                                           centre_walk, bias)()
                 centred = first_edge_errors(retimed, first, dco_period)
-                runs.append((code, centred, first, wave))
+                runs.append((code, centred, first, wave, retimed))
                 mean = float(np.mean(centred))
                 if abs(mean) <= dco_period / (2 * RELEASE_CENTRE_RELEASES) or attempt == RELEASE_CENTRE_RUNS - 1:
                     break
@@ -1016,13 +1147,22 @@ class Runs:
                     code = centre_code((RELEASE_FIT_CODES[0], code), [low, centred])
                 else:
                     code = centre_code((code, RELEASE_FIT_CODES[1]), [centred, high])
-            return bias, low, high, runs
+
+            # phase sweep across the chosen run's wrap, every run submitted before any is waited on
+            chosen = min(runs, key=lambda run: abs(float(np.mean(run[1]))))
+            gaps = wrap_gaps(release_phases(chosen[4]), chosen[1])
+            plans = [(gap, plan) for gap in gaps for plan in sweep_plan(chosen[4], centre_walk, *gap)]
+            waiting = [(gap, plan, self.release_run(f"release_sweep{index}", [chosen[0]] * plan["phases"].size,
+                                                    plan["walk"], bias, plan["tank_phase"]))
+                       for index, (gap, plan) in enumerate(plans)]
+            swept = [(gap, plan, wait()[:2]) for gap, plan, wait in waiting]
+            return bias, low, high, runs, chosen, swept
         pending = chain.submit(centre)
 
         def result():
-            bias, low, high, runs = pending.result()
+            bias, low, high, runs, chosen, swept = pending.result()
             chain.shutdown()
-            code, errors, first, wave = min(runs, key=lambda run: abs(float(np.mean(run[1]))))
+            code, errors, first, wave, _ = chosen
             offset = float(np.mean(low))
             if code > RELEASE_FIT_CODES[0]:
                 step = (float(np.mean(errors)) - offset) / (code - RELEASE_FIT_CODES[0])
@@ -1030,16 +1170,37 @@ class Runs:
                 step = float(np.mean(high) - offset) / (RELEASE_FIT_CODES[1] - RELEASE_FIT_CODES[0])
             # the centre runs sample the phase evenly, so their span is (n - 1)/n of the sawtooth's
             spread = max(float(np.ptp(run[1])) for run in runs) * RELEASE_CENTRE_RELEASES / (RELEASE_CENTRE_RELEASES - 1)
-            sampled = float(np.max(np.abs(errors)))
+
+            # sweep phases from the measured retiming edges, and the coverage of each gap
+            sweep_errors, sweep_phases, by_gap, missed = [], [], {}, 0.0
+            for gap, plan, (retimed, first_edges) in swept:
+                phases = release_phases(retimed, plan["tank_phase"])
+                sweep_errors.append(first_edge_errors(retimed, first_edges, dco_period))
+                sweep_phases.append(phases)
+                by_gap.setdefault(gap, []).append(phases)
+                offsets = np.mod(phases - plan["phases"] + 0.5, 1.0) - 0.5
+                missed = max(missed, float(np.max(np.abs(offsets))) / TARGET_HZ)
+            spacing = max(sweep_coverage(np.concatenate(found), *gap) for gap, found in by_gap.items())
+            sweep_errors, sweep_phases = np.concatenate(sweep_errors), np.concatenate(sweep_phases)
+
+            # a raced release leaves the sawtooth, so it goes to the relock grid and not into the worst
+            at_code = np.concatenate((errors, sweep_errors))
+            races, race_error = count_races(at_code, dco_period)
+            raced = raced_errors(at_code, dco_period)
+            sampled = float(np.max(np.abs(at_code[~np.isin(at_code, raced)])))
+            mean = float(np.mean(errors))
             t = wave["time"]
             level = float(np.max(wave["v(fb)"]))
             # the dividers run from a quarter period before the first feedback edge on, both edges of fb inside
             running = (t > first[0] - PERIOD / 4) & (t < first[0] + 3 * PERIOD / 4)
-            return dict(code=code, errors=errors, sampled=sampled, mean=float(np.mean(errors)),
-                        worst=max(sampled, dco_period / 2 + abs(float(np.mean(errors)))),
+            return dict(code=code, errors=errors, sampled=sampled, mean=mean,
+                        worst=max(sampled, dco_period / 2 + abs(mean)),
                         fit_errors={RELEASE_FIT_CODES[0]: low, RELEASE_FIT_CODES[1]: high},
                         centre_runs=[(run[0], run[1]) for run in runs], bias=bias,
                         offset=offset, step=step, spread=spread,
+                        gaps=sorted(by_gap), sweep_errors=sweep_errors, sweep_phases=sweep_phases,
+                        sweep_runs=len(swept), sweep_spacing=spacing, sweep_missed=missed,
+                        races=races, race_error=race_error, raced=raced_errors(at_code, dco_period),
                         divider_slew=slew_at(t[running], (wave["v(div_p)"] - wave["v(div_n)"])[running], 0.0),
                         feedback_slew=slew_at(t[running], wave["v(fb)"][running], level / 2))
         return result

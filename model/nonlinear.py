@@ -217,19 +217,30 @@ def relock_once(params, seed, release_error_s, drift_hz, settings=None, standby_
                     f"{drift_hz / 1e6:.2f} MHz: {control.events[-6:]}")
 
 
-def relock_time_s(params, settings=None, seeds=tuple(range(1, 11)), points=5, drift_span_hz=1e6):
-    """Worst relock over a grid of release error (+- the measured worst) by drift on wake (the measured
-    wake error +- drift_span_hz), with jitter."""
+def relock_time_s(params, settings=None, seeds=tuple(range(1, 11)), points=5, drift_span_hz=1e6, limit_cycles=600):
+    """Worst relock over a grid of release error (+- the measured worst, and the raced release's error
+    where one raced) by drift on wake (the measured wake error +- drift_span_hz), with jitter. A point
+    with no held relock within limit_cycles counts as one cycle beyond it."""
     logic_period = LOGIC_DIVIDE / params.reference_hz
     centre = float(params.wake_error_hz)
-    worst = (0, None)
-    for release in np.linspace(-params.release_error_worst_s, params.release_error_worst_s, points):
+    releases = list(np.linspace(-params.release_error_worst_s, params.release_error_worst_s, points))
+    if params.release_race_error_s is not None:
+        releases.append(params.release_race_error_s)
+    worst, missed = (0, None), []
+    for release in releases:
         for drift in centre + np.linspace(-drift_span_hz, drift_span_hz, points):
             for seed in seeds:
-                cycles = relock_once(params, seed, float(release), float(drift), settings)
+                point = (float(release), float(drift), seed)
+                try:
+                    cycles = relock_once(params, seed, float(release), float(drift), settings,
+                                         limit_cycles=limit_cycles)
+                except LoopError:
+                    cycles = limit_cycles + 1
+                    missed.append(point)
                 if cycles > worst[0]:
-                    worst = (cycles, (float(release), float(drift), seed))
-    return {"relock_s": worst[0] * logic_period, "worst_point": worst[1], "drift_centre_hz": centre}
+                    worst = (cycles, point)
+    return {"relock_s": worst[0] * logic_period, "worst_point": worst[1], "drift_centre_hz": centre,
+            "missed": missed}
 
 
 # reference phase step

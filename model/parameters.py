@@ -83,6 +83,9 @@ class LoopParameters:
     release_offset_s: float = None
     release_step_s: float = None
     release_spread_s: float = None
+    # first feedback edge against its reference edge of the worst raced release at the centring code,
+    # one or two DCO periods late; None when no release raced
+    release_race_error_s: float = None
     runs: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -116,6 +119,10 @@ class LoopParameters:
             raise ParameterError("proportional_delay_s must lie inside one reference period")
         if self.release_error_worst_s < 0:
             raise ParameterError("release_error_worst_s is a magnitude")
+        race = self.release_race_error_s
+        if race is not None and (isinstance(race, bool) or not isinstance(race, (int, float))
+                                 or not math.isfinite(race) or race <= 0):
+            raise ParameterError(f"release_race_error_s must be None or a positive finite number, got {race!r}")
         try:
             Plant.release_model_of(self.release_offset_s, self.release_step_s, self.release_spread_s)
         except PlantError as error:

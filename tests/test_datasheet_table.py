@@ -129,4 +129,6 @@ def test_own_rows_follow_the_specification_rows(tmp_path):
 
 def test_row_source_before_the_bench_source():
     assert datasheet_table.source({"name": "release_error", "figure": "model.release_error_ps"}).startswith("model bench's release")
+    assert datasheet_table.source({"name": "release_race", "figure": "model.release_races"}) \
+        == "model bench's release phase sweep, schematic cells"
     assert datasheet_table.source({"name": "lock_time", "figure": "model.lock_us"}) == datasheet_table.SOURCE["model"]

@@ -496,3 +496,204 @@ def test_retime_delay_from_the_falling_edge():
         blocks.retime_delay(rises, falls, falls + 0.6 * period)
     with pytest.raises(BlockError):
         blocks.retime_delay(rises, falls, np.array([]))
+
+
+# release races and the phase sweep
+
+DCO_PERIOD = 1 / blocks.TARGET_HZ
+
+
+def _sawtooth(count=30, top=60e-12):
+    """First-edge errors over `count` DCO phases a step apart, falling one period a cycle."""
+    phases = np.arange(count) / count
+    return top - phases * DCO_PERIOD
+
+
+def test_count_races_on_a_sawtooth_in_both_orders():
+    errors = _sawtooth()
+    # the plain wrap spans 29/30 of a period: no race
+    assert blocks.count_races(errors, DCO_PERIOD) == (0, None)
+    raced = errors.copy()
+    raced[[27, 28]] += 2 * DCO_PERIOD
+    # -127.5 and -134.4 ps two periods late; the lowest stays at -141.4 ps
+    for order in (raced, raced[::-1], np.roll(raced, 11)):
+        count, worst = blocks.count_races(order, DCO_PERIOD)
+        assert count == 2
+        assert worst == pytest.approx(60e-12 - 27 / 30 * DCO_PERIOD + 2 * DCO_PERIOD, abs=1e-15)
+    # one period late in the middle of the sawtooth lies a period above its neighbours, so it counts
+    raced[10] += DCO_PERIOD
+    assert blocks.count_races(raced, DCO_PERIOD)[0] == 3
+    assert blocks.count_races(raced[::-1], DCO_PERIOD)[0] == 3
+    assert blocks.raced_errors(raced, DCO_PERIOD) == pytest.approx(np.sort(raced[[10, 27, 28]]), abs=1e-15)
+
+
+def test_count_races_tolerance_at_the_high_end():
+    low = -100e-12
+    assert blocks.count_races([low, low + DCO_PERIOD + 5e-12], DCO_PERIOD) == (0, None)
+    count, worst = blocks.count_races([low + DCO_PERIOD + 15e-12, low], DCO_PERIOD)
+    assert count == 1 and worst == pytest.approx(low + DCO_PERIOD + 15e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("errors, period", [
+    ([], DCO_PERIOD), ([1e-12, float("nan")], DCO_PERIOD), ([[1e-12, 2e-12], [3e-12]], DCO_PERIOD),
+    ([[1e-12, 2e-12], [3e-12, 4e-12]], DCO_PERIOD), ([1e-12, 2e-12], 0.0), ([1e-12, 2e-12], -DCO_PERIOD),
+    ([1e-12, 2e-12], float("nan")), ([1e-12, 2e-12], True), (["a", "b"], DCO_PERIOD),
+])
+def test_count_races_rejects_garbled_input(errors, period):
+    with pytest.raises(BlockError):
+        blocks.count_races(errors, period)
+
+
+def test_release_phases_follow_the_tank_phase():
+    edges = np.array([10e-9, 10e-9 + 0.25 * DCO_PERIOD])
+    assert blocks.release_phases(edges) == pytest.approx([0.0, 0.25], abs=1e-6)
+    # a later start of the sine puts the release later in the DCO cycle
+    assert blocks.release_phases(edges, 90.0) == pytest.approx([0.25, 0.5], abs=1e-6)
+    for bad in (np.array([]), np.array([float("nan")])):
+        with pytest.raises(BlockError):
+            blocks.release_phases(bad)
+    with pytest.raises(BlockError):
+        blocks.release_phases(edges, float("inf"))
+
+
+def test_wrap_gaps_find_the_rise_in_any_order():
+    phases = np.array([0.05, 0.22, 0.38, 0.55, 0.72, 0.88])
+    # the sawtooth falls with the phase and wraps between 0.38 and 0.55
+    errors = np.array([-10e-12, -45e-12, -80e-12, 95e-12, 60e-12, 25e-12])
+    assert blocks.wrap_gaps(phases, errors) == [pytest.approx((0.38, 0.55))]
+    assert blocks.wrap_gaps(phases[::-1], errors[::-1]) == [pytest.approx((0.38, 0.55))]
+    # a wrap between the last phase and the first lies past 1
+    assert blocks.wrap_gaps(np.mod(phases + 0.5, 1.0), errors) == [pytest.approx((0.88, 1.05))]
+    with pytest.raises(BlockError):
+        blocks.wrap_gaps(phases, -np.arange(6.0) * 0 - 1e-12)
+    with pytest.raises(BlockError):
+        blocks.wrap_gaps(phases, errors[:5])
+    with pytest.raises(BlockError):
+        blocks.wrap_gaps(phases + 1, errors)
+
+
+SOURCE_START = blocks.RELEASE_START / 2
+BUFFER = 0.4e-9
+
+
+def _retimed(walk, count, slot=5, buffer=BUFFER):
+    """Retiming edges of a release run: the buffer's delay after the source edge `slot` half periods
+    on, then one every four reference periods, the reference slowed by walk DCO periods a release."""
+    half = (blocks.PERIOD + walk * DCO_PERIOD / 4) / 2
+    return SOURCE_START + buffer + (slot + 8 * np.arange(count)) * half
+
+
+def test_sweep_plan_known_answer():
+    plans = blocks.sweep_plan(_retimed(1 / 6, 6), 1 / 6, 0.30, 0.30 + 1 / 6)
+    step = 1.8e-12 * 4.8e9
+    assert [plan["phases"].size for plan in plans] == [8, 8, 7]
+    assert all(plan["walk"] == pytest.approx(step, rel=1e-12) for plan in plans)
+    # the first release at 6.4 ns + 2.5 periods of 6.667 ns + 0.45 fs meets 0.7254 cycles of an
+    # unshifted sine, so the sine starts 0.29136 - 0.7254 cycles on to meet 0.29136
+    assert plans[0]["tank_phase"] == pytest.approx(203.7456, abs=0.01)
+    assert plans[1]["tank_phase"] == pytest.approx(228.6288, abs=0.01)
+    assert plans[0]["phases"] == pytest.approx(0.29136 + step * np.arange(8), abs=1e-6)
+    planned = np.concatenate([plan["phases"] for plan in plans])
+    assert planned[0] < 0.30 and planned[-1] > 0.30 + 1 / 6 + step
+    # releases placed as planned are measured where the plan put them
+    for plan in plans:
+        edges = _retimed(plan["walk"], plan["phases"].size)
+        assert blocks.release_phases(edges, plan["tank_phase"]) == pytest.approx(plan["phases"], abs=1e-6)
+
+
+def test_sweep_plan_rejects_garbled_runs():
+    retimed = _retimed(1 / 6, 6)
+    with pytest.raises(BlockError):
+        blocks.sweep_plan(retimed[::-1], 1 / 6, 0.3, 0.45)
+    with pytest.raises(BlockError):
+        blocks.sweep_plan(retimed[[0, 1, 3]], 1 / 6, 0.3, 0.45)
+    with pytest.raises(BlockError):
+        blocks.sweep_plan(retimed, 1 / 6, 0.45, 0.3)
+    with pytest.raises(BlockError):
+        blocks.sweep_plan(retimed, 0.0, 0.3, 0.45)
+
+
+def test_sweep_coverage_needs_both_ends_and_close_steps():
+    step = 1.8e-12 * 4.8e9
+    phases = 0.30 - step + step * np.arange(23)
+    assert blocks.sweep_coverage(phases, 0.30, 0.30 + 1 / 6) == pytest.approx(1.8e-12, rel=1e-6)
+    assert blocks.sweep_coverage(np.mod(phases + 0.65, 1.0)[::-1], 0.95, 0.95 + 1 / 6) == pytest.approx(1.8e-12, rel=1e-6)
+    # 3 ps late everywhere: nothing at or below the low end
+    with pytest.raises(BlockError):
+        blocks.sweep_coverage(phases + 3e-12 * 4.8e9, 0.30, 0.30 + 1 / 6)
+    with pytest.raises(BlockError):
+        blocks.sweep_coverage(phases[:-3], 0.30, 0.30 + 1 / 6)
+    with pytest.raises(BlockError):
+        blocks.sweep_coverage(np.delete(phases, 11), 0.30, 0.30 + 1 / 6)
+    with pytest.raises(BlockError):
+        blocks.sweep_coverage(np.append(phases, float("nan")), 0.30, 0.30 + 1 / 6)
+
+
+WRAP = 0.41
+
+
+def _fake_runs(tmp_path, monkeypatch, race=0.02, late=0.0):
+    """Runs whose release runs follow a sawtooth of one DCO period, 8 ps a code and zero at code 100,
+    wrapping at WRAP; releases up to `race` cycles below the wrap land two periods late, and releases
+    at a shifted tank phase `late` seconds after the plan."""
+    monkeypatch.setattr(blocks.loop, "reference_bias", lambda *args: {"bias_v": 0.4})
+    runs = object.__new__(blocks.Runs)
+    runs.header, runs.netlist, runs.folder = "header", "netlist", tmp_path
+    calls = []
+
+    def release_run(name, codes, walk, bias, tank_phase=0.0):
+        calls.append((name, len(codes), walk, tank_phase))
+        retimed = _retimed(walk, len(codes)) + (late if tank_phase else 0.0)
+        below = np.mod(WRAP - blocks.release_phases(retimed, tank_phase), 1.0)
+        errors = (np.array(codes) - 100) * 8e-12 + DCO_PERIOD * (below - 0.5)
+        errors[(below > 0) & (below <= race)] += 2 * DCO_PERIOD
+        time = np.arange(0, retimed[-1] + 10e-9, 10e-12)
+        wave = {"time": time, "v(fb)": 0.6 + 0.6 * np.sin(2 * np.pi * 150e6 * time),
+                "v(div_p)": np.sin(2 * np.pi * 2.4e9 * time), "v(div_n)": np.zeros_like(time)}
+        return lambda: (retimed, retimed + 32 * DCO_PERIOD + errors, list(codes), wave)
+    runs.release_run = release_run
+    return runs, calls
+
+
+def test_release_sweeps_the_wrap_and_counts_races(tmp_path, monkeypatch):
+    runs, calls = _fake_runs(tmp_path, monkeypatch)
+    result = runs.release(1.2)()
+    assert abs(result["code"] - 100) <= 2
+    sweeps = [call for call in calls if call[0].startswith("release_sweep")]
+    assert len(sweeps) == 3 and sum(call[1] for call in sweeps) == result["sweep_errors"].size == 23
+    assert result["sweep_spacing"] == pytest.approx(1.8e-12, rel=1e-3) and result["sweep_missed"] < 1e-15
+    # 0.02 cycles below the wrap is 4.2 ps: two or three releases at 1.8 ps
+    raced = result["raced"]
+    assert result["races"] == raced.size in (2, 3)
+    assert np.all(raced > 1.4 * DCO_PERIOD) and result["race_error"] == raced[-1]
+    # the raced releases stay out of the sawtooth's worst
+    assert DCO_PERIOD / 2 <= result["worst"] < 0.6 * DCO_PERIOD
+    assert result["sampled"] < raced[0] - DCO_PERIOD / 2
+
+
+def test_release_without_a_race(tmp_path, monkeypatch):
+    runs, _ = _fake_runs(tmp_path, monkeypatch, race=0.0)
+    result = runs.release(1.2)()
+    assert result["races"] == 0 and result["race_error"] is None
+    assert result["worst"] <= DCO_PERIOD / 2 + abs(result["mean"]) + 1e-15
+
+
+def test_release_refuses_a_sweep_that_misses_the_gap(tmp_path, monkeypatch):
+    runs, _ = _fake_runs(tmp_path, monkeypatch, late=3e-12)
+    with pytest.raises(BlockError):
+        runs.release(1.2)()
+
+
+def test_release_run_sets_the_tank_phase(tmp_path, monkeypatch):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt bias VDD VSS vbn vbn_dco en\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    runs = object.__new__(blocks.Runs)
+    runs.header, runs.netlist, runs.folder = "header", str(netlist), tmp_path
+    decks = []
+    runs.submit = lambda name, text, columns: decks.append(text)
+    runs.release_run("phase", [100, 100], 0.01, 0.4, 147.5)
+    tank = [line for line in decks[0].splitlines() if line.startswith("vtank_")]
+    assert len(tank) == 2 and all(line.endswith(" 0 0 147.500000000)") for line in tank)
+    with pytest.raises(BlockError):
+        runs.release_run("phase", [100], 0.01, 0.4, float("nan"))

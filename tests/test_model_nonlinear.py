@@ -239,3 +239,37 @@ def test_lanes_take_the_kick_at_each_change_of_decision():
     assert kicked - plain == pytest.approx([-lag, lag, 0.0, 0.0], rel=1e-3, abs=1e-21)
     # bb = 1 slows the DCO: a lane that decides 1 falls behind one that decides 0
     assert plain[0] > plain[2]
+
+
+@pytest.mark.parametrize("race", [None, 310e-12])
+def test_relock_grid_takes_the_raced_release(monkeypatch, race):
+    calls = []
+
+    def relock_once(params, seed, release_error_s, drift_hz, settings=None, limit_cycles=600):
+        calls.append((release_error_s, drift_hz, seed))
+        return 100 + int(release_error_s * 1e12)
+    monkeypatch.setattr(nonlinear, "relock_once", relock_once)
+    params = PARAMS.with_changes(release_race_error_s=race, wake_error_hz=0.5e6)
+    result = nonlinear.relock_time_s(params, seeds=(1, 2), points=2)
+    releases = sorted({call[0] for call in calls})
+    expected = [-104e-12, 104e-12] + ([race] if race else [])
+    assert releases == pytest.approx(expected, abs=1e-18)
+    # every release point at every drift and seed
+    assert len(calls) == len(expected) * 2 * 2
+    assert sorted({call[1] for call in calls}) == pytest.approx([-0.5e6, 1.5e6])
+    assert result["worst_point"][0] == pytest.approx(expected[-1], abs=1e-18)
+    assert result["relock_s"] == pytest.approx((100 + round(expected[-1] * 1e12)) * 2 / 150e6)
+
+
+def test_relock_grid_counts_a_point_that_never_relocks_beyond_the_limit(monkeypatch):
+    def relock_once(params, seed, release_error_s, drift_hz, settings=None, limit_cycles=600):
+        if release_error_s > 200e-12 and seed == 2:
+            raise nonlinear.LoopError("no held relock")
+        return 90
+    monkeypatch.setattr(nonlinear, "relock_once", relock_once)
+    params = PARAMS.with_changes(release_race_error_s=330e-12, wake_error_hz=0.0)
+    result = nonlinear.relock_time_s(params, seeds=(1, 2), points=2, limit_cycles=300)
+    assert result["relock_s"] == pytest.approx(301 * 2 / 150e6)
+    assert result["worst_point"] == pytest.approx((330e-12, -1e6, 2))
+    assert [point[2] for point in result["missed"]] == [2, 2]
+    assert {point[0] for point in result["missed"]} == {330e-12}

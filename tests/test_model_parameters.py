@@ -68,3 +68,13 @@ def test_release_model_all_or_none_and_sound():
                 dict(release_offset_s=-5e-10, release_step_s=8e-12, release_spread_s=float("inf"))):
         with pytest.raises(ParameterError):
             plan_nominal_parameters(**bad)
+
+
+def test_release_race_error_is_none_or_positive():
+    assert plan_nominal_parameters().release_race_error_s is None
+    assert plan_nominal_parameters(release_race_error_s=3.1e-10).release_race_error_s == 3.1e-10
+    for bad in (0.0, -3.1e-10, float("nan"), float("inf"), True, "3.1e-10"):
+        data = nominal_data()
+        data["release_race_error_s"] = bad
+        with pytest.raises(ParameterError):
+            LoopParameters.from_dict(data)
