@@ -47,7 +47,7 @@ These runs judge it:
 |---|---|---|
 | block benches (`bench/`) | transistor decks of the DCO, divider and driver, detector | DCO rows, periodic jitter, duty, detector offset |
 | loop bench (`bench/loop.py`) | at each corner: a fit of the DCO (bank units from AC resonances calibrated by settled runs in the lock band, the proportional step from twin runs with bb held and stepped); a settling run with the DCO and dividers fitted to DCO runs of the same corner, around the transistor reference path and detector and the RTL in co-simulation; then 44 reference cycles of the whole transistor loop, started at the detector's threshold that a held run of the same deck finds, with a 5 ps reference step at the tenth; then the model started from the same codes, centre error and threshold phase, compared cycle by cycle | lock rows, model agreement, power |
-| model bench (`model/bench.py`) | at each corner: the blocks measured on transistors (bank table, proportional step, charge-kick sensitivity and .noise of the DCO, input-referred noise of the reference path, detector and divider, the first feedback edge after a divider release against its reference edge, over the release code and the DCO phase), then the phase-domain model in `model/` | bandwidth, jitter, lock and relock time, false losses, release_error |
+| model bench (`model/bench.py`) | at each corner: the blocks measured on transistors (bank table, proportional step, charge-kick sensitivity and .noise of the DCO, input-referred noise of the reference path, detector and divider, the first feedback edge after a divider release against its reference edge, over the release code and the DCO phase, then stepped in 1.8 ps across the phase where it wraps), then the phase-domain model in `model/` | bandwidth, jitter, lock and relock time, false losses, release_error, release_race |
 | proportional-bank bench (`bench/prop_bank.sp`) | at each corner, the extracted proportional bank alone: its bb step at 1, 4, 8, 12 and 16 enabled units, at 4.8 GHz | prop_code_error |
 | bank bench (`bench/bank.py`) | at each corner, one extracted bank alone at its DC bias: the differential capacitance at 4.8 GHz at every code | bank_dnl of each bank |
 | logic bench (`tb/logic_bench.py`) | the RTL in Icarus under cocotb, driven reference cycle by reference cycle by the model's DCO, dividers and detector on the DCO bench's bank tables; 49 cases in `tests/cases/logic_*.json` | logic_bench, logic_cases |
@@ -71,7 +71,9 @@ of wall time for `.ci/run` and 645 CPU minutes on 8 cores), which ended SIGNOFF 
 threshold run put the detector's threshold in the loop at 4.15 ps at slow, beyond its 3 ps bound, so
 lock_corners failed there; every other row that failed stands in `signoff/pending`. The release cell
 has since buffered its clock (notes, Divider release). On that tree the loop bench's threshold run at
-slow put the threshold at 2.19 ps, and no whole run of it has been made.
+slow put the threshold at 2.19 ps, and no whole run of it has been made. The release_race row came
+later and is not in the table; the model bench at slow on this tree's circuit counted 3 races in 23
+swept releases (2026-12-26, notes, Release race), and it stands in `signoff/pending`.
 `bench/datasheet_table.py --markdown` generated the table from that run's values. The last two rows
 are the project's own. The four DCO banks are simulated from their extracted layouts and every other block from
 its schematic. The loop rows come from the two-run form (fitted DCO in the settling run, whole
