@@ -1200,7 +1200,7 @@ class Runs:
                         offset=offset, step=step, spread=spread,
                         gaps=sorted(by_gap), sweep_errors=sweep_errors, sweep_phases=sweep_phases,
                         sweep_runs=len(swept), sweep_spacing=spacing, sweep_missed=missed,
-                        races=races, race_error=race_error, raced=raced_errors(at_code, dco_period),
+                        races=races, race_error=race_error, raced=raced,
                         divider_slew=slew_at(t[running], (wave["v(div_p)"] - wave["v(div_n)"])[running], 0.0),
                         feedback_slew=slew_at(t[running], wave["v(fb)"][running], level / 2))
         return result
