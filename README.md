@@ -118,6 +118,12 @@ assume 1.2 ps rms of reference jitter; the bandwidth against reference jitter is
 | prop_code_error | largest deviation of the proportional bank's bb step at 1, 4, 8 and 12 enabled units from as many sixteenths of its step at 16, extracted bank at 4.8 GHz (units) | at most 0.5 | 0.07045 | 0.0661 | 0.07565 | proportional-bank bench, extracted bank | met |
 | release_error | first feedback edge against its reference edge after a release at the centring code, worst over the DCO phase, reference path, logic flop, release cell and dividers on transistors (ps) | at most 130 | 112.7 | 109.5 | 105.7 | model bench's release runs, schematic cells | met |
 
+## Known issues
+
+| name | figure | state |
+|---|---|---|
+| `dco_medium_bank:drc:dco_medium_bank/LU.b` | 6 N+ actives of the medium bank's middle row lie partly more than 20 um from a substrate tie, up to 24 um (the GDS's N+ active less its ties grown in KLayout, 2026-12-27) | The kit's deck passes an active when any part of it lies within reach, so the bank passes sign-off's DRC. Ties in the middle row's channel are the open design. |
+
 ## Running it
 
 Both commands install the Python packages and check the tools first, so they run on a fresh
