@@ -66,15 +66,10 @@ must make its row fail:
 
 ## Results
 
-The table is the whole sign-off run of the clean-clone CI of commit 1cdb8d5 (2026-12-26, 90.6 minutes
-of wall time for `.ci/run` and 645 CPU minutes on 8 cores), which ended SIGNOFF FAIL: the loop bench's
-threshold run put the detector's threshold in the loop at 4.15 ps at slow, beyond its 3 ps bound, so
-lock_corners failed there; every other row that failed stands in `signoff/pending`. The release cell
-has since buffered its clock (notes, Divider release). On that tree the loop bench's threshold run at
-slow put the threshold at 2.19 ps, and no whole run of it has been made. The release_race row came
-later and is not in the table; the model bench at slow on this tree's circuit counted 3 races in 23
-swept releases (2026-12-26, notes, Release race), and it stands in `signoff/pending`.
-`bench/datasheet_table.py --markdown` generated the table from that run's values. The last two rows
+The table is the whole sign-off run of the clean-clone CI of commit 5404d9c (2026-12-27, 108.8 minutes
+of wall time for `.ci/run` and 818 CPU minutes on 8 cores), which ended SIGNOFF OPEN: every row that
+failed stands in `signoff/pending`.
+`bench/datasheet_table.py --markdown` generated the table from that run's values. The last three rows
 are the project's own. The four DCO banks are simulated from their extracted layouts and every other block from
 its schematic. The loop rows come from the two-run form (fitted DCO in the settling run, whole
 transistor deck in the threshold and step runs, the lock flag from the settling run); the model rows
@@ -102,12 +97,12 @@ assume 1.2 ps rms of reference jitter; the bandwidth against reference jitter is
 | jitter | integrated jitter 10 kHz to 75 MHz, estimated from .noise and sensitivity functions, at 1.2 ps rms of reference jitter (ps) | at most 2 | 0.3727 |  |  | model on block figures measured at the corner, extracted banks | met |
 | jitter_stretch | integrated jitter 10 kHz to 75 MHz, at 1.2 ps rms of reference jitter (ps) | at most 1.5 | 0.3727 |  |  | model on block figures measured at the corner, extracted banks | met (stretch) |
 | dco_fom | DCO figure of merit at 1 MHz offset (dB) | at most -172 | -185 |  |  | model on block figures measured at the corner, extracted banks | met (stretch) |
-| lock_time | lock from reset, band search and trim included (us) | at most 200 | 180.2 | 180.1 | 180.2 | model on block figures measured at the corner, extracted banks | met |
-| relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.147 | 1.307 | 1.333 | model on block figures measured at the corner, extracted banks | met |
+| lock_time | lock from reset, band search and trim included (us) | at most 200 | 180.4 | 180.1 | 180.2 | model on block figures measured at the corner, extracted banks | met |
+| relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.147 | 8.013 | 1.333 | model on block figures measured at the corner, extracted banks | missed, pending |
 | false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 4.904e-13 | 2.726e-18 | 0.00248 | model on block figures measured at the corner, extracted banks | met |
 | lock_typical | transistor loop reaches and holds lock from preset codes and a phase error, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 |  |  | loop bench, extracted banks | met |
-| lock_corners | transistor loop reaches and holds lock at every corner, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 | 0 | 1 | loop bench, extracted banks | missed |
-| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 8.871 | 13.58 | 4.09 | loop bench, extracted banks | met |
+| lock_corners | transistor loop reaches and holds lock at every corner, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 | 1 | 1 | loop bench, extracted banks | met |
+| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 16.78 | 13.25 | 13.67 | loop bench, extracted banks | met |
 | power | supply power of the locked loop, driver included, the control logic left out: it runs in co-simulation and draws nothing (mW) | at most 50 | 23.87 |  |  | loop bench, extracted banks | met |
 | logic_bench | failed checks of the self-checking logic bench | at most 0 | 0 |  |  | RTL in Icarus | met |
 | logic_cases | cases run by the logic bench, the failing calibration among them | at least 6 | 49 |  |  | RTL in Icarus | met |
@@ -116,7 +111,8 @@ assume 1.2 ps rms of reference jitter; the bandwidth against reference jitter is
 | flow_hold | worst hold slack over the slow and fast corners (ns) | at least 0 | 0.1135 |  |  | stock ORFS flow, routed | met |
 | flow_route | violations left by the router | at most 0 | 0 |  |  | stock ORFS flow, routed | met |
 | prop_code_error | largest deviation of the proportional bank's bb step at 1, 4, 8 and 12 enabled units from as many sixteenths of its step at 16, extracted bank at 4.8 GHz (units) | at most 0.5 | 0.07045 | 0.0661 | 0.07565 | proportional-bank bench, extracted bank | met |
-| release_error | first feedback edge against its reference edge after a release at the centring code, worst over the DCO phase, reference path, logic flop, release cell and dividers on transistors (ps) | at most 130 | 112.7 | 109.5 | 105.7 | model bench's release runs, schematic cells | met |
+| release_error | first feedback edge against its reference edge after a release at the centring code, worst over the DCO phase, reference path, logic flop, release cell and dividers on transistors (ps) | at most 130 | 111.2 | 117.7 | 106.8 | model bench's release runs, schematic cells | met |
+| release_race | releases at the centring code whose first feedback edge lies more than a DCO period and 10 ps above the lowest, over a phase sweep in 1.8 ps steps across the wrap, reference path, logic flop, release cell and dividers on transistors (releases) | at most 0 | 0 | 3 | 0 | model bench's release phase sweep, schematic cells | missed, pending |
 
 ## Known issues
 
@@ -133,7 +129,7 @@ machine. The loop bench at typical, in its two-run form:
 
 On a clean clone with an empty HOME (commit 5029b5c, 2026-12-25, before the divider release cell) it
 took 45.3 minutes of wall time and 66 CPU minutes, and ended locked; it was not rerun on this tree. The
-tests and the whole sign-off, as CI runs them (90.6 minutes of wall time on 8 cores in the run above):
+tests and the whole sign-off, as CI runs them (108.8 minutes of wall time on 8 cores in the run above):
 
     make test
 
