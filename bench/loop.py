@@ -976,14 +976,20 @@ def model_parameters(fit, corner, units):
                                    medium_units_hz=(medium_unit,) * units["medium"])
 
 
-def model_step(fit, corner, units, codes, centre_error_hz, start_phase_s, cycles):
-    """The model's phase errors and decisions from the step run's own start, without jitter."""
+def model_step(fit, corner, units, codes, centre_error_hz, start_phase_s, cycles, decisions_before):
+    """The model's phase errors and decisions from the step run's own start, without jitter.
+
+    Before the step the model takes the transistor loop's decisions, so that it meets the step with
+    the codes and accumulator they leave. The detector's threshold is known only to within the
+    threshold run's bracket, about 1.4 ps, and a first decision either way moves the fine code.
+    """
     from model.nonlinear import step_from_start
 
     params = model_parameters(fit, corner, units)
     start = {name: int(codes[name]) for name in ("coarse", "medium", "fine", "prop_units", "ratio")}
     result = step_from_start(params, start, float(centre_error_hz), float(start_phase_s), STEP_CYCLE,
-                             cycles - STEP_CYCLE, step_s=PHASE_STEP)
+                             cycles - STEP_CYCLE, step_s=PHASE_STEP,
+                             decisions_before=[int(bit) for bit in decisions_before[:STEP_CYCLE]])
     return np.asarray(result["errors_s"], float), np.asarray(result["decisions"], int)
 
 
@@ -1068,7 +1074,7 @@ def main():
         transistor_cycles = return_cycles(step["errors_s"], STEP_CYCLE, taken=step["decisions"])
         start_phase = step["errors_s"][0] - threshold["threshold_s"]
         trace, taken = model_step(fit, corner, units, run_codes, step_centre_error(pre, fit, run_codes), start_phase,
-                                  len(step["errors_s"]))
+                                  len(step["errors_s"]), step["decisions"])
         model = dict(errors_s=trace.tolist(), decisions=taken.tolist(), start_phase_s=start_phase,
                      centre_error_hz=step_centre_error(pre, fit, run_codes),
                      **trace_agreement(step["errors_s"], step["decisions"], trace, taken, STEP_CYCLE))
@@ -1151,7 +1157,8 @@ def main():
     ]
     if model is not None:
         print(f"model from the step run's start (codes {run_codes}, centre {model['centre_error_hz'] / 1e3:.1f} kHz "
-              f"from 4.8 GHz, first edge {model['start_phase_s'] * 1e12:.2f} ps from the threshold): phase error "
+              f"from 4.8 GHz, first edge {model['start_phase_s'] * 1e12:.2f} ps from the threshold, the step run's "
+              f"{STEP_CYCLE} decisions before the step): phase error "
               f"per cycle (ps) {' '.join(f'{e * 1e12:.2f}' for e in model['errors_s'])}", file=sys.stderr)
         print(f"model_error_pct: return cycles {model['model_cycles']:.2f} (model) against {model['transistor_cycles']:.2f} "
               f"(transistor step run), {model['return_pct']:.1f} %; rms difference of the traces about their lock "

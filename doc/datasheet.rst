@@ -320,6 +320,9 @@ reflected through it, and the coarse bank's bits are common-centroid, so a linea
 at every second code. The banks sit beside the core with their bus ports on the side that faces it.
 The extracted MOSFETs carry ``pre_layout=0``, on which the kit's card takes 20 nm off the
 capacitance length, so the varactors were sized on the extracted banks, not on the schematics.
+The medium bank's middle channel carries substrate ties of its own, so every part of each N+ active
+lies within 15 um of a tie against rule LU.b's 20 um (N+ active outside NWell less the ties grown in
+0.5 um octagonal steps, KLayout on the drawn GDS, 2026-12-27).
 Each bank passes the kit's DRC deck with no error, matches its schematic in LVS and holds its DNL row
 at tt, slow and fast (``signoff run signoff/dco_<bank>_bank.toml`` in the clean-clone CI of commit
 1cdb8d5, 2026-12-26, extracted banks).

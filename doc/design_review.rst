@@ -340,7 +340,7 @@ that shows it.
        preset codes off its centre.
      - row not measured as defined
      - The model starts from the step run's codes, centre error and threshold phase, with the same
-       cycles before the step and the same lock-point rule, and the traces are compared cycle by cycle.
+       cycles and decisions before the step and the same lock-point rule, and the traces are compared cycle by cycle.
        The model takes the settled proportional step from twin runs, the one the transistor step run
        corrects by (toggling read 1.37 times it at tt), and a lock band away from the AC guess is
        calibrated on its own medium ends.
@@ -535,6 +535,11 @@ eased.
      - blocks lock and relock
      - Release retimed on ref_clock, TSPC preset, trimmed delay.
      - release_error row; logic_release cases.
+   * - F11
+     - Middle-row N+ actives up to 24 um from a tie (LU.b), passed by the kit's deck.
+     - kit rule
+     - Channel ties, all within 15 um; the loop's model takes the step run's pre-step decisions.
+     - medium bank DRC; loop model_error_pct.
 
 Of the lesser points, the comments that the devices contradicted are corrected: the core's gate
 enable is about 255 ohm at tt, and the gate stack carries 113 uA at tt, 92 at slow and 162 at fast.

@@ -113,16 +113,20 @@ def stack(cell, bottom, top, x0, y0, x1, y1):
 TIE = 2.4  # length of one substrate tie piece, 0.6 um wide
 
 
+def tie_pieces(start, stop):
+    """Starts of as many tie pieces, 0.4 um apart, as fit between two points, centred."""
+    pieces = int((stop - start + 0.4) / (TIE + 0.4))
+    first = snap((start + stop - pieces * TIE - (pieces - 1) * 0.4) / 2)
+    return [first + i * (TIE + 0.4) for i in range(pieces)]
+
+
 def tie_ring(cell, tie, x0, y0, x1, y1):
     """Substrate ties on the inside of a box's edge, joined into a Metal1 frame."""
     for start, stop, fixed, vertical in (
         (x0, x1, y0, False), (x0, x1, y1 - 0.6, False),
         (y0 + 1.0, y1 - 1.0, x0, True), (y0 + 1.0, y1 - 1.0, x1 - 0.6, True),
     ):
-        pieces = int((stop - start + 0.4) / (TIE + 0.4))
-        first = snap((start + stop - pieces * TIE - (pieces - 1) * 0.4) / 2)
-        for i in range(pieces):
-            along = first + i * (TIE + 0.4)
+        for along in tie_pieces(start, stop):
             if vertical:
                 place(cell, tie, fixed, along)
             else:
@@ -131,6 +135,20 @@ def tie_ring(cell, tie, x0, y0, x1, y1):
                 (x0, y0, x0 + 0.6, y1), (x1 - 0.6, y0, x1, y1)):
         left, bottom, right, top = box
         rect(cell, METAL1, left + 0.1, bottom + 0.1, right - 0.1, top - 0.1)
+
+
+def channel_ties(cell, tie, track, stubs, left, right):
+    """Substrate ties along a free channel track between the units' Metal1 stubs, on a Metal2
+    ground line from the ring's left side to its right side."""
+    edges = [left + 0.6] + [x for stub in sorted(stubs) for x in (stub - 0.13, stub + 0.13)] + [right - 0.6]
+    for start, stop in zip(edges[0::2], edges[1::2]):
+        for along in tie_pieces(start + 0.3, stop - 0.3):
+            place(cell, tie, along + TIE, track - 0.2, rotation=math.pi / 2)
+            rect(cell, METAL1, along + 0.05, track - 0.13, along + TIE - 0.05, track + 0.13)
+            cuts(cell, VIA1, along + 0.1, track - 0.095, along + TIE - 0.1, track + 0.095)
+    rect(cell, METAL2, left + 0.1, track - 0.1, right - 0.1, track + 0.1)
+    for x in (left + 0.3, right - 0.3):
+        rect(cell, VIA1, x - 0.095, track - 0.095, x + 0.095, track + 0.095)
 
 
 def code_line(cell, stub, low, high, track, left, name):
@@ -235,9 +253,14 @@ def dco_medium_bank(devices):
         rect(bank, METAL4, trunk, min(ends) - 0.35, trunk + 1.0, max(ends) + 0.35)
         label(bank, METAL4, name, trunk + 0.5, (min(ends) + max(ends)) / 2)
 
-    # substrate ties around the bank, and the port the schematic leaves open
+    # Substrate ties around the bank and in the middle channel, whose varactors lie up to 24 um
+    # from the ring; the channel's ties take its free track beside the p varactors.
     top, bottom = buses[0] + 2.0, buses[-1] - 2.0
-    tie_ring(bank, devices["tie"], x_start - 2.0, bottom, x_trunk_n + 2.5, top)
+    left, right_edge = x_start - 2.0, x_trunk_n + 2.5
+    tie_ring(bank, devices["tie"], left, bottom, right_edge, top)
+    middle = -(MEDIUM_ROWS // 2) * row_pitch
+    stubs = [x + 1.68 for x, y in slots if y == middle]
+    channel_ties(bank, devices["channel_tie"], middle - 5 * TRACK, stubs, left, right_edge)
     label(bank, METAL1, "VSS", x_start - 1.7, (top + bottom) / 2)
     rect(bank, METAL2, x_start - 3.0, bottom + 0.5, x_start - 2.5, bottom + 1.0)
     label(bank, METAL2, "VDD", x_start - 2.75, bottom + 0.75)
@@ -846,6 +869,7 @@ def picture(name):
 # the banks' kit devices
 DEVICE_SPECS = {
     "tie": ("ptap1", {"w": "0.6u", "l": f"{TIE}u"}),
+    "channel_tie": ("ptap1", {"w": "0.4u", "l": f"{TIE}u"}),  # one free track
     "medium_varactor": ("nmos", {"w": f"{6 * MEDIUM_FINGER:g}u", "l": "0.13u", "ng": "6"}),
     "fine_varactor": ("nmos", {"w": f"{2 * FINE_FINGER:g}u", "l": "0.13u", "ng": "2"}),
     "fine_series": ("cmim", {"w": "2u", "l": "2u"}),

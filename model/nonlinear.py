@@ -264,14 +264,16 @@ def step_response(params, step_s=5e-12, cycles=300, settings=None, detector_jitt
 CODE_NAMES = ("coarse", "medium", "fine", "prop_units", "ratio")
 
 
-def step_from_start(params, codes, centre_error_hz, start_phase_s, before, after, step_s=5e-12, settings=None):
+def step_from_start(params, codes, centre_error_hz, start_phase_s, before, after, step_s=5e-12, settings=None,
+                    decisions_before=None):
     """Phase error and decision per reference cycle in track from given codes, without jitter.
 
     The accumulator holds the fine code with a zero fraction. The DCO is moved so that its dither
     centre, the mean of the bb = 0 and bb = 1 frequencies at these codes, lies centre_error_hz from
     DIVIDE times the reference, and the first feedback edge comes start_phase_s after its reference
     edge. The reference steps later by step_s at reference cycle `before`; a logic cycle starts with
-    the first reference cycle.
+    the first reference cycle. decisions_before, one 0 or 1 for each cycle before the step, are
+    taken in place of the detector's, so that the loop meets the step in the state they leave.
     """
     if not isinstance(codes, dict) or any(name not in codes for name in CODE_NAMES):
         raise LoopError(f"codes need {', '.join(CODE_NAMES)}, got {codes!r}")
@@ -283,6 +285,10 @@ def step_from_start(params, codes, centre_error_hz, start_phase_s, before, after
     for value in (centre_error_hz, start_phase_s, step_s):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise LoopError(f"centre error, start phase and step must be finite numbers, got {value!r}")
+    if decisions_before is not None:
+        forced = list(decisions_before) if isinstance(decisions_before, (list, tuple, np.ndarray)) else None
+        if forced is None or len(forced) != before or any(isinstance(bit, bool) or bit not in (0, 1) for bit in forced):
+            raise LoopError(f"decisions_before needs {before} decisions of 0 or 1, got {decisions_before!r}")
     coarse, medium, fine, units = (int(codes[name]) for name in CODE_NAMES[:4])
 
     plant = make_plant(params, 1, detector_jitter_s=0.0, dco_jitter_s=0.0)
@@ -292,12 +298,16 @@ def step_from_start(params, codes, centre_error_hz, start_phase_s, before, after
     plant.set_phase_error(float(start_phase_s), fast + plant.drift_hz)
     control = logic.Control(settings)
     control.start_in_track(coarse, medium, fine, units, ratio=int(codes["ratio"]))
+    offset = plant.detector_offset_s
 
     errors, decisions = [], []
     edges = 0
     for cycle in range(before + after):
         if cycle == before:
             plant.shift_reference(step_s)
+        if decisions_before is not None:
+            # an offset beyond any phase error forces the decision
+            plant.detector_offset_s = (-1.0 if forced[cycle] else 1.0) if cycle < before else offset
         if cycle % 2 == 0:
             outputs = control.outputs()
             arguments = [outputs[name] for name in ("coarse", "medium", "fine", "prop_units", "dco_enable",

@@ -809,3 +809,17 @@ def test_model_takes_the_fits_step_and_first_cycle_share():
     del fit["first_share"]
     with pytest.raises(KeyError):
         loop.model_parameters(fit, "tt", UNITS)
+
+
+def test_model_step_takes_the_step_runs_decisions_before_the_step():
+    fit = dict(FIT, first_share=0.85, band_mid_hz={"17": 4.75e9, "18": 4.7805e9, "19": 4.81e9})
+    codes = dict(FIT["codes"], ratio=33)
+    cycles = loop.STEP_CYCLE + 20
+    taken = [1, 1, 0, 1, 0, 1, 0, 1, 0, 1] + [0] * 20
+    trace, decisions = loop.model_step(fit, "tt", UNITS, codes, 0.0, 0.4e-12, cycles, taken)
+    assert list(decisions[:loop.STEP_CYCLE]) == taken[:loop.STEP_CYCLE]
+    # after the step the model's own detector: the later reference leaves the feedback early
+    assert decisions[loop.STEP_CYCLE] == 1 and trace[loop.STEP_CYCLE] < -3e-12
+    from model.nonlinear import LoopError as ModelLoopError
+    with pytest.raises(ModelLoopError):
+        loop.model_step(fit, "tt", UNITS, codes, 0.0, 0.4e-12, cycles, taken[:loop.STEP_CYCLE - 1])

@@ -142,6 +142,36 @@ def test_early_start_returns_later():
     assert abs(errors[-10:]).max() < 0.5e-12
 
 
+@pytest.mark.parametrize("forced", [1, 0])
+def test_decisions_before_the_step_are_taken_against_the_phase(forced):
+    # on centre from a zero phase, where the detector alone would dither
+    result = nonlinear.step_from_start(PARAMS, _start_codes(), 0.0, 0.0, 3, 6, step_s=5e-12,
+                                       decisions_before=[forced] * 3)
+    errors = np.array(result["errors_s"])
+    assert result["decisions"][:3] == [forced] * 3
+    # bb = 1 slows the DCO and the feedback edge comes later, a half step's walk in the held cycle
+    sign = 1 if forced else -1
+    assert errors[2] - errors[1] == pytest.approx(sign * HALF_STEP_S, rel=0.02)
+    # then the detector's own: feedback early after the later reference, so 1
+    assert errors[3] == pytest.approx(errors[2] + sign * HALF_STEP_S - 5e-12, abs=0.05e-12)
+    assert result["decisions"][3:] == [1] * 6
+
+
+def test_decisions_before_move_the_state_the_step_meets():
+    free = nonlinear.step_from_start(PARAMS, _start_codes(), 0.0, 0.4e-12, 10, 20)
+    forced = nonlinear.step_from_start(PARAMS, _start_codes(), 0.0, 0.4e-12, 10, 20,
+                                       decisions_before=[1, 1] + free["decisions"][2:10])
+    assert free["decisions"][:2] == [0, 0]
+    assert forced["errors_s"][10] > free["errors_s"][10] + 0.1e-12
+
+
+@pytest.mark.parametrize("decisions", [[1] * 3, [1] * 5, [1, 2, 0, 1], [True, 0, 0, 1], 7, "1010"])
+def test_decisions_before_garbled(decisions):
+    arguments = dict(codes=_start_codes(), centre_error_hz=0.0, start_phase_s=0.0, before=4, after=4)
+    with pytest.raises(nonlinear.LoopError):
+        nonlinear.step_from_start(PARAMS, **arguments, decisions_before=decisions)
+
+
 def test_centre_error_shifts_the_share_of_slow_decisions():
     # a fast DCO is held back by more bb = 1 decisions; a fall of the accumulator's zero fraction takes
     # the fine code down at once, so the share moves less for a positive error

@@ -46,7 +46,7 @@ These runs judge it:
 | run | what it is | rows |
 |---|---|---|
 | block benches (`bench/`) | transistor decks of the DCO, divider and driver, detector | DCO rows, periodic jitter, duty, detector offset |
-| loop bench (`bench/loop.py`) | at each corner: a fit of the DCO (bank units from AC resonances calibrated by settled runs in the lock band, the proportional step from twin runs with bb held and stepped); a settling run with the DCO and dividers fitted to DCO runs of the same corner, around the transistor reference path and detector and the RTL in co-simulation; then 44 reference cycles of the whole transistor loop, started at the detector's threshold that a held run of the same deck finds, with a 5 ps reference step at the tenth; then the model started from the same codes, centre error and threshold phase, compared cycle by cycle | lock rows, model agreement, power |
+| loop bench (`bench/loop.py`) | at each corner: a fit of the DCO (bank units from AC resonances calibrated by settled runs in the lock band, the proportional step from twin runs with bb held and stepped); a settling run with the DCO and dividers fitted to DCO runs of the same corner, around the transistor reference path and detector and the RTL in co-simulation; then 44 reference cycles of the whole transistor loop, started at the detector's threshold that a held run of the same deck finds, with a 5 ps reference step at the tenth; then the model started from the same codes, centre error and threshold phase, taking the step run's decisions before the step, compared cycle by cycle | lock rows, model agreement, power |
 | model bench (`model/bench.py`) | at each corner: the blocks measured on transistors (bank table, proportional step, charge-kick sensitivity and .noise of the DCO, input-referred noise of the reference path, detector and divider, the first feedback edge after a divider release against its reference edge, over the release code and the DCO phase, then stepped in 1.8 ps across the phase where it wraps), then the phase-domain model in `model/` | bandwidth, jitter, lock and relock time, false losses, release_error, release_race |
 | proportional-bank bench (`bench/prop_bank.sp`) | at each corner, the extracted proportional bank alone: its bb step at 1, 4, 8, 12 and 16 enabled units, at 4.8 GHz | prop_code_error |
 | bank bench (`bench/bank.py`) | at each corner, one extracted bank alone at its DC bias: the differential capacitance at 4.8 GHz at every code | bank_dnl of each bank |
@@ -113,12 +113,6 @@ assume 1.2 ps rms of reference jitter; the bandwidth against reference jitter is
 | prop_code_error | largest deviation of the proportional bank's bb step at 1, 4, 8 and 12 enabled units from as many sixteenths of its step at 16, extracted bank at 4.8 GHz (units) | at most 0.5 | 0.07045 | 0.0661 | 0.07565 | proportional-bank bench, extracted bank | met |
 | release_error | first feedback edge against its reference edge after a release at the centring code, worst over the DCO phase, reference path, logic flop, release cell and dividers on transistors (ps) | at most 130 | 111.2 | 117.7 | 106.8 | model bench's release runs, schematic cells | met |
 | release_race | releases at the centring code whose first feedback edge lies more than a DCO period and 10 ps above the lowest, over a phase sweep in 1.8 ps steps across the wrap, reference path, logic flop, release cell and dividers on transistors (releases) | at most 0 | 0 | 3 | 0 | model bench's release phase sweep, schematic cells | missed, pending |
-
-## Known issues
-
-| name | figure | state |
-|---|---|---|
-| `dco_medium_bank:drc:dco_medium_bank/LU.b` | 6 N+ actives of the medium bank's middle row lie partly more than 20 um from a substrate tie, up to 24 um (the GDS's N+ active less its ties grown in KLayout, 2026-12-27) | The kit's deck passes an active when any part of it lies within reach, so the bank passes sign-off's DRC. Ties in the middle row's channel are the open design. |
 
 ## Running it
 
