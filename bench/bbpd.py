@@ -37,14 +37,14 @@ STEP_S = 4e-12
 REF_EDGE_FULL = 187.5e-12  # 0-100 % of a 150 ps 10-90 edge
 BUFFER_DELAY_GUESS = 120e-12  # the calibration run measures the edges
 
-# Each fb edge is the 12th count of tspc_div16 after its release, which holds at count 4, and a
-# hold after the edge sets the count again for the next cycle, so the divider runs a burst of 12
+# Each fb edge is the 11th count of tspc_div16 after its release, which holds at count 5, and a
+# hold after the edge sets the count again for the next cycle, so the divider runs a burst of 11
 # counts a cycle and never the whole 16. The clock edges have 30 ps and about the resistance of the
 # cml_to_cmos output inverter.
 CLOCK_EDGE_FULL = 37.5e-12
 CLOCK_SOURCE_OHM = 600
 CLOCK_PERIOD_S = 1 / 2.4e9
-RELEASE_COUNT = 12
+RELEASE_COUNT = 11
 RELEASE_LEAD_S = 0.5e-9
 HOLD_AFTER_S = 0.6e-9  # fb stays high in hold
 START_S = 3e-9  # the first cycle's burst and release come before its fb edge

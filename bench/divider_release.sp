@@ -103,18 +103,18 @@ foreach k 0 1 2 3 4 5 6
   let t_aim = -1
   let t_run = -1
   let t_fb = -1
+  let t_clock11 = -1
   let t_clock12 = -1
-  let t_clock13 = -1
   let t_count = -1
   meas tran t_request when v(request)=$&half rise=1 from=$&trequest > /dev/null
   meas tran t_retime when v(ref_clock)=$&half rise=1 from=$&t_request > /dev/null
   meas tran t_aim when v(ref_clock)=$&half rise=2 from=$&t_request > /dev/null
   meas tran t_run when v(run_release)=$&half rise=1 from=$&t_request > /dev/null
   meas tran t_fb when v(fb)=$&half rise=1 from=$&t_run > /dev/null
+  meas tran t_clock11 when v(clk)=$&half rise=11 from=$&t_run > /dev/null
   meas tran t_clock12 when v(clk)=$&half rise=12 from=$&t_run > /dev/null
-  meas tran t_clock13 when v(clk)=$&half rise=13 from=$&t_run > /dev/null
   meas tran t_count when v(xdiv16.qb2)=$&half fall=3 from=$&t_run > /dev/null
-  if (t_request < 0) or (t_retime < 0) or (t_aim < 0) or (t_run < 0) or (t_fb < 0) or (t_clock12 < 0) or (t_clock13 < 0) or (t_count < 0)
+  if (t_request < 0) or (t_retime < 0) or (t_aim < 0) or (t_run < 0) or (t_fb < 0) or (t_clock11 < 0) or (t_clock12 < 0) or (t_count < 0)
     echo "error: a measure failed at code $c, phase $p"
     let failed = 1
   end
@@ -122,15 +122,15 @@ foreach k 0 1 2 3 4 5 6
   let error = (t_fb - t_aim)*1e12
   let delay = (t_run - t_retime)*1e12
   * fb lags its clock edge by more than a clock period, so the count is read at qb2, which falls
-  * on counts 4, 8 and 12, two stages in
+  * on counts 3, 7 and 11, two stages in
   let clock_edge = 0
-  if (t_count > t_clock12) and (t_count < t_clock13) and (t_fb > t_count) and (t_fb < t_count + 4*(t_clock13 - t_clock12))
-    let clock_edge = 12
+  if (t_count > t_clock11) and (t_count < t_clock12) and (t_fb > t_count) and (t_fb < t_count + 4*(t_clock12 - t_clock11))
+    let clock_edge = 11
   end
   * the request's launching edge is one period before the retiming edge
   let after_launch = (t_request - 2*t_retime + t_aim)*1e12
   let before_retime = (t_retime - t_request)*1e12
-  let ripple = (t_fb - t_clock12)*1e12
+  let ripple = (t_fb - t_clock11)*1e12
   echo "release run $k: code $c, DCO phase $p deg, first fb edge $&error ps from its aim, run $&delay ps after the retiming edge"
   set error_$k = "$&error"
   set delay_$k = "$&delay"

@@ -382,11 +382,12 @@ cpad_n ck_n 0 0.3p
 * code probes for the measurement, loading nothing
 bprobe_medium medium_code 0 v = ({_sum(bits('m', units['medium']))}) / {vdd:g}
 bprobe_fine fine_code 0 v = ({_sum(bits('f', units['fine']))}) / {vdd:g}
-* ref_clock starts low and the release flop's slave holds the dividers, so the flop passes the run
-* request on the first rise, at the start, whatever the reference delay; from the operating point alone
-* its latch came up either way
+* The release flop's slave starts passing the run request and the delay node starts low, so the
+* dividers leave their hold at the same moment in every run, whatever the reference. The first
+* ref_clock rise moves with the coupled input's start level, and a release from it can meet
+* another DCO edge in cml_div2.
 .ic v(xdut.out_p)={{vdd+0.05}} v(xdut.out_n)={{vdd-0.05}} v(xdut.xref.bias_in)={bias:.6f} v(xdut.ref_clock)=0
-+ v(xdut.xrelease.slave_in)={{vdd}}
++ v(xdut.xrelease.slave_in)=0 v(xdut.xrelease.delay)=0
 """ + control_block(STEP, stop, saves)
 
 

@@ -120,7 +120,10 @@ Operation
      - standby released
      - lock at most 1.333 us after the wake at every corner (relock_time row)
 
-The two lock times are the model's, in the run named in the performance table.
+The two lock times are the model's, in the run named in the performance table. With the release
+synchroniser the model bench at slow gave 180.1 us from reset and 1.32 us from a wake
+(``signoff sim signoff/vantank.toml model --corner slow``, 2026-12-26); tt and fast were not rerun
+before the clean-clone CI.
 
 After reset the logic waits for the bias, starts the DCO and calibrates it against the reference. The
 band search finds the coarse code by binary search, counting the divide-by-64 tap over 256 logic cycles
@@ -137,13 +140,16 @@ step). The slow bands whose span counts 11 take 16 units, above the row's 240 kH
 
 Every release of the dividers goes through divider_release. divider_run leaves the logic on a
 clock_logic edge, a flop on ref_clock takes it on the next reference edge, and an 8-bit delay passes it
-to both dividers. tspc_div16 holds at count 4, so the first feedback edge comes 12 counts after the
+to both dividers. cml_div2 retimes the release on the DCO through three synchroniser latches and its
+release latch, and tspc_div16 holds at count 5, so the first feedback edge comes 11 counts after the
 release, a little early of the reference edge that follows the retiming one at code 0 and at every
 corner. The release trim then sets the delay code by successive approximation: for each bit, from the
 top, it releases the dividers three times with the bit set and keeps the bit when at least half of the
 decisions on the second and third feedback edges say early. The code holds through standby, so a wake
 releases with the trimmed delay. What is left is the DCO's phase at the release, which lands the first
-edge anywhere within one DCO period of its aim, and the trim's own scatter.
+edge anywhere within one DCO period of its aim, and the trim's own scatter. A release within about
+0.1 ps of the phase where the first edge wraps can still lose the first divided edge at slow, which
+puts the first feedback edge two DCO periods late (design notes, Release race).
 
 Acquire moves the medium code one unit per eight logic cycles toward the detector's majority and hands
 over at the first reversal. The medium code then goes halfway back from the reversal toward its starting
@@ -287,7 +293,8 @@ subcircuit and the unit's instances.
      - 16 varactors (1.75u) behind a 1.75u series capacitor with a 1.15u capacitor from gate to
        ground, unit i switched by NAND(bb, prop_enable[i]), 0.062 fF a unit at tt extracted.
    * - cml_div2
-     - CML master-slave divide by 2 with the clock pair as tail; held and released on run.
+     - CML master-slave divide by 2 with the clock pair as tail; held on run, released through three
+       synchroniser latches and a release latch on the DCO clock.
    * - cml_to_cmos
      - Mirror-loaded pair into two inverters.
    * - divider_release
@@ -295,8 +302,8 @@ subcircuit and the unit's instances.
        delay (binary-weighted MIM capacitors switched to VSS on one node) into the run inputs of both
        dividers.
    * - tspc_div16, counter_div2
-     - TSPC divide-by-2 stages; tspc_div16 holds at count 4 while run is low, so fb rises on the
-       12th count after a release.
+     - TSPC divide-by-2 stages; tspc_div16 holds at count 5 while run is low, so fb rises on the
+       11th count after a release.
    * - ref_buffer
      - AC coupling, self-biased inverter with rppd feedback, two inverters.
    * - logic_clock_div
@@ -469,7 +476,8 @@ buffer, the logic clock divider and the detector keep running on the reference. 
 the CML divider chain have no enable, so their tails keep drawing from vbn, and they take nearly all
 of the standby power. The figures are from ``signoff sim signoff/vantank.toml standby`` at each corner
 (``bench/standby.sp``: the analog top on the schematic, dco_enable and divider_run low, the reference
-at 150 MHz, averaged from 150 to 300 ns, run on 2026-12-24). The control logic is not in the netlist.
+at 150 MHz, averaged from 150 to 300 ns; run on 2026-12-24, and again on 2026-12-26 for vdd_div and
+the total after the release synchroniser). The control logic is not in the netlist.
 
 .. list-table::
    :header-rows: 1
@@ -486,10 +494,11 @@ at 150 MHz, averaged from 150 to 300 ns, run on 2026-12-24). The control logic i
      - 11.03
      - 12.65
    * - vdd_div
-     - CML divide by 2, CML-to-CMOS converter, TSPC divide by 16 and the count tap
-     - 2.152
-     - 1.903
-     - 2.521
+     - CML divide by 2 with its release synchroniser, CML-to-CMOS converter, TSPC divide by 16 and the
+       count tap
+     - 3.247
+     - 2.895
+     - 3.794
    * - vdd_bias
      - bias
      - 0.362
@@ -512,9 +521,9 @@ at 150 MHz, averaged from 150 to 300 ns, run on 2026-12-24). The control logic i
      - 0.005
    * - all
      -
-     - 14.21
-     - 13.38
-     - 15.61
+     - 15.31
+     - 14.37
+     - 16.88
 
 The other blocks draw 0.42 to 0.44 mW together. An enable for the tails of the driver, the CML divider
 and the converter is a design change for later.

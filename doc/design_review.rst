@@ -535,6 +535,11 @@ eased.
      - blocks lock and relock
      - Release retimed on ref_clock, TSPC preset, trimmed delay.
      - release_error row; logic_release cases.
+   * - F11
+     - At slow a release at the wrap made cml_div2's first edge a runt, two DCO periods late.
+     - blocks relock at slow
+     - Three latches ahead of the release latch; TSPC preset at count 5.
+     - release_race row; relock grid takes a raced release.
 
 Of the lesser points, the comments that the devices contradicted are corrected: the core's gate
 enable is about 255 ohm at tt, and the gate stack carries 113 uA at tt, 92 at slow and 162 at fast.

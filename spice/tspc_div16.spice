@@ -1,12 +1,12 @@
-* four TSPC divide-by-2 stages, held at count 4 while run is low
+* four TSPC divide-by-2 stages, held at count 5 while run is low
 .subckt tspc_div16 VDD VSS clk run out
 
 * run buffer
-* The qb bits count up, so holding qb at 0100 puts the first fb rise on the 12th clk edge and
-* removes the fixed part of the release latency. Release is synchronous: cml_div2 holds clk low
-* until its retimed release, stages 2 and 3 hold with their clock high in the state a running stage
-* has after that clock's rising edge, and stages 1 and 4 with their clock low; so no node moves at
-* release and every stage first moves on a clock edge that the count makes.
+* The qb bits count up, so holding qb at 0101 puts the first fb rise on the 11th clk edge, which
+* takes back two DCO periods of cml_div2's release synchroniser. Release is synchronous: cml_div2
+* holds clk low until its retimed release, stage 3 holds with its clock high in the state a running
+* stage has after that clock's rising edge, and stages 1, 2 and 4 with their clock low; so no node
+* moves at release and every stage first moves on a clock edge that the count makes.
 XMrun1_n run_b run VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMrun1_p run_b run VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMrun2_n run_i run_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
@@ -23,11 +23,11 @@ XM1_p4 qb1 eval1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps
 XM1_n4 qb1 clk qstack1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM1_n5 qstack1 eval1 hstack1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XM1_hold_n hstack1 run_i VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; hold blocks the fall of qb
-XM1_hold_q qb1 run_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold sets qb low
+XM1_hold_q qb1 run_i VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold sets qb high
 XM1_hold_y eval1 run_i VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold keeps the evaluate node high
 cwire_qb1 qb1 VSS 1f
 XMclk2_n clk2 qb1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XMclk2_p clk2 qb1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; high in hold
+XMclk2_p clk2 qb1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; low in hold
 
 * stage 2, positive edge, d = qb
 XM2_p1 pstack2 qb2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
@@ -41,7 +41,6 @@ XM2_n4 qb2 clk2 qstack2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p
 XM2_n5 qstack2 eval2 hstack2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XM2_hold_n hstack2 run_i VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u  ; hold blocks the fall of qb
 XM2_hold_q qb2 run_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold sets qb low
-XM2_hold_l latch2 run_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold clears the latch, so the evaluate node stays high with its clock high
 XM2_hold_y eval2 run_i VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold keeps the evaluate node high
 cwire_qb2 qb2 VSS 1f
 XMclk3_n clk3 qb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -79,7 +78,7 @@ XM4_hold_q qb4 run_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087
 XM4_hold_y eval4 run_i VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u  ; hold keeps the evaluate node high
 cwire_qb4 qb4 VSS 1f
 
-* output buffer: fb is high in hold, falls on the 4th count after release and rises on the 12th
+* output buffer: fb is high in hold, falls on the 3rd count after release and rises on the 11th
 XMbuf1_n buf1 qb4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMbuf1_p buf1 qb4 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMbuf2_n buf2 buf1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
