@@ -540,6 +540,11 @@ eased.
      - kit rule
      - Channel ties, all within 15 um; the loop's model takes the step run's pre-step decisions.
      - medium bank DRC; loop model_error_pct.
+   * - F12
+     - At slow a release at the wrap made cml_div2's first edge a runt, two DCO periods late.
+     - blocks relock at slow
+     - Three latches ahead of the release latch; TSPC preset at count 5.
+     - release_race row; relock grid takes a raced release.
 
 Of the lesser points, the comments that the devices contradicted are corrected: the core's gate
 enable is about 255 ohm at tt, and the gate stack carries 113 uA at tt, 92 at slow and 162 at fast.
