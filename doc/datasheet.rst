@@ -112,13 +112,13 @@ Operation
      - 96 logic cycles (1.28 us)
    * - acquire, boost, ratio measurement, track
      - the release trim's end
-     - lock at most 180.2 us after reset at every corner (lock_time row)
+     - lock at most 180.15 us after reset at every corner (lock_time row)
    * - standby
      - the standby pin or control register bit 0
      - as long as it is held; codes kept
    * - wake
      - standby released
-     - lock at most 1.333 us after the wake at every corner (relock_time row)
+     - lock at most 1.147 us after the wake at tt, 1.307 us at slow and 1.36 us at fast (relock_time row)
 
 The two lock times are the model's, in the run named in the performance table.
 
@@ -146,7 +146,8 @@ decisions on the second and third feedback edges say early. The code holds throu
 releases with the trimmed delay. What is left is the DCO's phase at the release, which lands the first
 edge anywhere within one DCO period of its aim, and the trim's own scatter. A release within about
 0.1 ps of the phase where the first edge wraps can still lose the first divided edge at slow, which
-puts the first feedback edge two DCO periods late (design notes, Release race).
+puts the first feedback edge two DCO periods late; the release phase sweep's 1.8 ps steps meet none at
+any corner (release_race row; design notes, Release race).
 
 Acquire moves the medium code one unit per eight logic cycles toward the detector's majority and hands
 over at the first reversal. The medium code then goes halfway back from the reversal toward its starting
@@ -329,7 +330,7 @@ lies within 15 um of a tie against rule LU.b's 20 um (N+ active outside NWell le
 0.5 um octagonal steps, KLayout on the drawn GDS, 2026-12-27).
 Each bank passes the kit's DRC deck with no error, matches its schematic in LVS and holds its DNL row
 at tt, slow and fast (``signoff run signoff/dco_<bank>_bank.toml`` in the clean-clone CI of commit
-1cdb8d5, 2026-12-26, extracted banks).
+02f8058, 2026-12-27, extracted banks).
 
 .. list-table::
    :header-rows: 1
@@ -430,7 +431,7 @@ block figures of the same run.
 Power
 -----
 
-Locked at tt the analog part draws 23.87 mW, the driver included (power row, from the loop bench's
+Locked at tt the analog part draws 25.20 mW, the driver included (power row, from the loop bench's
 step run in the run named in the performance table). The table splits it by supply domain: each is
 the mean of that domain's source current in the same run's step waveform over the same reference
 cycles, read from the waveform after the run. The control logic is not in that deck; its figures are
@@ -450,8 +451,9 @@ the flow's vectorless estimate (``doc/flow.rst``), above the 3 mW that the plan 
      - DCO core and banks
      - 8.40
    * - vdd_div
-     - CML divide by 2, CML-to-CMOS converter, TSPC divide by 16 and the count tap
-     - 3.16
+     - CML divide by 2 with its release synchroniser, CML-to-CMOS converter, TSPC divide by 16 and the
+       count tap
+     - 4.48
    * - vdd_bias
      - bias
      - 0.36
@@ -463,7 +465,7 @@ the flow's vectorless estimate (``doc/flow.rst``), above the 3 mW that the plan 
      - 0.03
    * - all analog
      -
-     - 23.87
+     - 25.20
    * - logic
      - control logic, flow estimate at the slow and fast corners
      - 5.05, 7.73
