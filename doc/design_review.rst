@@ -344,10 +344,11 @@ that shows it.
        The model takes the settled proportional step from twin runs, the one the transistor step run
        corrects by (toggling read 1.37 times it at tt), and a lock band away from the AC guess is
        calibrated on its own medium ends.
-     - ``loop`` bench model_error_pct (6.4, 13.3 and 19.0 % in the clean-clone CI of 4cf5418);
-       ``test_trace_agreement_*``, ``test_settled_step_*`` and
+     - ``loop`` bench model_error_pct (5.83, 10.61 and 5.62 % in the clean-clone CI of 02f8058);
+       ``test_trace_agreement_*``, ``test_settled_step_*``,
+       ``test_model_step_takes_the_step_runs_decisions_before_the_step`` and
        ``test_dco_fit_calibrates_again_in_a_lock_band_far_from_the_guess`` in ``tests/test_loop.py``;
-       ``test_start_on_centre_dithers_about_zero`` and its neighbours in
+       ``test_start_on_centre_dithers_about_zero``, ``test_decisions_before_*`` and their neighbours in
        ``tests/test_model_nonlinear.py``.
    * - E9
      - lock_time never took the trim's band-step path.
