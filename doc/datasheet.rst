@@ -137,17 +137,18 @@ step). The slow bands whose span counts 11 take 16 units, above the row's 240 kH
 
 Every release of the dividers goes through divider_release. divider_run leaves the logic on a
 clock_logic edge, a flop on ref_clock takes it on the next reference edge, and an 8-bit delay passes it
-to both dividers. cml_div2 retimes the release on the DCO through three synchroniser latches and its
+to both dividers. cml_div2 retimes the release on the DCO through five synchroniser latches and its
 release latch, and tspc_div16 holds at count 5, so the first feedback edge comes 11 counts after the
 release, a little early of the reference edge that follows the retiming one at code 0 and at every
 corner. The release trim then sets the delay code by successive approximation: for each bit, from the
 top, it releases the dividers three times with the bit set and keeps the bit when at least half of the
 decisions on the second and third feedback edges say early. The code holds through standby, so a wake
 releases with the trimmed delay. What is left is the DCO's phase at the release, which lands the first
-edge anywhere within one DCO period of its aim, and the trim's own scatter. A release within about
-0.1 ps of the phase where the first edge wraps can still lose the first divided edge at slow, which
-puts the first feedback edge two DCO periods late; the release phase sweep's 1.8 ps steps meet none at
-any corner (release_race row; design notes, Release race).
+edge anywhere within one DCO period of its aim, and the trim's own scatter. A release inside a zone
+of about 0.01 ps at slow, where the first edge wraps, can still lose the first divided edge, one
+release in some 19,000 at random DCO phase (0.2 ps, one in 1,000, with ss transistors and fast
+passives); that puts the first feedback edge two DCO periods late. The release phase sweep's 1.8 ps
+steps meet none at any corner (release_race row; design notes, Release race).
 
 Acquire moves the medium code one unit per eight logic cycles toward the detector's majority and hands
 over at the first reversal. The medium code then goes halfway back from the reversal toward its starting
@@ -291,7 +292,7 @@ subcircuit and the unit's instances.
      - 16 varactors (1.75u) behind a 1.75u series capacitor with a 1.15u capacitor from gate to
        ground, unit i switched by NAND(bb, prop_enable[i]), 0.062 fF a unit at tt extracted.
    * - cml_div2
-     - CML master-slave divide by 2 with the clock pair as tail; held on run, released through three
+     - CML master-slave divide by 2 with the clock pair as tail; held on run, released through five
        synchroniser latches and a release latch on the DCO clock.
    * - cml_to_cmos
      - Mirror-loaded pair into two inverters.

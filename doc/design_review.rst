@@ -544,7 +544,7 @@ eased.
    * - F12
      - At slow a release at the wrap made cml_div2's first edge a runt, two DCO periods late.
      - blocks relock at slow
-     - Three latches ahead of the release latch; TSPC preset at count 5.
+     - Five latches ahead of the release latch; TSPC preset at count 5.
      - release_race row; relock grid takes a raced release.
 
 Of the lesser points, the comments that the devices contradicted are corrected: the core's gate

@@ -1,3 +1,19 @@
+* CML latch of the release synchroniser, transparent while ck_track is high; q_p follows d_p
+.subckt cml_sync_latch VDD VSS d_p d_n q_p q_n ck_track ck_latch
+XMct track ck_track VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u  ; clock pair is the tail, 2 um races wider
+XMcl latch ck_latch VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMdp q_n d_p track VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  ; writes within half a period
+XMdn q_p d_n track VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMlp q_p q_n latch VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u  ; 6 um regenerates slower
+XMln q_n q_p latch VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
+XMpp q_p q_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; regenerates in both phases
+XMpn q_n q_p VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XRp VDD q_p VSS rppd w=1u l=7.5u b=0  ; 2 k, 0.6 V swing
+XRn VDD q_n VSS rppd w=1u l=7.5u b=0
+cwire_q_p q_p VSS 2f
+cwire_q_n q_n VSS 2f
+.ends cml_sync_latch
+
 * CML master-slave divide by 2 with a run hold retimed on the input clock
 .subckt cml_div2 VDD VSS in_p in_n out_p out_n vbn run
 
@@ -11,7 +27,7 @@ XMbias_rep clk_bias clk_bias VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=
 XCbias clk_bias VSS cap_cmim w=10u l=10u  ; 150 fF
 
 * input coupling
-XCp in_p clk_p cap_cmim w=6.3u l=6.3u  ; 60 fF, about twice the gate load
+XCp in_p clk_p cap_cmim w=6.3u l=6.3u  ; 60 fF, above the gate load
 XCn in_n clk_n cap_cmim w=6.3u l=6.3u
 XRbias_p clk_bias clk_p VSS rppd w=0.5u l=19u b=0  ; 10 k, corner near 200 MHz
 XRbias_n clk_bias clk_n VSS rppd w=0.5u l=19u b=0
@@ -25,66 +41,18 @@ XMrun_n2 run_i run_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145
 XMrun_p2 run_i run_b VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * release synchroniser
-* run arrives at any DCO phase. Three latches ahead of the release latch give a late decision one
-* and a half DCO periods to resolve, because a lone release latch at slow could still be deciding
-* while the master tracked, and its half-on force made the first divided edge a runt.
-
-* synchroniser latch 1, transparent while clk_p is high
-XMsync1_ct sync1_track clk_p VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u  ; clock pair is the tail
-XMsync1_cl sync1_latch clk_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsync1_dp sync1_p run_i sync1_track VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMsync1_dn sync1_n run_b sync1_track VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMsync1_lp sync1_p sync1_n sync1_latch VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsync1_ln sync1_n sync1_p sync1_latch VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsync1_pp sync1_p sync1_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; regenerates in both phases
-XMsync1_pn sync1_n sync1_p VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XRsync1_p VDD sync1_p VSS rppd w=1u l=7.5u b=0  ; 2 k, 0.6 V swing
-XRsync1_n VDD sync1_n VSS rppd w=1u l=7.5u b=0
-cwire_sync1_p sync1_p VSS 2f
-cwire_sync1_n sync1_n VSS 2f
-
-* synchroniser latch 2, transparent while clk_n is high
-XMsync2_ct sync2_track clk_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsync2_cl sync2_latch clk_p VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsync2_dp sync2_p sync1_n sync2_track VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMsync2_dn sync2_n sync1_p sync2_track VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMsync2_lp sync2_p sync2_n sync2_latch VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsync2_ln sync2_n sync2_p sync2_latch VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsync2_pp sync2_p sync2_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsync2_pn sync2_n sync2_p VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XRsync2_p VDD sync2_p VSS rppd w=1u l=7.5u b=0
-XRsync2_n VDD sync2_n VSS rppd w=1u l=7.5u b=0
-cwire_sync2_p sync2_p VSS 2f
-cwire_sync2_n sync2_n VSS 2f
-
-* synchroniser latch 3, transparent while clk_p is high
-XMsync3_ct sync3_track clk_p VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsync3_cl sync3_latch clk_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsync3_dp sync3_p sync2_n sync3_track VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMsync3_dn sync3_n sync2_p sync3_track VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMsync3_lp sync3_p sync3_n sync3_latch VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsync3_ln sync3_n sync3_p sync3_latch VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMsync3_pp sync3_p sync3_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMsync3_pn sync3_n sync3_p VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XRsync3_p VDD sync3_p VSS rppd w=1u l=7.5u b=0
-XRsync3_n VDD sync3_n VSS rppd w=1u l=7.5u b=0
-cwire_sync3_p sync3_p VSS 2f
-cwire_sync3_n sync3_n VSS 2f
+* run arrives at any DCO phase. A release latch still deciding while the master tracks half-forces
+* it, and the first divided edge comes as a runt. Five latches ahead give a late decision two and a
+* half DCO periods to resolve; each cuts the undecided window only about three times at slow.
+Xsync1 VDD VSS run_i run_b sync1_t sync1_f clk_p clk_n cml_sync_latch
+Xsync2 VDD VSS sync1_t sync1_f sync2_t sync2_f clk_n clk_p cml_sync_latch
+Xsync3 VDD VSS sync2_t sync2_f sync3_t sync3_f clk_p clk_n cml_sync_latch
+Xsync4 VDD VSS sync3_t sync3_f sync4_t sync4_f clk_n clk_p cml_sync_latch
+Xsync5 VDD VSS sync4_t sync4_f sync5_t sync5_f clk_p clk_n cml_sync_latch
 
 * release latch, transparent while clk_n is high
 * hold_p moves only while the master latches, so the master force never changes mid-phase
-XMhold_ct hold_track clk_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMhold_cl hold_latch clk_p VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMhold_dp hold_p sync3_n hold_track VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMhold_dn hold_n sync3_p hold_track VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMhold_lp hold_p hold_n hold_latch VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMhold_ln hold_n hold_p hold_latch VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMhold_pp hold_p hold_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XMhold_pn hold_n hold_p VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XRhold_p VDD hold_p VSS rppd w=1u l=7.5u b=0
-XRhold_n VDD hold_n VSS rppd w=1u l=7.5u b=0
-cwire_hold_p hold_p VSS 2f
-cwire_hold_n hold_n VSS 2f
+Xhold VDD VSS sync5_t sync5_f hold_n hold_p clk_n clk_p cml_sync_latch
 
 * master latch, tracks while clk_p is high
 XMm_ct m_track clk_p VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u

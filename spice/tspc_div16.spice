@@ -3,10 +3,11 @@
 
 * run buffer
 * The qb bits count up, so holding qb at 0101 puts the first fb rise on the 11th clk edge, which
-* takes back two DCO periods of cml_div2's release synchroniser. Release is synchronous: cml_div2
-* holds clk low until its retimed release, stage 3 holds with its clock high in the state a running
-* stage has after that clock's rising edge, and stages 1, 2 and 4 with their clock low; so no node
-* moves at release and every stage first moves on a clock edge that the count makes.
+* takes back two of the three DCO periods of cml_div2's release synchroniser. Release is
+* synchronous: cml_div2 holds clk low until its retimed release, stage 3 holds with its clock high
+* in the state a running stage has after that clock's rising edge, and stages 1, 2 and 4 with their
+* clock low; so no node moves at release and every stage first moves on a clock edge that the count
+* makes.
 XMrun1_n run_b run VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XMrun1_p run_b run VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMrun2_n run_i run_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u

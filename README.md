@@ -24,7 +24,7 @@ meets its reference edge, acquires with the medium bank, hands over to the fine 
 stage, measures the medium-to-fine ratio and tracks; standby keeps the codes, and wake relocks from
 them (`doc/datasheet.rst`, Operation). Both dividers are released through `divider_release`, which
 retimes divider_run on ref_clock and delays it by the trimmed code; cml_div2 then retimes the release
-on the DCO through a chain of four latches.
+on the DCO through a chain of six latches.
 
 The four DCO banks are drawn: `layout/dco_banks.py` places the kit's PCells with gdstk, one leaf cell
 a bank (`make layout` writes `build/layout/`, `make layout-plots` the pictures in `doc/plots/`). Each
