@@ -112,13 +112,13 @@ Operation
      - 96 logic cycles (1.28 us)
    * - acquire, boost, ratio measurement, track
      - the release trim's end
-     - lock at most 180.15 us after reset at every corner (lock_time row)
+     - lock at most 180.17 us after reset at every corner (lock_time row)
    * - standby
      - the standby pin or control register bit 0
      - as long as it is held; codes kept
    * - wake
      - standby released
-     - lock at most 1.147 us after the wake at tt, 1.307 us at slow and 1.36 us at fast (relock_time row)
+     - lock at most 1.36 us after the wake at tt, 1.307 us at slow and 1.36 us at fast (relock_time row)
 
 The two lock times are the model's, in the run named in the performance table.
 
@@ -331,7 +331,7 @@ lies within 15 um of a tie against rule LU.b's 20 um (N+ active outside NWell le
 0.5 um octagonal steps, KLayout on the drawn GDS, 2026-12-27).
 Each bank passes the kit's DRC deck with no error, matches its schematic in LVS and holds its DNL row
 at tt, slow and fast (``signoff run signoff/dco_<bank>_bank.toml`` in the clean-clone CI of commit
-02f8058, 2026-12-27, extracted banks).
+0efcd81, 2026-12-28, extracted banks).
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +432,7 @@ block figures of the same run.
 Power
 -----
 
-Locked at tt the analog part draws 25.20 mW, the driver included (power row, from the loop bench's
+Locked at tt the analog part draws 25.93 mW, the driver included (power row, from the loop bench's
 step run in the run named in the performance table). The table splits it by supply domain: each is
 the mean of that domain's source current in the same run's step waveform over the same reference
 cycles, read from the waveform after the run. The control logic is not in that deck; its figures are
@@ -450,11 +450,11 @@ the flow's vectorless estimate (``doc/flow.rst``), above the 3 mW that the plan 
      - 11.89
    * - vdd_dco
      - DCO core and banks
-     - 8.40
+     - 8.39
    * - vdd_div
      - CML divide by 2 with its release synchroniser, CML-to-CMOS converter, TSPC divide by 16 and the
        count tap
-     - 4.48
+     - 5.22
    * - vdd_bias
      - bias
      - 0.36
@@ -466,7 +466,7 @@ the flow's vectorless estimate (``doc/flow.rst``), above the 3 mW that the plan 
      - 0.03
    * - all analog
      -
-     - 25.20
+     - 25.93
    * - logic
      - control logic, flow estimate at the slow and fast corners
      - 5.05, 7.73

@@ -67,8 +67,8 @@ must make its row fail:
 
 ## Results
 
-The table is the whole sign-off run of the clean-clone CI of commit 02f8058 (2026-12-27, 85.6 minutes
-of wall time for `.ci/run` and 618 CPU minutes on 8 cores), which ended SIGNOFF OPEN: every row that
+The table is the whole sign-off run of the clean-clone CI of commit 0efcd81 (2026-12-28, 114.2 minutes
+of wall time for `.ci/run` and 826 CPU minutes on 8 cores), which ended SIGNOFF OPEN: every row that
 failed stands in `signoff/pending`.
 `bench/datasheet_table.py --markdown` generated the table from that run's values. The last three rows
 are the project's own. The four DCO banks are simulated from their extracted layouts and every other block from
@@ -83,28 +83,28 @@ assume 1.2 ps rms of reference jitter; the bandwidth against reference jitter is
 
 | row | figure | limit | tt | slow | fast | source | state |
 |---|---|---|---|---|---|---|---|
-| dco_fmin | lowest frequency of the lowest coarse band, medium and fine at minimum (GHz) | at most 4.68 | 4.457 | 4.307 | 4.619 | DCO bench, extracted banks | met |
-| dco_fmax | highest frequency of the highest coarse band, medium and fine at maximum (GHz) | at least 4.92 | 5.077 | 4.932 | 5.229 | DCO bench, extracted banks | met |
-| dco_band_overlap | least overlap of adjacent coarse bands, as a share of the medium span | at least 0.25 | 0.589 | 0.448 | 0.6764 | DCO bench, extracted banks | met |
-| dco_fine_unit | largest fine unit over the trimmed proportional step | at most 1 | 0.2292 | 0.1958 | 0.2767 | DCO bench, extracted banks | met |
-| dco_fine_span | fine span over the largest medium unit | at least 1.5 | 2.721 | 3.003 | 2.303 | DCO bench, extracted banks | met |
-| dco_pulse_phase | tank current pulse peak against the drain voltage extreme, at mid codes (deg) | -20 to 20 | -18.6 | -17.75 | -23.04 | DCO bench, extracted banks | missed, pending |
+| dco_fmin | lowest frequency of the lowest coarse band, medium and fine at minimum (GHz) | at most 4.68 | 4.454 | 4.304 | 4.615 | DCO bench, extracted banks | met |
+| dco_fmax | highest frequency of the highest coarse band, medium and fine at maximum (GHz) | at least 4.92 | 5.073 | 4.927 | 5.224 | DCO bench, extracted banks | met |
+| dco_band_overlap | least overlap of adjacent coarse bands, as a share of the medium span | at least 0.25 | 0.5889 | 0.448 | 0.6763 | DCO bench, extracted banks | met |
+| dco_fine_unit | largest fine unit over the trimmed proportional step | at most 1 | 0.2286 | 0.1966 | 0.2773 | DCO bench, extracted banks | met |
+| dco_fine_span | fine span over the largest medium unit | at least 1.5 | 2.755 | 3.062 | 2.338 | DCO bench, extracted banks | met |
+| dco_pulse_phase | tank current pulse peak against the drain voltage extreme, at mid codes (deg) | -20 to 20 | -18.63 | -17.75 | -23.07 | DCO bench, extracted banks | missed, pending |
 | coil_q | quality factor of the coil model at the oscillation frequency | 10 to 12 | 10.9 | 10.01 | 11.6 | DCO bench, extracted banks | met |
-| dco_prop_step | proportional step after trim (kHz) | 160 to 240 | 211.7 | 221.3 | 171.8 | DCO bench, extracted banks | met |
-| periodic_jitter | peak-to-peak periodic jitter at the driver output (ps) | at most 5 | 1.265 | 1.37 | 1.511 | periodic-jitter bench, extracted banks | met |
-| driver_duty | duty cycle of the forwarded clock at the driver output (%) | 48 to 52 | 49.73 to 50.44 |  |  | duty bench, extracted banks, 8 mismatch samples | met |
+| dco_prop_step | proportional step after trim (kHz) | 160 to 240 | 214.4 | 224 | 173.7 | DCO bench, extracted banks | met |
+| periodic_jitter | peak-to-peak periodic jitter at the driver output (ps) | at most 5 | 1.388 | 1.534 | 1.589 | periodic-jitter bench, extracted banks | met |
+| driver_duty | duty cycle of the forwarded clock at the driver output (%) | 48 to 52 | 49.55 to 50.42 |  |  | duty bench, extracted banks, 8 mismatch samples | met |
 | bbpd_offset | input-referred timing offset of the bang-bang detector (ps) | -3 to 3 | -1.875 to -0.127 |  |  | detector bench, extracted proportional bank as load, 8 mismatch samples | met |
-| jtf_bandwidth | track-gear jitter-transfer bandwidth, at 1.2 ps rms of reference jitter (MHz) | 1.5 to 4 | 2.98 | 3.098 | 2.467 | model on block figures measured at the corner, extracted banks | met |
-| jitter | integrated jitter 10 kHz to 75 MHz, estimated from .noise and sensitivity functions, at 1.2 ps rms of reference jitter (ps) | at most 2 | 0.3777 |  |  | model on block figures measured at the corner, extracted banks | met |
-| jitter_stretch | integrated jitter 10 kHz to 75 MHz, at 1.2 ps rms of reference jitter (ps) | at most 1.5 | 0.3777 |  |  | model on block figures measured at the corner, extracted banks | met (stretch) |
-| dco_fom | DCO figure of merit at 1 MHz offset (dB) | at most -172 | -185.1 |  |  | model on block figures measured at the corner, extracted banks | met (stretch) |
-| lock_time | lock from reset, band search and trim included (us) | at most 200 | 180.1 | 180.1 | 180.1 | model on block figures measured at the corner, extracted banks | met |
-| relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.147 | 1.307 | 1.36 | model on block figures measured at the corner, extracted banks | met |
-| false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 3.219e-07 | 4.22e-08 | 9.452e-06 | model on block figures measured at the corner, extracted banks | met |
+| jtf_bandwidth | track-gear jitter-transfer bandwidth, at 1.2 ps rms of reference jitter (MHz) | 1.5 to 4 | 3.02 | 3.14 | 2.496 | model on block figures measured at the corner, extracted banks | met |
+| jitter | integrated jitter 10 kHz to 75 MHz, estimated from .noise and sensitivity functions, at 1.2 ps rms of reference jitter (ps) | at most 2 | 0.38 |  |  | model on block figures measured at the corner, extracted banks | met |
+| jitter_stretch | integrated jitter 10 kHz to 75 MHz, at 1.2 ps rms of reference jitter (ps) | at most 1.5 | 0.38 |  |  | model on block figures measured at the corner, extracted banks | met (stretch) |
+| dco_fom | DCO figure of merit at 1 MHz offset (dB) | at most -172 | -185.2 |  |  | model on block figures measured at the corner, extracted banks | met (stretch) |
+| lock_time | lock from reset, band search and trim included (us) | at most 200 | 180.1 | 180.2 | 180.1 | model on block figures measured at the corner, extracted banks | met |
+| relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.36 | 1.307 | 1.36 | model on block figures measured at the corner, extracted banks | met |
+| false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 7.713e-06 | 1.126e-17 | 9.618e-11 | model on block figures measured at the corner, extracted banks | met |
 | lock_typical | transistor loop reaches and holds lock from preset codes and a phase error, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 |  |  | loop bench, extracted banks | met |
 | lock_corners | transistor loop reaches and holds lock at every corner, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 | 1 | 1 | loop bench, extracted banks | met |
-| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 5.834 | 10.61 | 5.616 | loop bench, extracted banks | met |
-| power | supply power of the locked loop, driver included, the control logic left out: it runs in co-simulation and draws nothing (mW) | at most 50 | 25.2 |  |  | loop bench, extracted banks | met |
+| model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 5.484 | 11.38 | 10.2 | loop bench, extracted banks | met |
+| power | supply power of the locked loop, driver included, the control logic left out: it runs in co-simulation and draws nothing (mW) | at most 50 | 25.93 |  |  | loop bench, extracted banks | met |
 | logic_bench | failed checks of the self-checking logic bench | at most 0 | 0 |  |  | RTL in Icarus | met |
 | logic_cases | cases run by the logic bench, the failing calibration among them | at least 6 | 49 |  |  | RTL in Icarus | met |
 | logic_reset | outputs unknown after reset | at most 0 | 0 |  |  | RTL in Icarus | met |
@@ -112,7 +112,7 @@ assume 1.2 ps rms of reference jitter; the bandwidth against reference jitter is
 | flow_hold | worst hold slack over the slow and fast corners (ns) | at least 0 | 0.1135 |  |  | stock ORFS flow, routed | met |
 | flow_route | violations left by the router | at most 0 | 0 |  |  | stock ORFS flow, routed | met |
 | prop_code_error | largest deviation of the proportional bank's bb step at 1, 4, 8 and 12 enabled units from as many sixteenths of its step at 16, extracted bank at 4.8 GHz (units) | at most 0.5 | 0.07045 | 0.0661 | 0.07565 | proportional-bank bench, extracted bank | met |
-| release_error | first feedback edge against its reference edge after a release at the centring code, worst over the DCO phase, reference path, logic flop, release cell and dividers on transistors (ps) | at most 130 | 109.2 | 124.8 | 112.5 | model bench's release runs, schematic cells | met |
+| release_error | first feedback edge against its reference edge after a release at the centring code, worst over the DCO phase, reference path, logic flop, release cell and dividers on transistors (ps) | at most 130 | 107.8 | 117.2 | 110.4 | model bench's release runs, schematic cells | met |
 | release_race | releases at the centring code whose first feedback edge lies more than a DCO period and 10 ps above the lowest, over a phase sweep in 1.8 ps steps across the wrap, reference path, logic flop, release cell and dividers on transistors (releases) | at most 0 | 0 | 0 | 0 | model bench's release phase sweep, schematic cells | met |
 
 ## Running it
