@@ -479,8 +479,8 @@ buffer, the logic clock divider and the detector keep running on the reference. 
 the CML divider chain have no enable, so their tails keep drawing from vbn, and they take nearly all
 of the standby power. The figures are from ``signoff sim signoff/vantank.toml standby`` at each corner
 (``bench/standby.sp``: the analog top on the schematic, dco_enable and divider_run low, the reference
-at 150 MHz, averaged from 150 to 300 ns; run on 2026-12-24, and again on 2026-12-26 for vdd_div and
-the total after the release synchroniser). The control logic is not in the netlist.
+at 150 MHz, averaged from 150 to 300 ns; run on 2026-12-28 with five synchroniser latches). The
+control logic is not in the netlist.
 
 .. list-table::
    :header-rows: 1
@@ -499,9 +499,9 @@ the total after the release synchroniser). The control logic is not in the netli
    * - vdd_div
      - CML divide by 2 with its release synchroniser, CML-to-CMOS converter, TSPC divide by 16 and the
        count tap
-     - 3.247
-     - 2.895
-     - 3.794
+     - 3.890
+     - 3.481
+     - 4.540
    * - vdd_bias
      - bias
      - 0.362
@@ -509,9 +509,9 @@ the total after the release synchroniser). The control logic is not in the netli
      - 0.374
    * - vdd_ref
      - reference buffer and logic clock divider
-     - 0.036
+     - 0.037
      - 0.032
-     - 0.044
+     - 0.045
    * - vdd_det
      - detector
      - 0.016
@@ -524,9 +524,9 @@ the total after the release synchroniser). The control logic is not in the netli
      - 0.005
    * - all
      -
-     - 15.31
-     - 14.37
-     - 16.88
+     - 15.95
+     - 14.95
+     - 17.63
 
 The other blocks draw 0.42 to 0.44 mW together. An enable for the tails of the driver, the CML divider
 and the converter is a design change for later.

@@ -2,11 +2,11 @@
 .subckt cml_sync_latch VDD VSS d_p d_n q_p q_n ck_track ck_latch
 XMct track ck_track VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u  ; clock pair is the tail, 2 um races wider
 XMcl latch ck_latch VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMdp q_n d_p track VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u  ; writes within half a period
+XMdp q_n d_p track VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMdn q_p d_n track VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMlp q_p q_n latch VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u  ; 6 um regenerates slower
+XMlp q_p q_n latch VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u  ; 6 um races wider
 XMln q_n q_p latch VSS sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
-XMpp q_p q_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; regenerates in both phases
+XMpp q_p q_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; cross-coupled load
 XMpn q_n q_p VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XRp VDD q_p VSS rppd w=1u l=7.5u b=0  ; 2 k, 0.6 V swing
 XRn VDD q_n VSS rppd w=1u l=7.5u b=0
