@@ -1058,8 +1058,8 @@ def main():
     measure.run_niced()  # off the loop bench's serial chain
     try:
         header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
         workdir = os.environ["SIGNOFF_DIR"]
+        netlist = measure.combined_netlist(os.environ["SIGNOFF_NETLIST"], workdir)
     except KeyError as missing:
         print(f"dco bench: missing environment {missing}", file=sys.stderr)
         return 2

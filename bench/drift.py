@@ -46,8 +46,8 @@ def log(text):
 def main():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = os.environ["SIGNOFF_NETLIST"]
         workdir = Path(os.environ["SIGNOFF_DIR"])
+        netlist = measure.combined_netlist(os.environ["SIGNOFF_NETLIST"], workdir)
         own = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
         log(f"environment: {error!r}")

@@ -997,8 +997,9 @@ def model_step(fit, corner, units, codes, centre_error_hz, start_phase_s, cycles
 # bench
 
 def main():
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    header = os.environ["SIGNOFF_HEADER"]
     folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = measure.combined_netlist(os.environ["SIGNOFF_NETLIST"], folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     ports = top_ports()

@@ -190,6 +190,118 @@ def drain_on_gate(netlist, cell, unit_cell, model, gate):
     raise MeasureError(f"{netlist}: no {model} gated by {gate} in {cell}")
 
 
+# parallel fingers
+
+# The kit's lv MOS subcircuits: given as = 0 they compute as, ad, ps and pd from w, z1 and wmin
+# (one gate finger), whatever ad, ps and pd say.
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+KIT_Z1, KIT_WMIN = 0.34e-6, 0.15e-6
+AREAS = ("as", "ad", "ps", "pd")
+SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """A plain SPICE number with its scale suffix; anything else (an expression) is None."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.strip().lower())
+    if not match:
+        return None
+    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+
+
+def _finger(words):
+    """(key, multiplier, areas) of a kit lv MOS line with one gate finger and plain numbers, else None."""
+    nodes = [word for word in words[1:] if "=" not in word]
+    if len(nodes) != 5 or nodes[4].lower() not in KIT_MOS:
+        return None
+    params = {}
+    for word in words[1:]:
+        if "=" in word:
+            name, value = word.split("=", 1)
+            params[name.lower()] = value
+    if set(params) - {"w", "l", "ng", "m", "pre_layout", *AREAS} or "w" not in params or "l" not in params:
+        return None
+    values = {name: spice_number(value) for name, value in params.items()}
+    if any(value is None for value in values.values()) or values.get("ng", 1.0) != 1.0:
+        return None
+    width = values["w"]
+    if values.get("as", 0.0) <= 1e-50:
+        area, perimeter = max(width, KIT_WMIN) * KIT_Z1, 2 * (max(width, KIT_WMIN) + KIT_Z1)
+        areas = (area, area, perimeter, perimeter)
+    else:
+        areas = tuple(values.get(name, 0.0) for name in AREAS)
+    fixed = tuple(sorted((name, values[name]) for name in params if name not in AREAS + ("m",)))
+    key = (tuple(node.lower() for node in nodes), fixed)
+    return key, values.get("m", 1.0), areas
+
+
+def combine_fingers(lines):
+    """Netlist lines with the parallel fingers of each extracted device as one instance.
+
+    Kit lv MOS lines inside one subcircuit on the same five nodes, with the same w, l and one gate
+    finger each, become the first of them with m their summed multiplier and the multiplier-weighted
+    mean of their source and drain areas and perimeters, the kit's computed ones where a finger gives
+    as = 0. The model's multiplier scales every current and charge, so the circuit is the same.
+    Continuation lines are joined first. Other lines pass unchanged, in order.
+    """
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] = joined[-1].rstrip("\n") + " " + line[1:]
+        else:
+            joined.append(line)
+    out, groups, found, inside = [], [], {}, False
+    for line in joined:
+        words = line.split(";")[0].split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            if inside:
+                raise MeasureError(f"a .subckt inside a .subckt: {line.strip()}")
+            inside, found = True, {}
+        elif head == ".ends":
+            if not inside:
+                raise MeasureError(f".ends without .subckt: {line.strip()}")
+            inside = False
+        finger = _finger(words) if inside and head.startswith("x") else None
+        line = line if line.endswith("\n") else line + "\n"
+        if finger is None:
+            out.append(line)
+            continue
+        key, multiplier, areas = finger
+        if key not in found:
+            found[key] = dict(index=len(out), words=words, line=line, fingers=[])
+            groups.append(found[key])
+            out.append(None)
+        found[key]["fingers"].append((multiplier, areas))
+    if inside:
+        raise MeasureError("a .subckt has no .ends")
+    for group in groups:
+        out[group["index"]] = group["line"] if len(group["fingers"]) == 1 else _combined_line(group)
+    return out
+
+
+def _combined_line(group):
+    words, fingers = group["words"], group["fingers"]
+    total = sum(multiplier for multiplier, _ in fingers)
+    means = [sum(multiplier * areas[k] for multiplier, areas in fingers) / total for k in range(4)]
+    kept = [word for word in words if "=" not in word or word.split("=", 1)[0].lower() not in AREAS + ("m",)]
+    return " ".join(kept + [f"m={total:.12g}"] + [f"{name}={value:.12g}" for name, value in zip(AREAS, means)]) + "\n"
+
+
+def combined_netlist(netlist, folder):
+    """A copy of netlist in folder with parallel fingers combined (combine_fingers), for the decks."""
+    try:
+        lines = Path(netlist).read_text().splitlines(keepends=True)
+    except OSError as error:
+        raise MeasureError(f"{netlist}: {error}") from error
+    if not any(line.split()[:1] and line.split()[0].lower() == ".subckt" for line in lines):
+        raise MeasureError(f"{netlist}: no subcircuit")
+    target = Path(folder) / "cells_combined.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"* {netlist} with the parallel fingers of each device combined, written by "
+                      f"bench/measure.py (combined_netlist)\n" + "".join(combine_fingers(lines)))
+    return str(target)
+
+
 def numbered_ports(ports, prefix):
     """How many ports are named prefix0, prefix1, ... in order, with no gap."""
     numbers = [int(port[len(prefix):]) for port in ports

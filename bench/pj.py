@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco  # noqa: E402
-from measure import (MeasureError, crossings, numbered_ports, read_wrdata, run_ngspice, run_niced,  # noqa: E402
+from measure import (MeasureError, combined_netlist, crossings, numbered_ports, read_wrdata, run_ngspice, run_niced,  # noqa: E402
                      subckt_ports)
 
 RIPPLE_HZ = 50e6
@@ -254,8 +254,8 @@ def main():
     run_niced()  # off the loop bench's serial chain
     try:
         header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
         workdir = Path(os.environ["SIGNOFF_DIR"])
+        netlist = combined_netlist(os.environ["SIGNOFF_NETLIST"], workdir)
     except KeyError as missing:
         print(f"pj bench: missing environment {missing}", file=sys.stderr)
         return 2

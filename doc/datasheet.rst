@@ -406,9 +406,10 @@ Every row of the specification at the three corners, from the run named in the t
 A blank corner is one the specification does not judge. The DCO, jitter, duty and detector figures
 come from transistor benches; the loop rows from the loop bench; the bandwidth, jitter, lock and
 relock rows from the phase-domain model, fed by block measurements made at the same corner. Every
-one of these benches simulates the four DCO banks from their extracted layout (Magic, capacitance
-only) and the other blocks as schematics with estimated wire loads. The power row leaves out the
-control logic, which runs in co-simulation.
+one of these benches simulates the DCO banks from their extracted layout (Magic, capacitance only)
+and the other blocks as schematics with estimated wire loads. The benches that hold the DCO combine
+each device's parallel gate fingers into one instance; the detector bench holds the proportional
+bank alone, as extracted. The power row leaves out the control logic, which runs in co-simulation.
 
 The lock rows combine two runs. The lock flag is the settling run's, whose DCO and dividers are
 behavioural and fitted at the corner around the transistor reference path and detector. The

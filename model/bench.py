@@ -62,6 +62,11 @@ def main():
         note(f"environment: {error!r}")
         return 2
     started = time.time()
+    try:
+        netlist = blocks.combined_netlist(netlist, folder)
+    except blocks.MeasureError as error:
+        note(f"netlist: {error}")
+        return 1
     workers = int(os.environ.get("MODEL_BENCH_WORKERS", blocks.WORKERS))
     runs = blocks.Runs(header, netlist, folder / "blocks", workers)
     parts = Parts()

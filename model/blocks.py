@@ -12,8 +12,8 @@ if str(ROOT / "bench") not in sys.path:
     sys.path.insert(0, str(ROOT / "bench"))
 import dco  # noqa: E402
 import loop  # noqa: E402
-from measure import (DATA_FILE, MeasureError, crossings, drain_on_gate, read_wrdata, run_ngspice,  # noqa: E402
-                     subckt_ports)
+from measure import (DATA_FILE, MeasureError, combined_netlist, crossings, drain_on_gate, read_wrdata,  # noqa: E402
+                     run_ngspice, subckt_ports)
 
 from .plant import COARSE_CODES, FINE_UNITS, MEDIUM_UNITS, BankTable  # noqa: E402
 

@@ -71,7 +71,8 @@ The table is the whole sign-off run of the clean-clone CI of commit 0efcd81 (202
 of wall time for `.ci/run` and 826 CPU minutes on 8 cores), which ended SIGNOFF OPEN: every row that
 failed stands in `signoff/pending`.
 `bench/datasheet_table.py --markdown` generated the table from that run's values. The last three rows
-are the project's own. The four DCO banks are simulated from their extracted layouts and every other block from
+are the project's own. The four DCO banks are simulated from their extracted layouts, each device's parallel gate
+fingers combined into one instance (`doc/notes.rst`, Sign-off CPU), and every other block from
 its schematic. The loop rows come from the two-run form (fitted DCO in the settling run, whole
 transistor deck in the threshold and step runs, the lock flag from the settling run); the model rows
 from the phase-domain model on block figures measured at the same corner; the logic rows from the RTL
