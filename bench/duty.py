@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, average_power, combined_netlist, crossings, numbered_ports, read_wrdata,  # noqa: E402
+from measure import (MeasureError, average_power, crossings, numbered_ports, read_wrdata,  # noqa: E402
                      run_ngspice, subckt_ports, run_niced)
 
 # The step is fixed by trtol. 4 ps (50 steps a cycle) gave 50.048 % against 50.04 % at 2 ps in 237
@@ -137,8 +137,8 @@ def main():
     run_niced()  # off the loop bench's serial chain
     try:
         header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
         workdir = Path(os.environ["SIGNOFF_DIR"])
-        netlist = combined_netlist(os.environ["SIGNOFF_NETLIST"], workdir)
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as problem:
         print(f"duty bench: environment: {problem}", file=sys.stderr)

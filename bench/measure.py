@@ -241,6 +241,7 @@ def combine_fingers(lines):
     finger each, become the first of them with m their summed multiplier and the multiplier-weighted
     mean of their source and drain areas and perimeters, the kit's computed ones where a finger gives
     as = 0. The model's multiplier scales every current and charge, so the circuit is the same.
+    Not for mismatch samples: the kit draws dw and dl once an instance, whatever m.
     Continuation lines are joined first. Other lines pass unchanged, in order.
     """
     joined = []

@@ -331,7 +331,7 @@ lies within 15 um of a tie against rule LU.b's 20 um (N+ active outside NWell le
 0.5 um octagonal steps, KLayout on the drawn GDS, 2026-12-27).
 Each bank passes the kit's DRC deck with no error, matches its schematic in LVS and holds its DNL row
 at tt, slow and fast (``signoff run signoff/dco_<bank>_bank.toml`` in the clean-clone CI of commit
-0efcd81, 2026-12-28, extracted banks).
+8d6b094, 2026-12-28, extracted banks).
 
 .. list-table::
    :header-rows: 1
@@ -407,9 +407,10 @@ A blank corner is one the specification does not judge. The DCO, jitter, duty an
 come from transistor benches; the loop rows from the loop bench; the bandwidth, jitter, lock and
 relock rows from the phase-domain model, fed by block measurements made at the same corner. Every
 one of these benches simulates the DCO banks from their extracted layout (Magic, capacitance only)
-and the other blocks as schematics with estimated wire loads. The benches that hold the DCO combine
-each device's parallel gate fingers into one instance; the detector bench holds the proportional
-bank alone, as extracted. The power row leaves out the control logic, which runs in co-simulation.
+and the other blocks as schematics with estimated wire loads. The DCO, loop, model and
+periodic-jitter benches combine each device's parallel gate fingers into one instance; the duty
+bench, whose mismatch samples the kit draws an instance at a time, and the detector bench keep the
+extraction's fingers. The power row leaves out the control logic, which runs in co-simulation.
 
 The lock rows combine two runs. The lock flag is the settling run's, whose DCO and dividers are
 behavioural and fitted at the corner around the transistor reference path and detector. The

@@ -344,7 +344,7 @@ that shows it.
        The model takes the settled proportional step from twin runs, the one the transistor step run
        corrects by (toggling read 1.37 times it at tt), and a lock band away from the AC guess is
        calibrated on its own medium ends.
-     - ``loop`` bench model_error_pct (5.48, 11.38 and 10.20 % in the clean-clone CI of 0efcd81);
+     - ``loop`` bench model_error_pct (5.48, 11.38 and 10.20 % in the clean-clone CI of 8d6b094);
        ``test_trace_agreement_*``, ``test_settled_step_*``,
        ``test_model_step_takes_the_step_runs_decisions_before_the_step`` and
        ``test_dco_fit_calibrates_again_in_a_lock_band_far_from_the_guess`` in ``tests/test_loop.py``;

@@ -67,13 +67,15 @@ must make its row fail:
 
 ## Results
 
-The table is the whole sign-off run of the clean-clone CI of commit 0efcd81 (2026-12-28, 114.2 minutes
-of wall time for `.ci/run` and 826 CPU minutes on 8 cores), which ended SIGNOFF OPEN: every row that
-failed stands in `signoff/pending`.
+The table is the whole sign-off run of the clean-clone CI of commit 8d6b094 (2026-12-28, 101.9 minutes
+of wall time for `.ci/run` and 762 CPU minutes on 8 cores), which ended SIGNOFF OPEN: every row that
+failed stands in `signoff/pending`. That run's duty bench combined the banks' fingers, which the
+kit's mismatch draws do not allow, so driver_duty comes from the duty bench as it now stands, its 8
+samples by `signoff sim` on this tree (2026-12-28).
 `bench/datasheet_table.py --markdown` generated the table from that run's values. The last three rows
 are the project's own. The four DCO banks are simulated from their extracted layouts, each device's parallel gate
-fingers combined into one instance (`doc/notes.rst`, Sign-off CPU), and every other block from
-its schematic. The loop rows come from the two-run form (fitted DCO in the settling run, whole
+fingers combined into one instance outside the mismatch benches (`doc/notes.rst`, Sign-off CPU), and
+every other block from its schematic. The loop rows come from the two-run form (fitted DCO in the settling run, whole
 transistor deck in the threshold and step runs, the lock flag from the settling run); the model rows
 from the phase-domain model on block figures measured at the same corner; the logic rows from the RTL
 in Icarus; the flow rows from the stock ORFS flow on the routed logic (`doc/flow.rst`). The detector
@@ -101,7 +103,7 @@ assume 1.2 ps rms of reference jitter; the bandwidth against reference jitter is
 | dco_fom | DCO figure of merit at 1 MHz offset (dB) | at most -172 | -185.2 |  |  | model on block figures measured at the corner, extracted banks | met (stretch) |
 | lock_time | lock from reset, band search and trim included (us) | at most 200 | 180.1 | 180.2 | 180.1 | model on block figures measured at the corner, extracted banks | met |
 | relock_time | lock flag after standby with kept codes and 1 MHz of drift (us) | at most 1.5 | 1.36 | 1.307 | 1.36 | model on block figures measured at the corner, extracted banks | met |
-| false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 7.713e-06 | 1.126e-17 | 9.618e-11 | model on block figures measured at the corner, extracted banks | met |
+| false_lock_loss | losses of lock declared by the lock detector while the loop is locked | at most 1 | 7.659e-06 | 1.123e-17 | 9.897e-11 | model on block figures measured at the corner, extracted banks | met |
 | lock_typical | transistor loop reaches and holds lock from preset codes and a phase error, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 |  |  | loop bench, extracted banks | met |
 | lock_corners | transistor loop reaches and holds lock at every corner, the lock flag from the settling run, whose DCO and dividers are behavioural and fitted at the corner | at least 1 | 1 | 1 | 1 | loop bench, extracted banks | met |
 | model_agreement | model against transistor loop, settling after a 5 ps reference phase step (%) | at most 20 | 5.484 | 11.38 | 10.2 | loop bench, extracted banks | met |
@@ -125,7 +127,8 @@ machine. The loop bench at typical, in its two-run form:
 
 On a clean clone with an empty HOME (commit 5029b5c, 2026-12-25, before the divider release cell) it
 took 45.3 minutes of wall time and 66 CPU minutes, and ended locked; it was not rerun on this tree. The
-tests and the whole sign-off, as CI runs them (108.8 minutes of wall time on 8 cores in the run above):
+tests and the whole sign-off, as CI runs them (97.3 minutes of wall time for the sign-off on 8 cores in
+the run above):
 
     make test
 
