@@ -210,7 +210,7 @@ def spice_number(text):
 
 def _finger(words):
     """(key, multiplier, areas) of a kit lv MOS line with one gate finger and plain numbers, else None."""
-    nodes = [word for word in words[1:] if "=" not in word]
+    nodes = _terminals(words)
     if len(nodes) != 5 or nodes[4].lower() not in KIT_MOS:
         return None
     params = {}

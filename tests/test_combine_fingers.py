@@ -1,4 +1,6 @@
+import os
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -82,10 +84,9 @@ def test_missing_or_garbled_netlist_fails(tmp_path):
         combine_fingers([".ends\n"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_combined_fingers_draw_the_same_current_in_ngspice(tmp_path):
-    import os
-    import subprocess
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     if not (kit / "osdi" / "psp103.osdi").exists():
         pytest.fail(f"no kit models under {kit}")
